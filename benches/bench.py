@@ -1,0 +1,44 @@
+#!/usr/bin/env python3
+"""lavssc bench script: the command benches `blocks` and `loop` of signoff/lavssc.toml.
+
+    python3 benches/bench.py blocks     VCO bands, divider, bias, cal hold at $SIGNOFF_CORNER
+    python3 benches/bench.py loop       re-measures the VCO, then the whole transistor loop
+    python3 benches/bench.py part NAME  one part alone, while designing (benches/dev.sh)
+
+Each part lives in benches/parts/NAME.py with measure(ctx, prev) -> dict, printing its figures.
+"""
+import importlib
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spice import BenchError, Ctx, fail  # noqa: E402
+
+BLOCKS = ["vco", "div", "bias", "cal"]
+LOOP = ["vco", "loop"]
+
+
+def run(parts):
+    ctx = Ctx()
+    prev = {}
+    for name in parts:
+        mod = importlib.import_module(f"parts.{name}")
+        try:
+            prev[name] = mod.measure(ctx, prev)
+        except BenchError as e:
+            fail(f"{name} at {ctx.corner}: {e}")
+
+
+def main(argv):
+    if len(argv) >= 2 and argv[1] == "blocks":
+        run(BLOCKS)
+    elif len(argv) >= 2 and argv[1] == "loop":
+        run(LOOP)
+    elif len(argv) >= 3 and argv[1] == "part":
+        run(argv[2:])
+    else:
+        fail(__doc__)
+
+
+if __name__ == "__main__":
+    main(sys.argv)
