@@ -1,0 +1,251 @@
+"""VCO bench: tuning curves of all eight bands at the corner, with the coil model and the loads
+that the VCO sees in the loop.
+
+Each band is one transient: vctrl steps through 0.4, 0.5, ... 1.3 V, held 60 ns a level (the first
+150 ns, for start-up); the varactor gates are AC-coupled and re-settle after each step (about
+10-30 ns), so the frequency is the mean of 50 periods of v(outp) - v(outn) in the last 25 ns of
+each hold (the drift left there is under 0.5 MHz).  One more deck, in the middle band at vctrl = vdd/2, measures the tank common mode,
+the single-ended swing, the supply power and the varactors' capacitance at vctrl (charge for a
+20 mV step of vctrl at 300 ns, over 100 ns while the gate nodes settle, less the charge over the
+100 ns before the step, in which the start-up drift has almost ended).
+
+Figures (printed):
+  vco_fmin_ghz, vco_fmax_ghz  lowest / highest frequency over all bands and vctrl 0.4-1.3 V
+  band_overlap_pct            least over adjacent bands k, k+1 of
+                              100 * (top of band k+1 - bottom of band k) / step, where the ranges
+                              are over vctrl 0.4-1.3 V and step is the largest difference
+                              f_k(v) - f_k+1(v) at the same vctrl v
+  kvco_min_mhz_v, kvco_max_mhz_v  least / largest slope between adjacent vctrl points, any band
+  vco_cm_v, vco_amp_v         mean of (outp + outn) / 2; single-ended peak (max - min of outp) / 2
+  vco_power_mw                mean supply current x vdd, ib's 20 uA included
+  vco_cvar_ff                 varactors' capacitance at vctrl = vdd/2, settled (what the loop
+                              filter sees below a few MHz)
+  kvco_lock_min_mhz_v, kvco_lock_max_mhz_v  Kvco over the segments, any band, that lie inside
+                              2.34-2.46 GHz (where the loop can lock)
+  preset_band, preset_vctrl_v preset(table, 2.394 GHz), the spread's centre (DR-1)
+Returns {"table": {band: [(vctrl, f_hz), ...]}, figures...}; preset() picks a band and vctrl.
+"""
+import os
+
+from spice import BenchError, run_many, show
+
+VCTRL = [round(0.4 + 0.1 * k, 2) for k in range(10)]
+T_FIRST = 150e-9   # first hold: start-up and the slow settling after it
+T_HOLD = 60e-9     # later holds
+T_WIN = 25e-9      # measuring window at the end of each hold
+N_PER = 50         # periods measured in the window (50 periods at 2.2 GHz take 23 ns)
+T_EDGE = 0.2e-9    # vctrl step time
+MID_BAND = 4       # the middle band for swing, power and varactor load
+COIL = "circuits/coil.spice"
+
+# The VCO's surroundings in the loop, per side (estimates until the blocks are drawn).
+LOADS = """* loads: cml23 clock input (the divider's first cell), about 30 fF a side
+Cdivp outp 0 30f
+Cdivn outn 0 30f
+* loads: cml2cmos input of the output path, about 30 fF a side
+Cbufp outp 0 30f
+Cbufn outn 0 30f
+* loads: 50 fF of wire a side from the VCO to the output path
+Cwop outp 0 50f
+Cwon outn 0 50f
+"""
+
+
+def _common(band, vctrl_src):
+    bits = [(band >> i) & 1 for i in range(3)]
+    return f"""Vdd vdd 0 {{vdd}}
+{vctrl_src}
+Vb0 b0 0 {{{bits[0]}*vdd}}
+Vb1 b1 0 {{{bits[1]}*vdd}}
+Vb2 b2 0 {{{bits[2]}*vdd}}
+* the bias block, modelled: 20 uA sunk from ib to vss
+Iib ib 0 20u
+Xvco vdd 0 ib vctrl b0 b1 b2 ct outp outn vco
+Xcoil 0 outp outn ct coil
+{LOADS}* a 10 ps current kick starts the oscillation from the balanced operating point
+Ikick 0 outp pulse(0 100u 0 10p 10p 100p 1)
+.option method=trap
+"""
+
+
+def _hold_ends():
+    ends, t = [], 0.0
+    for k in range(len(VCTRL)):
+        t += T_FIRST if k == 0 else T_HOLD
+        ends.append(t)
+    return ends
+
+
+def _step(period_hint):
+    # 50 steps a cycle at the highest frequency expected (2.7 GHz)
+    return period_hint / 50
+
+
+def band_deck(band):
+    ends = _hold_ends()
+    pts, t0 = [f"0 {VCTRL[0]}"], 0.0
+    for k in range(1, len(VCTRL)):
+        t = ends[k - 1]
+        pts.append(f"{t:.4e} {VCTRL[k - 1]}")
+        pts.append(f"{t + T_EDGE:.4e} {VCTRL[k]}")
+    src = "Vc vctrl 0 pwl(" + " ".join(pts) + ")"
+    dt = _step(1 / 2.7e9)
+    meas = []
+    for k, te in enumerate(ends):
+        ws = te - T_WIN
+        meas.append(f"meas tran p{k} trig vd val=0 rise=1 td={ws:.4e} targ vd val=0 rise={N_PER + 1} td={ws:.4e}")
+        meas.append(f"let f{k} = {N_PER}/p{k}")
+        meas.append(f'echo "f_b{band}_{k} = $&f{k}"')
+    body = _common(band, src) + f""".control
+set num_threads=1
+tran {dt:.4e} {ends[-1]:.4e} 0 {dt:.4e}
+let vd = v(outp) - v(outn)
+{chr(10).join(meas)}
+.endc
+"""
+    return (f"vco_b{band}", body, [f"f_b{band}_{k}" for k in range(len(VCTRL))], [COIL])
+
+
+def mid_deck(vdd):
+    """Middle band at vdd/2: swing, common mode, power; then a 20 mV step for the varactor load."""
+    dv = 0.02
+    t1, t2, tw = 300e-9, 400e-9, 100e-9
+    v0, v1 = vdd / 2 - dv / 2, vdd / 2 + dv / 2
+    src = f"Vc vctrl 0 pwl(0 {v0} {t1:.4e} {v0} {t1 + T_EDGE:.4e} {v1})"
+    dt = _step(1 / 2.7e9)
+    body = _common(MID_BAND, src) + f""".control
+set num_threads=1
+tran {dt:.4e} {t2 + 5e-9:.4e} 0 {dt:.4e}
+let vd = v(outp) - v(outn)
+let vcm = (v(outp) + v(outn)) / 2
+meas tran cm avg vcm from=250n to=295n
+meas tran vmax max v(outp) from=250n to=295n
+meas tran vmin min v(outp) from=250n to=295n
+meas tran idd avg i(vdd) from=250n to=295n
+meas tran ta when vd=0 rise=1 td={t1 - tw - 2e-9:.4e}
+meas tran tb when vd=0 rise=1 td={t1 - 2e-9:.4e}
+meas tran tc when vd=0 rise=1 td={t2 - 2e-9:.4e}
+meas tran qa integ i(vc) from=$&ta to=$&tb
+meas tran qb integ i(vc) from=$&tb to=$&tc
+let amp = (vmax - vmin) / 2
+let pw = -idd * {vdd} * 1e3
+let cvar = -(qb - qa * (tc - tb) / (tb - ta)) / {dv} * 1e15
+echo "mid_cm = $&cm"
+echo "mid_amp = $&amp"
+echo "mid_power_mw = $&pw"
+echo "mid_cvar_ff = $&cvar"
+.endc
+"""
+    return ("vco_mid", body, ["mid_cm", "mid_amp", "mid_power_mw", "mid_cvar_ff"], [COIL])
+
+
+def figures(table):
+    """Band edges, overlap and Kvco from {band: [(vctrl, f), ...]}."""
+    bands = sorted(table)
+    fs = {b: [f for _, f in table[b]] for b in bands}
+    fmin = min(min(v) for v in fs.values())
+    fmax = max(max(v) for v in fs.values())
+    overlap = None
+    for b in bands[:-1]:
+        hi, lo = fs[b], fs[b + 1]          # code b+1 is the lower band
+        steps = [h - l for h, l in zip(hi, lo)]
+        if min(steps) <= 0:
+            raise BenchError(f"band {b + 1} is not below band {b} at every vctrl")
+        ov = 100 * (max(lo) - min(hi)) / max(steps)
+        overlap = ov if overlap is None else min(overlap, ov)
+    kv = []
+    for b in bands:
+        pts = table[b]
+        for (v0, f0), (v1, f1) in zip(pts, pts[1:]):
+            kv.append((f1 - f0) / (v1 - v0) / 1e6)
+    return fmin, fmax, overlap, min(kv), max(kv)
+
+
+def kvco_in(table, f_lo=2.34e9, f_hi=2.46e9):
+    """Least and largest Kvco (MHz/V) over segments of any band lying inside f_lo..f_hi."""
+    kv = []
+    for pts in table.values():
+        for (v0, f0), (v1, f1) in zip(pts, pts[1:]):
+            if f_lo <= min(f0, f1) and max(f0, f1) <= f_hi:
+                kv.append((f1 - f0) / (v1 - v0) / 1e6)
+    if not kv:
+        raise BenchError(f"no tuning segment lies inside {f_lo / 1e9}-{f_hi / 1e9} GHz")
+    return min(kv), max(kv)
+
+
+def preset(table, f_target_hz, vmid=0.85):
+    """(band_code, vctrl) that reaches f_target with vctrl nearest the pump's mid-range vmid."""
+    best = None
+    for b, pts in table.items():
+        for (v0, f0), (v1, f1) in zip(pts, pts[1:]):
+            if min(f0, f1) <= f_target_hz <= max(f0, f1) and f1 != f0:
+                v = v0 + (f_target_hz - f0) * (v1 - v0) / (f1 - f0)
+                if best is None or abs(v - vmid) < abs(best[1] - vmid):
+                    best = (b, v)
+    if best is None:
+        raise BenchError(f"no band reaches {f_target_hz / 1e9:.4f} GHz over vctrl 0.4-1.3 V")
+    return best
+
+
+def plot(ctx, table):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    for b in sorted(table):
+        v, f = zip(*table[b])
+        ax.plot(v, [x / 1e9 for x in f], marker=".", label=f"band {b}")
+    ax.axhspan(2.34, 2.46, color="0.9", zorder=0, label="2.34-2.46 GHz")
+    ax.set_xlabel("vctrl (V)")
+    ax.set_ylabel("f (GHz)")
+    ax.set_title(f"VCO tuning curves, {ctx.corner}")
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=6, ncol=3, loc="upper left")
+    fig.tight_layout()
+    path = ctx.path("vco", f"tuning_{ctx.corner}.png")
+    fig.savefig(path)
+    plt.close(fig)
+    return path
+
+
+def measure(ctx, prev):
+    jobs = [mid_deck(ctx.vdd)] + [band_deck(b) for b in range(8)]
+    res = run_many(ctx, jobs)
+    mid, bandres = res[0], res[1:]
+    table = {}
+    for b, r in enumerate(bandres):
+        table[b] = [(v, r[f"f_b{b}_{k}"]) for k, v in enumerate(VCTRL)]
+        for v, f in table[b]:
+            if not 1.5e9 < f < 3.5e9:
+                raise BenchError(f"band {b} at vctrl {v} V: {f / 1e9:.3f} GHz is no oscillation")
+    fmin, fmax, overlap, kmin, kmax = figures(table)
+    klmin, klmax = kvco_in(table)
+    band, vpre = preset(table, 2.394e9)
+    cvar = mid["mid_cvar_ff"]
+    if not cvar > 0:
+        raise BenchError(f"varactor load measured as {cvar} fF")
+    out = {
+        "vco_fmin_ghz": fmin / 1e9,
+        "vco_fmax_ghz": fmax / 1e9,
+        "band_overlap_pct": overlap,
+        "kvco_min_mhz_v": kmin,
+        "kvco_max_mhz_v": kmax,
+        "vco_cm_v": mid["mid_cm"],
+        "vco_amp_v": mid["mid_amp"],
+        "vco_power_mw": mid["mid_power_mw"],
+        "vco_cvar_ff": cvar,
+        "kvco_lock_min_mhz_v": klmin,
+        "kvco_lock_max_mhz_v": klmax,
+        "preset_band": band,
+        "preset_vctrl_v": vpre,
+    }
+    for k, v in out.items():
+        show(k, v)
+    with open(ctx.path("vco", f"table_{ctx.corner}.csv"), "w") as f:
+        f.write("band,vctrl_v,f_hz\n")
+        for b in sorted(table):
+            for v, fr in table[b]:
+                f.write(f"{b},{v},{fr:.6e}\n")
+    plot(ctx, table)
+    out["table"] = table
+    return out

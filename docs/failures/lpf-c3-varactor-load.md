@@ -1,0 +1,15 @@
+# lpf: the varactors alone exceed the plan's C3
+
+**What failed.** The plan (architecture, lpf row; DR-4) puts 1.0 pF on vctrl, counting the
+varactors' load, with R3 = 6 k: a third pole at 27 MHz. The VCO's first cut loads vctrl with
+1.49 pF at tt, 1.20 pF at ss and 1.77 pF at ff (vco_cvar_ff, blocks bench VCO part at vctrl =
+vdd/2, runs /work/dev/vco/run3_tt, run3_ss and run2_ff of the VCO's development). With no MIM at
+all, C3 is already 1.5 pF, and R3 = 6 k would put the pole at 18 MHz, taking about a degree more
+phase at the 1 MHz crossover than the plan's margin budget assumed.
+
+**Cause.** The varactors sit in four AC-coupled groups whose gates are fed from vctrl through
+10 k resistors: at loop frequencies vctrl sees their whole capacitance, not a share of it.
+
+**Fix.** C3 is drawn as no MIM (the varactors are C3), and R3 is scaled to 4.0 k so that R3 x C3
+stays at the plan's 6 ns (27 MHz at 1.5 pF; 22 to 33 MHz over the corners' 1.2 to 1.8 pF). The
+bandwidth and phase-margin rows, which come with the model, must use the measured load.
