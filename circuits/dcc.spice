@@ -1,0 +1,221 @@
+* dcc: duty-cycle corrector of the 2.4 GHz forwarded clock (architecture.md, dcc row; DR-8)
+*
+* in   rail-to-rail 2.4 GHz clock from the output path's cml2cmos
+* out  corrected clock, in phase with in; outb its complement; each drives 100 fF plus wire
+* ib   20 uA that the bias block sinks: drain and gate of the PMOS diode below
+* t5..t0  offset trim, binary; 100000 (mid-code) adds no offset. A higher code raises
+*      out's settled duty at chop = 0: 111111 gives +3.9 % at tt, about 0.13 % a step
+*      (dcc_trim.sv's successive approximation)
+* chop  swaps the integrator's input and output together, so the loop's sign never changes;
+*      the integrator's own offset then moves the settled duty the other way
+* cmp  CMOS, 1 when the averaged out is above the averaged outb, i.e. out's duty above 50 %
+*      (plus the comparator's offset). It reads the averaged clocks ahead of the integrator's
+*      input chopper, so its inputs are swapped against the integrator's whenever chop = 1:
+*      the duty error left by the integrator's offset flips sign with chop and the
+*      comparator's offset does not, so the logic's inverted chop = 1 reading cancels the
+*      comparator's offset (DR-8). Both readings agree on the sign of the trim to apply.
+*
+* Signal path: in -> duty-adjust inverter (x1) -> inverter -> duty-adjust inverter (x2) ->
+* buffer -> out (two inversions) and outb (three). Each adjust inverter is a main inverter in
+* parallel with a controlled stack (a switch in series with a device whose gate is vc):
+* raising vc strengthens the pull-down and weakens the pull-up, so the stage's output falls
+* earlier and rises later. With one inversion between the two stages both shifts add, and
+* out's duty rises with vc.
+* Loop: out and outb are averaged by RC filters (10 ns) into oa and ob; a gm-C integrator (a
+* five-transistor OTA, NMOS pair with a 20 uA tail mirrored from ib) integrates ob - oa onto
+* 3 pF at vc. Settled, the averages of out and outb are equal, so the differential duty (out
+* above outb) is 50 %; each output's own duty at vdd / 2 is off by half of the pair's
+* complementarity error, -1.3 % at ff to +0.5 % at ss (docs/failures/dcc-output-drivers.md).
+* Start-up: the DC operating point puts vc at its upper rail; from there a 55 % input settles
+* in 330 ns at ss; started at vc = 0.9 V (.ic) in about 150-230 ns.
+* Chopping: the OTA's two halves (pair device plus mirror device) swap roles as a whole: the
+* input gates swap, and the mirror's diode and output sides swap, so every offset of the OTA
+* (pair and mirror) flips sign while the loop's sign stays. The trim is a binary current DAC
+* steered between the two halves' drains, inside the chopper, so it flips with them and can
+* cancel their offset. The OTA's systematic offset (its output away from the diode's voltage)
+* does not flip and stays: about -9 mV on oa - ob, 0.25 % of duty.
+
+.subckt dcc vdd vss ib in t0 t1 t2 t3 t4 t5 chop out outb cmp
+
+*** bias: 20 uA diode from ib, mirrored into one NMOS reference (2.5 uA per um of width at L = 1)
+* 20 uA diode; L = 1 for a mirror that holds over vds
+Xpib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1
+* 20 uA copy into the NMOS reference diode
+Xpnb nb ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1
+* NMOS reference diode, 20 uA; gate nb feeds every NMOS source below
+Xnnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1
+* 2.5 uA copy for the trim DAC's reference (32 LSB of 78 nA)
+Xptr tr ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
+* trim reference diode: 32 units of w=1 l=4 (long: the DAC's unit match); m copies the unit,
+* mult scales the kit's mismatch to the copies' area
+Xntr tr tr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32
+
+*** duty-adjust stages: main inverter P:N 3.25:1 (a 50 % input settles near vc = 0.9 V at tt);
+*** the stacks set the gain (about 45 %/V at tt, 100 %/V at ss) and the range (about -12 to
+*** +13 % at tt, -10 to +7 % at ff: open-loop sweeps in /work/dev/dcc/proto/v_J)
+* stage 1, main inverter: keeps x1 swinging at any vc
+Xp1m x1 in vdd vdd sky130_fd_pr__pfet_01v8 w=3.25 l=0.15
+Xn1m x1 in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+* stage 1, controlled pull-up: switch plus a PMOS whose gate is vc (weaker as vc rises)
+Xp1s x1 in p1c vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
+Xp1c p1c vc vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
+* stage 1, controlled pull-down: switch plus an NMOS whose gate is vc (stronger as vc rises)
+Xn1s x1 in n1c vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15
+Xn1c n1c vc vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15
+* wire load: short local net
+C1w x1 vss 2f
+* inverter between the stages, so that their shifts add: P:N 3:1 for equal delays
+Xp1i x1b x1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
+Xn1i x1b x1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+* wire load: short local net
+C1bw x1b vss 2f
+* stage 2, the same as stage 1 on x1b
+Xp2m x2 x1b vdd vdd sky130_fd_pr__pfet_01v8 w=3.25 l=0.15
+Xn2m x2 x1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xp2s x2 x1b p2c vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
+Xp2c p2c vc vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
+Xn2s x2 x1b n2c vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15
+Xn2c n2c vc vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15
+* wire load: short local net
+C2w x2 vss 2f
+
+*** output drivers: out = in through two inversions after x3 (a1, final), outb through three
+*** (b0, b1, final); P:N 3:1 (b0 2.75:1, which evens out and outb's duties at tt) so that each
+*** stage keeps the duty; a weak cross-coupled pair between a1 and b1 pulls b0's delay in
+* buffer: restores x2's slow edges
+Xp3 x3 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15
+Xn3 x3 x2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
+* wire load: short local net
+C3w x3 vss 2f
+* branch b's extra inversion, small: it drives only b1's gate
+Xpb0 b0 x3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.15
+Xnb0 b0 x3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+* level 1: fan-out about 3 into the finals
+Xpa1 a1 x3 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
+Xna1 a1 x3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+Xpb1 b1 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
+Xnb1 b1 b0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+* weak cross-coupled pair on a1, b1 (a fifth of level 1's drive)
+Xpx1a b1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+Xnx1a b1 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xpx1b a1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+Xnx1b a1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* wire loads: short local nets
+Cb0w b0 vss 2f
+Ca1w a1 vss 2f
+Cb1w b1 vss 2f
+* final drivers: 110 fF in about 90 ps (10-90 %) at tt
+Xpoa out a1 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15
+Xnoa out a1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
+Xpob outb b1 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15
+Xnob outb b1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
+* wire load: the output's run to the pad drivers
+Cow out vss 10f
+* wire load: the same for outb
+Cobw outb vss 10f
+
+*** averaging filters: 50 k and 200 fF, tau 10 ns: 20 mV ripple at 2.4 GHz, pole well above the loop
+* 50 k in high-po poly (about 1 k per um at 0.35 um)
+Xrfa out oa vss sky130_fd_pr__res_high_po_0p35 l=50
+* 200 fF MIM, 10 x 10 um
+Xcfa oa vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* the same for outb
+Xrfb outb ob vss sky130_fd_pr__res_high_po_0p35 l=50
+* 200 fF MIM
+Xcfb ob vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+*** control inverters for chop and the trim bits
+* minimum inverters: they drive only switch gates
+Xpch chopb chop vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+Xnch chopb chop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xpt0 t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+Xnt0 t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xpt1 t1b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+Xnt1 t1b t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xpt2 t2b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+Xnt2 t2b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xpt3 t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+Xnt3 t3b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xpt4 t4b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+Xnt4 t4b t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xpt5 t5b t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+Xnt5 t5b t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+
+*** gm-C integrator: five-transistor OTA, halves A (Xm1, Xm3, drain da) and B (Xm2, Xm4, db)
+*** chop = 0: g1 = ob, g2 = oa; da is the mirror's diode, db drives vc: vc integrates ob - oa
+*** chop = 1: g1 = oa, g2 = ob; db is the diode, da drives vc: the same sign, offsets flipped
+* input chopper, minimum transmission gates: they pass near-DC voltages into gates
+Xnc1 g1 chopb ob vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xpc1 g1 chop ob vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+Xnc2 g2 chopb oa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xpc2 g2 chop oa vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+Xnc3 g1 chop oa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xpc3 g1 chopb oa vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+Xnc4 g2 chop ob vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xpc4 g2 chopb ob vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* input pair, gm about 40 uS at 10 uA: l=2 for a linear range well past the 20 mV ripple
+Xm1 da g1 tl vss sky130_fd_pr__nfet_01v8 w=2 l=2
+Xm2 db g2 tl vss sky130_fd_pr__nfet_01v8 w=2 l=2
+* tail, 20 uA from nb
+Xmt tl nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1
+* mirror devices, 12.5 uA each (10 of the pair, 2.5 of the trim DAC); l=2 for output resistance
+Xm3 da gm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2
+Xm4 db gm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2
+* output chopper: transmission gates that close the diode (to gm) and the output (to vc);
+* w=1: they carry 12.5 uA with a few mV of drop
+Xnd1 gm chopb da vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xpd1 gm chop da vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xno1 vc chopb db vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xpo1 vc chop db vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xnd2 gm chop db vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xpd2 gm chopb db vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xno2 vc chop da vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xpo2 vc chopb da vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+* integrating capacitor, 3 pF MIM (39 x 39 um): loop tau about 35 ns at tt, 15 ns at ss
+Xci vc vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+
+*** trim DAC: cell k (weight 2^k LSB, LSB = 78 nA) sinks from da when t_k = 1, else from db;
+*** one fixed LSB always sinks from db, so the two halves differ by (2 code - 64) LSB: zero
+*** at 100000. At chop = 0, current sunk from da (the diode side) is mirrored into vc; the
+*** loop cancels it with oa above ob, so a higher code raises out's settled duty; +/-5 uA
+* unit sources: the reference's unit (w=1 l=4), repeated 2^k times, so that narrow-width effects
+* do not bend the binary weights (a w=0.5 .. 16 ladder missed by 25 %)
+Xs5 s5 tr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32
+Xs4 s4 tr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=16 mult=16
+Xs3 s3 tr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 mult=8
+Xs2 s2 tr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 mult=4
+Xs1 s1 tr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 mult=2
+Xs0 s0 tr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
+Xsf sf tr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
+* steering switches, minimum size (they carry 78 nA to 2.5 uA)
+Xw5a da t5 s5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xw5b db t5b s5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xw4a da t4 s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xw4b db t4b s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xw3a da t3 s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xw3b db t3b s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xw2a da t2 s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xw2b db t2b s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xw1a da t1 s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xw1b db t1b s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xw0a da t0 s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xw0b db t0b s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* fixed LSB's switch, always on: matches the others' drop
+Xwfb db vdd sf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+
+*** comparator: oa against ob, two stages, 10 uA; cmp = 1 when oa > ob
+* input pair, l=1 for a few mV of offset
+Xq1 c0 oa tq vss sky130_fd_pr__nfet_01v8 w=2 l=1
+Xq2 c1 ob tq vss sky130_fd_pr__nfet_01v8 w=2 l=1
+* tail, 5 uA
+Xqt tq nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+* mirror load, 2.5 uA a side
+Xq3 c0 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
+Xq4 c1 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
+* second stage: twice the load's size against a 5 uA sink, so no systematic offset
+Xq5 c2 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+Xq6 c2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+* output inverter to CMOS levels for the logic
+Xq7 cmp c2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xq8 cmp c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends dcc
