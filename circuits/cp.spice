@@ -1,0 +1,159 @@
+* cp: current-steering charge pump with a unity-gain replica buffer on the dump node.
+*   vdd vss   supply
+*   up upb    from the pfd: up = 1 steers the source current into vcp (else into the dump node)
+*   dn dnb    from the pfd: dn = 1 steers the sink current out of vcp (else out of the dump node)
+*   cal       1 = both currents into the dump node, and the buffer drives vcp from a vdd/2 tap
+*             through a wide pass gate inside its loop (forcing impedance under 100 ohm, DR-3); 0 = run
+*   ib        20 uA that the bias sinks: drain and gate of the diode-connected PMOS MP0 here
+*   icp1 icp0 pump current: 00 140 uA, 01 190 uA, 10 240 uA, 11 290 uA (10 uA units:
+*             14 always, 5 with icp0, 10 with icp1)
+*   vcp       output into the loop filter
+* Units: PMOS W = 10, L = 1 carries 10 uA (about 1 uA a square: Vdsat near 0.13 V); MP0 is two
+* units. Every source leg is a mirror unit under a cascode (wide-swing, gate vpc; L = 0.5). The sink's
+* reference is a source leg of two units run into a wide-swing NMOS cascode mirror (NMOS unit
+* W = 4, L = 1, 10 uA), so the sink copies the source leg as the source legs see it: up and dn
+* match over vcp 0.4-1.3 V. Code groups switch their cascode gates (off = gate to the rail).
+.subckt cp vdd vss up upb dn dnb cal ib icp0 icp1 vcp
+
+* ---------------- control ----------------
+Xi0p icp0b icp0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 $ icp0b, static: minimum
+Xi0n icp0b icp0 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 $ icp0b, static: minimum
+Xi1p icp1b icp1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 $ icp1b, static: minimum
+Xi1n icp1b icp1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 $ icp1b, static: minimum
+Xicp calb cal vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 $ calb: drives four gate inputs
+Xicn calb cal vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 $ calb
+
+* switch drivers, one gate each so the four paths match:
+*   gpv = NAND(up, calb)  PMOS source switch into vcp, on (low) when up and not cal
+*   gpd = NOR(upb, cal)   PMOS source switch into dump, on (low) when upb or cal
+*   gkv = NOR(dnb, cal)   NMOS sink switch from vcp, on (high) when dn and not cal
+*   gkd = NAND(dn, calb)  NMOS sink switch from dump, on (high) when dnb or cal
+* NAND: PMOS 2 / NMOS 2 in series; NOR: PMOS 4 in series / NMOS 1: about 40 ps into a switch gate
+Xa1 gpv up vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 $ NAND pull-up
+Xa2 gpv calb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 $ NAND pull-up
+Xa3 gpv up a3 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 $ NAND pull-down, two in series
+Xa4 a3 calb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 $ NAND pull-down, two in series
+Xb1 b1 upb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 $ NOR pull-up, two in series
+Xb2 gpd cal b1 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 $ NOR pull-up, two in series
+Xb3 gpd upb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 $ NOR pull-down
+Xb4 gpd cal vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 $ NOR pull-down
+Xc1 c1 dnb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 $ NOR pull-up, two in series
+Xc2 gkv cal c1 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 $ NOR pull-up, two in series
+Xc3 gkv dnb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 $ NOR pull-down
+Xc4 gkv cal vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 $ NOR pull-down
+Xd1 gkd dn vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 $ NAND pull-up
+Xd2 gkd calb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 $ NAND pull-up
+Xd3 gkd dn d3 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 $ NAND pull-down, two in series
+Xd4 d3 calb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 $ NAND pull-down, two in series
+
+* ---------------- references ----------------
+* MP0: the ib diode, two PMOS units (20 uA)
+* MP0 is 6 % narrower than two units: its Vsd (1.2 V) exceeds the legs' (0.2 V), and this trims
+* Icp to 190 uA at tt
+XMP0 ib ib vdd vdd sky130_fd_pr__pfet_01v8 W=9.42 L=1 m=2 $ the 20 uA input
+* vpc: a PMOS diode at 10 uA, W/L about 1/4.5 of a unit, so the cascode leaves each mirror unit
+* about 0.15 V of Vsd (saturated, yet headroom for vcp = 1.3 V at 1.71 V)
+XPB1 vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 W=2.2 L=1 $ wide-swing cascode bias diode
+XPB2 vpc nb0 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 $ one NMOS unit: 10 uA for the vpc diode
+* nb0: a plain (uncascoded) NMOS copy of ib for XPB2. Taking XPB2's gate from nr instead would
+* close a loop (nr needs vpc, vpc needs nr) with a stable zero-current state
+XPB4 nb0 ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 $ one PMOS unit: 10 uA
+XNB4 nb0 nb0 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 $ one NMOS unit, diode
+* the sink's reference: a source leg of two units, always on, into the NMOS wide-swing mirror
+XPR1 pr1 ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=2 $ two mirror units, 20 uA
+XPR2 nr vpc pr1 vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=2 $ two cascode units
+XNR2 nr vnc nr1 vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=2 $ NMOS cascode, two units
+XNR1 nr1 nr vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=2 $ NMOS mirror reference, gate at nr
+* vnc: an NMOS diode at 10 uA, W/L about 1/6 of a unit, so the sink mirror units keep about 0.2 V
+XPB3 vnc ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 $ one PMOS unit: 10 uA for the vnc diode
+XNB3 vnc vnc vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=1 $ wide-swing cascode bias diode
+
+* ---------------- code switches on the cascode gates ----------------
+* group B (icp0, 5 units) and group C (icp1, 10 units): on = vpc/vnc, off = rail
+XgBp1 vpcb icp0b vpc vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 $ pass vpc when icp0 = 1
+XgBn1 vpcb icp0 vpc vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 $ pass vpc when icp0 = 1
+XgBp2 vpcb icp0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 $ vpcb to vdd: group B off
+XgBn3 vncb icp0 vnc vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 $ pass vnc when icp0 = 1
+XgBp3 vncb icp0b vnc vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 $ pass vnc when icp0 = 1
+XgBn4 vncb icp0b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 $ vncb to vss: group B off
+XgCp1 vpcc icp1b vpc vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 $ pass vpc when icp1 = 1
+XgCn1 vpcc icp1 vpc vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 $ pass vpc when icp1 = 1
+XgCp2 vpcc icp1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 $ vpcc to vdd: group C off
+XgCn3 vncc icp1 vnc vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 $ pass vnc when icp1 = 1
+XgCp3 vncc icp1b vnc vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 $ pass vnc when icp1 = 1
+XgCn4 vncc icp1b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 $ vncc to vss: group C off
+
+* ---------------- source: 14 + 5 + 10 units into node ps ----------------
+* cascodes at L = 0.5 (half a mirror unit's Vdsat): the source stays saturated at vcp = 1.3 V
+* with vdd = 1.71 V
+XSA1 sa ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=14 $ group A mirror: 140 uA
+XSA2 ps vpc sa vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=14 $ group A cascode
+XSB1 sb ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=5 $ group B mirror: 50 uA
+XSB2 ps vpcb sb vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=5 $ group B cascode, gate switched
+XSC1 sc ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=10 $ group C mirror: 100 uA
+XSC2 ps vpcc sc vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=10 $ group C cascode, gate switched
+* ---------------- sink: 14 + 5 + 10 units from node ns ----------------
+XKA1 ka nr vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=14 $ group A mirror: 140 uA
+XKA2 ns vnc ka vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=14 $ group A cascode
+XKB1 kb nr vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=5 $ group B mirror: 50 uA
+XKB2 ns vncb kb vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=5 $ group B cascode, gate switched
+XKC1 kc nr vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=10 $ group C mirror: 100 uA
+XKC2 ns vncc kc vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=10 $ group C cascode, gate switched
+
+* ---------------- steering switches ----------------
+* PMOS W = 8: about 30 mV at 290 uA fully on; NMOS W = 4 likewise
+XWU1 vcp gpv ps vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 $ source into vcp
+XWU2 dump gpd ps vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 $ source into dump
+XWD1 vcp gkv ns vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 $ sink from vcp
+XWD2 dump gkd ns vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 $ sink from dump
+
+* ---------------- replica buffer: two-stage op-amp follower, output dump ----------------
+* input: vcp (run) or the vdd/2 tap (cal), through pass gates into the op-amp's + input
+XmA1 inp calb vcp vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 $ + input from vcp when cal = 0
+XmA2 inp cal vcp vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 $ + input from vcp when cal = 0
+XmB1 inp cal tap vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 $ + input from the tap when cal = 1
+XmB2 inp calb tap vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 $ + input from the tap when cal = 1
+* - input: the buffer's output (run), or vcp past the cal pass gate (cal), so that the pass gate
+* sits inside the loop and the forcing impedance at vcp stays well under its own resistance
+XmC1 inm calb dump vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 $ - input from dump when cal = 0
+XmC2 inm cal dump vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 $ - input from dump when cal = 0
+XmD1 inm cal vcp vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 $ - input from vcp when cal = 1
+XmD2 inm calb vcp vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 $ - input from vcp when cal = 1
+* vdd/2 tap: two equal res_high_po halves, 400 k in all (4.5 uA)
+XRT1 vdd tap vss sky130_fd_pr__res_high_po_0p35 l=215 $ upper half, 200 k
+XRT2 tap vss vss sky130_fd_pr__res_high_po_0p35 l=215 $ lower half, 200 k (matched)
+* first stage: NMOS LVT pair (vcp from 0.4 V), PMOS LVT mirror (its 0.65 V Vsg keeps the pair's
+* drains high enough for vcp up to 1.3 V)
+XBT bt nr vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=2 $ tail: two NMOS units, 20 uA
+XBA ba inm bt vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 $ - input: unity-gain feedback
+XBB bo inp bt vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 $ + input (the PMOS second stage inverts)
+XBLA ba ba vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 $ mirror diode, 10 uA
+XBLB bo ba vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 $ mirror output
+* second stage: PMOS LVT common source (20 x the load: 200 uA) into a 20-unit NMOS sink; 200 uA
+* lets the buffer hold the dump node through a long dn at the default 190 uA (at 240 and 290 uA
+* the dump node rises toward vdd during long dn pulses in acquisition, then recovers)
+XBO dump bo vdd vdd sky130_fd_pr__pfet_01v8_lvt W=80 L=1 $ 200 uA, sources the dump current
+XBK dump nr vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=20 $ 200 uA sink: the dump's pull-down
+* dump reservoir: a one-sided pulse of 0.4 ns (the MASH's phase steps) moves dump by under 80 mV,
+* faster than the buffer can follow
+XCD dump vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF
+* Miller compensation with a nulling resistor (about 1/gm of XBO)
+XCC bo cz sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 1.8 pF: unity gain near 15 MHz
+XRZ cz dump vss sky130_fd_pr__res_high_po_0p35 l=1.1 $ about 1.5 k nulling resistor
+
+* ---------------- cal: the buffer drives vcp ----------------
+* the pass gate is inside the buffer's loop (feedback from vcp in cal); its own resistance (a few
+* hundred ohm at vdd/2) with C2 makes a pole near 100 MHz, above the buffer's unity gain
+XTN dump cal vcp vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 $ wide: low resistance at vdd/2
+XTP dump calb vcp vdd sky130_fd_pr__pfet_01v8 W=40 L=0.15 $ wide: low resistance at vdd/2
+
+* wire loads on the cell's own nets (floorplan guess)
+* wire load
+Cw_ps ps vss 20f
+* wire load
+Cw_ns ns vss 20f
+* wire load
+Cw_dump dump vss 30f
+* wire load
+Cw_nr nr vss 20f
+.ends cp

@@ -1,0 +1,149 @@
+* pfd: tri-state phase-frequency detector, static CMOS from transistors (no standard cells).
+*   vdd vss   supply
+*   en        0 = both flops held reset (asynchronous); 1 = run. en is retimed by a flop on ref's
+*             rising edge, so the release takes effect on a ref edge (DR-3)
+*   ref div   reference and divider clocks; the PFD acts on their rising edges
+*   up upb    up and its complement, edge-aligned, for the current-steering pump
+*   dn dnb    dn and its complement
+*   refd divd ref and div through two identical delay lines, about 1.6 ns at tt (DR-7)
+* Each flop is a positive-edge master-slave flop with D = 1 and an asynchronous reset. The reset is
+* AND(up, dn) through a delay, so that both pulses last about 250 ps when ref and div coincide
+* (no dead zone). Helper cells are named pfd_* and used only here.
+
+* --- static gates; sizes: NMOS 0.65 / PMOS 1.3 (the kit's pfet has about half the NMOS drive)
+.subckt pfd_inv vdd vss a y
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 $ twice the NMOS: balanced edges
+XN y a vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 $ small: local logic load only
+.ends pfd_inv
+
+* output driver: up/dn into the pump's switch gates (about 50 fF with wire), edges near 50 ps
+.subckt pfd_invx vdd vss a y
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=5.2 L=0.15 $ 4 x pfd_inv: drives the pump's switches
+XN y a vss vss sky130_fd_pr__nfet_01v8 W=2.6 L=0.15 $ 4 x pfd_inv
+.ends pfd_invx
+
+* pre-driver and the rb driver
+.subckt pfd_inv2 vdd vss a y
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 $ 2 x pfd_inv: drives one pfd_invx
+XN y a vss vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 $ 2 x pfd_inv
+.ends pfd_inv2
+
+* always-on pass gate that matches one inverter's delay in the upb/dnb paths
+.subckt pfd_tg2 vdd vss x y
+XN x vdd y vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 $ 2 x pfd_tg: into one pfd_invx
+XP x vss y vdd sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 $ 2 x pfd_tg
+.ends pfd_tg2
+
+.subckt pfd_nand2 vdd vss a b y
+XPA y a vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 $ as pfd_inv's PMOS
+XPB y b vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 $ as pfd_inv's PMOS
+XNA y a m vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 $ two in series: twice the NMOS width
+XNB m b vss vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 $ two in series: twice the NMOS width
+.ends pfd_nand2
+
+.subckt pfd_nand2x vdd vss a b y
+XPA y a vdd vdd sky130_fd_pr__pfet_01v8 W=5.2 L=0.15 $ 4 x pfd_nand2: drives r into both flops, or s
+XPB y b vdd vdd sky130_fd_pr__pfet_01v8 W=5.2 L=0.15 $ 4 x pfd_nand2
+XNA y a m vss sky130_fd_pr__nfet_01v8 W=5.2 L=0.15 $ 4 x pfd_nand2
+XNB m b vss vss sky130_fd_pr__nfet_01v8 W=5.2 L=0.15 $ 4 x pfd_nand2
+.ends pfd_nand2x
+
+.subckt pfd_nand3x vdd vss a b c y
+XPA y a vdd vdd sky130_fd_pr__pfet_01v8 W=5.2 L=0.15 $ as pfd_nand2x: drives r into both flops
+XPB y b vdd vdd sky130_fd_pr__pfet_01v8 W=5.2 L=0.15 $ as pfd_nand2x
+XPC y c vdd vdd sky130_fd_pr__pfet_01v8 W=5.2 L=0.15 $ as pfd_nand2x
+XNA y a m1 vss sky130_fd_pr__nfet_01v8 W=7.8 L=0.15 $ three in series: 1.5 x pfd_nand2x
+XNB m1 b m2 vss sky130_fd_pr__nfet_01v8 W=7.8 L=0.15 $ three in series
+XNC m2 c vss vss sky130_fd_pr__nfet_01v8 W=7.8 L=0.15 $ three in series
+.ends pfd_nand3x
+
+.subckt pfd_nor2 vdd vss a b y
+* the flop's output gate: it drives q's load (about 30 fF), so it is the strongest gate
+XPA m a vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 $ two in series, fast q rise
+XPB y b m vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 $ two in series, fast q rise
+XNA y a vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 $ fast q fall on reset
+XNB y b vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 $ fast q fall on reset
+.ends pfd_nor2
+
+* transmission gate, on when c = 1 (cb = 0)
+.subckt pfd_tg vdd vss x y c cb
+XN x c y vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 $ minimum-ish: drives one gate input
+XP x cb y vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 $ passes the high level
+.ends pfd_tg
+
+* positive-edge master-slave flop with asynchronous reset r (rb its complement)
+*   master: transparent while clk = 0; stores ab = not(d); r forces ab = 1 (content 0)
+*   slave: transparent while clk = 1; q = NOR(s, r) with s = ab
+.subckt pfd_dff vdd vss d clk r rb q
+Xi1 vdd vss clk clkb pfd_inv $ minimum: internal node
+Xt1 vdd vss d a clkb clk pfd_tg $ minimum: internal node
+Xn1 vdd vss a rb ab pfd_nand2x $ 4x: clears the master fast and drives s through Xt3
+Xi2 vdd vss ab af pfd_inv $ minimum: internal node
+Xt2 vdd vss af a clk clkb pfd_tg $ minimum: internal node
+Xt3 vdd vss ab s clk clkb pfd_tg $ minimum: internal node
+Xo1 vdd vss s r q pfd_nor2 $ the strong output gate (6 um series PMOS)
+Xi3 vdd vss q sf pfd_inv $ minimum: internal node
+Xt4 vdd vss sf s clkb clk pfd_tg $ minimum: internal node
+.ends pfd_dff
+
+* refd/divd line stage: long-channel inverter (slow at small power) with a MIM load
+.subckt pfd_slow vdd vss a y
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=1 $ long channel: slow at little charge
+XN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 $ long channel: slow at little charge
+XC y vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1 $ about 2 fF more: 1.5 ns over the line at tt
+.ends pfd_slow
+
+* matched delay line, about 1.6 ns at tt and 1.1 ns at ff: three slow stages, then one pfd_inv to square
+* the edges (the line inverts three times and the output once: refd follows ref)
+.subckt pfd_line vdd vss a y
+Xs1 vdd vss a l1 pfd_slow $ three slow stages: about 0.5 ns each at tt
+Xs2 vdd vss l1 l2 pfd_slow $ slow stage
+Xs3 vdd vss l2 l4 pfd_slow $ slow stage
+Xb1 vdd vss l4 y pfd_inv $ squares the edge for the lock detector's flop
+.ends pfd_line
+
+.subckt pfd vdd vss en ref div up upb dn dnb refd divd
+* --- enable retimed on ref's rising edge; cleared at once when en = 0
+Xei vdd vss en enb pfd_inv $ minimum: en is slow
+Xee vdd vss en ref enb en ens pfd_dff $ the same flop as up/dn: loads ref as div is loaded
+* --- the two flops, D = 1
+Xfu vdd vss vdd ref r rb qu pfd_dff $ up flop
+Xfd vdd vss vdd div r rb qd pfd_dff $ dn flop, identical to the up flop
+* --- reset: AND(qu, qd), or en not yet released
+Xra vdd vss qu qd rn pfd_nand2x $ 4x: the reset's assertion path is the overlap
+* Xda, Xdb: two stages of reset delay, which set the up/dn overlap near 250 ps at tt.
+* r rises as soon as rna falls, but falls only once rna has been high through four stages
+* (about 100 ps): the reset pulse then outlasts the clearing of both masters
+Xda vdd vss rn rd1 pfd_inv $ delay stage, minimum
+Xdb vdd vss rd1 rna pfd_inv2 $ 2x: drives the 4x NAND3 and the stretch chain
+Xs1 vdd vss rna rs1 pfd_inv $ stretch chain, minimum: only its delay matters
+Xs2 vdd vss rs1 rs2 pfd_inv $ stretch chain
+Xs3 vdd vss rs2 rs3 pfd_inv $ stretch chain
+Xs4 vdd vss rs3 rs4 pfd_inv $ stretch chain
+Xrs vdd vss rna rs4 ens r pfd_nand3x $ 4x: r drives both slaves' NOR and rb
+Xrb vdd vss r rb pfd_inv2 $ 2x: rb drives both masters' 4x NAND
+* --- outputs: up = two inverters from qu; upb = a pass gate (always on) and one inverter, so
+*     both edges leave together; a weak cross-coupled pair aligns the crossings
+Xu1 vdd vss qu qub pfd_inv2 $ pre-driver, 2x
+Xu2 vdd vss qub up pfd_invx $ output, 4x
+Xu3 vdd vss qu qut pfd_tg2 $ matches Xu1's delay
+Xu4 vdd vss qut upb pfd_invx $ output, 4x
+Xu5 vdd vss up upb pfd_inv $ weak (1x against 4x): aligns crossings only
+Xu6 vdd vss upb up pfd_inv $ weak, as Xu5
+Xv1 vdd vss qd qdb pfd_inv2 $ as Xu1
+Xv2 vdd vss qdb dn pfd_invx $ as Xu2
+Xv3 vdd vss qd qdt pfd_tg2 $ as Xu3
+Xv4 vdd vss qdt dnb pfd_invx $ as Xu4
+Xv5 vdd vss dn dnb pfd_inv $ as Xu5
+Xv6 vdd vss dnb dn pfd_inv $ as Xu6
+* --- lock-detector copies: identical lines, so refd and divd match (DR-7)
+Xlr vdd vss ref refd pfd_line $ refd line
+Xld vdd vss div divd pfd_line $ divd line, identical
+* wire loads on the cell's own nets (floorplan guess)
+* wire load
+Cw_r r vss 10f
+* wire load
+Cw_qu qu vss 10f
+* wire load
+Cw_qd qd vss 10f
+.ends pfd
