@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """lavssc bench script: the command benches `blocks` and `loop` of signoff/lavssc.toml.
 
-    python3 benches/bench.py blocks     VCO bands, divider, bias, cal hold at $SIGNOFF_CORNER
+    python3 benches/bench.py blocks     VCO bands, divider, bias, cal hold, band drift at $SIGNOFF_CORNER
     python3 benches/bench.py loop       re-measures the VCO, then the whole transistor loop
     python3 benches/bench.py part NAME  one part alone, while designing (benches/dev.sh)
 
@@ -14,7 +14,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from spice import BenchError, Ctx, fail  # noqa: E402
 
-BLOCKS = ["vco", "div", "bias", "cal"]
+BLOCKS = ["vco", "div", "bias", "cal", "drift"]
 LOOP = ["vco", "loop"]
 
 

@@ -40,8 +40,9 @@ class Ctx:
         except KeyError as e:
             fail(f"{e.args[0]} is not set: run the bench through signoff, or benches/dev.sh")
         self.process = env.get("SIGNOFF_PROCESS", "")
-        # ngspice runs in parallel, one thread each; LAVSSC_JOBS bounds how many at once.
-        self.jobs = max(1, int(env.get("LAVSSC_JOBS", "4")))
+        # ngspice runs in parallel, one thread each; LAVSSC_JOBS bounds how many at once (default 2:
+        # signoff runs both benches at three corners side by side).
+        self.jobs = max(1, int(env.get("LAVSSC_JOBS", "2")))
         self.root = ROOT
 
     def path(self, *parts):

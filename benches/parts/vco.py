@@ -68,9 +68,9 @@ Ikick 0 outp pulse(0 100u 0 10p 10p 100p 1)
 """
 
 
-def _hold_ends():
+def _hold_ends(levels=VCTRL):
     ends, t = [], 0.0
-    for k in range(len(VCTRL)):
+    for k in range(len(levels)):
         t += T_FIRST if k == 0 else T_HOLD
         ends.append(t)
     return ends
@@ -81,14 +81,19 @@ def _step(period_hint):
     return period_hint / 50
 
 
-def band_deck(band):
-    ends = _hold_ends()
-    pts, t0 = [f"0 {VCTRL[0]}"], 0.0
-    for k in range(1, len(VCTRL)):
+def band_deck(band, temp=None, levels=VCTRL, name=None):
+    """One band's tuning sweep.  The defaults are the VCO part's own deck; the drift part passes
+    temp (a `.temp` line after the corner's header, which ngspice 45 takes over the header's: a
+    later `.options temp=` is not taken), its own vctrl levels and a deck name."""
+    ends = _hold_ends(levels)
+    pts, t0 = [f"0 {levels[0]}"], 0.0
+    for k in range(1, len(levels)):
         t = ends[k - 1]
-        pts.append(f"{t:.4e} {VCTRL[k - 1]}")
-        pts.append(f"{t + T_EDGE:.4e} {VCTRL[k]}")
+        pts.append(f"{t:.4e} {levels[k - 1]}")
+        pts.append(f"{t + T_EDGE:.4e} {levels[k]}")
     src = "Vc vctrl 0 pwl(" + " ".join(pts) + ")"
+    if temp is not None:
+        src += f"\n* die temperature for this deck, over the corner header's\n.temp {temp:g}"
     dt = _step(1 / 2.7e9)
     meas = []
     for k, te in enumerate(ends):
@@ -103,7 +108,7 @@ let vd = v(outp) - v(outn)
 {chr(10).join(meas)}
 .endc
 """
-    return (f"vco_b{band}", body, [f"f_b{band}_{k}" for k in range(len(VCTRL))], [COIL])
+    return (name or f"vco_b{band}", body, [f"f_b{band}_{k}" for k in range(len(levels))], [COIL])
 
 
 def mid_deck(vdd):
