@@ -23,3 +23,12 @@ $(RTL_BUILD)/mash11.vvp: $(RTL_ROOT)/rtl/mash11.sv
 
 rtl-clean:
 	rm -f $(RTL_VVP)
+
+# The MASH at the nominal fraction (spread off as this step runs it): where the ratio leaves 24.
+.PHONY: tb-mash
+tb-mash: $(RTL_BUILD)/mash11_nominal_tb.vvp
+	vvp -n $<
+
+$(RTL_BUILD)/mash11_nominal_tb.vvp: $(RTL_ROOT)/tb/mash11_nominal_tb.sv $(RTL_ROOT)/rtl/mash11.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVFLAGS) -s mash11_nominal_tb -o $@ $^

@@ -66,8 +66,10 @@ T_SETTLE = 2.0e-6        # run after the first comparison, s: the twin loop's er
 PRESET_TOL_HZ = 1.0e6    # the VCO in the loop within this of 2.400 GHz at the preset
 PRESET_TRIES = 3         # first runs at most (a count, not a time)
 STEPS_PER_VCO = 50       # largest time step: a VCO period over this
-T_PRE = 60e-9            # first run (PFD off), s
-T_PICK = 30e-9           # the first comparison uses the first div edge after this
+T_PRE = 90e-9            # first run (PFD off), s: at ss_125C_1v71 the tank and divider give
+                         # their first div edge only at about 22 ns (60 ns with a pick at 30 ns
+                         # left two edges to judge: docs/failures/loop-ss-start-window.md)
+T_PICK = 50e-9           # the first comparison uses the first div edge after this
 P_DELAY = 100e-12        # MASH clock-to-output (d_cosim delay), s
 MASH_RELEASE = 1e-9      # MASH reset released at this time, s
 LOCK_BOUND_PS = 50.0
@@ -223,8 +225,10 @@ def body(ctx, behav, vparams, band, vctrl0, ref_td, t_en, t_stop, tstep, datafil
     vdd = ctx.vdd
     L = ["* the loop, from preset codes (benches/parts/loop.py)",
          "* KLU: the sparse solver for a deck this size (ngspice's default solver took 1.7 times as",
-         "* long on 20 ns of this deck at tt); .noise is never run here",
-         ".option method=trap klu"]
+         "* long on 20 ns of this deck at tt); .noise is never run here. Gear (order 2), not trap:",
+         "* with trap the time step collapsed at 604 ns (tt) and 88 ns (ss) and the kit's varactor",
+         "* model overflowed (docs/failures/loop-trap-varactor-overflow.md); the step stays 50 a cycle",
+         ".option method=gear klu"]
     L += [f"* circuits/pll.spice; twins: {', '.join(sorted(behav)) or 'none'}",
           pll_text(ctx, behav, vparams)]
     T = 1 / F_REF

@@ -1,0 +1,21 @@
+# loop: trap integration collapsed on the varactor model
+
+**What failed.** The whole transistor loop's settling run stopped with "Timestep too small" and a
+run of "out of range for cosh" errors: at tt at 604 ns (trouble with node xpll.xpfd.enb, the
+errors in the fixed MOS capacitor xpll.xvco.xfmp), and at ss at 88 ns (trouble with node
+xpll.xvco.xvnb.p2, the varactor's internal node). Nothing after that point was simulated, so the
+loop bench printed no figure and exited with an error at both corners.
+
+**Runs.** CI run on a clean clone of commit 'Divider cells and MMD, behavioural twins, MASH through
+d_cosim, the whole-loop bench, band drift part' (loop bench at tt_025C_1v80), and a design run of
+the loop part at ss_125C_1v71 (/work/dev/lead/loop_ss). The ss deck was then rerun to 150 ns with
+three settings: trap with xmu = 0.3 stopped at 2.9 ns, trap with reltol = 1e-4 earlier still, and
+gear (order 2) passed 122 ns and more without an error.
+
+**Cause.** The kit's accumulation varactor (sky130_fd_pr__cap_var_lvt) is a charge source,
+q = f(log(cosh(v / 0.125 V))), on an internal node p2 whose only other element is a nonlinear
+resistor. When a trapezoidal step rings on such a node, a Newton guess of hundreds of volts puts
+the cosh out of range, and the step is cut until it collapses.
+
+**Fix.** The loop deck integrates with gear (order 2), with the same largest step of 50 a VCO
+cycle; the VCO and divider benches keep trap, where their shorter runs have not met it.
