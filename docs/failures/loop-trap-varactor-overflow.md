@@ -19,3 +19,9 @@ the cosh out of range, and the step is cut until it collapses.
 
 **Fix.** The loop deck integrates with gear (order 2), with the same largest step of 50 a VCO
 cycle; the VCO and divider benches keep trap, where their shorter runs have not met it.
+
+**Side effect seen.** Gear's numerical damping moves the simulated tank: in CI run 2 (commit
+5c683a3) the first run at tt found the VCO at 2.4018 GHz with vctrl 0.7665 V, where trap had given
+2.4085 GHz (CI run 1), so the preset moved to 0.7484 V instead of 0.6831 V. The first run measures
+the VCO in the loop with the loop's own integration, so the preset follows; the VCO bench's band
+figures stay on trap.
