@@ -4,7 +4,11 @@ One line for each finding of the design review of the plan (DR-1 to DR-10 in the
 of the plan): the test or run that covers it, and its state. "Here" means the first step, the whole
 loop on transistors at the typical corner, with the blocks and loop benches. "Logic and model"
 means the next step of the specification (sequencer, band search, lock detector, registers, MASH
-with spread, trim logic, and the model around them).
+with spread, trim logic, and the model around them). Where a line says "at every corner", the
+figures come from CI run 1 (clean clone of commit a608c19) at tt and ss and, for ff, from that run's
+VCO part and from the block's own design runs at ff (the blocks bench at ff had not ended when that
+run was stopped; the bench run-time record says why); each block's figures at each corner are in
+the README's table of results.
 
 | finding | test or run that covers it | state |
 |---|---|---|
