@@ -25,3 +25,15 @@ cycle; the VCO and divider benches keep trap, where their shorter runs have not 
 2.4085 GHz (CI run 1), so the preset moved to 0.7484 V instead of 0.6831 V. The first run measures
 the VCO in the loop with the loop's own integration, so the preset follows; the VCO bench's band
 figures stay on trap.
+
+**Still open.** Gear is not enough. In CI run 2 (clean clone of commit 5c683a3) the ss settling
+run, from the preset moved to 0.7738 V, stopped at 42.9 ns with the same cosh overflow in the
+fixed MOS capacitor xpll.xvco.xfmp and the time step collapsed at the varactor group's internal
+node xpll.xvco.xvpa.cg_int1, shortly after the PFD and pump were released. The VCO bench, with the
+same devices, has run every band for about 0.8 us at every corner without it. What the loop adds
+is the pump's switching on vctrl through R3 into the varactors' n-wells and the divider's and
+buffer's loads on the tank. Next steps, in order: run the failing window with the varactor groups'
+gate resistors and the n-well node given a small fixed capacitance to vss (so no node of the kit's
+charge model is left with only nonlinear elements), and with the fixed MOS capacitors replaced by
+their MIM equivalent, to find which device's model runs away; then fix the circuit, not the
+integration.
