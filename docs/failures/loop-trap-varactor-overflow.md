@@ -37,3 +37,10 @@ gate resistors and the n-well node given a small fixed capacitance to vss (so no
 charge model is left with only nonlinear elements), and with the fixed MOS capacitors replaced by
 their MIM equivalent, to find which device's model runs away; then fix the circuit, not the
 integration.
+
+**What was tried after CI run 2.** The failing ss deck of CI run 2 rerun to 60 ns in scratch
+copies (/work/dev/lead/diag): with the fixed MOS capacitors replaced by ideal 1.45 pF capacitors,
+with reltol 3e-3 and abstol 1e-10, and with the same netlist and settings but without ngspice's
+hsa compatibility mode: all three passed 60 ns without an error, where the original stopped at
+42.9 ns. The collapse follows small numerical differences, so none of these is shown to be the
+fix; a full-length run of each is the next step.
