@@ -61,16 +61,19 @@ Verilog, the SKY130 kit under PDK_ROOT, GNU make and Python 3 with numpy, scipy 
 
 ## Commands
 
-    make run     # locks the whole transistor loop at tt_025C_1v80 and writes its plots to docs/plots
+    make run     # runs the whole transistor loop at tt_025C_1v80 and writes its plots to docs/plots
     make test    # signoff run, whole, on every configuration in signoff/, then prints signoff/pending
 
-`make` alone builds what the benches use (the MASH compiled for d_cosim). CI runs `bash .ci/run`,
-which installs what the project uses and calls `make test`.
+`make` alone builds what the benches use (the MASH compiled for d_cosim); `make tb-mash` runs the
+MASH alone at its nominal fraction in Icarus. `make run`'s settling run takes 70 to 90 minutes
+and has not yet run to its end (signoff/pending). CI runs `bash .ci/run`, which installs what the
+project uses and calls `make test`.
 
 ## Layout of the repository
 
 circuits/ the nine leaf cells (bias, pfd, cp, lpf, vco, cml23, cml2cmos, tspc23, dcc), the coil
 model and the levels above (mmd, pll); behav/ the behavioural twins of vco, mmd and pfd+cp;
-rtl/ the MASH; benches/ the bench script (parts: vco, div, bias, cal, drift, loop); signoff/
-the configuration, the locked limits and the pending list; docs/ the review table, run times,
-design failures and plots.
+rtl/ the MASH and tb/ its Icarus bench; mk/ the make rules of the logic; benches/ the bench script
+(parts: vco, div, bias, cal, drift, loop); signoff/ the configuration, the locked limits and the
+pending list; docs/ the review table, run times, logic rules, design failures and plots; doc/ the
+cases of the second review of the plan.
