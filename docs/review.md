@@ -5,10 +5,8 @@ of the plan): the test or run that covers it, and its state. "Here" means the fi
 loop on transistors at the typical corner, with the blocks and loop benches. "Logic and model"
 means the next step of the specification (sequencer, band search, lock detector, registers, MASH
 with spread, trim logic, and the model around them). Where a line says "at every corner", the
-figures come from CI run 1 (clean clone of commit a608c19) at tt and ss and, for ff, from that run's
-VCO part and from the block's own design runs at ff (the blocks bench at ff had not ended when that
-run was stopped; the bench run-time record says why); each block's figures at each corner are in
-the README's table of results.
+figures come from the blocks bench of CI run 2 (clean clone of commit 5c683a3) at tt, ss and ff,
+as the README's table of results gives them.
 
 | finding | test or run that covers it | state |
 |---|---|---|

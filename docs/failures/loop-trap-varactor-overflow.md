@@ -42,5 +42,5 @@ integration.
 copies (/work/dev/lead/diag): with the fixed MOS capacitors replaced by ideal 1.45 pF capacitors,
 with reltol 3e-3 and abstol 1e-10, and with the same netlist and settings but without ngspice's
 hsa compatibility mode: all three passed 60 ns without an error, where the original stopped at
-42.9 ns. The collapse follows small numerical differences, so none of these is shown to be the
-fix; a full-length run of each is the next step.
+42.9 ns, and all three then ran 300 ns without one. The collapse follows small numerical
+differences, so none of these is shown to be the fix; a full-length run of each is the next step.
