@@ -221,6 +221,23 @@ def mash_vvp(ctx):
     return vvp
 
 
+def ref_pwl(td, period, t_stop):
+    """The reference as one PWL with every edge written out, from td to past t_stop."""
+    pts = ["0 0"]
+    k = 0
+    while True:
+        t0 = td + k * period
+        if t0 > t_stop + period:
+            break
+        for dt, v in ((0.0, "0"), (10e-12, "{vdd/2}"), (20e-12, "{vdd}"),
+                      (period / 2, "{vdd}"), (period / 2 + 20e-12, "0")):
+            pts.append(f"{t0 + dt:.9e} {v}")
+        k += 1
+    if len(pts) == 1:                        # the first run: ref quiet
+        return "Vref ref 0 0"
+    return "Vref ref 0 PWL(" + "\n+ ".join(pts) + ")"
+
+
 def body(ctx, behav, vparams, band, vctrl0, ref_td, t_en, t_stop, tstep, datafile):
     vdd = ctx.vdd
     L = ["* the loop, from preset codes (benches/parts/loop.py)",
@@ -234,9 +251,10 @@ def body(ctx, behav, vparams, band, vctrl0, ref_td, t_en, t_stop, tstep, datafil
     T = 1 / F_REF
     L += ["Vdd vdd 0 {vdd}",
           # ref: 20 ps ramps with a corner at vdd/2, so that a time point falls on the crossing
-          # (the twins' bridges then see it within a fraction of a picosecond)
-          f"Vref ref 0 PWL(0 0 10p {{vdd/2}} 20p {{vdd}} {T / 2:.6e} {{vdd}} {T / 2 + 20e-12:.6e} 0 "
-          f"{T:.6e} 0) r=0 td={ref_td:.6e}",
+          # (the twins' bridges then see it within a fraction of a picosecond); every edge is
+          # written out: a repeated PWL (r=0) put its breakpoints a hair from the time point at
+          # the 60th period and the step collapsed (docs/failures/loop-trap-varactor-overflow.md)
+          ref_pwl(ref_td, T, t_stop),
           f"Ven en 0 PWL(0 0 {t_en:.6e} 0 {t_en + 50e-12:.6e} {{vdd}})",
           "Vcal cal 0 0", "Vpd pd 0 0"]
     for i in range(3):

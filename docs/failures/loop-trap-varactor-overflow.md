@@ -44,3 +44,12 @@ with reltol 3e-3 and abstol 1e-10, and with the same netlist and settings but wi
 hsa compatibility mode: all three passed 60 ns without an error, where the original stopped at
 42.9 ns, and all three then ran 300 ns without one. The collapse follows small numerical
 differences, so none of these is shown to be the fix; a full-length run of each is the next step.
+
+**A likelier trigger, found last.** Three of the four stops fell on an edge of ref: both tt runs
+at the 61st rising edge (603.89 and 603.93 ns, with trap and with gear, from presets 0.6831 and
+0.7484 V), and the ss design run on a falling edge (87.89 ns). ref was one PWL period repeated
+(r=0) with a delay, and ngspice reported a step of 1e-23 s there: a breakpoint of the repeated
+source a hair from the time point, after which the varactor model's overflow follows. The loop
+deck now writes every edge of ref out in one PWL, with no repetition. A run of the CI run 2 tt deck
+with ref as a PULSE was started to show it (/work/dev/lead/pulse) but had reached only 117 ns
+when this note was written; the next full settling run shows whether this was the trigger.
