@@ -25,7 +25,7 @@ the corners. A settling run on the behavioural twins with the real filter takes 
 
 ## CI run 2: clean clone of commit 5c683a3 (gear in the loop deck, blocks time-out 120 minutes), started 23:16
 
-Not ended when this record was written (00:15); what had ended:
+Not ended when this record was written (00:30); what had ended:
 
 | bench | corner | time | what it covered |
 |---|---|---|---|
@@ -33,5 +33,5 @@ Not ended when this record was written (00:15); what had ended:
 | blocks | ss_125C_1v71 | 23 min | complete |
 | blocks | ff_n40C_1v89 | 58 min | complete; the divider's deck of moduli 19, 28, 23 and 24 alone ran about 30 minutes, as in CI run 1 |
 | loop | ss_125C_1v71 | 18 min | VCO part, two first runs of 90 ns (4 min each with gear), then the settling run stopped at 42.9 ns (failure note "loop: trap integration collapsed on the varactor model") |
-| loop | tt_025C_1v80 | 20 min to the settling run | settling run (2.0 us) still going |
-| loop | ff_n40C_1v89 | 22 min to the settling run | settling run (2.0 us) still going |
+| loop | tt_025C_1v80 | 55 min | 20 min to the settling run, then 35 min of gear until it stopped at 603.9 ns (16 to 17 ns of loop time a minute), on the same ref edge as CI run 1 |
+| loop | ff_n40C_1v89 | 22 min to the settling run | settling run (2.0 us) still going at 00:30 |
