@@ -223,7 +223,7 @@ def mash_vvp(ctx):
 
 def ref_pwl(td, period, t_stop):
     """The reference as one PWL with every edge written out, from td to past t_stop."""
-    pts = ["0 0"]
+    pts = ["0 0"] if td > 1e-15 else []    # a point at 0 unless the first edge starts there
     k = 0
     while True:
         t0 = td + k * period
@@ -233,7 +233,7 @@ def ref_pwl(td, period, t_stop):
                       (period / 2, "{vdd}"), (period / 2 + 20e-12, "0")):
             pts.append(f"{t0 + dt:.9e} {v}")
         k += 1
-    if len(pts) == 1:                        # the first run: ref quiet
+    if len(pts) <= 1:                        # the first run: ref quiet
         return "Vref ref 0 0"
     return "Vref ref 0 PWL(" + "\n+ ".join(pts) + ")"
 
@@ -252,8 +252,8 @@ def body(ctx, behav, vparams, band, vctrl0, ref_td, t_en, t_stop, tstep, datafil
     L += ["Vdd vdd 0 {vdd}",
           # ref: 20 ps ramps with a corner at vdd/2, so that a time point falls on the crossing
           # (the twins' bridges then see it within a fraction of a picosecond); every edge is
-          # written out: a repeated PWL (r=0) put its breakpoints a hair from the time point at
-          # the 60th period and the step collapsed (docs/failures/loop-trap-varactor-overflow.md)
+          # written out: a repeated PWL (r=0) is the likelier trigger of the settling runs' step
+          # collapses on ref edges (docs/failures/loop-trap-varactor-overflow.md)
           ref_pwl(ref_td, T, t_stop),
           f"Ven en 0 PWL(0 0 {t_en:.6e} 0 {t_en + 50e-12:.6e} {{vdd}})",
           "Vcal cal 0 0", "Vpd pd 0 0"]
