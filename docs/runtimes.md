@@ -23,9 +23,9 @@ fitted at the corner for the settling run, ten transistor cycles from lock) ther
 the corners. A settling run on the behavioural twins with the real filter takes 1.5 to 4 minutes
 (design runs of the loop part at tt, ss and ff).
 
-## CI run 2: clean clone of commit 5c683a3 (gear in the loop deck, blocks time-out 120 minutes), started 23:16
+## CI run 2: clean clone of commit 5c683a3 (gear in the loop deck, blocks time-out 120 minutes), 23:16 to 00:34
 
-Not ended when this record was written (00:30); what had ended:
+Ended SIGNOFF OPEN (spec check 4111 s); `make test` and .ci/run ended green.
 
 | bench | corner | time | what it covered |
 |---|---|---|---|
@@ -34,4 +34,4 @@ Not ended when this record was written (00:30); what had ended:
 | blocks | ff_n40C_1v89 | 58 min | complete; the divider's deck of moduli 19, 28, 23 and 24 alone ran about 30 minutes, as in CI run 1 |
 | loop | ss_125C_1v71 | 18 min | VCO part, two first runs of 90 ns (4 min each with gear), then the settling run stopped at 42.9 ns (failure note "loop: trap integration collapsed on the varactor model") |
 | loop | tt_025C_1v80 | 55 min | 20 min to the settling run, then 35 min of gear until it stopped at 603.9 ns (16 to 17 ns of loop time a minute), on the same ref edge as CI run 1 |
-| loop | ff_n40C_1v89 | 22 min to the settling run | settling run (2.0 us) still going at 00:30 |
+| loop | ff_n40C_1v89 | 77 min | 22 min to the settling run, then 55 min of gear until it stopped at 604.1 ns, again on the 61st rising edge of ref |

@@ -52,4 +52,6 @@ at the 61st rising edge (603.89 and 603.93 ns, with trap and with gear, from pre
 source a hair from the time point, after which the varactor model's overflow follows. The loop
 deck now writes every edge of ref out in one PWL, with no repetition. A run of the CI run 2 tt deck
 with ref as a PULSE was started to show it (/work/dev/lead/pulse) but had reached only 117 ns
-when this note was written; the next full settling run shows whether this was the trigger.
+when this note was written; the next full settling run shows whether this was the trigger. The ff
+settling run of CI run 2 then stopped at 604.13 ns, also on the 61st rising edge of ref
+(td 4.133 ns + 600 ns): three corners, two integration methods, the same edge.
