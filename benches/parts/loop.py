@@ -358,7 +358,7 @@ def first_run(ctx, behav, vparams, band, vctrl0, tstep, inc, f0):
     if len(tvp) < 10:
         raise BenchError("loop_pre: the VCO has no steady oscillation in the last 20 ns")
     f_pre = (len(tvp) - 1) / (tvp[-1] - tvp[0])     # the VCO at the preset, PFD off
-    return d, t_pick, f_pre, minutes
+    return t_pick, f_pre, minutes
 
 
 def measure(ctx, prev):
@@ -375,7 +375,7 @@ def measure(ctx, prev):
     # 1. first runs: PFD off, ref quiet: the VCO in the loop at the preset, and div's edges
     pre_min = 0.0
     for attempt in range(1, PRESET_TRIES + 1):
-        d, t_pick, f_pre, minutes = first_run(ctx, behav, vparams, band, vctrl0, tstep, inc, f0)
+        t_pick, f_pre, minutes = first_run(ctx, behav, vparams, band, vctrl0, tstep, inc, f0)
         pre_min += minutes
         if abs(f_pre - F_TARGET) <= PRESET_TOL_HZ or attempt == PRESET_TRIES:
             break
