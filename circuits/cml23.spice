@@ -1,4 +1,6 @@
 * cml23: CML 2/3 cell, the first cell of the divider chain, clocked directly by the VCO tank.
+* Junctions (R-2): every MOS gives ad/as from its fingers' diffusions (W x 0.29 um each, drains
+* shared between finger pairs) and pd/ps from their perimeters; without them BSIM4 drops them.
 * Logic: the classic 2/3 prescaler, two flip-flops on the rising edge of clk = clkp - clkn:
 *   F (out):      F' = NOT F AND NOT (mp AND D)      mp = modin AND p
 *   D (modout):   D' = F                             (F one input period late)
@@ -27,11 +29,11 @@
 
 * ---- bias ----
 * ib diode: 2/1 um keeps Vsg near 0.75 V at 20 uA, long for matching to the mirror
-XMPB ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+XMPB ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 1:1 copy of ib into the NMOS reference diode
-XMPM nbd ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+XMPM nbd ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * NMOS reference diode: one 2/0.5 unit at 20 uA, the same unit as the tails
-XMNB nbd nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
+XMNB nbd nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * wire load
 CWnb nbd vss 10f
 
@@ -49,11 +51,11 @@ XRCn ckn vb vss sky130_fd_pr__res_high_po_0p35 l=19.1 $ n side, matched to XRCp
 * vb = Vgs of a replica of half a clock pair's current density + 20 uA x 20 k: the clock pairs'
 * common source (the tail node) then sits near 0.4 V at the clock crossings at every corner
 * 1:1 copy of ib
-XMPV vb ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+XMPV vb ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 20 k (0.35 um res_high_po, 19.1 um): the 0.4 V of tail headroom
 XRV vb vg vss sky130_fd_pr__res_high_po_0p35 l=19.1
 * replica: 1.23 um at 20 uA, the density of an 8 um clock device at 130 uA (10 um at 180 uA)
-XMNV vg vg vss vss sky130_fd_pr__nfet_01v8 w=1.23 l=0.15
+XMNV vg vg vss vss sky130_fd_pr__nfet_01v8 w=1.23 l=0.15 ad=0.3567 as=0.3567 pd=3.04 ps=3.04
 * vb decoupling: 130 fF MIM (8 x 8 um) holds vb against the two clock sides' kick
 XCV vb vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 m=1
 * wire load
@@ -64,28 +66,28 @@ CWckn ckn vss 10f
 * ---- latch LF1: master of F, transparent while clk is low, G = NOT F AND NOT (mp AND D) ----
 * tail: 13 units of 2/0.5 = 260 uA, Vdsat near 0.2 V against the 0.4 V that vb leaves it; 260 uA
 * (not more) keeps the clock pair's overdrive near 0.15 V, so the small clock still steers it
-XMT1 t1 nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=13
+XMT1 t1 nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=13 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * clock pair: 8 um steers 260 uA fully from about 0.22 V of differential clock; the 0.22 V (ss)
 * tank peak gives about 0.35 V differential at the gates after the coupling
-XMC1S s1 ckn t1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15
-XMC1H h1 ckp t1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 $ hold half of the clock pair, same as the sample half
+XMC1S s1 ckn t1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC1H h1 ckp t1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ hold half of the clock pair, same as the sample half
 * G = 1 side: F = 0 (top, 6 um: it is in series) and, below it, mp = 0 (CMOS switch mpb, 4 um:
 * a full CMOS level needs less width) or D = 0 (3 um: when D = 1 its gate is only one CML swing
 * low, and it must lose clearly to the G = 0 series path below at ss's small swing)
-XMA1 g1n outn a1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15
-XMA2 a1 mpb s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 $ mpb switch, see the comment above
-XMA3 a1 dn s1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 $ D's complement, 3 um, see above
+XMA1 g1n outn a1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMA2 a1 mpb s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mpb switch, see the comment above
+XMA3 a1 dn s1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ D's complement, 3 um, see above
 * G = 0 side: F = 1 alone (3 um, lvt for headroom under 1.71 V) ...
-XMB1 g1p outp s1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15
+XMB1 g1p outp s1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * ... or D = 1 with modin and p both high: modin and p are full CMOS levels used as switches,
 * 8 um: they drop about 40 mV, so the three in series (D's device 8 um) beat the G = 1 side at
 * ss with a 0.3 V CML swing; modin's gate load (about 12 fF) is inside the loop of the header
-XMB2 g1p modout b1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
-XMB3 b1 modin b2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 $ modin switch 8 um, see above
-XMB4 b2 p s1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 $ p switch 8 um, see above
+XMB2 g1p modout b1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMB3 b1 modin b2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ modin switch 8 um, see above
+XMB4 b2 p s1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ p switch 8 um, see above
 * hold: cross-coupled pair, 3 um gives a loop gain near 2 at 260 uA and 1.3 k
-XMH1a g1p g1n h1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15
-XMH1b g1n g1p h1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 $ other half of the hold pair
+XMH1a g1p g1n h1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMH1b g1n g1p h1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ other half of the hold pair
 * loads 1.3 k (1.41 um res_high_po, 4.45 um long): 0.34 V swing at 260 uA, RC near 60 ps
 XRL1p vdd g1p vss sky130_fd_pr__res_high_po_1p41 l=4.45
 XRL1n vdd g1n vss sky130_fd_pr__res_high_po_1p41 l=4.45 $ n-side load, matched to XRL1p
@@ -97,16 +99,16 @@ CW1n g1n vss 10f
 * ---- latch LF2: slave of F, transparent while clk is high, D = G ----
 * F drives the most: both masters, cml2cmos and the wire to it (about 70 fF a side), so this latch
 * runs at 360 uA (18 units) into 1.0 k (1.41 um res_high_po, 3.14 um): 0.36 V swing, RC near 70 ps
-XMT2 t2 nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=18
+XMT2 t2 nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * clock pair 10 um: the same overdrive as the 8 um pairs of the 260 uA latches
-XMC2S s2 ckp t2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
-XMC2H h2 ckn t2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 $ hold half, same as the sample half
+XMC2S s2 ckp t2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMC2H h2 ckn t2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ hold half, same as the sample half
 * data pair: 4 um, steers fully with the 0.34 V swing of LF1
-XMD2a outn g1p s2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
-XMD2b outp g1n s2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 $ other half of the data pair
+XMD2a outn g1p s2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD2b outp g1n s2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ other half of the data pair
 * hold pair 4 um: loop gain near 2 at 360 uA and 1.0 k
-XMH2a outp outn h2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
-XMH2b outn outp h2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 $ other half of the hold pair
+XMH2a outp outn h2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMH2b outn outp h2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ other half of the hold pair
 XRL2p vdd outp vss sky130_fd_pr__res_high_po_1p41 l=3.14 $ 1.0 k load, see above
 XRL2n vdd outn vss sky130_fd_pr__res_high_po_1p41 l=3.14 $ 1.0 k load, matched to XRL2p
 * wire load (F runs to both masters in the cell; the wire to cml2cmos is in mmd)
@@ -115,14 +117,14 @@ CW2p outp vss 10f
 CW2n outn vss 10f
 
 * ---- latch LD1: master of D, transparent while clk is low, D input = F ----
-XMT3 t3 nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=13
-XMC3S s3 ckn t3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 $ 8 um clock pair, as LF1 (260 uA)
-XMC3H h3 ckp t3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 $ hold half, same as the sample half
+XMT3 t3 nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=13 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC3S s3 ckn t3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 um clock pair, as LF1 (260 uA)
+XMC3H h3 ckp t3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ hold half, same as the sample half
 * data pair: 3 um, steers fully with the 0.34 V CML swing
-XMD3a g3n outp s3 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15
-XMD3b g3p outn s3 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 $ other half of the data pair
-XMH3a g3p g3n h3 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 $ 3 um hold pair, as LF1
-XMH3b g3n g3p h3 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 $ other half of the hold pair
+XMD3a g3n outp s3 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMD3b g3p outn s3 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ other half of the data pair
+XMH3a g3p g3n h3 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 um hold pair, as LF1
+XMH3b g3n g3p h3 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ other half of the hold pair
 XRL3p vdd g3p vss sky130_fd_pr__res_high_po_1p41 l=4.45 $ 1.3 k load, as LF1
 XRL3n vdd g3n vss sky130_fd_pr__res_high_po_1p41 l=4.45 $ 1.3 k load, as LF1
 * wire load
@@ -131,13 +133,13 @@ CW3p g3p vss 10f
 CW3n g3n vss 10f
 
 * ---- latch LD2: slave of D, transparent while clk is high ----
-XMT4 t4 nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=13
-XMC4S s4 ckp t4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 $ 8 um clock pair, as LF1 (260 uA)
-XMC4H h4 ckn t4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 $ hold half, same as the sample half
-XMD4a dn g3p s4 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 $ 3 um data pair, as LD1
-XMD4b modout g3n s4 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 $ other half of the data pair
-XMH4a modout dn h4 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 $ 3 um hold pair, as LF1
-XMH4b dn modout h4 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 $ other half of the hold pair
+XMT4 t4 nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=13 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC4S s4 ckp t4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 um clock pair, as LF1 (260 uA)
+XMC4H h4 ckn t4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ hold half, same as the sample half
+XMD4a dn g3p s4 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 um data pair, as LD1
+XMD4b modout g3n s4 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ other half of the data pair
+XMH4a modout dn h4 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 um hold pair, as LF1
+XMH4b dn modout h4 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ other half of the hold pair
 XRL4p vdd modout vss sky130_fd_pr__res_high_po_1p41 l=4.45 $ 1.3 k load, as LF1
 XRL4n vdd dn vss sky130_fd_pr__res_high_po_1p41 l=4.45 $ 1.3 k load, as LF1
 * wire load
@@ -151,10 +153,10 @@ CW4n dn vss 10f
 * 1.5 um in series); mpb must rise again (modin falling, 1.5 input periods after F rose at
 * 2.97 GHz, ss) before the edge two input periods after F's next rise, or that edge swallows a
 * second time: PMOS 3 um (it was 1 um, and N came out N + 1 at 2.97 GHz, ss)
-XMNA1 mpb modin na vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-XMNA2 na p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ series NMOS of the NAND, as XMNA1
-XMPA1 mpb modin vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 $ NAND pull-up 3 um, see above
-XMPA2 mpb p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 $ NAND pull-up 3 um, as XMPA1
+XMNA1 mpb modin na vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMNA2 na p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series NMOS of the NAND, as XMNA1
+XMPA1 mpb modin vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND pull-up 3 um, see above
+XMPA2 mpb p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND pull-up 3 um, as XMPA1
 * wire load
 CWmp mpb vss 5f
 .ends cml23

@@ -1,4 +1,6 @@
 * cp: current-steering charge pump with a unity-gain replica buffer on the dump node.
+* Junctions (R-2): every MOS gives ad/as from its fingers' diffusions (W x 0.29 um each, drains
+* shared between finger pairs) and pd/ps from their perimeters; without them BSIM4 drops them.
 *   vdd vss   supply
 *   up upb    from the pfd: up = 1 steers the source current into vcp (else into the dump node)
 *   dn dnb    from the pfd: dn = 1 steers the sink current out of vcp (else out of the dump node)
@@ -16,12 +18,12 @@
 .subckt cp vdd vss up upb dn dnb cal ib icp0 icp1 vcp
 
 * ---------------- control ----------------
-Xi0p icp0b icp0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 $ icp0b, static: minimum
-Xi0n icp0b icp0 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 $ icp0b, static: minimum
-Xi1p icp1b icp1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 $ icp1b, static: minimum
-Xi1n icp1b icp1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 $ icp1b, static: minimum
-Xicp calb cal vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 $ calb: drives four gate inputs
-Xicn calb cal vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 $ calb
+Xi0p icp0b icp0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ icp0b, static: minimum
+Xi0n icp0b icp0 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ icp0b, static: minimum
+Xi1p icp1b icp1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ icp1b, static: minimum
+Xi1n icp1b icp1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ icp1b, static: minimum
+Xicp calb cal vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ calb: drives four gate inputs
+Xicn calb cal vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ calb
 
 * switch drivers, one gate each so the four paths match:
 *   gpv = NAND(up, calb)  PMOS source switch into vcp, on (low) when up and not cal
@@ -29,111 +31,111 @@ Xicn calb cal vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 $ calb
 *   gkv = NOR(dnb, cal)   NMOS sink switch from vcp, on (high) when dn and not cal
 *   gkd = NAND(dn, calb)  NMOS sink switch from dump, on (high) when dnb or cal
 * NAND: PMOS 2 / NMOS 2 in series; NOR: PMOS 4 in series / NMOS 1: about 40 ps into a switch gate
-Xa1 gpv up vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 $ NAND pull-up
-Xa2 gpv calb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 $ NAND pull-up
-Xa3 gpv up a3 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 $ NAND pull-down, two in series
-Xa4 a3 calb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 $ NAND pull-down, two in series
-Xb1 b1 upb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 $ NOR pull-up, two in series
-Xb2 gpd cal b1 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 $ NOR pull-up, two in series
-Xb3 gpd upb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 $ NOR pull-down
-Xb4 gpd cal vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 $ NOR pull-down
-Xc1 c1 dnb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 $ NOR pull-up, two in series
-Xc2 gkv cal c1 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 $ NOR pull-up, two in series
-Xc3 gkv dnb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 $ NOR pull-down
-Xc4 gkv cal vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 $ NOR pull-down
-Xd1 gkd dn vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 $ NAND pull-up
-Xd2 gkd calb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 $ NAND pull-up
-Xd3 gkd dn d3 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 $ NAND pull-down, two in series
-Xd4 d3 calb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 $ NAND pull-down, two in series
+Xa1 gpv up vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND pull-up
+Xa2 gpv calb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND pull-up
+Xa3 gpv up a3 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND pull-down, two in series
+Xa4 a3 calb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND pull-down, two in series
+Xb1 b1 upb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NOR pull-up, two in series
+Xb2 gpd cal b1 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NOR pull-up, two in series
+Xb3 gpd upb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
+Xb4 gpd cal vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
+Xc1 c1 dnb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NOR pull-up, two in series
+Xc2 gkv cal c1 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NOR pull-up, two in series
+Xc3 gkv dnb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
+Xc4 gkv cal vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
+Xd1 gkd dn vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND pull-up
+Xd2 gkd calb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND pull-up
+Xd3 gkd dn d3 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND pull-down, two in series
+Xd4 d3 calb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND pull-down, two in series
 
 * ---------------- references ----------------
 * MP0: the ib diode, two PMOS units (20 uA)
 * MP0 is 6 % narrower than two units: its Vsd (1.2 V) exceeds the legs' (0.2 V), and this trims
 * Icp to 190 uA at tt
-XMP0 ib ib vdd vdd sky130_fd_pr__pfet_01v8 W=9.42 L=1 m=2 $ the 20 uA input
+XMP0 ib ib vdd vdd sky130_fd_pr__pfet_01v8 W=9.42 L=1 m=2 ad=2.732 as=2.732 pd=19.42 ps=19.42 $ the 20 uA input
 * vpc: a PMOS diode at 10 uA, W/L about 1/4.5 of a unit, so the cascode leaves each mirror unit
 * about 0.15 V of Vsd (saturated, yet headroom for vcp = 1.3 V at 1.71 V)
-XPB1 vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 W=2.2 L=1 $ wide-swing cascode bias diode
-XPB2 vpc nb0 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 $ one NMOS unit: 10 uA for the vpc diode
+XPB1 vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 W=2.2 L=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ wide-swing cascode bias diode
+XPB2 vpc nb0 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one NMOS unit: 10 uA for the vpc diode
 * nb0: a plain (uncascoded) NMOS copy of ib for XPB2. Taking XPB2's gate from nr instead would
 * close a loop (nr needs vpc, vpc needs nr) with a stable zero-current state
-XPB4 nb0 ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 $ one PMOS unit: 10 uA
-XNB4 nb0 nb0 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 $ one NMOS unit, diode
+XPB4 nb0 ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one PMOS unit: 10 uA
+XNB4 nb0 nb0 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one NMOS unit, diode
 * the sink's reference: a source leg of two units, always on, into the NMOS wide-swing mirror
-XPR1 pr1 ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=2 $ two mirror units, 20 uA
-XPR2 nr vpc pr1 vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=2 $ two cascode units
-XNR2 nr vnc nr1 vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=2 $ NMOS cascode, two units
-XNR1 nr1 nr vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=2 $ NMOS mirror reference, gate at nr
+XPR1 pr1 ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two mirror units, 20 uA
+XPR2 nr vpc pr1 vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two cascode units
+XNR2 nr vnc nr1 vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS cascode, two units
+XNR1 nr1 nr vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS mirror reference, gate at nr
 * vnc: an NMOS diode at 10 uA, W/L about 1/6 of a unit, so the sink mirror units keep about 0.2 V
-XPB3 vnc ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 $ one PMOS unit: 10 uA for the vnc diode
-XNB3 vnc vnc vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=1 $ wide-swing cascode bias diode
+XPB3 vnc ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one PMOS unit: 10 uA for the vnc diode
+XNB3 vnc vnc vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ wide-swing cascode bias diode
 
 * ---------------- code switches on the cascode gates ----------------
 * group B (icp0, 5 units) and group C (icp1, 10 units): on = vpc/vnc, off = rail
-XgBp1 vpcb icp0b vpc vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 $ pass vpc when icp0 = 1
-XgBn1 vpcb icp0 vpc vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 $ pass vpc when icp0 = 1
-XgBp2 vpcb icp0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 $ vpcb to vdd: group B off
-XgBn3 vncb icp0 vnc vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 $ pass vnc when icp0 = 1
-XgBp3 vncb icp0b vnc vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 $ pass vnc when icp0 = 1
-XgBn4 vncb icp0b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 $ vncb to vss: group B off
-XgCp1 vpcc icp1b vpc vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 $ pass vpc when icp1 = 1
-XgCn1 vpcc icp1 vpc vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 $ pass vpc when icp1 = 1
-XgCp2 vpcc icp1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 $ vpcc to vdd: group C off
-XgCn3 vncc icp1 vnc vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 $ pass vnc when icp1 = 1
-XgCp3 vncc icp1b vnc vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 $ pass vnc when icp1 = 1
-XgCn4 vncc icp1b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 $ vncc to vss: group C off
+XgBp1 vpcb icp0b vpc vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass vpc when icp0 = 1
+XgBn1 vpcb icp0 vpc vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass vpc when icp0 = 1
+XgBp2 vpcb icp0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vpcb to vdd: group B off
+XgBn3 vncb icp0 vnc vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass vnc when icp0 = 1
+XgBp3 vncb icp0b vnc vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass vnc when icp0 = 1
+XgBn4 vncb icp0b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vncb to vss: group B off
+XgCp1 vpcc icp1b vpc vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass vpc when icp1 = 1
+XgCn1 vpcc icp1 vpc vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass vpc when icp1 = 1
+XgCp2 vpcc icp1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vpcc to vdd: group C off
+XgCn3 vncc icp1 vnc vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass vnc when icp1 = 1
+XgCp3 vncc icp1b vnc vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass vnc when icp1 = 1
+XgCn4 vncc icp1b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vncc to vss: group C off
 
 * ---------------- source: 14 + 5 + 10 units into node ps ----------------
 * cascodes at L = 0.5 (half a mirror unit's Vdsat): the source stays saturated at vcp = 1.3 V
 * with vdd = 1.71 V
-XSA1 sa ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=14 $ group A mirror: 140 uA
-XSA2 ps vpc sa vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=14 $ group A cascode
-XSB1 sb ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=5 $ group B mirror: 50 uA
-XSB2 ps vpcb sb vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=5 $ group B cascode, gate switched
-XSC1 sc ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=10 $ group C mirror: 100 uA
-XSC2 ps vpcc sc vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=10 $ group C cascode, gate switched
+XSA1 sa ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=14 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ group A mirror: 140 uA
+XSA2 ps vpc sa vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=14 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ group A cascode
+XSB1 sb ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ group B mirror: 50 uA
+XSB2 ps vpcb sb vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ group B cascode, gate switched
+XSC1 sc ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ group C mirror: 100 uA
+XSC2 ps vpcc sc vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ group C cascode, gate switched
 * ---------------- sink: 14 + 5 + 10 units from node ns ----------------
-XKA1 ka nr vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=14 $ group A mirror: 140 uA
-XKA2 ns vnc ka vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=14 $ group A cascode
-XKB1 kb nr vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=5 $ group B mirror: 50 uA
-XKB2 ns vncb kb vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=5 $ group B cascode, gate switched
-XKC1 kc nr vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=10 $ group C mirror: 100 uA
-XKC2 ns vncc kc vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=10 $ group C cascode, gate switched
+XKA1 ka nr vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=14 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ group A mirror: 140 uA
+XKA2 ns vnc ka vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=14 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ group A cascode
+XKB1 kb nr vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ group B mirror: 50 uA
+XKB2 ns vncb kb vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ group B cascode, gate switched
+XKC1 kc nr vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ group C mirror: 100 uA
+XKC2 ns vncc kc vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ group C cascode, gate switched
 
 * ---------------- steering switches ----------------
 * PMOS W = 8: about 30 mV at 290 uA fully on; NMOS W = 4 likewise
-XWU1 vcp gpv ps vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 $ source into vcp
-XWU2 dump gpd ps vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 $ source into dump
-XWD1 vcp gkv ns vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 $ sink from vcp
-XWD2 dump gkd ns vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 $ sink from dump
+XWU1 vcp gpv ps vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ source into vcp
+XWU2 dump gpd ps vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ source into dump
+XWD1 vcp gkv ns vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink from vcp
+XWD2 dump gkd ns vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink from dump
 
 * ---------------- replica buffer: two-stage op-amp follower, output dump ----------------
 * input: vcp (run) or the vdd/2 tap (cal), through pass gates into the op-amp's + input
-XmA1 inp calb vcp vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 $ + input from vcp when cal = 0
-XmA2 inp cal vcp vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 $ + input from vcp when cal = 0
-XmB1 inp cal tap vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 $ + input from the tap when cal = 1
-XmB2 inp calb tap vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 $ + input from the tap when cal = 1
+XmA1 inp calb vcp vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ + input from vcp when cal = 0
+XmA2 inp cal vcp vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ + input from vcp when cal = 0
+XmB1 inp cal tap vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ + input from the tap when cal = 1
+XmB2 inp calb tap vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ + input from the tap when cal = 1
 * - input: the buffer's output (run), or vcp past the cal pass gate (cal), so that the pass gate
 * sits inside the loop and the forcing impedance at vcp stays well under its own resistance
-XmC1 inm calb dump vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 $ - input from dump when cal = 0
-XmC2 inm cal dump vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 $ - input from dump when cal = 0
-XmD1 inm cal vcp vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 $ - input from vcp when cal = 1
-XmD2 inm calb vcp vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 $ - input from vcp when cal = 1
+XmC1 inm calb dump vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ - input from dump when cal = 0
+XmC2 inm cal dump vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ - input from dump when cal = 0
+XmD1 inm cal vcp vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ - input from vcp when cal = 1
+XmD2 inm calb vcp vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ - input from vcp when cal = 1
 * vdd/2 tap: two equal res_high_po halves, 400 k in all (4.5 uA)
 XRT1 vdd tap vss sky130_fd_pr__res_high_po_0p35 l=215 $ upper half, 200 k
 XRT2 tap vss vss sky130_fd_pr__res_high_po_0p35 l=215 $ lower half, 200 k (matched)
 * first stage: NMOS LVT pair (vcp from 0.4 V), PMOS LVT mirror (its 0.65 V Vsg keeps the pair's
 * drains high enough for vcp up to 1.3 V)
-XBT bt nr vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=2 $ tail: two NMOS units, 20 uA
-XBA ba inm bt vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 $ - input: unity-gain feedback
-XBB bo inp bt vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 $ + input (the PMOS second stage inverts)
-XBLA ba ba vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 $ mirror diode, 10 uA
-XBLB bo ba vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 $ mirror output
+XBT bt nr vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail: two NMOS units, 20 uA
+XBA ba inm bt vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ - input: unity-gain feedback
+XBB bo inp bt vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ + input (the PMOS second stage inverts)
+XBLA ba ba vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror diode, 10 uA
+XBLB bo ba vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output
 * second stage: PMOS LVT common source (20 x the load: 200 uA) into a 20-unit NMOS sink; 200 uA
 * lets the buffer hold the dump node through a long dn at the default 190 uA (at 240 and 290 uA
 * the dump node rises toward vdd during long dn pulses in acquisition, then recovers)
-XBO dump bo vdd vdd sky130_fd_pr__pfet_01v8_lvt W=80 L=1 $ 200 uA, sources the dump current
-XBK dump nr vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=20 $ 200 uA sink: the dump's pull-down
+XBO dump bo vdd vdd sky130_fd_pr__pfet_01v8_lvt W=80 L=1 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ 200 uA, sources the dump current
+XBK dump nr vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 200 uA sink: the dump's pull-down
 * dump reservoir: a one-sided pulse of 0.4 ns (the MASH's phase steps) moves dump by under 80 mV,
 * faster than the buffer can follow
 XCD dump vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF
@@ -144,8 +146,8 @@ XRZ cz dump vss sky130_fd_pr__res_high_po_0p35 l=1.1 $ about 1.5 k nulling resis
 * ---------------- cal: the buffer drives vcp ----------------
 * the pass gate is inside the buffer's loop (feedback from vcp in cal); its own resistance (a few
 * hundred ohm at vdd/2) with C2 makes a pole near 100 MHz, above the buffer's unity gain
-XTN dump cal vcp vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 $ wide: low resistance at vdd/2
-XTP dump calb vcp vdd sky130_fd_pr__pfet_01v8 W=40 L=0.15 $ wide: low resistance at vdd/2
+XTN dump cal vcp vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide: low resistance at vdd/2
+XTP dump calb vcp vdd sky130_fd_pr__pfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide: low resistance at vdd/2
 
 * wire loads on the cell's own nets (floorplan guess)
 * wire load

@@ -1,4 +1,6 @@
 * dcc: duty-cycle corrector of the 2.4 GHz forwarded clock (architecture.md, dcc row; DR-8)
+* Junctions (R-2): every MOS gives ad/as from its fingers' diffusions (W x 0.29 um each, drains
+* shared between finger pairs) and pd/ps from their perimeters; without them BSIM4 drops them.
 *
 * in   rail-to-rail 2.4 GHz clock from the output path's cml2cmos
 * out  corrected clock, in phase with in; outb its complement; each drives 100 fF plus wire
@@ -39,43 +41,43 @@
 
 *** bias: 20 uA diode from ib, mirrored into one NMOS reference (2.5 uA per um of width at L = 1)
 * 20 uA diode; L = 1 for a mirror that holds over vds
-Xpib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1
+Xpib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 20 uA copy into the NMOS reference diode
-Xpnb nb ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1
+Xpnb nb ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * NMOS reference diode, 20 uA; gate nb feeds every NMOS source below
-Xnnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1
+Xnnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 2.5 uA copy for the trim DAC's reference (32 LSB of 78 nA)
-Xptr tr ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
+Xptr tr ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * trim reference diode: 32 units of w=1 l=4 (long: the DAC's unit match); m copies the unit,
 * mult scales the kit's mismatch to the copies' area
-Xntr tr tr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32
+Xntr tr tr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *** duty-adjust stages: main inverter P:N 3.25:1 (a 50 % input settles near vc = 0.9 V at tt);
 *** the stacks set the gain (about 45 %/V at tt, 100 %/V at ss) and the range (about -12 to
 *** +13 % at tt, -10 to +7 % at ff: open-loop sweeps in /work/dev/dcc/proto/v_J)
 * stage 1, main inverter: keeps x1 swinging at any vc
-Xp1m x1 in vdd vdd sky130_fd_pr__pfet_01v8 w=3.25 l=0.15
-Xn1m x1 in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xp1m x1 in vdd vdd sky130_fd_pr__pfet_01v8 w=3.25 l=0.15 ad=0.9425 as=0.9425 pd=7.08 ps=7.08
+Xn1m x1 in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * stage 1, controlled pull-up: switch plus a PMOS whose gate is vc (weaker as vc rises)
-Xp1s x1 in p1c vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
-Xp1c p1c vc vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
+Xp1s x1 in p1c vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xp1c p1c vc vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * stage 1, controlled pull-down: switch plus an NMOS whose gate is vc (stronger as vc rises)
-Xn1s x1 in n1c vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15
-Xn1c n1c vc vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15
+Xn1s x1 in n1c vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+Xn1c n1c vc vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 * wire load: short local net
 C1w x1 vss 2f
 * inverter between the stages, so that their shifts add: P:N 3:1 for equal delays
-Xp1i x1b x1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
-Xn1i x1b x1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xp1i x1b x1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xn1i x1b x1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * wire load: short local net
 C1bw x1b vss 2f
 * stage 2, the same as stage 1 on x1b
-Xp2m x2 x1b vdd vdd sky130_fd_pr__pfet_01v8 w=3.25 l=0.15
-Xn2m x2 x1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xp2s x2 x1b p2c vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
-Xp2c p2c vc vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
-Xn2s x2 x1b n2c vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15
-Xn2c n2c vc vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15
+Xp2m x2 x1b vdd vdd sky130_fd_pr__pfet_01v8 w=3.25 l=0.15 ad=0.9425 as=0.9425 pd=7.08 ps=7.08
+Xn2m x2 x1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xp2s x2 x1b p2c vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xp2c p2c vc vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xn2s x2 x1b n2c vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+Xn2c n2c vc vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 * wire load: short local net
 C2w x2 vss 2f
 
@@ -83,32 +85,32 @@ C2w x2 vss 2f
 *** (b0, b1, final); P:N 3:1 (b0 2.75:1, which evens out and outb's duties at tt) so that each
 *** stage keeps the duty; a weak cross-coupled pair between a1 and b1 pulls b0's delay in
 * buffer: restores x2's slow edges
-Xp3 x3 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15
-Xn3 x3 x2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
+Xp3 x3 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+Xn3 x3 x2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * wire load: short local net
 C3w x3 vss 2f
 * branch b's extra inversion, small: it drives only b1's gate
-Xpb0 b0 x3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.15
-Xnb0 b0 x3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xpb0 b0 x3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.15 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
+Xnb0 b0 x3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * level 1: fan-out about 3 into the finals
-Xpa1 a1 x3 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
-Xna1 a1 x3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-Xpb1 b1 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
-Xnb1 b1 b0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+Xpa1 a1 x3 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xna1 a1 x3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpb1 b1 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnb1 b1 b0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * weak cross-coupled pair on a1, b1 (a fifth of level 1's drive)
-Xpx1a b1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
-Xnx1a b1 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xpx1b a1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
-Xnx1b a1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xpx1a b1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+Xnx1a b1 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpx1b a1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+Xnx1b a1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * wire loads: short local nets
 Cb0w b0 vss 2f
 Ca1w a1 vss 2f
 Cb1w b1 vss 2f
 * final drivers: 110 fF in about 90 ps (10-90 %) at tt
-Xpoa out a1 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15
-Xnoa out a1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
-Xpob outb b1 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15
-Xnob outb b1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
+Xpoa out a1 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+Xnoa out a1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xpob outb b1 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+Xnob outb b1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * wire load: the output's run to the pad drivers
 Cow out vss 10f
 * wire load: the same for outb
@@ -126,51 +128,51 @@ Xcfb ob vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 *** control inverters for chop and the trim bits
 * minimum inverters: they drive only switch gates
-Xpch chopb chop vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-Xnch chopb chop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xpt0 t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-Xnt0 t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xpt1 t1b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-Xnt1 t1b t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xpt2 t2b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-Xnt2 t2b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xpt3 t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-Xnt3 t3b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xpt4 t4b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-Xnt4 t4b t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xpt5 t5b t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-Xnt5 t5b t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xpch chopb chop vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnch chopb chop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpt0 t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnt0 t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpt1 t1b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnt1 t1b t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpt2 t2b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnt2 t2b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpt3 t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnt3 t3b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpt4 t4b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnt4 t4b t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpt5 t5b t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnt5 t5b t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 *** gm-C integrator: five-transistor OTA, halves A (Xm1, Xm3, drain da) and B (Xm2, Xm4, db)
 *** chop = 0: g1 = ob, g2 = oa; da is the mirror's diode, db drives vc: vc integrates ob - oa
 *** chop = 1: g1 = oa, g2 = ob; db is the diode, da drives vc: the same sign, offsets flipped
 * input chopper, minimum transmission gates: they pass near-DC voltages into gates
-Xnc1 g1 chopb ob vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xpc1 g1 chop ob vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-Xnc2 g2 chopb oa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xpc2 g2 chop oa vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-Xnc3 g1 chop oa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xpc3 g1 chopb oa vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-Xnc4 g2 chop ob vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xpc4 g2 chopb ob vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+Xnc1 g1 chopb ob vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpc1 g1 chop ob vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnc2 g2 chopb oa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpc2 g2 chop oa vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnc3 g1 chop oa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpc3 g1 chopb oa vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnc4 g2 chop ob vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpc4 g2 chopb ob vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * input pair, gm about 40 uS at 10 uA: l=2 for a linear range well past the 20 mV ripple
-Xm1 da g1 tl vss sky130_fd_pr__nfet_01v8 w=2 l=2
-Xm2 db g2 tl vss sky130_fd_pr__nfet_01v8 w=2 l=2
+Xm1 da g1 tl vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xm2 db g2 tl vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * tail, 20 uA from nb
-Xmt tl nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1
+Xmt tl nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * mirror devices, 12.5 uA each (10 of the pair, 2.5 of the trim DAC); l=2 for output resistance
-Xm3 da gm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2
-Xm4 db gm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2
+Xm3 da gm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xm4 db gm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * output chopper: transmission gates that close the diode (to gm) and the output (to vc);
 * w=1: they carry 12.5 uA with a few mV of drop
-Xnd1 gm chopb da vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xpd1 gm chop da vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xno1 vc chopb db vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xpo1 vc chop db vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xnd2 gm chop db vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xpd2 gm chopb db vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xno2 vc chop da vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xpo2 vc chopb da vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xnd1 gm chopb da vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpd1 gm chop da vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xno1 vc chopb db vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpo1 vc chop db vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnd2 gm chop db vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpd2 gm chopb db vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xno2 vc chop da vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpo2 vc chopb da vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * integrating capacitor, 3 pF MIM (39 x 39 um): loop tau about 35 ns at tt, 15 ns at ss
 Xci vc vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 
@@ -180,42 +182,42 @@ Xci vc vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 *** loop cancels it with oa above ob, so a higher code raises out's settled duty; +/-5 uA
 * unit sources: the reference's unit (w=1 l=4), repeated 2^k times, so that narrow-width effects
 * do not bend the binary weights (a w=0.5 .. 16 ladder missed by 25 %)
-Xs5 s5 tr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32
-Xs4 s4 tr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=16 mult=16
-Xs3 s3 tr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 mult=8
-Xs2 s2 tr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 mult=4
-Xs1 s1 tr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 mult=2
-Xs0 s0 tr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
-Xsf sf tr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
+Xs5 s5 tr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xs4 s4 tr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xs3 s3 tr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xs2 s2 tr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xs1 s1 tr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xs0 s0 tr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsf sf tr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * steering switches, minimum size (they carry 78 nA to 2.5 uA)
-Xw5a da t5 s5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xw5b db t5b s5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xw4a da t4 s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xw4b db t4b s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xw3a da t3 s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xw3b db t3b s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xw2a da t2 s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xw2b db t2b s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xw1a da t1 s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xw1b db t1b s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xw0a da t0 s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xw0b db t0b s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xw5a da t5 s5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xw5b db t5b s5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xw4a da t4 s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xw4b db t4b s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xw3a da t3 s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xw3b db t3b s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xw2a da t2 s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xw2b db t2b s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xw1a da t1 s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xw1b db t1b s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xw0a da t0 s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xw0b db t0b s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * fixed LSB's switch, always on: matches the others' drop
-Xwfb db vdd sf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xwfb db vdd sf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 *** comparator: oa against ob, two stages, 10 uA; cmp = 1 when oa > ob
 * input pair, l=1 for a few mV of offset
-Xq1 c0 oa tq vss sky130_fd_pr__nfet_01v8 w=2 l=1
-Xq2 c1 ob tq vss sky130_fd_pr__nfet_01v8 w=2 l=1
+Xq1 c0 oa tq vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xq2 c1 ob tq vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * tail, 5 uA
-Xqt tq nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+Xqt tq nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * mirror load, 2.5 uA a side
-Xq3 c0 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
-Xq4 c1 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
+Xq3 c0 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xq4 c1 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * second stage: twice the load's size against a 5 uA sink, so no systematic offset
-Xq5 c2 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
-Xq6 c2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+Xq5 c2 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xq6 c2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * output inverter to CMOS levels for the logic
-Xq7 cmp c2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-Xq8 cmp c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xq7 cmp c2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xq8 cmp c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends dcc

@@ -1,4 +1,6 @@
 * mmd: multi-modulus divider of lavssc (a level above the leaves; benches .include it, signoff
+* Junctions (R-2): every MOS gives ad/as from its fingers' diffusions (W x 0.29 um each, drains
+* shared between finger pairs) and pd/ps from their perimeters; without them BSIM4 drops them.
 * never lists it as a cell). Vaucher chain: cml23 (p0) -> cml2cmos (ib_div) -> tspc23 (p1) ->
 * tspc23 (p2) -> tspc23 (p3); N = 16 + 8 p3 + 4 p2 + 2 p1 + p0 (16 to 31).
 * clkp/clkn: the VCO tank (common mode 0.65-0.76 V, 0.22-0.37 V peak a side by the VCO bench;
@@ -45,10 +47,10 @@ Cwm3 m3 vss 10f
 Cwf3 f3 vss 5f
 * div buffer: two inverters, 1/2 then 2/4 um, drive the PFD and the lock detector's delay line
 * through the wire; they also add hold margin to the p3 read (p changes after div rises)
-XNd1 f3b f3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XPd1 f3b f3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ PMOS of the first buffer inverter, twice the NMOS
-XNd2 div f3b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 $ driver NMOS 2 um, fanout about 3
-XPd2 div f3b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 $ driver PMOS, twice the NMOS
+XNd1 f3b f3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPd1 f3b f3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS of the first buffer inverter, twice the NMOS
+XNd2 div f3b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ driver NMOS 2 um, fanout about 3
+XPd2 div f3b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ driver PMOS, twice the NMOS
 * wire load: div to the PFD and the logic
 Cwdiv div vss 30f
 * wire load: p lines from the logic

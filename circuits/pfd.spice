@@ -1,4 +1,6 @@
 * pfd: tri-state phase-frequency detector, static CMOS from transistors (no standard cells).
+* Junctions (R-2): every MOS gives ad/as from its fingers' diffusions (W x 0.29 um each, drains
+* shared between finger pairs) and pd/ps from their perimeters; without them BSIM4 drops them.
 *   vdd vss   supply
 *   en        0 = both flops held reset (asynchronous); 1 = run. en is retimed by a flop on ref's
 *             rising edge, so the release takes effect on a ref edge (DR-3)
@@ -12,63 +14,63 @@
 
 * --- static gates; sizes: NMOS 0.65 / PMOS 1.3 (the kit's pfet has about half the NMOS drive)
 .subckt pfd_inv vdd vss a y
-XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 $ twice the NMOS: balanced edges
-XN y a vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 $ small: local logic load only
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ twice the NMOS: balanced edges
+XN y a vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ small: local logic load only
 .ends pfd_inv
 
 * output driver: up/dn into the pump's switch gates (about 50 fF with wire), edges near 50 ps
 .subckt pfd_invx vdd vss a y
-XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=5.2 L=0.15 $ 4 x pfd_inv: drives the pump's switches
-XN y a vss vss sky130_fd_pr__nfet_01v8 W=2.6 L=0.15 $ 4 x pfd_inv
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=5.2 L=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ 4 x pfd_inv: drives the pump's switches
+XN y a vss vss sky130_fd_pr__nfet_01v8 W=2.6 L=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ 4 x pfd_inv
 .ends pfd_invx
 
 * pre-driver and the rb driver
 .subckt pfd_inv2 vdd vss a y
-XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 $ 2 x pfd_inv: drives one pfd_invx
-XN y a vss vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 $ 2 x pfd_inv
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ 2 x pfd_inv: drives one pfd_invx
+XN y a vss vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 2 x pfd_inv
 .ends pfd_inv2
 
 * always-on pass gate that matches one inverter's delay in the upb/dnb paths
 .subckt pfd_tg2 vdd vss x y
-XN x vdd y vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 $ 2 x pfd_tg: into one pfd_invx
-XP x vss y vdd sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 $ 2 x pfd_tg
+XN x vdd y vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 2 x pfd_tg: into one pfd_invx
+XP x vss y vdd sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ 2 x pfd_tg
 .ends pfd_tg2
 
 .subckt pfd_nand2 vdd vss a b y
-XPA y a vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 $ as pfd_inv's PMOS
-XPB y b vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 $ as pfd_inv's PMOS
-XNA y a m vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 $ two in series: twice the NMOS width
-XNB m b vss vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 $ two in series: twice the NMOS width
+XPA y a vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as pfd_inv's PMOS
+XPB y b vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as pfd_inv's PMOS
+XNA y a m vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ two in series: twice the NMOS width
+XNB m b vss vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ two in series: twice the NMOS width
 .ends pfd_nand2
 
 .subckt pfd_nand2x vdd vss a b y
-XPA y a vdd vdd sky130_fd_pr__pfet_01v8 W=5.2 L=0.15 $ 4 x pfd_nand2: drives r into both flops, or s
-XPB y b vdd vdd sky130_fd_pr__pfet_01v8 W=5.2 L=0.15 $ 4 x pfd_nand2
-XNA y a m vss sky130_fd_pr__nfet_01v8 W=5.2 L=0.15 $ 4 x pfd_nand2
-XNB m b vss vss sky130_fd_pr__nfet_01v8 W=5.2 L=0.15 $ 4 x pfd_nand2
+XPA y a vdd vdd sky130_fd_pr__pfet_01v8 W=5.2 L=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ 4 x pfd_nand2: drives r into both flops, or s
+XPB y b vdd vdd sky130_fd_pr__pfet_01v8 W=5.2 L=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ 4 x pfd_nand2
+XNA y a m vss sky130_fd_pr__nfet_01v8 W=5.2 L=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ 4 x pfd_nand2
+XNB m b vss vss sky130_fd_pr__nfet_01v8 W=5.2 L=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ 4 x pfd_nand2
 .ends pfd_nand2x
 
 .subckt pfd_nand3x vdd vss a b c y
-XPA y a vdd vdd sky130_fd_pr__pfet_01v8 W=5.2 L=0.15 $ as pfd_nand2x: drives r into both flops
-XPB y b vdd vdd sky130_fd_pr__pfet_01v8 W=5.2 L=0.15 $ as pfd_nand2x
-XPC y c vdd vdd sky130_fd_pr__pfet_01v8 W=5.2 L=0.15 $ as pfd_nand2x
-XNA y a m1 vss sky130_fd_pr__nfet_01v8 W=7.8 L=0.15 $ three in series: 1.5 x pfd_nand2x
-XNB m1 b m2 vss sky130_fd_pr__nfet_01v8 W=7.8 L=0.15 $ three in series
-XNC m2 c vss vss sky130_fd_pr__nfet_01v8 W=7.8 L=0.15 $ three in series
+XPA y a vdd vdd sky130_fd_pr__pfet_01v8 W=5.2 L=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ as pfd_nand2x: drives r into both flops
+XPB y b vdd vdd sky130_fd_pr__pfet_01v8 W=5.2 L=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ as pfd_nand2x
+XPC y c vdd vdd sky130_fd_pr__pfet_01v8 W=5.2 L=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ as pfd_nand2x
+XNA y a m1 vss sky130_fd_pr__nfet_01v8 W=7.8 L=0.15 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ three in series: 1.5 x pfd_nand2x
+XNB m1 b m2 vss sky130_fd_pr__nfet_01v8 W=7.8 L=0.15 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ three in series
+XNC m2 c vss vss sky130_fd_pr__nfet_01v8 W=7.8 L=0.15 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ three in series
 .ends pfd_nand3x
 
 .subckt pfd_nor2 vdd vss a b y
 * the flop's output gate: it drives q's load (about 30 fF), so it is the strongest gate
-XPA m a vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 $ two in series, fast q rise
-XPB y b m vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 $ two in series, fast q rise
-XNA y a vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 $ fast q fall on reset
-XNB y b vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 $ fast q fall on reset
+XPA m a vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two in series, fast q rise
+XPB y b m vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two in series, fast q rise
+XNA y a vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fast q fall on reset
+XNB y b vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fast q fall on reset
 .ends pfd_nor2
 
 * transmission gate, on when c = 1 (cb = 0)
 .subckt pfd_tg vdd vss x y c cb
-XN x c y vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 $ minimum-ish: drives one gate input
-XP x cb y vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 $ passes the high level
+XN x c y vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ minimum-ish: drives one gate input
+XP x cb y vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ passes the high level
 .ends pfd_tg
 
 * positive-edge master-slave flop with asynchronous reset r (rb its complement)
@@ -88,8 +90,8 @@ Xt4 vdd vss sf s clkb clk pfd_tg $ minimum: internal node
 
 * refd/divd line stage: long-channel inverter (slow at small power) with a MIM load
 .subckt pfd_slow vdd vss a y
-XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=1 $ long channel: slow at little charge
-XN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 $ long channel: slow at little charge
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel: slow at little charge
+XN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel: slow at little charge
 XC y vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1 $ about 2 fF more: 1.5 ns over the line at tt
 .ends pfd_slow
 

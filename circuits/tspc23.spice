@@ -1,4 +1,6 @@
 * tspc23: TSPC 2/3 cell of the divider chain (cells 1 to 3), two true-single-phase flip-flops on
+* Junctions (R-2): every MOS gives ad/as from its fingers' diffusions (W x 0.29 um each, drains
+* shared between finger pairs) and pd/ps from their perimeters; without them BSIM4 drops them.
 * the rising edge of clk with the cell's gates merged into their first stages:
 *   F' = NOR(F, M AND p)   (out = F: toggles; M = 1 with p = 1 holds F low one more clk period)
 *   M' = F AND modin       (modout = M: one clk period high, once per output cycle of this cell
@@ -15,25 +17,25 @@
 * ---- F flip-flop: D_F = Fb AND (Mb OR pb) ----
 * stage 1 pull-up (D_F = 0): Fb, or Mb and pb both low; then the clock switch. 2 um PMOS: the
 * p-stage is the slowest of the three, it must pull n1 up within half a 1.45 GHz period at ss
-XP1a u1 fb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XP1b u2 mb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ Mb in series with pb, 2 um like XP1a
-XP1c u1 pb u2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ pb in series with Mb, 2 um
-XP1k n1f clk u1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ clock switch of stage 1, 2 um
+XP1a u1 fb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1b u2 mb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Mb in series with pb, 2 um like XP1a
+XP1c u1 pb u2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pb in series with Mb, 2 um
+XP1k n1f clk u1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock switch of stage 1, 2 um
 * stage 1 pull-down (D_F = 1): Fb and (Mb or pb); 1 um, NMOS is about twice as strong
-XN1a n1f fb d1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XN1b d1 mb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ Mb pull-down, 1 um
-XN1c d1 pb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ pb pull-down, 1 um
+XN1a n1f fb d1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1b d1 mb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mb pull-down, 1 um
+XN1c d1 pb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pb pull-down, 1 um
 * stage 2: precharge PMOS 1 um; the two series NMOS 1.5 um discharge n2 in the first 100 ps
-XP2 n2f clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XN2a n2f n1f e1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ n1 device of stage 2, 1.5 um (series)
-XN2b e1 clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ clock device of stage 2, 1.5 um (series)
+XP2 n2f clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2a n2f n1f e1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ n1 device of stage 2, 1.5 um (series)
+XN2b e1 clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ clock device of stage 2, 1.5 um (series)
 * stage 3: gives Fb; PMOS 2 um and series NMOS 1.5 um drive the inverter and the two stage-1 gates
-XP3 fb n2f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XN3a fb clk e2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ clock device of stage 3, 1.5 um (series)
-XN3b e2 n2f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ n2 device of stage 3, 1.5 um (series)
+XP3 fb n2f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN3a fb clk e2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ clock device of stage 3, 1.5 um (series)
+XN3b e2 n2f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ n2 device of stage 3, 1.5 um (series)
 * out inverter: 1/2 um drives the next cell's clock (8 gates, about 15 fF) and the wire
-XNo out fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XPo out fb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ PMOS of the out inverter, twice the NMOS
+XNo out fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPo out fb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS of the out inverter, twice the NMOS
 * wire load
 CWfb fb vss 5f
 * wire load
@@ -41,28 +43,28 @@ CWn1f n1f vss 3f
 
 * ---- M flip-flop: D_M = F AND modin ----
 * stage 1: NAND with the clock switch in the pull-up; sizes as the F flip-flop
-XP4a u3 out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XP4b u3 modin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ modin pull-up of the NAND, 2 um like XP4a
-XP4k n1m clk u3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ clock switch of stage 1, 2 um
-XN4a n1m out d2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ NAND series NMOS, 1 um
-XN4b d2 modin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ NAND series NMOS, 1 um
+XP4a u3 out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP4b u3 modin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ modin pull-up of the NAND, 2 um like XP4a
+XP4k n1m clk u3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock switch of stage 1, 2 um
+XN4a n1m out d2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND series NMOS, 1 um
+XN4b d2 modin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND series NMOS, 1 um
 * stage 2
-XP5 n2m clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XN5a n2m n1m e3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ n1 device of stage 2, 1.5 um (series)
-XN5b e3 clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ clock device of stage 2, 1.5 um (series)
+XP5 n2m clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN5a n2m n1m e3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ n1 device of stage 2, 1.5 um (series)
+XN5b e3 clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ clock device of stage 2, 1.5 um (series)
 * stage 3: gives Mb; series NMOS 2 um and PMOS 3 um, since both of M's edges are in cml23's loop
-XP6 mb n2m vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
-XN6a mb clk e4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 $ clock device of stage 3, 2 um (series)
-XN6b e4 n2m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 $ n2 device of stage 3, 2 um (series)
+XP6 mb n2m vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XN6a mb clk e4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock device of stage 3, 2 um (series)
+XN6b e4 n2m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ n2 device of stage 3, 2 um (series)
 * modout inverter: 2/3 um; in cell 1 it drives cml23's modin (a switch gate and a NAND, about
 * 20 fF) and the wire, inside the loop that must close in two input periods (cml23's header)
-XNm modout mb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XPm modout mb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 $ PMOS of the modout inverter, 3 um
+XNm modout mb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPm modout mb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ PMOS of the modout inverter, 3 um
 * wire load
 CWmb mb vss 5f
 
 * ---- pb = NOT p ----
 * minimum inverter: p changes once per output cycle at most
-XNp pb p vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XPp pb p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ PMOS of the pb inverter, twice the NMOS
+XNp pb p vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPp pb p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS of the pb inverter, twice the NMOS
 .ends tspc23

@@ -1,4 +1,6 @@
 * vco: NMOS cross-coupled LC VCO, long-channel PMOS tail into the coil's centre tap
+* Junctions (R-2): every MOS gives ad/as from its fingers' diffusions (W x 0.29 um each, drains
+* shared between finger pairs) and pd/ps from their perimeters; without them BSIM4 drops them.
 * Ports: vdd vss ib vctrl b0 b1 b2 ct outp outn
 *   ib     20 uA sunk by the bias block: drain and gate of the diode PMOS, mirrored x150 to the tail
 *   vctrl  varactor control, 0.4-1.3 V (the pump's range); f rises with vctrl (Kvco > 0)
@@ -107,12 +109,12 @@ Xfmn outn vss vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 vm=585
 * L 0.15: Ron about 35 ohm, unit Q about 40 at 2.4 GHz.  40 k (res_high_po 0.35 x 39.3 um) loads
 * the tank by about 1 % of its Q.  Bit k uses 2^k units (m = 2^k).
 * inverters bk -> bkb for the pull resistors (static, minimum size)
-Xi0n b0b b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xi0p b0b b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-Xi1n b1b b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xi1p b1b b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-Xi2n b2b b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xi2p b2b b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+Xi0n b0b b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xi0p b0b b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xi1n b1b b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xi1p b1b b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xi2n b2b b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xi2p b2b b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * bit 0 (LSB), 1 unit
 Xc0a outp a0 sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25 m=1
 Xc0b outn c0 sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25 m=1

@@ -10,15 +10,20 @@
 // delay after div_clk's rising edge and sets the modulus of the divider period that this edge
 // begins. Reset is asynchronous (active low); p resets to 8 (N = 24, the nominal ratio).
 //
+// spread = 0 (spread off): the ratio is exactly 24, integer 24 and fraction 0, with both
+// accumulators and the differentiator held clear; at 1 - 2^-24 the MASH would put a 23, 25 pair
+// into the loop from cycle 5,793 on (second review, case 2). spread = 1: N = 23 + y as above.
+//
 // With frac = 24'hFFFFFF after reset the ratios are 23, 25, then 24 until cycle 5,793, where the
 // second accumulator first borrows and a 23, 25 pair comes; such pairs then come at a rate of
 // about n / 2^24 a cycle at cycle n (Icarus run of this module, 20,000 cycles: pairs at 5,793,
-// 8,192, 10,033, 11,585, ...). The loop's settling runs end long before the first pair.
+// 8,192, 10,033, 11,585, ...).
 `timescale 1ns / 1ps
 
 module mash11 (
     input  logic        div_clk,  // MMD output, rising edge
     input  logic        rst_n,    // asynchronous reset, active low
+    input  logic        spread,   // 1: N = 23 + frac on average; 0: N = 24, accumulators clear
     input  logic [23:0] frac,     // fraction, N = 23 + frac / 2^24 on average
     output logic [3:0]  p         // modulus code to the MMD, p = N - 16
 );
@@ -34,6 +39,11 @@ module mash11 (
 
     always_ff @(posedge div_clk or negedge rst_n) begin
         if (!rst_n) begin
+            acc1 <= 24'd0;
+            acc2 <= 24'd0;
+            c2_d <= 1'b0;
+            p    <= 4'd8;
+        end else if (!spread) begin
             acc1 <= 24'd0;
             acc2 <= 24'd0;
             c2_d <= 1'b0;

@@ -1,4 +1,4 @@
-// mash11_nominal_tb: the MASH at the nominal fraction 1 - 2^-24 (spread off as this step runs it),
+// mash11_nominal_tb: the MASH spreading at the fraction 1 - 2^-24 (how the first step ran it),
 // 20,000 divider cycles. Prints the cycles where the ratio is not 24 after start-up: the phase
 // pulses of the second review's case 2. Run: make tb-mash (Icarus).
 `timescale 1ns / 1ps
@@ -6,7 +6,7 @@ module mash11_nominal_tb;
     logic clk = 0, rst_n = 0;
     logic [3:0] p;
     integer n, pairs;
-    mash11 dut (.div_clk(clk), .rst_n(rst_n), .frac(24'hFFFFFF), .p(p));
+    mash11 dut (.div_clk(clk), .rst_n(rst_n), .spread(1'b1), .frac(24'hFFFFFF), .p(p));
     always #5 clk = ~clk;          // 100 MHz divider output
     initial begin
         pairs = 0;

@@ -245,7 +245,7 @@ def body(ctx, behav, vparams, band, vctrl0, ref_td, t_en, t_stop, tstep, datafil
          "* long on 20 ns of this deck at tt); .noise is never run here. Gear (order 2), not trap:",
          "* with trap the time step collapsed at 604 ns (tt) and 88 ns (ss) and the kit's varactor",
          "* model overflowed (docs/failures/loop-trap-varactor-overflow.md); the step stays 50 a cycle",
-         ".option method=gear klu"]
+         ".option method=gear"]
     L += [f"* circuits/pll.spice; twins: {', '.join(sorted(behav)) or 'none'}",
           pll_text(ctx, behav, vparams)]
     T = 1 / F_REF
