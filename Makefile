@@ -1,20 +1,28 @@
 # lavssc: build, run the typical-corner loop, and sign off.
 #   make        builds everything from source (the MASH for ngspice's d_cosim included)
-#   make run    locks the whole transistor loop at tt_025C_1v80 and writes its plots to docs/plots
+#   make run    the loop bench at tt_025C_1v80 (settling run and ten transistor cycles), its plots to docs/plots
+#   make lock-full  the whole of pll.spice on transistors at tt_025C_1v80, output path in (about an hour)
 #   make test   runs `signoff run` whole on every configuration in signoff/, then prints signoff/pending
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT := tt_025C_1v80
 
-.PHONY: all run test clean
+.PHONY: all run lock-full test clean
 all: rtl
 
 include mk/rtl.mk
 
 run: all
 	$(SIGNOFF) sim signoff/lavssc.toml loop --corner $(TT)
-	$(PYTHON) benches/collect_plots.py build/signoff/lavssc.sim.loop docs/plots
+	$(PYTHON) benches/collect_plots.py build/signoff/lavssc.sim.loop docs/plots \
+	  lock_$(TT).png cycles_$(TT).png tuning_$(TT).png
+
+# The all-transistor settling run with the output path in: a record, never a gate (its figures,
+# full_*, and its time go in the README and the bench run-time record with the commit).
+lock-full: all
+	LAVSSC_LOCK_FULL=1 $(SIGNOFF) sim signoff/lavssc.toml loop --corner $(TT)
+	$(PYTHON) benches/collect_plots.py build/signoff/lavssc.sim.loop docs/plots full_$(TT).png
 
 test: all
 	@status=0; for c in $(CONFIGS); do $(SIGNOFF) run $$c || status=1; done; \

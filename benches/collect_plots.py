@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Copy the plots of a signoff run folder into docs/plots (used by `make run`).
 
-    python3 benches/collect_plots.py RUN_FOLDER DEST
+    python3 benches/collect_plots.py RUN_FOLDER DEST NAME.png [NAME.png ...]
 
-Takes the tuning curves and the lock transient at the typical corner. A plot that the run did not
+Copies each named plot that the run wrote (the newest, if several). A plot that the run did not
 write is an error: the bench wrote nothing, so there is nothing to commit.
 """
 import glob
@@ -11,13 +11,10 @@ import os
 import shutil
 import sys
 
-WANTED = ["tuning_tt_025C_1v80.png", "lock_tt_025C_1v80.png"]
-
-
-def main(src, dest):
+def main(src, dest, wanted):
     os.makedirs(dest, exist_ok=True)
     missing = []
-    for name in WANTED:
+    for name in wanted:
         found = sorted(glob.glob(os.path.join(src, "**", name), recursive=True))
         if not found:
             missing.append(name)
@@ -29,6 +26,6 @@ def main(src, dest):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
+    if len(sys.argv) < 4:
         sys.exit(__doc__)
-    main(sys.argv[1], sys.argv[2])
+    main(sys.argv[1], sys.argv[2], sys.argv[3:])
