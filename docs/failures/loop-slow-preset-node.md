@@ -26,6 +26,7 @@ same window.
 | c1 | 4, 0.8 V | as a, with the eight gate nodes preset 58-85 mV above their tap | 0.5 us |
 | c2 | 4, 0.8 V | as a, gate nodes preset 94-137 mV above their tap, tail gate preset 1.15 mV above ib | 3 us |
 | c3 | 4, 0.8 V | as a, only the tail gate preset 1.15 mV above ib | 3 us |
+| e | 3, 0.7982 V | the loop run's band and preset, gear | 0.4 us |
 
 **What each suspect does (deck a unless named).**
 
@@ -40,7 +41,7 @@ same window.
   The node comes back with a time constant of 1.02 us, not the comment's 0.48 us: the 120 k sees
   the 4 pF MIM plus about 4.5 pF of the tail's own gate, 8.5 pF in all. While pg comes back, the
   tail current falls by 35 uA and the single-ended swing by 4.1 mV (both 1.0 us). The frequency
-  falls by 0.30 MHz (fit 150 ns - 3 us: 0.30 MHz, 0.75 us). This is the only slow node.
+  falls by 0.26 MHz with 1.01 us (fit over 0.3-3 us). This is the only slow node.
 - *The varactors' n-well on vctrl.* 89 fC flows into the wells by 10 ns. It is back by 55 ns,
   and the net charge stays at -17 to -28 fC out to 3 us: 0.2 mV on the filter's 155 pF, or
   20 kHz. No slow part.
@@ -62,11 +63,15 @@ same window.
 - From the operating point to 2 us the VCO falls 8.5 MHz: from 2380.3 MHz (10-period window at
   15 ns, the first at full swing) to 2371.83 MHz. 5.5 MHz of that lies between the first
   50-period window (32 ns) and 2 us. All but 0.3 MHz of the fall belongs to the gate nodes and
-  is over by 300 ns. The rest is pg's 0.3 MHz, which goes on for microseconds.
+  is over by 300 ns. The rest is pg's 0.26 MHz, which goes on for microseconds.
 - The loop bench sets its preset from f over 70-90 ns of the first run (2373.36 MHz here), and
   makes the first comparison at about 55 ns. After that point the VCO still falls 2.96 MHz from
-  its value at 55 ns, or 1.54 MHz from the preset window (1.27 MHz gate nodes, 0.27 MHz pg).
+  its value at 55 ns, or 1.54 MHz from the preset window (1.30 MHz gate nodes, 0.24 MHz pg).
   That is the frequency step the loop must absorb into C1 after the start.
+- Deck e, at the loop run's band 3 and 0.7982 V with gear, moves the same way. Its gate groups
+  dip by 126 and 97 mV (groups a and d, fitted back to t = 0) and recover in 34 and 28 ns, and
+  pg - ib is -1.17 mV over 30-60 ns. f falls 2.97 MHz from 55 to 300 ns, or 1.48 MHz from its
+  70-90 ns window (2395.37 MHz).
 
 **Why the loop drifts at 2 us.** A loop model in scratch (linear, not a bench) puts the pump's
 charge Icp x te at each reference edge into the lpf cell's network (R1 8.5 k, C1 150 p, C2 2 p,
@@ -81,8 +86,8 @@ a's frequency and well current. It gives the phase error te at 1.99 us and its d
 | the 0.5 ns phase step alone (a VCO with no drift) | +14.1 ps | -1.3 |
 | tail gate preset only (deck c3) | +26.9 ps | -2.6 |
 | gate nodes and tail gate preset (deck c2) | +23.4 ps | -2.3 |
-| PFD held off until 280-300 ns (deck a) | +18.2 ps | -1.6 |
-| held off until 280-300 ns, with the tail gate preset (deck c3) | +14.1 ps | -1.3 |
+| first-run window 280-300 ns, first comparison at 285.5 ns (deck a) | +18.2 ps | -1.3 |
+| the same, with the tail gate preset (deck c3) | +13.9 ps | -1.5 |
 
 The model, like the loop run, has vctrl falling at the end. It does not give that run's negative
 errors after 1.7 us: it has no pump mismatch or leakage, so its locked point is 0 ps. Read from
@@ -104,7 +109,7 @@ band search. The cell's comments understate both time constants by about two tim
 
 1. Hold the PFD off until the gate nodes have settled (about 8 of their time constants): first run
    T_PRE 300 ns instead of 90, T_PICK 280 ns instead of 50, so the first-run window is 280-300 ns
-   and the first comparison comes at about 281-291 ns. At VCO level (deck a) f moves 0.18 MHz from
+   and the first comparison comes at about 281-291 ns. At VCO level (deck a) f moves 0.17 MHz from
    300 ns to 2.3 us against 1.54 MHz from the present window. I estimate the cost at about 3
    minutes on each first run and 3 minutes on the settling run, at the 82 ns of loop time a minute
    of the run above. This is an estimate; I did not run it.
@@ -118,7 +123,7 @@ band search. The cell's comments understate both time constants by about two tim
    us), its decay by then). It is 1.15 mV here: in deck b VIB is 0.65930 V, so the line reads
    `v(xpll.xvco.pg)=0.66045`. Deck c3 shows it: pg - ib is -0.04 mV over 30-60 ns (deck a -1.12)
    and -0.002 mV at the end (deck a -0.07). f moves 7 kHz from 300 ns to 2.95 us (deck a
-   -179 kHz).
+   -179 kHz). Fitted over 0.3-3 us, its slow part is 0.008 MHz, against deck a's 0.257 MHz.
 3. Not recommended: presetting the eight gate nodes by .ic. It works at VCO level only with the
    dip fitted back to t = 0, because the nodes recover while the swing builds up. Deck c1, with
    the dip measured at 10-20 ns, still had the nodes 29 mV low at 10-20 ns. Deck c2 used the
