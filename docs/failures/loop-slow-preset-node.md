@@ -62,7 +62,7 @@ same window.
 
 - From the operating point to 2 us the VCO falls 8.5 MHz: from 2380.3 MHz (10-period window at
   15 ns, the first at full swing) to 2371.83 MHz. 5.5 MHz of that lies between the first
-  50-period window (32 ns) and 2 us. All but 0.3 MHz of the fall belongs to the gate nodes and
+  50-period window (32 ns) and 2 us. All but 0.26 MHz of the fall belongs to the gate nodes and
   is over by 300 ns. The rest is pg's 0.26 MHz, which goes on for microseconds.
 - The loop bench sets its preset from f over 70-90 ns of the first run (2373.36 MHz here), and
   makes the first comparison at about 55 ns. After that point the VCO still falls 2.96 MHz from
@@ -96,12 +96,13 @@ it:
 - About half of the end drift (-1.3 of -2.7 ps / 100 ns) is the loop's own tail after the 0.5 ns
   phase step. No preset can remove it, and the twin loop shows it too.
 - Most of the other half comes from the varactor gate nodes, which are still 14-30 mV low at the
-  first comparison. The tail gate (pg) adds about 0.3 ps / 100 ns.
+  first comparison. The tail gate (pg) adds about 0.2 ps / 100 ns, and 5 ps of the error at
+  1.99 us.
 
 **Cause.** The preset leaves two start-up transients of the VCO running. The fall of the tank's
 common mode at start-up couples into the AC-coupled varactor gates, which take 28-35 ns to
 recover: f falls 1.3-3 MHz after the loop's first comparison. The tail's gate filter takes
-1.02 us: 0.3 MHz more. Neither is a fault in the product, where the VCO starts once, before the
+1.02 us: 0.26 MHz more. Neither is a fault in the product, where the VCO starts once, before the
 band search. The cell's comments understate both time constants by about two times (10-20 ns and
 0.48 us against 28-35 ns and 1.02 us).
 
@@ -121,7 +122,8 @@ band search. The cell's comments understate both time constants by about two tim
    VIB is v(xpll.ib_vco) at t = 0 of the first run. DPG is minus the mean of
    v(xpll.xvco.pg) - v(xpll.ib_vco) over 30-60 ns of the first run, times 1.045 (e^(45 ns / 1.02
    us), its decay by then). It is 1.15 mV here: in deck b VIB is 0.65930 V, so the line reads
-   `v(xpll.xvco.pg)=0.66045`. Deck c3 shows it: pg - ib is -0.04 mV over 30-60 ns (deck a -1.12)
+   `v(xpll.xvco.pg)=0.66045`. The loop deck must read VIB and DPG from its own first run. Deck c3
+  shows it: pg - ib is -0.04 mV over 30-60 ns (deck a -1.12)
    and -0.002 mV at the end (deck a -0.07). f moves 7 kHz from 300 ns to 2.95 us (deck a
    -179 kHz). Fitted over 0.3-3 us, its slow part is 0.008 MHz, against deck a's 0.257 MHz.
 3. Not recommended: presetting the eight gate nodes by .ic. It works at VCO level only with the
