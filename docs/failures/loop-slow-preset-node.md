@@ -123,14 +123,13 @@ band search. The cell's comments understate both time constants by about two tim
    v(xpll.xvco.pg) - v(xpll.ib_vco) over 30-60 ns of the first run, times 1.045 (e^(45 ns / 1.02
    us), its decay by then). It is 1.15 mV here: in deck b VIB is 0.65930 V, so the line reads
    `v(xpll.xvco.pg)=0.66045`. The loop deck must read VIB and DPG from its own first run. Deck c3
-  shows it: pg - ib is -0.04 mV over 30-60 ns (deck a -1.12)
-   and -0.002 mV at the end (deck a -0.07). f moves 7 kHz from 300 ns to 2.95 us (deck a
+   shows it: pg - ib is -0.04 mV over 30-60 ns (deck a -1.12) and -0.002 mV at the end (deck a -0.07). f moves 7 kHz from 300 ns to 2.95 us (deck a
    -179 kHz). Fitted over 0.3-3 us, its slow part is 0.008 MHz, against deck a's 0.257 MHz.
 3. Not recommended: presetting the eight gate nodes by .ic. It works at VCO level only with the
    dip fitted back to t = 0, because the nodes recover while the swing builds up. Deck c1, with
    the dip measured at 10-20 ns, still had the nodes 29 mV low at 10-20 ns. Deck c2 used the
-   fitted dips (.ic v(xvco.gp_a)=v(xvco.gn_a)=0.74954, gp_b/gn_b 1.09211, gp_c/gn_c 1.40659,
-   gp_d/gn_d 1.70716, with pg 0.65916). Its f stayed within 0.26 MHz from 55 ns to 3 us. But the
+   fitted dips (.ic at 0.74954 V on gp_a and gn_a, 1.09211 on gp_b and gn_b, 1.40659 on gp_c
+   and gn_c, 1.70716 on gp_d and gn_d, with pg at 0.65916). Its f stayed within 0.26 MHz from 55 ns to 3 us. But the
    gates end 94-137 mV below where they start, so the varactors draw 158 fC for good from vctrl.
    In the loop that charge comes out of the filter during the first run's window, and in the
    model it takes back half of what the preset gains (+23.4 ps against +14.1 ps). The values also
