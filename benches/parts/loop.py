@@ -18,7 +18,8 @@ Two runs at every corner (architecture: the loop bench; R-1, R-4):
    times that decided it in the bench run-time record; it is never chosen at run time.
 
 2. The ten transistor cycles. Everything on transistors, the output path in, the MASH spreading at
-   fraction FRAC_CYC (0.94: mean ratio 23.94, and every modulus 22..25 occurs). Started in lock:
+   fraction FRAC_CYC (0.94: mean ratio 23.94), its first cycle at FRAC_LOAD so that every modulus
+   22..25 occurs in the ten cycles judged (see FRAC_LOAD). Started in lock:
    band and vctrl from the settling run's end, moved to 2.394 GHz by the VCO table's slope (Kvco,
    printed) at that point; a first run with the PFD held off measures the VCO in this deck (the output
    buffer loads the tank) and moves vctrl once more where it is off by more than PRESET_TOL_HZ; then
@@ -33,7 +34,8 @@ Figures (phase error = div's rising edge minus ref's nearest rising edge, at vdd
                   |phase error| <= HOLD_BOUND_PS (a MASH 1-1 moves div's edge by at most 1.5 VCO
                   periods, 0.63 ns, from where a constant ratio would put it)
   count_ok        ten cycles: each divider period spans 16 + p VCO rising crossings, p as the MASH
-                  set it for that period (read on the p pins mid-period); count_bad the misses
+                  set it for that period (read on the p pins mid-period), and the ten hold all of
+                  22..25 (cycles_moduli_seen); count_bad the misses
   sign_ok         ten cycles: in every cycle the pump's net charge through the probe Vicp (one
                   reference period centred on ref's edge) moves from its mean over the ten cycles
                   with the sign of the phase error's move from its mean (div later than on average:
@@ -68,6 +70,13 @@ OUTPUT_NAMES = ("Xbuf", "Xdcc", "Cwbo", "Cwbob", "Clout", "Cloutb", "Cwcmp")
 F_TARGET = 2.400e9       # settling run: N = 24, Hz
 F_REF = 100e6            # reference, Hz
 FRAC_CYC = round(0.94 * (1 << 24))   # ten cycles: MASH fraction, N = 23.94 on average
+# ten cycles: the fraction for the MASH's first divider cycle after its reset, then FRAC_CYC. A
+# MASH cleared by reset and run at 0.94 gives no 22 in its first 3,000 cycles (and at no fraction
+# of the spread's 0.88 to 1 before its 26th cycle): this one cycle takes the accumulators to a
+# state that a spreading MASH passes through, and then every 10 consecutive cycles that start in
+# the first nine hold all of 22, 23, 24 and 25 (the MASH's equations, as benches/parts/div.py's mash11 counts
+# them). The MMD sees only moduli 22..25 throughout.
+FRAC_LOAD = round(0.4605 * (1 << 24))
 F_CYC = (23 + FRAC_CYC / (1 << 24)) * F_REF   # 2.394 GHz
 ICP_CODE = 1             # icp1:icp0 = 01, 190 uA
 PHASE_STEP = 0.5e-9      # settling run: div early by this at the first comparison, s
@@ -231,9 +240,10 @@ def ref_pwl(td, period, t_stop):
 class Setup:
     """What a run's deck holds: twins, output path, MASH mode, band and preset."""
 
-    def __init__(self, behav, vparams, output, spread, frac, band, vctrl0):
+    def __init__(self, behav, vparams, output, spread, frac, band, vctrl0, load=None):
         self.behav, self.vparams, self.output = behav, vparams, output
         self.spread, self.frac, self.band, self.vctrl0 = spread, frac, band, vctrl0
+        self.load = frac if load is None else load   # the fraction of the first MASH cycle
 
 
 def body(ctx, su, ref_td, t_en, t_stop, tstep, datafile):
@@ -274,8 +284,23 @@ def body(ctx, su, ref_td, t_en, t_stop, tstep, datafile):
           ".model lp_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
           ".model lp_one d_pullup", ".model lp_zero d_pulldown",
           f"asp d_spread {'lp_one' if su.spread else 'lp_zero'}"]
+    if su.load != su.frac:
+        # sw rises 10 ps after div's first rising edge after the MASH's reset: the MASH reads
+        # su.load at that edge and su.frac from the next on (div may fall once before its first
+        # rising edge, so the falling edge cannot mark it)
+        L += ["asw0 d_sw0 lp_zero", "ahi d_hi lp_one",
+              "adff d_hi d_div d_sw0 d_rstp d_sw d_swb lp_dff",
+              "arstp d_rst d_rstp lp_inv", ".model lp_inv d_inverter rise_delay=1p fall_delay=1p",
+              ".model lp_dff d_dff clk_delay=10p set_delay=1p reset_delay=1p ic=0 "
+              "rise_delay=1p fall_delay=1p"]
     for i in range(24):
-        L.append(f"af{i} d_f{i} {'lp_one' if (su.frac >> i) & 1 else 'lp_zero'}")
+        a, b = (su.load >> i) & 1, (su.frac >> i) & 1
+        if a == b:
+            L.append(f"af{i} d_f{i} {'lp_one' if a else 'lp_zero'}")
+        else:       # the bit follows sw (0 -> 1) or its complement (1 -> 0)
+            L.append(f"af{i} {'d_sw' if b else 'd_swb'} d_f{i} lp_buf")
+    if su.load != su.frac:
+        L.append(".model lp_buf d_buffer rise_delay=1p fall_delay=1p")
     fr = " ".join(f"d_f{i}" for i in range(23, -1, -1))
     L += [f"amash [d_div d_rst d_spread {fr}] [d_p3 d_p2 d_p1 d_p0] lp_mash",
           f'.model lp_mash d_cosim simulation="ivlng" delay={P_DELAY:.4e} '
@@ -447,7 +472,7 @@ def cycles(ctx, table, band, vend):
     v0 = vend + (F_CYC - F_TARGET) / kvco
     tstep = 1 / (STEPS_PER_VCO * F_TARGET)
     T = 1 / F_REF
-    su = Setup(set(), {}, True, True, FRAC_CYC, band, v0)
+    su = Setup(set(), {}, True, True, FRAC_CYC, band, v0, load=FRAC_LOAD)
     t_pick, f_pre, pre_min = presets(ctx, "cycles", su, pts, tstep, F_CYC, 22, 25)
     t_first = t_pick                         # ref aligned to div: zero error at the first comparison
     ref_td = (t_first - 10e-12) % T
@@ -525,7 +550,8 @@ def measure(ctx, prev):
         show("full_minutes", s["sim_min"])
         return s
     c = cycles(ctx, table, band, s["vctrl_end"])
-    count_ok = int(c["count_bad"] == 0)
+    # every count right, and all of 22..25 among them (else the check has not seen the MMD's range)
+    count_ok = int(c["count_bad"] == 0 and c["moduli"] == [22, 23, 24, 25])
     sign_ok = int(c["judged"] == N_CYC and c["right"] == N_CYC)
     locked = int(s["locked"] and c["held"] and count_ok)
     show("settle_twins", len(TWINS[s["form"]]))
