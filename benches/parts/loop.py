@@ -356,17 +356,24 @@ def run(ctx, name, text, inc, timeout=TIMEOUT_S):
 
 
 def first_run(ctx, name, su, tstep, f_want, n_lo, n_hi):
-    """PFD off, ref quiet: div's edges and the VCO's frequency at the preset, in this deck."""
+    """PFD off, ref quiet: div's edges and the VCO's frequency at the preset, in this deck.
+
+    The pick is the first div edge after T_PICK whose divider period before it spans 23.5 VCO
+    periods or more (a 24 or a 25). With ref aligned to the pick, the div edge before
+    it then comes no later than the ref edge that releases the PFD, which cannot see it: a div edge
+    after that release would start a dn pulse of most of a reference period (with the MASH at 0.94
+    a 23 ends 0.4 ns after the ref edge)."""
     pre = os.path.join(ctx.dir, name, f"{name}.txt")
     text = body(ctx, su, 1e-3, 1e-3, T_PRE, tstep, pre)
     _, minutes = run(ctx, name, text, includes(su.behav))
     d = load(pre)
     dv = crossings(d["time"], d["div"], ctx.vdd / 2)
-    late = dv[dv > T_PICK]
-    if len(late) < 1 or np.sum(dv <= late[0]) < 3:
-        raise BenchError(f"{name}: div has {len(dv)} rising edges in {T_PRE * 1e9:.0f} ns, "
-                         f"too few to start from")
-    t_pick = float(late[0])
+    need = min(n_hi, 24) - 0.5
+    ok = [i for i in range(2, len(dv)) if dv[i] > T_PICK and (dv[i] - dv[i - 1]) * f_want >= need]
+    if not ok:
+        raise BenchError(f"{name}: div has {len(dv)} rising edges in {T_PRE * 1e9:.0f} ns, none "
+                         f"after {T_PICK * 1e9:.0f} ns to start from")
+    t_pick = float(dv[ok[0]])
     per = np.diff(dv[dv <= t_pick])[-2:] * f_want
     # the MASH's ratios n_lo..n_hi while it runs: each period within 5 % of that span
     if np.any(per < 0.95 * n_lo) or np.any(per > 1.05 * n_hi):
