@@ -19,7 +19,10 @@ Figures (printed):
   vco_cm_v, vco_amp_v         mean of (outp + outn) / 2; single-ended peak (max - min of outp) / 2
   vco_power_mw                mean supply current x vdd, ib's 20 uA included
   vco_cvar_ff                 varactors' capacitance at vctrl = vdd/2, settled (what the loop
-                              filter sees below a few MHz)
+                              filter sees below a few MHz); the loop bench reads this one
+  vco_cvar_0v4_ff, vco_cvar_mid_ff, vco_cvar_1v3_ff  the same load at vctrl = 0.4 V, vdd/2 (the
+                              same figure as vco_cvar_ff) and 1.3 V, the ends of the pump's range:
+                              the same middle-band deck and 20 mV step, centred on each voltage
   kvco_lock_min_mhz_v, kvco_lock_max_mhz_v  Kvco over the segments, any band, that lie inside
                               2.34-2.46 GHz (where the loop can lock)
   preset_band, preset_vctrl_v preset(table, 2.394 GHz), the spread's centre (DR-1)
@@ -111,37 +114,56 @@ let vd = v(outp) - v(outn)
     return (name or f"vco_b{band}", body, [f"f_b{band}_{k}" for k in range(len(levels))], [COIL])
 
 
-def mid_deck(vdd):
-    """Middle band at vdd/2: swing, common mode, power; then a 20 mV step for the varactor load."""
+CVAR_POINTS = (("v0v4", 0.4), ("v1v3", 1.3))   # vctrl of the extra varactor-load decks, besides vdd/2
+
+
+def _cvar_lines(vc, tag, dv, t1, t2, tw):
+    """Control lines of a varactor-load measure: charge drawn from Vc for a dv step of vctrl at t1,
+    from the first rising zero crossing of vd after t1 to the one after t2, less the charge over
+    the tw before the step (scaled to the same length), in which the start-up drift has almost
+    ended. Prints {tag}_cvar_ff."""
+    return f"""meas tran ta_{tag} when vd=0 rise=1 td={t1 - tw - 2e-9:.4e}
+meas tran tb_{tag} when vd=0 rise=1 td={t1 - 2e-9:.4e}
+meas tran tc_{tag} when vd=0 rise=1 td={t2 - 2e-9:.4e}
+meas tran qa_{tag} integ i(vc) from=$&ta_{tag} to=$&tb_{tag}
+meas tran qb_{tag} integ i(vc) from=$&tb_{tag} to=$&tc_{tag}
+let cvar_{tag} = -(qb_{tag} - qa_{tag} * (tc_{tag} - tb_{tag}) / (tb_{tag} - ta_{tag})) / {dv} * 1e15
+echo "{tag}_cvar_ff = $&cvar_{tag}"
+"""
+
+
+def mid_deck(vdd, vc=None, tag=None):
+    """Middle band at vctrl = vc (default vdd/2) with a 20 mV step of vctrl at 300 ns for the
+    varactor load; at vdd/2 (tag "mid") also swing, common mode and power before the step."""
     dv = 0.02
     t1, t2, tw = 300e-9, 400e-9, 100e-9
-    v0, v1 = vdd / 2 - dv / 2, vdd / 2 + dv / 2
-    src = f"Vc vctrl 0 pwl(0 {v0} {t1:.4e} {v0} {t1 + T_EDGE:.4e} {v1})"
+    vc = vdd / 2 if vc is None else vc
+    tag = tag or "mid"
+    v0, v1 = vc - dv / 2, vc + dv / 2
+    src = f"Vc vctrl 0 pwl(0 {v0:.4f} {t1:.4e} {v0:.4f} {t1 + T_EDGE:.4e} {v1:.4f})"
     dt = _step(1 / 2.7e9)
-    body = _common(MID_BAND, src) + f""".control
-set num_threads=1
-tran {dt:.4e} {t2 + 5e-9:.4e} 0 {dt:.4e}
-let vd = v(outp) - v(outn)
-let vcm = (v(outp) + v(outn)) / 2
+    expect = [f"{tag}_cvar_ff"]
+    swing = ""
+    if tag == "mid":
+        expect = ["mid_cm", "mid_amp", "mid_power_mw"] + expect
+        swing = f"""let vcm = (v(outp) + v(outn)) / 2
 meas tran cm avg vcm from=250n to=295n
 meas tran vmax max v(outp) from=250n to=295n
 meas tran vmin min v(outp) from=250n to=295n
 meas tran idd avg i(vdd) from=250n to=295n
-meas tran ta when vd=0 rise=1 td={t1 - tw - 2e-9:.4e}
-meas tran tb when vd=0 rise=1 td={t1 - 2e-9:.4e}
-meas tran tc when vd=0 rise=1 td={t2 - 2e-9:.4e}
-meas tran qa integ i(vc) from=$&ta to=$&tb
-meas tran qb integ i(vc) from=$&tb to=$&tc
 let amp = (vmax - vmin) / 2
 let pw = -idd * {vdd} * 1e3
-let cvar = -(qb - qa * (tc - tb) / (tb - ta)) / {dv} * 1e15
 echo "mid_cm = $&cm"
 echo "mid_amp = $&amp"
 echo "mid_power_mw = $&pw"
-echo "mid_cvar_ff = $&cvar"
-.endc
 """
-    return ("vco_mid", body, ["mid_cm", "mid_amp", "mid_power_mw", "mid_cvar_ff"], [COIL])
+    body = _common(MID_BAND, src) + f""".control
+set num_threads=1
+tran {dt:.4e} {t2 + 5e-9:.4e} 0 {dt:.4e}
+let vd = v(outp) - v(outn)
+{swing}{_cvar_lines(vc, tag, dv, t1, t2, tw)}.endc
+"""
+    return ("vco_mid" if tag == "mid" else f"vco_cvar_{tag[1:]}", body, expect, [COIL])
 
 
 def figures(table):
@@ -214,9 +236,11 @@ def plot(ctx, table):
 
 
 def measure(ctx, prev):
-    jobs = [mid_deck(ctx.vdd)] + [band_deck(b) for b in range(8)]
+    ncv = len(CVAR_POINTS)
+    jobs = ([mid_deck(ctx.vdd)] + [mid_deck(ctx.vdd, v, t) for t, v in CVAR_POINTS]
+            + [band_deck(b) for b in range(8)])
     res = run_many(ctx, jobs)
-    mid, bandres = res[0], res[1:]
+    mid, cvres, bandres = res[0], res[1:1 + ncv], res[1 + ncv:]
     table = {}
     for b, r in enumerate(bandres):
         table[b] = [(v, r[f"f_b{b}_{k}"]) for k, v in enumerate(VCTRL)]
@@ -227,8 +251,12 @@ def measure(ctx, prev):
     klmin, klmax = kvco_in(table)
     band, vpre = preset(table, 2.394e9)
     cvar = mid["mid_cvar_ff"]
-    if not cvar > 0:
-        raise BenchError(f"varactor load measured as {cvar} fF")
+    cvars = {"mid": cvar}
+    for (t, v), r in zip(CVAR_POINTS, cvres):
+        cvars[t] = r[f"{t}_cvar_ff"]
+    for t, c in cvars.items():
+        if not c > 0:
+            raise BenchError(f"varactor load at vctrl {t} measured as {c} fF")
     out = {
         "vco_fmin_ghz": fmin / 1e9,
         "vco_fmax_ghz": fmax / 1e9,
@@ -239,6 +267,9 @@ def measure(ctx, prev):
         "vco_amp_v": mid["mid_amp"],
         "vco_power_mw": mid["mid_power_mw"],
         "vco_cvar_ff": cvar,
+        "vco_cvar_0v4_ff": cvars["v0v4"],
+        "vco_cvar_mid_ff": cvar,
+        "vco_cvar_1v3_ff": cvars["v1v3"],
         "kvco_lock_min_mhz_v": klmin,
         "kvco_lock_max_mhz_v": klmax,
         "preset_band": band,
