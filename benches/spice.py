@@ -6,11 +6,15 @@ A deck prints its figures as 'name = number' (meas, print or echo). Any ngspice 
 failed measure, or a figure that the deck does not print stops the bench with a message and
 a non-zero exit: a figure is never made up.
 """
+import atexit
+import heapq
+import itertools
 import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import threading
+from concurrent.futures import Future
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -40,8 +44,8 @@ class Ctx:
         except KeyError as e:
             fail(f"{e.args[0]} is not set: run the bench through signoff, or benches/dev.sh")
         self.process = env.get("SIGNOFF_PROCESS", "")
-        # ngspice runs in parallel, one thread each; LAVSSC_JOBS bounds how many at once (default 2:
-        # signoff runs both benches at three corners side by side).
+        # ngspice runs in parallel, one thread each; LAVSSC_JOBS bounds how many at once for the
+        # whole bench (default 2: signoff runs both benches at three corners side by side).
         self.jobs = max(1, int(env.get("LAVSSC_JOBS", "2")))
         self.root = ROOT
 
@@ -101,11 +105,120 @@ def run_deck(ctx, name, body, expect, extra_includes=(), timeout=3600):
     return figs
 
 
+TRAN = re.compile(r"(?im)^\s*\.?tran\s+(\S+)\s+(\S+)(?:\s+\S+(?:\s+(\S+))?)?")
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def _num(x):
+    m = re.match(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$", x)
+    if not m:
+        return None
+    v, u = float(m.group(1)), m.group(2).lower()
+    return v * SUFFIX.get(u[:1], 1.0) if u and not u.startswith("meg") else v * (1e6 if u else 1.0)
+
+
+def deck_cost(body):
+    """A deck's expected length, for the order in which decks start: the time points its
+    transients need at the largest step (tstop / min(tstep, tmax)), summed; 1 if none."""
+    cost = 0.0
+    for m in TRAN.finditer(body):
+        step, stop, tmax = _num(m.group(1)), _num(m.group(2)), m.group(3) and _num(m.group(3))
+        if step and stop:
+            cost += stop / min(step, tmax or step)
+    return cost or 1.0
+
+
+class _Pool:
+    """ctx.jobs worker threads for the whole bench, each running one ngspice at a time; the
+    queued deck with the highest priority (by default its deck_cost: the longest first) starts
+    whenever a worker is free, whichever part queued it."""
+
+    def __init__(self, n):
+        self.heap, self.cv, self.seq = [], threading.Condition(), itertools.count()
+        self.busy = 0
+        for _ in range(n):
+            threading.Thread(target=self._work, daemon=True).start()
+        atexit.register(self.close)
+
+    def _work(self):
+        while True:
+            with self.cv:
+                while not self.heap:
+                    self.cv.wait()
+                _, _, fut, fn, args = heapq.heappop(self.heap)
+                self.busy += 1
+            try:
+                if fut.set_running_or_notify_cancel():
+                    try:
+                        fut.set_result(fn(*args))
+                    except BaseException as e:  # handed to whoever waits on the future
+                        fut.set_exception(e)
+            finally:
+                with self.cv:
+                    self.busy -= 1
+                    self.cv.notify_all()
+
+    def close(self):
+        """At exit (a part failed, or the bench ended): no queued deck starts, and the running
+        ones end before the bench does, so that no ngspice outlives it."""
+        with self.cv:
+            for _, _, fut, _, _ in self.heap:
+                fut.cancel()
+            self.heap.clear()
+            while self.busy:
+                self.cv.wait()
+
+    def submit(self, prio, fn, *args):
+        fut = Future()
+        with self.cv:
+            heapq.heappush(self.heap, (-prio, next(self.seq), fut, fn, args))
+            self.cv.notify()
+        return fut
+
+
+_POOL = None
+_POOL_LOCK = threading.Lock()
+_MEMO = {}        # (name, body, expect, includes) -> the future of that deck, once queued
+LATER = -1e12     # priority offset of decks queued ahead of their part (prefetch)
+
+
+def _pool(ctx):
+    global _POOL
+    with _POOL_LOCK:
+        if _POOL is None:
+            _POOL = _Pool(ctx.jobs)
+        return _POOL
+
+
+def submit(ctx, job, prio=None):
+    """Queue one (name, body, expect, includes) deck; returns a future of its figures. prio
+    (default deck_cost(body)) orders the queue: highest first. A deck already queued (the same
+    name, text, expected figures and includes) is not run again: its future is returned."""
+    name, body, expect = job[0], job[1], tuple(job[2])
+    inc = tuple(job[3]) if len(job) > 3 else ()
+    key = (name, body, expect, inc)
+    with _POOL_LOCK:
+        fut = _MEMO.get(key)
+    if fut is None:
+        fut = _pool(ctx).submit(deck_cost(body) if prio is None else prio, run_deck, ctx, *job)
+        with _POOL_LOCK:
+            _MEMO[key] = fut
+    return fut
+
+
+def prefetch(ctx, jobs):
+    """Queue decks of a later part, which need nothing from the parts before it, behind every
+    deck queued at the default priority: they fill the runs that the current part leaves idle,
+    and the later part's run_many of the same decks finds them done or running."""
+    for j in jobs:
+        submit(ctx, j, prio=LATER + deck_cost(j[1]))
+
+
 def run_many(ctx, jobs):
-    """Run (name, body, expect, includes) decks in parallel, ctx.jobs at a time, one thread each."""
-    with ThreadPoolExecutor(max_workers=ctx.jobs) as ex:
-        futs = [ex.submit(run_deck, ctx, *j) for j in jobs]
-        return [f.result() for f in futs]
+    """Run (name, body, expect, includes) decks in parallel, ctx.jobs at a time, one thread each,
+    the longest first; the figures come back in the order of jobs."""
+    futs = [submit(ctx, j) for j in jobs]
+    return [f.result() for f in futs]
 
 
 def read_raw_ascii(path):

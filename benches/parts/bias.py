@@ -210,7 +210,9 @@ meas tran ipfd avg i(vddp) from=20n to=60n
     return body
 
 
-def measure(ctx, prev):
+def jobs(ctx):
+    """The part's decks; they need nothing from the other parts (the divider part queues them
+    ahead, spice.prefetch)."""
     jobs = []
     for tag, tr, hold in RAMPS:
         jobs.append((f"bias_start_{tag}", _start_deck(ctx, tr, hold),
@@ -224,7 +226,11 @@ def measure(ctx, prev):
                  + ["ir1", "ivcp_idle"], ()))
     jobs.append(("bias_pfd", _pfd_deck(ctx),
                  ["tu_r", "td_r", "tu_f", "td_f", "refd_d", "divd_d", "ipfd"], ()))
-    res = run_many(ctx, jobs)
+    return jobs
+
+
+def measure(ctx, prev):
+    res = run_many(ctx, jobs(ctx))
     out = {}
 
     # (a) start-up

@@ -54,12 +54,17 @@ meas tran vend find v(vcp) at={T_STOP:g}
 .endc"""
 
 
-def measure(ctx, prev):
-    h = ctx.vdd / 2
-    jobs = [("cal_en0", _deck(ctx, 0, 0), ["vmax", "vmin"], ()),
+def jobs(ctx):
+    """The part's decks; they need nothing from the other parts (the divider part queues them
+    ahead, spice.prefetch)."""
+    return [("cal_en0", _deck(ctx, 0, 0), ["vmax", "vmin"], ()),
             ("cal_en1", _deck(ctx, 1, 0), ["vmax", "vmin"], ()),
             ("cal_rout", _deck(ctx, 0, 50e-6), ["vpre", "vend"], ())]
-    r0, r1, rr = run_many(ctx, jobs)
+
+
+def measure(ctx, prev):
+    h = ctx.vdd / 2
+    r0, r1, rr = run_many(ctx, jobs(ctx))
     off0 = 1e3 * max(abs(r0["vmax"] - h), abs(r0["vmin"] - h))
     off1 = 1e3 * max(abs(r1["vmax"] - h), abs(r1["vmin"] - h))
     rout = (rr["vend"] - rr["vpre"]) / 50e-6

@@ -23,7 +23,7 @@ import os
 
 import numpy as np
 
-from spice import BenchError, run_many, show
+from spice import BenchError, prefetch, show, submit
 
 MMD = "circuits/mmd.spice"
 STEPS = 50            # time steps per input cycle (frequency work)
@@ -31,6 +31,7 @@ TOL = 0.25            # allowed period error, in input periods
 MARGIN = 1e-9         # a period counts under new p only if it starts this long after the change
 PWIN = (0.1e-9, 1.0e-9, 4.0e-9)   # p edges after div's rising edge: MASH at the first two, window at the last
 TEDGE = 50e-12        # rise/fall time of the p drivers
+T_P0 = 100e-12        # every p bit is 0 (modulus 16) at time 0 and takes the deck's first value here
 
 
 def mash11(frac, n, skip):
@@ -64,11 +65,19 @@ def bits(n):
 
 
 def pwl_sources(changes, vdd):
-    """changes: [(time, N)], the first at time 0. One PWL source per p bit."""
+    """changes: [(time, N)], the first at time 0. One PWL source per p bit.
+
+    Every bit is 0 at time 0, so that the operating point is always the one of modulus 16, and
+    takes the first modulus's value at T_P0, long before div's first edge (which is never
+    counted). At ff_n40C_1v89 the operating point with p = 0011 (modulus 19) needed ngspice's
+    fallbacks and 810,000 iterations, 276 s of a 309 s deck whose transient took 33 s
+    (docs/failures/div-static-op-fallback.md); with p = 0000 it takes about 3,000."""
     lines = []
     for i in range(4):
         v0 = bits(changes[0][1])[i] * vdd
-        pts = [f"0 {v0:g}"]
+        pts = ["0 0"]
+        if v0:
+            pts += [f"{T_P0:.6e} 0", f"{T_P0 + TEDGE:.6e} {v0:g}"]
         cur = v0
         for t, n in changes[1:]:
             v = bits(n)[i] * vdd
@@ -180,40 +189,51 @@ def check_tied(edges, e0, seq, fin):
 
 
 def run_checks(ctx, fin, cm, amp, tag=""):
+    """Every deck of the part, through the bench's one queue of ctx.jobs ngspice runs: the phase
+    deck first (the p-tied decks need its edges), the static and sweep decks beside it, longest
+    first, then the p-tied decks as soon as the phase deck has given the edges; each deck starts
+    whenever a run ends, so no run waits on the phase deck."""
     vdd = ctx.vdd
     T = 1 / fin
-    # the phase deck first (short): the rising edges of div that the p-tied decks start from
+    # the phase deck (short): the rising edges of div that the p-tied decks start from
     n0, m_ref = 24, 3
     name_ph = f"div{tag}_phase"
-    run_many(ctx, [(name_ph, deck(fin, cm, amp, vdd, [(0.0, n0)], (m_ref + 0.6) * n0 * T + 2 * T),
-                    ["ivdd"], [MMD])])
-    ref = rising_edges(ctx, name_ph, vdd)
-    if len(ref) < m_ref:
-        raise BenchError(f"{name_ph}: {len(ref)} rising edges of div, {m_ref} needed for the p timing")
+    ph = submit(ctx, (name_ph, deck(fin, cm, amp, vdd, [(0.0, n0)], (m_ref + 0.6) * n0 * T + 2 * T),
+                      ["ivdd"], [MMD]), prio=float("inf"))
 
-    jobs, meta = [], []
-    # p tied to div: the MASH sequence at two delays, the window's late end with extreme moduli
-    for kind, seq, d in (("mash", MASH_SEQ, PWIN[0]), ("mash", MASH_SEQ, PWIN[1]),
-                         ("window", WINDOW_SEQ, PWIN[2])):
-        ch, e0, tstop = tied_plan(ref, m_ref, seq, n0, fin, d)
-        name = f"div{tag}_{kind}_{d * 1e9:.1f}ns"
-        jobs.append((name, deck(fin, cm, amp, vdd, ch, tstop), ["ivdd"], [MMD]))
-        meta.append((kind, name, (e0, seq), fin))
+    futs, meta = [], []
     # every modulus, p held
     groups = [[16, 31, 20, 27], [17, 30, 21, 26], [18, 29, 22, 25], [19, 28, 23, 24]]
     for g in groups:
         segs, ch, tstop = static_plan(fin, g)
         name = f"div{tag}_static_{'_'.join(map(str, g))}"
-        jobs.append((name, deck(fin, cm, amp, vdd, ch, tstop), ["ivdd"], [MMD]))
+        futs.append(submit(ctx, (name, deck(fin, cm, amp, vdd, ch, tstop), ["ivdd"], [MMD])))
         meta.append(("static", name, segs, fin))
     # above fin: the highest input frequency verified
     for k in (1.1, 1.2, 1.3):
         f = k * fin
         segs, ch, tstop = static_plan(f, [17, 31])
         name = f"div{tag}_sweep_{k:.1f}"
-        jobs.append((name, deck(f, cm, amp, vdd, ch, tstop), ["ivdd"], [MMD]))
+        futs.append(submit(ctx, (name, deck(f, cm, amp, vdd, ch, tstop), ["ivdd"], [MMD])))
         meta.append((f"sweep{k:.1f}", name, segs, f))
-    res = run_many(ctx, jobs)
+
+    # the decks of the blocks bench's later parts that need nothing from this one, behind all of
+    # this part's: they fill the runs that this part's last decks leave idle
+    from parts import bias, cal, drift
+    prefetch(ctx, bias.jobs(ctx) + cal.jobs(ctx) + drift.first_jobs(ctx))
+
+    ph.result()
+    ref = rising_edges(ctx, name_ph, vdd)
+    if len(ref) < m_ref:
+        raise BenchError(f"{name_ph}: {len(ref)} rising edges of div, {m_ref} needed for the p timing")
+    # p tied to div: the MASH sequence at two delays, the window's late end with extreme moduli
+    for kind, seq, d in (("mash", MASH_SEQ, PWIN[0]), ("mash", MASH_SEQ, PWIN[1]),
+                         ("window", WINDOW_SEQ, PWIN[2])):
+        ch, e0, tstop = tied_plan(ref, m_ref, seq, n0, fin, d)
+        name = f"div{tag}_{kind}_{d * 1e9:.1f}ns"
+        futs.append(submit(ctx, (name, deck(fin, cm, amp, vdd, ch, tstop), ["ivdd"], [MMD])))
+        meta.append((kind, name, (e0, seq), fin))
+    res = [f.result() for f in futs]
 
     out = {"static_err": 0, "static_n": 0, "sweep": {}}
     pw = []

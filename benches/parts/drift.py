@@ -147,19 +147,33 @@ def hold(sims, vs):
     return rows
 
 
+def _need(sims, searches):
+    """(band, temperature) decks that the next round needs, given the tables in sims."""
+    need = set()
+    for vs in searches:
+        for t_ch, t_run in ((T_COLD, T_HOT), (T_HOT, T_COLD)):
+            kind, b = choose(sims, t_ch, vs)
+            if kind == "need":
+                need.add((b, t_ch))
+            elif (b, t_run) not in sims:
+                need.add((b, t_run))
+    return need
+
+
+def first_jobs(ctx):
+    """The first round's decks (START_BAND at both temperatures): they need nothing from the
+    other parts (the divider part queues them ahead, spice.prefetch)."""
+    levels = levels_for(ctx.vdd)
+    searches = (round(ctx.vdd / 2, 4), V_FIXED)
+    return [deck(b, t, levels) for b, t in sorted(_need({}, searches))]
+
+
 def measure(ctx, prev):
     levels = levels_for(ctx.vdd)
     searches = (round(ctx.vdd / 2, 4), V_FIXED)
     sims = {}
     for rnd in range(MAX_ROUNDS + 1):
-        need = set()
-        for vs in searches:
-            for t_ch, t_run in ((T_COLD, T_HOT), (T_HOT, T_COLD)):
-                kind, b = choose(sims, t_ch, vs)
-                if kind == "need":
-                    need.add((b, t_ch))
-                elif (b, t_run) not in sims:
-                    need.add((b, t_run))
+        need = _need(sims, searches)
         if not need:
             break
         if rnd == MAX_ROUNDS:
