@@ -146,18 +146,29 @@ def check_segments(edges, segments, fin, skip_first=True):
     return wrong, checked
 
 
+MIN_PER = 3           # least periods checked in every static segment
+
+
 def static_plan(fin, moduli, reps=4.6):
-    """Segments of reps x N periods each, p stepped at fixed times (not tied to div)."""
+    """Segments of reps x N periods each, p stepped at fixed times (not tied to div); a segment
+    after a change of p is lengthened where needed, so that MIN_PER periods fit after its first
+    counted edge even when that edge comes as late as it can (MARGIN plus a whole period of the
+    larger of the two moduli, one more input period for the chain's delay): 20 after 31 takes
+    94.7 periods instead of 92."""
     T = 1 / fin
     t = 0.0
     segs, changes = [], []
+    prev = None
     for n in moduli:
         d = reps * n * T
         if not segs:
             d += 1.5 * n * T            # start-up: the first period is never counted
+        else:
+            d = max(d, (MIN_PER * n + max(n, prev) + 1) * T + MARGIN)
         segs.append((t, t + d, n))
         changes.append((t, n))
         t += d
+        prev = n
     return segs, changes, t
 
 
@@ -247,6 +258,11 @@ def run_checks(ctx, fin, cm, amp, tag=""):
             continue
         w, n = check_segments(e, plan, f)
         if kind == "static":
+            per_seg = [check_segments(e, [sg], f)[1] for sg in plan]
+            if min(per_seg) < MIN_PER:
+                raise BenchError(f"{name}: {min(per_seg)} periods checked in a segment of modulus "
+                                 f"{plan[per_seg.index(min(per_seg))][2]}, {MIN_PER} needed")
+            out["static_min_n"] = min(out.get("static_min_n", MIN_PER + 99), min(per_seg))
             out["static_err"] += w
             out["static_n"] += n
             pw.append(-r["ivdd"] * vdd * 1e3)
@@ -275,6 +291,8 @@ def measure(ctx, prev):
             fmax = f
     show("div_static_periods", r["static_n"])
     show("div_static_errors", r["static_err"])
+    # the least periods checked in any static segment (every modulus, after start-up or a change of p)
+    show("div_static_min_periods", r["static_min_n"])
     show("div_mash_periods", r["mash_n"])
     show("div_mash_errors", r["mash_err"])
     # largest |period - N / fin| in the MASH decks: div's pattern-dependent edge shift (a
