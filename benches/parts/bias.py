@@ -231,6 +231,8 @@ def jobs(ctx):
 
 def measure(ctx, prev):
     res = run_many(ctx, jobs(ctx))
+    used = _consumer_deck(ctx)[1]
+    n = len(_pump_deck(ctx, _r1_line(ctx))[2])
     out = {}
 
     # (a) start-up
