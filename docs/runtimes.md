@@ -35,3 +35,38 @@ Ended SIGNOFF OPEN (spec check 4111 s); `make test` and .ci/run ended green.
 | loop | ss_125C_1v71 | 18 min | VCO part, two first runs of 90 ns (4 min each with gear), then the settling run stopped at 42.9 ns (failure note "loop: trap integration collapsed on the varactor model") |
 | loop | tt_025C_1v80 | 55 min | 20 min to the settling run, then 35 min of gear until it stopped at 603.9 ns (16 to 17 ns of loop time a minute), on the same ref edge as CI run 1 |
 | loop | ff_n40C_1v89 | 77 min | 22 min to the settling run, then 55 min of gear until it stopped at 604.1 ns, again on the 61st rising edge of ref |
+
+## Design runs of the repaired cells: commit 6a3518d, 04:52 to 05:28 (22 December)
+
+`signoff sim signoff/lavssc.toml blocks --corner NAME` from a clone of commit 6a3518d (the cells of
+631795d: junctions on every MOS, the MIM C3; the bench with one queue of LAVSSC_JOBS = 2 runs for
+the whole bench), one corner after the other, each with two ngspice at a time. The machine's 8
+cores were shared with two to four ngspice of other design runs (loop benches, lock-full). Times
+from signoff's start to the bench's last line; deck-minutes is the sum of every deck's own run
+time (its .sp written to its .log written).
+
+| bench | corner | time | deck-minutes | what it covered |
+|---|---|---|---|---|
+| blocks | tt_025C_1v80 | 10.6 min | 20.6 | complete: VCO 8 sweeps and 3 varactor-load decks (7.6), divider 13 decks (4.5), bias 6 (0.7), cal hold 3 (4.6), drift 4 (3.1) |
+| blocks | ss_125C_1v71 | 10.3 min | 19.8 | complete: VCO 7.5, divider 3.9, bias 0.7, cal 4.3, drift 4 decks 3.5 |
+| blocks | ff_n40C_1v89 | 12.8 min | 24.2 | complete: VCO 7.5, divider 4.5 (the deck of moduli 19, 28, 23, 24: 31 s), bias 0.9, cal 6.1, drift 5 decks 5.2 |
+
+What changed the time. The ff divider deck of moduli 19, 28, 23 and 24 (30 minutes in CI runs 1
+and 2) spent 276 of its 309 s in ngspice's operating-point fallbacks (gmin and source stepping,
+then the transient operating point) with p = 0011; its transient took 33 s (failure note
+"div: the ff static deck ... spent 90 % of its time on the operating point"). Every divider deck
+now starts from p = 0: 31 s. The decks of the whole bench share one queue of two runs, the longest
+queued deck first; the divider's phase deck no longer holds a run idle, and the decks of bias, cal
+and the drift's first round, which need nothing from the parts before them, fill the runs that the
+divider's last decks leave free. The two runs were busy for 97 % of each corner's span, so a
+corner's time is now about half its deck-minutes. A design run of the same bench with the queue but
+without those two changes took 11.5 min at tt (04:24 to 04:36).
+
+In CI. The blocks bench took 24 min at tt in CI run 2, and about 12 on this machine with the
+bench of then: if CI runs a deck about twice as slowly as here (three blocks corners at two runs
+and three loop benches on 8 cores), the blocks bench takes about 20 min at tt and ss and 25 at ff
+there, against 24, 23 and 58. Under 15 minutes a corner needs under about 15 deck-minutes here
+at two runs; what is left is the VCO's eight sweeps (7.5, set by the VCO check's holds and
+windows), the cal hold's three 3 us decks (4.3 to 6.1, set by its 2 us window) and the divider
+(4 to 4.5, its checks). LAVSSC_JOBS stays at 2: two runs per corner already take six of the
+five cores that the blocks bench has beside the loop bench.
