@@ -58,7 +58,7 @@ then the transient operating point) with p = 0011; its transient took 33 s (fail
 now starts from p = 0: 31 s. The decks of the whole bench share one queue of two runs, the longest
 queued deck first; the divider's phase deck no longer holds a run idle, and the decks of bias, cal
 and the drift's first round, which need nothing from the parts before them, fill the runs that the
-divider's last decks leave free. The two runs were busy for 97 % of each corner's span, so a
+divider's last decks leave free. The two runs were busy for 94 to 97 % of each corner's span, so a
 corner's time is now about half its deck-minutes. A design run of the same bench with the queue but
 without those two changes took 11.5 min at tt (04:24 to 04:36).
 
