@@ -23,4 +23,4 @@ it below a few MHz (lpf-c3-varactor-load.md).
 **What would fix it.** Nothing in the limits moves (this is a budget of the plan, not a row); the
 model and the bandwidth and phase-margin rows must take the third pole at the lock point's vctrl,
 not at vdd/2, or C3 must grow to about 2.4 pF for the budget's "at least the varactors' load" to
-hold over the whole range (R3 then 1.4 k for 6 ns at vdd/2). Not redesigned in this step.
+hold over the whole range (R3 then about 1.5 k for 6 ns at vdd/2 at tt). Not redesigned in this step.
