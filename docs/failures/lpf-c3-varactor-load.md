@@ -16,10 +16,13 @@ bandwidth and phase-margin rows, which come with the model, must use the measure
 
 **Superseded (review of the first landing, R-5).** The fix above left vctrl with no linear
 capacitance: the third pole moved with vctrl, and the tank's common-mode ripple reached vctrl
-through the varactors with nothing linear to hold it. lpf.spice now draws a MIM C3 of 1.8 pF (as
+through the varactors with nothing linear to hold it. lpf.spice first drew a MIM C3 of 1.8 pF (as
 large as the varactors' largest load, 1.77 pF at ff) at the VCO's control pin, with R3 at 1.8 k
 (6 ns with C3 and the varactors' 1.5 pF at tt). Because C3 also loads vcp below R3's pole, C2 falls
 from 3.5 to 2.0 pF so that R1's pole stays where DR-4 put it: by the filter's equations (Icp 190
 uA, N 24, the PFD's half-period delay) the phase margin is 64 deg at Kvco 100 MHz/V and 61 deg at
 125, where C2 = 3.5 pF with the MIM C3 would give 60 and 57 deg. The model's rows, which come with
 the logic and model issue, judge it at every corner from the measured load.
+The VCO bench then measured the load over the pump's whole range (failure note "lpf: the
+varactors' load on vctrl spans 3 to 1 over the pump's range"): up to 2.36 pF at 0.4 V, so C3 is
+now 2.4 pF with R3 1.5 k and C2 1.5 pF.

@@ -24,3 +24,8 @@ it below a few MHz (lpf-c3-varactor-load.md).
 model and the bandwidth and phase-margin rows must take the third pole at the lock point's vctrl,
 not at vdd/2, or C3 must grow to about 2.4 pF for the budget's "at least the varactors' load" to
 hold over the whole range (R3 then about 1.5 k for 6 ns at vdd/2 at tt). Not redesigned in this step.
+
+**Fixed.** circuits/lpf.spice now draws C3 = 2.4 pF (one 34.5 um square), as large as the largest
+load in the table (2.36 pF at ff and 0.4 V), with R3 = 1.5 k (5.9 ns with 1.5 pF of varactor at
+vdd/2 at tt; 4.8 to 7.2 ns over the whole table) and C2 = 1.5 pF (R1's pole kept where DR-4 put
+it: 64 deg at Kvco 100 MHz/V by the filter's equations, lpf.spice's header).
