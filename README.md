@@ -6,15 +6,14 @@ clock of a die-to-die link on a chiplet-based accelerator, at transistor level i
 part of 23) give 2.400 GHz, spread 0.5 % down with a 31.25 kHz triangle; a CML-to-CMOS buffer
 and an integrator-based corrector deliver a 50 % clock. Supply 1.8 V +/- 5 %, -40 to 125 C.
 
-This release works on the first step of the specification: every analog block exists as first-cut
-transistors in circuits/, the MASH is synthesisable SystemVerilog run inside ngspice through
-d_cosim, and the loop bench runs the whole transistor loop from preset codes with a 0.5 ns phase
-error. The loop locks on the behavioural twins around the real filter at every corner, and with
-the transistor divider (design runs of the loop part: twins at tt, ss and ff; transistor divider
-at tt); the lock of the loop with every block on transistors is not yet shown (signoff/pending
-says why). The logic (sequencer, band search, lock detector, registers, spread profile, trim),
-the loop model, the spur and corrector benches and the drawn divider cell come with later steps;
-signoff/pending lists each of them.
+This release covers the specification's first step at every corner: every analog block exists as
+transistors in circuits/ (junction areas on every device), the MASH is synthesisable SystemVerilog
+run inside ngspice through d_cosim, and the loop bench runs, at tt, ss and ff, the settling run
+with every loop block on transistors from preset codes and a 0.5 ns phase error, then ten
+reference cycles on transistors alone with the output path in and the MASH spreading. `make
+lock-full` runs the whole of pll.spice on transistors at tt to its end. The logic (sequencer, band
+search, lock detector, registers, spread profile, trim), the loop model, the spur and corrector
+benches and the drawn divider cell come with later steps; signoff/pending lists each of them.
 
 ## Block diagram
 

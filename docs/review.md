@@ -1,7 +1,8 @@
 # lavssc review table
 
-One line for each finding of the design review of the plan (DR-1 to DR-10 in the design review
-of the plan): the test or run that covers it, and its state. "Here" means the first step, the whole
+One line for each finding of the design review of the plan (DR-1 to DR-10) and of the review of
+the first landing (R-1 to R-9), both in the design review: the test or run that covers it, and
+its state. "Here" means the first step, the whole
 loop on transistors at the typical corner, with the blocks and loop benches. "Logic and model"
 means the next step of the specification (sequencer, band search, lock detector, registers, MASH
 with spread, trim logic, and the model around them). Where a line says "at every corner", the
@@ -14,10 +15,19 @@ as the README's table of results gives them.
 | DR-1 (second half) | model case with the target midway between two band centres and spread on, printing the vctrl excursion | comes with the logic and model |
 | DR-2 ACQ has no way out | logic bench case with the model's band table shifted so the chosen band misses: ends in CAL_FAIL, no lock claimed | comes with the logic and model |
 | DR-3 PFD and pump run in band search | blocks bench, cal part: vcp's offset from vdd/2 with cal = 1, en = 0 and div at 1.7 x ref (cal_vcp_offset_mv, within 10 mV); the pfd's en input and the pump's cal mode are built | covered here; the SVA rule (en = 0 whenever cal = 1) comes with the logic |
-| DR-4 phase margin with the planned filter | lpf.spice holds R1 8.5 k, C1 150 p, C2 3.5 p; the varactors alone load vctrl with 1.2-1.8 pF, more than the whole 1.0 pF of C3, so no MIM is drawn for C3 and R3 is 4.0 k to keep the plan's 6 ns third pole (a design-failure note says why); the loop_bw and phase_margin rows | filter built here; rows come with the model (pending) |
+| DR-4 phase margin with the planned filter | lpf.spice holds R1 8.5 k and C1 150 p; with the MIM C3 of R-5 (2.4 p at vctrl, R3 1.5 k for the 6 ns pole), C2 is 1.5 p so that R1's pole stays in place: 64 deg at Kvco 100 MHz/V by the filter's equations (lpf.spice's header); the loop_bw and phase_margin rows | filter built here; rows come with the model (pending) |
 | DR-5 Icp trim from Kvco counts | bias.spice makes ib_cp from vdd across res_high_po drawn like R1; blocks bench, bias part prints icp_r1_v at every corner | covered here at every corner |
 | DR-6 five bias outputs for six consumers | bias.spice has six outputs; blocks bench, bias part prints each consumer's current at every corner | covered here at every corner |
 | DR-7 lock detector and a leading divider | pfd.spice gives refd and divd through matched delays (bias part prints both); lock_det.sv and its logic-bench case | delays here; the detector comes with the logic |
 | DR-8 chopped integrator | dcc.spice: chop swaps the integrator's input and output together and leaves the comparator unchopped (the second review's case 3 showed that chopping the comparator's inputs too makes the readings contradict; "Design review: cases of the second review of the plan", case 3, holds the runs); the dcc bench runs the RTL's steps | circuit first cut here, chopped readings shown at tt in scratch runs; the bench comes with the trim logic |
 | DR-9 first TSPC cell at ss | blocks bench, divider part: moduli 16-31 and a MASH sequence at 1.05 x the VCO's measured top at that corner (div_errors) | covered here at every corner |
-| DR-10 bench times | the bench run-time record (docs) holds each bench's time at each corner and CI's whole time | recorded here; the all-transistor settling run passes 25 minutes a corner, so the two-run form comes with the corners |
+| DR-10 bench times | the bench run-time record (docs) holds each bench's time at each corner and CI's whole time | recorded; the settling run on transistors fits 30 minutes a corner in CI RUN3 (its times in the record), so every corner keeps the all-transistor form |
+| R-1 settling run cannot finish | loop bench at every corner: the settling run with every loop block on transistors on ngspice's default sparse solver (failure note "loop: KLU stopped the settling run in the varactor's charge model"), then the ten transistor cycles; `make lock-full` at tt | RUN1STATE |
+| R-2 junctions missing | every MOS of every leaf gives ad, as, pd and ps; the blocks bench rerun at every corner on the repaired cells (design runs of commit 6a3518d and CI RUN3) | covered at every corner |
+| R-3 budgets not judged | project rows for each budget | comes with the block-repairs issue |
+| R-4 count and sign checks | loop bench, ten transistor cycles at MASH fraction 0.94 (its first cycle at 0.4605 so that 22 to 25 all occur): count_ok needs every count right and all four moduli; sign_ok judges each cycle's charge about its mean against the error about its mean, sign_judged = 10, sign_gain_ua printed | RUN4STATE |
+| R-5 no linear capacitance on vctrl | lpf.spice: MIM C3 2.4 pF (the varactors' largest load over 0.4-1.3 V, 2.36 pF at ff), R3 1.5 k, C2 1.5 pF; the VCO bench prints the varactors' load at 0.4 V, vdd/2 and 1.3 V | C3 drawn and the load printed at every corner; the phase-margin row from it comes with the model |
+| R-6 dump node not held | pump-linearity part and the dump-node hold | comes with the block-repairs issue |
+| R-7 divider from an ideal sine | divider fed through the tank's impedance at the smallest swing; output buffer part | comes with the block-repairs issue |
+| R-8 margins not printed | least vds - vdsat of cml2cmos's input stage and the integrator stack | comes with the block-repairs issue |
+| R-9 drift figures identical at two corners | drift part shows its corner's process, supply and temperature | comes with the block-repairs issue |
