@@ -70,3 +70,26 @@ at two runs; what is left is the VCO's eight sweeps (7.5, set by the VCO check's
 windows), the cal hold's three 3 us decks (4.3 to 6.1, set by its 2 us window) and the divider
 (4 to 4.5, its checks). LAVSSC_JOBS stays at 2: two runs per corner already take six of the
 five cores that the blocks bench has beside the loop bench.
+
+## Design runs of the loop bench: commit f69a228 (C3 = 2.4 pF), 05:29 to 06:18 (22 December)
+
+`signoff sim signoff/lavssc.toml loop --corner NAME` from three clones of that commit, the three
+corners side by side, with `make lock-full` in a fourth clone beside them (six to eight ngspice at
+a time on the 8 cores). Every settling run is on transistors (FORM in benches/parts/loop.py).
+
+| bench | corner | whole bench | VCO part | settling run: first runs + run | ten cycles: first runs + run | result |
+|---|---|---|---|---|---|---|
+| loop | tt_025C_1v80 | 42 min | 4 min | 2.3 + 26.1 min | 5.3 + 4.4 min | locked; 7.83 ps; counts right over 22-25; sign 10 of 10 judged and right, gain 180.7 uA; 15.43 mW |
+| loop | ss_125C_1v71 | 38 min | 4 min | 2.2 + 24.5 min | 3.2 + 3.7 min | locked; 11.69 ps; counts right over 22-25; sign 10 of 10, gain 148.6 uA; 14.04 mW |
+| loop | ff_n40C_1v89 | 49 min | 4 min | 2.6 + 27.1 min | 7.0 + 7.7 min (CI run 3 had started beside it: 12 more ngspice) | locked; 8.11 ps; counts right over 22-25; sign 10 of 10, gain 220.9 uA; 17.44 mW |
+
+Why every corner keeps the all-transistor settling run: it took 24.5 to 27 minutes a corner here
+beside five to seven other runs, under the 30 minutes at which the architecture's two-run form takes
+over; CI run 3's times are below. The first runs of the ten cycles are two at most corners (the
+output buffer on the tank moves the VCO 2 to 7 MHz against the settling run's deck, and the first
+correction by the table's Kvco lands within 1 MHz).
+
+Earlier, on the same cells with C3 = 1.8 pF, R3 1.8 k and C2 2.0 pF (commit 6519829 for the loop
+bench, cca355a for `make lock-full`): the tt loop bench's settling run ran 25.1 minutes and locked within
+8.0 ps, and `make lock-full` at tt ran its settling run in 52.9 minutes and locked within 7.37 ps,
+drawing 15.52 mW (both design runs, 04:24 to 05:30, beside four to six other runs).

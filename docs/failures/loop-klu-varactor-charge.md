@@ -20,9 +20,11 @@ tolerance, no device and no circuit.
 - Review of the first landing (R-1): both failing windows ran clean on the sparse solver; the tt
   deck without the output path ran 2.05 us in 25 minutes and locked within 9 ps; the whole
   pll.spice with the output path ran to its end in 54 minutes; the ss and ff loop parts locked.
-- This commit's cells (junctions in every device, MIM C3): the loop bench at tt_025C_1v80
-  (`signoff sim signoff/lavssc.toml loop --corner tt_025C_1v80`, design run of commit "Loop bench:
-  settling run with spread off ..."): the settling run ran its 2.05 us to the end in about 28
-  minutes beside five other ngspice runs, and its phase error fell from -502 ps to within 8.0 ps
-  over the last 20 reference cycles, vctrl at 0.811 V.
-- ss and ff: the bench run-time record holds each corner's settling-run time and result.
+- The repaired cells (junctions in every device, MIM C3 of 1.8 pF), commit 6519829, loop bench at
+  tt_025C_1v80 by `signoff sim signoff/lavssc.toml loop --corner tt_025C_1v80` (design run): the
+  settling run ran its 2.05 us to the end in 25.1 minutes beside five other runs and locked within
+  8.0 ps; `make lock-full` (commit cca355a, the whole pll.spice, output path in) ran its 2.05 us
+  in 52.9 minutes and locked within 7.37 ps.
+- With C3 = 2.4 pF (commit f69a228), the loop bench at all three corners side by side (design
+  runs): every settling run ran to its end in 24.5 to 27 minutes and locked (the bench run-time
+  record, "design runs of the loop bench").
