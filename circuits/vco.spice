@@ -19,8 +19,9 @@
 * diode: 2 units of W 4 / L 0.5 at 10 uA each; L 0.5 (3.3x minimum) for low 1/f noise and high
 * output resistance
 Xpd ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-* RC filter between diode and tail gate: 120 k (res_high_po 0.35 x 120 um) with 4 pF: corner
-* 330 kHz, keeps the diode's and the bias block's noise (x150 in current) off the tail
+* RC filter between diode and tail gate: 120 k (res_high_po 0.35 x 120 um) with 4 pF and the
+* tail's own 4.5 pF of gate: 1.0 us measured, corner about 160 kHz, keeps the diode's and the bias
+* block's noise (x150 in current) off the tail
 Xrf ib pg vss sky130_fd_pr__res_high_po_0p35 l=120
 * 4 pF MIM (2 x 1000 um2) from tail gate to vdd: the filter's C; it also holds Vsg across vdd steps
 Xcf pg vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 m=2
@@ -39,8 +40,9 @@ Xm2 outn outp vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=11.6 as=12.2 
 * Each group: tank - MIM Cc (0.8 pF, 20 x 20 um) - gate node g - varactor gate (c0); the varactor's
 * n-well (c1) on vctrl, so C falls as vctrl rises (Kvco > 0) and the well's junction loads vctrl,
 * not the tank.  The gate node is held at a bias Vb through 10 k (res_high_po 0.35 x 9.1 um):
-* loads the tank by about 1 % of its Q per group, and settles the gate's DC within 10-20 ns after
-* start-up or a vctrl step (200 k took a microsecond: docs/failures/vco-gate-node-settling.md).
+* loads the tank by about 1 % of its Q per group, and settles the gate's DC with a 28-35 ns time
+* constant after start-up or a vctrl step (200 k took a microsecond; failure notes "vco: the AC-coupled
+* varactor gates drifted ..." and "loop: the preset starts the loop while the VCO's varactor gates ...").
 * Why AC coupling: a gate tied to the tank (DC about 0.85 V) puts the whole C-V step near
 * vctrl = 0.6 V and leaves 1.0-1.3 V flat; the four biases 0.62 / 0.95 / 1.28 / 1.61 V (at
 * vdd 1.8 V) place four overlapping steps 0.33 V apart, so Kvco stays within about +/-20 % of

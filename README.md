@@ -82,11 +82,15 @@ Figures of CI run 2 (clean clone of commit 5c683a3, empty HOME, 2026-12-21 23:16
 
 - VCO tuning curves at tt_025C_1v80, eight bands over vctrl 0.4-1.3 V against the 2.34-2.46 GHz
   that every corner must cover: docs/plots/tuning_tt_025C_1v80.png (blocks bench, VCO part, CI
-  run 1 of commit a608c19, listed in the bench run-time record).
-- Lock transient at tt_025C_1v80 on the behavioural twins of VCO, divider and PFD with pump, around
-  the real filter, bias and output path, from a 0.5 ns phase error:
-  docs/plots/lock_twins_tt_025C_1v80.png (design run of the loop part with all three twins). The
-  all-transistor lock transient comes with the run that shows it (`make run` writes it).
+  run 3).
+- Lock transient at tt_025C_1v80, the settling run with every loop block on transistors, spread
+  off, from a 0.5 ns phase error: docs/plots/lock_tt_025C_1v80.png (loop bench, CI run 3).
+- The ten transistor cycles at tt_025C_1v80 after it, output path in, MASH at 0.94: each cycle's
+  phase error and pump charge, docs/plots/cycles_tt_025C_1v80.png (loop bench, CI run 3).
+- `make lock-full` at tt_025C_1v80, the whole of pll.spice on transistors with the output path
+  in: docs/plots/full_tt_025C_1v80.png (LOCKFULLRUN).
+
+`make run` writes the first three again from a loop bench run at tt, and `make lock-full` the last.
 
 ## Tools this project needs
 
@@ -99,19 +103,20 @@ Verilog, the SKY130 kit under PDK_ROOT, GNU make and Python 3 with numpy, scipy 
 
 ## Commands
 
-    make run     # runs the whole transistor loop at tt_025C_1v80 and writes its plots to docs/plots
+    make run     # the loop bench at tt_025C_1v80 (settling run, ten transistor cycles), plots to docs/plots
     make test    # signoff run, whole, on every configuration in signoff/, then prints signoff/pending
 
 `make` alone builds what the benches use (the MASH compiled for d_cosim); `make tb-mash` runs the
-MASH alone at its nominal fraction in Icarus. `make run`'s settling run takes 70 to 90 minutes
-and has not yet run to its end (signoff/pending). CI runs `bash .ci/run`, which installs what the
-project uses and calls `make test`.
+MASH alone at the fraction 1 - 2^-24, spreading, in Icarus. `make run` takes about 40 minutes
+(VCO part 4, settling run 25 to 27, ten cycles 7 to 10); `make lock-full` about an hour (the
+bench run-time record). CI runs `bash .ci/run`, which installs what the project uses and calls
+`make test`.
 
 ## Layout of the repository
 
 circuits/ the nine leaf cells (bias, pfd, cp, lpf, vco, cml23, cml2cmos, tspc23, dcc), the coil
 model and the levels above (mmd, pll); behav/ the behavioural twins of vco, mmd and pfd+cp;
 rtl/ the MASH and tb/ its Icarus bench; mk/ the make rules of the logic; benches/ the bench script
-(parts: vco, div, bias, cal, drift, loop); signoff/ the configuration, the locked limits and the
+(parts: vco, div, bias, cal, drift, loop; spice.py runs their decks); signoff/ the configuration, the locked limits and the
 pending list; docs/ the review table, run times, logic rules, design failures and plots; doc/ the
 cases of the second review of the plan.

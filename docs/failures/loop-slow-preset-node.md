@@ -3,12 +3,12 @@
 **What failed.** In the all-transistor loop's settling run (2 us from the preset vctrl, the
 filter's nodes set by .ic at that vctrl), the phase error was still drifting by about 3 ps every
 100 ns at the end, with vctrl falling. The review of the first landing asked which node the
-preset leaves unsettled. The same thing shows in the loop bench's settling run at tt_025C_1v80 in
-the lead's build of the main clone (band 3, preset 0.7982 V, first comparison at 54.358 ns; run
+preset leaves unsettled. The same thing shows in the loop bench's settling run at tt_025C_1v80 of
+the design run of commit 6519829 (band 3, preset 0.7982 V, first comparison at 54.358 ns; run
 finished 2026-12-22 04:54): the phase error was +36.7 ps at 1.0 us, +9.2 ps at 1.5 us, -2.3 ps at
 1.8 us and -8.3 ps at 2.0 us after the first comparison: -3.0 ps every 100 ns at the end. Over
 1.0-2.0 us vctrl fell from 815.3 to 814.8 mV (mean over a reference period). Those figures are
-read from that run's waveform. I did not run the loop.
+read from that run's waveform; no loop run was made for this note.
 
 **Runs.** Scratch decks, not committed, each run once in its own folder with one ngspice thread.
 Each deck has the VCO (circuits/vco.spice) with its coil (circuits/coil.spice) and the six load
@@ -106,14 +106,14 @@ recover: f falls 1.3-3 MHz after the loop's first comparison. The tail's gate fi
 band search. The cell's comments understate both time constants by about two times (10-20 ns and
 0.48 us against 28-35 ns and 1.02 us).
 
-**Fix (for the loop bench's preset; the lead writes benches/parts/loop.py).**
+**Fix (for the loop bench's preset, benches/parts/loop.py).**
 
 1. Hold the PFD off until the gate nodes have settled (about 8 of their time constants): first run
    T_PRE 300 ns instead of 90, T_PICK 280 ns instead of 50, so the first-run window is 280-300 ns
    and the first comparison comes at about 281-291 ns. At VCO level (deck a) f moves 0.17 MHz from
-   300 ns to 2.3 us against 1.54 MHz from the present window. I estimate the cost at about 3
-   minutes on each first run and 3 minutes on the settling run, at the 82 ns of loop time a minute
-   of the run above. This is an estimate; I did not run it.
+   300 ns to 2.3 us against 1.54 MHz from the present window. The cost, estimated and not run, is
+   about 3 minutes on each first run and 3 minutes on the settling run, at the 82 ns of loop time
+   a minute of the run above.
 2. Preset the tail gate at its oscillating value, ib's operating point plus its start-up dip, in
    every first run after the first and in the settling run:
 
@@ -136,3 +136,11 @@ band search. The cell's comments understate both time constants by about two tim
    change with band, vctrl and corner.
 
 No circuit was changed.
+
+**State.** Not adopted in this step. The drift is inside the settled figure: the settling runs of
+commit f69a228 end within 7.8 ps (tt), 11.7 ps (ss) and 8.1 ps (ff) of zero over their last 20
+reference cycles, against the 20 ps of the row, and fix 1 would add about 8 minutes a corner to a
+loop bench that already takes 38 to 49 minutes beside the other runs (the bench run-time record).
+Fix 2 alone removes the smaller part (0.2 ps every 100 ns); fix 1 is the one that matters, and
+comes with the model comparison, whose step response needs a start free of the VCO's own
+transients.
