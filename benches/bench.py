@@ -2,10 +2,11 @@
 """lavssc bench script: the command benches `blocks` and `loop` of signoff/lavssc.toml.
 
     python3 benches/bench.py blocks     VCO bands, divider, bias, cal hold, band drift at $SIGNOFF_CORNER
-    python3 benches/bench.py loop       re-measures the VCO, then the whole transistor loop
+    python3 benches/bench.py loop       re-measures the VCO's tuning table, then the whole transistor loop
     python3 benches/bench.py part NAME  one part alone, while designing (benches/dev.sh)
 
-Each part lives in benches/parts/NAME.py with measure(ctx, prev) -> dict, printing its figures.
+Each part lives in benches/parts/NAME.py with measure(ctx, prev) -> dict, printing its figures;
+NAME:FUNC runs another function of the same form (vco:measure_table, the sweeps alone).
 """
 import importlib
 import os
@@ -15,16 +16,17 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from spice import BenchError, Ctx, fail  # noqa: E402
 
 BLOCKS = ["vco", "div", "bias", "cal", "drift"]
-LOOP = ["vco", "loop"]
+LOOP = ["vco:measure_table", "loop"]
 
 
 def run(parts):
     ctx = Ctx()
     prev = {}
-    for name in parts:
+    for part in parts:
+        name, _, func = part.partition(":")
         mod = importlib.import_module(f"parts.{name}")
         try:
-            prev[name] = mod.measure(ctx, prev)
+            prev[name] = getattr(mod, func or "measure")(ctx, prev)
         except BenchError as e:
             fail(f"{name} at {ctx.corner}: {e}")
 

@@ -133,7 +133,9 @@ def twin_params(v, table, vmid=0.85):
     """vco_behav parameters: a cubic in (vctrl - vmid) per band, in GHz; cm, amp, cvar."""
     for k in ("vco_cm_v", "vco_amp_v", "vco_cvar_ff"):
         if k not in v:
-            raise BenchError(f"the VCO part did not give {k}, which the VCO twin needs")
+            raise BenchError(f"the VCO part did not give {k}, which the VCO twin needs (the loop "
+                             "bench runs vco:measure_table; a corner of the twin form needs "
+                             "vco:measure, with the swing and varactor-load decks)")
     params = {"vmid": vmid, "cm": v["vco_cm_v"], "amp": v["vco_amp_v"],
               "cvar": f"{v['vco_cvar_ff']:.4g}f"}
     lo, hi, worst = [], [], 0.0

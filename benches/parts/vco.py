@@ -235,18 +235,34 @@ def plot(ctx, table):
     return path
 
 
-def measure(ctx, prev):
-    ncv = len(CVAR_POINTS)
-    jobs = ([mid_deck(ctx.vdd)] + [mid_deck(ctx.vdd, v, t) for t, v in CVAR_POINTS]
-            + [band_deck(b) for b in range(8)])
-    res = run_many(ctx, jobs)
-    mid, cvres, bandres = res[0], res[1:1 + ncv], res[1 + ncv:]
+def _table(bandres):
     table = {}
     for b, r in enumerate(bandres):
         table[b] = [(v, r[f"f_b{b}_{k}"]) for k, v in enumerate(VCTRL)]
         for v, f in table[b]:
             if not 1.5e9 < f < 3.5e9:
                 raise BenchError(f"band {b} at vctrl {v} V: {f / 1e9:.3f} GHz is no oscillation")
+    return table
+
+
+def measure_table(ctx, prev):
+    """The loop bench's VCO part: the eight tuning sweeps alone (the table that the loop's preset
+    and Kvco come from), without the swing, power and varactor-load decks, which the blocks bench
+    judges and the all-transistor settling run does not need. Returns {"table": ...}."""
+    table = _table(run_many(ctx, [band_deck(b) for b in range(8)]))
+    fmin, fmax, _, _, _ = figures(table)
+    show("vco_fmin_ghz", fmin / 1e9)
+    show("vco_fmax_ghz", fmax / 1e9)
+    return {"table": table}
+
+
+def measure(ctx, prev):
+    ncv = len(CVAR_POINTS)
+    jobs = ([mid_deck(ctx.vdd)] + [mid_deck(ctx.vdd, v, t) for t, v in CVAR_POINTS]
+            + [band_deck(b) for b in range(8)])
+    res = run_many(ctx, jobs)
+    mid, cvres, bandres = res[0], res[1:1 + ncv], res[1 + ncv:]
+    table = _table(bandres)
     fmin, fmax, overlap, kmin, kmax = figures(table)
     klmin, klmax = kvco_in(table)
     band, vpre = preset(table, 2.394e9)
