@@ -93,3 +93,17 @@ Earlier, on the same cells with C3 = 1.8 pF, R3 1.8 k and C2 2.0 pF (commit 6519
 bench, cca355a for `make lock-full`): the tt loop bench's settling run ran 25.1 minutes and locked within
 8.0 ps, and `make lock-full` at tt ran its settling run in 52.9 minutes and locked within 7.37 ps,
 drawing 15.52 mW (both design runs, 04:24 to 05:30, beside four to six other runs).
+
+## make lock-full: commit f69a228, 05:29 to 06:40 (22 December)
+
+`make lock-full` in a clone of commit f69a228, beside the three loop benches above and then CI
+run 3 (six to fourteen ngspice on the 8 cores). The whole of pll.spice on transistors at
+tt_025C_1v80, the output path in, spread off (N = 24), from the preset with div 0.5 ns early.
+
+| run | time | result |
+|---|---|---|
+| VCO part and first runs | 4 min + 5.4 min (two first runs) | preset moved from 0.7665 to 0.7790 V (the VCO in the deck 1.3 MHz low) |
+| settling run, 2.05 us | 61.7 min | locked: full_phase_err_ps 7.54 over the last 20 reference cycles, full_power_mw 15.52 over the last ten, vctrl at 0.7956 V |
+
+Its lock transient is docs/plots/full_tt_025C_1v80.png. On the cells before C3 grew to 2.4 pF
+(commit cca355a) the same target ran 52.9 minutes and locked within 7.37 ps at 15.52 mW.
