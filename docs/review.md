@@ -6,8 +6,8 @@ its state. "Here" means the first step, the whole
 loop on transistors at the typical corner, with the blocks and loop benches. "Logic and model"
 means the next step of the specification (sequencer, band search, lock detector, registers, MASH
 with spread, trim logic, and the model around them). Where a line says "at every corner", the
-figures come from the blocks bench of CI run 2 (clean clone of commit 5c683a3) at tt, ss and ff,
-as the README's table of results gives them.
+figures come from CI run 3 (clean clone of commit 84bfe0b) at tt, ss and ff, as the README's table
+of results gives them.
 
 | finding | test or run that covers it | state |
 |---|---|---|
@@ -21,11 +21,11 @@ as the README's table of results gives them.
 | DR-7 lock detector and a leading divider | pfd.spice gives refd and divd through matched delays (bias part prints both); lock_det.sv and its logic-bench case | delays here; the detector comes with the logic |
 | DR-8 chopped integrator | dcc.spice: chop swaps the integrator's input and output together and leaves the comparator unchopped (the second review's case 3 showed that chopping the comparator's inputs too makes the readings contradict; "Design review: cases of the second review of the plan", case 3, holds the runs); the dcc bench runs the RTL's steps | circuit first cut here, chopped readings shown at tt in scratch runs; the bench comes with the trim logic |
 | DR-9 first TSPC cell at ss | blocks bench, divider part: moduli 16-31 and a MASH sequence at 1.05 x the VCO's measured top at that corner (div_errors) | covered here at every corner |
-| DR-10 bench times | the bench run-time record (docs) holds each bench's time at each corner and CI's whole time | recorded; the settling run on transistors fits 30 minutes a corner in CI RUN3 (its times in the record), so every corner keeps the all-transistor form |
-| R-1 settling run cannot finish | loop bench at every corner: the settling run with every loop block on transistors on ngspice's default sparse solver (failure note "loop: KLU stopped the settling run in the varactor's charge model"), then the ten transistor cycles; `make lock-full` at tt | RUN1STATE |
-| R-2 junctions missing | every MOS of every leaf gives ad, as, pd and ps; the blocks bench rerun at every corner on the repaired cells (design runs of commit 6a3518d and CI RUN3) | covered at every corner |
+| DR-10 bench times | the bench run-time record (docs) holds each bench's time at each corner and CI's whole time | recorded; the settling run on transistors took 23.5 to 26.5 minutes a corner in CI run 3, under 30 (its times in the record), so every corner keeps the all-transistor form |
+| R-1 settling run cannot finish | loop bench at every corner: the settling run with every loop block on transistors on ngspice's default sparse solver (failure note "loop: KLU stopped the settling run in the varactor's charge model"), then the ten transistor cycles; `make lock-full` at tt | covered at every corner: CI run 3 locked at tt, ss and ff (7.83, 11.69, 8.11 ps); `make lock-full` of commit f69a228 locked within 7.54 ps at 15.52 mW |
+| R-2 junctions missing | every MOS of every leaf gives ad, as, pd and ps; the blocks bench rerun at every corner on the repaired cells (design runs of commit 6a3518d and CI run 3) | covered at every corner |
 | R-3 budgets not judged | project rows for each budget | comes with the block-repairs issue |
-| R-4 count and sign checks | loop bench, ten transistor cycles at MASH fraction 0.94 (its first cycle at 0.4605 so that 22 to 25 all occur): count_ok needs every count right and all four moduli; sign_ok judges each cycle's charge about its mean against the error about its mean, sign_judged = 10, sign_gain_ua printed | RUN4STATE |
+| R-4 count and sign checks | loop bench, ten transistor cycles at MASH fraction 0.94 (its first cycle at 0.4605 so that 22 to 25 all occur): count_ok needs every count right and all four moduli; sign_ok judges each cycle's charge about its mean against the error about its mean, sign_judged = 10, sign_gain_ua printed | covered at every corner: CI run 3, counts right over 22-25, sign_judged 10 and all right, pump gain 180.7 / 148.6 / 220.9 uA against Icp 187.5 / 151.2 / 232.9 uA (tt / ss / ff) |
 | R-5 no linear capacitance on vctrl | lpf.spice: MIM C3 2.4 pF (the varactors' largest load over 0.4-1.3 V, 2.36 pF at ff), R3 1.5 k, C2 1.5 pF; the VCO bench prints the varactors' load at 0.4 V, vdd/2 and 1.3 V | C3 drawn and the load printed at every corner; the phase-margin row from it comes with the model |
 | R-6 dump node not held | pump-linearity part and the dump-node hold | comes with the block-repairs issue |
 | R-7 divider from an ideal sine | divider fed through the tank's impedance at the smallest swing; output buffer part | comes with the block-repairs issue |

@@ -107,3 +107,28 @@ tt_025C_1v80, the output path in, spread off (N = 24), from the preset with div 
 
 Its lock transient is docs/plots/full_tt_025C_1v80.png. On the cells before C3 grew to 2.4 pF
 (commit cca355a) the same target ran 52.9 minutes and locked within 7.37 ps at 15.52 mW.
+
+## CI run 3: clean clone of commit 84bfe0b, empty HOME, 06:14 to 07:04 (22 December)
+
+`bash .ci/run` with CI=true, no standard input, ../shared beside the clone: rc 0 in 2,982 s
+(49.7 minutes), SIGNOFF OPEN (spec 2,961 s; 14 of 32 items passed, every open one in
+signoff/pending). `make lock-full` of another clone ran beside it until 06:40 (one more ngspice).
+The benches' start at 06:15:05; each bench's end from its command.log.
+
+| bench | corner | whole bench | parts |
+|---|---|---|---|
+| blocks | tt_025C_1v80 | 15.7 min | complete |
+| blocks | ss_125C_1v71 | 15.5 min | complete |
+| blocks | ff_n40C_1v89 | 17.1 min | complete |
+| loop | tt_025C_1v80 | 42.9 min | VCO part and first runs 10.8 min (twelve to fourteen ngspice on the 8 cores while the blocks benches ran); settling run 23.7; ten cycles 4.3 + 4.0 |
+| loop | ss_125C_1v71 | 40.4 min | settling run 23.5; ten cycles 3.2 + 3.0 |
+| loop | ff_n40C_1v89 | 49.4 min | settling run 26.5; ten cycles 6.6 (two first runs) + 5.3 |
+
+The settling run on transistors took 23.5 to 26.5 minutes a corner in CI, under the 30 minutes at
+which the two-run form would take over: FORM in benches/parts/loop.py keeps "transistors" at every
+corner. Over the aims: the blocks bench is 0.5 to 2.1 minutes over its 15 a corner, and the ff loop
+bench 4.4 minutes over its 45, both while the three loop benches' VCO parts ran beside the
+blocks benches (fourteen ngspice on 8 cores for the first ten minutes). The commit after this run
+("Loop bench: its VCO part runs the eight tuning sweeps alone") drops three of the loop bench's
+eleven VCO decks (the swing, power and varactor-load decks, which the blocks bench judges), for
+about two minutes less on every bench in that first phase; CI run 4 shows its times.
