@@ -71,7 +71,8 @@ def pwl_sources(changes, vdd):
     takes the first modulus's value at T_P0, long before div's first edge (which is never
     counted). At ff_n40C_1v89 the operating point with p = 0011 (modulus 19) needed ngspice's
     fallbacks and 810,000 iterations, 276 s of a 309 s deck whose transient took 33 s
-    (docs/failures/div-static-op-fallback.md); with p = 0000 it takes about 3,000."""
+    (failure note "div: the ff static deck ... spent 90 % of its time on the operating point");
+    with p = 0000 it takes about 3,000."""
     lines = []
     for i in range(4):
         v0 = bits(changes[0][1])[i] * vdd
