@@ -132,3 +132,23 @@ blocks benches (fourteen ngspice on 8 cores for the first ten minutes). The comm
 ("Loop bench: its VCO part runs the eight tuning sweeps alone") drops three of the loop bench's
 eleven VCO decks (the swing, power and varactor-load decks, which the blocks bench judges), for
 about two minutes less on every bench in that first phase; CI run 4 shows its times.
+
+## CI run 4: clean clone of commit 0038a5a, empty HOME, 07:17 to 08:02 (22 December)
+
+`bash .ci/run` as in CI run 3, on the commit whose loop bench runs only the VCO's eight tuning
+sweeps: rc 0 in 2,695 s (44.9 minutes), SIGNOFF OPEN (spec 2,675 s; 14 of 32 items passed, every
+open one in signoff/pending), nothing else running beside it. Benches start at 07:18:06.
+
+| bench | corner | whole bench | settling run |
+|---|---|---|---|
+| blocks | tt_025C_1v80 | 13.5 min | |
+| blocks | ss_125C_1v71 | 13.7 min | |
+| blocks | ff_n40C_1v89 | 15.0 min | |
+| loop | tt_025C_1v80 | 40.8 min | 25.5 min |
+| loop | ss_125C_1v71 | 38.0 min | 24.1 min |
+| loop | ff_n40C_1v89 | 44.6 min | 26.9 min |
+
+Every loop figure equals CI run 3's (locked at every corner; 7.83 / 11.69 / 8.11 ps; 15.43 mW at
+tt). The blocks and loop benches are within their aims of 15 and 45 minutes a corner, and the
+whole run under 60; every settling run under 30 minutes, so every corner keeps the
+all-transistor form.
