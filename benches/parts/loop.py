@@ -294,15 +294,14 @@ def body(ctx, su, ref_td, t_en, t_stop, tstep, datafile):
               "adff d_hi d_div d_sw0 d_rstp d_sw d_swb lp_dff",
               "arstp d_rst d_rstp lp_inv", ".model lp_inv d_inverter rise_delay=1p fall_delay=1p",
               ".model lp_dff d_dff clk_delay=10p set_delay=1p reset_delay=1p ic=0 "
-              "rise_delay=1p fall_delay=1p"]
+              "rise_delay=1p fall_delay=1p",
+              ".model lp_buf d_buffer rise_delay=1p fall_delay=1p"]
     for i in range(24):
         a, b = (su.load >> i) & 1, (su.frac >> i) & 1
         if a == b:
             L.append(f"af{i} d_f{i} {'lp_one' if a else 'lp_zero'}")
         else:       # the bit follows sw (0 -> 1) or its complement (1 -> 0)
             L.append(f"af{i} {'d_sw' if b else 'd_swb'} d_f{i} lp_buf")
-    if su.load != su.frac:
-        L.append(".model lp_buf d_buffer rise_delay=1p fall_delay=1p")
     fr = " ".join(f"d_f{i}" for i in range(23, -1, -1))
     L += [f"amash [d_div d_rst d_spread {fr}] [d_p3 d_p2 d_p1 d_p0] lp_mash",
           f'.model lp_mash d_cosim simulation="ivlng" delay={P_DELAY:.4e} '
@@ -370,8 +369,7 @@ def first_run(ctx, name, su, tstep, f_want, n_lo, n_hi):
     _, minutes = run(ctx, name, text, includes(su.behav))
     d = load(pre)
     dv = crossings(d["time"], d["div"], ctx.vdd / 2)
-    need = min(n_hi, 24) - 0.5
-    ok = [i for i in range(2, len(dv)) if dv[i] > T_PICK and (dv[i] - dv[i - 1]) * f_want >= need]
+    ok = [i for i in range(2, len(dv)) if dv[i] > T_PICK and (dv[i] - dv[i - 1]) * f_want >= 23.5]
     if not ok:
         raise BenchError(f"{name}: div has {len(dv)} rising edges in {T_PRE * 1e9:.0f} ns, none "
                          f"after {T_PICK * 1e9:.0f} ns to start from")

@@ -117,7 +117,7 @@ let vd = v(outp) - v(outn)
 CVAR_POINTS = (("v0v4", 0.4), ("v1v3", 1.3))   # vctrl of the extra varactor-load decks, besides vdd/2
 
 
-def _cvar_lines(vc, tag, dv, t1, t2, tw):
+def _cvar_lines(tag, dv, t1, t2, tw):
     """Control lines of a varactor-load measure: charge drawn from Vc for a dv step of vctrl at t1,
     from the first rising zero crossing of vd after t1 to the one after t2, less the charge over
     the tw before the step (scaled to the same length), in which the start-up drift has almost
@@ -161,7 +161,7 @@ echo "mid_power_mw = $&pw"
 set num_threads=1
 tran {dt:.4e} {t2 + 5e-9:.4e} 0 {dt:.4e}
 let vd = v(outp) - v(outn)
-{swing}{_cvar_lines(vc, tag, dv, t1, t2, tw)}.endc
+{swing}{_cvar_lines(tag, dv, t1, t2, tw)}.endc
 """
     return ("vco_mid" if tag == "mid" else f"vco_cvar_{tag[1:]}", body, expect, [COIL])
 
