@@ -37,6 +37,22 @@ Figures (printed):
                               computation on the simulated curves (negative: lock can be lost)
   drift085_vctrl_min_v, drift085_vctrl_max_v, drift085_reach_ok, drift085_short_mhz,
   drift085_worst_margin_mhz   the same with the search at a fixed 0.85 V
+  drift_cold_idd_ma, drift_hot_idd_ma  supply current at vctrl 1.3 V of the band chosen at -40 C,
+                              at -40 and 125 C; drift_cold_f1v3_ghz, drift_hot_f1v3_ghz its
+                              frequency there (R-9: figures that move with the corner's process
+                              and supply, printed beside the vctrl figures)
+  drift_same_band             1 when band search picks the same band at -40 and 125 C
+
+Where the figures come from (R-9). Each deck includes the corner's header (process and supply)
+and sets its own die temperature; a comment line per deck prints the process read from the
+header, the supply, the die temperature, three frequencies and the supply current. At tt and ss
+the vctrl figures read alike (0.907 / 1.08 V in CI run 3) because band search picks band 4 at both
+temperatures at both corners, so the drift figures equal the no-drift ones by construction, and
+band 4's curve below 1.0 V is the same at tt and ss within 0.1 MHz: the tank's MIM and MOS
+capacitors move in opposite directions with the process (failure note "vco: a fixed MIM capacitor
+moved every band by 5 % at ss and ff"). The decks differ where the process and supply bear: the
+supply current and the top of the curve (at -40 C, band 4 reaches 2.4299 GHz at tt and 2.4259 at
+ss at 1.3 V in CI run 3).
 """
 from spice import BenchError, run_many, show
 
@@ -56,8 +72,29 @@ def levels_for(vdd):
 
 
 def deck(band, temp, levels):
+    """vco.band_deck at die temperature temp, with one more measure: the deck's mean supply
+    current over the last hold (vctrl 1.3 V), idd_last_ma, which moves with the corner's process and supply as well as with
+    temp (R-9: the figures show that each deck ran at its own corner)."""
     tag = "cold" if temp == T_COLD else "hot"
-    return vco.band_deck(band, temp=temp, levels=levels, name=f"drift_b{band}_{tag}")
+    name, body, expect, inc = vco.band_deck(band, temp=temp, levels=levels, name=f"drift_b{band}_{tag}")
+    t_end = vco._hold_ends(levels)[-1]
+    meas = (f"meas tran idd_last avg i(vdd) from={t_end - vco.T_WIN:.4e} to={t_end:.4e}\n"
+            "let ma_last = -idd_last * 1e3\n"
+            'echo "idd_last_ma = $&ma_last"\n')
+    if body.count(".endc") != 1:
+        raise BenchError(f"{name}: the band deck has no single .endc to put the power measure before")
+    body = body.replace(".endc", meas + ".endc")
+    return name, body, list(expect) + ["idd_last_ma"], inc
+
+
+def _header_process(path):
+    """The process corner that the header's device parameters come from (parameters_fet_XX)."""
+    import re
+    with open(path) as f:
+        m = re.search(r"parameters_fet_(\w+)\.spice", f.read())
+    if not m:
+        raise BenchError(f"{path}: no parameters_fet_<corner>.spice include: the process is unknown")
+    return m.group(1)
 
 
 def f_at(table, v):
@@ -171,7 +208,7 @@ def first_jobs(ctx):
 def measure(ctx, prev):
     levels = levels_for(ctx.vdd)
     searches = (round(ctx.vdd / 2, 4), V_FIXED)
-    sims = {}
+    sims, idd = {}, {}
     for rnd in range(MAX_ROUNDS + 1):
         need = _need(sims, searches)
         if not need:
@@ -186,6 +223,7 @@ def measure(ctx, prev):
                 if not 1.5e9 < f < 3.5e9:
                     raise BenchError(f"band {b} at {t:g} C, vctrl {v} V: {f / 1e9:.3f} GHz is no oscillation")
             sims[(b, t)] = tab
+            idd[(b, t)] = r["idd_last_ma"]
 
     out = {}
     for vs, pre in ((searches[0], "drift"), (V_FIXED, "drift085")):
@@ -228,6 +266,30 @@ def measure(ctx, prev):
     for k in ("drift_worst_margin_mhz", "drift085_worst_margin_mhz"):
         if k in out:
             show(k, out[k])
+    # R-9: where each figure comes from. Every deck includes this corner's header (its process
+    # and supply) and sets its own die temperature; its frequencies at 0.4, vdd/2 and 1.3 V and
+    # its supply current at 1.3 V are printed, so two corners' decks can be told apart.
+    proc = _header_process(ctx.header)
+    print(f"# drift decks at {ctx.corner}: header {ctx.header} (process {proc}, vdd {ctx.vdd:g} V); "
+          f"die temperature from each deck's own .temp line", flush=True)
+    vs0 = searches[0]
+    for (b, t) in sorted(sims):
+        tab = sims[(b, t)]
+        print(f"# drift_b{b}_{'cold' if t == T_COLD else 'hot'}: process {proc}, vdd {ctx.vdd:g} V, "
+              f"die {t:g} C: f = {f_at(tab, V_LO) / 1e9:.5f} / {f_at(tab, vs0) / 1e9:.5f} / "
+              f"{f_at(tab, V_HI) / 1e9:.5f} GHz at vctrl {V_LO} / {vs0} / {V_HI} V, "
+              f"supply {idd[(b, t)]:.4f} mA at {V_HI} V", flush=True)
+    bc, bh = out["drift_c2h_band"], out["drift_h2c_band"]
+    show("drift_cold_idd_ma", idd[(bc, T_COLD)])
+    show("drift_hot_idd_ma", idd[(bc, T_HOT)])
+    show("drift_cold_f1v3_ghz", f_at(sims[(bc, T_COLD)], V_HI) / 1e9, "{:.5f}")
+    show("drift_hot_f1v3_ghz", f_at(sims[(bc, T_HOT)], V_HI) / 1e9, "{:.5f}")
+    same = int(bc == bh)
+    show("drift_same_band", same)
+    if same:
+        print(f"# band search picks band {bc} at both -40 and 125 C: the frozen band is the band a "
+              "search at the running temperature would pick too, so drift_vctrl_min/max equal "
+              "nodrift_vctrl_min/max by construction", flush=True)
     with open(ctx.path("drift", f"drift_{ctx.corner}.csv"), "w") as f:
         f.write("band,temp_c,vctrl_v,f_hz\n")
         for (b, t) in sorted(sims):
