@@ -152,8 +152,8 @@ def jobs(ctx, prev):
 def _devices(tag, devs, r):
     least = None
     for lab, path, model, pmos in devs:
-        m = r[f"m_{lab}"] * 1e3
-        print(f"margin: {tag} {lab:4s} vds-vdsat min {m:8.1f} mV  id {abs(r[f'id_{lab}']) * 1e6:7.2f} uA",
+        m = r[f"m_{lab.lower()}"] * 1e3
+        print(f"margin: {tag} {lab:4s} vds-vdsat min {m:8.1f} mV  id {abs(r[f'id_{lab.lower()}']) * 1e6:7.2f} uA",
               flush=True)
         least = m if least is None else min(least, m)
     return least
