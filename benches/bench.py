@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""lavssc bench script: the command benches `blocks` and `loop` of signoff/lavssc.toml.
+"""lavssc bench script: the command benches `blocks`, `loop` and `pump` of signoff/lavssc.toml.
 
     python3 benches/bench.py blocks     VCO bands, divider, bias, cal hold, band drift at $SIGNOFF_CORNER
     python3 benches/bench.py loop       re-measures the VCO's tuning table, then the whole transistor loop
+    python3 benches/bench.py pump       the PFD and the pump: currents, reset, dump hold, linearity
     python3 benches/bench.py part NAME  one part alone, while designing (benches/dev.sh)
 
 Each part lives in benches/parts/NAME.py with measure(ctx, prev) -> dict, printing its figures;
@@ -17,6 +18,7 @@ from spice import BenchError, Ctx, fail  # noqa: E402
 
 BLOCKS = ["vco", "div", "bias", "cal", "drift"]
 LOOP = ["vco:measure_table", "loop"]
+PUMP = ["pump"]
 
 
 def run(parts):
@@ -36,6 +38,8 @@ def main(argv):
         run(BLOCKS)
     elif len(argv) >= 2 and argv[1] == "loop":
         run(LOOP)
+    elif len(argv) >= 2 and argv[1] == "pump":
+        run(PUMP)
     elif len(argv) >= 3 and argv[1] == "part":
         run(argv[2:])
     else:

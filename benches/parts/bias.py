@@ -1,4 +1,4 @@
-"""Bias, PFD and pump bench (architecture: bias, pfd and cp rows; DR-3, DR-5, DR-6, DR-7).
+"""Bias bench (architecture: bias row; DR-6): start-up and consumers.
 
 (a) Start-up: the bias with a stand-in diode on each of its six outputs, vdd ramped from 0 to the
     corner's vdd in 1 ns, 1 us and 100 us. 1 ns: the ramp couples through every capacitance at
@@ -15,18 +15,8 @@
     bias cell's own supply pin; the six sink currents flow from the consumers' supply pins and
     count in the consumers), bias_sink_total_ua, and bias_pd_max_ua (largest output current with
     pd = 1).
-(c) Pump (bias driving the pump's ib through ib_cp, as in the loop): code 01, vcp held by a source
-    and stepped 0.40, 0.55, ... 1.30 V and vdd/2; at each level up alone for 200 ns, then dn alone
-    for 200 ns, each averaged over its last 100 ns. Prints icp_up_ua and icp_dn_ua at vdd/2,
-    cp_mismatch_pct (largest 100 |Iup - Idn| / mean over 0.4-1.3 V), icp_00_ua, icp_10_ua,
-    icp_11_ua (mean of up and dn at vdd/2 for the other codes), r1_kohm (the filter's R1, the same
-    device line as in circuits/lpf.spice, measured in the deck with 1 V across), icp_r1_v = Icp x R1
-    at code 01 (DR-5), cp_power_mw (pump idle, up = dn = 0, the pump's own supply pin).
-(d) PFD: the pfd driving the real pump's switch inputs (20 fF of wire each), ref and div at
-    100 MHz. Coincident edges: pfd_reset_ps = the time up and dn are both above vdd/2. Then
-    pfd_refd_ns, pfd_divd_ns (ref to refd, div to divd, 50 % to 50 %), pfd_power_mw.
+The pump's and the PFD's decks are in the pump bench (benches/parts/pump.py).
 """
-import os
 import re
 
 from spice import BenchError, run_many, show
@@ -34,25 +24,11 @@ from spice import BenchError, run_many, show
 STANDIN = "sky130_fd_pr__pfet_01v8 W=2 L=1"
 OUTS = ["ib_cp", "ib_vco", "ib_cml", "ib_div", "ib_buf", "ib_dcc"]
 RAMPS = [("1n", 1e-9, 5e-6), ("1u", 1e-6, 5e-6), ("100u", 100e-6, 20e-6)]
-VCP_LEVELS = [0.40, 0.55, 0.70, 0.85, 1.00, 1.15, 1.30]
-T_PHASE = 200e-9   # up alone, then dn alone, at each vcp level
-T_SETTLE = 2e-6    # supply ramp and bias settling before the first level
 
 
 def _has(ctx, cell):
     with open(ctx.netlist) as f:
         return re.search(rf"(?im)^\s*\.subckt\s+{cell}\s", f.read()) is not None
-
-
-def _r1_line(ctx):
-    """The filter's R1 device line, moved between nodes r1a and 0 (circuits/lpf.spice)."""
-    path = os.path.join(ctx.root, "circuits", "lpf.spice")
-    with open(path) as f:
-        for line in f:
-            tok = line.split("$")[0].split()
-            if tok and tok[0].upper() == "XR1" and len(tok) >= 5 and "res_high_po" in tok[4]:
-                return " ".join(["XR1m", "r1a", "0", "0"] + tok[4:])
-    raise BenchError(f"no res_high_po device XR1 in {path}: cannot measure R1 for icp_r1_v")
 
 
 def _start_deck(ctx, tr, hold):
@@ -115,101 +91,6 @@ def _consumer_deck(ctx):
     return body, used
 
 
-def _pump_deck(ctx, r1):
-    v = ctx.vdd
-    levels = VCP_LEVELS + [v / 2]
-    codes = [("01", 1, 0)] * len(levels) + [("00", 0, 0), ("10", 0, 1), ("11", 1, 1)]
-    vcps = levels + [v / 2] * 3
-    t = T_SETTLE
-    e = 50e-12
-    pv, pu, pd, p0, p1 = [(0, v / 2)], [(0, 0)], [(0, 0)], [(0, v)], [(0, 0)]
-    meas = []
-    # idle window for the pump's own power, last 0.5 us of the settling time
-    meas.append(f"meas tran ivcp_idle avg i(vdd_cp) from={T_SETTLE - 0.5e-6:g} to={T_SETTLE:g}")
-    for k, (vc, (name, c0, c1)) in enumerate(zip(vcps, codes)):
-        t0 = t
-        pv += [(t0, pv[-1][1]), (t0 + e, vc)]
-        p0 += [(t0, p0[-1][1]), (t0 + e, c0 * v)]
-        p1 += [(t0, p1[-1][1]), (t0 + e, c1 * v)]
-        pu += [(t0, 0), (t0 + e, v), (t0 + T_PHASE, v), (t0 + T_PHASE + e, 0)]
-        pd += [(t0 + T_PHASE, 0), (t0 + T_PHASE + e, v), (t0 + 2 * T_PHASE, v),
-               (t0 + 2 * T_PHASE + e, 0)]
-        meas.append(f"meas tran iup{k} avg i(vcpsrc) from={t0 + T_PHASE / 2:g} to={t0 + T_PHASE:g}")
-        meas.append(f"meas tran idn{k} avg i(vcpsrc) from={t0 + 1.5 * T_PHASE:g} "
-                    f"to={t0 + 2 * T_PHASE:g}")
-        t = t0 + 2 * T_PHASE + 20e-9
-    def pwl(pts):
-        return "PWL(" + " ".join(f"{a:.6g} {b:.6g}" for a, b in pts) + ")"
-    inv = lambda pts: [(a, v - b) for a, b in pts]
-    body = f"""* supplies: the bias and the pump on separate pins (power of each)
-Vdd vdd 0 PWL(0 0 1u {v})
-Vdd_cp vddc 0 PWL(0 0 1u {v})
-Vpd pd 0 0
-Xb vdd 0 pd ibcp o2 o3 o4 o5 o6 bias
-* the five other outputs into stand-in diodes
-Xs2 o2 o2 vdd vdd {STANDIN}
-Xs3 o3 o3 vdd vdd {STANDIN}
-Xs4 o4 o4 vdd vdd {STANDIN}
-Xs5 o5 o5 vdd vdd {STANDIN}
-Xs6 o6 o6 vdd vdd {STANDIN}
-Vup up 0 {pwl(pu)}
-Vupb upb 0 {pwl(inv(pu))}
-Vdn dn 0 {pwl(pd)}
-Vdnb dnb 0 {pwl(inv(pd))}
-Vi0 icp0 0 {pwl(p0)}
-Vi1 icp1 0 {pwl(p1)}
-Vcal cal 0 0
-Vcpsrc vcp 0 {pwl(pv)}
-Xcp vddc 0 up upb dn dnb cal ibcp icp0 icp1 vcp cp
-* the filter's R1, the same device line as circuits/lpf.spice, with 1 V across
-{r1}
-Vr1 r1a 0 1
-.option method=trap
-.control
-tran 0.1n {t:g} 0 5n
-{chr(10).join(meas)}
-meas tran ir1 avg i(vr1) from=0.5u to=1u
-.endc"""
-    return body, levels, codes
-
-
-def _pfd_deck(ctx):
-    v = ctx.vdd
-    body = f"""Vdd vdd 0 {v}
-Vddp vddp 0 {v}
-Ven en 0 PWL(0 0 3n 0 3.05n {v})
-Vref ref 0 PULSE(0 {v} 5n 30p 30p 4.97n 10n)
-Vdiv div 0 PULSE(0 {v} 5n 30p 30p 4.97n 10n)
-Xp vddp 0 en ref div up upb dn dnb refd divd pfd
-* the real pump as the load of up/upb/dn/dnb, with 20 fF of wire on each
-Iib ib 0 20u
-Vcp vcp 0 {v / 2}
-Xcp vdd 0 up upb dn dnb 0 ib vdd 0 vcp cp
-* wire load
-Cw1 up 0 20f
-* wire load
-Cw2 upb 0 20f
-* wire load
-Cw3 dn 0 20f
-* wire load
-Cw4 dnb 0 20f
-* lock detector inputs: a flop's clock pin and 20 fF of wire
-Crd refd 0 25f
-Cdd divd 0 25f
-.option method=trap
-.control
-tran 2p 60n
-meas tran tu_r when v(up)={v / 2} rise=3
-meas tran td_r when v(dn)={v / 2} rise=3
-meas tran tu_f when v(up)={v / 2} fall=3
-meas tran td_f when v(dn)={v / 2} fall=3
-meas tran refd_d trig v(ref) val={v / 2} rise=4 targ v(refd) val={v / 2} rise=4
-meas tran divd_d trig v(div) val={v / 2} rise=4 targ v(divd) val={v / 2} rise=4
-meas tran ipfd avg i(vddp) from=20n to=60n
-.endc"""
-    return body
-
-
 def jobs(ctx):
     """The part's decks; they need nothing from the other parts (the divider part queues them
     ahead, spice.prefetch)."""
@@ -220,19 +101,12 @@ def jobs(ctx):
     cbody, used = _consumer_deck(ctx)
     inc = ("circuits/coil.spice",) if "ib_vco" in used else ()
     jobs.append(("bias_consumers", cbody, [f"c_{o}" for o in OUTS] + ["ibias", "pdmax"], inc))
-    pbody, levels, codes = _pump_deck(ctx, _r1_line(ctx))
-    n = len(codes)
-    jobs.append(("bias_pump", pbody, [f"iup{k}" for k in range(n)] + [f"idn{k}" for k in range(n)]
-                 + ["ir1", "ivcp_idle"], ()))
-    jobs.append(("bias_pfd", _pfd_deck(ctx),
-                 ["tu_r", "td_r", "tu_f", "td_f", "refd_d", "divd_d", "ipfd"], ()))
     return jobs
 
 
 def measure(ctx, prev):
     res = run_many(ctx, jobs(ctx))
     used = _consumer_deck(ctx)[1]
-    n = len(_pump_deck(ctx, _r1_line(ctx))[2])
     out = {}
 
     # (a) start-up
@@ -272,43 +146,4 @@ def measure(ctx, prev):
                consumers={o: used.get(o, "stand-in") for o in OUTS})
     print("bias: consumers " + ", ".join(f"{o}={used.get(o, 'stand-in')}" for o in OUTS), flush=True)
 
-    # (c) pump
-    r = res[4]
-    iup = [r[f"iup{k}"] * 1e6 for k in range(n)]
-    idn = [-r[f"idn{k}"] * 1e6 for k in range(n)]
-    if min(iup + idn) <= 0:
-        raise BenchError("bias_pump: a pump current has the wrong sign or is zero")
-    nl = len(VCP_LEVELS)
-    mism = [100 * abs(u - d) / ((u + d) / 2) for u, d in zip(iup[:nl], idn[:nl])]
-    for vc, u, d in zip(VCP_LEVELS, iup, idn):
-        print(f"bias: vcp {vc:.2f} V  up {u:.2f} uA  dn {d:.2f} uA", flush=True)
-    k_mid = nl
-    icp = (iup[k_mid] + idn[k_mid]) / 2
-    r1 = 1.0 / abs(r["ir1"])
-    show("icp_up_ua", iup[k_mid])
-    show("icp_dn_ua", idn[k_mid])
-    show("cp_mismatch_pct", max(mism))
-    for j, name in enumerate(["00", "10", "11"]):
-        k = nl + 1 + j
-        show(f"icp_{name}_ua", (iup[k] + idn[k]) / 2)
-        out[f"icp_{name}_ua"] = (iup[k] + idn[k]) / 2
-    show("r1_kohm", r1 / 1e3)
-    show("icp_r1_v", icp * 1e-6 * r1)
-    cpw = abs(r["ivcp_idle"]) * ctx.vdd * 1e3
-    show("cp_power_mw", cpw)
-    out.update(icp_up_ua=iup[k_mid], icp_dn_ua=idn[k_mid], cp_mismatch_pct=max(mism),
-               r1_kohm=r1 / 1e3, icp_r1_v=icp * 1e-6 * r1, cp_power_mw=cpw,
-               icp_ua=icp)
-
-    # (d) pfd
-    r = res[5]
-    ov = min(r["tu_f"], r["td_f"]) - max(r["tu_r"], r["td_r"])
-    if ov <= 0:
-        raise BenchError("bias_pfd: up and dn do not overlap with coincident edges (dead zone)")
-    show("pfd_reset_ps", ov * 1e12)
-    show("pfd_refd_ns", r["refd_d"] * 1e9)
-    show("pfd_divd_ns", r["divd_d"] * 1e9)
-    show("pfd_power_mw", abs(r["ipfd"]) * ctx.vdd * 1e3)
-    out.update(pfd_reset_ps=ov * 1e12, pfd_refd_ns=r["refd_d"] * 1e9,
-               pfd_divd_ns=r["divd_d"] * 1e9, pfd_power_mw=abs(r["ipfd"]) * ctx.vdd * 1e3)
     return out
