@@ -152,3 +152,17 @@ Every loop figure equals CI run 3's (locked at every corner; 7.83 / 11.69 / 8.11
 tt). The blocks and loop benches are within their aims of 15 and 45 minutes a corner, and the
 whole run under 60; every settling run under 30 minutes, so every corner keeps the
 all-transistor form.
+
+## Design runs of the pump bench and the margin part (22 December, afternoon)
+
+| bench or part | corner | time | deck-minutes | run |
+|---|---|---|---|---|
+| pump | tt_025C_1v80 | 1 min 40 s at two ngspice | about 3.1 | benches/dev.sh at commit 725ab73 |
+| pump | ss_125C_1v71 | about the same | about 3.1 | the same |
+| pump | ff_n40C_1v89 | about 2 min | not recorded | `signoff sim signoff/lavssc.toml pump --corner ff_n40C_1v89` at 125da83 |
+| blocks, margin part alone | tt, ss, ff | about 1 min each at two ngspice | about 2 | benches/dev.sh at 62ba457 |
+
+A first cut of the VCO decks loaded by the real cml23 and cml2cmos (not merged) took 115 s a band
+deck against 47 s with capacitor loads, about 17 deck-minutes for the VCO part a corner: with it
+the blocks bench would pass its 15-minute aim, and the loop bench's table would take 6 to 7
+minutes more (estimated from those decks, not run).
