@@ -166,3 +166,12 @@ A first cut of the VCO decks loaded by the real cml23 and cml2cmos (not merged) 
 deck against 47 s with capacitor loads, about 17 deck-minutes for the VCO part a corner: with it
 the blocks bench would pass its 15-minute aim, and the loop bench's table would take 6 to 7
 minutes more (estimated from those decks, not run).
+
+## CI run 5: clean clone of commit 447d1f9, empty HOME, 15:44 to 16:31 (22 December)
+
+`bash .ci/run` as in CI run 4, on the commit with the pump bench, the margin part and the R-3 rows:
+rc 0, SIGNOFF OPEN (spec 2,833 s, 47.2 minutes; 27 of 52 items passed, every open one in
+signoff/pending). The per-bench times of this run were not recorded: its run folder was on a
+machine that the next session did not get back, and nothing here reconstructs them. The landing
+of the same commit (stop 13) ran CI in 2,779 s. The next CI run's table below gives every bench
+at every corner.
