@@ -16,7 +16,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from spice import BenchError, Ctx, fail  # noqa: E402
 
-BLOCKS = ["vco", "div", "bias", "margin", "cal", "drift"]
+BLOCKS = ["vco", "buf", "div", "bias", "margin", "cal", "drift"]
 LOOP = ["vco:measure_table", "loop"]
 PUMP = ["pump"]
 

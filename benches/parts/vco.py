@@ -1,13 +1,39 @@
-"""VCO bench: tuning curves of all eight bands at the corner, with the coil model and the loads
-that the VCO sees in the loop.
+"""VCO bench: tuning curves of all eight bands at the corner, with the coil model and the tank
+loaded by its real next stages, as pll.spice hangs them on tp/tn (issue 7, R-7).
 
-Each band is one transient: vctrl steps through 0.4, 0.5, ... 1.3 V, held 60 ns a level (the first
-150 ns, for start-up); the varactor gates are AC-coupled and re-settle after each step (about
-10-30 ns), so the frequency is the mean of 50 periods of v(outp) - v(outn) in the last 25 ns of
-each hold (the drift left there is under 0.5 MHz).  One more deck, in the middle band at vctrl = vdd/2, measures the tank common mode,
-the single-ended swing, the supply power and the varactors' capacitance at vctrl (charge for a
-20 mV step of vctrl at 300 ns, over 100 ns while the gate nodes settle, less the charge over the
-100 ns before the step, in which the start-up drift has almost ended).
+Loads (LOADS below): the MMD's first cell, cml23, with the cml2cmos after it (ib_div) and that
+converter's load, and the output buffer, cml2cmos (ib_buf), with 50 fF of wire a side, all as
+pll.spice and mmd.spice connect them, on a supply of their own (so that i(vdd) is still the VCO's
+alone), their bias lines as ideal 20 uA sinks (the bias block's outputs, which its own rows hold at
+18-22 uA; ideal, so that the table does not carry the bias cell's error). Only the first divider
+cell and its converter are in, not the whole mmd with p held: what the tank sees is cml23's clock
+pairs through their coupling capacitors, and behind them the four latches toggle at f/2 and drive
+the real cml2cmos as in the loop; the three tspc23 cells behind that converter and the corrector
+behind the buffer are two stages or more from the tank. Measured at band 7, tt, vctrl 0.4 and
+1.3 V (210 ns decks): the whole mmd (p = 1000) with the whole corrector, cml23 + cml2cmos with
+the whole corrector, and cml23 + cml2cmos with the corrector's input as a capacitor gave the same
+frequencies to 10 kHz (2.26211 / 2.34153 GHz) in 96, 62 and 34 s; the capacitor-loaded deck gave
+2.25988 / 2.33890 GHz in 16 s. So the decks carry the leanest of the three; benches/parts/buf.py
+runs the output buffer into the whole corrector.
+
+Each band is one transient: vctrl starts at a pre-level 0.1 V below the first level for the
+start-up (150 ns), then steps by 0.1 V through 0.4, 0.5, ... 1.3 V, held 22 ns a level; the
+frequency is the mean of 15 periods of v(outp) - v(outn) in the last 8 ns of each hold. Every
+measured level thus follows the same 0.1 V step. The varactor gates are AC-coupled and re-settle
+after each step (the gate node follows part of the step through the varactor and relaxes through
+its 10 k with a 30-42 ns time constant): the frequency settles toward its final value by about
+12 % of the step's frequency change left at 18 ns, 5 % at 48 ns (measured at band 3 and band 7,
+tt, 120 ns holds). So each level reads low by about 1.0-1.2 MHz (the curve at about 11 mV less
+vctrl), alike at every level after the same step, so that Kvco is not biased; the former 60 ns
+holds after a 150 ns start at 0.4 V read 0.3-0.5 MHz low at the stepped levels and 0.1-0.3 MHz
+high at 0.4 V, which bent the first segment's slope by about 7 %.
+Trap integration at 50 steps a cycle reads an LC tank about 0.1 % slow (the discrete resonance,
+(w dt)^2 / 12): the same in every deck at this step, and the loop bench runs at a step 12 % longer.
+
+One more deck, in the middle band at vctrl = vdd/2, measures the tank common mode, the single-ended
+swing, the supply power and the varactors' capacitance at vctrl (charge for a 20 mV step of vctrl at
+200 ns, over 100 ns while the gate nodes settle, less the charge over the 100 ns before the step,
+in which the start-up drift has almost ended).
 
 Figures (printed):
   vco_fmin_ghz, vco_fmax_ghz  lowest / highest frequency over all bands and vctrl 0.4-1.3 V
@@ -17,7 +43,7 @@ Figures (printed):
                               f_k(v) - f_k+1(v) at the same vctrl v
   kvco_min_mhz_v, kvco_max_mhz_v  least / largest slope between adjacent vctrl points, any band
   vco_cm_v, vco_amp_v         mean of (outp + outn) / 2; single-ended peak (max - min of outp) / 2
-  vco_power_mw                mean supply current x vdd, ib's 20 uA included
+  vco_power_mw                mean supply current x vdd, ib's 20 uA included (the VCO alone)
   vco_cvar_ff                 varactors' capacitance at vctrl = vdd/2, settled (what the loop
                               filter sees below a few MHz); the loop bench reads this one
   vco_cvar_0v4_ff, vco_cvar_mid_ff, vco_cvar_1v3_ff  the same load at vctrl = 0.4 V, vdd/2 (the
@@ -26,31 +52,71 @@ Figures (printed):
   kvco_lock_min_mhz_v, kvco_lock_max_mhz_v  Kvco over the segments, any band, that lie inside
                               2.34-2.46 GHz (where the loop can lock)
   preset_band, preset_vctrl_v preset(table, 2.394 GHz), the spread's centre (DR-1)
+  vco_swing_min_v             least single-ended peak, (max - min of outp) / 2 over the window,
+                              over all bands at vctrl 0.4 and 1.3 V (the divider and the output
+                              buffer must work from it)
+  vco_swing_min_band, vco_swing_min_vctrl_v  where that is
+  vco_swing_cm_v              the tank's common mode, mean of (outp + outn) / 2, there
+  vco_rp_ohm                  the tank's differential parallel resistance there, loads included:
+                              the resistance that dissipates, at the measured swing, the power
+                              that the pair delivers: Rp = 2 <vd^2> / <vd (id2 - id1)> over whole
+                              periods, vd = outp - outn, id1 / id2 the channel currents of the pair
+                              devices on outp / outn (the fundamental of the pair's differential
+                              drain current against the differential swing, with the harmonics'
+                              small share of the power included)
 Returns {"table": {band: [(vctrl, f_hz), ...]}, figures...}; preset() picks a band and vctrl.
+The divider and output-buffer parts read vco_swing_min_v, vco_swing_cm_v, vco_rp_ohm,
+vco_fmin_ghz and vco_fmax_ghz from this part's dict.
 """
 import os
 
 from spice import BenchError, run_many, show
 
 VCTRL = [round(0.4 + 0.1 * k, 2) for k in range(10)]
-T_FIRST = 150e-9   # first hold: start-up and the slow settling after it
-T_HOLD = 60e-9     # later holds
-T_WIN = 25e-9      # measuring window at the end of each hold
-N_PER = 50         # periods measured in the window (50 periods at 2.2 GHz take 23 ns)
+T_FIRST = 150e-9   # start-up, at the pre-level (0.1 V below the first level)
+T_HOLD = 22e-9     # each measured level
+T_WIN = 8e-9       # measuring window at the end of each hold
+N_PER = 15         # periods measured in the window (15 periods at 2.1 GHz and the wait for the
+                   # first crossing take 7.6 ns)
 T_EDGE = 0.2e-9    # vctrl step time
 MID_BAND = 4       # the middle band for swing, power and varactor load
 COIL = "circuits/coil.spice"
+# the pair's channel currents (the kit's nfet subcircuit holds one BSIM4 instance)
+ID1 = "@m.xvco.xm1.msky130_fd_pr__nfet_01v8[id]"
+ID2 = "@m.xvco.xm2.msky130_fd_pr__nfet_01v8[id]"
 
-# The VCO's surroundings in the loop, per side (estimates until the blocks are drawn).
-LOADS = """* loads: cml23 clock input (the divider's first cell), about 30 fF a side
-Cdivp outp 0 30f
-Cdivn outn 0 30f
-* loads: cml2cmos input of the output path, about 30 fF a side
-Cbufp outp 0 30f
-Cbufn outn 0 30f
-* loads: 50 fF of wire a side from the VCO to the output path
-Cwop outp 0 50f
-Cwon outn 0 50f
+# What pll.spice hangs on the tank (tp/tn there, outp/outn here); see the module's comment.
+LOADS = """* ---- the tank's next stages, as pll.spice and mmd.spice connect them ----
+* their own supply: i(vdd) stays the VCO's own current
+Vddl vddl 0 {vdd}
+* bias lines: ideal 20 uA sinks, as the bias block's ib_cml, ib_div and ib_buf
+Iibcml ib_cml 0 20u
+Iibdiv ib_div 0 20u
+Iibbuf ib_buf 0 20u
+* wire load: tank to the divider and the output buffer, each side (pll.spice's Cwtp, Cwtn)
+Cwtp outp 0 50f
+Cwtn outn 0 50f
+* the MMD's first cell (mmd.spice's Xc0), p and modin held low: it divides by 2, its four
+* latches toggling on the tank's clock as in the loop's 24 cycles
+Xc0 vddl 0 ib_cml outp outn 0 0 f0p f0n m0 cml23
+* wire load: cml23 to cml2cmos, both rails (mmd.spice)
+Cw0p f0p 0 15f
+Cw0n f0n 0 15f
+* the divider's cml2cmos (mmd.spice's Xcv)
+Xcv vddl 0 ib_div f0p f0n c1 c1b cml2cmos
+* load: mmd.spice's 15 fF of wire to the first tspc23 and its clock gates, about 20 fF
+Cwc1 c1 0 35f
+* wire load: unused complement, its stub (mmd.spice)
+Cwc1b c1b 0 5f
+* the output buffer on the tank (pll.spice's Xbuf)
+Xbuf vddl 0 ib_buf outp outn bo bob cml2cmos
+* wire load: buffer to corrector, and bob's stub (pll.spice)
+Cwbo bo 0 20f
+Cwbob bob 0 10f
+* load: the corrector's input, its first stage's gates (12.5 um of width at L 0.15 with overlap
+* and the stage's Miller share), about 25 fF; the whole corrector here moved no frequency by
+* 10 kHz and doubled the deck's time (module comment); buf.py runs into the whole corrector
+Cdccin bo 0 25f
 """
 
 
@@ -72,11 +138,8 @@ Ikick 0 outp pulse(0 100u 0 10p 10p 100p 1)
 
 
 def _hold_ends(levels=VCTRL):
-    ends, t = [], 0.0
-    for k in range(len(levels)):
-        t += T_FIRST if k == 0 else T_HOLD
-        ends.append(t)
-    return ends
+    """End time of each measured level's hold (the start-up pre-level ends at T_FIRST)."""
+    return [T_FIRST + (k + 1) * T_HOLD for k in range(len(levels))]
 
 
 def _step(period_hint):
@@ -84,12 +147,31 @@ def _step(period_hint):
     return period_hint / 50
 
 
-def band_deck(band, temp=None, levels=VCTRL, name=None):
+def _swing_lines(band, k, ws):
+    """Control lines for the swing, common mode and Rp over the N_PER periods from ws."""
+    return f"""meas tran ta{k} when vd=0 rise=1 td={ws:.4e}
+meas tran tb{k} when vd=0 rise={N_PER + 1} td={ws:.4e}
+meas tran vx{k} max v(outp) from=$&ta{k} to=$&tb{k}
+meas tran vn{k} min v(outp) from=$&ta{k} to=$&tb{k}
+meas tran cm{k} avg vcm from=$&ta{k} to=$&tb{k}
+meas tran qvv{k} integ vv from=$&ta{k} to=$&tb{k}
+meas tran qvi{k} integ vi from=$&ta{k} to=$&tb{k}
+let sw{k} = (vx{k} - vn{k}) / 2
+let rp{k} = 2 * qvv{k} / qvi{k}
+echo "sw_b{band}_{k} = $&sw{k}"
+echo "cm_b{band}_{k} = $&cm{k}"
+echo "rp_b{band}_{k} = $&rp{k}"
+"""
+
+
+def band_deck(band, temp=None, levels=VCTRL, name=None, swing_at=()):
     """One band's tuning sweep.  The defaults are the VCO part's own deck; the drift part passes
     temp (a `.temp` line after the corner's header, which ngspice 45 takes over the header's: a
-    later `.options temp=` is not taken), its own vctrl levels and a deck name."""
+    later `.options temp=` is not taken), its own vctrl levels and a deck name.  swing_at: the
+    indices of levels at which the deck also prints the swing, common mode and Rp."""
     ends = _hold_ends(levels)
-    pts, t0 = [f"0 {levels[0]}"], 0.0
+    v_pre = round(levels[0] - (levels[1] - levels[0]), 4)
+    pts = [f"0 {v_pre}", f"{T_FIRST:.4e} {v_pre}", f"{T_FIRST + T_EDGE:.4e} {levels[0]}"]
     for k in range(1, len(levels)):
         t = ends[k - 1]
         pts.append(f"{t:.4e} {levels[k - 1]}")
@@ -98,20 +180,26 @@ def band_deck(band, temp=None, levels=VCTRL, name=None):
     if temp is not None:
         src += f"\n* die temperature for this deck, over the corner header's\n.temp {temp:g}"
     dt = _step(1 / 2.7e9)
-    meas = []
+    meas, expect = [], [f"f_b{band}_{k}" for k in range(len(levels))]
     for k, te in enumerate(ends):
         ws = te - T_WIN
         meas.append(f"meas tran p{k} trig vd val=0 rise=1 td={ws:.4e} targ vd val=0 rise={N_PER + 1} td={ws:.4e}")
         meas.append(f"let f{k} = {N_PER}/p{k}")
         meas.append(f'echo "f_b{band}_{k} = $&f{k}"')
+        if k in swing_at:
+            meas.append(_swing_lines(band, k, ws))
+            expect += [f"sw_b{band}_{k}", f"cm_b{band}_{k}", f"rp_b{band}_{k}"]
+    save = f"save all {ID1} {ID2}\n" if swing_at else ""
+    lets = (f"let vcm = (v(outp) + v(outn)) / 2\nlet vv = vd * vd\n"
+            f"let vi = vd * ({ID2} - {ID1})\n") if swing_at else ""
     body = _common(band, src) + f""".control
 set num_threads=1
-tran {dt:.4e} {ends[-1]:.4e} 0 {dt:.4e}
+{save}tran {dt:.4e} {ends[-1]:.4e} 0 {dt:.4e}
 let vd = v(outp) - v(outn)
-{chr(10).join(meas)}
+{lets}{chr(10).join(meas)}
 .endc
 """
-    return (name or f"vco_b{band}", body, [f"f_b{band}_{k}" for k in range(len(levels))], [COIL])
+    return (name or f"vco_b{band}", body, expect, [COIL])
 
 
 CVAR_POINTS = (("v0v4", 0.4), ("v1v3", 1.3))   # vctrl of the extra varactor-load decks, besides vdd/2
@@ -133,10 +221,10 @@ echo "{tag}_cvar_ff = $&cvar_{tag}"
 
 
 def mid_deck(vdd, vc=None, tag=None):
-    """Middle band at vctrl = vc (default vdd/2) with a 20 mV step of vctrl at 300 ns for the
+    """Middle band at vctrl = vc (default vdd/2) with a 20 mV step of vctrl at 200 ns for the
     varactor load; at vdd/2 (tag "mid") also swing, common mode and power before the step."""
     dv = 0.02
-    t1, t2, tw = 300e-9, 400e-9, 100e-9
+    t1, t2, tw = 200e-9, 300e-9, 100e-9
     vc = vdd / 2 if vc is None else vc
     tag = tag or "mid"
     v0, v1 = vc - dv / 2, vc + dv / 2
@@ -147,10 +235,10 @@ def mid_deck(vdd, vc=None, tag=None):
     if tag == "mid":
         expect = ["mid_cm", "mid_amp", "mid_power_mw"] + expect
         swing = f"""let vcm = (v(outp) + v(outn)) / 2
-meas tran cm avg vcm from=250n to=295n
-meas tran vmax max v(outp) from=250n to=295n
-meas tran vmin min v(outp) from=250n to=295n
-meas tran idd avg i(vdd) from=250n to=295n
+meas tran cm avg vcm from=150n to=195n
+meas tran vmax max v(outp) from=150n to=195n
+meas tran vmin min v(outp) from=150n to=195n
+meas tran idd avg i(vdd) from=150n to=195n
 let amp = (vmax - vmin) / 2
 let pw = -idd * {vdd} * 1e3
 echo "mid_cm = $&cm"
@@ -245,21 +333,49 @@ def _table(bandres):
     return table
 
 
+SWING_AT = (0, len(VCTRL) - 1)   # vctrl 0.4 and 1.3 V: the swing, common mode and Rp
+
+
+def band_decks():
+    """The eight band decks of both the blocks and the loop bench (one text, run once a bench)."""
+    return [band_deck(b, swing_at=SWING_AT) for b in range(8)]
+
+
+def swing(bandres):
+    """The least single-ended swing over all bands at vctrl 0.4 and 1.3 V, with its band, vctrl,
+    common mode and Rp there; raises if any of them is not a number that a tank can have."""
+    pts = []
+    for b, r in enumerate(bandres):
+        for k in SWING_AT:
+            sw, cm, rp = r[f"sw_b{b}_{k}"], r[f"cm_b{b}_{k}"], r[f"rp_b{b}_{k}"]
+            if not (0.02 < sw < 1.0 and 0.2 < cm < 1.6 and 20 < rp < 5000):
+                raise BenchError(f"band {b} at vctrl {VCTRL[k]} V: swing {sw} V, common mode "
+                                 f"{cm} V, Rp {rp} ohm is no steady oscillation")
+            pts.append((sw, b, VCTRL[k], cm, rp))
+    sw, b, v, cm, rp = min(pts)
+    return {"vco_swing_min_v": sw, "vco_swing_min_band": b, "vco_swing_min_vctrl_v": v,
+            "vco_swing_cm_v": cm, "vco_rp_ohm": rp}
+
+
 def measure_table(ctx, prev):
     """The loop bench's VCO part: the eight tuning sweeps alone (the table that the loop's preset
     and Kvco come from), without the swing, power and varactor-load decks, which the blocks bench
-    judges and the all-transistor settling run does not need. Returns {"table": ...}."""
-    table = _table(run_many(ctx, [band_deck(b) for b in range(8)]))
+    judges and the all-transistor settling run does not need. Returns {"table": ...} with the
+    band edges and the least swing (the same band decks as the blocks bench's)."""
+    bandres = run_many(ctx, band_decks())
+    table = _table(bandres)
     fmin, fmax, _, _, _ = figures(table)
     show("vco_fmin_ghz", fmin / 1e9)
     show("vco_fmax_ghz", fmax / 1e9)
-    return {"table": table}
+    out = {"vco_fmin_ghz": fmin / 1e9, "vco_fmax_ghz": fmax / 1e9, **swing(bandres)}
+    out["table"] = table
+    return out
 
 
 def measure(ctx, prev):
     ncv = len(CVAR_POINTS)
     jobs = ([mid_deck(ctx.vdd)] + [mid_deck(ctx.vdd, v, t) for t, v in CVAR_POINTS]
-            + [band_deck(b) for b in range(8)])
+            + band_decks())
     res = run_many(ctx, jobs)
     mid, cvres, bandres = res[0], res[1:1 + ncv], res[1 + ncv:]
     table = _table(bandres)
@@ -290,6 +406,7 @@ def measure(ctx, prev):
         "kvco_lock_max_mhz_v": klmax,
         "preset_band": band,
         "preset_vctrl_v": vpre,
+        **swing(bandres),
     }
     for k, v in out.items():
         show(k, v)
