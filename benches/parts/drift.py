@@ -7,8 +7,8 @@ vdd/2 is nearest 2.394 GHz) at -40 C, freezes it, and finds the vctrl that the l
 for the spread's ends 2.388 and 2.400 GHz; then the reverse (choose at 125 C, hold at -40 C).  The
 same data give the case of a search at a fixed 0.85 V instead of vdd/2.
 
-The VCO is simulated exactly as in the VCO part (vco.band_deck: coil model, loads, kick, time step,
-50-period counts), with a `.temp` line after the corner's header (ngspice 45 takes the later
+The VCO is simulated exactly as in the VCO part (vco.band_deck: coil model, the tank's real next
+stages, kick, time step, start-up pre-level, holds and period counts), with a `.temp` line after the corner's header (ngspice 45 takes the later
 `.temp`; a later `.options temp=` is not taken: checked on a res_high_po, a 1 k resistor with
 tc1 = 1e-3 and an nfet's current).  The vctrl levels are the VCO part's 0.4-1.3 V in 0.1 V plus
 vdd/2 and 0.85 V, so the search voltages are measured, not interpolated.  Only the bands needed are

@@ -17,7 +17,7 @@ frequencies to 10 kHz (2.26211 / 2.34153 GHz) in 96, 62 and 34 s; the capacitor-
 runs the output buffer into the whole corrector.
 
 Each band is one transient: vctrl starts at a pre-level 0.1 V below the first level for the
-start-up (150 ns), then steps by 0.1 V through 0.4, 0.5, ... 1.3 V, held 22 ns a level; the
+start-up (120 ns), then steps by 0.1 V through 0.4, 0.5, ... 1.3 V, held 22 ns a level; the
 frequency is the mean of 15 periods of v(outp) - v(outn) in the last 8 ns of each hold. Every
 measured level thus follows the same 0.1 V step. The varactor gates are AC-coupled and re-settle
 after each step (the gate node follows part of the step through the varactor and relaxes through
@@ -31,9 +31,10 @@ Trap integration at 50 steps a cycle reads an LC tank about 0.1 % slow (the disc
 (w dt)^2 / 12): the same in every deck at this step, and the loop bench runs at a step 12 % longer.
 
 One more deck, in the middle band at vctrl = vdd/2, measures the tank common mode, the single-ended
-swing, the supply power and the varactors' capacitance at vctrl (charge for a 20 mV step of vctrl at
-200 ns, over 100 ns while the gate nodes settle, less the charge over the 100 ns before the step,
-in which the start-up drift has almost ended).
+swing, the supply power (150-195 ns) and the varactors' capacitance at vctrl (charge for a 20 mV
+step of vctrl at 200 ns, over 100 ns while the gate nodes settle, less the start-up drift's charge
+over that window, extrapolated from the 100 ns before the step: _cvar_lines); two more decks
+measure that capacitance at vctrl 0.4 and 1.3 V.
 
 Figures (printed):
   vco_fmin_ghz, vco_fmax_ghz  lowest / highest frequency over all bands and vctrl 0.4-1.3 V
@@ -73,7 +74,7 @@ import os
 from spice import BenchError, run_many, show
 
 VCTRL = [round(0.4 + 0.1 * k, 2) for k in range(10)]
-T_FIRST = 150e-9   # start-up, at the pre-level (0.1 V below the first level)
+T_FIRST = 120e-9   # start-up, at the pre-level (0.1 V below the first level)
 T_HOLD = 22e-9     # each measured level
 T_WIN = 8e-9       # measuring window at the end of each hold
 N_PER = 15         # periods measured in the window (15 periods at 2.1 GHz and the wait for the
@@ -113,10 +114,10 @@ Xbuf vddl 0 ib_buf outp outn bo bob cml2cmos
 * wire load: buffer to corrector, and bob's stub (pll.spice)
 Cwbo bo 0 20f
 Cwbob bob 0 10f
-* load: the corrector's input, its first stage's gates (12.5 um of width at L 0.15 with overlap
-* and the stage's Miller share), about 25 fF; the whole corrector here moved no frequency by
-* 10 kHz and doubled the deck's time (module comment); buf.py runs into the whole corrector
-Cdccin bo 0 25f
+* load: the corrector's input, 15 fF: its charge over an edge of bo in benches/parts/buf.py,
+* which runs the buffer into the whole corrector (14.1 fF at tt); the whole corrector here moved
+* no frequency by 10 kHz and doubled the deck's time (module comment)
+Cdccin bo 0 15f
 """
 
 
@@ -207,16 +208,26 @@ CVAR_POINTS = (("v0v4", 0.4), ("v1v3", 1.3))   # vctrl of the extra varactor-loa
 
 def _cvar_lines(tag, dv, t1, t2, tw):
     """Control lines of a varactor-load measure: charge drawn from Vc for a dv step of vctrl at t1,
-    from the first rising zero crossing of vd after t1 to the one after t2, less the charge over
-    the tw before the step (scaled to the same length), in which the start-up drift has almost
-    ended. Prints {tag}_cvar_ff."""
+    from the first rising zero crossing of vd after t1 - 2 ns to the one after t2 - 2 ns, less the
+    start-up drift's charge over that window, extrapolated from the two halves of the tw before
+    the step (q1, q2; their ratio r): the drift decays as one exponential by then (time constant
+    about 35 ns, that of the varactor gates), so it carries q2 (r + r^2) over the next 2 x tw/2.
+    Prints {tag}_cvar_ff and {tag}_drift_r.
+    (A 600 ns deck at tt with its step at 500 ns, the drift read from its first 500 ns: settled
+    1455 fF; this estimate with its step at 200 ns, 1457 fF; the former subtraction of the whole
+    pre-step charge, 1780 fF with the step at 200 ns and 1473 fF at 300 ns, as the part had it.)"""
+    h = tw / 2
     return f"""meas tran ta_{tag} when vd=0 rise=1 td={t1 - tw - 2e-9:.4e}
+meas tran tm_{tag} when vd=0 rise=1 td={t1 - h - 2e-9:.4e}
 meas tran tb_{tag} when vd=0 rise=1 td={t1 - 2e-9:.4e}
 meas tran tc_{tag} when vd=0 rise=1 td={t2 - 2e-9:.4e}
-meas tran qa_{tag} integ i(vc) from=$&ta_{tag} to=$&tb_{tag}
+meas tran q1_{tag} integ i(vc) from=$&ta_{tag} to=$&tm_{tag}
+meas tran q2_{tag} integ i(vc) from=$&tm_{tag} to=$&tb_{tag}
 meas tran qb_{tag} integ i(vc) from=$&tb_{tag} to=$&tc_{tag}
-let cvar_{tag} = -(qb_{tag} - qa_{tag} * (tc_{tag} - tb_{tag}) / (tb_{tag} - ta_{tag})) / {dv} * 1e15
+let r_{tag} = (q2_{tag} / (tb_{tag} - tm_{tag})) / (q1_{tag} / (tm_{tag} - ta_{tag}))
+let cvar_{tag} = -(qb_{tag} - q2_{tag} * (r_{tag} + r_{tag} * r_{tag})) / {dv} * 1e15
 echo "{tag}_cvar_ff = $&cvar_{tag}"
+echo "{tag}_drift_r = $&r_{tag}"
 """
 
 
@@ -230,7 +241,7 @@ def mid_deck(vdd, vc=None, tag=None):
     v0, v1 = vc - dv / 2, vc + dv / 2
     src = f"Vc vctrl 0 pwl(0 {v0:.4f} {t1:.4e} {v0:.4f} {t1 + T_EDGE:.4e} {v1:.4f})"
     dt = _step(1 / 2.7e9)
-    expect = [f"{tag}_cvar_ff"]
+    expect = [f"{tag}_cvar_ff", f"{tag}_drift_r"]
     swing = ""
     if tag == "mid":
         expect = ["mid_cm", "mid_amp", "mid_power_mw"] + expect
@@ -389,6 +400,11 @@ def measure(ctx, prev):
     for t, c in cvars.items():
         if not c > 0:
             raise BenchError(f"varactor load at vctrl {t} measured as {c} fF")
+    for t, r in [("mid", mid)] + [(t, r) for (t, _), r in zip(CVAR_POINTS, cvres)]:
+        # the drift's extrapolation holds for a decay: 50 ns halves at a 25-45 ns time constant
+        if not 0.05 < r[f"{t}_drift_r"] < 0.5:
+            raise BenchError(f"varactor-load deck {t}: the start-up drift before the step does "
+                             f"not decay as one exponential (ratio {r[f'{t}_drift_r']:.3g} over 50 ns)")
     out = {
         "vco_fmin_ghz": fmin / 1e9,
         "vco_fmax_ghz": fmax / 1e9,
