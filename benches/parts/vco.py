@@ -16,17 +16,23 @@ frequencies to 10 kHz (2.26211 / 2.34153 GHz) in 96, 62 and 34 s; the capacitor-
 2.25988 / 2.33890 GHz in 16 s. So the decks carry the leanest of the three; benches/parts/buf.py
 runs the output buffer into the whole corrector.
 
-Each band is one transient: vctrl starts at a pre-level 0.1 V below the first level for the
-start-up (120 ns), then steps by 0.1 V through 0.4, 0.5, ... 1.3 V, held 22 ns a level; the
-frequency is the mean of 15 periods of v(outp) - v(outn) in the last 8 ns of each hold. Every
-measured level thus follows the same 0.1 V step. The varactor gates are AC-coupled and re-settle
-after each step (the gate node follows part of the step through the varactor and relaxes through
-its 10 k with a 30-42 ns time constant): the frequency settles toward its final value by about
-12 % of the step's frequency change left at 18 ns, 5 % at 48 ns (measured at band 3 and band 7,
-tt, 120 ns holds). So each level reads low by about 1.0-1.2 MHz (the curve at about 11 mV less
-vctrl), alike at every level after the same step, so that Kvco is not biased; the former 60 ns
-holds after a 150 ns start at 0.4 V read 0.3-0.5 MHz low at the stepped levels and 0.1-0.3 MHz
-high at 0.4 V, which bent the first segment's slope by about 7 %.
+Each band is one transient: vctrl starts 0.3 V below the first level for the start-up (100 ns),
+climbs to it in two 0.1 V steps held 22 ns each, then steps by 0.1 V through 0.4, 0.5, ... 1.3 V,
+held 22 ns a level; the frequency is the mean of 15 periods of v(outp) - v(outn) in the last 8 ns
+of each hold. The varactor gates are AC-coupled and re-settle after each step: the gate node
+follows part of the step through the varactor and relaxes through its 10 k. Measured at band 3
+(0.8 -> 0.9 -> 1.0 V) and band 7 (0.4 -> 0.5 -> 0.6 V) at tt with 120 ns holds: after a 0.1 V
+step the frequency lacks 18 % of its change at 0 ns, decaying with about 35 ns (14 % at 9 ns, 8 %
+at 25 ns, 2.5 % at 60 ns). On a staircase of 22 ns holds the lags of the earlier steps add up: a
+level read 18 ns after its step lacks about 23 % of one step's change once a few steps lie behind
+it (the curve read about 23 mV of vctrl late: 2.0-2.6 MHz low at tt; measured 2.3-2.6 MHz at band
+3, 0.9 and 1.0 V, against the 120 ns holds), 19 % with three steps behind, 16 % with two. The
+two climbing steps put three steps behind the first measured level, so that the slopes of the
+first segments are within about 2 % of the others'. The former 60 ns holds, started at 0.4 V,
+read about 0.5 MHz low at the stepped levels and 0.1-0.3 MHz high at 0.4 V; 22 ns holds with
+one climbing step read band 7 at 0.5 V 1.5 MHz low and at 0.6 V 2.0 MHz low (first segment 6 %
+shallow). The loop bench corrects its preset with a first run in the loop, so the table's
+uniform lag costs at most one more such run; Kvco and the band edges are what the rows judge.
 Trap integration at 50 steps a cycle reads an LC tank about 0.1 % slow (the discrete resonance,
 (w dt)^2 / 12): the same in every deck at this step, and the loop bench runs at a step 12 % longer.
 
@@ -74,7 +80,8 @@ import os
 from spice import BenchError, run_many, show
 
 VCTRL = [round(0.4 + 0.1 * k, 2) for k in range(10)]
-T_FIRST = 120e-9   # start-up, at the pre-level (0.1 V below the first level)
+T_FIRST = 100e-9   # start-up, 0.3 V below the first level
+N_CLIMB = 2        # climbing steps of 0.1 V before the first level, held T_HOLD each
 T_HOLD = 22e-9     # each measured level
 T_WIN = 8e-9       # measuring window at the end of each hold
 N_PER = 15         # periods measured in the window (15 periods at 2.1 GHz and the wait for the
@@ -139,8 +146,8 @@ Ikick 0 outp pulse(0 100u 0 10p 10p 100p 1)
 
 
 def _hold_ends(levels=VCTRL):
-    """End time of each measured level's hold (the start-up pre-level ends at T_FIRST)."""
-    return [T_FIRST + (k + 1) * T_HOLD for k in range(len(levels))]
+    """End time of each measured level's hold (after the start-up and the climbing steps)."""
+    return [T_FIRST + (N_CLIMB + k + 1) * T_HOLD for k in range(len(levels))]
 
 
 def _step(period_hint):
@@ -171,8 +178,13 @@ def band_deck(band, temp=None, levels=VCTRL, name=None, swing_at=()):
     later `.options temp=` is not taken), its own vctrl levels and a deck name.  swing_at: the
     indices of levels at which the deck also prints the swing, common mode and Rp."""
     ends = _hold_ends(levels)
-    v_pre = round(levels[0] - (levels[1] - levels[0]), 4)
-    pts = [f"0 {v_pre}", f"{T_FIRST:.4e} {v_pre}", f"{T_FIRST + T_EDGE:.4e} {levels[0]}"]
+    dv = levels[1] - levels[0]
+    pre = [round(levels[0] - (N_CLIMB + 1 - j) * dv, 4) for j in range(N_CLIMB + 1)]
+    pts = [f"0 {pre[0]}"]
+    for j, v in enumerate(pre):
+        t = T_FIRST + j * T_HOLD
+        pts.append(f"{t:.4e} {v}")
+        pts.append(f"{t + T_EDGE:.4e} {pre[j + 1] if j < N_CLIMB else levels[0]}")
     for k in range(1, len(levels)):
         t = ends[k - 1]
         pts.append(f"{t:.4e} {levels[k - 1]}")
