@@ -25,13 +25,14 @@ follows part of the step through the varactor and relaxes through its 10 k. Meas
 step the frequency lacks 18 % of its change at 0 ns, decaying with about 35 ns (14 % at 9 ns, 8 %
 at 25 ns, 2.5 % at 60 ns). On a staircase of 22 ns holds the lags of the earlier steps add up: a
 level read 18 ns after its step lacks about 23 % of one step's change once a few steps lie behind
-it (the curve read about 23 mV of vctrl late: 2.0-2.6 MHz low at tt; measured 2.3-2.6 MHz at band
-3, 0.9 and 1.0 V, against the 120 ns holds), 19 % with three steps behind, 16 % with two. The
-two climbing steps put three steps behind the first measured level, so that the slopes of the
-first segments are within about 2 % of the others'. The former 60 ns holds, started at 0.4 V,
-read about 0.5 MHz low at the stepped levels and 0.1-0.3 MHz high at 0.4 V; 22 ns holds with
-one climbing step read band 7 at 0.5 V 1.5 MHz low and at 0.6 V 2.0 MHz low (first segment 6 %
-shallow). The loop bench corrects its preset with a first run in the loop, so the table's
+it (the curve read about 23 mV of vctrl late, 2.0-2.6 MHz low at tt), 19 % with three steps
+behind, 16 % with two. The two climbing steps put three steps behind the first measured level.
+Against the 120-250 ns holds, this part's table at tt (commit e279808) reads band 7 at 0.4 / 0.5 /
+0.6 V 2.0 / 2.3 / 2.5 MHz low and band 3 at 0.9 / 1.0 V 2.6 / 2.3 MHz low: the first segment's
+slope 3.5 % shallow, the second's 2 %. The former 60 ns holds, started at 0.4 V, read about
+0.5 MHz low at the stepped levels and 0.1-0.3 MHz high at 0.4 V (the first segment about 7 %
+shallow); 22 ns holds with one climbing step read band 7 at 0.5 and 0.6 V 1.5 and 2.0 MHz low.
+The loop bench corrects its preset with a first run in the loop, so the table's
 uniform lag costs at most one more such run; Kvco and the band edges are what the rows judge.
 Trap integration at 50 steps a cycle reads an LC tank about 0.1 % slow (the discrete resonance,
 (w dt)^2 / 12): the same in every deck at this step, and the loop bench runs at a step 12 % longer.

@@ -166,3 +166,42 @@ A first cut of the VCO decks loaded by the real cml23 and cml2cmos (not merged) 
 deck against 47 s with capacitor loads, about 17 deck-minutes for the VCO part a corner: with it
 the blocks bench would pass its 15-minute aim, and the loop bench's table would take 6 to 7
 minutes more (estimated from those decks, not run).
+
+## Design runs of the loaded VCO part and the output buffer part (22 December, evening)
+
+`benches/dev.sh CORNER build/runs/CORNER_3 python3 benches/bench.py part vco buf` at commit e279808,
+LAVSSC_JOBS=2, one corner after the other, the machine shared with other helpers' runs. Deck times
+from the run folders' file times (deck file written, log written).
+
+| part | corner | wall, two ngspice | sum of deck times | decks |
+|---|---|---|---|---|
+| vco | tt_025C_1v80 | 5.7 min with buf | 601 s (10.0 deck-minutes) | 8 band decks 54-59 s, 3 varactor-load decks 51-52 s |
+| vco | ss_125C_1v71 | 5.6 min with buf | 593 s (9.9) | band 52-59 s, load 47-49 s |
+| vco | ff_n40C_1v89 | 5.8 min with buf | 618 s (10.3) | band 59-61 s, load 46-48 s |
+| buf | each corner | in the above | 30-33 s | 4 decks of 22 ns, 7-9 s each |
+
+For comparison, the capacitor-loaded VCO part of commit 8ca643d in the same conditions (a git
+worktree, benches/dev.sh, LAVSSC_JOBS=2): 434 / 412 / 460 deck-seconds at tt / ss / ff, 3.8 /
+3.6 / 4.1 minutes of wall (band decks 354 / 337 / 375 s against 447 / 449 / 477 s now). The
+blocks bench's VCO part thus grows by 2.6-3.0 deck-minutes a corner, and with the buf part by
+about 1.7-2.0 minutes of wall at two ngspice; the loop bench's table (the eight band decks alone)
+by 1.5-1.9 deck-minutes, under a minute of wall. A first cut with the loads at the former timing took 115 s a
+band deck (above), about 17 deck-minutes.
+
+Where the time came from (scratch decks at tt, band 7, vctrl 0.4 and 1.3 V, 210 ns each): the
+capacitor stand-ins 16 s; cml23 + its cml2cmos + the output cml2cmos with the corrector's input as
+15 fF, 34 s; the same with the whole corrector, 62 s; the whole mmd (p = 1000) with the whole
+corrector, 96 s; all four loaded forms gave the same frequencies to 10 kHz. The decks carry the
+second form. Then the timing: the varactor gates' settling, measured with 120-250 ns holds (a
+0.1 V step leaves 18 % of its frequency change, decaying with about 35 ns), allowed 22 ns holds
+with 15 periods counted in the last 8 ns, two climbing steps in place of the long first level
+(100 ns start-up instead of 150), and varactor-load decks of 305 ns instead of 405 with the
+start-up drift extrapolated as a decay (failure note "vco: the varactor-load decks read 22 %
+high when their step came 100 ns earlier"). The price: the table reads the settled curve 2.0-2.6
+MHz low at tt (about 23 mV of vctrl late, alike at every level), against about 0.5 MHz before;
+the first segment's slope is 3.5 % shallow instead of about 7 %.
+
+The drift part builds its decks with vco.band_deck, so it now carries the same loads and timing:
+`benches/dev.sh tt build/runs/drift_tt python3 benches/bench.py part drift` at commit e279808
+ran its 4 decks (14 levels, 408 ns each) in 55-58 s each, 226 deck-seconds, 1.9 minutes of wall;
+drift_vctrl_min_v / max_v 0.889 / 1.069 V (0.907 / 1.08 V in CI run 3). Not run at ss and ff.
