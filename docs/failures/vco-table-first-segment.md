@@ -10,7 +10,7 @@ bands (pending row kvco_lock_low: 68.0 MHz/V at ff in CI run 3, 0.4-0.5 V of ban
 **Run.** Scratch decks at tt, band 7 (0.4 / 0.5 / 0.6 V) and band 3 (0.8 / 0.9 / 1.0 V), the tank
 loaded as in the loop, 250 ns first hold and 120 ns holds, the frequency read every 10 periods:
 after a 0.1 V step the frequency lacks 18 % of its change, decaying with about 35 ns (the
-varactor gates' 10 k); after the start-up it is 13 MHz high at 12 ns, decaying alike. The former
+varactor gates' 10 k); after the start-up, band 3 is 9 MHz high at 12 ns, decaying alike. The former
 part's table at tt (commit 8ca643d, capacitor loads): band 7, 7.70 MHz from 0.4 to 0.5 V and
 8.74 MHz from 0.5 to 0.6 V, where the settled curve has about 8.3 and 8.9.
 
