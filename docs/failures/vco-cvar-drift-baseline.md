@@ -21,4 +21,6 @@ step. At 300 ns the error had shrunk to 1.2 %, which is why the part had not sho
 and the drift's charge over the 100 ns after the step is q2 (r + r^2). With the step at 200 ns
 this reads 1457 fF against 1455 settled (0.15 %), in a deck of 305 ns instead of 405. The deck
 prints the ratio and the part fails if it is not between 0.05 and 0.5 (a drift that is not a
-decay). vco_cvar figures are about 1 % lower than the former decks' at 300 ns.
+decay). vco_cvar_ff now reads 1452 / 1173 / 1776 fF at tt / ss / ff against 1493 / 1199 /
+1769 fF in the former capacitor-loaded decks at 300 ns (loads and baseline changed together;
+VCO part at commit e279808 and 8ca643d, design runs).
