@@ -4,6 +4,7 @@
     python3 benches/bench.py blocks     VCO bands, divider, bias, cal hold, band drift at $SIGNOFF_CORNER
     python3 benches/bench.py loop       re-measures the VCO's tuning table, then the whole transistor loop
     python3 benches/bench.py pump       the PFD and the pump: currents, reset, dump hold, linearity
+    python3 benches/bench.py divmm      the divider under mismatch, one sample (tank from tests/cases)
     python3 benches/bench.py part NAME  one part alone, while designing (benches/dev.sh)
 
 Each part lives in benches/parts/NAME.py with measure(ctx, prev) -> dict, printing its figures;
@@ -19,6 +20,7 @@ from spice import BenchError, Ctx, fail  # noqa: E402
 BLOCKS = ["vco", "div", "bias", "margin", "cal", "drift"]
 LOOP = ["vco:measure_table", "loop"]
 PUMP = ["pump"]
+DIVMM = ["divmm"]
 
 
 def run(parts):
@@ -40,6 +42,8 @@ def main(argv):
         run(LOOP)
     elif len(argv) >= 2 and argv[1] == "pump":
         run(PUMP)
+    elif len(argv) >= 2 and argv[1] == "divmm":
+        run(DIVMM)
     elif len(argv) >= 3 and argv[1] == "part":
         run(argv[2:])
     else:

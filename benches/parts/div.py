@@ -63,7 +63,7 @@ TANK_NEED = ("vco_swing_min_v", "vco_swing_cm_v", "vco_rp_ohm", "vco_fmin_ghz", 
 GROUPS = [[16, 31, 20, 27], [17, 30, 21, 26], [18, 29, 22, 25], [19, 28, 23, 24]]
 REPS_TOP = 4.6        # static segments at the top: 4.6 x N input periods (about four periods checked)
 REPS_FMIN = 3.0       # at fmin: the least that static_plan allows (MIN_PER = 3 periods checked in
-                      # every segment, after start-up or a change of p), 14 % shorter decks
+                      # every segment, after start-up or a change of p), 8 % shorter decks
 
 
 def mash11(frac, n, skip):
@@ -226,6 +226,7 @@ def check_segments(edges, segments, fin, skip_first=True):
 
 
 MIN_PER = 3           # least periods checked in every static segment
+FIRST_REPS = 4.6      # least length of a deck's first segment, in N input periods, before start-up
 
 
 def static_plan(fin, moduli, reps=4.6):
@@ -241,7 +242,10 @@ def static_plan(fin, moduli, reps=4.6):
     for n in moduli:
         d = reps * n * T
         if not segs:
-            d += 1.5 * n * T            # start-up: the first period is never counted
+            # start-up: the first period is never counted, and the first edge of div comes up to
+            # 1.7 N input periods in (the tank builds up and the chain fills: 27.5 periods for
+            # N = 16 at fmin, ss); 4.6 N more leave MIN_PER periods after it
+            d = max(reps, FIRST_REPS) * n * T + 1.5 * n * T
         else:
             d = max(d, (MIN_PER * n + max(n, prev) + 1) * T + MARGIN)
         segs.append((t, t + d, n))
@@ -281,9 +285,10 @@ def check_tied(edges, e0, seq, fin):
 EXPECT = ["ivdd", "swing_p", "swing_n"]
 
 
-def queue_first(ctx, fin, tank, tag, top):
+def queue_first(ctx, fin, tank, tag, groups, reps, sweep):
     """Queue the decks of one input frequency that need nothing else: the phase deck (short,
-    first: the p-tied decks need its edges), the static decks and, at the top, the sweep.
+    first: the p-tied decks need its edges), the static decks of groups (reps x N input periods
+    a segment) and, if sweep, the sweep above fin.
     Returns (phase future and name, [(kind, name, plan, f, future)])."""
     vdd = ctx.vdd
     T = 1 / fin
@@ -292,12 +297,12 @@ def queue_first(ctx, fin, tank, tag, top):
     ph = submit(ctx, (name_ph, deck(fin, tank, vdd, [(0.0, n0)], (m_ref + 0.6) * n0 * T + 2 * T),
                       EXPECT, [MMD]), prio=float("inf"))
     items = []
-    for g in GROUPS:
-        segs, ch, tstop = static_plan(fin, g, REPS_TOP if top else REPS_FMIN)
+    for g in groups:
+        segs, ch, tstop = static_plan(fin, g, reps)
         name = f"div{tag}_static_{'_'.join(map(str, g))}"
         items.append(("static", name, segs, fin,
                       submit(ctx, (name, deck(fin, tank, vdd, ch, tstop), EXPECT, [MMD]))))
-    if top:
+    if sweep:
         for k in (1.1, 1.2, 1.3):
             f = k * fin
             segs, ch, tstop = static_plan(f, [17, 31])
@@ -411,8 +416,8 @@ def write_divmm_table(ctx, prev, tank, fin):
 
 def measure(ctx, prev):
     tank, fmin, ftop = tank_of(prev)
-    ph_top, first_top = queue_first(ctx, ftop, tank, "", True)
-    ph_min, first_min = queue_first(ctx, fmin, tank, "_fmin", False)
+    ph_top, first_top = queue_first(ctx, ftop, tank, "", GROUPS, REPS_TOP, True)
+    ph_min, first_min = queue_first(ctx, fmin, tank, "_fmin", GROUPS, REPS_FMIN, False)
 
     # the decks of the blocks bench's later parts that need nothing from this one, behind all of
     # this part's: they fill the runs that this part's last decks leave idle
