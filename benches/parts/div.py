@@ -30,8 +30,9 @@ swallow at a slow edge and the dynamic nodes' hold, which the static moduli and 
 A period that is missing (no edge where one is due) counts as wrong. Prints div_errors (all
 wrong periods at both frequencies) with div_errors_fmin and div_errors_fmax beside it, the
 swing that the tank nodes reached (least and largest single-ended peak over the decks, at each
-frequency), div_fin_ghz (1.05 x fmax), div_fmin_ghz, div_power_mw (mean over the static decks at
-1.05 x fmax, MMD and output buffer), div_fmax_ghz (highest input frequency at which every check
+frequency), div_fin_ghz (1.05 x fmax), div_fmin_ghz, div_power_mw (the MMD's, mean over the
+static decks at 1.05 x fmax) with div_buf_power_mw (the output buffer's, from its own supply
+source), div_fmax_ghz (highest input frequency at which every check
 at the top ran clean), the count of each check, and div_mash_dev_ps, the largest shift of a
 period from N x 1/fin in the MASH decks (the divider's pattern-dependent edge error that the PFD
 sees).
@@ -148,9 +149,11 @@ def tank_lines(fin, tank):
         "* wire load: tank to the divider and the output buffer, each side (as pll.spice)",
         "Cwtp clkp vss 50f",
         "Cwtn clkn vss 50f",
-        "* the output path's buffer on the same nodes (pll.spice Xbuf), its 20 uA line ideal",
+        "* the output path's buffer on the same nodes (pll.spice Xbuf), its 20 uA line ideal; its",
+        "* own supply source, so that div_power_mw stays the MMD's",
+        "Vddb vddb 0 {vdd}",
         "Iib3 ib_buf vss 20u",
-        "Xbuf vdd vss ib_buf clkp clkn bo bob cml2cmos",
+        "Xbuf vddb vss ib_buf clkp clkn bo bob cml2cmos",
         "* wire load: buffer to corrector, and bob's stub (as pll.spice)",
         "Cwbo bo vss 20f",
         "Cwbob bob vss 10f",
@@ -181,6 +184,7 @@ def deck(fin, tank, vdd, changes, tstop, tpow=None):
         "set num_threads=1",
         "run",
         f"meas tran ivdd avg i(vdd) from={t0:.6e} to={tstop:.6e}",
+        f"meas tran ibuf avg i(vddb) from={t0:.6e} to={tstop:.6e}",
         f"meas tran pmax max v(clkp) from={ts:.6e} to={tstop:.6e}",
         f"meas tran pmin min v(clkp) from={ts:.6e} to={tstop:.6e}",
         f"meas tran nmax max v(clkn) from={ts:.6e} to={tstop:.6e}",
@@ -282,7 +286,7 @@ def check_tied(edges, e0, seq, fin):
     return wrong, len(seq), dev
 
 
-EXPECT = ["ivdd", "swing_p", "swing_n"]
+EXPECT = ["ivdd", "ibuf", "swing_p", "swing_n"]
 
 
 def queue_first(ctx, fin, tank, tag, groups, reps, sweep):
@@ -332,7 +336,7 @@ def judge(ctx, items, phase=None):
     """Every deck's periods against its plan; the sums by check, the swing, the power."""
     vdd = ctx.vdd
     out = {"static_err": 0, "static_n": 0, "sweep": {}, "swing": []}
-    pw = []
+    pw, pwb = [], []
     for kind, name, plan, f, fut in items:
         r = fut.result()
         e = rising_edges(ctx, name, vdd)
@@ -355,12 +359,14 @@ def judge(ctx, items, phase=None):
             out["static_err"] += w
             out["static_n"] += n
             pw.append(-r["ivdd"] * vdd * 1e3)
+            pwb.append(-r["ibuf"] * vdd * 1e3)
         else:
             out["sweep"][f] = (w, n)
     if phase is not None:
         r = phase[0].result()
         out["swing"].append(min(r["swing_p"], r["swing_n"]))
     out["power_mw"] = float(np.mean(pw)) if pw else float("nan")
+    out["buf_power_mw"] = float(np.mean(pwb)) if pwb else float("nan")
     return out
 
 
@@ -470,6 +476,8 @@ def measure(ctx, prev):
     show("div_fin_ghz", ftop / 1e9)
     show("div_fmin_ghz", fmin / 1e9)
     show("div_power_mw", top["power_mw"])
+    # the output buffer on the tank, from its own supply source (not part of div_power_mw)
+    show("div_buf_power_mw", top["buf_power_mw"])
     show("div_fmax_ghz", fmax / 1e9)
     if ctx.corner.startswith("tt"):
         write_divmm_table(ctx, prev, tank, ftop)
