@@ -166,3 +166,27 @@ A first cut of the VCO decks loaded by the real cml23 and cml2cmos (not merged) 
 deck against 47 s with capacitor loads, about 17 deck-minutes for the VCO part a corner: with it
 the blocks bench would pass its 15-minute aim, and the loop bench's table would take 6 to 7
 minutes more (estimated from those decks, not run).
+
+## Design runs of the divider fed through the tank and of its mismatch bench (22 December, evening)
+
+The div part of the blocks bench (benches/parts/div.py) alone, through benches/dev.sh at two
+ngspice, commit 3b42648, with a stand-in prev["vco"] from a script outside the repository: the
+swing and Rp of the last session given in the helper's brief (0.269 / 0.175 / 0.343 V, 231 / 194 /
+268 ohm at tt / ss / ff), the tank common mode from a VCO mid-band deck of this session (0.7085 /
+0.759 / 0.652 V) and fmin / fmax from the README's CI run 3. Other helpers' runs shared the
+machine. Deck-minutes are the sum of each deck's time from its deck file to its log.
+
+| part or bench | corner | wall | deck-minutes | of which at fmin / at 1.05 x fmax |
+|---|---|---|---|---|
+| blocks, div part alone (16 decks) | tt_025C_1v80 | 3.6 min | 7.21 | 2.94 / 4.28 |
+| blocks, div part alone | ss_125C_1v71 | 3.6 min | 7.21 | 2.99 / 4.21 |
+| blocks, div part alone | ff_n40C_1v89 | 3.8 min | 7.60 | 3.11 / 4.49 |
+| divmm, 10 samples (3 decks each) | tt_025C_1v80 | 6.6 min at -j 2, one ngspice a sample | 1.23 to 1.38 a sample, 13.1 in all | |
+
+`signoff sim signoff/lavssc.toml divmm --corner tt_025C_1v80 --samples 10 -j 2` with
+LAVSSC_JOBS=1, commit 3b42648. The div part cost about 4.5 deck-minutes a corner with its ideal
+sines (13 decks); fed through the tank it costs 7.2 to 7.6: the top's 4.2-4.5 (one MASH deck at
+0.4 ns in place of two, the output buffer on the tank adding about a fifth to every deck) and
+2.9-3.1 more for the second frequency (its phase deck, the sixteen static moduli at the shortest
+plan that still checks three periods a segment, and the MASH deck). About 1.5 minutes more of
+wall a corner for the blocks bench at two runs.
