@@ -3,8 +3,8 @@ VCO's tank feeds it (design review R-7).
 
 The tank, in Norton form: an ideal differential coil of the VCO's 2 nH (circuits/coil.spice) with
 its centre tap held at the tank's common mode, the capacitance that resonates with it at the test
-frequency (less the loads' own, below), the tank's parallel resistance Rp across the pair, and a
-differential sine current 2 A / Rp, A being the smallest single-ended peak that the VCO part
+frequency (less the loads' own, below), the tank's parallel resistance Rp across the pair (in two
+halves to the centre tap, which damp the common mode), and a differential sine current 2 A / Rp, A being the smallest single-ended peak that the VCO part
 measures over all bands: at resonance the tank nodes swing A a side around the common mode, and
 every current that the loads draw (cml23's clock kick, the buffer's input) works against Rp as it
 does on the real tank. On the tank nodes hang what pll.spice hangs there: the MMD (cml23 first),
@@ -37,7 +37,7 @@ at the top ran clean), the count of each check, and div_mash_dev_ps, the largest
 period from N x 1/fin in the MASH decks (the divider's pattern-dependent edge error that the PFD
 sees).
 At tt it also writes div/divmm_tank.txt in its run folder: the tank that the divider's mismatch
-bench (parts/divmm.py) drives, from tests/cases/divmm_tank.txt, a copy of it.
+bench (parts/divmm.py) drives; that bench reads tests/cases/divmm_tank.txt, a committed copy.
 """
 import os
 import subprocess
@@ -57,8 +57,8 @@ T_P0 = 100e-12        # every p bit is 0 (modulus 16) at time 0 and takes the de
 L_TANK = 2e-9         # the coil's differential inductance (circuits/coil.spice)
 C_LOADS = 60e-15      # the loads' differential capacitance, taken out of the tank's C: about 120 fF
                       # a side (50 fF wire, cml23's coupling caps in series with its clock gates,
-                      # the buffer's input pair); a 30 fF error detunes the tank by 0.7 %, which
-                      # lowers the swing by under 1 % at its Q near 8
+                      # the buffer's input pair); a 30 fF error detunes the tank by under 0.9 %,
+                      # which lowers the swing by under 1 % at its Q near 7
 SWING_TOL = (0.93, 1.03)   # reached / asked swing: never more than 3 % over the smallest tank swing
 TANK_NEED = ("vco_swing_min_v", "vco_swing_cm_v", "vco_rp_ohm", "vco_fmin_ghz", "vco_fmax_ghz")
 GROUPS = [[16, 31, 20, 27], [17, 30, 21, 26], [18, 29, 22, 25], [19, 28, 23, 24]]

@@ -16,7 +16,7 @@ The tank comes from a table, tests/cases/divmm_tank.txt (fin_ghz, swing_v, cm_v,
 the blocks bench's div part writes at tt (div/divmm_tank.txt in its run folder) and the project
 commits; its first line names the run that wrote it. Benches share no results, so this bench
 cannot read the VCO part's figures of the same run; measuring them in each sample would add the
-VCO's decks (about a minute each with its real loads) to a sample of 1.5 deck-minutes, and would
+VCO's decks (about a minute each with its real loads) to a sample of about 1.3 deck-minutes, and would
 fold the VCO's own mismatch into a run that judges the divider. A table that is missing or lacks
 a figure stops the bench.
 """
