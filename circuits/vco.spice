@@ -36,72 +36,106 @@ Xpt ct pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58
 Xm1 outp outn vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=11.6 as=12.2 pd=91.6 ps=96.2
 Xm2 outn outp vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=11.6 as=12.2 pd=91.6 ps=96.2
 
-* ---- fine tuning: accumulation varactors in four groups ------------------------------------------
+* ---- fine tuning: accumulation varactors in six groups -------------------------------------------
 * Each group: tank - MIM Cc (0.8 pF, 20 x 20 um) - gate node g - varactor gate (c0); the varactor's
-* n-well (c1) on vctrl, so C falls as vctrl rises (Kvco > 0) and the well's junction loads vctrl,
+* n-well (c1) on vctrl, so C falls as vctrl rises (Kvco > 0) and the well's capacitance loads vctrl,
 * not the tank.  The gate node is held at a bias Vb through 10 k (res_high_po 0.35 x 9.1 um):
 * loads the tank by about 1 % of its Q per group, and settles the gate's DC with a 28-35 ns time
 * constant after start-up or a vctrl step (200 k took a microsecond; failure notes "vco: the AC-coupled
 * varactor gates drifted ..." and "loop: the preset starts the loop while the VCO's varactor gates ...").
 * Why AC coupling: a gate tied to the tank (DC about 0.85 V) puts the whole C-V step near
-* vctrl = 0.6 V and leaves 1.0-1.3 V flat; the four biases 0.62 / 0.95 / 1.28 / 1.61 V (at
-* vdd 1.8 V) place four overlapping steps 0.33 V apart, so Kvco stays within about +/-20 % of
-* its mean over 0.4-1.3 V in each band.  The top group is largest because at ss (1.71 V, varactor threshold +0.11 V) the
-* steps move down in vctrl.
+* vctrl = 0.6 V and leaves 1.0-1.3 V flat; each group's bias places its own step in vctrl.
+* Where the steps sit: a group's C falls fastest at vctrl = Vb - Vs, Vs the gate-to-well voltage of
+* the kit's C-V mid-step (about 0.27 V tt, 0.16 V ff, 0.38 V ss: the ff and ss corners move the
+* model's vt1 and vt2 by -/+0.112 V; the model's C-V has no temperature term).  Vb is a ratio of vdd,
+* so at ff (1.89 V) and ss (1.71 V) the steps move by another +/-5 % of Vb: in all, the steps lie
+* 0.14-0.19 V higher in vctrl at ff and as much lower at ss than at tt.  Four groups whose steps
+* spanned 0.35-1.34 V at tt left the bottom 0.1 V of the range on one step's lower half at ff
+* (68 MHz/V) and the top on one step's upper half at ss (76 MHz/V) (failure note "vco: Kvco fell at
+* the ends of vctrl at ff and ss").  The six biases 0.152 / 0.363 / 0.518 / 0.698 / 0.884 / 1.0 of
+* vdd put the steps at about 0.00 / 0.38 / 0.66 / 0.99 / 1.32 / 1.53 V of vctrl at tt, -0.12 to
+* 1.33 V at ss and 0.13 to 1.73 V at ff, so two or three steps overlap at every vctrl of 0.4-1.3 V at
+* every corner.  At ss the tank's swing is smallest and each step sharpest: steps 0.25-0.33 V apart
+* keep the ripple there within about 10 %.  Group sizes: chosen by a search on the kit's C-V model
+* (each step widened by the gate node's swing, the series Cc, f ~ C^-1/2 over the eight bands and the
+* three corners) for the flattest Kvco inside 2.34-2.46 GHz, then checked by the VCO bench; the end
+* groups (a at the bottom, f at the top) are larger because only one neighbour shares their edge.
 * Unit W 2 / L 0.25: Q about 20-40 near accumulation (short gate, few squares of n-well); larger
 * units reach Q 4-8 in this model and would pull the tank's Q down.
 Xccpa outp gp_a sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 Xccna outn gn_a sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 Xrbpa gp_a vba vss sky130_fd_pr__res_high_po_0p35 l=9.09
 Xrbna gn_a vba vss sky130_fd_pr__res_high_po_0p35 l=9.09
-* 55 units a side: the low group, edge of the range
-Xvpa gp_a vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=55
-Xvna gn_a vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=55
+* 62 units a side: the bottom group (step near vctrl 0.13 V at ff: its upper half holds 0.4-0.5 V there)
+Xvpa gp_a vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=62
+Xvna gn_a vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=62
 Xccpb outp gp_b sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 Xccnb outn gn_b sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 Xrbpb gp_b vbb vss sky130_fd_pr__res_high_po_0p35 l=9.09
 Xrbnb gn_b vbb vss sky130_fd_pr__res_high_po_0p35 l=9.09
-* 50 units a side
-Xvpb gp_b vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=50
-Xvnb gn_b vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=50
+* 44 units a side
+Xvpb gp_b vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=44
+Xvnb gn_b vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=44
 Xccpc outp gp_c sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 Xccnc outn gn_c sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 Xrbpc gp_c vbc vss sky130_fd_pr__res_high_po_0p35 l=9.09
 Xrbnc gn_c vbc vss sky130_fd_pr__res_high_po_0p35 l=9.09
-* 50 units a side
-Xvpc gp_c vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=50
-Xvnc gn_c vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=50
+* 37 units a side: only 0.155 vdd above b, so smaller
+Xvpc gp_c vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=37
+Xvnc gn_c vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=37
 Xccpd outp gp_d sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 Xccnd outn gn_d sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 Xrbpd gp_d vbd vss sky130_fd_pr__res_high_po_0p35 l=9.09
 Xrbnd gn_d vbd vss sky130_fd_pr__res_high_po_0p35 l=9.09
-* 65 units a side: the top group, largest (see above)
-Xvpd gp_d vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=65
-Xvnd gn_d vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=65
+* 57 units a side: the step that holds mid-range at ss and the top of the range at tt
+Xvpd gp_d vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=57
+Xvnd gn_d vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=57
+Xccpe outp gp_e sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xccne outn gn_e sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xrbpe gp_e vbe vss sky130_fd_pr__res_high_po_0p35 l=9.09
+Xrbne gn_e vbe vss sky130_fd_pr__res_high_po_0p35 l=9.09
+* 27 units a side: between d and f, both large
+Xvpe gp_e vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=27
+Xvne gn_e vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=27
+* top group: gate resistors to vdd itself (the ladder's top)
+Xccpf outp gp_f sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xccnf outn gn_f sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xrbpf gp_f vdd vss sky130_fd_pr__res_high_po_0p35 l=9.09
+Xrbnf gn_f vdd vss sky130_fd_pr__res_high_po_0p35 l=9.09
+* 50 units a side: the top group (step near vctrl 1.33 V at ss: its lower half holds 1.2-1.3 V there)
+Xvpf gp_f vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=50
+Xvnf gn_f vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=50
 
-* bias ladder for the varactor gates: 24 k from vdd to vss (75 uA), taps at 0.344 / 0.528 /
-* 0.711 / 0.894 of vdd.  A ratio of vdd keeps the curves fixed relative to vdd/2, where the band
-* search counts (the pump's cal mode holds vcp at vdd/2).  Low impedance (5-6 k a tap), no tap
-* capacitors, so the taps settle in about 10 ns.  res_high_po 0.69: R = 0.53 k + 0.47 k/um x l
-* (measured at tt).
-* 8.27 k bottom segment
-Xl0 vba vss vss sky130_fd_pr__res_high_po_0p69 l=16.45
-* 4.4 k for 0.33 V between taps
-Xl1 vbb vba vss sky130_fd_pr__res_high_po_0p69 l=8.23
-Xl2 vbc vbb vss sky130_fd_pr__res_high_po_0p69 l=8.23
-Xl3 vbd vbc vss sky130_fd_pr__res_high_po_0p69 l=8.23
-* 2.53 k top segment
-Xl4 vdd vbd vss sky130_fd_pr__res_high_po_0p69 l=4.27
+* bias ladder for the varactor gates: 24 k from vdd to vss (75 uA), taps at 0.152 / 0.363 / 0.518 /
+* 0.698 / 0.884 of vdd (0.27 / 0.65 / 0.93 / 1.26 / 1.59 V at 1.8 V).  A ratio of vdd keeps the
+* curves fixed relative to vdd/2, where the band search counts (the pump's cal mode holds vcp at
+* vdd/2).  Low impedance (6 k or less a tap), no tap capacitors, so the taps settle in about 10 ns.
+* res_high_po 0.69: R = 0.53 k + 0.47 k/um x l (measured at tt).
+* 3.65 k bottom segment (0.152 of 24 k)
+Xl0 vba vss vss sky130_fd_pr__res_high_po_0p69 l=6.634
+* 5.06 k (0.211 of 24 k)
+Xl1 vbb vba vss sky130_fd_pr__res_high_po_0p69 l=9.647
+* 3.72 k (0.155 of 24 k)
+Xl2 vbc vbb vss sky130_fd_pr__res_high_po_0p69 l=6.787
+* 4.32 k (0.180 of 24 k)
+Xl3 vbd vbc vss sky130_fd_pr__res_high_po_0p69 l=8.064
+* 4.46 k (0.186 of 24 k)
+Xl4 vbe vbd vss sky130_fd_pr__res_high_po_0p69 l=8.370
+* 2.78 k top segment (0.116 of 24 k)
+Xl5 vdd vbe vss sky130_fd_pr__res_high_po_0p69 l=4.796
 
 * ---- fixed capacitance ---------------------------------------------------------------------------
-* MIM across the tank: 0.80 pF differential (2 x 196 um2), sets the top band with the MOS part
-Xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=10.5 l=18.7 m=2
+* MIM across the tank: 0.75 pF differential (2 x 188 um2), sets the top band with the MOS part;
+* 0.03 pF less than with four varactor groups: the six groups add about 0.14 pF a side at tt,
+* taken half from this MIM and half from the MOS capacitors below, so the bands keep their place
+* and the MIM/MOS split its corner compensation
+Xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=10.5 l=17.93 m=2
 * accumulation MOS capacitors, gate on the tank, n-well at vss: tank DC about 0.7 V keeps them
-* near accumulation; 585 units of W 1 / L 0.18 (Q about 40 tt, 23 ss: the highest-Q unit in this
-* model), about 1.45 pF a side. Their -12 % at ss / +13 % at ff cancels the MIM's +12 % / -12 %
+* near accumulation; 556 units of W 1 / L 0.18 (Q about 40 tt, 23 ss: the highest-Q unit in this
+* model), about 1.38 pF a side (29 fewer than with four varactor groups, see the MIM above). Their -12 % at ss / +13 % at ff cancels the MIM's +12 % / -12 %
 * (docs/failures/vco-mim-fixed-cap-corners.md).
-Xfmp outp vss vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 vm=585
-Xfmn outn vss vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 vm=585
+Xfmp outp vss vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 vm=556
+Xfmn outn vss vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 vm=556
 
 * ---- 3-bit binary MIM bank ------------------------------------------------------------------------
 * Each unit: tank - MIM - a - NMOS switch - c - MIM - tank.  Bit on: switch on, a and c pulled to 0
