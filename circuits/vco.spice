@@ -126,13 +126,14 @@ Xl5 vdd vbe vss sky130_fd_pr__res_high_po_0p69 l=4.796
 
 * ---- fixed capacitance ---------------------------------------------------------------------------
 * MIM across the tank: 0.75 pF differential (2 x 188 um2), sets the top band with the MOS part;
-* 0.03 pF less than with four varactor groups: the six groups add about 0.14 pF a side at tt,
+* 0.03 pF less than with four varactor groups: the six groups add about 0.13 pF a side at tt,
 * taken half from this MIM and half from the MOS capacitors below, so the bands keep their place
 * and the MIM/MOS split its corner compensation
 Xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=10.5 l=17.93 m=2
 * accumulation MOS capacitors, gate on the tank, n-well at vss: tank DC about 0.7 V keeps them
 * near accumulation; 556 units of W 1 / L 0.18 (Q about 40 tt, 23 ss: the highest-Q unit in this
-* model), about 1.38 pF a side (29 fewer than with four varactor groups, see the MIM above). Their -12 % at ss / +13 % at ff cancels the MIM's +12 % / -12 %
+* model), about 1.38 pF a side (29 fewer than with four varactor groups, see the MIM above).
+* Their -12 % at ss / +13 % at ff cancels the MIM's +12 % / -12 %
 * (docs/failures/vco-mim-fixed-cap-corners.md).
 Xfmp outp vss vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 vm=556
 Xfmn outn vss vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 vm=556
