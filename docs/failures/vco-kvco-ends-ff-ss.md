@@ -31,3 +31,9 @@ capacitor loads): kvco_lock 83.7-109.8 MHz/V at ff (least: band 3 at 0.4-0.5 V),
 (band 3 at 0.4-0.5 V), 85.2-109.2 at ss (band 4 at 0.5-0.6 V). The cost is on vctrl: the varactors'
 load there grew with the units (220 to 277 a side), to 2.73 pF at 0.4 V at ff (2.36 pF before),
 above the 2.4 pF MIM C3 that was sized as the largest load.
+Load on vctrl at 0.4 V / vdd/2 / 1.3 V (vco_cvar_*, pF): tt 2.28 / 1.74 / 1.37, ss 1.89 / 1.46 /
+1.06, ff 2.73 / 2.12 / 1.72, against 2.04 / 1.49 / 1.04, 1.63 / 1.20 / 0.77 and 2.36 / 1.77 / 1.36
+before (the same decks on the four-group netlist). The tank's single-ended swing fell by about 3 %
+(tt 0.305 to 0.296 V, ss 0.222 to 0.215, ff 0.375 to 0.362: two more 10 k gate-resistor pairs and
+more varactor units on the tank); supply power unchanged (5.59 / 5.26 / 5.97 mW). The drift part
+at ff (same commit, /work/dev/kvco/build/k1_ff_drift) needs vctrl 0.804-0.982 V, reach ok.
