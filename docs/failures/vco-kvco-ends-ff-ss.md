@@ -36,4 +36,5 @@ Load on vctrl at 0.4 V / vdd/2 / 1.3 V (vco_cvar_*, pF): tt 2.28 / 1.74 / 1.37, 
 before (the same decks on the four-group netlist). The tank's single-ended swing fell by about 3 %
 (tt 0.305 to 0.296 V, ss 0.222 to 0.215, ff 0.375 to 0.362: two more 10 k gate-resistor pairs and
 more varactor units on the tank); supply power unchanged (5.59 / 5.26 / 5.97 mW). The drift part
-at ff (same commit, /work/dev/kvco/build/k1_ff_drift) needs vctrl 0.804-0.982 V, reach ok.
+at ff (same commit, /work/dev/kvco/build/k1_ff_drift) needs vctrl 0.804-0.982 V, reach ok; run
+alone at tt and ss (k1_tt_drift, k1_ss_drift), 0.652-1.116 V and 0.912-1.099 V, reach ok.
