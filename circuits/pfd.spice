@@ -8,9 +8,10 @@
 *   up upb    up and its complement, edge-aligned, for the current-steering pump
 *   dn dnb    dn and its complement
 *   refd divd ref and div through two identical delay lines, about 1.6 ns at tt (DR-7)
-* Each flop is a positive-edge master-slave flop with D = 1 and an asynchronous reset. The reset is
-* AND(up, dn) through a delay, so that both pulses last about 250 ps when ref and div coincide
-* (no dead zone). Helper cells are named pfd_* and used only here.
+* Each flop is a positive-edge master-slave flop with D = 1 and an asynchronous reset. The reset
+* starts from the slave nodes su/sd (they fall one gate before q rises) and goes through a delay
+* set by a charging current, so that both up/dn pulses last about 250 ps when ref and div coincide
+* (no dead zone) at every corner (pfd_rdly). Helper cells are named pfd_* and used only here.
 
 * --- static gates; sizes: NMOS 0.65 / PMOS 1.3 (the kit's pfet has about half the NMOS drive)
 .subckt pfd_inv vdd vss a y
@@ -50,15 +51,6 @@ XNA y a m vss sky130_fd_pr__nfet_01v8 W=5.2 L=0.15 ad=1.508 as=1.508 pd=10.98 ps
 XNB m b vss vss sky130_fd_pr__nfet_01v8 W=5.2 L=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ 4 x pfd_nand2
 .ends pfd_nand2x
 
-.subckt pfd_nand3x vdd vss a b c y
-XPA y a vdd vdd sky130_fd_pr__pfet_01v8 W=5.2 L=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ as pfd_nand2x: drives r into both flops
-XPB y b vdd vdd sky130_fd_pr__pfet_01v8 W=5.2 L=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ as pfd_nand2x
-XPC y c vdd vdd sky130_fd_pr__pfet_01v8 W=5.2 L=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ as pfd_nand2x
-XNA y a m1 vss sky130_fd_pr__nfet_01v8 W=7.8 L=0.15 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ three in series: 1.5 x pfd_nand2x
-XNB m1 b m2 vss sky130_fd_pr__nfet_01v8 W=7.8 L=0.15 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ three in series
-XNC m2 c vss vss sky130_fd_pr__nfet_01v8 W=7.8 L=0.15 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ three in series
-.ends pfd_nand3x
-
 .subckt pfd_nor2 vdd vss a b y
 * the flop's output gate: it drives q's load (about 30 fF), so it is the strongest gate
 XPA m a vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two in series, fast q rise
@@ -76,7 +68,8 @@ XP x cb y vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=
 * positive-edge master-slave flop with asynchronous reset r (rb its complement)
 *   master: transparent while clk = 0; stores ab = not(d); r forces ab = 1 (content 0)
 *   slave: transparent while clk = 1; q = NOR(s, r) with s = ab
-.subckt pfd_dff vdd vss d clk r rb q
+*   s is a port: it falls a gate before q rises and starts the reset delay (pfd_rdly)
+.subckt pfd_dff vdd vss d clk r rb q s
 Xi1 vdd vss clk clkb pfd_inv $ minimum: internal node
 Xt1 vdd vss d a clkb clk pfd_tg $ minimum: internal node
 Xn1 vdd vss a rb ab pfd_nand2x $ 4x: clears the master fast and drives s through Xt3
@@ -104,25 +97,55 @@ Xs3 vdd vss l2 l4 pfd_slow $ slow stage
 Xb1 vdd vss l4 y pfd_inv $ squares the edge for the lock detector's flop
 .ends pfd_line
 
+* reset delay: r rises a set time after both slave nodes su and sd have fallen (both flops set),
+* and falls only once q has fallen (rn high), the stretch (rnd, four inverters) has passed and a
+* flop's slave node is back high, so that the reset outlasts the clearing of both masters.
+* The time is a charge of node x by a current source XP2 through the switches XSa/XSb (on while
+* su = sd = 0), up to the threshold of the detector XDn/XDp. XP2 mirrors Iref = (vdd - Vsg)/R of
+* XPd into XR: Iref rises when hot (Vsg falls) and so does XP2's share at its low drain voltage,
+* which offsets the slower gates of the rest of the path at ss_125C; at ff_n40C the opposite.
+* Over the three corners the up/dn overlap then spans about 1.1:1, where an inverter chain
+* spans 1.7:1. x1 and x2 start at vdd and share their charge into x when the switches close.
+* x2 floats between the switches while su or sd is high; the gate coupling of sd lifts it to
+* 0.1-0.3 V above vdd, bounded by XSb's drain junction.
+.subckt pfd_rdly vdd vss su sd rn ens r
+XPd vb vb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror diode: as XP2's length, so Vsg tracks XP2's
+XR vb vss vss sky130_fd_pr__res_high_po_0p35 l=100 $ about 112 k with its heads: Iref about 10 uA at tt, 18 uW
+XCb vb vdd vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 130 fF: holds vb against XP2's gate-drain kick
+XP2 x1 vb vdd vdd sky130_fd_pr__pfet_01v8 W=4.8 L=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 11 x XPd: the charge current; its width sets the overlap (240-265 ps)
+XSa x2 su x1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, on while up's flop is set
+XSb x sd x2 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, on while dn's flop is set (same as XSa: su and sd load alike)
+XPe x ens vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ en = 0: x and r held high (minimum: static)
+XNr x rnd n1 vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ clears x once the stretch has passed; three in series, 2 x pfd_inv
+XNu n1 su n2 vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ and a slave node is high (the switches are open): no fight with XP2
+XNv n1 sd n2 vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as XNu, for dn's flop
+XNe n2 ens vss vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ and en = 1
+Xs1 vdd vss rn s1 pfd_inv $ stretch chain, minimum: only its delay matters (about 100 ps)
+Xs2 vdd vss s1 s2 pfd_inv $ stretch chain
+Xs3 vdd vss s2 s3 pfd_inv $ stretch chain
+Xs4 vdd vss s3 rnd pfd_inv $ stretch chain
+XDn xb x vss vss sky130_fd_pr__nfet_01v8 W=2.6 L=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ detector: NMOS-heavy, trips low on x's ramp and drives pfd_rdrv
+XDp xb x vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ detector: pulls xb back up within about 100 ps at the reset's end
+Xd2 vdd vss xb r pfd_rdrv $ r into both flops
+.ends pfd_rdly
+
+* r driver: both slaves' NOR (7.5 um of gate each), rb and 10 fF of wire
+.subckt pfd_rdrv vdd vss a y
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ r's rise starts the reset: strong
+XN y a vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ r's fall ends it: not timing-critical
+.ends pfd_rdrv
+
 .subckt pfd vdd vss en ref div up upb dn dnb refd divd
 * --- enable retimed on ref's rising edge; cleared at once when en = 0
 Xei vdd vss en enb pfd_inv $ minimum: en is slow
-Xee vdd vss en ref enb en ens pfd_dff $ the same flop as up/dn: loads ref as div is loaded
+Xee vdd vss en ref enb en ens ses pfd_dff $ the same flop as up/dn: loads ref as div is loaded
 * --- the two flops, D = 1
-Xfu vdd vss vdd ref r rb qu pfd_dff $ up flop
-Xfd vdd vss vdd div r rb qd pfd_dff $ dn flop, identical to the up flop
-* --- reset: AND(qu, qd), or en not yet released
-Xra vdd vss qu qd rn pfd_nand2x $ 4x: the reset's assertion path is the overlap
-* Xda, Xdb: two stages of reset delay, which set the up/dn overlap near 250 ps at tt.
-* r rises as soon as rna falls, but falls only once rna has been high through four stages
-* (about 100 ps): the reset pulse then outlasts the clearing of both masters
-Xda vdd vss rn rd1 pfd_inv $ delay stage, minimum
-Xdb vdd vss rd1 rna pfd_inv2 $ 2x: drives the 4x NAND3 and the stretch chain
-Xs1 vdd vss rna rs1 pfd_inv $ stretch chain, minimum: only its delay matters
-Xs2 vdd vss rs1 rs2 pfd_inv $ stretch chain
-Xs3 vdd vss rs2 rs3 pfd_inv $ stretch chain
-Xs4 vdd vss rs3 rs4 pfd_inv $ stretch chain
-Xrs vdd vss rna rs4 ens r pfd_nand3x $ 4x: r drives both slaves' NOR and rb
+Xfu vdd vss vdd ref r rb qu su pfd_dff $ up flop
+Xfd vdd vss vdd div r rb qd sd pfd_dff $ dn flop, identical to the up flop
+* --- reset: started by su and sd both low (both flops set), r held high while en = 0 (ens = 0);
+*     rn = NAND(qu, qd) rises when the reset has cleared q and times the reset's end
+Xra vdd vss qu qd rn pfd_nand2 $ 1x: off the timing path, light load on q
+Xrd vdd vss su sd rn ens r pfd_rdly $ the reset delay, about 250 ps at every corner
 Xrb vdd vss r rb pfd_inv2 $ 2x: rb drives both masters' 4x NAND
 * --- outputs: up = two inverters from qu; upb = a pass gate (always on) and one inverter, so
 *     both edges leave together; a weak cross-coupled pair aligns the crossings
