@@ -100,21 +100,26 @@ Xb1 vdd vss l4 y pfd_inv $ squares the edge for the lock detector's flop
 * reset delay: r rises a set time after both slave nodes su and sd have fallen (both flops set),
 * and falls only once q has fallen (rn high), the stretch (rnd, four inverters) has passed and a
 * flop's slave node is back high, so that the reset outlasts the clearing of both masters.
-* The time is a charge of node x by a current source XP2 through the switches XSa/XSb (on while
+* The time is a charge of node x by a current source XP2 through the switches XSa-XSd (on while
 * su = sd = 0), up to the threshold of the detector XDn/XDp. XP2 mirrors Iref = (vdd - Vsg)/R of
 * XPd into XR: Iref rises when hot (Vsg falls) and so does XP2's share at its low drain voltage,
 * which offsets the slower gates of the rest of the path at ss_125C; at ff_n40C the opposite.
 * Over the three corners the up/dn overlap then spans about 1.1:1, where an inverter chain
-* spans 1.7:1. x1 and x2 start at vdd and share their charge into x when the switches close.
-* x2 floats between the switches while su or sd is high; the gate coupling of sd lifts it to
-* 0.1-0.3 V above vdd, bounded by XSb's drain junction.
+* spans 1.7:1. x1 starts at vdd and shares its charge into x when the switches close. The switch
+* pair is there in both orders (XSa-XSb, XSc-XSd): whichever flop is set first, one middle node
+* (x2 or x3) is held at vdd and the other is emptied into x, so the overlap is the same for ref
+* first and div first (with one pair it was 27 ps shorter for ref first at tt, a kink in the
+* charge per cycle). Between resets x2 and x3 float near vdd (the gate coupling of su and sd
+* lifts them 0.1-0.3 V above it, bounded by the switches' drain junctions).
 .subckt pfd_rdly vdd vss su sd rn ens r
 XPd vb vb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror diode: as XP2's length, so Vsg tracks XP2's
 XR vb vss vss sky130_fd_pr__res_high_po_0p35 l=100 $ about 112 k with its heads: Iref about 10 uA at tt, 18 uW
 XCb vb vdd vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 130 fF: holds vb against XP2's gate-drain kick
 XP2 x1 vb vdd vdd sky130_fd_pr__pfet_01v8 W=4.8 L=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 11 x XPd: the charge current; its width sets the overlap (240-265 ps)
-XSa x2 su x1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, on while up's flop is set
-XSb x sd x2 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, on while dn's flop is set (same as XSa: su and sd load alike)
+XSa x2 su x1 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch pair su-sd, on while both flops are set
+XSb x sd x2 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XSa
+XSc x3 sd x1 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the same pair in the other order, sd-su: su and sd load alike
+XSd x su x3 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XSc
 XPe x ens vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ en = 0: x and r held high (minimum: static)
 XNr x rnd n1 vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ clears x once the stretch has passed; three in series, 2 x pfd_inv
 XNu n1 su n2 vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ and a slave node is high (the switches are open): no fight with XP2

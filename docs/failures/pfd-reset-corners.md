@@ -1,4 +1,4 @@
-# pfd: reset delay outside 200-300 ps at ss (open)
+# pfd: reset delay outside 200-300 ps at ss (fixed)
 
 **What fails.** The up/dn overlap with ref and div coincident (pfd_reset_ps, with the real pump as
 load) is 259 ps at tt and 203 ps at ff but 342 ps at ss_125C_1v71, above the 300 ps budget.
@@ -16,3 +16,10 @@ takes the overlap from the bench at each corner, so the spur and noise rows see 
 
 **Run.** benches/parts/bias.py deck bias_pfd at ss_125C_1v71, tt_025C_1v80, ff_n40C_1v89
 (/work/dev/bias/run_{ss,tt,ff}/bias_pfd/bias_pfd.sp).
+
+**Fix.** (Attempts in the notes on the reset delay after the NAND, near its threshold, and with
+the mirrored source next to the charge node.) The reset now starts from the flops' slave nodes
+through two series PMOS switches and is timed by a charge current mirrored from (vdd - Vsg)/R of a
+res_high_po (pfd_rdly in circuits/pfd.spice): the path outside the delay cancels between up/dn's
+rise and fall, and the current's share rises when hot. The pump bench's figures on the fixed
+circuit are in the report of that change.
