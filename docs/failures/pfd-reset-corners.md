@@ -21,5 +21,6 @@ takes the overlap from the bench at each corner, so the spur and noise rows see 
 the mirrored source next to the charge node.) The reset now starts from the flops' slave nodes
 through two series PMOS switches and is timed by a charge current mirrored from (vdd - Vsg)/R of a
 res_high_po (pfd_rdly in circuits/pfd.spice): the path outside the delay cancels between up/dn's
-rise and fall, and the current's share rises when hot. The pump bench's figures on the fixed
-circuit are in the report of that change.
+rise and fall, and the current's share rises when hot. Pump bench (`signoff sim`) on commit
+964f308: pfd_reset_ps 240.9 / 267.1 / 242.5 at tt_025C_1v80 / ss_125C_1v71 / ff_n40C_1v89
+(span 1.11:1).
