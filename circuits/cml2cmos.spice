@@ -1,9 +1,9 @@
 * cml2cmos: CML (or VCO tank) levels to rail-to-rail CMOS, out in phase with inp, outb with inn.
 * Junctions (R-2): every MOS gives ad/as from its fingers' diffusions (W x 0.29 um each, drains
 * shared between finger pairs) and pd/ps from their perimeters; without them BSIM4 drops them.
-* Two instances: after cml23 (ib_div; 1.2-1.45 GHz, input vdd to vdd - 0.35 V, which carries the
-* divider's swallow pattern) and in the output path on the tank itself (ib_buf; 2.4 GHz, common
-* mode 0.65-0.76 V, 0.22-0.37 V peak a side by the VCO bench). Works from a 0.65 V to a 1.7 V
+* The output path's buffer on the tank itself (ib_buf; 2.4 GHz, common mode 0.65-0.76 V, 0.22-0.37
+* V peak a side by the VCO bench). The divider's cell after cml23 is cml2cmos_hi: at cml23's high
+* level (vdd - 0.04 V) this cell's lvt pair ran 118-198 mV into triode (R-8). Works from a 0.65 V to a 1.7 V
 * input common mode: at the tank's low common mode the tail leaves saturation but the pair still
 * steers it, and the output's duty cycle stays 50.7-52.2 % (scratch decks at tt/ss/ff).
 * DC-coupled all the way, so that an edge's delay does not depend on the pattern before it (a

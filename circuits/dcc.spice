@@ -24,7 +24,7 @@
 * earlier and rises later. With one inversion between the two stages both shifts add, and
 * out's duty rises with vc.
 * Loop: out and outb are averaged by RC filters (10 ns) into oa and ob; a gm-C integrator (a
-* five-transistor OTA, NMOS pair with a 20 uA tail mirrored from ib) integrates ob - oa onto
+* five-transistor OTA, lvt NMOS pair with a 10 uA tail mirrored from ib) integrates ob - oa onto
 * 3 pF at vc. Settled, the averages of out and outb are equal, so the differential duty (out
 * above outb) is 50 %; each output's own duty at vdd / 2 is off by half of the pair's
 * complementarity error, -1.3 % at ff to +0.5 % at ss (docs/failures/dcc-output-drivers.md).
@@ -40,12 +40,18 @@
 .subckt dcc vdd vss ib in t0 t1 t2 t3 t4 t5 chop out outb cmp
 
 *** bias: 20 uA diode from ib, mirrored into one NMOS reference (2.5 uA per um of width at L = 1)
+*** and, for the integrator's tail alone, a second one at a quarter of that density
 * 20 uA diode; L = 1 for a mirror that holds over vds
 Xpib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 20 uA copy into the NMOS reference diode
 Xpnb nb ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * NMOS reference diode, 20 uA; gate nb feeds every NMOS source below
 Xnnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 10 uA copy for the integrator's tail reference (half of the 20 uA diode's width)
+Xpnt nt ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail reference diode, 10 uA at a low density (W/L 16, 0.6 uA a square) for a vdsat of
+* 0.1-0.15 V, under the 0.22-0.28 V that the pair leaves the tail (R-8)
+Xnnt nt nt vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * 2.5 uA copy for the trim DAC's reference (32 LSB of 78 nA)
 Xptr tr ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * trim reference diode: 32 units of w=1 l=4 (long: the DAC's unit match); m copies the unit,
@@ -155,16 +161,21 @@ Xnc3 g1 chop oa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 Xpc3 g1 chopb oa vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xnc4 g2 chop ob vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpc4 g2 chopb ob vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* input pair, gm about 40 uS at 10 uA: l=2 for a linear range well past the 20 mV ripple
-Xm1 da g1 tl vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xm2 db g2 tl vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* tail, 20 uA from nb
-Xmt tl nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* mirror devices, 12.5 uA each (10 of the pair, 2.5 of the trim DAC); l=2 for output resistance
-Xm3 da gm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xm4 db gm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* input pair, lvt 3/2: gm 45-66 uS at 5 uA (ss-ff), what the first cut's regular 2/2 pair had at
+* the current its starved tail gave it; l=2 for a linear range well past the 20 mV ripple. lvt
+* and 5 uA keep its Vgs near 0.6 V, so the tail keeps 0.22-0.28 V at the vdd / 2 input (the
+* regular 2/2 pair at 10 uA needed 0.78 V and left the tail 0.07 V, in triode: R-8,
+* docs/failures/dcc-int-tail-triode.md)
+Xm1 da g1 tl vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xm2 db g2 tl vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* tail, 10 uA, 1:1 with the diode Xnnt
+Xmt tl nt vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* mirror devices, 7.5 uA each (5 of the pair, 2.5 of the trim DAC); l=2 for output resistance;
+* w=10 keeps Vsg at 1.1-1.3 V, so the diode side leaves the pair about 0.18 V of margin
+Xm3 da gm vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xm4 db gm vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * output chopper: transmission gates that close the diode (to gm) and the output (to vc);
-* w=1: they carry 12.5 uA with a few mV of drop
+* w=1: they carry 7.5 uA with a few mV of drop
 Xnd1 gm chopb da vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpd1 gm chop da vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xno1 vc chopb db vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,7 +1,7 @@
 * mmd: multi-modulus divider of lavssc (a level above the leaves; benches .include it, signoff
 * Junctions (R-2): every MOS gives ad/as from its fingers' diffusions (W x 0.29 um each, drains
 * shared between finger pairs) and pd/ps from their perimeters; without them BSIM4 drops them.
-* never lists it as a cell). Vaucher chain: cml23 (p0) -> cml2cmos (ib_div) -> tspc23 (p1) ->
+* never lists it as a cell). Vaucher chain: cml23 (p0) -> cml2cmos_hi (ib_div) -> tspc23 (p1) ->
 * tspc23 (p2) -> tspc23 (p3); N = 16 + 8 p3 + 4 p2 + 2 p1 + p0 (16 to 31).
 * clkp/clkn: the VCO tank (common mode 0.65-0.76 V, 0.22-0.37 V peak a side by the VCO bench;
 *   cml23 couples them in through its own capacitors, so any common mode works).
@@ -10,7 +10,7 @@
 * p timing: each cell reads its p bit once a period, inside the window that the chain's mod
 *   signals open near the end of the period; on the tank's time grid the first read comes about
 *   16 input periods after the tank edge that began the period, the last at the tank edge that
-*   ends it. div rises one chain delay after that edge (F0 -> cml2cmos -> three tspc23 -> buffer:
+*   ends it. div rises one chain delay after that edge (F0 -> cml2cmos_hi -> three tspc23 -> buffer:
 *   0.9-1.1 ns at tt and ss). So a period that starts at a rising edge of div takes the p bits
 *   set after that edge, and p may change from 0 to 4.0 ns after div's rising edge for 2.4-2.8
 *   GHz in: at 2.8 GHz the first read comes 16 x 0.357 - 1.1 = 4.6 ns after div rose, less about
@@ -20,13 +20,14 @@
 .subckt mmd vdd vss ib_cml ib_div clkp clkn p0 p1 p2 p3 div
 * first cell, CML, on the tank; its modout (CML level) is not needed by anyone
 Xc0 vdd vss ib_cml clkp clkn p0 m1 f0p f0n m0 cml23
-* wire load: cml23 to cml2cmos, both rails
+* wire load: cml23 to cml2cmos_hi, both rails
 Cw0p f0p vss 15f
 * wire load
 Cw0n f0n vss 15f
-* CML to CMOS on F0
-Xcv vdd vss ib_div f0p f0n c1 c1b cml2cmos
-* wire load: cml2cmos to the first tspc23
+* CML to CMOS on F0: cml2cmos_hi, the cell for CML levels near vdd (cml2cmos's lvt pair ran in
+* triode there: R-8)
+Xcv vdd vss ib_div f0p f0n c1 c1b cml2cmos_hi
+* wire load: cml2cmos_hi to the first tspc23
 Cwc1 c1 vss 15f
 * wire load: unused complement, its stub only
 Cwc1b c1b vss 5f

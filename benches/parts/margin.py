@@ -1,6 +1,6 @@
 """Operating-margin part (design review R-8): the least vds - vdsat of two stages at the corner.
 
-margin_c2c_in_mv: the divider's cml2cmos input stage (input pair XM1, XM2 and tail XMT of the
+margin_c2c_in_mv: the divider's cml2cmos_hi input stage (input pair XM1, XM2 and tail XMT of the
     instance Xcv in circuits/mmd.spice), its input at cml23's outputs as the divider gives them:
     mmd at modulus 23 (p = 0111, so cml23 swallows a period once a cycle: its outputs carry the
     swallow pattern), clocked by an ideal differential sine at 2.4 GHz at the tank's common mode
@@ -39,9 +39,9 @@ NL = "msky130_fd_pr__nfet_01v8_lvt"
 PF = "msky130_fd_pr__pfet_01v8"
 
 # (label, instance path below the top, device model, pmos)
-C2C = [("XM1", "xmmd.xcv.xm1", NL, False), ("XM2", "xmmd.xcv.xm2", NL, False),
+C2C = [("XM1", "xmmd.xcv.xm1", NF, False), ("XM2", "xmmd.xcv.xm2", NF, False),
        ("XMT", "xmmd.xcv.xmt", NF, False)]
-DCC = [("Xm1", "xdcc.xm1", NF, False), ("Xm2", "xdcc.xm2", NF, False),
+DCC = [("Xm1", "xdcc.xm1", NL, False), ("Xm2", "xdcc.xm2", NL, False),
        ("Xmt", "xdcc.xmt", NF, False), ("Xm3", "xdcc.xm3", PF, True),
        ("Xm4", "xdcc.xm4", PF, True)]
 
@@ -166,9 +166,9 @@ def measure(ctx, prev):
     res = run_many(ctx, jobs(ctx, prev))
     out = {}
     r = res[0]
-    print(f"margin: cml23 F0 {r['f0_lo']:.3f}-{r['f0_hi']:.3f} V, cml2cmos tail node min "
+    print(f"margin: cml23 F0 {r['f0_lo']:.3f}-{r['f0_hi']:.3f} V, cml2cmos_hi tail node min "
           f"{r['t_min']:.3f} V", flush=True)
-    c2c = _devices("cml2cmos(div)", C2C, r)
+    c2c = _devices("cml2cmos_hi(div)", C2C, r)
     show("margin_c2c_in_mv", c2c, "{:.1f}")
     out["margin_c2c_in_mv"] = c2c
     least = None

@@ -1,0 +1,101 @@
+* cml2cmos_hi: CML levels near vdd (cml23's outputs) to rail-to-rail CMOS, out in phase with inp,
+* outb with inn. The divider's cell after cml23 (ib_div; 1.2-1.45 GHz, input vdd - 0.04 to
+* vdd - 0.40 V, which carries the divider's swallow pattern); cml2cmos itself stays the output
+* buffer on the tank (common mode 0.65-0.76 V), which needs its lvt pair.
+* Junctions (R-2): every MOS gives ad/as from its fingers' diffusions (W x 0.29 um each, drains
+* shared between finger pairs) and pd/ps from their perimeters; without them BSIM4 drops them.
+* The same three stages as cml2cmos; only stage 1 differs. With cml2cmos's lvt 4 um pair and 6 um
+* PMOS diodes, a pair device carrying the whole tail with its gate at vdd - 0.04 V had its source
+* at 0.59-0.76 V and its drain only 0.07-0.12 V above: 118-180 mV into triode (R-8; margin part,
+* docs/failures/div-cml2cmos-input-triode.md). Here the input pair is a regular-Vt 2 um pair (a
+* larger Vgs puts its source lower) and the PMOS diodes are 24 um (a smaller Vsg puts its drain
+* 0.16-0.24 V higher): 100-173 mV of saturation margin at that instant and the tail 220-520 mV
+* at the input's crossing (operating points at ss/tt/ff). The tail keeps its 200 uA.
+* Cost: the 24 um PMOS put about 100 fF on da and db; F0 to c1 takes 338/371 ps (rise/fall) at
+* ss against cml2cmos's 281/302 ps in the same deck, at 1.05 x the VCO's top.
+* DC-coupled all the way, so that an edge's delay does not depend on the pattern before it (a
+* first cut AC-coupled into self-biased inverters moved div's edges by 47 ps with p0:
+* docs/failures/div-cml2cmos-isi.md).
+* Stage 1: an NMOS pair (200 uA tail from ib) into PMOS diode loads.
+* Stage 2: each side's current is copied twice: a PMOS copy of side A pulls node oa up and an
+*   NMOS copy of side B (through a PMOS copy and an NMOS diode) pulls it down; ob is the mirror
+*   image. oa flips where the two currents cross, that is at the input's differential zero
+*   crossing, with no trip point to match to a common mode.
+* Stage 3: an inverter on each side with 20 k back to its input (it holds oa and ob off the
+*   rails), then the output drivers.
+.subckt cml2cmos_hi vdd vss ib inp inn out outb
+
+* ---- bias ----
+* ib diode: 2/1 um, Vsg near 0.75 V at 20 uA, long for matching
+XMPB ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1:1 copy into the NMOS reference diode
+XMPM nbd ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* NMOS reference: one 2/0.5 unit at 20 uA, as the tail's unit
+XMNB nbd nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wire load
+CWnb nbd vss 10f
+
+* ---- stage 1: input pair into PMOS diodes ----
+* tail: 10 units = 200 uA, as cml2cmos; at 0.44-0.70 V it keeps 220-520 mV above its vdsat
+XMT t nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* input pair: regular Vt, 2 um: at 200 uA its Vgs is 1.19 V (ss) to 1.15 V (ff), so with the gate
+* at vdd - 0.04 V its source sits at 0.47-0.70 V, far enough under the drain; it loads cml23's F0
+* with half the gate of a 4 um pair (a 3 um pair kept only 56-68 mV at tt/ff)
+XM1 da inp t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2 db inn t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ other half of the input pair
+* PMOS diodes: 24 um (4 fingers of 6), a quarter of the current density of cml2cmos's 6 um: Vsg
+* 0.16-0.24 V lower, so da, db sit at 0.91-0.97 V with the full 200 uA (12 um kept 39-43 mV at
+* tt/ff, 18 um 76-87 mV)
+XPDa da da vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XPDb db db vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ other diode, matched to XPDa
+* wire load
+CWda da vss 5f
+* wire load
+CWdb db vss 5f
+
+* ---- stage 2: current copies into oa and ob ----
+* PMOS copies 1:1 (24 um, as the diodes): up-current of oa from side A, of ob from side B
+XPUa oa da vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XPUb ob db vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ ob side, matched to XPUa
+* PMOS copies 1:1 (24 um) into the NMOS diodes: side B's current for oa's pull-down, side A's for ob's
+XPCa na da vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XPCb nb db vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ ob side, matched to XPCa
+* NMOS diodes and copies 1:1: 3 um, about 0.25 V of overdrive at 200 uA
+XNDa na na vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNDb nb nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ other NMOS diode, matched
+XNUa oa nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1:1 copy of nb into oa
+XNUb ob na vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1:1 copy of na into ob
+* wire load
+CWna na vss 5f
+* wire load
+CWnb2 nb vss 5f
+* wire load
+CWoa oa vss 5f
+* wire load
+CWob ob vss 5f
+
+* ---- stage 3: inverters ----
+* first inverter 1.5/3 um: about 8 fF on oa, which the 200 uA swing in under 100 ps
+XMN1a oa1 oa vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMP1a oa1 oa vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ PMOS of inverter 1, twice the NMOS for a mid-rail trip point
+XMN1b ob1 ob vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ ob side, as XMN1a
+XMP1b ob1 ob vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ob side, as XMP1a
+* 20 k from each first inverter's output back to its input (0.35 um res_high_po, 19.1 um): it
+* sets where oa and ob stop (about 90 uA against the copies) instead of letting them creep into
+* the rails for as long as a level lasts, so the next edge does not depend on how long that was
+* (without it an edge after F0's swallowed period came 27 ps late at ss). Negative feedback: no
+* hysteresis, and with equal copies oa sits at the inverter's own trip point, so the duty cycle
+* is kept.
+XRFa oa oa1 vss sky130_fd_pr__res_high_po_0p35 l=19.1
+XRFb ob ob1 vss sky130_fd_pr__res_high_po_0p35 l=19.1 $ ob side, as XRFa
+* output driver 3.5/7 um (fanout about 2.3): drives 15-50 fF of wire plus the next block's
+* clock input (tspc23: about 20 fF) with edges near 40 ps; in the divider it is inside cml23's loop
+XMN2a out oa1 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMP2a out oa1 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ PMOS of the driver, twice the NMOS
+XMN2b outb ob1 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ outb driver, as XMN2a
+XMP2b outb ob1 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ outb driver, as XMP2a
+* wire load
+CWoa1 oa1 vss 3f
+* wire load
+CWob1 ob1 vss 3f
+.ends cml2cmos_hi
