@@ -4,19 +4,21 @@
 * buffer on the tank (common mode 0.65-0.76 V), which needs its lvt pair.
 * Junctions (R-2): every MOS gives ad/as from its fingers' diffusions (W x 0.29 um each, drains
 * shared between finger pairs) and pd/ps from their perimeters; without them BSIM4 drops them.
-* The same three stages as cml2cmos; only stage 1 differs. With cml2cmos's lvt 4 um pair and 6 um
-* PMOS diodes, a pair device carrying the whole tail with its gate at vdd - 0.04 V had its source
-* at 0.59-0.76 V and its drain only 0.07-0.12 V above: 118-180 mV into triode (R-8; margin part,
-* docs/failures/div-cml2cmos-input-triode.md). Here the input pair is a regular-Vt 2 um pair (a
-* larger Vgs puts its source lower) and the PMOS diodes are 24 um (a smaller Vsg puts its drain
-* 0.16-0.24 V higher): 100-173 mV of saturation margin at that instant and the tail 220-520 mV
-* at the input's crossing (operating points at ss/tt/ff). The tail keeps its 200 uA.
-* Cost: the 24 um PMOS put about 100 fF on da and db; F0 to c1 takes 338/371 ps (rise/fall) at
-* ss against cml2cmos's 281/302 ps in the same deck, at 1.05 x the VCO's top.
+* The same three stages as cml2cmos; stage 1 differs. With cml2cmos's lvt 4 um pair and 6 um PMOS
+* diodes, a pair device carrying the whole tail with its gate at cml23's high level (vdd - 0.04 V
+* to vdd) had its source at 0.59-0.76 V and its drain only 0.07-0.12 V above: 130-200 mV into
+* triode (R-8; docs/failures/div-cml2cmos-input-triode.md). Here the pair is a thick-oxide
+* nfet_g5v0d10v5 (its larger Vgs, 1.25-1.35 V, puts its source 0.3 V lower) and the PMOS diodes
+* are 12 um (a smaller Vsg puts its drain about 0.15 V higher): 77-95 mV of saturation margin
+* with the gate at vdd (operating points at tt/ff/ss), and the tail still 110-400 mV.
+* The tail runs at 240 uA (cml2cmos: 200 uA) to win back the speed the weaker pair and the
+* wider diodes cost: F0 to c1 takes 307/339 ps (rise/fall) at ss against cml2cmos's 281/302 ps in
+* the same mmd deck at 2.70 GHz, and the divider still counts right at 1.1 x the ss VCO's top
+* (a first cut with 24 um diodes and 200 uA took 338/371 ps and did not).
 * DC-coupled all the way, so that an edge's delay does not depend on the pattern before it (a
 * first cut AC-coupled into self-biased inverters moved div's edges by 47 ps with p0:
 * docs/failures/div-cml2cmos-isi.md).
-* Stage 1: an NMOS pair (200 uA tail from ib) into PMOS diode loads.
+* Stage 1: an NMOS pair (240 uA tail from ib) into PMOS diode loads.
 * Stage 2: each side's current is copied twice: a PMOS copy of side A pulls node oa up and an
 *   NMOS copy of side B (through a PMOS copy and an NMOS diode) pulls it down; ob is the mirror
 *   image. oa flips where the two currents cross, that is at the input's differential zero
@@ -36,31 +38,33 @@ XMNB nbd nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 CWnb nbd vss 10f
 
 * ---- stage 1: input pair into PMOS diodes ----
-* tail: 10 units = 200 uA, as cml2cmos; at 0.44-0.70 V it keeps 220-520 mV above its vdsat
-XMT t nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* input pair: regular Vt, 2 um: at 200 uA its Vgs is 1.19 V (ss) to 1.15 V (ff), so with the gate
-* at vdd - 0.04 V its source sits at 0.47-0.70 V, far enough under the drain; it loads cml23's F0
-* with half the gate of a 4 um pair (a 3 um pair kept only 56-68 mV at tt/ff)
-XM1 da inp t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2 db inn t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ other half of the input pair
-* PMOS diodes: 24 um (4 fingers of 6), a quarter of the current density of cml2cmos's 6 um: Vsg
-* 0.16-0.24 V lower, so da, db sit at 0.91-0.97 V with the full 200 uA (12 um kept 39-43 mV at
-* tt/ff, 18 um 76-87 mV)
-XPDa da da vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XPDb db db vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ other diode, matched to XPDa
+* tail: 12 units = 240 uA; at 0.37-0.59 V it keeps 110-400 mV above its vdsat (ss-ff)
+XMT t nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* input pair: thick-oxide 8/0.5 (the kit's shortest): its Vth and weaker drive give a Vgs of
+* 1.25-1.35 V at 240 uA, so with the gate at vdd its source sits under 0.6 V, far enough under the
+* drain; a thin-oxide pair (lvt 4 um, or regular 2-3 um with 24 um diodes) kept its source within
+* 0.1-0.25 V of the drain. 8 um steers the tail with cml23's 0.34-0.38 V swing (6 um did not
+* keep the divider counting); its gate on F0 is about 12 fF
+XM1 da inp t vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2 db inn t vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ other half of the input pair
+* PMOS diodes: 12 um (2 fingers of 6), half the current density of cml2cmos's 6 um: Vsg about
+* 0.15 V lower, da, db at 0.85-0.90 V with the full 240 uA (24 um gained 20-40 mV more but
+* slowed F0 to c1 by 30 ps)
+XPDa da da vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XPDb db db vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ other diode, matched to XPDa
 * wire load
 CWda da vss 5f
 * wire load
 CWdb db vss 5f
 
 * ---- stage 2: current copies into oa and ob ----
-* PMOS copies 1:1 (24 um, as the diodes): up-current of oa from side A, of ob from side B
-XPUa oa da vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XPUb ob db vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ ob side, matched to XPUa
-* PMOS copies 1:1 (24 um) into the NMOS diodes: side B's current for oa's pull-down, side A's for ob's
-XPCa na da vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XPCb nb db vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ ob side, matched to XPCa
-* NMOS diodes and copies 1:1: 3 um, about 0.25 V of overdrive at 200 uA
+* PMOS copies 1:1 (12 um, as the diodes): up-current of oa from side A, of ob from side B
+XPUa oa da vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XPUb ob db vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ ob side, matched to XPUa
+* PMOS copies 1:1 (12 um) into the NMOS diodes: side B's current for oa's pull-down, side A's for ob's
+XPCa na da vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XPCb nb db vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ ob side, matched to XPCa
+* NMOS diodes and copies 1:1: 3 um, about 0.25-0.3 V of overdrive at 200-240 uA
 XNDa na na vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XNDb nb nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ other NMOS diode, matched
 XNUa oa nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1:1 copy of nb into oa

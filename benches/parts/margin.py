@@ -36,10 +36,11 @@ CM_DEF, AMP_DEF = 0.70, 0.30
 
 NF = "msky130_fd_pr__nfet_01v8"
 NL = "msky130_fd_pr__nfet_01v8_lvt"
+NG = "msky130_fd_pr__nfet_g5v0d10v5"
 PF = "msky130_fd_pr__pfet_01v8"
 
 # (label, instance path below the top, device model, pmos)
-C2C = [("XM1", "xmmd.xcv.xm1", NF, False), ("XM2", "xmmd.xcv.xm2", NF, False),
+C2C = [("XM1", "xmmd.xcv.xm1", NG, False), ("XM2", "xmmd.xcv.xm2", NG, False),
        ("XMT", "xmmd.xcv.xmt", NF, False)]
 DCC = [("Xm1", "xdcc.xm1", NL, False), ("Xm2", "xdcc.xm2", NL, False),
        ("Xmt", "xdcc.xmt", NF, False), ("Xm3", "xdcc.xm3", PF, True),
