@@ -8,9 +8,10 @@
 * diodes, a pair device carrying the whole tail with its gate at cml23's high level (vdd - 0.04 V
 * to vdd) had its source at 0.59-0.76 V and its drain only 0.07-0.12 V above: 130-200 mV into
 * triode (R-8; docs/failures/div-cml2cmos-input-triode.md). Here the pair is a thick-oxide
-* nfet_g5v0d10v5 (its larger Vgs, 1.25-1.35 V, puts its source 0.3 V lower) and the PMOS diodes
-* are 12 um (a smaller Vsg puts its drain about 0.15 V higher): 77-95 mV of saturation margin
-* with the gate at vdd (operating points at tt/ff/ss), and the tail still 110-400 mV.
+* nfet_g5v0d10v5 (its larger Vgs, about 1.3 V, puts its source 0.3 V lower) and the PMOS diodes
+* are 12 um (a smaller Vsg puts its drain about 0.15 V higher): 95 / 77 / 86 mV of saturation
+* margin with the gate at vdd (stage-1 operating points at ss / tt / ff), and the tail 110-400 mV;
+* the margin part: 86.0 / 66.4 / 74.4 mV at ss / tt / ff (design runs of 463fa14).
 * The tail runs at 240 uA (cml2cmos: 200 uA) to win back the speed the weaker pair and the
 * wider diodes cost: F0 to c1 takes 307/339 ps (rise/fall) at ss against cml2cmos's 281/302 ps in
 * the same mmd deck at 2.70 GHz, and the divider still counts right at 1.1 x the ss VCO's top
@@ -38,18 +39,18 @@ XMNB nbd nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 CWnb nbd vss 10f
 
 * ---- stage 1: input pair into PMOS diodes ----
-* tail: 12 units = 240 uA; at 0.37-0.59 V it keeps 110-400 mV above its vdsat (ss-ff)
+* tail: 12 units = 240 uA; at 0.31-0.6 V it keeps 85-400 mV above its vdsat (ss-ff)
 XMT t nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * input pair: thick-oxide 8/0.5 (the kit's shortest): its Vth and weaker drive give a Vgs of
-* 1.25-1.35 V at 240 uA, so with the gate at vdd its source sits under 0.6 V, far enough under the
+* about 1.3 V at 240 uA, so with the gate at vdd its source sits under 0.6 V, far enough under the
 * drain; a thin-oxide pair (lvt 4 um, or regular 2-3 um with 24 um diodes) kept its source within
-* 0.1-0.25 V of the drain. 8 um steers the tail with cml23's 0.34-0.38 V swing (6 um did not
-* keep the divider counting); its gate on F0 is about 12 fF
+* 0.1-0.25 V of the drain. 8 um steers the tail with cml23's 0.34-0.38 V swing (with 6 um c1
+* missed edges); its gate on F0 is about 15 fF
 XM1 da inp t vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM2 db inn t vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ other half of the input pair
-* PMOS diodes: 12 um (2 fingers of 6), half the current density of cml2cmos's 6 um: Vsg about
-* 0.15 V lower, da, db at 0.85-0.90 V with the full 240 uA (24 um gained 20-40 mV more but
-* slowed F0 to c1 by 30 ps)
+* PMOS diodes: 12 um (2 fingers of 6), 0.6 of the current density of cml2cmos's 6 um: Vsg about
+* 0.15 V lower, da and db at 0.8-0.9 V with the full tail (18 um gained 40-55 mV more but slowed
+* F0 to c1 by about 25 ps)
 XPDa da da vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XPDb db db vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ other diode, matched to XPDa
 * wire load
