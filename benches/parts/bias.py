@@ -9,7 +9,7 @@
     the operating point (.op) at the full vdd, which must itself exceed 10 uA. Prints
     bias_start_ok (1 or 0) and bias_start_worst_pct (worst deviation).
 (b) Consumers (DR-6): the bias drives the real leaves' ib pins where the leaf exists (cp, vco with
-    its coil, cml23 and cml2cmos on the tank, the divider's cml2cmos on cml23, dcc on the output
+    its coil, cml23 and cml2cmos on the tank, the divider's cml2cmos_hi on cml23, dcc on the output
     cml2cmos), else a diode-connected PMOS (W 2, L 1) stand-in; .op at the corner's vdd.
     Prints ib_cp_ua, ib_vco_ua, ib_cml_ua, ib_div_ua, ib_buf_ua, ib_dcc_ua, bias_power_mw (the
     bias cell's own supply pin; the six sink currents flow from the consumers' supply pins and
@@ -67,9 +67,9 @@ def _consumer_deck(ctx):
     if tank and _has(ctx, "cml23"):
         L += ["Xcml vdd 0 c_ib_cml tp tn 0 0 cp_o cn_o mo cml23"]
         used["ib_cml"] = "cml23"
-        if _has(ctx, "cml2cmos"):
-            L += ["Xdiv vdd 0 c_ib_div cp_o cn_o dvo dvob cml2cmos"]
-            used["ib_div"] = "cml2cmos"
+        if _has(ctx, "cml2cmos_hi"):
+            L += ["Xdiv vdd 0 c_ib_div cp_o cn_o dvo dvob cml2cmos_hi"]
+            used["ib_div"] = "cml2cmos_hi"
     if tank and _has(ctx, "cml2cmos"):
         L += ["Xbuf vdd 0 c_ib_buf tp tn bo bob cml2cmos"]
         used["ib_buf"] = "cml2cmos"

@@ -1,16 +1,16 @@
 """VCO bench: tuning curves of all eight bands at the corner, with the coil model and the tank
 loaded by its real next stages, as pll.spice hangs them on tp/tn (issue 7, R-7).
 
-Loads (LOADS below): the MMD's first cell, cml23, with the cml2cmos after it (ib_div) and that
+Loads (LOADS below): the MMD's first cell, cml23, with the converter after it (cml2cmos_hi, ib_div) and that
 converter's load, and the output buffer, cml2cmos (ib_buf), with 50 fF of wire a side, all as
 pll.spice and mmd.spice connect them, on a supply of their own (so that i(vdd) is still the VCO's
 alone), their bias lines as ideal 20 uA sinks (the bias block's outputs, which its own rows hold at
 18-22 uA; ideal, so that the table does not carry the bias cell's error). Only the first divider
 cell and its converter are in, not the whole mmd with p held: what the tank sees is cml23's clock
 pairs through their coupling capacitors, and behind them the four latches toggle at f/2 and drive
-the real cml2cmos as in the loop; the three tspc23 cells behind that converter and the corrector
+the real converter as in the loop; the three tspc23 cells behind that converter and the corrector
 behind the buffer are two stages or more from the tank. Measured at band 7, tt, vctrl 0.4 and
-1.3 V (210 ns decks): the whole mmd (p = 1000) with the whole corrector, cml23 + cml2cmos with
+1.3 V (210 ns decks, with the converter of then, a cml2cmos): the whole mmd (p = 1000) with the whole corrector, cml23 + cml2cmos with
 the whole corrector, and cml23 + cml2cmos with the corrector's input as a capacitor gave the same
 frequencies to 10 kHz (2.26211 / 2.34153 GHz) in 96, 62 and 34 s; the capacitor-loaded deck gave
 2.25988 / 2.33890 GHz in 16 s. So the decks carry the leanest of the three; benches/parts/buf.py
@@ -111,8 +111,8 @@ Xc0 vddl 0 ib_cml outp outn 0 0 f0p f0n m0 cml23
 * wire load: cml23 to cml2cmos, both rails (mmd.spice)
 Cw0p f0p 0 15f
 Cw0n f0n 0 15f
-* the divider's cml2cmos (mmd.spice's Xcv)
-Xcv vddl 0 ib_div f0p f0n c1 c1b cml2cmos
+* the divider's converter after cml23 (mmd.spice's Xcv, cml2cmos_hi)
+Xcv vddl 0 ib_div f0p f0n c1 c1b cml2cmos_hi
 * load: mmd.spice's 15 fF of wire to the first tspc23 and its clock gates, about 20 fF
 Cwc1 c1 0 35f
 * wire load: unused complement, its stub (mmd.spice)
