@@ -124,24 +124,59 @@ XmD2 inm calb vcp vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58
 * vdd/2 tap: two equal res_high_po halves, 400 k in all (4.5 uA)
 XRT1 vdd tap vss sky130_fd_pr__res_high_po_0p35 l=215 $ upper half, 200 k
 XRT2 tap vss vss sky130_fd_pr__res_high_po_0p35 l=215 $ lower half, 200 k (matched)
-* first stage: NMOS LVT pair (vcp from 0.4 V), PMOS LVT mirror (its 0.65 V Vsg keeps the pair's
-* drains high enough for vcp up to 1.3 V)
-XBT bt nr vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail: two NMOS units, 20 uA
+* first stage, rail to rail (R-6): vcp spans 0.4-1.3 V and no one pair covers it at 1.71 V (an LVT
+* NMOS needs about 0.54 V of Vgs at 10 uA, so its tail collapses below vcp 0.6 V; an LVT PMOS pair
+* runs out of tail headroom above about 1.0 V). Two pairs, each into its own mirror:
+*   NMOS pair (vcp from about 0.6 V) with a PMOS mirror, its output current into gp;
+*   PMOS pair (vcp up to about 1.0 V) with an NMOS mirror, its output current into gn.
+* gp and gn move together through the floating class-AB control, so both act in the same sense.
+XBT bt nr vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS tail: two NMOS units, 20 uA
 XBA ba inm bt vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ - input: unity-gain feedback
-XBB bo inp bt vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ + input (the PMOS second stage inverts)
-XBLA ba ba vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror diode, 10 uA
-XBLB bo ba vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output
-* second stage: PMOS LVT common source (20 x the load: 200 uA) into a 20-unit NMOS sink; 200 uA
-* lets the buffer hold the dump node through a long dn at the default 190 uA (at 240 and 290 uA
-* the dump node rises toward vdd during long dn pulses in acquisition, then recovers)
-XBO dump bo vdd vdd sky130_fd_pr__pfet_01v8_lvt W=80 L=1 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ 200 uA, sources the dump current
-XBK dump nr vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 200 uA sink: the dump's pull-down
-* dump reservoir: a one-sided pulse of 0.4 ns (the MASH's phase steps) moves dump by under 80 mV,
-* faster than the buffer can follow
-XCD dump vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF
-* Miller compensation with a nulling resistor (about 1/gm of XBO)
-XCC bo cz sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 1.8 pF: unity gain near 15 MHz
-XRZ cz dump vss sky130_fd_pr__res_high_po_0p35 l=1.1 $ about 1.5 k nulling resistor
+XBB gp inp bt vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ + input (the output stage inverts)
+* the mirror is one finger of XBOP at about XBOP's idle current a finger: ba sits where gp idles,
+* so the two halves see the same Vsd and the follower has no systematic offset
+XBLA ba ba vdd vdd sky130_fd_pr__pfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ mirror diode, 10 uA, as one XBOP finger
+XBLB gp ba vdd vdd sky130_fd_pr__pfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ mirror output, as XBLA
+XBU1 bu1 ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PMOS tail: two mirror units, 20 uA
+XBU2 bu vpc bu1 vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tail cascode, as a source leg
+XBPA bq inm bu bu sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ - input, wide: low Vsg (weak inversion)
+XBPB gn inp bu bu sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ + input
+* the mirror is one finger of XBON at about its idle current a finger, as XBLA is of XBOP
+XBNA bq bq vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode, as one XBON finger
+XBNB gn bq vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror output, as XBNA
+* output stage (R-6): class AB, push-pull, with a floating class-AB control (XAPC, XANC) between the
+* two output gates gp and gn. The control carries 20 uA from a cascoded PMOS source into gp to a
+* cascoded NMOS sink at gn: the same mirror and cascode units as the pump's own legs, so the two
+* match as up and dn do and the first stage need not make up their difference (no offset).
+* Translinear loops: Vsg(XBOP) + Vsg(XAPC) = Vsg(XARP1) + Vsg(XARP2) and likewise for the NMOS side;
+* the replicas are one sixth of the output devices at 10 uA, so each output device idles at 60 uA.
+* Sourcing: gp falls, gn follows it down through XANC, XBON turns off; sinking: the reverse.
+XAP1 aq1 ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two mirror units, 20 uA into gp
+XAP2 gp vpc aq1 vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two cascode units, as a source leg
+XAN1 aq2 nr vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two mirror units, 20 uA out of gn
+XAN2 gn vnc aq2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two cascode units, as a sink leg
+XAPC gn vbp gp gp sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ floating control, PMOS half: 10 uA at rest
+XANC gp vbn gn vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ floating control, NMOS half: 10 uA at rest
+* vbp: two PMOS diodes from vdd (a sixth of XBOP, then XAPC's copy) at 10 uA
+XARP1 ar1 ar1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ replica of one XBOP finger
+XARP2 vbp vbp ar1 ar1 sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of XAPC (body at source, as XAPC)
+XARP3 vbp nr vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one NMOS unit: 10 uA
+* vbn: two NMOS diodes from vss (a sixth of XBON, then XANC's copy) at 10 uA
+XARN3 vbn ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one PMOS unit: 10 uA
+XARN2 vbn vbn ar2 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of XANC
+XARN1 ar2 ar2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of one XBON finger
+* output devices: each sources or sinks over 430 uA (1.5 x the top Icp) with dump at 0.4-1.3 V at ss
+XBOP dump gp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=7 L=0.5 m=6 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ pull-up, 60 uA at rest
+XBON dump gn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-down, 60 uA at rest
+* dump reservoir (R-6): a 0.4 ns one-sided pulse at the top code (about 330 uA at ff: 140 fC with
+* the switches' edges) moves dump by about 12 mV, within the 20 mV hold; the buffer restores it
+XCD dump vss sky130_fd_pr__cap_mim_m3_1 W=55 L=55 m=2 $ 12 pF
+* Miller compensation into both output gates, each with a nulling resistor; unity gain near
+* 15 MHz (gm1 / 3 pF), under a third of the output pole (gm of both output devices over 10 pF)
+XCC1 gp cz1 sky130_fd_pr__cap_mim_m3_1 W=27 L=27 $ 1.5 pF to the PMOS gate
+XRZ1 cz1 dump vss sky130_fd_pr__res_high_po_0p35 l=1.1 $ about 1.5 k nulling resistor
+XCC2 gn cz2 sky130_fd_pr__cap_mim_m3_1 W=27 L=27 $ 1.5 pF to the NMOS gate
+XRZ2 cz2 dump vss sky130_fd_pr__res_high_po_0p35 l=1.1 $ about 1.5 k nulling resistor
 
 * ---------------- cal: the buffer drives vcp ----------------
 * the pass gate is inside the buffer's loop (feedback from vcp in cal); its own resistance (a few

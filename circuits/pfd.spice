@@ -107,7 +107,11 @@ Xb1 vdd vss l4 y pfd_inv $ squares the edge for the lock detector's flop
 .subckt pfd vdd vss en ref div up upb dn dnb refd divd
 * --- enable retimed on ref's rising edge; cleared at once when en = 0
 Xei vdd vss en enb pfd_inv $ minimum: en is slow
-Xee vdd vss en ref enb en ens pfd_dff $ the same flop as up/dn: loads ref as div is loaded
+Xee vdd vss en ref enb en ens pfd_dff $ the same flop as up/dn
+* Xed: a dummy of Xee on div, held as Xee runs (d = 1, reset off), so that div carries the same
+* clock load as ref; without it ref had one flop more, came 13 ps late through a real driver, and up
+* started 21 ps after dn at zero offset: -4.5 fC a cycle (pump bench, linearity part)
+Xed vdd vss vdd div vss vdd edq pfd_dff $ dummy load on div, output unused
 * --- the two flops, D = 1
 Xfu vdd vss vdd ref r rb qu pfd_dff $ up flop
 Xfd vdd vss vdd div r rb qd pfd_dff $ dn flop, identical to the up flop
