@@ -39,8 +39,8 @@ Xb1 b1 upb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps
 Xb2 gpd cal b1 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NOR pull-up, two in series
 Xb3 gpd upb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
 Xb4 gpd cal vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
-Xc1 c1 dnb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NOR pull-up, two in series
-Xc2 gkv cal c1 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NOR pull-up, two in series
+Xc1 c1 dnb vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ NOR pull-up, two in series
+Xc2 gkv cal c1 vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ NOR pull-up, two in series
 Xc3 gkv dnb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
 Xc4 gkv cal vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
 Xd1 gkd dn vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND pull-up
@@ -139,8 +139,8 @@ XBLA ba ba vdd vdd sky130_fd_pr__pfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.5
 XBLB gp ba vdd vdd sky130_fd_pr__pfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ mirror output, as XBLA
 XBU1 bu1 ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PMOS tail: two mirror units, 20 uA
 XBU2 bu vpc bu1 vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tail cascode, as a source leg
-XBPA bq inm bu bu sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ - input, wide: low Vsg (weak inversion)
-XBPB gn inp bu bu sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ + input
+XBPA bq inm bu bu sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ - input, wide: low Vsg (weak inversion)
+XBPB gn inp bu bu sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ + input
 * the mirror is one finger of XBON at about its idle current a finger, as XBLA is of XBOP
 XBNA bq bq vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode, as one XBON finger
 XBNB gn bq vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror output, as XBNA
