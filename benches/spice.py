@@ -230,3 +230,16 @@ def read_raw_ascii(path):
 def show(name, value, fmt="{:.4g}"):
     """Print a figure for signoff: 'name = number'."""
     print(f"{name} = {fmt.format(value)}", flush=True)
+
+
+# ---- pump bench: the PFD driving the real pump ----
+
+def pfd_pump_loads(wire="20f", clk="25f"):
+    """Wire loads of a deck where the pfd drives the real pump: `wire` on each of up, upb, dn and
+    dnb (the pfd's outputs into the pump's switch drivers), and `clk` on refd and divd (a flop's
+    clock pin with its wire, the lock detector's inputs). Used by the pump and cal parts."""
+    lines = ["* wire loads on up/upb/dn/dnb"]
+    lines += [f"Cw{k} {n} 0 {wire}" for k, n in enumerate(("up", "upb", "dn", "dnb"), 1)]
+    lines += ["* lock detector inputs: a flop's clock pin and its wire",
+              f"Crd refd 0 {clk}", f"Cdd divd 0 {clk}"]
+    return "\n".join(lines)

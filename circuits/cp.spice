@@ -30,7 +30,12 @@ Xicn calb cal vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58
 *   gpd = NOR(upb, cal)   PMOS source switch into dump, on (low) when upb or cal
 *   gkv = NOR(dnb, cal)   NMOS sink switch from vcp, on (high) when dn and not cal
 *   gkd = NAND(dn, calb)  NMOS sink switch from dump, on (high) when dnb or cal
-* NAND: PMOS 2 / NMOS 2 in series; NOR: PMOS 4 in series / NMOS 1: about 40 ps into a switch gate
+* NAND: PMOS 2 / NMOS 2 in series; NOR: PMOS 4 in series / NMOS 1: about 40 ps into a switch gate.
+* gkv's NOR is trimmed (pfd_dead_zone, docs/failures): the sink's share of a zero-offset cycle is set
+* by gkv's rising edge (its vcp switch taking the current from the dump switch) and by how gkv's
+* falling edge and gkd's falling edge cross the switch threshold, which moves with vcp. A 2 um pull-down
+* matches gkv's fall to gkd's (the NAND's), which halves the change from vcp 0.4 to 1.3 V; a 3.9 um
+* pull-up then centres the zero-offset charge (-0.6 to +1.2 fC over the corners and levels at 3.8 um)
 Xa1 gpv up vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND pull-up
 Xa2 gpv calb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND pull-up
 Xa3 gpv up a3 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND pull-down, two in series
@@ -39,9 +44,9 @@ Xb1 b1 upb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps
 Xb2 gpd cal b1 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NOR pull-up, two in series
 Xb3 gpd upb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
 Xb4 gpd cal vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
-Xc1 c1 dnb vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ NOR pull-up, two in series
-Xc2 gkv cal c1 vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ NOR pull-up, two in series
-Xc3 gkv dnb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
+Xc1 c1 dnb vdd vdd sky130_fd_pr__pfet_01v8 W=3.9 L=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ NOR pull-up, two in series: trimmed, centres the zero-offset charge
+Xc2 gkv cal c1 vdd sky130_fd_pr__pfet_01v8 W=3.9 L=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ NOR pull-up, as Xc1
+Xc3 gkv dnb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR pull-down: gkv falls as fast as gkd
 Xc4 gkv cal vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
 Xd1 gkd dn vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND pull-up
 Xd2 gkd calb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND pull-up
@@ -103,7 +108,9 @@ XKC1 kc nr vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=10 ad=1.16 as=1.16 pd=8.58 
 XKC2 ns vncc kc vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ group C cascode, gate switched
 
 * ---------------- steering switches ----------------
-* PMOS W = 8: about 30 mV at 290 uA fully on; NMOS W = 4 likewise
+* PMOS W = 8, NMOS W = 4 (the dump side identical to the vcp side, so that steering splits at the gates'
+* crossing). Not 30 mV switches: with its source near vcp a switch runs with a few hundred mV across
+* it (ps 0.1-0.75 V above vcp, ns 0.05-0.55 V below, at tt), inside the legs' headroom at 0.4-1.3 V
 XWU1 vcp gpv ps vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ source into vcp
 XWU2 dump gpd ps vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ source into dump
 XWD1 vcp gkv ns vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink from vcp

@@ -12,7 +12,7 @@ Deck cal_rout: en = 0, cal = 1, 50 uA stepped into vcp at 1.5 us; cal_rout_ohm =
 v(vcp) at 3 us over 50 uA: the forcing impedance that the model holds (DR-3: 100 ohm or less).
 The figures name the deck and the corner they ran at.
 """
-from spice import BenchError, run_many, show
+from spice import BenchError, pfd_pump_loads, run_many, show
 
 T_STOP = 3e-6
 T_FROM = 1e-6
@@ -36,13 +36,7 @@ Xl 0 vcp vctrl lpf
 {step}
 * wire load
 Cwv vcp 0 50f
-* wire loads on up/upb/dn/dnb
-Cw1 up 0 20f
-Cw2 upb 0 20f
-Cw3 dn 0 20f
-Cw4 dnb 0 20f
-Crd refd 0 25f
-Cdd divd 0 25f
+{pfd_pump_loads()}
 .ic v(vcp)={h} v(vctrl)={h} v(xl.nz)={h} v(xcp.dump)={h}
 .option method=trap
 .control

@@ -27,6 +27,9 @@ DR-7, R-3, R-6). `python3 benches/bench.py pump` at $SIGNOFF_CORNER.
     by each of OFFSETS_PS in turn, each held N_HOLD cycles (by count); the net charge into vcp of
     the last cycle of each (the integral of the current through a 0 V source in series with the
     pump's output, from 2 ns before the ref edge over one 10 ns period) against the offset.
+    The deck sets chgtol = 1e-16: at ngspice's default (1e-14 C, ten times a 5 ps charge) the
+    step control let a cycle's charge err by up to 1.3 fC against a run at a 2 ps step; at 1e-16
+    it agrees with that run within 0.15 fC (design runs of the pump helper, tt, offsets 0, +-2, +-5).
     Prints, per level, cp_lin_gain_LEVEL_ua (least-squares slope, charge over offset, in uA),
     cp_lin_dev_LEVEL_pct (largest deviation from the fitted line over +/-0.5 ns as a share of
     Icp x 0.5 ns, Icp from (a) at code 01 and vdd/2), pfd_dead_zone_LEVEL_ps (the least |offset|
@@ -36,7 +39,7 @@ DR-7, R-3, R-6). `python3 benches/bench.py pump` at $SIGNOFF_CORNER.
 """
 import os
 
-from spice import BenchError, run_many, show
+from spice import BenchError, pfd_pump_loads, run_many, show
 from parts.bias import STANDIN
 
 VCP_LEVELS = [0.40, 0.55, 0.70, 0.85, 1.00, 1.15, 1.30]
@@ -50,8 +53,9 @@ T_REF = 10e-9            # reference period (100 MHz)
 T_PULSE = 0.4e-9         # one-sided pulse: the MASH's phase step
 T_EDGE = 30e-12
 
-OFFSETS_PS = [0, 2, -2, 5, -5, 10, -10, 20, -20, 50, -50, 100, -100, 150, -150, 200, -200,
-              300, -300, 400, -400, 500, -500]
+# 1 to 5 ps steps near zero, so that a dead zone of 5 ps (about 1 fC at 190 uA) is resolved
+OFFSETS_PS = [0, 1, -1, 2, -2, 3, -3, 5, -5, 10, -10, 20, -20, 50, -50, 100, -100, 150, -150,
+              200, -200, 300, -300, 400, -400, 500, -500]
 N_HOLD = 2        # cycles at each offset; the last one is measured
 N_WARM = 3        # cycles at offset 0 after the PFD's enable, not measured
 CVAR = "1.5p"     # the varactors' load on vctrl at vdd/2 (circuits/lpf.spice)
@@ -99,14 +103,7 @@ def _pump_deck(ctx, r1):
     body = f"""* supplies: the bias and the pump on separate pins (power of each)
 Vdd vdd 0 PWL(0 0 1u {v})
 Vdd_cp vddc 0 PWL(0 0 1u {v})
-Vpd pd 0 0
-Xb vdd 0 pd ibcp o2 o3 o4 o5 o6 bias
-* the five other outputs into stand-in diodes
-Xs2 o2 o2 vdd vdd {STANDIN}
-Xs3 o3 o3 vdd vdd {STANDIN}
-Xs4 o4 o4 vdd vdd {STANDIN}
-Xs5 o5 o5 vdd vdd {STANDIN}
-Xs6 o6 o6 vdd vdd {STANDIN}
+{_bias_lines()}
 Vup up 0 {pwl(pu)}
 Vupb upb 0 {pwl(inv(pu))}
 Vdn dn 0 {pwl(pd)}
@@ -141,17 +138,7 @@ Xp vddp 0 en ref div up upb dn dnb refd divd pfd
 Iib ib 0 20u
 Vcp vcp 0 {v / 2}
 Xcp vdd 0 up upb dn dnb 0 ib vdd 0 vcp cp
-* wire load
-Cw1 up 0 20f
-* wire load
-Cw2 upb 0 20f
-* wire load
-Cw3 dn 0 20f
-* wire load
-Cw4 dnb 0 20f
-* lock detector inputs: a flop's clock pin and 20 fF of wire
-Crd refd 0 25f
-Cdd divd 0 25f
+{pfd_pump_loads()}
 .option method=trap
 .control
 tran 2p 60n
@@ -267,7 +254,8 @@ Xf 0 vcp vctrl lpf
 * the varactors' load on vctrl
 Cvar vctrl 0 {CVAR}
 .ic v(vcp)={vc} v(xf.nz)={vc} v(vctrl)={vc}
-.option method=trap
+* chgtol: a cycle's charge must be right to a tenth of a fC (the default 1e-14 C is 10 fC)
+.option method=trap chgtol=1e-16
 .control
 tran 5p {tstop:g} 0 20p
 {chr(10).join(meas)}
