@@ -1,0 +1,34 @@
+# pfd and cp: a static charge at zero offset read as a 50-100 ps dead zone
+
+**What failed.** pfd_dead_zone_ps = 50 / 100 / 50 at tt / ss / ff against 5 (pump bench, design
+runs of 725ab73): about -7 fC a cycle at zero offset (-6.7 fC at tt, vdd/2), so offsets up to
++20 ps gave charge of the wrong sign.
+
+**Cause, measured (tt, vdd/2, zero offset, waveforms of the linearity deck).**
+1. The PFD's inputs were not loaded alike: ref clocks the enable flop (Xee) as well as the up
+   flop, div only the dn flop. Through the bench's inverter drivers ref crossed 13 ps after div,
+   and up rose 21 ps after dn: about -4.5 fC.
+2. The switch drivers: the sink's vcp switch gate (gkv, a NOR) rises slowly and falls slower than
+   the dump switch gate (gkd, a NAND); the sink's share of a cycle moves with vcp, because the
+   switch threshold (ns + Vt) moves along two edges of different slopes: -2.4, -1.8, -1.0 fC at vcp
+   0.4, vdd/2, 1.3 V with the enable load matched.
+3. The bench: at ngspice's default chgtol (1e-14 C) a cycle's charge erred by up to 1.3 fC against
+   a run at a 2 ps step, as much as a 5 ps offset's charge; the sign test was noise at that scale.
+
+**Attempts.**
+1. A dummy of the enable flop on div in circuits/pfd.spice (Xed: d = 1, reset off, output
+   unused): up and dn now rise within 1 ps; -1.8 fC left at vdd/2 (design run, tt).
+2. gkv's NOR pull-up trimmed (4 um: -2.4 / -1.8 / -1.0 fC; 8 um: -6.2 / -5.1 / -3.9; 2.5 um:
+   -0.3 / 0.0 / +0.8 at tt, but +1.3 fC at ss, vcp 0.4 and +1.7 fC at ff, vcp 1.3: dead zone 10 ps
+   there). The source's share hardly moves with vcp; the sink's spread was too wide to centre.
+3. gkv's NOR pull-down from 1 to 2 um, so gkv falls as gkd does: the sink's change from vcp 0.4
+   to 1.3 V fell from 1.7 to 0.9 fC at tt (1.3 at ff); then the pull-up at 3.9 um centres it. Bench:
+   chgtol = 1e-16 in the linearity deck (agrees with the 2 ps run within 0.15 fC) and offsets of
+   1 and 3 ps added.
+
+**Figures.** pfd_dead_zone_ps 5 / 5 / 5 at tt / ss / ff (tt and ss: signoff sim pump at commit
+85ffacb; ff: benches/dev.sh ff, bench pump, at 85ffacb). Zero-offset charge at vcp 0.4 / vdd/2 /
+1.3 V: tt -0.67 / -0.26 / +0.34 fC, ss -0.20 / -0.55 / -0.38, ff -0.54 / +0.39 / +1.18. The margin
+is thin: at tt, 0.4 V, +3 ps still gives -0.13 fC and +5 ps +0.26 fC; at ff, 1.3 V, -3 ps gives
++0.29 fC and -5 ps -0.21 fC (one 5 ps step is about 1 fC). What is left is the sink switch's
+threshold moving with vcp along gkv's and gkd's edges.
