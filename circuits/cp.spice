@@ -132,11 +132,12 @@ XmD2 inm calb vcp vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58
 XRT1 vdd tap vss sky130_fd_pr__res_high_po_0p35 l=215 $ upper half, 200 k
 XRT2 tap vss vss sky130_fd_pr__res_high_po_0p35 l=215 $ lower half, 200 k (matched)
 * first stage, rail to rail (R-6): vcp spans 0.4-1.3 V and no one pair covers it at 1.71 V (an LVT
-* NMOS needs about 0.54 V of Vgs at 10 uA, so its tail collapses below vcp 0.6 V; an LVT PMOS pair
-* runs out of tail headroom above about 1.0 V). Two pairs, each into its own mirror:
-*   NMOS pair (vcp from about 0.6 V) with a PMOS mirror, its output current into gp;
-*   PMOS pair (vcp up to about 1.0 V) with an NMOS mirror, its output current into gn.
+* NMOS needs about 0.54 V of Vgs at 10 uA, so its tail collapses below vcp 0.5-0.6 V). Two pairs,
+* each into its own mirror:
+*   LVT NMOS pair (half its tail or more from vcp 0.55 V) with a PMOS mirror, output current into gp;
+*   regular-Vt PMOS pair (half its tail or more up to vcp 0.75 V) with an NMOS mirror, into gn.
 * gp and gn move together through the floating class-AB control, so both act in the same sense.
+* dump - vcp at rest: within 0.8 mV from vcp 0.4 to 1.3 V at tt, ss and ff (operating points)
 XBT bt nr vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS tail: two NMOS units, 20 uA
 XBA ba inm bt vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ - input: unity-gain feedback
 XBB gp inp bt vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ + input (the output stage inverts)
@@ -146,7 +147,7 @@ XBLA ba ba vdd vdd sky130_fd_pr__pfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.5
 XBLB gp ba vdd vdd sky130_fd_pr__pfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ mirror output, as XBLA
 XBU1 bu1 ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PMOS tail: two mirror units, 20 uA
 XBU2 bu vpc bu1 vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tail cascode, as a source leg
-XBPA bq inm bu bu sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ - input, wide: low Vsg (weak inversion)
+XBPA bq inm bu bu sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ - input; regular Vt: its Vsg (about 1.0 V at tt) keeps its drains 0.3 V above gn at vcp 0.4 V (an LVT pair sat in triode there)
 XBPB gn inp bu bu sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ + input
 * the mirror is one finger of XBON at about its idle current a finger, as XBLA is of XBOP
 XBNA bq bq vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode, as one XBON finger
@@ -156,7 +157,8 @@ XBNB gn bq vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=
 * cascoded NMOS sink at gn: the same mirror and cascode units as the pump's own legs, so the two
 * match as up and dn do and the first stage need not make up their difference (no offset).
 * Translinear loops: Vsg(XBOP) + Vsg(XAPC) = Vsg(XARP1) + Vsg(XARP2) and likewise for the NMOS side;
-* the replicas are one sixth of the output devices at 10 uA, so each output device idles at 60 uA.
+* the replicas are one sixth of the output devices at 10 uA, so each output device idles near 60 uA
+* (66-69 uA at tt, 51-56 at ss, 80-89 at ff).
 * Sourcing: gp falls, gn follows it down through XANC, XBON turns off; sinking: the reverse.
 XAP1 aq1 ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two mirror units, 20 uA into gp
 XAP2 gp vpc aq1 vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two cascode units, as a source leg
@@ -173,13 +175,13 @@ XARN3 vbn ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=
 XARN2 vbn vbn ar2 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of XANC
 XARN1 ar2 ar2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of one XBON finger
 * output devices: each sources or sinks over 430 uA (1.5 x the top Icp) with dump at 0.4-1.3 V at ss
-XBOP dump gp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=7 L=0.5 m=6 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ pull-up, 60 uA at rest
-XBON dump gn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-down, 60 uA at rest
-* dump reservoir (R-6): a 0.4 ns one-sided pulse at the top code (about 330 uA at ff: 140 fC with
-* the switches' edges) moves dump by about 12 mV, within the 20 mV hold; the buffer restores it
+XBOP dump gp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=7 L=0.5 m=6 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ pull-up, about 60 uA at rest
+XBON dump gn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-down, about 60 uA at rest
+* dump reservoir (R-6): a 0.4 ns one-sided pulse at the top code (356 uA at ff: about 140 fC with
+* the switches' edges) moves dump by 12-14 mV, within the 20 mV hold; the buffer restores it
 XCD dump vss sky130_fd_pr__cap_mim_m3_1 W=55 L=55 m=2 $ 12 pF
 * Miller compensation into both output gates, each with a nulling resistor; unity gain near
-* 15 MHz (gm1 / 3 pF), under a third of the output pole (gm of both output devices over 10 pF)
+* 15 MHz (gm1 / 3 pF), under a third of the output pole (gm of both output devices over 12 pF)
 XCC1 gp cz1 sky130_fd_pr__cap_mim_m3_1 W=27 L=27 $ 1.5 pF to the PMOS gate
 XRZ1 cz1 dump vss sky130_fd_pr__res_high_po_0p35 l=1.1 $ about 1.5 k nulling resistor
 XCC2 gn cz2 sky130_fd_pr__cap_mim_m3_1 W=27 L=27 $ 1.5 pF to the NMOS gate
