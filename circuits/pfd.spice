@@ -143,7 +143,11 @@ XN y a vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.5
 .subckt pfd vdd vss en ref div up upb dn dnb refd divd
 * --- enable retimed on ref's rising edge; cleared at once when en = 0
 Xei vdd vss en enb pfd_inv $ minimum: en is slow
-Xee vdd vss en ref enb en ens ses pfd_dff $ the same flop as up/dn: loads ref as div is loaded
+Xee vdd vss en ref enb en ens ses pfd_dff $ the same flop as up/dn
+* Xed: a dummy of Xee on div, held as Xee runs (d = 1, reset off), so that div carries the same
+* clock load as ref; without it ref had one flop more, came 13 ps late through a real driver, and up
+* started 21 ps after dn at zero offset: -4.5 fC a cycle (pump bench, linearity part)
+Xed vdd vss vdd div vss vdd edq eds pfd_dff $ dummy load on div, outputs unused
 * --- the two flops, D = 1
 Xfu vdd vss vdd ref r rb qu su pfd_dff $ up flop
 Xfd vdd vss vdd div r rb qd sd pfd_dff $ dn flop, identical to the up flop
