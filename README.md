@@ -116,9 +116,10 @@ bench run-time record). CI runs `bash .ci/run`, which installs what the project 
 
 ## Layout of the repository
 
-circuits/ the nine leaf cells (bias, pfd, cp, lpf, vco, cml23, cml2cmos, tspc23, dcc), the coil
-model and the levels above (mmd, pll); behav/ the behavioural twins of vco, mmd and pfd+cp;
+circuits/ the ten leaf cells (bias, pfd, cp, lpf, vco, cml23, cml2cmos, cml2cmos_hi, tspc23, dcc),
+the coil model and the levels above (mmd, pll); behav/ the behavioural twins of vco, mmd and pfd+cp;
 rtl/ the MASH and tb/ its Icarus bench; mk/ the make rules of the logic; benches/ the bench script
-(parts: vco, div, bias, cal, drift, loop; spice.py runs their decks); signoff/ the configuration, the locked limits and the
+(parts: vco, buf, div, bias, margin, cal, drift, loop, pump, divmm; spice.py runs their decks);
+tests/ the divider mismatch bench's tank table (tests/cases) and the planted faults (tests/faults); signoff/ the configuration, the locked limits and the
 pending list; docs/ the review table, run times, logic rules, design failures and plots; doc/ the
 cases of the second review of the plan.
