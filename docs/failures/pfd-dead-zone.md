@@ -32,3 +32,12 @@ runs of 725ab73): about -7 fC a cycle at zero offset (-6.7 fC at tt, vdd/2), so 
 is thin: at tt, 0.4 V, +3 ps still gives -0.13 fC and +5 ps +0.26 fC; at ff, 1.3 V, -3 ps gives
 +0.29 fC and -5 ps -0.21 fC (one 5 ps step is about 1 fC). What is left is the sink switch's
 threshold moving with vcp along gkv's and gkd's edges.
+
+## After the reset redesign (merge of commit 030355f)
+
+The PFD's reset delay was redesigned beside this work (failure note "pfd: the reset delay spans
+1.7:1 over the corners", fixed): the overlap on coincident edges fell from 294 to 241 ps at tt and
+now depends a little on the offset (about 220 ps at +/-50 ps). The gkv trim above was made on the
+old PFD; on the merged cells the pump bench reads pfd_dead_zone_ps 10 / 20 / 10 and cp_lin_dev_pct
+3.49 / 6.35 / 2.08 at tt / ss / ff (signoff sim of 030355f at each corner). The trim is to be redone
+on the new PFD; the row stands in the pending list with these figures.
