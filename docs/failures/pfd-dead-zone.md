@@ -35,8 +35,8 @@ threshold moving with vcp along gkv's and gkd's edges.
 
 ## After the reset redesign (merge of commit 030355f)
 
-The PFD's reset delay was redesigned beside this work (failure note "pfd: the reset delay spans
-1.7:1 over the corners", fixed): the overlap on coincident edges fell from 294 to 241 ps at tt and
+The PFD's reset delay was redesigned beside this work (failure note "pfd: reset delay outside
+200-300 ps at ss (fixed)"): the overlap on coincident edges fell from 294 to 241 ps at tt and
 now depends a little on the offset (about 220 ps at +/-50 ps). The gkv trim above was made on the
 old PFD; on the merged cells the pump bench reads pfd_dead_zone_ps 10 / 20 / 10 and cp_lin_dev_pct
 3.49 / 6.35 / 2.08 at tt / ss / ff (signoff sim of 030355f at each corner). The trim is to be redone
