@@ -79,6 +79,33 @@ Figures of CI run 3 (clean clone of commit 84bfe0b, empty HOME, 2026-12-22 06:14
 | band_drift_reach | blocks.drift_reach_ok | >= 1 flag | 1.0 | 1.0 | 1.0 | pass |
 <!-- results:end -->
 
+### Block figures behind the rows
+
+From CI run 6 (clean clone of commit 458ccbb, empty HOME, started 2026-12-22 20:25): the blocks
+bench (VCO, output buffer and divider parts), the pump bench and the divmm bench, at each corner.
+The VCO's decks carry the tank's real loads (cml23 with its converter, the output buffer and the
+corrector's input), the divider and the output buffer are fed through the tank's own impedance
+(Rp of the band with the smallest swing) at that swing.
+
+| figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| smallest tank swing, V a side (band 7, vctrl 0.4 V) | 0.262 | 0.169 | 0.330 |
+| tank common mode there, V / Rp, ohm | 0.733 / 227 | 0.781 / 192 | 0.678 / 261 |
+| divider, wrong periods at fmin / at 1.05 x fmax (div_errors) | 0 / 0 | 0 / 0 | 0 / 0 |
+| divider input at 1.05 x fmax, GHz / highest clean, GHz | 2.683 / 3.487 | 2.704 / 3.515 | 2.652 / 3.447 |
+| output buffer duty at 2.34 / 2.46 GHz, % | 52.25 / 52.24 | 48.82 / 47.66 | 51.44 / 51.46 |
+| output buffer delay at 2.34 / 2.46 GHz, ps | 239.7 / 238.1 | 298.9 / 294.5 | 190.7 / 189.7 |
+| pump linearity: deviation from the line, % of Icp x 0.5 ns (cp_lin_dev_pct) | 3.49 | 6.35 | 2.08 |
+| pump linearity: fitted gain, uA | 169.8 | 144.7 | 206.4 |
+| dead zone, ps (pfd_dead_zone_ps) | 10 | 20 | 10 |
+| dump node's largest distance from vcp, mV (cp_dump_dev_mv) | 9.8 | 8.0 | 14.8 |
+| PFD reset overlap, ps (pfd_reset_ps) | 240.8 | 267.0 | 242.5 |
+
+The divider under mismatch (divmm bench, ten samples at tt with the kit's mismatch on, its tank
+from tests/cases/divmm_tank.txt): no wrong period in any sample; div_mash_dev_ps 2.55 to 3.68.
+The pump's linearity and the dead zone are not met yet and stand in signoff/pending with these
+figures.
+
 ## Plots
 
 - VCO tuning curves at tt_025C_1v80, eight bands over vctrl 0.4-1.3 V against the 2.34-2.46 GHz

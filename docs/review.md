@@ -6,8 +6,9 @@ its state. "Here" means the first step, the whole
 loop on transistors at the typical corner, with the blocks and loop benches. "Logic and model"
 means the next step of the specification (sequencer, band search, lock detector, registers, MASH
 with spread, trim logic, and the model around them). Where a line says "at every corner", the
-figures come from CI run 3 (clean clone of commit 84bfe0b) at tt, ss and ff, as the README's table
-of results gives them.
+figures come from the run that it names, and from CI run 3 (clean clone of commit 84bfe0b) at tt,
+ss and ff where it names none; CI run 6 is the clean clone of commit 458ccbb (bench run-time
+record).
 
 | finding | test or run that covers it | state |
 |---|---|---|
@@ -24,10 +25,10 @@ of results gives them.
 | DR-10 bench times | the bench run-time record (docs) holds each bench's time at each corner and CI's whole time | recorded; the settling run on transistors took 23.5 to 26.5 minutes a corner in CI run 3, under 30 (its times in the record), so every corner keeps the all-transistor form |
 | R-1 settling run cannot finish | loop bench at every corner: the settling run with every loop block on transistors on ngspice's default sparse solver (failure note "loop: KLU stopped the settling run in the varactor's charge model"), then the ten transistor cycles; `make lock-full` at tt | covered at every corner: CI run 3 locked at tt, ss and ff (7.83, 11.69, 8.11 ps); `make lock-full` of commit f69a228 locked within 7.54 ps at 15.52 mW |
 | R-2 junctions missing | every MOS of every leaf gives ad, as, pd and ps; the blocks bench rerun at every corner on the repaired cells (design runs of commit 6a3518d and CI run 3) | covered at every corner |
-| R-3 budgets not judged | project rows in the configuration: cal_hold_offset, cal_forcing_impedance, bias_vco/cml/div/buf/dcc, kvco_lock_low/high (blocks bench); pfd_reset, pfd_refd, pfd_divd, pfd_delay_match, cp_mismatch, icp_r1 (pump bench) | rows built; misses in signoff/pending with their figures: pfd_reset 393.4 ps at ss and kvco_lock_low 68.0 MHz/V at ff (design runs of the pump bench at 725ab73, CI run 3); no fix attempted yet |
+| R-3 budgets not judged | project rows in the configuration: cal_hold_offset, cal_forcing_impedance, bias_vco/cml/div/buf/dcc, kvco_lock_low/high (blocks bench); pfd_reset, pfd_refd, pfd_divd, pfd_delay_match, cp_mismatch, icp_r1 (pump bench) | met at every corner in CI run 6 (clean clone of commit 458ccbb): pfd_reset 240.8 / 267.0 / 242.5 ps at tt / ss / ff after the reset delay's redesign (a mirrored charge current started by the flops' slave nodes; three earlier attempts in the design failures), kvco_lock 89.6-114.4 / 86.2-112.7 / 87.5-113.5 MHz/V after the varactors' redesign (six groups whose C-V steps span the corners' shift); the PFD reset fault (pfd_reset_no_delay) is run by signoff on the pump bench |
 | R-4 count and sign checks | loop bench, ten transistor cycles at MASH fraction 0.94 (its first cycle at 0.4605 so that 22 to 25 all occur): count_ok needs every count right and all four moduli; sign_ok judges each cycle's charge about its mean against the error about its mean, sign_judged = 10, sign_gain_ua printed | covered at every corner: CI run 3, counts right over 22-25, sign_judged 10 and all right, pump gain 180.7 / 148.6 / 220.9 uA against Icp 187.5 / 151.2 / 232.9 uA (tt / ss / ff) |
-| R-5 no linear capacitance on vctrl | lpf.spice: MIM C3 2.4 pF (the varactors' largest load over 0.4-1.3 V, 2.36 pF at ff), R3 1.5 k, C2 1.5 pF; the VCO bench prints the varactors' load at 0.4 V, vdd/2 and 1.3 V | C3 drawn and the load printed at every corner; the phase-margin row from it comes with the model |
-| R-6 dump node not held | pump bench: dump hold (cp_dump_hold) and pump linearity (cp_linearity, pfd_dead_zone) at vcp 0.4, vdd/2, 1.3 V | measured, not met: 97.5 / 73.0 / 128 mV, 4.21 / 3.07 / 3.80 %, 50 / 100 / 50 ps at tt / ss / ff (design runs of 725ab73); the held dump node and the PFD reset fault are still to come |
-| R-7 divider from an ideal sine | divider fed through the tank's impedance at the smallest swing; output buffer part | open: a first cut of the VCO decks with the real loads and of the buffer part exists outside main (smallest swing 0.175 V at ss, band 7, 0.4 V); not merged, it made the VCO decks 2.3 times longer |
-| R-8 margins not printed | blocks bench, margin part: margin_c2c_in and margin_dcc_int at every corner | printed, not met: -171 / -202 / -130 mV and -58 / -104 / -24 mV at tt / ss / ff (design runs of 62ba457); both stages still to be redesigned |
+| R-5 no linear capacitance on vctrl | lpf.spice: MIM C3 2.4 pF (the varactors' largest load over 0.4-1.3 V, 2.36 pF at ff when it was drawn), R3 1.5 k, C2 1.5 pF; the VCO bench prints the varactors' load at 0.4 V, vdd/2 and 1.3 V | C3 drawn and the load printed at every corner; since the varactors' redesign for Kvco the load at 0.4 V is 2255 / 1828 / 2629 fF at tt / ss / ff (CI run 6), above C3 at ff: the phase-margin row, which comes with the model, takes the measured load, and C3's size is to be revisited there |
+| R-6 dump node not held | pump bench: dump hold (cp_dump_hold) and pump linearity (cp_linearity, pfd_dead_zone) at vcp 0.4, vdd/2, 1.3 V; PFD and pump on transistors into the real filter, offsets -0.5 to +0.5 ns | dump held: 9.8 / 8.0 / 14.8 mV at tt / ss / ff (12 pF and a class-AB follower; CI run 6); not met: cp_linearity 3.49 / 6.35 / 2.08 % (3 of 3 attempts recorded) and pfd_dead_zone 10 / 20 / 10 ps (met at 5 ps on the PFD before its reset redesign; the driver trim is to be redone), both in signoff/pending |
+| R-7 divider from an ideal sine | VCO decks loaded by cml23 with its converter, the output buffer and the corrector's input; divider part fed through the tank's impedance (Rp of the smallest-swing band) at that swing, at fmin and 1.05 x fmax, MASH p at 0.4 ns; buf part; divmm bench (samples = 10) | covered at every corner in CI run 6: smallest swing 0.262 / 0.169 / 0.330 V (band 7, 0.4 V), div_errors 0 at both frequencies, output buffer duty 47.7-52.3 % (rows buf_duty_2g34/2g46), divider under mismatch 0 wrong periods in 10 of 10 samples |
+| R-8 margins not printed | blocks bench, margin part: margin_c2c_in and margin_dcc_int at every corner | met at every corner in CI run 6: 66.8 / 86.1 / 74.8 mV and 151.5 / 99.9 / 185.2 mV at tt / ss / ff, after the redesigns (the divider's converter is now cml2cmos_hi with a thick-oxide input pair; the corrector's integrator on a 10 uA tail with an lvt pair; the attempts in the design failures) |
 | R-9 drift figures identical at two corners | blocks bench, drift part: each deck's process (read from its header), supply, die temperature, three frequencies and supply current, and drift_same_band | shown at tt and ss (design runs of 90cfb75): the decks differ (band 4 at -40 C and 1.3 V: 2.42994 against 2.42585 GHz, 3.083 against 3.028 mA); the vctrl figures agree because band 4 is picked at both temperatures at both corners and its curve below 1.0 V moves under 0.1 MHz |
