@@ -11,7 +11,7 @@
 *             14 always, 5 with icp0, 10 with icp1)
 *   vcp       output into the loop filter
 * Units: PMOS W = 10, L = 1 carries 10 uA (about 1 uA a square: Vdsat near 0.13 V); MP0 is two
-* units. Every source leg is a mirror unit under a cascode (wide-swing, gate vpc; L = 0.5). The sink's
+* units. Every source leg is a mirror unit under a cascode (wide-swing, gate vpc; W = 5, L = 0.25; NMOS cascodes W = 2, L = 0.5: the W/L of the old 10 / 0.5 and 4 / 1 at half the drain area on ps and ns). The sink's
 * reference is a source leg of two units run into a wide-swing NMOS cascode mirror (NMOS unit
 * W = 4, L = 1, 10 uA), so the sink copies the source leg as the source legs see it: up and dn
 * match over vcp 0.4-1.3 V. Code groups switch their cascode gates (off = gate to the rail).
@@ -35,7 +35,8 @@ Xicn calb cal vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58
 * by gkv's rising edge (its vcp switch taking the current from the dump switch) and by how gkv's
 * falling edge and gkd's falling edge cross the switch threshold, which moves with vcp. A 2 um pull-down
 * matches gkv's fall to gkd's (the NAND's), which halves the change from vcp 0.4 to 1.3 V; a 3.9 um
-* pull-up then centres the zero-offset charge (-0.6 to +1.2 fC over the corners and levels at 3.8 um)
+* pull-up then centres the zero-offset charge. Retrimmed on the PFD with the charge-current reset and
+* the smaller cascodes: 4.3 um gives -0.5 to +0.9 fC over the corners and levels (3.9 um: -0.2 to +1.1)
 Xa1 gpv up vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND pull-up
 Xa2 gpv calb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND pull-up
 Xa3 gpv up a3 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND pull-down, two in series
@@ -44,8 +45,8 @@ Xb1 b1 upb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps
 Xb2 gpd cal b1 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NOR pull-up, two in series
 Xb3 gpd upb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
 Xb4 gpd cal vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
-Xc1 c1 dnb vdd vdd sky130_fd_pr__pfet_01v8 W=3.9 L=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ NOR pull-up, two in series: trimmed, centres the zero-offset charge
-Xc2 gkv cal c1 vdd sky130_fd_pr__pfet_01v8 W=3.9 L=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ NOR pull-up, as Xc1
+Xc1 c1 dnb vdd vdd sky130_fd_pr__pfet_01v8 W=4.3 L=0.15 ad=1.247 as=1.247 pd=9.18 ps=9.18 $ NOR pull-up, two in series: trimmed (4.3 um), centres the zero-offset charge
+Xc2 gkv cal c1 vdd sky130_fd_pr__pfet_01v8 W=4.3 L=0.15 ad=1.247 as=1.247 pd=9.18 ps=9.18 $ NOR pull-up, as Xc1
 Xc3 gkv dnb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR pull-down: gkv falls as fast as gkd
 Xc4 gkv cal vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
 Xd1 gkd dn vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND pull-up
@@ -62,18 +63,20 @@ XMP0 ib ib vdd vdd sky130_fd_pr__pfet_01v8 W=9.42 L=1 m=2 ad=2.732 as=2.732 pd=1
 * about 0.15 V of Vsd (saturated, yet headroom for vcp = 1.3 V at 1.71 V)
 XPB1 vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 W=2.2 L=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ wide-swing cascode bias diode
 XPB2 vpc nb0 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one NMOS unit: 10 uA for the vpc diode
+XCvpc vdd vpc vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2.5 pF to vdd (PMOS in inversion): holds vpc against the cascodes' gate kick when the switches turn (21 mV at ss, 1.3 V, without it)
 * nb0: a plain (uncascoded) NMOS copy of ib for XPB2. Taking XPB2's gate from nr instead would
 * close a loop (nr needs vpc, vpc needs nr) with a stable zero-current state
 XPB4 nb0 ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one PMOS unit: 10 uA
 XNB4 nb0 nb0 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one NMOS unit, diode
 * the sink's reference: a source leg of two units, always on, into the NMOS wide-swing mirror
 XPR1 pr1 ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two mirror units, 20 uA
-XPR2 nr vpc pr1 vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two cascode units
-XNR2 nr vnc nr1 vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS cascode, two units
+XPR2 nr vpc pr1 vdd sky130_fd_pr__pfet_01v8 W=5 L=0.25 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two cascode units
+XNR2 nr vnc nr1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS cascode, two units
 XNR1 nr1 nr vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS mirror reference, gate at nr
 * vnc: an NMOS diode at 10 uA, W/L about 1/6 of a unit, so the sink mirror units keep about 0.2 V
 XPB3 vnc ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one PMOS unit: 10 uA for the vnc diode
 XNB3 vnc vnc vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ wide-swing cascode bias diode
+XCvnc vss vnc vss vss sky130_fd_pr__nfet_01v8 W=20 L=15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2.5 pF to vss (NMOS in inversion): as XCvpc, for vnc
 
 * ---------------- code switches on the cascode gates ----------------
 * group B (icp0, 5 units) and group C (icp1, 10 units): on = vpc/vnc, off = rail
@@ -91,21 +94,22 @@ XgCp3 vncc icp1b vnc vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2
 XgCn4 vncc icp1b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vncc to vss: group C off
 
 * ---------------- source: 14 + 5 + 10 units into node ps ----------------
-* cascodes at L = 0.5 (half a mirror unit's Vdsat): the source stays saturated at vcp = 1.3 V
-* with vdd = 1.71 V
+* cascodes at W = 5, L = 0.25 (the W/L of a 10 / 0.5 unit, half a mirror unit's Vdsat, at half the drain
+* area): node ps follows vcp while the vcp switch conducts, and its charge is taken from the pulse;
+* the smaller drains cut the bend of charge against offset (cp_linearity: 6.4 to 4.5 % at ss, 1.3 V)
 XSA1 sa ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=14 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ group A mirror: 140 uA
-XSA2 ps vpc sa vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=14 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ group A cascode
+XSA2 ps vpc sa vdd sky130_fd_pr__pfet_01v8 W=5 L=0.25 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ group A cascode
 XSB1 sb ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ group B mirror: 50 uA
-XSB2 ps vpcb sb vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ group B cascode, gate switched
+XSB2 ps vpcb sb vdd sky130_fd_pr__pfet_01v8 W=5 L=0.25 m=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ group B cascode, gate switched
 XSC1 sc ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ group C mirror: 100 uA
-XSC2 ps vpcc sc vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ group C cascode, gate switched
+XSC2 ps vpcc sc vdd sky130_fd_pr__pfet_01v8 W=5 L=0.25 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ group C cascode, gate switched
 * ---------------- sink: 14 + 5 + 10 units from node ns ----------------
 XKA1 ka nr vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=14 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ group A mirror: 140 uA
-XKA2 ns vnc ka vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=14 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ group A cascode
+XKA2 ns vnc ka vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ group A cascode
 XKB1 kb nr vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ group B mirror: 50 uA
-XKB2 ns vncb kb vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ group B cascode, gate switched
+XKB2 ns vncb kb vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ group B cascode, gate switched
 XKC1 kc nr vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ group C mirror: 100 uA
-XKC2 ns vncc kc vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ group C cascode, gate switched
+XKC2 ns vncc kc vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ group C cascode, gate switched
 
 * ---------------- steering switches ----------------
 * PMOS W = 8, NMOS W = 4 (the dump side identical to the vcp side, so that steering splits at the gates'
@@ -146,7 +150,7 @@ XBB gp inp bt vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps
 XBLA ba ba vdd vdd sky130_fd_pr__pfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ mirror diode, 10 uA, as one XBOP finger
 XBLB gp ba vdd vdd sky130_fd_pr__pfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ mirror output, as XBLA
 XBU1 bu1 ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PMOS tail: two mirror units, 20 uA
-XBU2 bu vpc bu1 vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tail cascode, as a source leg
+XBU2 bu vpc bu1 vdd sky130_fd_pr__pfet_01v8 W=5 L=0.25 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ tail cascode, as a source leg
 XBPA bq inm bu bu sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ - input; regular Vt: its Vsg (about 1.0 V at tt) keeps its drains 0.3 V above gn at vcp 0.4 V (an LVT pair sat in triode there)
 XBPB gn inp bu bu sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ + input
 * the mirror is one finger of XBON at about its idle current a finger, as XBLA is of XBOP
@@ -161,9 +165,9 @@ XBNB gn bq vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=
 * (66-69 uA at tt, 51-56 at ss, 80-89 at ff).
 * Sourcing: gp falls, gn follows it down through XANC, XBON turns off; sinking: the reverse.
 XAP1 aq1 ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two mirror units, 20 uA into gp
-XAP2 gp vpc aq1 vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two cascode units, as a source leg
+XAP2 gp vpc aq1 vdd sky130_fd_pr__pfet_01v8 W=5 L=0.25 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two cascode units, as a source leg
 XAN1 aq2 nr vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two mirror units, 20 uA out of gn
-XAN2 gn vnc aq2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two cascode units, as a sink leg
+XAN2 gn vnc aq2 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two cascode units, as a sink leg
 XAPC gn vbp gp gp sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ floating control, PMOS half: 10 uA at rest
 XANC gp vbn gn vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ floating control, NMOS half: 10 uA at rest
 * vbp: two PMOS diodes from vdd (a sixth of XBOP, then XAPC's copy) at 10 uA
