@@ -36,7 +36,8 @@ Xicn calb cal vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58
 * falling edge and gkd's falling edge cross the switch threshold, which moves with vcp. A 2 um pull-down
 * matches gkv's fall to gkd's (the NAND's), which halves the change from vcp 0.4 to 1.3 V; a 3.9 um
 * pull-up then centres the zero-offset charge. Retrimmed on the PFD with the charge-current reset and
-* the smaller cascodes: 4.3 um gives -0.5 to +0.9 fC over the corners and levels (3.9 um: -0.2 to +1.1)
+* the smaller cascodes and the faster-falling flop output: 4.4 um centres the zero-offset charges (the
+* most positive, ss and ff at 1.3 V, against the most negative, tt at 0.4 V)
 Xa1 gpv up vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND pull-up
 Xa2 gpv calb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND pull-up
 Xa3 gpv up a3 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND pull-down, two in series
@@ -45,8 +46,8 @@ Xb1 b1 upb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps
 Xb2 gpd cal b1 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NOR pull-up, two in series
 Xb3 gpd upb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
 Xb4 gpd cal vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
-Xc1 c1 dnb vdd vdd sky130_fd_pr__pfet_01v8 W=4.3 L=0.15 ad=1.247 as=1.247 pd=9.18 ps=9.18 $ NOR pull-up, two in series: trimmed (4.3 um), centres the zero-offset charge
-Xc2 gkv cal c1 vdd sky130_fd_pr__pfet_01v8 W=4.3 L=0.15 ad=1.247 as=1.247 pd=9.18 ps=9.18 $ NOR pull-up, as Xc1
+Xc1 c1 dnb vdd vdd sky130_fd_pr__pfet_01v8 W=4.4 L=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ NOR pull-up, two in series: trimmed (4.4 um), centres the zero-offset charge
+Xc2 gkv cal c1 vdd sky130_fd_pr__pfet_01v8 W=4.4 L=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ NOR pull-up, as Xc1
 Xc3 gkv dnb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR pull-down: gkv falls as fast as gkd
 Xc4 gkv cal vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
 Xd1 gkd dn vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND pull-up

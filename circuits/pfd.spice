@@ -52,11 +52,15 @@ XNB m b vss vss sky130_fd_pr__nfet_01v8 W=5.2 L=0.15 ad=1.508 as=1.508 pd=10.98 
 .ends pfd_nand2x
 
 .subckt pfd_nor2 vdd vss a b y
-* the flop's output gate: it drives q's load (about 30 fF), so it is the strongest gate
-XPA m a vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two in series, fast q rise
-XPB y b m vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two in series, fast q rise
+* the flop's output gate: it drives q's load (about 40 fF), so it is the strongest gate. Where r finds
+* q matters: a q still rising when r comes falls through vdd/2 sooner, so with 6 um PMOS and a 1.5 um
+* NMOS the earlier of up/dn ended about 20 ps after the later one at ss (an S in charge against
+* offset, docs/failures); 8 um PMOS settle q further and a 4.5 um NMOS on r makes its fall three
+* times steeper: about 5 ps left at ss
+XPA m a vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two in series: q settles before the reset (about 40 % stronger than 6 um)
+XPB y b m vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XPA
 XNA y a vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fast q fall on reset
-XNB y b vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fast q fall on reset
+XNB y b vss vss sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 3 x XNA: q's fall on r is steep, so q's level when r comes hardly moves it
 .ends pfd_nor2
 
 * transmission gate, on when c = 1 (cb = 0)
@@ -76,7 +80,7 @@ Xn1 vdd vss a rb ab pfd_nand2x $ 4x: clears the master fast and drives s through
 Xi2 vdd vss ab af pfd_inv $ minimum: internal node
 Xt2 vdd vss af a clk clkb pfd_tg $ minimum: internal node
 Xt3 vdd vss ab s clk clkb pfd_tg $ minimum: internal node
-Xo1 vdd vss s r q pfd_nor2 $ the strong output gate (6 um series PMOS)
+Xo1 vdd vss s r q pfd_nor2 $ the strong output gate (8 um series PMOS)
 Xi3 vdd vss q sf pfd_inv $ minimum: internal node
 Xt4 vdd vss sf s clkb clk pfd_tg $ minimum: internal node
 .ends pfd_dff
@@ -134,7 +138,7 @@ XDp xb x vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 
 Xd2 vdd vss xb r pfd_rdrv $ r into both flops
 .ends pfd_rdly
 
-* r driver: both slaves' NOR (7.5 um of gate each), rb and 10 fF of wire
+* r driver: both slaves' NOR (12.5 um of gate each), rb and 10 fF of wire
 .subckt pfd_rdrv vdd vss a y
 XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ r's rise starts the reset: strong
 XN y a vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ r's fall ends it: not timing-critical

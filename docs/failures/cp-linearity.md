@@ -26,3 +26,28 @@ is not explained yet.
 **Left.** A switch whose source node does not follow vcp (the vcp switch run as a saturated
 cascode, its gate at a bias level rather than the rail), or a larger C2 (the filter's, DR-4 / R-5),
 would attack the cause; neither was tried.
+
+## On the merged PFD and pump (2026-12-22)
+
+**What fails.** cp_lin_dev_pct 3.49 / 6.35 / 2.08 % at tt / ss / ff (signoff sim pump of 030355f);
+at ss 4.69 / 3.71 / 6.35 % at vcp 0.4 / vdd/2 / 1.3 V.
+
+**Cause, measured** (a copy of the linearity deck with 0 V probes in series with the vcp switches,
+ss_125C_1v71, vcp 1.3 V, cells of 8b4516a). Two parts, of about equal size:
+1. PFD: the earlier of up and dn ends about 20 ps after the later one once the edges are 150 ps
+   apart (note "pfd: the earlier of up and dn ends about 20 ps after the later one"): an odd S of
+   about +-3 fC around zero. Taking 20 ps x Icp out of the measured charges leaves 4.6 %.
+2. Pump: at 1.3 V the vcp source switch is in triode and its source node ps (and the mirror node sa
+   under the cascode, which is near triode at ss: 0.09 V across it) follow vcp, which rises 35 mV
+   on C2 in a 500 ps pulse; the charge into their drains, and a 21 mV kick on the cascode gate vpc
+   when the switches turn, come out of the pulse. The source delivers 137 uA at the start of a long
+   up pulse and 124 uA at its end (DC Icp 151 uA, flat to vcp 1.45 V in a DC sweep), so the slope of
+   charge against offset beyond +300 ps is 121 uA against 137 uA beyond -300 ps. At 0.4 V the same
+   happens to the sink (ns and ka follow vcp). The sink's switch at 1.3 V is a saturated cascode
+   by itself (ns sits at 0.6-0.7 V), which is why the far negative side holds its slope.
+
+**Attempt 4 (kept): less capacitance on ps and ns, vpc and vnc held.** Cascodes of the pump legs
+at the same W/L and half the drain area (PMOS 10/0.5 to 5/0.25, NMOS 4/1 to 2/0.5; the sink's
+reference leg and the buffer's legs likewise, so the copies stay alike) and 2.5 pF MOS capacitors
+on vpc (to vdd) and vnc (to vss). ss, vcp 1.3 V, design runs: 6.36 % to 4.50 % (cascodes), 4.58 %
+with the capacitors (these moved the zero-offset charge by -0.6 fC but not the bend).
