@@ -10,7 +10,7 @@
 *   refd divd ref and div through two identical delay lines, about 1.6 ns at tt (DR-7)
 * Each flop is a positive-edge master-slave flop with D = 1 and an asynchronous reset. The reset
 * starts from the slave nodes su/sd (they fall one gate before q rises) and goes through a delay
-* set by a charging current, so that both up/dn pulses last about 250 ps when ref and div coincide
+* set by a charging current, so that both up/dn pulses last 220-240 ps when ref and div coincide
 * (no dead zone) at every corner (pfd_rdly). Helper cells are named pfd_* and used only here.
 
 * --- static gates; sizes: NMOS 0.65 / PMOS 1.3 (the kit's pfet has about half the NMOS drive)
@@ -119,7 +119,7 @@ Xb1 vdd vss l4 y pfd_inv $ squares the edge for the lock detector's flop
 XPd vb vb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror diode: as XP2's length, so Vsg tracks XP2's
 XR vb vss vss sky130_fd_pr__res_high_po_0p35 l=100 $ about 112 k with its heads: Iref about 10 uA at tt, 18 uW
 XCb vb vdd vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 130 fF: holds vb against XP2's gate-drain kick
-XP2 x1 vb vdd vdd sky130_fd_pr__pfet_01v8 W=4.8 L=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 11 x XPd: the charge current; its width sets the overlap (240-265 ps)
+XP2 x1 vb vdd vdd sky130_fd_pr__pfet_01v8 W=4.8 L=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 11 x XPd: the charge current; its width sets the overlap (220-240 ps over the corners with the flop's 4.5 um reset NMOS)
 XSa x2 su x1 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch pair su-sd, on while both flops are set
 XSb x sd x2 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XSa
 XSc x3 sd x1 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the same pair in the other order, sd-su: su and sd load alike
@@ -158,7 +158,7 @@ Xfd vdd vss vdd div r rb qd sd pfd_dff $ dn flop, identical to the up flop
 * --- reset: started by su and sd both low (both flops set), r held high while en = 0 (ens = 0);
 *     rn = NAND(qu, qd) rises when the reset has cleared q and times the reset's end
 Xra vdd vss qu qd rn pfd_nand2 $ 1x: off the timing path, light load on q
-Xrd vdd vss su sd rn ens r pfd_rdly $ the reset delay, about 250 ps at every corner
+Xrd vdd vss su sd rn ens r pfd_rdly $ the reset delay, 220-240 ps at every corner
 Xrb vdd vss r rb pfd_inv2 $ 2x: rb drives both masters' 4x NAND
 * --- outputs: up = two inverters from qu; upb = a pass gate (always on) and one inverter, so
 *     both edges leave together; a weak cross-coupled pair aligns the crossings

@@ -35,7 +35,7 @@ at ss 4.69 / 3.71 / 6.35 % at vcp 0.4 / vdd/2 / 1.3 V.
 **Cause, measured** (a copy of the linearity deck with 0 V probes in series with the vcp switches,
 ss_125C_1v71, vcp 1.3 V, cells of 8b4516a). Two parts, of about equal size:
 1. PFD: the earlier of up and dn ends about 20 ps after the later one once the edges are 150 ps
-   apart (note "pfd: the earlier of up and dn ends about 20 ps after the later one"): an odd S of
+   apart (note "pfd: the earlier of up and dn ended about 20 ps after the later one"): an odd S of
    about +-3 fC around zero. Taking 20 ps x Icp out of the measured charges leaves 4.6 %.
 2. Pump: at 1.3 V the vcp source switch is in triode and its source node ps (and the mirror node sa
    under the cascode, which is near triode at ss: 0.09 V across it) follow vcp, which rises 35 mV
@@ -51,3 +51,25 @@ at the same W/L and half the drain area (PMOS 10/0.5 to 5/0.25, NMOS 4/1 to 2/0.
 reference leg and the buffer's legs likewise, so the copies stay alike) and 2.5 pF MOS capacitors
 on vpc (to vdd) and vnc (to vss). ss, vcp 1.3 V, design runs: 6.36 % to 4.50 % (cascodes), 4.58 %
 with the capacitors (these moved the zero-offset charge by -0.6 fC but not the bend).
+
+**Attempt 5 (kept): the PFD's flop output** (note "pfd: the earlier of up and dn ended about 20 ps
+after the later one", attempt 5): the early pulse's excess from about 20 ps to about 5 ps at ss.
+
+**Figures** (signoff sim pump, gkv pull-up 4.4 um; residuals from the fitted line in % of Icp x 0.5 ns):
+
+| run | corner | 0.4 V | vdd/2 | 1.3 V | cp_lin_dev_pct |
+|---|---|---|---|---|---|
+| 030355f (before) | tt / ss / ff | - / 4.69 / - | - / 3.71 / - | - / 6.35 / - | 3.49 / 6.35 / 2.08 |
+| c19339b (attempt 4) | tt | 1.82 | 1.57 | 2.67 | 2.67 |
+| c19339b (attempt 4) | ss | 3.40 | 3.15 | 4.69 | 4.69 |
+| 23296af (4 and 5) | tt | 1.26 | 0.91 | 2.04 | 2.04 |
+| 23296af (4 and 5) | ss | 2.37 | 1.95 | 3.86 | 3.86 |
+| 23296af (4 and 5) | ff | 0.72 | 0.48 | 0.95 | 0.95 |
+
+**Left.** ss and tt at 1.3 V: the largest residual is now at +500 ps (-3.9 % at ss, -2.0 % at tt),
+the source's loss in a long up pulse when ps and sa follow vcp near the top of the range, with a
+smaller S (+-1.5-2 % at ss around +-150 ps) from what remains of the early pulse's excess and the
+overlap's dependence on the offset. At ss, vcp 1.3 V, the source's mirror and cascode have 0.3 V
+between them, so the vcp switch cannot be run as a saturated cascode there; what is left to try: a
+larger C2 (the filter's, DR-4 / R-5; the loss scales as C_ps / C2), a regulated (gain-boosted)
+cascode that holds sa, or a reset that leads both flops' q by more than a gate's edge.

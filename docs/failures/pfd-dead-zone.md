@@ -41,3 +41,32 @@ now depends a little on the offset (about 220 ps at +/-50 ps). The gkv trim abov
 old PFD; on the merged cells the pump bench reads pfd_dead_zone_ps 10 / 20 / 10 and cp_lin_dev_pct
 3.49 / 6.35 / 2.08 at tt / ss / ff (signoff sim of 030355f at each corner). The trim is to be redone
 on the new PFD; the row stands in the pending list with these figures.
+
+## Trim redone on the merged PFD and pump (2026-12-22)
+
+**What failed.** pfd_dead_zone_ps 10 / 20 / 10 at tt / ss / ff (signoff sim pump of 030355f): the
+zero-offset charge at ss was +0.5 / +1.3 / +1.8 fC at vcp 0.4 / vdd/2 / 1.3 V (copy of the
+linearity deck at 8b4516a), so offsets down to -10 ps gave charge of the wrong sign at 1.3 V.
+
+**Cause.** The reset redesign changed the overlap (294 to 241 ps at tt, 267 at ss), and with it the
+time both switches conduct and where the switch gates' edges fall: the old trim no longer centred.
+
+**Attempts.**
+1. With the pump's smaller cascodes and the vpc/vnc capacitors (note "cp: charge per cycle bends at
+   large offsets", attempt 4) the zero-offset charges came to -0.2 to +1.1 fC over the nine corners
+   and levels with gkv's pull-up at 3.9 um, then 4.1 and 4.3 um (about -0.15 fC per 0.2 um) to
+   centre them (design runs, offsets 0 and +-5 ps). Pump bench at commit c19339b (4.3 um):
+   pfd_dead_zone_ps 10 / 5 at tt / ss (tt at 0.4 V: +5 ps gave -0.10 fC; zero-offset charge
+   -1.04 / -0.51 / -0.18 fC at tt; the buffer's cascodes, changed last, moved them).
+2. The PFD's flop output changed (note "pfd: the earlier of up and dn ended about 20 ps after the
+   later one", attempt 5), which moved the charges again: -0.52 to +0.93 fC over the nine at 4.3 um
+   (design runs); 4.4 um sets the most negative (tt, 0.4 V) against the most positive (ss and ff,
+   1.3 V) with about 0.25 fC to spare each way.
+
+**Figures** (signoff sim pump at commit 23296af): pfd_dead_zone_ps 5 / 5 / 5 at tt / ss / ff (per
+level 0.4 V / vdd/2 / 1.3 V: tt 5 / 2 / 3, ss 0 / 3 / 5, ff 2 / 2 / 5). Zero-offset charge at
+0.4 V / vdd/2 / 1.3 V: tt -0.60 / +0.21 / +0.48 fC, ss -0.02 / +0.46 / +0.65, ff -0.26 / +0.41 / +0.86.
+The margin is thin, as before: at tt, 0.4 V, +3 ps gives -0.01 fC and +5 ps +0.28 fC; at ss,
+1.3 V, -5 ps gives -0.22 fC. What is left is the sink switch's threshold moving with vcp along the
+gkv and gkd edges (the source's zero-offset charge hardly moves with vcp). Met; the pending row is
+removed.

@@ -1,4 +1,4 @@
-# pfd: the earlier of up and dn ends about 20 ps after the later one (cp_linearity)
+# pfd: the earlier of up and dn ended about 20 ps after the later one (cp_linearity)
 
 **What fails.** On the merged PFD and pump (commit 030355f) the charge per cycle bends: at ss,
 vcp 1.3 V, the residual from the fitted line is +2.9 fC at +100 ps and -2.6 fC at -150 ps (about
@@ -29,7 +29,7 @@ delay runs 26 ps shorter when one slave node has fallen well before the other), 
 enters through the up/dn mismatch in the overlap (about 0.2 fC).
 
 **Attempts** (copies of the linearity deck with offsets 0, +-100, +-300 at ss, vcp 1.3 V, and the
-coincident overlap at each corner, vcp vdd/2; pump cells of 8b4516a unless said; none kept).
+coincident overlap at each corner, vcp vdd/2; pump cells of 8b4516a unless said; 1-4 not kept).
 1. The NOR's series PMOS from 6 to 12 um: (up - dn) - offset 5.6 / 4.6 ps at +100 / +300 ps, but
    the overlap grew to 384 ps at ss (q's faster rise left the reset delay, which starts from s,
    where it was, and r now drives twice the gate), out of 200-300 ps.
@@ -45,10 +45,17 @@ coincident overlap at each corner, vcp vdd/2; pump cells of 8b4516a unless said;
    c19339b): 18-20 ps still. rb fell 68-97 ps after r, no sooner than the later q, and the NAND's
    output rise (about 70 ps at ss) still depends on when its q input falls.
 
-**Left.** The bend stands (cp_linearity unmet). What would attack it: q settled before any reset
-(a stronger pull-up with a reset delay retuned for the longer q rise at every corner, within
-200-300 ps), or a pulse end taken from a signal that leads both q's by more than a gate's edge.
+5. (Kept.) Make q's level at the reset matter less instead: the NOR's NMOS on r from 1.5 to 4.5 um
+   (q falls about three times as steeply, so a given difference in level is a third of the time)
+   and the series PMOS from 6 to 8 um (q a little nearer vdd when r comes). (up - dn) - offset
+   5.2 / 5.6 / -4.5 ps at +100 / +300 / -300 ps at ss, vcp 1.3 V (from 17.2 / 22.6 / -20.6); the
+   coincident overlap 239 / 226 / 224 ps at ss / tt / ff in the same deck (q falls sooner after r).
+   The zero-offset charge moved with it, so the gkv trim was redone (note "pfd and cp: a static
+   charge at zero offset read as a 50-100 ps dead zone").
+
+Figures of the pump bench on the kept design: see the note on the bend of charge per cycle
+(cp_linearity), section of 2026-12-22.
 
 **Run.** Scratch copies of the pump bench's linearity deck (benches/parts/pump.py, deck (d)) with
 0 V probes in series with the vcp switches, build/scr in /work/dev/pump2, at ss_125C_1v71
-(attempts 1-4), tt_025C_1v80 and ff_n40C_1v89 (attempt 3's overlap).
+(attempts 1-5), tt_025C_1v80 and ff_n40C_1v89 (the overlaps of attempts 3 and 5).
