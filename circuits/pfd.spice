@@ -119,7 +119,7 @@ Xb1 vdd vss l4 y pfd_inv $ squares the edge for the lock detector's flop
 XPd vb vb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror diode: as XP2's length, so Vsg tracks XP2's
 XR vb vss vss sky130_fd_pr__res_high_po_0p35 l=100 $ about 112 k with its heads: Iref about 10 uA at tt, 18 uW
 XCb vb vdd vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 130 fF: holds vb against XP2's gate-drain kick
-XP2 x1 vb vdd vdd sky130_fd_pr__pfet_01v8 W=4.8 L=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 11 x XPd: the charge current; its width sets the overlap (220-240 ps over the corners with the flop's 4.5 um reset NMOS)
+XP2 x1 vb vdd vdd sky130_fd_pr__pfet_01v8 W=4.8 L=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 11 x XPd: the charge current; its width sets the overlap (240-265 ps)
 XSa x2 su x1 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch pair su-sd, on while both flops are set
 XSb x sd x2 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XSa
 XSc x3 sd x1 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the same pair in the other order, sd-su: su and sd load alike
