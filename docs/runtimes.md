@@ -236,3 +236,37 @@ sines (13 decks); fed through the tank it costs 7.2 to 7.6: the top's 4.2-4.5 (o
 2.9-3.1 more for the second frequency (its phase deck, the sixteen static moduli at the shortest
 plan that still checks three periods a segment, and the MASH deck). About 1.5 minutes more of
 wall a corner for the blocks bench at two runs.
+
+## CI run 6: clean clone of commit 458ccbb, empty HOME, 20:25 to 21:33 (22 December)
+
+`bash .ci/run` as in CI run 4, on the commit with this session's merges (the VCO's decks on the
+tank's real loads, the output buffer part, the divider through the tank at fmin and 1.05 x fmax,
+the divmm bench, the PFD's new reset delay, the held dump node, cml2cmos_hi, the corrector's
+integrator on a 10 uA tail, six varactor groups): rc 2, SIGNOFF FAIL, spec 3,895 s (64.9
+minutes), 31 of 55 items passed, the fault pfd_reset_no_delay caught (186 s). What failed and is
+not on the pending list: the loop bench at ff_n40C_1v89 stopped in the ten cycles' first run
+(its operating point failed, then the varactor model's cosh overflowed), so loop_lock,
+loop_phase_error, loop_count and loop_sign have no ff value; and phase_err_ps read 30.32 at tt and
+27.79 at ss against 20 (failure note "loop: CI run 6, the ff cycles deck's operating point and a
+30 ps phase error"). A pump helper's design run beside it held one more ngspice for the whole run.
+
+| bench | corner | whole bench | parts |
+|---|---|---|---|
+| blocks | tt_025C_1v80 | 34.0 min | complete |
+| blocks | ss_125C_1v71 | 33.7 min | complete |
+| blocks | ff_n40C_1v89 | 37.0 min | complete |
+| pump | tt / ss / ff | 9.9 / 9.4 / 8.6 min | complete; ff started at 20:35 when a pool place came free |
+| divmm | tt, 10 samples | 1.3 to 2.4 min a sample, 20:35 to 20:49 | 0 wrong periods in every sample |
+| loop | tt_025C_1v80 | 64.9 min | VCO part 14.8 min, settling run's first runs 6.6, settling run 34.7, ten cycles 4.8 + 4.2 |
+| loop | ss_125C_1v71 | 59.6 min | settling run's first runs 5.8, settling run 32.8, ten cycles 3.3 + 3.5 |
+| loop | ff_n40C_1v89 | 63.3 min, stopped | settling run to 21:27, then the ten cycles' first run failed at its operating point |
+
+Why it took 65 minutes against 47 in CI run 5: for the first 35 minutes signoff's pool held eight
+bench runs (three blocks, three loop, two pump, then pump ff and the divmm samples), each with two
+ngspice: sixteen on 8 cores. The blocks bench's deck-minutes grew by about 7 a corner (the VCO's
+loaded decks, the divider at two frequencies, the buffer part), the pump bench's linearity decks
+doubled (chgtol 1e-16 and the offsets of 1 and 3 ps), and the divmm samples added about 17
+deck-minutes; the loop bench's VCO part, on the critical path, took 14.8 minutes against about 4
+alone, so its settling run started at 20:47, 21 minutes in. To be mended before the next CI run:
+the benches off the critical path (blocks, pump, divmm) run at a lower priority or at one ngspice
+each, so that the loop bench's first phase keeps its cores.
