@@ -103,8 +103,12 @@ corrector's input), the divider and the output buffer are fed through the tank's
 
 The divider under mismatch (divmm bench, ten samples at tt with the kit's mismatch on, its tank
 from tests/cases/divmm_tank.txt): no wrong period in any sample; div_mash_dev_ps 2.55 to 3.68.
-The pump's linearity and the dead zone are not met yet and stand in signoff/pending with these
-figures.
+The pump's linearity and the dead zone were not met in that run. The commit after it (the driver
+trim redone on the new PFD, shorter cascodes, a steeper reset of the PFD's flops) reads, in design
+runs of commit 23296af (`signoff sim` of the pump bench at each corner), pfd_dead_zone_ps 5 / 5 / 5
+and cp_lin_dev_pct 2.04 / 3.86 / 0.95 at tt / ss / ff; cp_linearity stands in signoff/pending. The
+same CI run found the loop regressed (tt and ss phase errors of 30.32 and 27.79 ps, the ff ten
+cycles stopped at their operating point): see the design failures, "loop: CI run 6".
 
 ## Plots
 

@@ -23,7 +23,7 @@ record).
 | DR-8 chopped integrator | dcc.spice: chop swaps the integrator's input and output together and leaves the comparator unchopped (the second review's case 3 showed that chopping the comparator's inputs too makes the readings contradict; "Design review: cases of the second review of the plan", case 3, holds the runs); the dcc bench runs the RTL's steps | circuit first cut here, chopped readings shown at tt in scratch runs; the bench comes with the trim logic |
 | DR-9 first TSPC cell at ss | blocks bench, divider part: moduli 16-31 and a MASH sequence at 1.05 x the VCO's measured top at that corner (div_errors) | covered here at every corner |
 | DR-10 bench times | the bench run-time record (docs) holds each bench's time at each corner and CI's whole time | recorded; the settling run on transistors took 23.5 to 26.5 minutes a corner in CI run 3, under 30 (its times in the record), so every corner keeps the all-transistor form |
-| R-1 settling run cannot finish | loop bench at every corner: the settling run with every loop block on transistors on ngspice's default sparse solver (failure note "loop: KLU stopped the settling run in the varactor's charge model"), then the ten transistor cycles; `make lock-full` at tt | covered at every corner: CI run 3 locked at tt, ss and ff (7.83, 11.69, 8.11 ps); `make lock-full` of commit f69a228 locked within 7.54 ps at 15.52 mW |
+| R-1 settling run cannot finish | loop bench at every corner: the settling run with every loop block on transistors on ngspice's default sparse solver (failure note "loop: KLU stopped the settling run in the varactor's charge model"), then the ten transistor cycles; `make lock-full` at tt | covered at every corner: CI run 3 locked at tt, ss and ff (7.83, 11.69, 8.11 ps); `make lock-full` of commit f69a228 locked within 7.54 ps at 15.52 mW; CI run 6 (commit 458ccbb, after this session's cell changes) regressed: tt and ss locked with phase errors of 30.32 and 27.79 ps against 20, and the ff ten cycles' first run failed at its operating point (failure note "loop: CI run 6, the ff cycles deck's operating point and a 30 ps phase error"): open |
 | R-2 junctions missing | every MOS of every leaf gives ad, as, pd and ps; the blocks bench rerun at every corner on the repaired cells (design runs of commit 6a3518d and CI run 3) | covered at every corner |
 | R-3 budgets not judged | project rows in the configuration: cal_hold_offset, cal_forcing_impedance, bias_vco/cml/div/buf/dcc, kvco_lock_low/high (blocks bench); pfd_reset, pfd_refd, pfd_divd, pfd_delay_match, cp_mismatch, icp_r1 (pump bench) | met at every corner in CI run 6 (clean clone of commit 458ccbb): pfd_reset 240.8 / 267.0 / 242.5 ps at tt / ss / ff after the reset delay's redesign (a mirrored charge current started by the flops' slave nodes; three earlier attempts in the design failures), kvco_lock 89.6-114.4 / 86.2-112.7 / 87.5-113.5 MHz/V after the varactors' redesign (six groups whose C-V steps span the corners' shift); the PFD reset fault (pfd_reset_no_delay) is run by signoff on the pump bench |
 | R-4 count and sign checks | loop bench, ten transistor cycles at MASH fraction 0.94 (its first cycle at 0.4605 so that 22 to 25 all occur): count_ok needs every count right and all four moduli; sign_ok judges each cycle's charge about its mean against the error about its mean, sign_judged = 10, sign_gain_ua printed | covered at every corner: CI run 3, counts right over 22-25, sign_judged 10 and all right, pump gain 180.7 / 148.6 / 220.9 uA against Icp 187.5 / 151.2 / 232.9 uA (tt / ss / ff) |
