@@ -29,5 +29,17 @@ offset (the pump bench reads under 1 fC a cycle there, about 5 ps of static erro
 gain at small offsets; (c) cml2cmos_hi's longer delay inside the divider (a constant delay does
 not move the locked phase error as the loop bench measures it at the PFD's inputs).
 
+**First separation (21:34-21:54, after the run).** The failed deck (cycles_pre1 at ff, taken from
+CI run 6's run folder with its output redirected) was run twice with ngspice alone, each under a
+15-minute time-out: as it was, it failed again the same way within 5 minutes, this time on
+"1641.11 out of range for cosh" in group f's varactor (b.xpll.xvco.xvnf.bcg: the top group, whose
+gate resistors go to vdd itself); with only the vco subcircuit swapped for the one of commit
+8ca643d (four varactor groups) and every other cell as in CI run 6, its gmin and source stepping
+failed as well (singular node in group a), and its transient operating point had not ended when
+the time-out stopped it at 15 minutes (no cosh error). In CI run 4 the same deck, on the cells of
+then, took 6.6 minutes in all. So the old varactors do not bring the deck through either: the
+operating point at ff is hard with this session's other cells too, and the six groups make it
+fail outright. The 30 ps phase error at tt and ss is not yet separated.
+
 **Fix.** Not made yet: the loop's rows stay failed, not pending, until it is found; the next CI run
 follows the fix.
