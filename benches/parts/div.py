@@ -392,27 +392,26 @@ def check_swing(tag, got, amp):
     return lo, hi
 
 
-def _commit():
+def _commit(root):
+    """The commit of the checkout at root, for the table's provenance line."""
     try:
-        r = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                           cwd=os.path.dirname(os.path.dirname(os.path.dirname(
-                               os.path.abspath(__file__)))))
-        d = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True, cwd=os.path.dirname(os.path.dirname(
-                               os.path.dirname(os.path.abspath(__file__)))))
-        return r.stdout.strip() + (" with local changes" if d.stdout.strip() else "")
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True, cwd=root).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, cwd=root).stdout.strip()
+        return head + (" with local changes" if dirty else "")
     except OSError:
         return "unknown commit"
 
 
-def write_divmm_table(ctx, prev, tank, fin):
+def write_divmm_table(ctx, tank, fin):
     """The tank that the mismatch bench drives (tt only): a table of four figures, its first
     line naming its generator and run."""
-    src = (prev.get("vco") or {}).get("source", "the vco part of the same run")
     path = ctx.path("div", "divmm_tank.txt")
     with open(path, "w") as f:
         f.write(f"# written by benches/parts/div.py (blocks bench, div part) at {ctx.corner}, "
-                f"run folder {ctx.dir}, commit {_commit()}; VCO figures from {src}\n")
+                f"run folder {ctx.dir}, commit {_commit(ctx.root)}; VCO figures from the vco "
+                "part of the same run\n")
         f.write(f"fin_ghz = {fin / 1e9:.6f}\n")
         f.write(f"swing_v = {tank['amp']:.6f}\n")
         f.write(f"cm_v = {tank['cm']:.6f}\n")
@@ -480,6 +479,6 @@ def measure(ctx, prev):
     show("div_buf_power_mw", top["buf_power_mw"])
     show("div_fmax_ghz", fmax / 1e9)
     if ctx.corner.startswith("tt"):
-        write_divmm_table(ctx, prev, tank, ftop)
+        write_divmm_table(ctx, tank, ftop)
     return {"div_errors": errors, "div_errors_fmin": e_min, "div_errors_fmax": e_top,
             "div_fin_ghz": ftop / 1e9, "div_power_mw": top["power_mw"], "div_fmax_ghz": fmax / 1e9}
