@@ -8,7 +8,7 @@
     python3 benches/bench.py part NAME  one part alone, while designing (benches/dev.sh)
 
 Each part lives in benches/parts/NAME.py with measure(ctx, prev) -> dict, printing its figures;
-NAME:FUNC runs another function of the same form (vco:measure_table, the sweeps alone).
+NAME:FUNC runs another function of the same form (vco:measure_loop, the sweeps and the mid-band deck).
 """
 import importlib
 import os
@@ -18,7 +18,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from spice import BenchError, Ctx, fail  # noqa: E402
 
 BLOCKS = ["vco", "buf", "div", "bias", "margin", "cal", "drift"]
-LOOP = ["vco:measure_table", "loop"]
+LOOP = ["vco:measure_loop", "loop"]
 PUMP = ["pump"]
 DIVMM = ["divmm"]
 
@@ -35,7 +35,16 @@ def run(parts):
             fail(f"{name} at {ctx.corner}: {e}")
 
 
+# Benches off CI's critical path run at a lower priority, so that the loop bench, the longest,
+# keeps the cores while signoff runs every bench of every corner side by side (bench run-time
+# record, CI run 6: sixteen ngspice on 8 cores for its first 35 minutes). Their results do not
+# depend on it.
+NICE = {"blocks": 10, "pump": 10, "divmm": 10}
+
+
 def main(argv):
+    if len(argv) >= 2 and argv[1] in NICE:
+        os.nice(NICE[argv[1]])
     if len(argv) >= 2 and argv[1] == "blocks":
         run(BLOCKS)
     elif len(argv) >= 2 and argv[1] == "loop":

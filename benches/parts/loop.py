@@ -53,6 +53,7 @@ of pll.spice on transistors, its figures printed under the prefix full_, and no 
 The lock transient goes to DIR/loop/lock_<corner>.png, the ten cycles to DIR/cycles/cycles_<corner>.png.
 """
 import os
+import re
 import subprocess
 import time
 
@@ -61,9 +62,10 @@ import numpy as np
 from spice import BenchError, run_deck, show
 
 # The settling run's form at each corner, fixed (bench run-time record: the settling run's time at
-# each corner in CI decides it; over 30 minutes takes "twins").
-FORM = {"tt_025C_1v80": "transistors", "ss_125C_1v71": "transistors",
-        "ff_n40C_1v89": "transistors"}
+# each corner in CI decides it; over 30 minutes takes "twins"). CI run 6 (commit 458ccbb) ran the
+# settling run on transistors in 34.7 min at tt and 32.8 at ss, and at ff to 21:27 from a start
+# after 20:47 (about 40): every corner now takes the twins. The ten cycles stay on transistors.
+FORM = {"tt_025C_1v80": "twins", "ss_125C_1v71": "twins", "ff_n40C_1v89": "twins"}
 TWINS = {"transistors": set(), "twins": {"vco", "mmd"}}
 OUTPUT_NAMES = ("Xbuf", "Xdcc", "Cwbo", "Cwbob", "Clout", "Cloutb", "Cwcmp")
 
@@ -134,8 +136,7 @@ def twin_params(v, table, vmid=0.85):
     for k in ("vco_cm_v", "vco_amp_v", "vco_cvar_ff"):
         if k not in v:
             raise BenchError(f"the VCO part did not give {k}, which the VCO twin needs (the loop "
-                             "bench runs vco:measure_table; a corner of the twin form needs "
-                             "vco:measure, with the swing and varactor-load decks)")
+                             "bench runs vco:measure_loop, whose mid-band deck gives them)")
     params = {"vmid": vmid, "cm": v["vco_cm_v"], "amp": v["vco_amp_v"],
               "cvar": f"{v['vco_cvar_ff']:.4g}f"}
     lo, hi, worst = [], [], 0.0
@@ -248,7 +249,10 @@ class Setup:
         self.load = frac if load is None else load   # the fraction of the first MASH cycle
 
 
-def body(ctx, su, ref_td, t_en, t_stop, tstep, datafile):
+def body(ctx, su, ref_td, t_en, t_stop, tstep, datafile, start=None, op_nodes=None):
+    """The deck. start: a node file (.ic lines) from start_state; the transient then begins from
+    it with uic instead of its own operating point. op_nodes: an operating-point deck instead,
+    vcp and vctrl held at the preset by sources, that writes every node's voltage to op_nodes."""
     L = ["* the loop, from preset codes (benches/parts/loop.py)",
          "* Solver: ngspice's default sparse solver, not KLU. With KLU the time step collapsed in",
          "* the kit varactor's charge model (a q= capacitor whose B-source current, the charge, lies",
@@ -277,7 +281,8 @@ def body(ctx, su, ref_td, t_en, t_stop, tstep, datafile):
     L += ["Vchop chop 0 0",
           "Xpll vdd 0 ref en cal pd b0 b1 b2 icp0 icp1 p0 p1 p2 p3 t0 t1 t2 t3 t4 t5 chop",
           "+ div refd divd vcp vctrl clk_out clk_outb cmp pll",
-          f".ic v(vcp)={su.vctrl0:.6f} v(vctrl)={su.vctrl0:.6f}",
+          (f"Vhp vcp 0 {su.vctrl0:.6f}\nVhc vctrl 0 {su.vctrl0:.6f}" if op_nodes else
+           f".ic v(vcp)={su.vctrl0:.6f} v(vctrl)={su.vctrl0:.6f}"),
           "* MASH 1-1, rtl/mash11.sv under Icarus: clocked by div, p registered on its rising edge; "
           + ("spreading at the fraction below" if su.spread else "spread off: N = 24, accumulators clear"),
           f"Vrst rst 0 PWL(0 {{vdd}} 0.2n {{vdd}} 0.25n 0 {MASH_RELEASE:.4e} 0 "
@@ -313,7 +318,7 @@ def body(ctx, su, ref_td, t_en, t_stop, tstep, datafile):
           "set wr_singlescale", "set wr_vecnames",
           "save v(ref) v(div) v(vctrl) v(vcp) v(xpll.tp) v(xpll.tn) i(v.xpll.vicp) i(vdd) "
           "v(p0) v(p1) v(p2) v(p3)",
-          f"tran {tstep:.6e} {t_stop:.6e} 0 {tstep:.6e}",
+          f"tran {tstep:.6e} {t_stop:.6e} 0 {tstep:.6e}{' uic' if start else ''}",
           "let tank = v(xpll.tp) - v(xpll.tn)",
           "let icp = i(v.xpll.vicp)",
           "let idd = i(vdd)",
@@ -321,6 +326,26 @@ def body(ctx, su, ref_td, t_en, t_stop, tstep, datafile):
           "let npts = length(time)",
           "print npts",
           ".endc"]
+    if start:
+        L.insert(L.index(".control"), f".include {start}")
+    if op_nodes and su.output:
+        # the output buffer's inputs from the tank through unit-gain sources, tp's 0.1 V high: with
+        # tp = tn exactly its inverters sit at their trip points and the operating point fails
+        i = next(k for k, l in enumerate(L) if "\nXbuf " in "\n" + l)
+        pll = L[i].splitlines()
+        j = next(k for k, l in enumerate(pll) if l.startswith("Xbuf "))
+        tok = pll[j].split()
+        if tok[4:6] != ["tp", "tn"]:
+            raise BenchError(f"circuits/pll.spice: Xbuf's inputs are {tok[4:6]}, not tp tn")
+        tok[4:6] = ["tpx", "tnx"]
+        pll[j:j + 1] = ["* operating point only: the buffer's inputs unbalanced by 0.1 V",
+                        "Etpx tpo vss tp vss 1", "Vofs tpx tpo 0.1", "Etnx tnx vss tn vss 1",
+                        " ".join(tok)]
+        L[i] = "\n".join(pll)
+    if op_nodes:
+        i = L.index(".control")
+        L[i + 1:] = ["set num_threads=1", "op", f"wrnodev {op_nodes}", "let npts = 1",
+                     "print npts", ".endc"]
     return "\n".join(L)
 
 
@@ -356,6 +381,38 @@ def run(ctx, name, text, inc, timeout=TIMEOUT_S):
     return figs, (time.time() - t0) / 60
 
 
+def start_state(ctx, name, su, tstep):
+    """Where a deck holds the output path with the transistor VCO (the ten cycles, make lock-full),
+    its transient starts from node voltages instead of its own operating point: ngspice's operating
+    point of that deck failed at ff_n40C_1v89 in CI run 6 (gmin and source stepping, then the
+    varactor model's cosh overflowing; failure note "loop: CI run 6, the ff cycles deck's operating
+    point ..."): with tp = tn exactly, the output buffer's inverters sit at their trip points. An
+    operating-point deck of the same circuit, its output buffer fed from the tank through unit-gain
+    sources with tp's 0.1 V high and vcp and vctrl held at the preset by sources, converges in
+    seconds and writes every node's voltage; the deck then starts from them with uic (vcp and
+    vctrl from its own .ic, the same preset), and the buffer meets the real tank from its first
+    step (the first run judges the VCO in its last 20 ns, the ten cycles start after 50 ns).
+    Returns the .ic file."""
+    if not (su.output and "vco" not in su.behav):
+        return None
+    op = Setup(su.behav, su.vparams, True, su.spread, su.frac, su.band, su.vctrl0, load=su.load)
+    nodes = ctx.path(f"{name}_op", "nodes.txt")
+    run(ctx, f"{name}_op", body(ctx, op, 1e-3, 1e-3, T_PRE, tstep, None, op_nodes=nodes),
+        includes(su.behav))
+    if not os.path.exists(nodes):
+        raise BenchError(f"{name}_op: the operating point wrote no node file")
+    keep = [l for l in open(nodes).read().splitlines()
+            if l.startswith(".ic ")
+            and not re.match(r"\.ic v\((vcp|vctrl|xpll\.tpx|xpll\.tpo|xpll\.tnx)\) ", l)]
+    if len(keep) < 100:
+        raise BenchError(f"{name}_op: the node file holds {len(keep)} nodes")
+    start = ctx.path(f"{name}_op", "start.ic")
+    with open(start, "w") as f:
+        f.write(f"* {name}: start state from {name}_op's operating point (benches/parts/loop.py, start_state)\n")
+        f.write("\n".join(keep) + "\n")
+    return start
+
+
 def first_run(ctx, name, su, tstep, f_want, n_lo, n_hi):
     """PFD off, ref quiet: div's edges and the VCO's frequency at the preset, in this deck.
 
@@ -365,7 +422,7 @@ def first_run(ctx, name, su, tstep, f_want, n_lo, n_hi):
     after that release would start a dn pulse of most of a reference period (with the MASH at 0.94
     a 23 ends 0.4 ns after the ref edge)."""
     pre = os.path.join(ctx.dir, name, f"{name}.txt")
-    text = body(ctx, su, 1e-3, 1e-3, T_PRE, tstep, pre)
+    text = body(ctx, su, 1e-3, 1e-3, T_PRE, tstep, pre, start=start_state(ctx, name, su, tstep))
     _, minutes = run(ctx, name, text, includes(su.behav))
     d = load(pre)
     dv = crossings(d["time"], d["div"], ctx.vdd / 2)
@@ -446,7 +503,7 @@ def settle(ctx, v, table, band, vctrl0, full):
         raise BenchError(f"{name}: the first div edge comes too early to release en before it")
     t_stop = t_first + T_SETTLE
     data = os.path.join(ctx.dir, name, f"{name}.txt")
-    text = body(ctx, su, ref_td, t_en, t_stop, tstep, data)
+    text = body(ctx, su, ref_td, t_en, t_stop, tstep, data, start=start_state(ctx, name, su, tstep))
     _, sim_min = run(ctx, name, text, includes(behav))
     d = load(data)
     t = d["time"]
@@ -488,7 +545,9 @@ def cycles(ctx, table, band, vend):
         raise BenchError("cycles: the first div edge comes too early to release en before it")
     t_stop = t_first + N_CYC * T + 3e-9      # the ten cycles' charge windows and the 11th div edge
     data = os.path.join(ctx.dir, "cycles", "cycles.txt")
-    _, sim_min = run(ctx, "cycles", body(ctx, su, ref_td, t_en, t_stop, tstep, data), includes(set()))
+    text = body(ctx, su, ref_td, t_en, t_stop, tstep, data,
+                start=start_state(ctx, "cycles", su, tstep))
+    _, sim_min = run(ctx, "cycles", text, includes(set()))
     d = load(data)
     t = d["time"]
     r, dv, pe = phase_errors(t, d, ctx.vdd, t_first - T / 2, t_stop - 1e-9)

@@ -381,17 +381,25 @@ def swing(bandres):
             "vco_swing_cm_v": cm, "vco_rp_ohm": rp}
 
 
-def measure_table(ctx, prev):
-    """The loop bench's VCO part: the eight tuning sweeps alone (the table that the loop's preset
-    and Kvco come from), without the swing, power and varactor-load decks, which the blocks bench
-    judges and the all-transistor settling run does not need. Returns {"table": ...} with the
-    band edges and the least swing (the same band decks as the blocks bench's)."""
-    bandres = run_many(ctx, band_decks())
+def measure_loop(ctx, prev):
+    """The loop bench's VCO part: the eight tuning sweeps (the preset and Kvco come from their
+    table) and the mid-band deck (the tank's common mode and swing and the varactors' load at
+    vdd/2, which the behavioural VCO of the settling run takes: benches/parts/loop.py, FORM). The
+    swing, power and the other varactor-load decks are the blocks bench's."""
+    res = run_many(ctx, [mid_deck(ctx.vdd)] + band_decks())
+    mid, bandres = res[0], res[1:]
+    if not 0.05 < mid["mid_drift_r"] < 0.5:
+        raise BenchError("varactor-load deck mid: the start-up drift before the step does not "
+                         f"decay as one exponential (ratio {mid['mid_drift_r']:.3g} over 50 ns)")
+    if not mid["mid_cvar_ff"] > 0:
+        raise BenchError(f"varactor load at vctrl mid measured as {mid['mid_cvar_ff']} fF")
     table = _table(bandres)
     fmin, fmax, _, _, _ = figures(table)
-    show("vco_fmin_ghz", fmin / 1e9)
-    show("vco_fmax_ghz", fmax / 1e9)
-    out = {"vco_fmin_ghz": fmin / 1e9, "vco_fmax_ghz": fmax / 1e9, **swing(bandres)}
+    out = {"vco_fmin_ghz": fmin / 1e9, "vco_fmax_ghz": fmax / 1e9, "vco_cm_v": mid["mid_cm"],
+           "vco_amp_v": mid["mid_amp"], "vco_cvar_ff": mid["mid_cvar_ff"]}
+    for k, v in out.items():
+        show(k, v)
+    out.update(swing(bandres))
     out["table"] = table
     return out
 
