@@ -327,7 +327,15 @@ def body(ctx, su, ref_td, t_en, t_stop, tstep, datafile, start=None, op_nodes=No
           "print npts",
           ".endc"]
     if start:
-        L.insert(L.index(".control"), f".include {start}")
+        # the varactors' charge model starts off its operating point under uic and throws vctrl
+        # about 150 mV in the first nanosecond (ff_n40C_1v89): vcp and vctrl are held at the
+        # preset through 10 ohm switches for the first 3 ns, then released
+        L[L.index(".control"):L.index(".control")] = [
+            f".include {start}",
+            "* start: vcp and vctrl held at the preset for 3 ns",
+            f"Vhold vhold 0 {su.vctrl0:.6f}", "Vhc vhc 0 PWL(0 1 3n 1 3.1n 0)",
+            "Shp vcp vhold vhc 0 lp_hold", "Shc vctrl vhold vhc 0 lp_hold",
+            ".model lp_hold sw(ron=10 roff=1e13 vt=0.5 vh=0.1)"]
     if op_nodes and su.output:
         # the output buffer's inputs from the tank through unit-gain sources, tp's 0.1 V high: with
         # tp = tn exactly its inverters sit at their trip points and the operating point fails
@@ -390,8 +398,8 @@ def start_state(ctx, name, su, tstep):
     operating-point deck of the same circuit, its output buffer fed from the tank through unit-gain
     sources with tp's 0.1 V high and vcp and vctrl held at the preset by sources, converges in
     seconds and writes every node's voltage; the deck then starts from them with uic (vcp and
-    vctrl from its own .ic, the same preset), and the buffer meets the real tank from its first
-    step (the first run judges the VCO in its last 20 ns, the ten cycles start after 50 ns).
+    vctrl from its own .ic, the same preset, and held there for the first 3 ns: see body), and
+    the buffer meets the real tank from its first step (the first run judges the VCO in its last 20 ns, the ten cycles start after 50 ns).
     Returns the .ic file."""
     if not (su.output and "vco" not in su.behav):
         return None
