@@ -41,5 +41,34 @@ then, took 6.6 minutes in all. So the old varactors do not bring the deck throug
 operating point at ff is hard with this session's other cells too, and the six groups make it
 fail outright. The 30 ps phase error at tt and ss is not yet separated.
 
-**Fix.** Not made yet: the loop's rows stay failed, not pending, until it is found; the next CI run
-follows the fix.
+**Cause of the 30 ps (23 December, from CI run 6's tt run folder).** Not a leak and not the
+varactors: the pump's charge per reference cycle through Vicp, against the phase error, falls on a
+line of slope 0.19 fC/ps (Icp) that crosses zero charge near -70 ps, and the settling run was still
+walking down that line (-29.5 ps and +7.6 fC a cycle at 2 us) on the slow tail of R1 C1. The
+loop's static phase error is -70 ps: div's edge at vdd/2 comes 70 ps before ref's. div rose in
+168 ps (20-80 %) out of the MMD's two-inverter buffer (N 1 then 2 um) into about 90 fF (the PFD's
+dn flop and its dummy flop, the divd line, two 30 fF wires), against ref's 11 ps; a scratch deck of
+the PFD alone (ref ideal, div through that buffer) took div to the dn flop's q 65 ps later than ref
+to the up flop's at tt (75 ps at ss, 52 at ff). The pump bench drives ref and div through
+identical inverter pairs, so it never saw it.
+
+**Cause of the ff failure.** The same scratch work on the failed deck: its operating point
+converges in seconds without the output path, and fails with the output buffer alone put back;
+with the buffer's inputs 0.1 V apart it converges in 8 s, output path and all. With tp = tn
+exactly, the buffer's inverters sit at their trip points. A supply ramp instead does not serve:
+the bias's start-up takes microseconds (its pull-up is a 10 um long PMOS into 50 fF), and the VCO
+stayed still after a 2 ns ramp.
+
+**Fix.**
+1. mmd.spice: div's buffer is four inverters tapered by two (N 1, 2, 4, 8 um): div rises in about
+   40 ps, and the PFD-alone deck's difference falls to 17 / 20 / 14 ps at tt / ss / ff.
+2. The settling run takes the architecture's two-run form at every corner (FORM in
+   benches/parts/loop.py): CI run 6's transistor settling runs took 34.7, 32.8 and about 40 minutes,
+   over the 30 at which the twins take over. The ten cycles stay on transistors.
+3. The ten cycles' decks start from a node file (start_state in benches/parts/loop.py): an
+   operating-point deck of the same circuit with the buffer's inputs 0.1 V apart writes every node,
+   and the deck starts from it with uic, vcp and vctrl held at the preset through 10 ohm switches
+   for its first 3 ns. Without the hold, the varactors' charge model threw vctrl from 0.895 to
+   1.045 V in the first nanosecond under uic; with it vctrl stayed within 0.869-0.918 V over the
+   first run, as with an operating point (scratch runs of CI run 6's failed ff deck, 4.4 minutes).
+The loop bench's runs after the fix are in the bench run-time record.
