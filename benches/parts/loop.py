@@ -352,7 +352,8 @@ def body(ctx, su, ref_td, t_en, t_stop, tstep, datafile, start=None, op_nodes=No
         L[i] = "\n".join(pll)
     if op_nodes:
         i = L.index(".control")
-        L[i + 1:] = ["set num_threads=1", "op", f"wrnodev {op_nodes}", "let npts = 1",
+        # a bare file name: ngspice lowercases the command's path, and runs in the deck's folder
+        L[i + 1:] = ["set num_threads=1", "op", f"wrnodev {os.path.basename(op_nodes)}", "let npts = 1",
                      "print npts", ".endc"]
     return "\n".join(L)
 
