@@ -337,18 +337,21 @@ def body(ctx, su, ref_td, t_en, t_stop, tstep, datafile, start=None, op_nodes=No
             "Shp vcp vhold vhc 0 lp_hold", "Shc vctrl vhold vhc 0 lp_hold",
             ".model lp_hold sw(ron=10 roff=1e13 vt=0.5 vh=0.1)"]
     if op_nodes and su.output:
-        # the output buffer's inputs from the tank through unit-gain sources, tp's 0.1 V high: with
-        # tp = tn exactly its inverters sit at their trip points and the operating point fails
+        # the tank's loads (the divider's cml23 and the output buffer) take it through unit-gain
+        # sources, tp's 0.1 V high: with tp = tn exactly the buffer's inverters sit at their trip
+        # points and cml23's latches at their balance, and the operating point fails
         i = next(k for k, l in enumerate(L) if "\nXbuf " in "\n" + l)
         pll = L[i].splitlines()
-        j = next(k for k, l in enumerate(pll) if l.startswith("Xbuf "))
-        tok = pll[j].split()
-        if tok[4:6] != ["tp", "tn"]:
-            raise BenchError(f"circuits/pll.spice: Xbuf's inputs are {tok[4:6]}, not tp tn")
-        tok[4:6] = ["tpx", "tnx"]
-        pll[j:j + 1] = ["* operating point only: the buffer's inputs unbalanced by 0.1 V",
-                        "Etpx tpo vss tp vss 1", "Vofs tpx tpo 0.1", "Etnx tnx vss tn vss 1",
-                        " ".join(tok)]
+        for inst in ("Xbuf", "Xmmd"):
+            j = next((k for k, l in enumerate(pll) if l.startswith(inst + " ")), None)
+            tok = pll[j].split() if j is not None else []
+            k = next((n for n in range(len(tok) - 1) if tok[n:n + 2] == ["tp", "tn"]), None)
+            if k is None:
+                raise BenchError(f"circuits/pll.spice: {inst} does not take tp tn")
+            tok[k:k + 2] = ["tpx", "tnx"]
+            pll[j] = " ".join(tok)
+        pll[j:j] = ["* operating point only: the tank's loads see it unbalanced by 0.1 V",
+                    "Etpx tpo vss tp vss 1", "Vofs tpx tpo 0.1", "Etnx tnx vss tn vss 1"]
         L[i] = "\n".join(pll)
     if op_nodes:
         i = L.index(".control")
@@ -396,12 +399,13 @@ def start_state(ctx, name, su, tstep):
     point of that deck failed at ff_n40C_1v89 in CI run 6 (gmin and source stepping, then the
     varactor model's cosh overflowing; failure note "loop: CI run 6, the ff cycles deck's operating
     point ..."): with tp = tn exactly, the output buffer's inverters sit at their trip points. An
-    operating-point deck of the same circuit, its output buffer fed from the tank through unit-gain
-    sources with tp's 0.1 V high and vcp and vctrl held at the preset by sources, converges in
-    seconds and writes every node's voltage; the deck then starts from them with uic (vcp and
-    vctrl from its own .ic, the same preset, and held there for the first 3 ns: see body), and
-    the buffer meets the real tank from its first step (the first run judges the VCO in its last 20 ns, the ten cycles start after 50 ns).
-    Returns the .ic file."""
+    operating-point deck of the same circuit, its output buffer and its divider fed from the tank
+    through unit-gain sources with tp's 0.1 V high (with only the buffer's inputs apart, the ff
+    operating point still ran over 7 minutes), vcp and vctrl held at the preset by sources,
+    converges in seconds and writes every node's voltage. The deck then starts from them with uic
+    (vcp and vctrl from its own .ic, the same preset, and held there for the first 3 ns: see body),
+    and the buffer and the divider meet the real tank from the first step (the first run judges
+    the VCO in its last 20 ns, the ten cycles start after 50 ns). Returns the .ic file."""
     if not (su.output and "vco" not in su.behav):
         return None
     op = Setup(su.behav, su.vparams, True, su.spread, su.frac, su.band, su.vctrl0, load=su.load)
