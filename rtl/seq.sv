@@ -95,7 +95,8 @@ module seq #(
                     if (bc_done) begin
                         tn      = 16'd0;
                         tried_n = 1'b0;
-                        ns      = bc_fail ? S_FAIL : S_ACQ;
+                        if (bc_fail) ns = S_FAIL;
+                        else         ns = S_ACQ;
                     end
                 end
                 S_ACQ: begin
