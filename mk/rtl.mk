@@ -32,3 +32,51 @@ tb-mash: $(RTL_BUILD)/mash11_nominal_tb.vvp
 $(RTL_BUILD)/mash11_nominal_tb.vvp: $(RTL_ROOT)/tb/mash11_nominal_tb.sv $(RTL_ROOT)/rtl/mash11.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVFLAGS) -s mash11_nominal_tb -o $@ $^
+
+# ---- the logic (issue 8): lint, Yosys read, reset test, module tests ----
+#   make -f mk/rtl.mk rtl-lint     Verilator -Wall on every file alone and on the top (no warning)
+#   make -f mk/rtl.mk rtl-yosys    Yosys read_slang of every file, lavssc_ctrl elaborated, check
+#   make -f mk/rtl.mk reset-x      Icarus: lavssc_ctrl through reset; prints reset_x_outputs = N
+#   make -f mk/rtl.mk tb-logic     Icarus: lock_det and lavssc_ctrl against idealised loops
+#   make -f mk/rtl.mk rtl-check    all of the above
+# Each tool runs once at a time (make without -j); each test stops with an error on a failure.
+VERILATOR ?= verilator
+YOSYS     ?= yosys
+VVP       ?= vvp
+RTL_CELLS := $(RTL_ROOT)/rtl/sync2.sv $(RTL_ROOT)/rtl/rst_sync.sv
+RTL_MODS  := seq band_cal lock_det regs ssc_tri dcc_trim mash11 sync2 rst_sync
+RTL_ALL   := $(wildcard $(RTL_ROOT)/rtl/*.sv)
+
+.PHONY: rtl-lint rtl-yosys reset-x tb-logic rtl-check
+rtl-lint:
+	@set -e; for m in $(RTL_MODS); do \
+	  deps=; for c in sync2 rst_sync; do [ $$c = $$m ] || deps="$$deps $(RTL_ROOT)/rtl/$$c.sv"; done; \
+	  echo "verilator --lint-only -Wall $$m"; \
+	  $(VERILATOR) --lint-only -Wall --top-module $$m $(RTL_ROOT)/rtl/$$m.sv $$deps; \
+	done
+	@echo "verilator --lint-only -Wall lavssc_ctrl (the top, every file)"
+	@$(VERILATOR) --lint-only -Wall --top-module lavssc_ctrl $(RTL_ALL)
+
+rtl-yosys:
+	$(YOSYS) -q -p "read_slang $(RTL_ALL); hierarchy -check -top lavssc_ctrl; proc; check -assert"
+
+reset-x: $(RTL_BUILD)/reset_x_tb.vvp
+	$(VVP) -n $<
+
+tb-logic: $(RTL_BUILD)/lock_det_tb.vvp $(RTL_BUILD)/ctrl_loop_tb.vvp
+	$(VVP) -n $(RTL_BUILD)/lock_det_tb.vvp
+	$(VVP) -n $(RTL_BUILD)/ctrl_loop_tb.vvp
+
+rtl-check: rtl-lint rtl-yosys reset-x tb-logic
+
+$(RTL_BUILD)/reset_x_tb.vvp: $(RTL_ROOT)/tb/reset_x_tb.sv $(RTL_ALL)
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVFLAGS) -s reset_x_tb -o $@ $^
+
+$(RTL_BUILD)/ctrl_loop_tb.vvp: $(RTL_ROOT)/tb/ctrl_loop_tb.sv $(RTL_ALL)
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVFLAGS) -s ctrl_loop_tb -o $@ $^
+
+$(RTL_BUILD)/lock_det_tb.vvp: $(RTL_ROOT)/tb/lock_det_tb.sv $(RTL_ROOT)/rtl/lock_det.sv $(RTL_CELLS)
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVFLAGS) -s lock_det_tb -o $@ $^
