@@ -149,7 +149,7 @@ module lavssc_ctrl #(
     end
 
     sync2 u_run (.clk(div_clk), .rst_n(rst_div_n), .d(run_r), .q(run_d));
-    sync2 #(.RST(1'b1)) u_cal (.clk(div_clk), .rst_n(rst_div_n), .d(cal), .q(cal_d));
+    sync2 u_cal (.clk(div_clk), .rst_n(rst_div_n), .d(cal), .q(cal_d));
 
     ssc_tri #(.HALF(SSC_HALF), .STEP(SSC_STEP)) u_ssc (
         .div_clk(div_clk), .rst_n(rst_div_n), .run(run_d), .hold(cal_d), .top(frac_top),
