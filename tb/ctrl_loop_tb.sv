@@ -111,9 +111,11 @@ module ctrl_loop_tb;
         @(posedge ref_clk) #1; psel = 0; penable = 0;
     endtask
 
+    real rel = 50.0;                   // reset length, ns (+rel=R moves every case's phases)
+    initial void'($value$plusargs("rel=%f", rel));
     task automatic restart();
         rst_n = 1'b0; open_loop = 0;
-        #50 rst_n = 1'b1;
+        #(rel) rst_n = 1'b1;
         repeat (5) @(posedge ref_clk);
     endtask
 
@@ -274,9 +276,9 @@ module ctrl_loop_tb;
                  took, band);
         if (!lock || band != 3'd4) fail("retry: the neighbour (band 4) must lock");
 
-        // 7. no band reaches (each moved 70 MHz down once the loop ran): the retry fails too,
-        //    CAL_FAIL, lock never claimed
-        nominal_table(); for (int c = 0; c < 8; c++) shift[c] = -70.0;
+        // 7. no band reaches (each moved 100 MHz down once the loop ran: band 5 pinned 60 MHz
+        //    and band 4 33 MHz from 2400): the retry fails too, CAL_FAIL, lock never claimed
+        nominal_table(); for (int c = 0; c < 8; c++) shift[c] = -100.0;
         restart(); lock_seen = 0; apb_write(8'h00, 32'h1);
         wait_outcome(40.0, took);
         #5000;
@@ -299,10 +301,11 @@ module ctrl_loop_tb;
         wait_outcome(30.0, took);
         $display("case code 0: lock %0d band %0d", lock, band);
         if (!lock || band != 3'd0) fail("code 0: band 0 expected");
-        // a non-monotonic table: trial 4 (2394 MHz) nearest; the search goes on to 2, 1 and
-        // ends with the pair 1, 0 (2370, 2360 MHz), which does not hold it (second review, case 1)
+        // a non-monotonic table: trial 4 (2405 MHz, count 240 or 241) nearest; it counts fast,
+        // so the search goes on to 6 (2370), 5 (2420) and ends with the pair 5, 6, which does
+        // not hold it (second review, case 1)
         nominal_table();
-        fband[0] = 2360.0; fband[1] = 2370.0; fband[2] = 2380.0; fband[4] = 2394.0;
+        fband[4] = 2405.0; fband[5] = 2420.0; fband[6] = 2370.0;
         restart(); apb_write(8'h00, 32'h1);
         wait_outcome(30.0, took);
         $display("case nearest outside the last pair: lock %0d band %0d", lock, band);
@@ -333,7 +336,8 @@ module ctrl_loop_tb;
         #100;
         if (!pd || lock) fail("start = 0: RESET expected");
 
-        // 12. known limit of the specified criterion (docs/failures/lock-det-slow-slip.md): a band
+        // 12. known limit of the specified criterion (failure note "lock_det: a slow slip passes the
+        //     64-cycle criterion"): a band
         //     pinned 4 MHz from the target slips 17 ps a cycle, so 64 clean cycles pass inside the
         //     1.25 ns window and the 64-cycle count reads 64; lock is claimed, then lost.
         nominal_table(); fband[4] = 2450.0; reach[4] = 46.0;   // pinned at 2404 MHz

@@ -86,4 +86,5 @@ present, spread off exactly 24 over 20,000 cycles with the accumulators clear, t
 neighbour, CAL_FAIL after the retry and from the search, a nearest band outside the last pair,
 DR-7's 20 MHz fast open loop with no lock, overrides), failures = 0. The same ctrl_loop_tb built by
 Verilator with --assert ran with no assertion firing; with p's cal term removed in a copy,
-a_mod_cal fired. Known limit: docs/failures, "lock_det: a slow slip passes the 64-cycle criterion".
+a_mod_cal fired. Known limit: the failure note "lock_det: a slow slip passes the 64-cycle
+criterion".
