@@ -19,7 +19,7 @@
 `timescale 1ns / 1ps
 
 module lock_det #(
-    parameter int CLEAN   = 64,        // clean cycles for lock (at most 127)
+    parameter int CLEAN   = 64,        // clean cycles for lock (CLEAN + CNT_TOL under 256)
     parameter int CNT_TOL = 1,         // div count over them: CLEAN +/- CNT_TOL
     parameter int LOSS_N  = 4,         // unclean cycles in the window for loss
     parameter int LOSS_W  = 16         // sliding window, ref cycles
@@ -75,7 +75,7 @@ module lock_det #(
     logic [7:0] div_b, snap, dcount;
     logic       up_r;                  // s_up, on ref_clk
     logic       unclean;
-    logic [6:0] run;                   // clean cycles in a row
+    logic [7:0] run;                   // clean cycles in a row
     logic [LOSS_W-1:0] hist;           // unclean history while locked
     logic [4:0] nbad;                  // ones in hist
     logic [4:0] nbad_n;
@@ -96,7 +96,7 @@ module lock_det #(
         assign div_b[i] = ^(div_gs >> i);
     end
 
-    localparam logic [6:0] RUN_LAST = 7'(CLEAN - 1);
+    localparam logic [7:0] RUN_LAST = 8'(CLEAN - 1);
     localparam logic [7:0] CNT_LO   = 8'(CLEAN - CNT_TOL);
     localparam logic [7:0] CNT_HI   = 8'(CLEAN + CNT_TOL);
     localparam logic [4:0] NLOSS    = 5'(LOSS_N);
@@ -111,7 +111,7 @@ module lock_det #(
             up_r   <= 1'b0;
             bad_p  <= 3'd0;
             snap   <= 8'd0;
-            run    <= 7'd0;
+            run    <= 8'd0;
             hist   <= '0;
             nbad   <= 5'd0;
             locked <= 1'b0;
@@ -122,7 +122,7 @@ module lock_det #(
             lost  <= 1'b0;
             if (!en) begin
                 snap   <= div_b;
-                run    <= 7'd0;
+                run    <= 8'd0;
                 hist   <= '0;
                 nbad   <= 5'd0;
                 locked <= 1'b0;
@@ -134,18 +134,18 @@ module lock_det #(
                     lost   <= 1'b1;
                     hist   <= '0;
                     nbad   <= 5'd0;
-                    run    <= 7'd0;
+                    run    <= 8'd0;
                     snap   <= div_b;
                 end
             end else if (unclean) begin
-                run  <= 7'd0;
+                run  <= 8'd0;
                 snap <= div_b;
             end else if (run == RUN_LAST) begin
-                run  <= 7'd0;
+                run  <= 8'd0;
                 snap <= div_b;
                 locked <= cnt_ok;      // 64 clean; the div count decides
             end else begin
-                run <= run + 7'd1;
+                run <= run + 8'd1;
             end
         end
     end
