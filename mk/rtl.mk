@@ -38,6 +38,7 @@ $(RTL_BUILD)/mash11_nominal_tb.vvp: $(RTL_ROOT)/tb/mash11_nominal_tb.sv $(RTL_RO
 #   make -f mk/rtl.mk rtl-yosys    Yosys read_slang of every file, lavssc_ctrl elaborated, check
 #   make -f mk/rtl.mk reset-x      Icarus: lavssc_ctrl through reset; prints reset_x_outputs = N
 #   make -f mk/rtl.mk tb-logic     Icarus: lock_det and lavssc_ctrl against idealised loops
+#   make -f mk/rtl.mk tb-sva       Verilator --assert: ctrl_loop_tb again, with the SVA live
 #   make -f mk/rtl.mk rtl-check    all of the above
 # Each tool runs once at a time (make without -j); each test stops with an error on a failure.
 VERILATOR ?= verilator
@@ -47,7 +48,7 @@ RTL_CELLS := $(RTL_ROOT)/rtl/sync2.sv $(RTL_ROOT)/rtl/rst_sync.sv
 RTL_MODS  := seq band_cal lock_det regs ssc_tri dcc_trim mash11 sync2 rst_sync
 RTL_ALL   := $(wildcard $(RTL_ROOT)/rtl/*.sv)
 
-.PHONY: rtl-lint rtl-yosys reset-x tb-logic rtl-check
+.PHONY: rtl-lint rtl-yosys reset-x tb-logic tb-sva rtl-check
 rtl-lint:
 	@set -e; for m in $(RTL_MODS); do \
 	  deps=; for c in sync2 rst_sync; do [ $$c = $$m ] || deps="$$deps $(RTL_ROOT)/rtl/$$c.sv"; done; \
@@ -67,7 +68,14 @@ tb-logic: $(RTL_BUILD)/lock_det_tb.vvp $(RTL_BUILD)/ctrl_loop_tb.vvp
 	$(VVP) -n $(RTL_BUILD)/lock_det_tb.vvp
 	$(VVP) -n $(RTL_BUILD)/ctrl_loop_tb.vvp
 
-rtl-check: rtl-lint rtl-yosys reset-x tb-logic
+# one build job: the machine is shared
+tb-sva: $(RTL_ROOT)/tb/ctrl_loop_tb.sv $(RTL_ALL)
+	@mkdir -p $(RTL_BUILD)/vl
+	$(VERILATOR) --binary --timing --assert -j 1 -Wno-fatal -Wno-lint -Wno-style \
+	  --top-module ctrl_loop_tb -Mdir $(RTL_BUILD)/vl $^ -CFLAGS -O1
+	$(RTL_BUILD)/vl/Vctrl_loop_tb
+
+rtl-check: rtl-lint rtl-yosys reset-x tb-logic tb-sva
 
 $(RTL_BUILD)/reset_x_tb.vvp: $(RTL_ROOT)/tb/reset_x_tb.sv $(RTL_ALL)
 	@mkdir -p $(@D)

@@ -84,7 +84,9 @@ in 11.0 us on the band nearest 2.394 GHz, spread mean N 23.94000 over a period w
 present, spread off exactly 24 over 20,000 cycles with the accumulators clear, trim of -1.7 % and
 +2.3 % offsets to within one step, a disagreement ending the search at mid-code, retry on the
 neighbour, CAL_FAIL after the retry and from the search, a nearest band outside the last pair,
-DR-7's 20 MHz fast open loop with no lock, overrides), failures = 0. The same ctrl_loop_tb built by
-Verilator with --assert ran with no assertion firing; with p's cal term removed in a copy,
-a_mod_cal fired. Known limit: the failure note "lock_det: a slow slip passes the 64-cycle
+DR-7's 20 MHz fast open loop with no lock, overrides), failures = 0, at five reset lengths (+rel).
+The same ctrl_loop_tb built by Verilator with --assert (`tb-sva`) ran with no assertion firing;
+with p's cal term removed in a copy, a_mod_cal fired; with band_cal's comparison reversed in a
+copy, ctrl_loop_tb failed (band 0 chosen, no lock). Yosys synth of the top: 2,141 generic cells,
+407 flops, no latch. Known limit: the failure note "lock_det: a slow slip passes the 64-cycle
 criterion".
