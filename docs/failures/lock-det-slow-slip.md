@@ -1,7 +1,7 @@
 # lock_det: a slow slip passes the 64-cycle criterion
 
 **What failed.** In ctrl_loop_tb's case 12 (Icarus; idealised loop), band 4 forced by override and
-pinned at 2404 MHz, 4 MHz from the 2400 MHz the loop wants: lock was claimed 4.49 us after start
+pinned at 2404 MHz, 4 MHz from the 2400 MHz the loop wants: lock was claimed 4.45 us after start
 and lost 0.33 us later. The specified criterion (64 clean cycles and a div count of 64 +/- 1 over
 them) was met by a loop that was not locked.
 
@@ -22,5 +22,6 @@ the lead: CLEAN as a longer count (a parameter of lock_det and lavssc_ctrl alrea
 errors over 4.7 MHz and adds 0.64 us to lock time), or a loss soon after the claim treated as an
 ACQ failure (retry, then CAL_FAIL).
 
-**Run.** tb/ctrl_loop_tb.sv case 12, `make -f mk/rtl.mk tb-logic`, Icarus 13, commit of this note;
-printed as a listed miss (known_misses = 1), not hidden among the passes.
+**Run.** tb/ctrl_loop_tb.sv case 12, `make -f mk/rtl.mk tb-logic` (Icarus 13) and `tb-sva`
+(Verilator 5.046), commit 67cbeeb; the same figures at five reset lengths. Printed as a listed miss
+(known_misses = 1), not among the passes.
