@@ -68,10 +68,11 @@ tb-logic: $(RTL_BUILD)/lock_det_tb.vvp $(RTL_BUILD)/ctrl_loop_tb.vvp
 	$(VVP) -n $(RTL_BUILD)/lock_det_tb.vvp
 	$(VVP) -n $(RTL_BUILD)/ctrl_loop_tb.vvp
 
-# one build job: the machine is shared
+# one build job: the machine is shared. ZERODLY: the testbench's delays are computed (divider
+# periods), never zero; the RTL itself has no delay.
 tb-sva: $(RTL_ROOT)/tb/ctrl_loop_tb.sv $(RTL_ALL)
 	@mkdir -p $(RTL_BUILD)/vl
-	$(VERILATOR) --binary --timing --assert -j 1 -Wno-fatal -Wno-lint -Wno-style \
+	$(VERILATOR) --binary --timing --assert -j 1 -Wno-fatal -Wno-lint -Wno-style -Wno-ZERODLY \
 	  --top-module ctrl_loop_tb -Mdir $(RTL_BUILD)/vl $^ -CFLAGS -O1
 	$(RTL_BUILD)/vl/Vctrl_loop_tb
 
