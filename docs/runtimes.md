@@ -270,3 +270,42 @@ deck-minutes; the loop bench's VCO part, on the critical path, took 14.8 minutes
 alone, so its settling run started at 20:47, 21 minutes in. To be mended before the next CI run:
 the benches off the critical path (blocks, pump, divmm) run at a lower priority or at one ngspice
 each, so that the loop bench's first phase keeps its cores.
+
+## Design runs of the loop bench after CI run 6 (23 December, 00:39 to 01:44)
+
+`signoff sim signoff/lavssc.toml loop --corner NAME` from three clones, the corners side by side, with
+`signoff sim ... blocks --corner tt_025C_1v80` beside them at first (commits af3f74d to 3f17049:
+the settling run on the twins at every corner, the ten cycles from a node file). The first two tries
+stopped on the bench's own faults (the node file's path lowercased by ngspice; a run killed by
+mistake); the third, on commit f2074c9, ran to its end at ss: locked, phase_err_ps 9.83, count_ok 1,
+sign_ok 1 (gain 150.9 uA), 12.28 mW; its tt run was stopped in the ten cycles' last deck, and at ff
+the operating-point deck ran over 7 minutes with only the buffer's inputs unbalanced, which commit
+3f17049 mends (the divider's as well: 20 s in a scratch run of that deck). Times at three to four
+ngspice on the 8 cores: VCO part (eight sweeps and the mid-band deck) 6 min, settling run on the
+twins 13 min, ten cycles 8-10 min. The blocks bench at tt ran in 21 minutes niced beside them, every
+row met.
+
+## CI run 7: clean clone of commit 3f17049, empty HOME, 01:44 to 02:24 (23 December)
+
+`bash .ci/run` as in CI run 4: rc 2, SIGNOFF FAIL, spec 2,143 s (35.7 minutes), 28 of 55 items
+passed. What failed and is not pending: the pump bench at tt_025C_1v80 stopped at its 10-minute
+time-out (niced, beside sixteen other ngspice; 9.6 and 8.2 minutes at ss and ff), so its eight rows
+had no tt value and the fault pfd_reset_no_delay could not be judged (its row failed without the
+fault too). Commit 0356fd8 sets the pump bench's time-out to 30 minutes. Every loop row was met at
+every corner. Two helpers' runs of the next issue (Verilator and Icarus builds under nice 19) shared
+the machine.
+
+| bench | corner | whole bench | parts |
+|---|---|---|---|
+| blocks | tt_025C_1v80 | 31.7 min | complete, niced |
+| blocks | ss_125C_1v71 | 31.0 min | complete, niced |
+| blocks | ff_n40C_1v89 | 35.7 min | complete, niced |
+| pump | tt / ss / ff | stopped at 10 / 9.6 / 8.2 min | ff started at 01:54 when a pool place came free |
+| divmm | tt, 10 samples | 01:45 to 02:08 | 0 wrong periods in every sample |
+| loop | tt_025C_1v80 | 28.2 min | VCO part to 01:54, settling run (twins) 13.6, ten cycles 2.9 (one first run) + 5.0 |
+| loop | ss_125C_1v71 | 27.0 min | settling run 13.2, ten cycles 4.0 (two first runs) + 3.2 |
+| loop | ff_n40C_1v89 | 34.5 min | settling run 13.7, ten cycles 7.4 (two first runs) + 5.5 |
+
+The loop bench, on the critical path in CI run 6 (65 minutes), now takes 27 to 35: the settling run
+on the twins takes 13 to 14 minutes instead of 33 to 40 on transistors, and the ten cycles' decks
+no longer spend minutes in their operating point. The whole spec check took 36 minutes against 65.
