@@ -7,8 +7,8 @@ loop on transistors at the typical corner, with the blocks and loop benches. "Lo
 means the next step of the specification (sequencer, band search, lock detector, registers, MASH
 with spread, trim logic, and the model around them). Where a line says "at every corner", the
 figures come from the run that it names, and from CI run 3 (clean clone of commit 84bfe0b) at tt,
-ss and ff where it names none; CI run 6 is the clean clone of commit 458ccbb (bench run-time
-record).
+ss and ff where it names none; CI run 6 is the clean clone of commit 458ccbb and CI run 8 that of
+commit 0356fd8 (bench run-time record).
 
 | finding | test or run that covers it | state |
 |---|---|---|
@@ -22,13 +22,13 @@ record).
 | DR-7 lock detector and a leading divider | pfd.spice gives refd and divd through matched delays (bias part prints both); lock_det.sv and its logic-bench case | delays here; the detector comes with the logic |
 | DR-8 chopped integrator | dcc.spice: chop swaps the integrator's input and output together and leaves the comparator unchopped (the second review's case 3 showed that chopping the comparator's inputs too makes the readings contradict; "Design review: cases of the second review of the plan", case 3, holds the runs); the dcc bench runs the RTL's steps | circuit first cut here, chopped readings shown at tt in scratch runs; the bench comes with the trim logic |
 | DR-9 first TSPC cell at ss | blocks bench, divider part: moduli 16-31 and a MASH sequence at 1.05 x the VCO's measured top at that corner (div_errors) | covered here at every corner |
-| DR-10 bench times | the bench run-time record (docs) holds each bench's time at each corner and CI's whole time | recorded; the settling run on transistors took 23.5 to 26.5 minutes a corner in CI run 3, under 30 (its times in the record), so every corner keeps the all-transistor form |
-| R-1 settling run cannot finish | loop bench at every corner: the settling run with every loop block on transistors on ngspice's default sparse solver (failure note "loop: KLU stopped the settling run in the varactor's charge model"), then the ten transistor cycles; `make lock-full` at tt | covered at every corner: CI run 3 locked at tt, ss and ff (7.83, 11.69, 8.11 ps); `make lock-full` of commit f69a228 locked within 7.54 ps at 15.52 mW; CI run 6 (commit 458ccbb, after this session's cell changes) regressed: tt and ss locked with phase errors of 30.32 and 27.79 ps against 20, and the ff ten cycles' first run failed at its operating point (failure note "loop: CI run 6, the ff cycles deck's operating point and a 30 ps phase error"): open |
+| DR-10 bench times | the bench run-time record (docs) holds each bench's time at each corner and CI's whole time | recorded; CI run 6 took the transistor settling run 33 to 40 minutes a corner, over the 30 at which the architecture's two-run form takes over, so every corner now runs the settling run on the fitted twins (13 to 14 minutes in CI run 7) and the ten cycles on transistors; the whole spec check took 36 minutes in CI run 7 |
+| R-1 settling run cannot finish | loop bench at every corner: the settling run on ngspice's default sparse solver (failure note "loop: KLU stopped the settling run in the varactor's charge model"), since CI run 7 in the two-run form at every corner (transistor bias, PFD, pump and filter with the VCO and divider twins fitted to that corner's VCO bench), then the ten transistor cycles with the output path in, started from a node file; `make lock-full` at tt on transistors | covered at every corner: CI run 3 locked on transistors at tt, ss and ff (7.83, 11.69, 8.11 ps); CI run 6 regressed (30.32 and 27.79 ps at tt and ss, from a 70 ps static error that div's slow edge made; the ff ten cycles stopped at their operating point: failure note "loop: CI run 6, the ff cycles deck's operating point and a 30 ps phase error"); mended in CI run 8 (clean clone of commit 0356fd8): locked at tt, ss and ff, phase_err_ps 14.37 / 9.83 / 13.25 on the twins' settling run, the ten transistor cycles held with counts right over 22-25 and every sign right (pump gain 183.8 / 150.9 / 225.0 uA), 15.52 mW at tt; `make lock-full` was not rerun on these cells |
 | R-2 junctions missing | every MOS of every leaf gives ad, as, pd and ps; the blocks bench rerun at every corner on the repaired cells (design runs of commit 6a3518d and CI run 3) | covered at every corner |
 | R-3 budgets not judged | project rows in the configuration: cal_hold_offset, cal_forcing_impedance, bias_vco/cml/div/buf/dcc, kvco_lock_low/high (blocks bench); pfd_reset, pfd_refd, pfd_divd, pfd_delay_match, cp_mismatch, icp_r1 (pump bench) | met at every corner in CI run 6 (clean clone of commit 458ccbb): pfd_reset 240.8 / 267.0 / 242.5 ps at tt / ss / ff after the reset delay's redesign (a mirrored charge current started by the flops' slave nodes; three earlier attempts in the design failures), kvco_lock 89.6-114.4 / 86.2-112.7 / 87.5-113.5 MHz/V after the varactors' redesign (six groups whose C-V steps span the corners' shift); the PFD reset fault (pfd_reset_no_delay) is run by signoff on the pump bench |
 | R-4 count and sign checks | loop bench, ten transistor cycles at MASH fraction 0.94 (its first cycle at 0.4605 so that 22 to 25 all occur): count_ok needs every count right and all four moduli; sign_ok judges each cycle's charge about its mean against the error about its mean, sign_judged = 10, sign_gain_ua printed | covered at every corner: CI run 3, counts right over 22-25, sign_judged 10 and all right, pump gain 180.7 / 148.6 / 220.9 uA against Icp 187.5 / 151.2 / 232.9 uA (tt / ss / ff) |
 | R-5 no linear capacitance on vctrl | lpf.spice: MIM C3 2.4 pF (the varactors' largest load over 0.4-1.3 V, 2.36 pF at ff when it was drawn), R3 1.5 k, C2 1.5 pF; the VCO bench prints the varactors' load at 0.4 V, vdd/2 and 1.3 V | C3 drawn and the load printed at every corner; since the varactors' redesign for Kvco the load at 0.4 V is 2255 / 1828 / 2629 fF at tt / ss / ff (CI run 6), above C3 at ff: the phase-margin row, which comes with the model, takes the measured load, and C3's size is to be revisited there |
-| R-6 dump node not held | pump bench: dump hold (cp_dump_hold) and pump linearity (cp_linearity, pfd_dead_zone) at vcp 0.4, vdd/2, 1.3 V; PFD and pump on transistors into the real filter, offsets -0.5 to +0.5 ns | dump held: 9.8 / 8.0 / 14.8 mV at tt / ss / ff (12 pF and a class-AB follower; CI run 6); not met: cp_linearity 3.49 / 6.35 / 2.08 % (3 of 3 attempts recorded) and pfd_dead_zone 10 / 20 / 10 ps (met at 5 ps on the PFD before its reset redesign; the driver trim is to be redone), both in signoff/pending |
+| R-6 dump node not held | pump bench: dump hold (cp_dump_hold) and pump linearity (cp_linearity, pfd_dead_zone) at vcp 0.4, vdd/2, 1.3 V; PFD and pump on transistors into the real filter, offsets -0.5 to +0.5 ns; the fault pfd_reset_no_delay on that bench | dump held and the fault caught in CI run 8 (clean clone of commit 0356fd8): cp_dump_dev_mv 9.9 / 8.0 / 15.3 at tt / ss / ff, pfd_dead_zone_ps 5 / 5 / 5 (met), pfd_reset_no_delay caught; not met: cp_linearity 2.04 / 3.86 / 0.95 % against 2 at tt / ss / ff (five attempts recorded in the design failures), in signoff/pending |
 | R-7 divider from an ideal sine | VCO decks loaded by cml23 with its converter, the output buffer and the corrector's input; divider part fed through the tank's impedance (Rp of the smallest-swing band) at that swing, at fmin and 1.05 x fmax, MASH p at 0.4 ns; buf part; divmm bench (samples = 10) | covered at every corner in CI run 6: smallest swing 0.262 / 0.169 / 0.330 V (band 7, 0.4 V), div_errors 0 at both frequencies, output buffer duty 47.7-52.3 % (rows buf_duty_2g34/2g46), divider under mismatch 0 wrong periods in 10 of 10 samples |
 | R-8 margins not printed | blocks bench, margin part: margin_c2c_in and margin_dcc_int at every corner | met at every corner in CI run 6: 66.8 / 86.1 / 74.8 mV and 151.5 / 99.9 / 185.2 mV at tt / ss / ff, after the redesigns (the divider's converter is now cml2cmos_hi with a thick-oxide input pair; the corrector's integrator on a 10 uA tail with an lvt pair; the attempts in the design failures) |
 | R-9 drift figures identical at two corners | blocks bench, drift part: each deck's process (read from its header), supply, die temperature, three frequencies and supply current, and drift_same_band | shown at tt and ss (design runs of 90cfb75): the decks differ (band 4 at -40 C and 1.3 V: 2.42994 against 2.42585 GHz, 3.083 against 3.028 mA); the vctrl figures agree because band 4 is picked at both temperatures at both corners and its curve below 1.0 V moves under 0.1 MHz |

@@ -309,3 +309,25 @@ the machine.
 The loop bench, on the critical path in CI run 6 (65 minutes), now takes 27 to 35: the settling run
 on the twins takes 13 to 14 minutes instead of 33 to 40 on transistors, and the ten cycles' decks
 no longer spend minutes in their operating point. The whole spec check took 36 minutes against 65.
+
+## CI run 8: clean clone of commit 0356fd8, empty HOME, 02:38 to 03:19 (23 December)
+
+`bash .ci/run` as in CI run 4, on the commit with the pump bench's 30-minute time-out and the
+logic's RTL (not yet run by any bench): rc 0 in 40.3 minutes, SIGNOFF OPEN (spec 2,212 s, 36.9
+minutes; 36 of 55 items passed, every open one in signoff/pending; the fault pfd_reset_no_delay
+caught in 192 s). A helper's Verilator and ngspice runs of the next issue (nice 19, one at a time)
+shared the machine.
+
+| bench | corner | whole bench | parts |
+|---|---|---|---|
+| blocks | tt_025C_1v80 | 32.8 min | complete, niced |
+| blocks | ss_125C_1v71 | 32.3 min | complete, niced |
+| blocks | ff_n40C_1v89 | 36.8 min | complete, niced |
+| pump | tt / ss / ff | 11.1 / 10.8 / 6.9 min | ff started at 02:49 when a pool place came free |
+| divmm | tt, 10 samples | 02:38 to 03:02 | 0 wrong periods in every sample |
+| loop | tt_025C_1v80 | 27.8 min | settling run (twins) 12.3, ten cycles 2.9 (one first run) + 5.5 |
+| loop | ss_125C_1v71 | 26.5 min | settling run 12.1, ten cycles 3.9 (two first runs) + 3.5 |
+| loop | ff_n40C_1v89 | 33.7 min | settling run 12.8, ten cycles 7.4 (two first runs) + 5.5 |
+
+The blocks bench at ff (36.8 minutes, niced) now ends the spec check, three minutes after the loop
+bench at ff.
