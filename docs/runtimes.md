@@ -331,3 +331,12 @@ shared the machine.
 
 The blocks bench at ff (36.8 minutes, niced) now ends the spec check, three minutes after the loop
 bench at ff.
+
+## CI run 9: clean clone of commit 7aae768, empty HOME, 03:29 to 04:14 (23 December)
+
+`bash .ci/run` as in CI run 8, on the commit that adds CI run 8's docs and plots and the lock
+detector's listed miss to signoff/pending: rc 0 in 44.6 minutes, SIGNOFF OPEN (spec 2,420 s, 40.3
+minutes; 36 of 55 items passed, every open one in signoff/pending; the fault pfd_reset_no_delay
+caught in 241 s). The loop figures equal CI run 8's (phase_err_ps 14.37 / 9.83 / 13.25, locked at
+every corner). A helper's model runs (Verilator, one ngspice, nice 19) shared the machine until
+about 04:05; per-bench times of this run were not tabulated.
