@@ -160,9 +160,20 @@ def twin_params(v, table, vmid=0.85):
 # ---------------------------------------------------------------------------------------------
 # the deck
 
-def pll_text(ctx, behav, vparams, output):
+# operating-point decks (start_state): the tank's loads that see it through unit-gain sources,
+# and the nodes those sources add
+UNBALANCED = ("Xmmd", "Xbuf")
+UNBALANCE_NODES = ("tpx", "tpo", "tnx")
+
+
+def pll_text(ctx, behav, vparams, output, unbalance=False):
     """circuits/pll.spice, copied into the deck, with the chosen blocks swapped for their twins and
     the output path left out unless output.
+
+    unbalance (operating-point decks only): the tank's loads (the divider's cml23 and the output
+    buffer) take it through unit-gain sources, tp's 0.1 V high: with tp = tn exactly the buffer's
+    inverters sit at their trip points and cml23's latches at their balance, and the operating
+    point fails.
 
     With the transistor VCO, a 100 uA, 100 ps current kick into the tank at t = 0 starts the
     oscillation (as the VCO bench does): the operating point is symmetric.
@@ -194,9 +205,18 @@ def pll_text(ctx, behav, vparams, output):
         if "mmd" in behav and name == "Xmmd":
             seen.add(name)
             line = " ".join(tok[:-1]) + " mmd_behav"
+        if unbalance and name in UNBALANCED:
+            k = next((n for n in range(len(tok) - 1) if tok[n:n + 2] == ["tp", "tn"]), None)
+            if k is None:
+                raise BenchError(f"circuits/pll.spice: {name} does not take tp tn")
+            seen.add(name)
+            if name == UNBALANCED[0]:
+                out += ["* operating point only: the tank's loads see it unbalanced by 0.1 V",
+                        "Etpx tpo vss tp vss 1", "Vofs tpx tpo 0.1", "Etnx tnx vss tn vss 1"]
+            line = " ".join(tok[:k] + ["tpx", "tnx"] + tok[k + 2:])
         out.append(line)
     need = ({"Xvco", "Xcoil"} if "vco" in behav else set()) | ({"Xmmd"} if "mmd" in behav else set()) \
-        | (set() if output else set(OUTPUT_NAMES))
+        | (set() if output else set(OUTPUT_NAMES)) | (set(UNBALANCED) if unbalance else set())
     if need - seen:
         raise BenchError(f"circuits/pll.spice has no {', '.join(sorted(need - seen))} to swap or leave out")
     return "\n".join(out)
@@ -263,7 +283,7 @@ def body(ctx, su, ref_td, t_en, t_stop, tstep, datafile, start=None, op_nodes=No
          ".option method=gear"]
     L += [f"* circuits/pll.spice; twins: {', '.join(sorted(su.behav)) or 'none'}; "
           f"output path {'in' if su.output else 'out'}",
-          pll_text(ctx, su.behav, su.vparams, su.output)]
+          pll_text(ctx, su.behav, su.vparams, su.output, unbalance=bool(op_nodes and su.output))]
     T = 1 / F_REF
     L += ["Vdd vdd 0 {vdd}",
           # ref: 20 ps ramps with a corner at vdd/2, so that a time point falls on the crossing;
@@ -336,23 +356,6 @@ def body(ctx, su, ref_td, t_en, t_stop, tstep, datafile, start=None, op_nodes=No
             f"Vhold vhold 0 {su.vctrl0:.6f}", "Vhc vhc 0 PWL(0 1 3n 1 3.1n 0)",
             "Shp vcp vhold vhc 0 lp_hold", "Shc vctrl vhold vhc 0 lp_hold",
             ".model lp_hold sw(ron=10 roff=1e13 vt=0.5 vh=0.1)"]
-    if op_nodes and su.output:
-        # the tank's loads (the divider's cml23 and the output buffer) take it through unit-gain
-        # sources, tp's 0.1 V high: with tp = tn exactly the buffer's inverters sit at their trip
-        # points and cml23's latches at their balance, and the operating point fails
-        i = next(k for k, l in enumerate(L) if "\nXbuf " in "\n" + l)
-        pll = L[i].splitlines()
-        for inst in ("Xbuf", "Xmmd"):
-            j = next((k for k, l in enumerate(pll) if l.startswith(inst + " ")), None)
-            tok = pll[j].split() if j is not None else []
-            k = next((n for n in range(len(tok) - 1) if tok[n:n + 2] == ["tp", "tn"]), None)
-            if k is None:
-                raise BenchError(f"circuits/pll.spice: {inst} does not take tp tn")
-            tok[k:k + 2] = ["tpx", "tnx"]
-            pll[j] = " ".join(tok)
-        pll[j:j] = ["* operating point only: the tank's loads see it unbalanced by 0.1 V",
-                    "Etpx tpo vss tp vss 1", "Vofs tpx tpo 0.1", "Etnx tnx vss tn vss 1"]
-        L[i] = "\n".join(pll)
     if op_nodes:
         i = L.index(".control")
         # a bare file name: ngspice lowercases the command's path, and runs in the deck's folder
@@ -416,7 +419,8 @@ def start_state(ctx, name, su, tstep):
         raise BenchError(f"{name}_op: the operating point wrote no node file")
     keep = [l for l in open(nodes).read().splitlines()
             if l.startswith(".ic ")
-            and not re.match(r"\.ic v\((vcp|vctrl|xpll\.tpx|xpll\.tpo|xpll\.tnx)\) ", l)]
+            and not re.match(r"\.ic v\((vcp|vctrl|%s)\) " % "|".join(
+                rf"xpll\.{n}" for n in UNBALANCE_NODES), l)]
     if len(keep) < 100:
         raise BenchError(f"{name}_op: the node file holds {len(keep)} nodes")
     start = ctx.path(f"{name}_op", "start.ic")

@@ -381,6 +381,19 @@ def swing(bandres):
             "vco_swing_cm_v": cm, "vco_rp_ohm": rp}
 
 
+def load_checked(t, r):
+    """A varactor-load deck's load (fF) at its level t, once its figures hold: a positive load,
+    and a start-up drift that decays as one exponential (the drift's extrapolation holds for a
+    decay: 50 ns halves at a 25-45 ns time constant)."""
+    c = r[f"{t}_cvar_ff"]
+    if not c > 0:
+        raise BenchError(f"varactor load at vctrl {t} measured as {c} fF")
+    if not 0.05 < r[f"{t}_drift_r"] < 0.5:
+        raise BenchError(f"varactor-load deck {t}: the start-up drift before the step does "
+                         f"not decay as one exponential (ratio {r[f'{t}_drift_r']:.3g} over 50 ns)")
+    return c
+
+
 def measure_loop(ctx, prev):
     """The loop bench's VCO part: the eight tuning sweeps (the preset and Kvco come from their
     table) and the mid-band deck (the tank's common mode and swing and the varactors' load at
@@ -388,15 +401,11 @@ def measure_loop(ctx, prev):
     swing, power and the other varactor-load decks are the blocks bench's."""
     res = run_many(ctx, [mid_deck(ctx.vdd)] + band_decks())
     mid, bandres = res[0], res[1:]
-    if not 0.05 < mid["mid_drift_r"] < 0.5:
-        raise BenchError("varactor-load deck mid: the start-up drift before the step does not "
-                         f"decay as one exponential (ratio {mid['mid_drift_r']:.3g} over 50 ns)")
-    if not mid["mid_cvar_ff"] > 0:
-        raise BenchError(f"varactor load at vctrl mid measured as {mid['mid_cvar_ff']} fF")
+    cvar = load_checked("mid", mid)
     table = _table(bandres)
     fmin, fmax, _, _, _ = figures(table)
     out = {"vco_fmin_ghz": fmin / 1e9, "vco_fmax_ghz": fmax / 1e9, "vco_cm_v": mid["mid_cm"],
-           "vco_amp_v": mid["mid_amp"], "vco_cvar_ff": mid["mid_cvar_ff"]}
+           "vco_amp_v": mid["mid_amp"], "vco_cvar_ff": cvar}
     for k, v in out.items():
         show(k, v)
     out.update(swing(bandres))
@@ -414,18 +423,9 @@ def measure(ctx, prev):
     fmin, fmax, overlap, kmin, kmax = figures(table)
     klmin, klmax = kvco_in(table)
     band, vpre = preset(table, 2.394e9)
-    cvar = mid["mid_cvar_ff"]
-    cvars = {"mid": cvar}
-    for (t, v), r in zip(CVAR_POINTS, cvres):
-        cvars[t] = r[f"{t}_cvar_ff"]
-    for t, c in cvars.items():
-        if not c > 0:
-            raise BenchError(f"varactor load at vctrl {t} measured as {c} fF")
-    for t, r in [("mid", mid)] + [(t, r) for (t, _), r in zip(CVAR_POINTS, cvres)]:
-        # the drift's extrapolation holds for a decay: 50 ns halves at a 25-45 ns time constant
-        if not 0.05 < r[f"{t}_drift_r"] < 0.5:
-            raise BenchError(f"varactor-load deck {t}: the start-up drift before the step does "
-                             f"not decay as one exponential (ratio {r[f'{t}_drift_r']:.3g} over 50 ns)")
+    cvars = {t: load_checked(t, r)
+             for t, r in [("mid", mid)] + [(t, r) for (t, _), r in zip(CVAR_POINTS, cvres)]}
+    cvar = cvars["mid"]
     out = {
         "vco_fmin_ghz": fmin / 1e9,
         "vco_fmax_ghz": fmax / 1e9,
