@@ -1,0 +1,28 @@
+# mk/model.mk: the real-number model (model/lavssc_model.sv) around the logic, under Verilator.
+#   make -f mk/model.mk MODEL_OBJ=DIR     builds DIR/Vlavssc_model_run (the blocks bench's run)
+# The logic is rtl/lavssc_ctrl.sv with the rest of rtl/ once it exists; until then the stand-in
+# model/stub/lavssc_ctrl.sv with rtl/mash11.sv. benches/parts/model.py builds in its own run
+# folder (one build a corner, no shared objects between parallel runs) and prints which logic ran.
+MODEL_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+MODEL_OBJ  ?= $(MODEL_ROOT)/build/model
+VERILATOR  ?= verilator
+
+ifneq ($(wildcard $(MODEL_ROOT)/rtl/lavssc_ctrl.sv),)
+MODEL_LOGIC := $(sort $(wildcard $(MODEL_ROOT)/rtl/*.sv))
+else
+MODEL_LOGIC := $(MODEL_ROOT)/model/stub/lavssc_ctrl.sv $(MODEL_ROOT)/rtl/mash11.sv
+endif
+MODEL_SRC := $(MODEL_LOGIC) $(MODEL_ROOT)/model/lavssc_model.sv $(MODEL_ROOT)/model/lavssc_model_run.sv
+
+.PHONY: model model-logic
+model: $(MODEL_OBJ)/Vlavssc_model_run
+
+# which logic the build takes, one path a line
+model-logic:
+	@for f in $(MODEL_LOGIC); do echo $$f; done
+
+# -O2 without -march=native (tool notes: gcc 12.2 miscompiles under it on some hosts)
+$(MODEL_OBJ)/Vlavssc_model_run: $(MODEL_SRC)
+	@mkdir -p $(MODEL_OBJ)
+	$(VERILATOR) --binary --top-module lavssc_model_run -Wno-fatal -Wno-lint -Wno-style \
+	  --build-jobs 1 -O2 -CFLAGS -O2 -Mdir $(MODEL_OBJ) -o Vlavssc_model_run $(MODEL_SRC)
