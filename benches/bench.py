@@ -17,7 +17,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from spice import BenchError, Ctx, fail  # noqa: E402
 
-BLOCKS = ["vco", "buf", "div", "bias", "margin", "cal", "drift"]
+BLOCKS = ["vco", "buf", "div", "bias", "margin", "cal", "drift", "model"]
 LOOP = ["vco:measure_loop", "loop"]
 PUMP = ["pump"]
 DIVMM = ["divmm"]
