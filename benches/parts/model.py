@@ -111,7 +111,7 @@ def lpf_deck(ctx):
                   f"V{n} a_{n} 0 dc {1 if kind == 'r' else 0} ac 1"]
         if kind == "r":
             meas.append(f'let r_{n} = 1 / abs(i(v{n}))\necho "{n}_val = $&r_{n}"')
-    ac = [f"let c_{n} = abs(imag(i(v{n}))) / (2 * pi * 1e6)\necho \"{n}_val = $&c_{n}\""
+    ac = [f"let c_{n} = abs(imag(i(v{n}))) / 6.283185307e6\necho \"{n}_val = $&c_{n}\""
           for n, (k, _) in ((d.lower(), devs[d]) for d in devs) if k == "c"]
     zl = []
     for j, f in enumerate(LPF_FREQS):
@@ -236,7 +236,7 @@ def mmd_delay(ctx, fin):
         raise BenchError(f"model_div: the chain's delay differs between div's last two edges "
                          f"({totals[0] * 1e12:.1f}, {totals[1] * 1e12:.1f} ps)")
     print("model: divider chain at 2.4 GHz, N = 24 (deck model_div), each stage from its input's "
-          "last crossing: " + ", ".join(f"to {n} {x * 1e12:.1f} ps" for n, x in reversed(stages)),
+          "last crossing: " + ", ".join(f"from {n} {x * 1e12:.1f} ps" for n, x in reversed(stages)),
           flush=True)
     return float(np.mean(totals))
 
