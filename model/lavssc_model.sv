@@ -366,9 +366,11 @@ module lavssc_model (
             tn = t + H_MAX;
             for (int i = 0; i < E_N; i++) if (ev[i] < tn) tn = ev[i];
             advance(tn);
+            if (t * 1e9 > $realtime) #(t * 1e9 - $realtime);
+            // published now, at the event's time: a process woken by the events below reads
+            // the state of this instant (the next advance runs before the next delay)
             t_s = t; nz_v = x[0]; vcp_v = x[1]; vctrl_v = x[2];
             f_vco_hz = f_of(band, x[2]) + vco_df_hz; vco_cycles = cyc_total;
-            if (t * 1e9 > $realtime) #(t * 1e9 - $realtime);
             if (!en) begin en_r = 0; pfd_clear(); end
             // every event due now, in the order of the list
             for (int i = 0; i < E_N; i++) begin
