@@ -1,17 +1,12 @@
 # mk/model.mk: the real-number model (model/lavssc_model.sv) around the logic, under Verilator.
 #   make -f mk/model.mk MODEL_OBJ=DIR     builds DIR/Vlavssc_model_run (the blocks bench's run)
-# The logic is rtl/lavssc_ctrl.sv with the rest of rtl/ once it exists; until then the stand-in
-# model/stub/lavssc_ctrl.sv with rtl/mash11.sv. benches/parts/model.py builds in its own run
-# folder (one build a corner, no shared objects between parallel runs) and prints which logic ran.
+# The logic is rtl/*.sv, unchanged. benches/parts/model.py builds in its own run folder (one
+# build a corner, no shared objects between parallel runs) and prints which files it took.
 MODEL_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 MODEL_OBJ  ?= $(MODEL_ROOT)/build/model
 VERILATOR  ?= verilator
 
-ifneq ($(wildcard $(MODEL_ROOT)/rtl/lavssc_ctrl.sv),)
 MODEL_LOGIC := $(sort $(wildcard $(MODEL_ROOT)/rtl/*.sv))
-else
-MODEL_LOGIC := $(MODEL_ROOT)/model/stub/lavssc_ctrl.sv $(MODEL_ROOT)/rtl/mash11.sv
-endif
 MODEL_SRC := $(MODEL_LOGIC) $(MODEL_ROOT)/model/lavssc_model.sv $(MODEL_ROOT)/model/lavssc_model_run.sv
 
 .PHONY: model model-logic
@@ -26,3 +21,14 @@ $(MODEL_OBJ)/Vlavssc_model_run: $(MODEL_SRC)
 	@mkdir -p $(MODEL_OBJ)
 	$(VERILATOR) --binary --top-module lavssc_model_run -Wno-fatal -Wno-lint -Wno-style \
 	  --build-jobs 1 -O2 -CFLAGS -O2 -Mdir $(MODEL_OBJ) -o Vlavssc_model_run $(MODEL_SRC)
+
+# The logic bench's cases (tb/logic_tb.sv) around the model, the RTL's SVA live (--assert):
+#   make -f mk/model.mk LOGIC_OBJ=DIR logic-tb     builds DIR/Vlogic_tb (benches/parts/logic.py)
+LOGIC_OBJ ?= $(MODEL_ROOT)/build/logic
+.PHONY: logic-tb
+logic-tb: $(LOGIC_OBJ)/Vlogic_tb
+
+$(LOGIC_OBJ)/Vlogic_tb: $(MODEL_LOGIC) $(MODEL_ROOT)/model/lavssc_model.sv $(MODEL_ROOT)/tb/logic_tb.sv
+	@mkdir -p $(LOGIC_OBJ)
+	$(VERILATOR) --binary --assert --top-module logic_tb -Wno-fatal -Wno-lint -Wno-style \
+	  --build-jobs 1 -O2 -CFLAGS -O2 -Mdir $(LOGIC_OBJ) -o Vlogic_tb $^

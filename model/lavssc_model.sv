@@ -36,9 +36,12 @@
 //            read t_pread after div's rising edge (the MMD reads its p bits late in the period,
 //            mmd.spice: 0 to 4.0 ns after div rose) and sets the modulus of that period.
 //   refd, divd  ref and div through the PFD's delay lines, t_refd and t_divd.
-//   dcc      a static stand-in for the corrector's comparator: cmp = 1 when the duty error
-//            after trim plus the integrator's offset (its sign flipped by chop, which swaps the
-//            integrator's input and output together) plus the comparator's offset is above 0.
+//   dcc      a static stand-in for the corrector's comparator: cmp = 1 when
+//            dcc_err + s (dcc_off_int + (trim - 32) dcc_lsb) + dcc_off_cmp > 0, s = +1 at chop = 0
+//            and -1 at chop = 1: the chop swaps the integrator's input and output, and the trim
+//            DAC inside the chopper with them (circuits/dcc.spice), so the integrator's offset
+//            and the trim flip sign with chop; the comparator's offset and dcc_err (a duty error
+//            that the chop does not flip) do not.
 `timescale 1ns / 1fs
 
 module lavssc_model (
@@ -52,7 +55,7 @@ module lavssc_model (
     // knobs of a bench
     input  real         vco_df_hz,     // added to the VCO's frequency
     input  logic        loop_open,     // 1: the pump is disconnected from the filter
-    input  real         dcc_err_pct,   // the corrector's duty error at trim mid-code, %
+    input  real         dcc_err_pct,   // a duty error that chop does not flip, %
     input  real         dcc_lsb_pct,   // duty moved by one trim step, %
     input  real         dcc_off_int_pct, dcc_off_cmp_pct,   // integrator and comparator offsets
     // what a bench observes
@@ -343,8 +346,8 @@ module lavssc_model (
 
     // the corrector's comparator (stand-in, see the header)
     always_comb
-        cmp = (dcc_err_pct + (real'(trim) - 32.0) * dcc_lsb_pct
-               + (chop ? -dcc_off_int_pct : dcc_off_int_pct) + dcc_off_cmp_pct) > 0.0;
+        cmp = (dcc_err_pct + (chop ? -1.0 : 1.0) * (dcc_off_int_pct + (real'(trim) - 32.0) * dcc_lsb_pct)
+               + dcc_off_cmp_pct) > 0.0;
 
     initial begin
         string path;

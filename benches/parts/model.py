@@ -528,10 +528,9 @@ def measure(ctx, prev):
 
     table = {"pump": prow, "vco": {int(b): sorted(pts) for b, pts in vco["table"].items()}}
     params = ctx.path("model", f"model_params_{ctx.corner}.txt")
-    real_logic = any(os.path.basename(f) == "lavssc_ctrl.sv" and "/rtl/" in f for f in logic)
-    who = ("model/lavssc_model.sv around the RTL (rtl/)" if real_logic else
-           "model/lavssc_model.sv around the STAND-IN logic model/stub/lavssc_ctrl.sv (rtl/lavssc_ctrl.sv "
-           "not there yet)")
+    if not any(os.path.basename(f) == "lavssc_ctrl.sv" and "/rtl/" in f for f in logic):
+        raise BenchError("mk/model.mk's logic holds no rtl/lavssc_ctrl.sv: " + " ".join(logic))
+    who = "model/lavssc_model.sv around the RTL (rtl/)"
     write_params(ctx, params, p, table, [
         "r1 c1 c2 r3 c3: circuits/lpf.spice's devices at this corner (deck model_lpf); cw_*: pll.spice",
         "i_up/i_dn per code, pump table: deck pump_dc (benches/parts/pump.py); t_rst t_refd t_divd: "

@@ -9,8 +9,6 @@
 - `lavssc_model_run.sv`: the blocks bench's run of it: reset, CTRL written, until lock, then a
   count of cycles; a line of trace a reference cycle.
 - `loop_gain.py`: the open-loop gain from the same parameter file (loop_bw, phase_margin).
-- `stub/lavssc_ctrl.sv`: a STAND-IN for the logic with its fixed ports, used only while
-  `rtl/lavssc_ctrl.sv` does not exist (mk/model.mk chooses); the model part prints which ran.
 
 Parameters: one `name value` a line, plus `vco BAND VCTRL F_HZ` and `pump VCP G_UP G_DN`, written
 by benches/parts/model.py from the corner's block benches into its run folder. The tables of the
