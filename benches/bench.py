@@ -6,6 +6,7 @@
     python3 benches/bench.py pump       the PFD and the pump: currents, reset, dump hold, linearity
     python3 benches/bench.py divmm      the divider under mismatch, one sample (tank from tests/cases)
     python3 benches/bench.py part NAME  one part alone, while designing (benches/dev.sh)
+    python3 benches/logic.py            the logic bench (its own script: no corners, no ngspice)
 
 Each part lives in benches/parts/NAME.py with measure(ctx, prev) -> dict, printing its figures;
 NAME:FUNC runs another function of the same form (vco:measure_loop, the sweeps and the mid-band deck).
@@ -40,11 +41,19 @@ def run(parts):
 # record, CI run 6: sixteen ngspice on 8 cores for its first 35 minutes). Their results do not
 # depend on it.
 NICE = {"blocks": 10, "pump": 10, "divmm": 10}
+# ngspice runs at once within one bench (one thread each; LAVSSC_JOBS overrides, default 2). The
+# blocks bench takes four: niced, it gets little of the machine while the loop benches run, and
+# then, with the loop benches done and again when a fault reruns it at all three corners, twelve
+# runs keep the 8 cores busy where six left two idle (CI run 10: the blocks benches ran alone
+# for their last 13 minutes).
+JOBS = {"blocks": 4}
 
 
 def main(argv):
     if len(argv) >= 2 and argv[1] in NICE:
         os.nice(NICE[argv[1]])
+    if len(argv) >= 2 and argv[1] in JOBS:
+        os.environ.setdefault("LAVSSC_JOBS", str(JOBS[argv[1]]))
     if len(argv) >= 2 and argv[1] == "blocks":
         run(BLOCKS)
     elif len(argv) >= 2 and argv[1] == "loop":

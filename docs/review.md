@@ -13,14 +13,14 @@ commit 0356fd8 (bench run-time record).
 | finding | test or run that covers it | state |
 |---|---|---|
 | DR-1 band plan: search error plus spread | blocks bench, VCO part: eight bands over vctrl 0.4-1.3 V at every corner (vco_fmin_ghz, vco_fmax_ghz, band_overlap_pct, Kvco range, tuning-curve plot) | covered here at every corner |
-| DR-1 (second half) | model case with the target midway between two band centres and spread on, printing the vctrl excursion | comes with the logic and model |
-| DR-2 ACQ has no way out | logic bench case with the model's band table shifted so the chosen band misses: ends in CAL_FAIL, no lock claimed | comes with the logic and model |
-| DR-3 PFD and pump run in band search | blocks bench, cal part: vcp's offset from vdd/2 with cal = 1, en = 0 and div at 1.7 x ref (cal_vcp_offset_mv, within 10 mV); the pfd's en input and the pump's cal mode are built | covered here; the SVA rule (en = 0 whenever cal = 1) comes with the logic |
+| DR-1 (second half) | logic bench, case mid at the three corner tables (tests/cases): the VCO moved so that 2.394 GHz lies midway between the two band centres around it at vdd/2, spread on, vctrl over two spread periods within 0.4-1.3 V, its excursion printed (mid_vctrl_excursion_v_CORNER) | met in the logic bench's design run at commit 6950f3b: vctrl 0.976-1.105 / 0.957-1.093 / 1.006-1.140 V at the tt / ss / ff tables (excursion 0.129 / 0.136 / 0.134 V) |
+| DR-2 ACQ has no way out | logic bench at the three corner tables: case far (the VCO 200 MHz below its table: CAL_FAIL from the search) and case reach (the VCO 150 MHz fast once cal falls: ACQ times out, the neighbour is tried, then CAL_FAIL), lock never claimed in either: the row logic_cal_fail | met in the logic bench's design run at commit 6950f3b (cal_fail_flagged = 1; CAL_FAIL 8.3 us and 35.5 us after reset); a VCO held 4 MHz off is the listed miss miss-lock_det-slow-slip (lock claimed then lost, CAL_FAIL never reached with auto-relock) |
+| DR-3 PFD and pump run in band search | blocks bench, cal part: vcp's offset from vdd/2 with cal = 1, en = 0 and div at 1.7 x ref (cal_vcp_offset_mv, within 10 mV); the pfd's en input and the pump's cal mode; lavssc_ctrl's SVA (en = 0 whenever cal = 1) live in every case of the logic bench (Verilator --assert), and the bench's own watch of the same rule | covered at every corner; the SVA held in every logic bench case of the design run at commit 6950f3b |
 | DR-4 phase margin with the planned filter | lpf.spice holds R1 8.5 k and C1 150 p; with the MIM C3 of R-5 (2.4 p at vctrl, R3 1.5 k for the 6 ns pole), C2 is 1.5 p so that R1's pole stays in place: 64 deg at Kvco 100 MHz/V by the filter's equations (lpf.spice's header); the loop_bw and phase_margin rows | filter built here; rows come with the model (pending) |
 | DR-5 Icp trim from Kvco counts | bias.spice makes ib_cp from vdd across res_high_po drawn like R1; blocks bench, bias part prints icp_r1_v at every corner | covered here at every corner |
 | DR-6 five bias outputs for six consumers | bias.spice has six outputs; blocks bench, bias part prints each consumer's current at every corner | covered here at every corner |
-| DR-7 lock detector and a leading divider | pfd.spice gives refd and divd through matched delays (bias part prints both); lock_det.sv and its logic-bench case | delays here; the detector comes with the logic |
-| DR-8 chopped integrator | dcc.spice: chop swaps the integrator's input and output together and leaves the comparator unchopped (the second review's case 3 showed that chopping the comparator's inputs too makes the readings contradict; "Design review: cases of the second review of the plan", case 3, holds the runs); the dcc bench runs the RTL's steps | circuit first cut here, chopped readings shown at tt in scratch runs; the bench comes with the trim logic |
+| DR-7 lock detector and a leading divider | pfd.spice gives refd and divd through matched delays (pump bench rows pfd_refd, pfd_divd, pfd_delay_match); rtl/lock_det.sv (up at refd, dn at divd, 64 clean cycles and a count of 64 +/- 1); logic bench case dr7 at the three tables: the VCO 20 MHz fast with the loop opened | met in the logic bench's design run at commit 6950f3b: no lock claimed at any table; the slow-slip limit of the specified criterion (under about 9.4 MHz) is the listed miss miss-lock_det-slow-slip |
+| DR-8 chopped integrator | dcc.spice: chop swaps the integrator's input and output together, the trim DAC inside the chopper, and leaves the comparator unchopped (the second review's case 3 showed that chopping the comparator's inputs too makes the readings contradict; "Design review: cases of the second review of the plan", case 3, holds the runs); rtl/dcc_trim.sv (a reading at chop 0 and an inverted one at chop 1 each step, a disagreement ends the search); logic bench case trim against the model's stand-in comparator with planted offsets: integrator -1.7 % and comparator +0.1 %, +2.3 % and -0.1 % (readings agree), +0.05 % inside a comparator offset of 0.3 % (they disagree); the dcc bench on transistors comes with the next step | the logic met in the logic bench's design run at commit 6950f3b: trim 45 and 14, residual -0.01 and -0.04 % (within the comparator's offset plus a step), and mid-code on the disagreement; on transistors pending (bench-dcc) |
 | DR-9 first TSPC cell at ss | blocks bench, divider part: moduli 16-31 and a MASH sequence at 1.05 x the VCO's measured top at that corner (div_errors) | covered here at every corner |
 | DR-10 bench times | the bench run-time record (docs) holds each bench's time at each corner and CI's whole time | recorded; CI run 6 took the transistor settling run 33 to 40 minutes a corner, over the 30 at which the architecture's two-run form takes over, so every corner now runs the settling run on the fitted twins (13 to 14 minutes in CI run 7) and the ten cycles on transistors; the whole spec check took 36 minutes in CI run 7 |
 | R-1 settling run cannot finish | loop bench at every corner: the settling run on ngspice's default sparse solver (failure note "loop: KLU stopped the settling run in the varactor's charge model"), since CI run 7 in the two-run form at every corner (transistor bias, PFD, pump and filter with the VCO and divider twins fitted to that corner's VCO bench), then the ten transistor cycles with the output path in, started from a node file; `make lock-full` at tt on transistors | covered at every corner: CI run 3 locked on transistors at tt, ss and ff (7.83, 11.69, 8.11 ps); CI run 6 regressed (30.32 and 27.79 ps at tt and ss, from a 70 ps static error that div's slow edge made; the ff ten cycles stopped at their operating point: failure note "loop: CI run 6, the ff cycles deck's operating point and a 30 ps phase error"); mended in CI run 8 (clean clone of commit 0356fd8): locked at tt, ss and ff, phase_err_ps 14.37 / 9.83 / 13.25 on the twins' settling run, the ten transistor cycles held with counts right over 22-25 and every sign right (pump gain 183.8 / 150.9 / 225.0 uA), 15.52 mW at tt; `make lock-full` was not rerun on these cells |
@@ -32,3 +32,6 @@ commit 0356fd8 (bench run-time record).
 | R-7 divider from an ideal sine | VCO decks loaded by cml23 with its converter, the output buffer and the corrector's input; divider part fed through the tank's impedance (Rp of the smallest-swing band) at that swing, at fmin and 1.05 x fmax, MASH p at 0.4 ns; buf part; divmm bench (samples = 10) | covered at every corner in CI run 6: smallest swing 0.262 / 0.169 / 0.330 V (band 7, 0.4 V), div_errors 0 at both frequencies, output buffer duty 47.7-52.3 % (rows buf_duty_2g34/2g46), divider under mismatch 0 wrong periods in 10 of 10 samples |
 | R-8 margins not printed | blocks bench, margin part: margin_c2c_in and margin_dcc_int at every corner | met at every corner in CI run 6: 66.8 / 86.1 / 74.8 mV and 151.5 / 99.9 / 185.2 mV at tt / ss / ff, after the redesigns (the divider's converter is now cml2cmos_hi with a thick-oxide input pair; the corrector's integrator on a 10 uA tail with an lvt pair; the attempts in the design failures) |
 | R-9 drift figures identical at two corners | blocks bench, drift part: each deck's process (read from its header), supply, die temperature, three frequencies and supply current, and drift_same_band | shown at tt and ss (design runs of 90cfb75): the decks differ (band 4 at -40 C and 1.3 V: 2.42994 against 2.42585 GHz, 3.083 against 3.028 mA); the vctrl figures agree because band 4 is picked at both temperatures at both corners and its curve below 1.0 V moves under 0.1 MHz |
+| Second review, case 1: band search keeps the farther band | rtl/band_cal.sv keeps every count and chooses the nearest among all; logic bench case nearest (a table whose nearest band is outside the search's last pair) | met in the logic bench's design run at commit 6950f3b: trials 4, 6, 5, 6, band 4 chosen |
+| Second review, case 2: the MASH runs with spread off | rtl/ssc_tri.sv and lavssc_ctrl.sv hold N at exactly 24 with the accumulators clear; SVA; logic bench case spread | met in the logic bench's design run at commit 6950f3b: N = 24 in all of 20,000 cycles after spread off, accumulators clear |
+| Second review, case 3: chopping the comparator too | dcc.spice leaves the comparator unchopped (runs in "Design review: cases of the second review of the plan", case 3); logic bench case trim; the dcc bench on transistors comes with the next step | the logic met in the logic bench's design run at commit 6950f3b; the transistor bench pending (bench-dcc) |

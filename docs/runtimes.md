@@ -340,3 +340,25 @@ minutes; 36 of 55 items passed, every open one in signoff/pending; the fault pfd
 caught in 241 s). The loop figures equal CI run 8's (phase_err_ps 14.37 / 9.83 / 13.25, locked at
 every corner). A helper's model runs (Verilator, one ngspice, nice 19) shared the machine until
 about 04:05; per-bench times of this run were not tabulated.
+
+## CI run 10: clean clone of commit 97e5a16, empty HOME, 04:37 to 05:25 (23 December)
+
+`bash .ci/run` as in CI run 9, on the commit whose bench code shares the varactor-load checks and
+swaps the operating-point deck's tank loads in pll_text (deck texts unchanged) and whose pending
+reasons name what of the logic is built: rc 0 in 48 minutes, SIGNOFF OPEN (spec 2,510 s, 41.8
+minutes; 36 of 55 items passed, every open one in signoff/pending; the fault pfd_reset_no_delay
+caught in 192 s). The machine's only load. Loop figures as in CI runs 8 and 9 (locked at every
+corner, phase_err_ps 14.37 / 9.83 / 13.25, 15.52 mW at tt).
+
+| bench | corner | whole bench | parts |
+|---|---|---|---|
+| blocks | tt_025C_1v80 | 37.5 min | niced, two ngspice: VCO part 23.3 min (its band decks 3.3 to 6.2 minutes each beside the loop benches, under 1 alone), buf and divider 7.2, cal 4.3, bias, drift and margin 2.3 |
+| blocks | ss_125C_1v71 | 37.2 min | niced, two ngspice |
+| blocks | ff_n40C_1v89 | 41.8 min | niced, two ngspice; it ends the spec check |
+| loop | tt / ss / ff | 26.3 / 24.2 / 32.8 min | |
+| pump | tt / ss / ff | 11.9 / 11.3 / 11.4 min | niced |
+| divmm | tt, 10 samples | 1.4 to 3.6 min a sample | 0 wrong periods in every sample |
+
+From 28 minutes on, once the loop benches had ended, the three blocks benches ran alone on six of
+the 8 cores for their last 10 to 14 minutes; the blocks bench now runs four ngspice at once
+(benches/bench.py, JOBS).
