@@ -12,9 +12,18 @@ run inside ngspice through d_cosim, and the loop bench runs, at tt, ss and ff, t
 with every loop block on transistors from preset codes and a 0.5 ns phase error, then ten
 reference cycles on transistors alone with the output path in and the MASH spreading. `make
 lock-full` runs the whole of pll.spice on transistors at tt to its end: on commit f69a228 it
-locked within 7.54 ps and drew 15.52 mW (bench run-time record, "make lock-full"). The logic (sequencer, band
-search, lock detector, registers, spread profile, trim), the loop model, the spur and corrector
-benches and the drawn divider cell come with later steps; signoff/pending lists each of them.
+locked within 7.54 ps and drew 15.52 mW (bench run-time record, "make lock-full").
+
+The specification's second step is in part here: the logic (rtl/: sequencer, band search, lock
+detector, registers, spread profile with the MASH, trim) as synthesisable SystemVerilog; the
+model (model/lavssc_model.sv), which runs that RTL unchanged under Verilator inside a real-number
+PFD, pump, filter, VCO and divider whose parameters the blocks bench measures at the same corner,
+and prints loop_bw, phase_margin, ssc_spread, ssc_rate, lock_time and ssc_peak_drop at every
+corner; and the logic bench (benches/logic.py, tb/logic_tb.sv), which closes the logic's loops
+around the model at the three corners' parameter tables (tests/cases) and runs the Icarus reset
+test. The noise budget, the spur and corrector benches, the model's comparison with the
+transistor loop, the logic's flow and the drawn divider cell come with later steps;
+signoff/pending lists each of them.
 
 ## Block diagram
 
@@ -154,8 +163,9 @@ point) is mended: see the design failures, "loop: CI run 6".
 or wraps it. The last line of `signoff run` is the verdict: only **SIGNOFF PASS** is signed off.
 SIGNOFF OPEN means that every item not met stands in signoff/pending with its reason, and is
 not a sign-off. Besides signoff: ngspice 45 with d_cosim (Icarus Verilog's ivlng), Icarus
-Verilog, the SKY130 kit under PDK_ROOT, GNU make and Python 3 with numpy, scipy and matplotlib
-(requirements.txt; .ci/run installs them).
+Verilog, Verilator 5 with a C++ compiler (the model and the logic bench), the SKY130 kit under
+PDK_ROOT, GNU make and Python 3 with numpy, scipy and matplotlib (requirements.txt; .ci/run
+installs them).
 
 ## Commands
 
@@ -172,8 +182,11 @@ bench run-time record). CI runs `bash .ci/run`, which installs what the project 
 
 circuits/ the ten leaf cells (bias, pfd, cp, lpf, vco, cml23, cml2cmos, cml2cmos_hi, tspc23, dcc),
 the coil model and the levels above (mmd, pll); behav/ the behavioural twins of vco, mmd and pfd+cp;
-rtl/ the MASH and tb/ its Icarus bench; mk/ the make rules of the logic; benches/ the bench script
-(parts: vco, buf, div, bias, margin, cal, drift, loop, pump, divmm; spice.py runs their decks);
-tests/ the divider mismatch bench's tank table (tests/cases) and the planted faults (tests/faults); signoff/ the configuration, the locked limits and the
+rtl/ the logic, one module a file; model/ the real-number model around it and the open-loop gain;
+tb/ the logic's testbenches (Icarus, and the logic bench's cases under Verilator); mk/ the make
+rules of the logic and the model; benches/ the bench script (parts: vco, buf, div, bias, margin,
+cal, drift, model, loop, pump, divmm; spice.py runs their decks) and the logic bench (logic.py);
+tests/ the divider mismatch bench's tank table and the model's three corner tables (tests/cases)
+and the planted faults (tests/faults); signoff/ the configuration, the locked limits and the
 pending list; docs/ the review table, run times, logic rules, design failures and plots; doc/ the
 cases of the second review of the plan.
