@@ -21,6 +21,7 @@ module lavssc_ctrl #(
     parameter int ACQ_CYC     = 800,          // seq: ACQ time-out, 8 us
     parameter int ARM_CYC     = 8,            // seq: cal low to en high
     parameter int HOLD_CYC    = 100,          // seq: RETRY hold, 1 us
+    parameter int SOON_CYC    = 1000,         // seq: a loss this soon after the claim is a false claim
     parameter int WINDOW      = 160,          // band_cal: ref cycles a count (10 MHz a count)
     parameter int SETTLE      = 16,           // band_cal: ref cycles after a band change
     parameter int TARGET_X10  = 2394,         // band_cal: 10 x target count (2.394 GHz)
@@ -88,7 +89,8 @@ module lavssc_ctrl #(
     logic       locked, in_lock;
 
     seq #(
-        .BIAS_CYC(BIAS_CYC), .ACQ_CYC(ACQ_CYC), .ARM_CYC(ARM_CYC), .HOLD_CYC(HOLD_CYC)
+        .BIAS_CYC(BIAS_CYC), .ACQ_CYC(ACQ_CYC), .ARM_CYC(ARM_CYC), .HOLD_CYC(HOLD_CYC),
+        .SOON_CYC(SOON_CYC)
     ) u_seq (
         .ref_clk(ref_clk), .rst_n(rst_ref_n),
         .start(start), .auto_relock(auto_relock), .band_ovr(band_ovr),

@@ -11,9 +11,12 @@
 //            ACQ_CYC ref cycles (8 us) after en rose: the neighbouring band toward the target
 //            is tried once (RETRY), then CAL_FAIL (DR-2); a band override gets no second try.
 //   RETRY    cal = 1, en = 0 for HOLD_CYC ref cycles on the neighbouring band, then ACQ.
-//   LOCKED   en = 1; spread and trim may run. Loss of lock: with CTRL.auto_relock a new band
-//            search (CAL); without it the loop keeps running on its band and lock_det may
-//            claim lock again (STATUS.loss_of_lock tells software).
+//   LOCKED   en = 1; spread and trim may run. A loss of lock within SOON_CYC ref cycles (10 us)
+//            of the claim means the claim was false (a VCO held a few MHz off slips through
+//            the 64-cycle criterion): as ACQ's time-out, the neighbouring band once, then
+//            CAL_FAIL. A later loss: with CTRL.auto_relock a new band search (CAL); without it
+//            the loop keeps running on its band and lock_det may claim lock again
+//            (STATUS.loss_of_lock tells software).
 //   CAL_FAIL cal = 1, en = 0, cal_fail = 1; lock is never claimed. Left only through RESET.
 // The outputs are flops, set from the next state, so no decode glitch reaches the analog side.
 `timescale 1ns / 1ps
@@ -22,7 +25,8 @@ module seq #(
     parameter int BIAS_CYC = 100,      // 1 us at 100 MHz
     parameter int ACQ_CYC  = 800,      // ACQ time-out, 8 us
     parameter int ARM_CYC  = 8,        // cal low to en high, ref cycles
-    parameter int HOLD_CYC = 100       // RETRY: loop held on the neighbouring band, 1 us
+    parameter int HOLD_CYC = 100,      // RETRY: loop held on the neighbouring band, 1 us
+    parameter int SOON_CYC = 1000      // a loss of lock this soon after the claim: a false claim
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,          // ref_clk domain's reset
@@ -54,6 +58,7 @@ module seq #(
     localparam logic [15:0] ARM       = 16'(ARM_CYC);
     localparam logic [15:0] ACQ_LAST  = 16'(ARM_CYC + ACQ_CYC - 1);
     localparam logic [15:0] HOLD_LAST = 16'(HOLD_CYC - 1);
+    localparam logic [15:0] SOON      = 16'(SOON_CYC);
 
     st_t         st, ns;
     logic [15:0] tmr, tn;              // ref cycles in the state, and next
@@ -119,8 +124,23 @@ module seq #(
                     tn = 16'd0;
                 end
                 S_LOCKED: begin
-                    tn = tmr;                  // not used here: hold
-                    if (lost && auto_relock) ns = S_CAL;
+                    tn = (tmr == 16'hFFFF) ? tmr : tmr + 16'd1;   // cycles since the claim
+                    if (lost && tmr < SOON) begin
+                        // lost within SOON_CYC of the claim: the claim was false (a VCO held
+                        // off the target slips through the 64-cycle criterion slowly; failure
+                        // note "lock_det: a slow slip passes the 64-cycle criterion"), so it
+                        // counts as ACQ's time-out: the neighbour once, then CAL_FAIL
+                        tn = 16'd0;
+                        if (!tried && nb_ok) begin
+                            ns      = S_RETRY;
+                            band_n  = nb;
+                            tried_n = 1'b1;
+                        end else begin
+                            ns = S_FAIL;
+                        end
+                    end else if (lost && auto_relock) begin
+                        ns = S_CAL;
+                    end
                 end
                 default: tn = tmr;             // S_FAIL: stay
             endcase

@@ -351,6 +351,12 @@ module ctrl_loop_tb;
             $display("MISS (known limit): band pinned 4 MHz off: lock claimed after %.2f us, lost %.2f us later",
                      took, ($realtime - t_claim) / 1000.0);
             known_misses++;
+            // lost so soon after the claim: a false claim, and with the band forced no retry
+            wait_outcome(5.0, took);
+            #100;
+            $display("  then cal_fail %0d (the loss %.2f us after the claim counts as ACQ's time-out)",
+                     cal_fail, ($realtime - t_claim) / 1000.0);
+            if (!cal_fail) fail("pinned: no CAL_FAIL after a lock lost soon after its claim");
         end else begin
             $display("case pinned 4 MHz off: no lock claimed (cal_fail %0d after %.2f us, band %0d)", cal_fail, took, band);
         end

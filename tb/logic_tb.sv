@@ -18,7 +18,7 @@
 //             +near= is that band): the chosen band is the nearest (second review, case 1)
 //   spread    spread on: moduli 22..25 and their mean over 3,200 cycles; off: the ratio back to
 //             exactly 24, the MASH's accumulators clear (second review, case 2)
-//   relock    auto-relock on, the loop opened and the VCO moved 60 MHz: loss of lock flagged,
+//   relock    auto-relock on, 12 us after the claim the loop opened and the VCO moved 60 MHz: loss of lock flagged,
 //             then the loop closed: a new search and lock; the sticky flag cleared by writing 1
 //   regs      reset values, writes and reads of every register, unused addresses, STATUS in
 //             lock, band and icp overrides, trim override, start = 0 back to RESET
@@ -28,7 +28,8 @@
 //             step; +split=1, |oi| under |oc|, they disagree at the first step and the search
 //             ends at mid-code (DR-8)
 //   pinned    the VCO held 4 MHz from 2.4 GHz (the loop opened once en rises, as a band pinned at
-//             the end of its reach): the specified 64-cycle criterion claims lock and loses it (failure note "lock_det: a slow slip passes the 64-cycle criterion"); printed
+//             the end of its reach): the specified 64-cycle criterion claims lock and loses it;
+//             the loss so soon after the claim must lead to the neighbour and then CAL_FAIL (failure note "lock_det: a slow slip passes the 64-cycle criterion"); printed
 //             as a listed miss, never as a pass
 // Every wait is a count of reference cycles. Prints `FAIL: ...` for each failed check, figures
 // as `name = value`, and ends with `failures = N`.
@@ -271,7 +272,7 @@ module logic_tb;
             start(32'h5);                      // start, auto_relock
             wait_lock_or_fail(2000, took);
             if (!lock) fail("relock: no first lock");
-            cycles(200);
+            cycles(1200);                      // past SOON_CYC: a loss now is a real one
             loop_open = 1;
             vco_df = 60e6;
             n = 0;
@@ -365,6 +366,13 @@ module logic_tb;
                          (f_vco_hz - 2.4e9) / 1e6, k / 100.0 - n / 100.0, n / 100.0);
             end else
                 $display("pinned: no lock claimed");
+            // the loss so soon after the claim is a false claim: the neighbour, then CAL_FAIL
+            // (with the loop still open, the neighbour cannot lock either)
+            wait_lock_or_fail(3000, took);
+            while (!cal_fail && took < 6000) begin @(posedge ref_clk); took++; end
+            $display("cal_fail = %0d", cal_fail);
+            $display("trials = %s", trial_list());
+            if (!cal_fail) fail("pinned: no CAL_FAIL after a lock lost soon after its claim");
         end
 
         default: $fatal(1, "logic_tb: no case %s", which);

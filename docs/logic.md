@@ -41,8 +41,11 @@ CAL (band_cal) -> ACQ (cal falls; en rises 8 ref cycles later, once the divider 
 -> LOCKED. ACQ times out 8 us after en rose: the neighbouring band toward the target (code + 1 if
 the chosen band counted fast) is tried once after 1 us held at vdd/2 (RETRY), then CAL_FAIL
 (cal = 1, en = 0, cal_fail = 1), left only through RESET. A band override skips the search and has
-no second try. Loss of lock: with auto_relock a new band search; without it the loop keeps its
-band and lock_det may claim lock again. CTRL.start = 0 returns to RESET from any state. STATUS
+no second try. A loss of lock within 1,000 reference cycles (10 us, SOON_CYC) of the claim is
+taken as a false claim and handled as ACQ's time-out (the neighbour once, then CAL_FAIL): a VCO
+held a few MHz off slips through the 64-cycle criterion slowly (failure note "lock_det: a slow
+slip passes the 64-cycle criterion"). A later loss: with auto_relock a new band search; without
+it the loop keeps its band and lock_det may claim lock again. CTRL.start = 0 returns to RESET from any state. STATUS
 state codes: 0 RESET, 1 BIAS, 2 CAL, 3 ACQ, 4 LOCKED, 5 CAL_FAIL, 6 RETRY. Outputs are flops set
 from the next state.
 

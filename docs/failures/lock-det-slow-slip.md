@@ -17,11 +17,22 @@ right.
 search chooses the same band again and CAL_FAIL is never reached (DR-2's way out is missed for this
 case); the model's "no LOCKED with a frequency error" assertion would fire.
 
-**What was tried.** Nothing changed in the RTL: the criterion is the specification's. Options for
-the lead: CLEAN as a longer count (a parameter of lock_det and lavssc_ctrl already: 128 catches
-errors over 4.7 MHz and adds 0.64 us to lock time), or a loss soon after the claim treated as an
-ACQ failure (retry, then CAL_FAIL).
+**What was tried.** The criterion is the specification's (64 clean cycles, a count of 64 +/- 1),
+so it is kept, and the lock claim itself stays a listed miss. A longer CLEAN (128 catches errors
+over 4.7 MHz and adds 0.64 us to lock time) was not taken: it departs from the specified count and
+still misses smaller errors.
 
-**Run.** tb/ctrl_loop_tb.sv case 12, `make -f mk/rtl.mk tb-logic` (Icarus 13) and `tb-sva`
-(Verilator 5.046), commit 67cbeeb; the same figures at five reset lengths. Printed as a listed miss
-(known_misses = 1), not among the passes.
+**Fix (of the consequence).** rtl/seq.sv takes a loss of lock within SOON_CYC = 1,000 reference
+cycles (10 us) of the claim as a false claim and handles it as ACQ's time-out: the neighbouring
+band once, then CAL_FAIL. A slow slip of error e leaves the 2.5 ns window within 2.5 ns / (10 ns
+x e) = 0.25 / e cycles of entering it, so every error above 2.5e-4 (0.6 MHz at 2.4 GHz) is lost
+within those 10 us; a real loss later (the loop opened, the VCO moved) still takes the
+auto-relock path. DR-2's way out now holds for this case.
+
+**Runs.** Before the fix: tb/ctrl_loop_tb.sv case 12, `make -f mk/rtl.mk tb-logic` (Icarus 13)
+and `tb-sva` (Verilator 5.046), commit 67cbeeb; the same figures at five reset lengths. After it
+(working tree of the commit that adds SOON_CYC): case 12 claims lock after 4.45 us, loses it
+0.33 us later, and ends in CAL_FAIL 0.44 us after the claim (the band forced, so no retry); the
+logic bench's case pinned (the VCO held 4.0 MHz off around the model at the tt table, auto-relock
+on) claims lock 9.03 us after reset, loses it 0.05 us later, tries band 3, and ends in CAL_FAIL.
+Both print the claim as a listed miss (known_misses = 1, misses = 1), not among the passes.
