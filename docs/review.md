@@ -14,7 +14,7 @@ commit 0356fd8 (bench run-time record).
 |---|---|---|
 | DR-1 band plan: search error plus spread | blocks bench, VCO part: eight bands over vctrl 0.4-1.3 V at every corner (vco_fmin_ghz, vco_fmax_ghz, band_overlap_pct, Kvco range, tuning-curve plot) | covered here at every corner |
 | DR-1 (second half) | logic bench, case mid at the three corner tables (tests/cases): the VCO moved so that 2.394 GHz lies midway between the two band centres around it at vdd/2, spread on, vctrl over two spread periods within 0.4-1.3 V, its excursion printed (mid_vctrl_excursion_v_CORNER) | met in the logic bench's design run at commit 6950f3b: vctrl 0.976-1.105 / 0.957-1.093 / 1.006-1.140 V at the tt / ss / ff tables (excursion 0.129 / 0.136 / 0.134 V) |
-| DR-2 ACQ has no way out | logic bench at the three corner tables: case far (the VCO 200 MHz below its table: CAL_FAIL from the search) and case reach (the VCO 150 MHz fast once cal falls: ACQ times out, the neighbour is tried, then CAL_FAIL), lock never claimed in either: the row logic_cal_fail | met in the logic bench's design run at commit 6950f3b (cal_fail_flagged = 1; CAL_FAIL 8.3 us and 35.5 us after reset); a VCO held 4 MHz off (case pinned) claims lock and loses it 0.05 us later, then ends in CAL_FAIL through the neighbour (rtl/seq.sv: a loss within 10 us of the claim counts as ACQ's time-out); the brief claim is the listed miss miss-lock_det-slow-slip |
+| DR-2 ACQ has no way out | logic bench at the three corner tables: case far (the VCO 200 MHz below its table: CAL_FAIL from the search) and case reach (the VCO 150 MHz fast once cal falls: ACQ times out, the neighbour is tried, then CAL_FAIL), lock never claimed in either: the row logic_cal_fail | met in the logic bench's design run at commit 6950f3b (cal_fail_flagged = 1; CAL_FAIL 8.3 us and 35.5 us after reset); a VCO held 4 MHz off (case pinned) claims lock and loses it 0.05 us later, then ends in CAL_FAIL through the neighbour (rtl/seq.sv: a loss within 10 us of the claim counts as ACQ's time-out; logic bench design run of commit 8587ac1); the brief claim is the listed miss miss-lock_det-slow-slip |
 | DR-3 PFD and pump run in band search | blocks bench, cal part: vcp's offset from vdd/2 with cal = 1, en = 0 and div at 1.7 x ref (cal_vcp_offset_mv, within 10 mV); the pfd's en input and the pump's cal mode; lavssc_ctrl's SVA (en = 0 whenever cal = 1) live in every case of the logic bench (Verilator --assert), and the bench's own watch of the same rule | covered at every corner; the SVA held in every logic bench case of the design run at commit 6950f3b |
 | DR-4 phase margin with the planned filter | lpf.spice holds R1 8.5 k and C1 150 p; with the MIM C3 of R-5 (2.4 p at vctrl, R3 1.5 k for the 6 ns pole), C2 is 1.5 p so that R1's pole stays in place: 64 deg at Kvco 100 MHz/V by the filter's equations (lpf.spice's header); the loop_bw and phase_margin rows | filter built here; rows come with the model (pending) |
 | DR-5 Icp trim from Kvco counts | bias.spice makes ib_cp from vdd across res_high_po drawn like R1; blocks bench, bias part prints icp_r1_v at every corner | covered here at every corner |

@@ -31,7 +31,7 @@ auto-relock path. DR-2's way out now holds for this case.
 
 **Runs.** Before the fix: tb/ctrl_loop_tb.sv case 12, `make -f mk/rtl.mk tb-logic` (Icarus 13)
 and `tb-sva` (Verilator 5.046), commit 67cbeeb; the same figures at five reset lengths. After it
-(working tree of the commit that adds SOON_CYC): case 12 claims lock after 4.45 us, loses it
+(commit 8587ac1): case 12 claims lock after 4.45 us, loses it
 0.33 us later, and ends in CAL_FAIL 0.44 us after the claim (the band forced, so no retry); the
 logic bench's case pinned (the VCO held 4.0 MHz off around the model at the tt table, auto-relock
 on) claims lock 9.03 us after reset, loses it 0.05 us later, tries band 3, and ends in CAL_FAIL.
