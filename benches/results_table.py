@@ -38,10 +38,17 @@ MODEL_FIGURES = {"loop_bw_mhz", "phase_margin_deg", "ssc_spread_pct", "ssc_rate_
                  "lock_time_us", "ssc_peak_drop_db"}
 
 
+NOISE_FIGURES = {"rj_ps", "vco_pn_1m_dbc"}
+
+
 def made_by(r):
     bench, name = r["figure"].split(".", 1)
     if bench == "blocks" and name in MODEL_FIGURES:
         return "model"
+    if bench == "blocks" and name in NOISE_FIGURES:
+        return "estimate: ISF and .noise on the schematic, through the model's loop gain"
+    if bench == "loop" and name == "step_err_pct":
+        return "model against the settling run"
     if bench == "logic":
         return "RTL around the model"
     if bench == "loop":
