@@ -39,8 +39,10 @@ def run(parts):
 # Benches off CI's critical path run at a lower priority, so that the loop bench, the longest,
 # keeps the cores while signoff runs every bench of every corner side by side (bench run-time
 # record, CI run 6: sixteen ngspice on 8 cores for its first 35 minutes). Their results do not
-# depend on it.
-NICE = {"blocks": 10, "pump": 10, "divmm": 10}
+# depend on it. The pump bench is short and runs at the loop's priority: niced beside the blocks
+# bench's twelve runs it got so little of the machine that its tt run reached its 30-minute
+# time-out with its linearity decks unfinished (CI run 11, stopped).
+NICE = {"blocks": 10, "divmm": 10}
 # ngspice runs at once within one bench (one thread each; LAVSSC_JOBS overrides, default 2). The
 # blocks bench takes four: niced, it gets little of the machine while the loop benches run, and
 # then, with the loop benches done and again when a fault reruns it at all three corners, twelve
