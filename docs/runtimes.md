@@ -363,12 +363,14 @@ From 28 minutes on, once the loop benches had ended, the three blocks benches ra
 the 8 cores for their last 10 to 14 minutes; the blocks bench now runs four ngspice at once
 (benches/bench.py, JOBS).
 
-## CI run 11: clean clone of commit 9934feb, empty HOME, 05:46 to 06:18 (23 December), stopped
+## CI run 11: clean clone of commit 9934feb, empty HOME, 05:46 to 06:29 (23 December), stopped
 
 `bash .ci/run` on the commit with the logic bench, the model's rows and the two new faults, and
-the blocks bench at four ngspice. Stopped by hand after 32 minutes: the pump bench at tt had
-reached its 30-minute time-out with its linearity decks unfinished (its hold decks took 2 minutes,
-then nothing ended), so its rows would have failed. The pump bench was niced as the blocks bench
+the blocks bench at four ngspice. Stopped by hand: at 06:18 the pump bench at tt had reached its
+30-minute time-out with its linearity decks unfinished (its hold decks took 2 minutes, then
+nothing ended), so its rows would have failed. The first stop at 06:18 ended the CI script but
+missed its bench processes, which ran on until 06:29 beside a first start of CI run 12 (that start
+was stopped too, and CI run 12 started again at 06:30 on a quiet machine). The pump bench was niced as the blocks bench
 (nice 10), whose twelve runs a corner now shared the cores that the three loop benches left; helpers'
 design runs (nice 19) shared the machine too. The logic bench ended in its first minutes: failures
 0, cal_fail_flagged 1, reset_x_outputs 0, one listed miss. The pump bench now runs at the loop's
