@@ -370,8 +370,11 @@ the blocks bench at four ngspice. Stopped by hand: at 06:18 the pump bench at tt
 30-minute time-out with its linearity decks unfinished (its hold decks took 2 minutes, then
 nothing ended), so its rows would have failed. The first stop at 06:18 ended the CI script but
 missed its bench processes, which ran on until 06:29 beside a first start of CI run 12 (that start
-was stopped too, and CI run 12 started again at 06:30 on a quiet machine). The pump bench was niced as the blocks bench
-(nice 10), whose twelve runs a corner now shared the cores that the three loop benches left; helpers'
-design runs (nice 19) shared the machine too. The logic bench ended in its first minutes: failures
+was stopped too, and CI run 12 started again at 06:30 on a quiet machine). The cause, found at 06:50 in CI run 12: the helpers'
+design runs (nice 19) each ran in a session of their own, and the kernel's autogroups gave each
+session's group the weight of the whole CI's, so that six helpers took most of the 8 cores and
+the CI's nice 0 runs got 10 to 15 % of a core each (top, 06:50); besides, the pump bench was
+niced as the blocks bench, whose twelve runs a corner now shared what the loop benches left.
+From 06:51 the helpers' groups run at autogroup nice 19 and sched_autogroup_enabled is 0. The logic bench ended in its first minutes: failures
 0, cal_fail_flagged 1, reset_x_outputs 0, one listed miss. The pump bench now runs at the loop's
 priority with a 60-minute safety time-out.
