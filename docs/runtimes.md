@@ -378,3 +378,31 @@ niced as the blocks bench, whose twelve runs a corner now shared what the loop b
 From 06:51 the helpers' groups run at autogroup nice 19 and sched_autogroup_enabled is 0. The logic bench ended in its first minutes: failures
 0, cal_fail_flagged 1, reset_x_outputs 0, one listed miss. The pump bench now runs at the loop's
 priority with a 60-minute safety time-out.
+
+## CI run 12: clean clone of commit 97dc282, empty HOME, 06:30 to 07:56 (23 December)
+
+`bash .ci/run` on the commit with the logic bench, the model's rows, the faults
+band_search_reversed and pump_mirror_slip, the blocks bench at four ngspice and the pump bench at
+the loop's priority: rc 0 in 86 minutes, SIGNOFF OPEN (spec 3,553 s, 59.2 minutes; 44 of 55 items
+passed, every open one in signoff/pending; faults 1,594 s, 26.6 minutes, all three caught:
+band_search_reversed by logic_failures with 51 failed checks, pfd_reset_no_delay by pfd_reset at
+96.8 to 162.7 ps, pump_mirror_slip by loop_bw at 0.494 to 0.590 MHz). Not a clean time: until
+06:51 six helpers' design runs held most of the machine through the kernel's autogroups (CI run
+11's note), so the spec check's first 21 minutes ran on a fraction of the cores.
+
+| bench | corner | whole bench | note |
+|---|---|---|---|
+| blocks | tt / ss / ff | 58.5 / 58.6 / 59.2 min | niced, four ngspice; the model part at its end |
+| loop | tt / ss / ff | 49.4 / 46.6 / 58.0 min | |
+| pump | tt / ss / ff | 24.3 / 18.0 / 3.5 min | ff started after the autogroups were mended |
+| logic | (no corners) | 5.3 min | 1 minute alone (design runs) |
+| divmm | tt, 10 samples | | 0 wrong periods in every sample |
+
+The faults run four benches at a time: the blocks bench's three reruns under pump_mirror_slip
+(about 12 minutes each at four ngspice) ran two and then one, beside the pump bench's three under
+pfd_reset_no_delay and the logic bench's one, so the fault check took 26.6 minutes, longer than
+any bench. On a quiet machine the spec check took 41.8 minutes in CI run 10; with the model part
+(about 2 minutes a corner) and the fault check, CI now needs about 75 minutes: over the 60 that
+CI aims under. To cut: the blocks bench's own length (its VCO part's eleven decks and the cal
+part's three 3 us decks are most of it), since the loop_bw fault must rerun it at all three
+corners.
