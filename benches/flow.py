@@ -6,7 +6,8 @@ own two Liberty corners in one OpenROAD session).
 
 1. Runs flow/run.sh in $SIGNOFF_DIR/orfs: lavssc_ctrl (rtl/) through the stock ORFS flow on
    sky130hd, synthesis to the final report, with flow/config.mk and flow/lavssc_ctrl.sdc; the
-   flow's LVS is not run. OpenROAD uses FLOW_THREADS threads (default 2); all of it under nice 19.
+   flow's LVS is not run. OpenROAD uses FLOW_THREADS threads (default 2), at the priority that
+   the bench is given.
 2. Reads the flow's reports (REPORTS, LOGS: reports/ and logs/sky130hd/lavssc_ctrl/base/):
      REPORTS/6_corners.rpt   worst setup and hold slack at the slow and fast corners, each with
                              its own RC extraction of the routed layout (flow/report.tcl)
@@ -132,7 +133,7 @@ def main():
     env = dict(os.environ, FLOW_THREADS=threads)
     log = os.path.join(os.path.abspath(d), "flow.log")
     print(f"flow: flow/run.sh {run} (stock ORFS in {os.environ.get('FLOW_HOME', '/opt/orfs/flow')}, "
-          f"{threads} OpenROAD threads, nice 19); log {log}", flush=True)
+          f"{threads} OpenROAD threads, nice {os.nice(0)}); log {log}", flush=True)
     t0 = time.time()
     with open(log, "w") as f:
         r = subprocess.run([os.path.join(ROOT, "flow", "run.sh"), run, "finish"], cwd=ROOT,
