@@ -1,0 +1,51 @@
+# flow: setup misses at the slow corner in mash11 and band_cal's decision
+
+**What failed.** The flow bench routes lavssc_ctrl clean and meets hold at both corners, but setup
+at the slow corner (ss_100C_1v60, max RC) misses by up to 1.24 ns on 32 endpoints: mash11's
+acc2, p and c2_d and ssc_tri's top bits of frac (worst -1.24 ns, u_mash.p[0], against the
+spread's bound of 8.09 ns), and band_cal's decision registers best_cnt, best_code, best_err, fast
+and fail (worst -0.21 ns against ref_clk's 10 ns). The fast corner has 0.39 ns of setup slack.
+
+**Cause.** Both are one-cycle paths of the RTL that the slow library cannot carry.
+- mash11: p's next code needs the carry of acc2 plus the 24-bit sum of acc1 and frac, so two
+  24-bit additions in series, then the carries' sum and the spread select: 19 cells, 8.8 ns from
+  the clock pin at 1.60 V and 100 C. div_clk's 5.88 ns (170 MHz in band search) does not bind it:
+  the SDC gives these paths 8.09 ns, a period of 22 VCO cycles at 2.72 GHz, since the accumulators
+  take an adder's result only while spreading (the SDC, section "the spread's data paths", says
+  why). They need about 9.3 ns, so they would miss even at N = 22 with the VCO locked at 2.4 GHz
+  (9.17 ns).
+- band_cal: in DECIDE, err = |10 x got - 2394|, err < best_err and the selects into best_*, all
+  from got, loaded one reference cycle before: a multiply by ten, two subtractions and a select, a
+  16-bit compare; 9.75 ns of logic at the slow corner.
+Without the 5 % derate the MASH path still misses by 0.74 ns.
+
+**What was tried in the flow.**
+1. The platform's ADDER_MAP_FILE (the kit's full adders in ripple): the MASH path arrived at
+   12.5 ns before placement, -7.0 ns against 5.88 ns. Without it Yosys builds Kogge-Stone carries:
+   -3.3 ns against 5.88 ns before placement. The map is off (flow/config.mk).
+2. SWAP_ARITH_OPERATORS (OpenROAD swaps adder forms by timing): it needs the flow's hierarchical
+   mode, and ABC9 aborts (return code 134) on every operator module on this machine.
+3. The spread's bound of 8.09 ns in the SDC: -1.18 ns after routing (typical-library mapping,
+   nominal RC), 40 endpoints, band_cal at -0.33 ns.
+4. Mapping with the slow library and ABC aimed at 5.88 ns: MASH -1.24 ns (max RC), band_cal
+   -0.21 ns, 32 endpoints, total negative slack -11.5 ns against -15.6. Kept.
+5. Not kept (a run folder only): the kit's 3- and 4-input OR and NOR cells (about 1 ns each at the
+   slow corner) as dont_use: MASH -1.07 to -0.80 ns before placement, band_cal +0.04 to -0.23 ns.
+6. Not kept (a scratch copy of rtl/mash11.sv): both carries from one three-operand sum
+   (acc1 + frac + acc2, whose bits 25:24 are c1 + c2; bit-exact): -1.34 ns before placement.
+
+**Fix (the RTL's, not done here).**
+- mash11: pipeline the second stage as a pipelined MASH 1-1 does (acc2 adds the registered first
+  residue, c1 delayed one cycle so that the carries still cancel; the same sequence one cycle
+  later): each 24-bit addition then has a period alone.
+- band_cal: err and hi from got in a state of their own, registered, between WAITING and DECIDE
+  (one reference cycle a count, 40 ns on a search of 8.4 us).
+Until then the row flow_setup is unmet, with its figure (-1.24 ns at the slow corner).
+
+**Runs.** `nice -n 19 signoff sim signoff/lavssc.toml flow` at commit 4b6fb88 (benches/flow.py,
+two OpenROAD threads, 16.1 minutes): setup -1.2392 / +0.3868 ns and hold 0.2805 / 0.0936 ns at
+slow / fast, 0 router violations, from reports/sky130hd/lavssc_ctrl/base/6_corners.rpt; the same
+figures from the bench in a run folder of its own at commit ab22abc (the routed layout's checksum
+equal). The endpoint count and total negative slack: OpenSTA on that run's 6_final.odb with its
+two corner SPEFs. Attempts 1 to 3, 5 and 6 ran flow/run.sh to the floorplan or to the end from the
+working tree before commit ab22abc, timed by OpenSTA at the slow corner.
