@@ -17,7 +17,7 @@ and fail (worst -0.21 ns against ref_clk's 10 ns). The fast corner has 0.39 ns o
 - band_cal: in DECIDE, err = |10 x got - 2394|, err < best_err and the selects into best_*, all
   from got, loaded one reference cycle before: a multiply by ten, two subtractions and a select, a
   16-bit compare; 9.75 ns of logic at the slow corner.
-Without the 5 % derate the MASH path still misses by 0.74 ns.
+Without the 5 % derate the MASH path still missed by 0.74 ns (attempt 3 below).
 
 **What was tried in the flow.**
 1. The platform's ADDER_MAP_FILE (the kit's full adders in ripple): the MASH path arrived at
