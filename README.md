@@ -21,8 +21,9 @@ PFD, pump, filter, VCO and divider whose parameters the blocks bench measures at
 and prints loop_bw, phase_margin, ssc_spread, ssc_rate, lock_time and ssc_peak_drop at every
 corner; and the logic bench (benches/logic.py, tb/logic_tb.sv), which closes the logic's loops
 around the model at the three corners' parameter tables (tests/cases) and runs the Icarus reset
-test. The noise budget, the spur and corrector benches, the model's comparison with the
-transistor loop, the logic's flow and the drawn divider cell come with later steps;
+test. The logic also goes through the stock OpenROAD flow (flow/, bench `flow`): routed clean,
+hold met, setup not yet met at the slow corner. The noise budget, the spur and corrector benches,
+the model's comparison with the transistor loop and the drawn divider cell come with later steps;
 signoff/pending lists each of them.
 
 ## Block diagram
@@ -168,9 +169,10 @@ point) is mended: see the design failures, "loop: CI run 6".
 or wraps it. The last line of `signoff run` is the verdict: only **SIGNOFF PASS** is signed off.
 SIGNOFF OPEN means that every item not met stands in signoff/pending with its reason, and is
 not a sign-off. Besides signoff: ngspice 45 with d_cosim (Icarus Verilog's ivlng), Icarus
-Verilog, Verilator 5 with a C++ compiler (the model and the logic bench), the SKY130 kit under
-PDK_ROOT, GNU make and Python 3 with numpy, scipy and matplotlib (requirements.txt; .ci/run
-installs them).
+Verilog, Verilator 5 with a C++ compiler (the model and the logic bench), Yosys (read_slang
+built in) and OpenROAD with the stock OpenROAD-flow-scripts under FLOW_HOME (the logic's flow
+bench, flow/run.sh), the SKY130 kit under PDK_ROOT, GNU make and Python 3 with numpy, scipy and
+matplotlib (requirements.txt; .ci/run installs them).
 
 ## Commands
 
@@ -187,7 +189,8 @@ bench run-time record). CI runs `bash .ci/run`, which installs what the project 
 
 circuits/ the ten leaf cells (bias, pfd, cp, lpf, vco, cml23, cml2cmos, cml2cmos_hi, tspc23, dcc),
 the coil model and the levels above (mmd, pll); behav/ the behavioural twins of vco, mmd and pfd+cp;
-rtl/ the logic, one module a file; model/ the real-number model around it and the open-loop gain;
+rtl/ the logic, one module a file; flow/ the logic's run through the stock ORFS flow on sky130hd
+(run.sh, config.mk, the SDC, a per-corner report); model/ the real-number model around it and the open-loop gain;
 tb/ the logic's testbenches (Icarus, and the logic bench's cases under Verilator); mk/ the make
 rules of the logic and the model; benches/ the bench script (parts: vco, buf, div, bias, margin,
 cal, drift, model, loop, pump, divmm; spice.py runs their decks) and the logic bench (logic.py);
