@@ -396,7 +396,7 @@ band_search_reversed by logic_failures with 51 failed checks, pfd_reset_no_delay
 | loop | tt / ss / ff | 49.4 / 46.6 / 58.0 min | |
 | pump | tt / ss / ff | 24.3 / 18.0 / 3.5 min | ff started after the autogroups were mended |
 | logic | (no corners) | 5.3 min | 1 minute alone (design runs) |
-| divmm | tt, 10 samples | | 0 wrong periods in every sample |
+| divmm | tt, 10 samples | 3.1 to 4.5 min a sample, 06:54 to 07:15 | 0 wrong periods in every sample |
 
 The faults run four benches at a time: the blocks bench's three reruns under pump_mirror_slip
 (about 12 minutes each at four ngspice) ran two and then one, beside the pump bench's three under
