@@ -406,3 +406,16 @@ any bench. On a quiet machine the spec check took 41.8 minutes in CI run 10; wit
 CI aims under. To cut: the blocks bench's own length (its VCO part's eleven decks and the cal
 part's three 3 us decks are most of it), since the loop_bw fault must rerun it at all three
 corners.
+
+## Design runs of the flow bench (23 December, morning)
+
+The logic through the stock ORFS flow on sky130hd (flow/run.sh, two OpenROAD threads), the bench
+`flow` alone: `nice -n 19 signoff sim signoff/lavssc.toml flow` at commit 4b6fb88 took 16.1
+minutes beside other design runs (load 10 to 16), detailed routing 541 s of it (an antenna repair
+and a re-route included), global routing 244 s, the rest about 2 minutes; the same bench in its
+own run folder at ab22abc took 13.7 minutes (18.5 CPU minutes), and a first whole run 9.4. A run
+at nice 19 under a load of 30 stopped at its 45-minute time-out then (4.5 CPU minutes); the
+time-out is now 60 minutes. Figures at 4b6fb88: setup slack -1.239 ns at slow (ss_100C_1v60),
++0.387 at fast; hold slack 0.281 / 0.094 ns; no route violation; 2,385 cells after synthesis
+(408 flip-flops), cell area 29,625 um2 on a 239 x 239 um die. The results of its route are the same
+from run to run (the routed layout's checksum equal).
