@@ -419,3 +419,27 @@ time-out is now 60 minutes. Figures at 4b6fb88: setup slack -1.239 ns at slow (s
 +0.387 at fast; hold slack 0.281 / 0.094 ns; no route violation; 2,385 cells after synthesis
 (408 flip-flops), cell area 29,625 um2 on a 239 x 239 um die. The results of its route are the same
 from run to run (the routed layout's checksum equal).
+
+## CI run 13: clean clone of commit c234dd7, empty HOME, 07:59 to 08:59 (23 December)
+
+`bash .ci/run` on the commit of CI run 12 with the flow bench merged (the logic through the
+stock ORFS flow) and the pump mirror fault moved first: rc 0 in 60.9 minutes, SIGNOFF OPEN (spec
+2,081 s, 34.7 minutes; 46 of 55 items passed, every open one in signoff/pending; faults 1,554 s,
+25.9 minutes, all three caught as in CI run 12). Five helpers' design runs shared the machine at
+nice 19, their autogroups at nice 19 (CI run 11's note), so the CI held nearly all of the cores.
+
+| bench | corner | whole bench | note |
+|---|---|---|---|
+| blocks | tt / ss / ff | 33.7 / 33.7 / 34.7 min | niced, four ngspice; ends the spec check |
+| loop | tt / ss / ff | 24.9 / 23.1 / 30.9 min | |
+| pump | tt / ss / ff | 4.0 / 3.4 / 3.2 min | at the loop's priority |
+| logic | (no corners) | 1.1 min | |
+| flow | (no corners) | 11.8 min | two OpenROAD threads; flow_minutes 11.7 |
+| divmm | tt, 10 samples | 2.2 to 3.0 min a sample | 0 wrong periods in every sample |
+
+The fault check is now the longer half's cause: the blocks bench's reruns under pump_mirror_slip
+ran two at a time and then the third (about 9 and 10 minutes each), 25.9 minutes in all, while the
+pump and logic faults ended within 5. CI's whole run is 0.9 minutes over the 60 it aims under. The
+cut for the next step: the blocks bench's own length (a third of its deck-minutes are the VCO
+part's eleven decks of 364 ns each, then the divider's sixteen and the cal hold's three 3 us
+decks).
