@@ -27,7 +27,7 @@ commit 0356fd8 and CI run 12 that of commit 97dc282 (bench run-time record).
 | R-2 junctions missing | every MOS of every leaf gives ad, as, pd and ps; the blocks bench rerun at every corner on the repaired cells (design runs of commit 6a3518d and CI run 3) | covered at every corner |
 | R-3 budgets not judged | project rows in the configuration: cal_hold_offset, cal_forcing_impedance, bias_vco/cml/div/buf/dcc, kvco_lock_low/high (blocks bench); pfd_reset, pfd_refd, pfd_divd, pfd_delay_match, cp_mismatch, icp_r1 (pump bench) | met at every corner in CI run 8 (clean clone of commit 0356fd8): pfd_reset 222.4 / 237.6 / 220.3 ps at tt / ss / ff after the reset delay's redesign (240.8 / 267.0 / 242.5 in CI run 6, before the flops' steeper reset) (a mirrored charge current started by the flops' slave nodes; three earlier attempts in the design failures), kvco_lock 89.6-114.4 / 86.2-112.7 / 87.5-113.5 MHz/V after the varactors' redesign (six groups whose C-V steps span the corners' shift); the PFD reset fault (pfd_reset_no_delay) is run by signoff on the pump bench |
 | R-4 count and sign checks | loop bench, ten transistor cycles at MASH fraction 0.94 (its first cycle at 0.4605 so that 22 to 25 all occur): count_ok needs every count right and all four moduli; sign_ok judges each cycle's charge about its mean against the error about its mean, sign_judged = 10, sign_gain_ua printed | covered at every corner: CI run 3, counts right over 22-25, sign_judged 10 and all right, pump gain 180.7 / 148.6 / 220.9 uA against Icp 187.5 / 151.2 / 232.9 uA (tt / ss / ff) |
-| R-5 no linear capacitance on vctrl | lpf.spice: MIM C3 2.4 pF (the varactors' largest load over 0.4-1.3 V, 2.36 pF at ff when it was drawn), R3 1.5 k, C2 1.5 pF; the VCO bench prints the varactors' load at 0.4 V, vdd/2 and 1.3 V; the model's open-loop gain takes C3 and the measured load | C3 drawn and the load printed at every corner; since the varactors' redesign for Kvco the load at 0.4 V is 2255 / 1828 / 2629 fF at tt / ss / ff (CI run 6), above C3 at ff; with that load the phase margin is 62.3 / 62.1 / 62.8 deg at the locked vctrl (CI run 12), so C3 stays as drawn |
+| R-5 no linear capacitance on vctrl | lpf.spice: MIM C3 2.4 pF (the varactors' largest load over 0.4-1.3 V, 2.36 pF at ff when it was drawn), R3 1.5 k, C2 1.5 pF; the VCO bench prints the varactors' load at 0.4 V, vdd/2 and 1.3 V; the model's open-loop gain takes C3 and the measured load | C3 drawn and the load printed at every corner; since the varactors' redesign for Kvco the load at 0.4 V is 2255 / 1828 / 2629 fF at tt / ss / ff (CI run 6), above C3 at ff; with that load the phase margin is 62.3 / 62.1 / 62.8 deg at the locked vctrl (CI run 12), so the test holds; the fix's sizing (C3 at least the varactors' own load) does not hold at ff, where C3 measures 2.13 pF (deck model_lpf) against a load of 2.63 pF at 0.4 V: open, C3 to be resized or the case argued from the margin |
 | R-6 dump node not held | pump bench: dump hold (cp_dump_hold) and pump linearity (cp_linearity, pfd_dead_zone) at vcp 0.4, vdd/2, 1.3 V; PFD and pump on transistors into the real filter, offsets -0.5 to +0.5 ns; the fault pfd_reset_no_delay on that bench | dump held and the fault caught in CI run 8 (clean clone of commit 0356fd8): cp_dump_dev_mv 9.9 / 8.0 / 15.3 at tt / ss / ff, pfd_dead_zone_ps 5 / 5 / 5 (met), pfd_reset_no_delay caught; not met: cp_linearity 2.04 / 3.86 / 0.95 % against 2 at tt / ss / ff (five attempts recorded in the design failures), in signoff/pending |
 | R-7 divider from an ideal sine | VCO decks loaded by cml23 with its converter, the output buffer and the corrector's input; divider part fed through the tank's impedance (Rp of the smallest-swing band) at that swing, at fmin and 1.05 x fmax, MASH p at 0.4 ns; buf part; divmm bench (samples = 10) | covered at every corner in CI run 6: smallest swing 0.262 / 0.169 / 0.330 V (band 7, 0.4 V), div_errors 0 at both frequencies, output buffer duty 47.7-52.3 % (rows buf_duty_2g34/2g46), divider under mismatch 0 wrong periods in 10 of 10 samples |
 | R-8 margins not printed | blocks bench, margin part: margin_c2c_in and margin_dcc_int at every corner | met at every corner in CI run 6: 66.8 / 86.1 / 74.8 mV and 151.5 / 99.9 / 185.2 mV at tt / ss / ff, after the redesigns (the divider's converter is now cml2cmos_hi with a thick-oxide input pair; the corrector's integrator on a 10 uA tail with an lvt pair; the attempts in the design failures) |
