@@ -2,13 +2,15 @@
 #   make        builds everything from source (the MASH for ngspice's d_cosim included)
 #   make run    the loop bench at tt_025C_1v80 (settling run and ten transistor cycles), its plots to docs/plots
 #   make lock-full  the whole of pll.spice on transistors at tt_025C_1v80, output path in (about an hour)
-#   make test   runs `signoff run` whole on every configuration in signoff/, then prints signoff/pending
+#   make test   the measurement tests (make unit), then `signoff run` whole on every configuration in
+#               signoff/, then prints signoff/pending
+#   make unit   the measurement tests alone (pytest, tests/test_*.py): seconds, no signoff
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT := tt_025C_1v80
 
-.PHONY: all run lock-full test clean
+.PHONY: all run lock-full test unit clean
 all: rtl
 
 include mk/rtl.mk
@@ -29,7 +31,13 @@ lock-full: all
 	grep -H '^full_' build/signoff/lavssc.sim.loop/spec/loop/$(TT)/command.log
 	$(PYTHON) benches/collect_plots.py build/signoff/lavssc.sim.loop docs/plots full_$(TT).png
 
+# the benches' measurements on inputs with known answers (design review R-13); a failing test
+# fails make test before any signoff run
+unit:
+	$(PYTHON) -m pytest -q tests
+
 test: all
+	$(PYTHON) -m pytest -q tests
 	@status=0; for c in $(CONFIGS); do $(SIGNOFF) run $$c || status=1; done; \
 	echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending; exit $$status
 

@@ -56,7 +56,9 @@ class Ctx:
 
 
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-LINE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUM})\b")
+# the number must end where the figure does: not followed by a letter, digit, '_' or '.'
+# ("x = 3.3V" or "x = 1.2.3" is no figure; a word boundary read them as 3 and 1.2)
+LINE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUM})(?![\w.])")
 ERRORS = re.compile(r"(?i)(^error|\berror:|measure.*failed|failed|singular matrix|"
                     r"timestep too small|could not find|unknown subckt|too few parameters|"
                     r"no such|can't find|cannot find|unable to)")
@@ -105,7 +107,7 @@ def run_deck(ctx, name, body, expect, extra_includes=(), timeout=3600):
     return figs
 
 
-TRAN = re.compile(r"(?im)^\s*\.?tran\s+(\S+)\s+(\S+)(?:\s+\S+(?:\s+(\S+))?)?")
+TRAN = re.compile(r"(?im)^[ \t]*\.?tran[ \t]+(\S+)[ \t]+(\S+)(?:[ \t]+\S+(?:[ \t]+(\S+))?)?")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
