@@ -278,7 +278,7 @@ def check_tied(edges, e0, seq, fin):
     T = 1 / fin
     near = [x for x in edges if abs(x - e0) < 0.5 * T]
     if not near:
-        return len(seq), len(seq)
+        return len(seq), len(seq), float("nan")
     a = [x for x in edges if x >= near[0]][:len(seq) + 1]
     per = np.diff(a) / T
     wrong = sum(1 for k, p in enumerate(per) if abs(p - seq[k]) > TOL) + (len(seq) - len(per))
