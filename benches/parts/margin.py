@@ -156,6 +156,9 @@ def _devices(tag, devs, r):
         m = r[f"m_{lab.lower()}"] * 1e3
         print(f"margin: {tag} {lab:4s} vds-vdsat min {m:8.1f} mV  id {abs(r[f'id_{lab.lower()}']) * 1e6:7.2f} uA",
               flush=True)
+        if m != m:
+            # min() keeps a NaN only when it comes first: any device's NaN stops the part here
+            raise BenchError(f"margin: {tag} {lab}: vds - vdsat came out as NaN")
         least = m if least is None else min(least, m)
     return least
 
