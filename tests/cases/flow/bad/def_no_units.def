@@ -1,0 +1,4 @@
+VERSION 5.8 ;
+DESIGN lavssc_ctrl ;
+DIEAREA ( 0 0 ) ( 150000 120000 ) ;
+END DESIGN
