@@ -83,6 +83,10 @@ def printed(folder):
 
 
 def main(folder, run_name):
+    # a folder that is not a run (a mistyped path) would otherwise give a table of rows "not
+    # measured" under a run's name: both ways of reading figures read its spec/
+    if not os.path.isdir(os.path.join(folder, "spec")):
+        sys.exit(f"results_table: {folder} holds no spec/: not a signoff run folder")
     rep = os.path.join(folder, "report.json")
     report = None
     if os.path.exists(rep):
