@@ -3,7 +3,7 @@ import pytest
 
 from conftest import stub_runs
 from parts import buf
-from spice import BenchError
+from spice import BenchError, run_deck
 
 N = buf.N_MEAS
 
@@ -112,3 +112,30 @@ def test_measure_with_a_collapsed_input_fails(ctx, monkeypatch):
     prev = {"vco": {"vco_rp_ohm": 620.0, "vco_swing_min_v": 0.17, "vco_swing_cm_v": 0.85}}
     with pytest.raises(BenchError, match="input swing"):
         buf.measure(ctx, prev)
+
+
+# ---- the deck's own measures, on ideal waveforms (ngspice) ----
+
+def test_deck_measures_on_ideal_edges(ctx):
+    # the input: a 0.17 V-a-side sine at 0.85 V, rising through its differential zero at k T; the
+    # output: 30 ps edges crossing vdd/2 100 ps after each input rise and 130 ps after each fall;
+    # the corrector's input: 14 fF behind the deck's current probe
+    f, vdd, dr, df, e = 2.34e9, ctx.vdd, 100e-12, 130e-12, 30e-12
+    T = 1 / f
+    name, body, expect = buf.deck(ctx, "2g34", f, 620.0, 5e-4, 0.85, 9)
+    control = body[body.index(".control"):]
+    td = dr - e / 2
+    pw = T / 2 + df - dr - e
+    deck = f"""Vtp tp 0 sin(0.85 0.17 {f:.6e})
+Vtn tn 0 sin(0.85 -0.17 {f:.6e})
+Vbo bo 0 PULSE(0 {vdd} {td:.6e} {e:.3e} {e:.3e} {pw:.6e} {T:.6e})
+Vpin bo bo_dcc 0
+Cdcc bo_dcc 0 14f
+.option method=trap
+{control}"""
+    r = run_deck(ctx, "buf_ideal", deck, expect)
+    duty, delay = buf.figures(r, f)
+    assert duty == pytest.approx(50 + 100 * (df - dr) / T, abs=0.02)
+    assert delay == pytest.approx((dr + df) / 2, abs=0.3e-12)
+    assert r["sw"] == pytest.approx(0.17, rel=1e-3) and r["cmg"] == pytest.approx(0.85, abs=1e-3)
+    assert r["cin_ff"] == pytest.approx(14.0, rel=1e-3)
