@@ -42,7 +42,9 @@ def test_crossings_of_a_sampled_sine():
 
 # ---- the divider chain's delay ----
 
-DELAYS = {"f0": 50e-12, "c1": 70e-12, "c2": 90e-12, "c3": 60e-12, "f3": 80e-12, "div": 100e-12}
+# the tank to f0 takes more than half an input period, so that a falling crossing of the tank
+# lies between the rising one that makes f0's edge and that edge
+DELAYS = {"f0": 250e-12, "c1": 70e-12, "c2": 90e-12, "c3": 60e-12, "f3": 80e-12, "div": 100e-12}
 FIN = 2.4e9
 
 
@@ -63,7 +65,7 @@ def square(t, events, lo, hi, edge=20e-12):
 def write_chain(folder, vdd=1.8, tstop=10e-9, last_div_shift=0.0):
     """chain.txt as the model part's deck writes it: every stage toggles a fixed delay after each
     crossing of its input (the tank's rising zero crossings drive f0), so that the tank-to-div
-    delay is the sum of DELAYS, 450 ps, more than one input period (417 ps)."""
+    delay is the sum of DELAYS, 650 ps, more than one input period (417 ps)."""
     t = np.arange(0, tstop, 1e-12)
     tank = np.sin(2 * np.pi * FIN * t - 1.0)
     rise = (np.arange(0, 40) + 1.0 / (2 * np.pi)) / FIN
