@@ -173,11 +173,6 @@ def test_ssc_rate_of_the_nominal_triangle(phase):
     assert n >= 3
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "ssc_rate crosses the mean of the window, which is the triangle's middle only when the window "
-    "holds whole periods (31.25 kHz): at other rates the crossing intervals alternate and the "
-    "figure is pulled toward 31.25 kHz (30.5 kHz reads up to 30.73, 31.7 kHz as low as 31.56, "
-    "by start phase): a rate just over the row's 31.5 kHz can read inside it"))
 def test_ssc_rate_off_the_window_rate():
     t = np.arange(0, model.TWO_PERIODS) * T_REF
     bad = []

@@ -354,9 +354,12 @@ def smoothed_f(w):
 
 
 def ssc_rate(t, f):
-    """One over twice the mean time between the crossings of the mean (hysteresis: a quarter of
-    the swing on either side decides that a crossing has happened)."""
-    m = f.mean()
+    """One over twice the mean time between the crossings of the midrange, (max + min) / 2
+    (hysteresis: a quarter of the swing on either side decides that a crossing has happened).
+    The midrange is the triangle's middle whatever part of a period the window holds; the mean is
+    that only for whole periods, and pulled the rate toward the window's own 31.25 kHz (failure
+    note "model: the spread rate crossed its window's mean")."""
+    m = 0.5 * (f.max() + f.min())
     hys = (f.max() - f.min()) / 4
     state, last, xs = None, None, []
     for k in range(1, len(f)):
@@ -368,7 +371,7 @@ def ssc_rate(t, f):
                 xs.append(last)
             state = s
     if len(xs) < 3:
-        raise BenchError(f"the spread run's frequency crossed its mean {len(xs)} times in two "
+        raise BenchError(f"the spread run's frequency crossed its midrange {len(xs)} times in two "
                          "spread periods: no triangle")
     return 1 / (2 * float(np.mean(np.diff(xs)))), len(xs)
 
