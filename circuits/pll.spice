@@ -4,7 +4,8 @@
 *
 * Ports:
 *   vdd vss        supply
-*   ref            100 MHz reference, CMOS
+*   ref            100 MHz reference, CMOS, from the pad: AC-coupled into the receiver (refrx), so
+*                  any common mode works; a bench's source idles at its mean before the first edge
 *   en cal pd      preset controls: en = 1 lets the PFD run (released on a ref edge), cal = 1
 *                  holds vcp at vdd/2 (band search), pd = 1 powers the bias down
 *   b0 b1 b2       VCO band code (b2:b0, code 0 = highest band)
@@ -41,8 +42,14 @@ Cwib5 ib_buf vss 30f
 * wire load: the corrector sits at the far end of the output path
 Cwib6 ib_dcc vss 40f
 
-* ---- PFD and pump ---------------------------------------------------------------------------
-Xpfd vdd vss en ref div up upb dn dnb refd divd pfd
+* ---- reference receiver, PFD and pump --------------------------------------------------------
+* ref (the pin) through the receiver (R-10): its output stage is the div buffer's, into the same
+* load as div, so that the PFD sees ref's and div's edges alike
+Xrx vdd vss ref refi refrx
+* wire load: receiver to the PFD, 60 fF as div's two 30 fF (mmd.spice and below), so that the
+* receiver's driver sees div's load and the two edges match
+Cwrefi refi vss 60f
+Xpfd vdd vss en refi div up upb dn dnb refd divd pfd
 * wire load: up/dn pairs, PFD abutting the pump
 Cwpc_up up vss 10f
 * wire load
@@ -56,7 +63,7 @@ Xcp vdd vss up upb dn dnb cal ib_cp icp0 icp1 vcp_cp cp
 Vicp vcp_cp vcp 0
 * wire load: vcp, pump to filter (50 fF by the plan)
 Cwvcp vcp vss 50f
-* wire load: ref and refd/divd to the pads and the logic
+* wire load: ref, pad to the receiver; refd/divd to the logic
 Cwref ref vss 30f
 * wire load
 Cwrefd refd vss 20f
