@@ -158,9 +158,18 @@ def test_zero_charge_intercept_and_span():
     xs = [k * PS for k in range(-8, 9)] + [k * PS for k in (-500, -100, 100, 500)]
     # a static offset of +4.5 ps near zero; the large offsets bend away and must not enter
     qs = _line(xs, z=4.5 * PS, bend=lambda x: (3e-15 if abs(x) > 50 * PS else 0.0))
-    assert pump.zero_charge(xs, qs) == pytest.approx(4.5 * PS, abs=1e-15)
+    assert pump.zero_charge(xs, qs) == (pytest.approx(4.5 * PS, abs=1e-15), "small")
     qs = _line(xs, z=-4.5 * PS)
-    assert pump.zero_charge(xs, qs) == pytest.approx(-4.5 * PS, abs=1e-15)
+    assert pump.zero_charge(xs, qs) == (pytest.approx(-4.5 * PS, abs=1e-15), "small")
+
+
+def test_zero_charge_dead_small_offsets_take_the_whole_line():
+    xs = [k * PS for k in range(-8, 9)] + [k * PS for k in (-500, -100, 100, 500)]
+    # no charge within 20 ps of zero: the small offsets are flat; the whole line crosses at zero
+    qs = [0.0 if abs(x) < 20 * PS else GAIN * x for x in xs]
+    z, src = pump.zero_charge(xs, qs)
+    assert src == "all" and z == pytest.approx(0.0, abs=1e-16)
+    assert pump.dead_zone(xs, qs, z) == pytest.approx(8 * PS)
 
 
 def test_zero_charge_too_few_raises():
@@ -225,7 +234,7 @@ def test_lin_level_measured_offsets():
     sets = [s for _, s in pump.LIN_SETS]
     L = pump.lin_level(_lin_decks(-3 * PS, sets, skew=2 * PS), sets, 190.0)
     assert L["gain"] == pytest.approx(GAIN)
-    assert L["zero"] == pytest.approx(-3 * PS, abs=1e-15)
+    assert L["zero"] == pytest.approx(-3 * PS, abs=1e-15) and L["zero_from"] == "small"
     assert L["dz"] == pytest.approx(0.0, abs=1e-18) and L["dev"] == pytest.approx(0.0, abs=1e-9)
     assert len(L["xs"]) == len(pump.OFFSETS_PS)
 

@@ -49,7 +49,9 @@ DR-7, R-3, R-6). `python3 benches/bench.py pump` at $SIGNOFF_CORNER.
     Prints, per level, cp_lin_gain_LEVEL_ua (least-squares slope, charge over offset, in uA),
     cp_lin_dev_LEVEL_pct (largest deviation from the fitted line over +/-0.5 ns as a share of
     Icp x 0.5 ns, Icp from (a) at code 01 and vdd/2), pfd_zero_charge_LEVEL_ps (the zero-charge
-    offset: the intercept of a line fit of charge against offset over |offset| <= 8 ps, R-12) and
+    offset: the intercept of a line fit of charge against offset over |offset| <= 8 ps, R-12; where
+    those offsets show under half the gain of the line over all offsets, a dead zone as wide as they
+    are, the intercept of that line, said in a line of the log) and
     pfd_dead_zone_LEVEL_ps (the least distance from the zero-charge offset beyond which every
     tested charge has the sign of offset less zero-charge offset: the largest such distance whose
     charge has the wrong sign or none, 0 if none; resolved by the 1 ps steps), and the worst of
@@ -556,13 +558,21 @@ def lin_dev_pct(xs, qs, a, b, full):
 
 
 def zero_charge(xs, qs, span=ZERO_FIT_PS * 1e-12):
-    """The zero-charge offset: the intercept -a/b of a line fit of charge against offset over the
-    offsets within span (s) of zero."""
+    """The zero-charge offset and where it came from: the intercept -a/b of a line fit of charge
+    against offset over the offsets within span (s) of zero ("small"); where those show under half
+    the gain of the line over all offsets (a dead zone as wide as they are, whose flat charge has
+    no intercept), the intercept of the line over all offsets ("all")."""
     pts = [(x, q) for x, q in zip(xs, qs) if abs(x) <= span]
     if len(pts) < 3:
         raise BenchError(f"zero charge: {len(pts)} offsets within {span * 1e12:g} ps, need 3")
-    a, b = lin_fit([p[0] for p in pts], [p[1] for p in pts])
-    return -a / b
+    a, b = lin_fit(xs, qs)
+    xs_s, qs_s = [p[0] for p in pts], [p[1] for p in pts]
+    if len(set(xs_s)) < 2:
+        raise BenchError("zero charge: the small offsets are all one")
+    a_s, b_s = _fit(xs_s, qs_s)
+    if b_s >= 0.5 * b:
+        return -a_s / b_s, "small"
+    return -a / b, "all"
 
 
 def dead_zone(xs, qs, z):
@@ -599,8 +609,9 @@ def lin_level(rs, sets, icp_ua):
                              "at the PFD's inputs")
     a, b = lin_fit(xs, qs)
     dev = lin_dev_pct(xs, qs, a, b, icp_ua * 1e-6 * 0.5e-9)
-    z = zero_charge(xs, qs)
-    return {"xs": xs, "qs": qs, "gain": b, "dev": dev, "zero": z, "dz": dead_zone(xs, qs, z)}
+    z, src = zero_charge(xs, qs)
+    return {"xs": xs, "qs": qs, "gain": b, "dev": dev, "zero": z, "zero_from": src,
+            "dz": dead_zone(xs, qs, z)}
 
 
 def jobs_before(ctx):
@@ -711,6 +722,10 @@ def measure(ctx, prev):
               "the PFD's inputs: charge): " + ", ".join(
                   f"{x * 1e12:+.1f} ps {q * 1e15:+.2f} fC"
                   for x, q in sorted(zip(L["xs"], L["qs"]))), flush=True)
+        if L["zero_from"] != "small":
+            print(f"pump: at vcp {tag} the offsets within {ZERO_FIT_PS} ps show under half the "
+                  "line's gain (a dead zone): the zero-charge offset is the line's over all offsets",
+                  flush=True)
         show(f"cp_lin_gain_{tag}_ua", L["gain"] * 1e6)
         show(f"cp_lin_dev_{tag}_pct", L["dev"])
         show(f"pfd_zero_charge_{tag}_ps", L["zero"] * 1e12)
