@@ -443,3 +443,20 @@ pump and logic faults ended within 5. CI's whole run is 0.9 minutes over the 60 
 cut for the next step: the blocks bench's own length (a third of its deck-minutes are the VCO
 part's eleven decks of 364 ns each, then the divider's sixteen and the cal hold's three 3 us
 decks).
+
+## Design runs of the pump bench on the real paths (23 December)
+
+ref through its source, pad and refrx, div through the MMD's last stages (R-10); a paths deck
+first, then the PFD deck and six linearity decks (two a vcp level, 35 offsets in all, 1 ps steps
+to 8 ps, R-12). Every run at two ngspice beside other helpers' benches (load 6 to 7 on 8 cores).
+
+| bench | corner | time | run |
+|---|---|---|---|
+| pump, before (identical drivers) | tt_025C_1v80 | 2 min 45 s | `signoff sim signoff/lavssc.toml pump` at 96d54e8 |
+| pump, before | ss_125C_1v71 | 2 min 49 s | the same |
+| pump | tt_025C_1v80 | 4 min 23 s | `signoff sim signoff/lavssc.toml pump` at eb1ddba |
+| pump | ss_125C_1v71 | 4 min 8 s | the same |
+| pump | ff_n40C_1v89 | 4 min 28 s | the same |
+
+The linearity decks hold 76 cycles a level where they held 57, and the paths deck runs before
+the decks that it aligns.
