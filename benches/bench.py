@@ -14,8 +14,10 @@ NAME:FUNC runs another function of the same form (vco:measure_loop, the sweeps a
 import importlib
 import os
 import sys
+import threading
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spice  # noqa: E402
 from spice import BenchError, Ctx, fail  # noqa: E402
 
 BLOCKS = ["vco", "buf", "div", "bias", "margin", "cal", "drift", "model"]
@@ -23,17 +25,93 @@ LOOP = ["vco:measure_loop", "loop"]
 PUMP = ["pump"]
 DIVMM = ["divmm"]
 
+# What a part reads from the parts before it (its prev): a part listed here starts as soon as
+# those parts have ended, beside the others, so that the bench's runs never wait on a part that
+# it does not need (CI run 13: the blocks bench's parts one after the other left runs idle in the
+# VCO part's last deck, between the buffer's two rounds, in the drift's search rounds and under
+# the model's runs). A part not listed waits for every part before it (the loop, pump and divmm
+# benches run in order, as before). margin reads the VCO's common mode and swing, and without the
+# vco part would print its defaults: it must wait for it.
+NEEDS = {"vco": (), "buf": ("vco",), "div": ("vco",), "bias": (), "margin": ("vco",),
+         "cal": (), "drift": (), "model": ("vco", "cal")}
+# The queue's order between parts (spice.submit: rank first, then the longest deck): the VCO's
+# decks first, since every part but bias, cal and drift waits on them; then the cal part and the
+# model's decks, on which the model's runs wait (two minutes of Verilator, no ngspice: they
+# should overlap the last decks, not follow them); then the rest, longest first.
+RANK = {"vco": 3, "cal": 2, "model": 2, "buf": 1, "div": 1, "bias": 1, "margin": 1, "drift": 1}
+
+
+class _PartOut:
+    """sys.stdout while parts run side by side: each part's lines go to a buffer of its own, and
+    the buffers are written out in the parts' order, so the bench prints the same lines in the
+    same order as when its parts ran one after the other."""
+
+    def __init__(self, real):
+        self.real = real
+        self.local = threading.local()
+
+    def write(self, s):
+        buf = getattr(self.local, "buf", None)
+        if buf is None:
+            return self.real.write(s)
+        buf.append(s)
+        return len(s)
+
+    def flush(self):
+        if getattr(self.local, "buf", None) is None:
+            self.real.flush()
+
 
 def run(parts):
     ctx = Ctx()
     prev = {}
-    for part in parts:
+    names = [p.partition(":")[0] for p in parts]
+    done = {n: threading.Event() for n in names}
+    result = {}                       # name -> ("ok", value) | ("error", exception) | ("skipped", dep)
+    out = _PartOut(sys.stdout)
+    sys.stdout = out
+
+    def work(k, part):
         name, _, func = part.partition(":")
-        mod = importlib.import_module(f"parts.{name}")
+        out.local.buf = bufs[name]
+        spice.set_rank(RANK.get(name, 0))
+        needs = NEEDS.get(name)
+        if needs is None:
+            needs = names[:k]         # not listed: after every part before it
+        needs = [n for n in needs if n in done and n != name]
         try:
-            prev[name] = getattr(mod, func or "measure")(ctx, prev)
-        except BenchError as e:
-            fail(f"{name} at {ctx.corner}: {e}")
+            for n in needs:
+                done[n].wait()
+                if result[n][0] != "ok":
+                    result[name] = ("skipped", n)
+                    return
+            mine = {n: result[n][1] for n in needs}
+            mod = importlib.import_module(f"parts.{name}")
+            result[name] = ("ok", getattr(mod, func or "measure")(ctx, mine))
+        except BaseException as e:    # handed to the main thread, which reports it in order
+            result[name] = ("error", e)
+        finally:
+            done[name].set()
+
+    bufs = {n: [] for n in names}
+    for name in names:                # imported here, one after the other, before any part runs
+        importlib.import_module(f"parts.{name}")
+    for k, part in enumerate(parts):
+        threading.Thread(target=work, args=(k, part), daemon=True).start()
+    for name in names:
+        done[name].wait()
+        out.real.write("".join(bufs[name]))
+        out.real.flush()
+        state, val = result[name]
+        if state == "error":
+            sys.stdout = out.real
+            if isinstance(val, BenchError):
+                fail(f"{name} at {ctx.corner}: {val}")
+            raise val
+        if state == "ok":
+            prev[name] = val
+    sys.stdout = out.real
+    return prev
 
 
 # Benches off CI's critical path run at a lower priority, so that the loop bench, the longest,

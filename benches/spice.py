@@ -130,8 +130,8 @@ def deck_cost(body):
 
 class _Pool:
     """ctx.jobs worker threads for the whole bench, each running one ngspice at a time; the
-    queued deck with the highest priority (by default its deck_cost: the longest first) starts
-    whenever a worker is free, whichever part queued it."""
+    queued deck with the highest priority (by default its part's rank, then its deck_cost: the
+    longest first) starts whenever a worker is free, whichever part queued it."""
 
     def __init__(self, n):
         self.heap, self.cv, self.seq = [], threading.Condition(), itertools.count()
@@ -178,6 +178,8 @@ class _Pool:
 
 _POOL = None
 _POOL_LOCK = threading.Lock()
+_RANK = threading.local()   # the calling part's rank (benches/bench.py, RANK), per thread
+RANK_STEP = 1e9             # above any deck_cost: a higher rank always starts first
 _MEMO = {}        # (name, body, expect, includes) -> the future of that deck, once queued
 LATER = -1e12     # priority offset of decks queued ahead of their part (prefetch)
 
@@ -190,17 +192,26 @@ def _pool(ctx):
         return _POOL
 
 
+def set_rank(rank):
+    """The rank of the decks that this thread queues from now on (benches/bench.py runs each part
+    in a thread of its own and sets its part's rank): decks of a higher rank start first."""
+    _RANK.rank = rank
+
+
 def submit(ctx, job, prio=None):
     """Queue one (name, body, expect, includes) deck; returns a future of its figures. prio
-    (default deck_cost(body)) orders the queue: highest first. A deck already queued (the same
-    name, text, expected figures and includes) is not run again: its future is returned."""
+    (default: the calling part's rank x RANK_STEP + deck_cost(body)) orders the queue: highest
+    first. A deck already queued (the same name, text, expected figures and includes) is not run
+    again: its future is returned."""
     name, body, expect = job[0], job[1], tuple(job[2])
     inc = tuple(job[3]) if len(job) > 3 else ()
     key = (name, body, expect, inc)
     with _POOL_LOCK:
         fut = _MEMO.get(key)
     if fut is None:
-        fut = _pool(ctx).submit(deck_cost(body) if prio is None else prio, run_deck, ctx, *job)
+        if prio is None:
+            prio = getattr(_RANK, "rank", 0) * RANK_STEP + deck_cost(body)
+        fut = _pool(ctx).submit(prio, run_deck, ctx, *job)
         with _POOL_LOCK:
             _MEMO[key] = fut
     return fut

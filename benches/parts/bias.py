@@ -92,8 +92,8 @@ def _consumer_deck(ctx):
 
 
 def jobs(ctx):
-    """The part's decks; they need nothing from the other parts (the divider part queues them
-    ahead, spice.prefetch)."""
+    """The part's decks; they need nothing from the other parts (the part starts with the
+    bench, beside the VCO part: benches/bench.py, NEEDS)."""
     jobs = []
     for tag, tr, hold in RAMPS:
         jobs.append((f"bias_start_{tag}", _start_deck(ctx, tr, hold),

@@ -44,7 +44,7 @@ import subprocess
 
 import numpy as np
 
-from spice import BenchError, prefetch, show, submit
+from spice import BenchError, show, submit
 
 MMD = "circuits/mmd.spice"
 STEPS = 50            # time steps per input cycle (frequency work)
@@ -423,11 +423,6 @@ def measure(ctx, prev):
     tank, fmin, ftop = tank_of(prev)
     ph_top, first_top = queue_first(ctx, ftop, tank, "", GROUPS, REPS_TOP, True)
     ph_min, first_min = queue_first(ctx, fmin, tank, "_fmin", GROUPS, REPS_FMIN, False)
-
-    # the decks of the blocks bench's later parts that need nothing from this one, behind all of
-    # this part's: they fill the runs that this part's last decks leave idle
-    from parts import bias, cal, drift
-    prefetch(ctx, bias.jobs(ctx) + cal.jobs(ctx) + drift.first_jobs(ctx))
 
     tied_top = queue_tied(ctx, ftop, tank, "", ph_top,
                           [("mash", MASH_SEQ, T_MASH), ("window", WINDOW_SEQ, T_LATE)])

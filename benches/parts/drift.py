@@ -199,7 +199,7 @@ def _need(sims, searches):
 
 def first_jobs(ctx):
     """The first round's decks (START_BAND at both temperatures): they need nothing from the
-    other parts (the divider part queues them ahead, spice.prefetch)."""
+    other parts (the part starts with the bench, beside the VCO part: benches/bench.py, NEEDS)."""
     levels = levels_for(ctx.vdd)
     searches = (round(ctx.vdd / 2, 4), V_FIXED)
     return [deck(b, t, levels) for b, t in sorted(_need({}, searches))]
