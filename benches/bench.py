@@ -37,8 +37,11 @@ NEEDS = {"vco": (), "buf": ("vco",), "div": ("vco",), "bias": (), "margin": ("vc
 # The queue's order between parts (spice.submit: rank first, then the longest deck): the VCO's
 # decks first, since every part but bias, cal and drift waits on them; then the cal part and the
 # model's decks, on which the model's runs wait (two minutes of Verilator, no ngspice: they
-# should overlap the last decks, not follow them); then the rest, longest first.
-RANK = {"vco": 3, "cal": 2, "model": 2, "buf": 1, "div": 1, "bias": 1, "margin": 1, "drift": 1}
+# should overlap the last decks, not follow them), and the margin part's, whose length its
+# transient does not show (at ff its c2c deck of 12 ns spent 100 s in ngspice's operating-point
+# fallbacks, gmin and source stepping, and, queued last as the shortest, ran alone at the end of
+# the bench: design run at 070f186); then the rest, longest first.
+RANK = {"vco": 3, "cal": 2, "model": 2, "margin": 2, "buf": 1, "div": 1, "bias": 1, "drift": 1}
 
 
 class _PartOut:
