@@ -448,49 +448,51 @@ decks).
 
 `LAVSSC_JOBS=2 signoff sim signoff/lavssc.toml blocks --corner NAME` in the git worktree of branch
 wip-blocks, one corner after the other, two ngspice at a time, the machine shared with four other
-helpers' design runs (nice 19). Wall time from the command's start to its end; deck-minutes as
-above (each deck's .sp written to its .log written).
+helpers' design runs (nice 19). Wall time from the command's start to its end; deck-minutes as above
+(each deck's .sp written to its .log written).
 
 | commit | corner | wall | deck-minutes | what changed the time |
 |---|---|---|---|---|
 | 96d54e8 (before) | tt_025C_1v80 | 18.2 min | 32.9 | VCO 11.6, divider 7.1, cal 5.5 (three 3 us decks, 97-130 s each), drift 4.8, margin 1.5, model's decks 1.9, buf 0.5, bias 0.05 |
 | 070f186 | tt_025C_1v80 | 14.7 min | 29.3 | cal 2.2 (decks of 1.2 us, 39-53 s); the other parts' decks as before within their run-to-run spread (model's decks 1.5) |
 | 070f186 | ss_125C_1v71 | 14.3 min | 28.6 | VCO 11.2, divider 7.0, drift 4.7, cal 2.1, margin 1.4, model's decks 1.5, buf 0.6 |
-| 070f186 | ff_n40C_1v89 | FF_WALL | FF_DM | FF_PARTS |
+| 070f186 | ff_n40C_1v89 | 17.6 min | 33.8 | VCO 11.8, divider 7.9, drift 6.2 (five decks: band search took a third round), margin 3.3 (its c2c deck 103 s, alone at the end: failure note "blocks: the parts side by side queued a 100 s deck last at ff"), cal 2.5, model's decks 1.5, buf 0.5 |
+| 34ffbc6 | ff_n40C_1v89 | 21.4 min | 42.8 | not a clean time: the machine's load rose to 8 (four VCO decks took 83-212 s, 64-78 s before); margin's c2c deck (116 s) started at 735 s beside the model's decks, and both runs were busy to the end (42.8 / 2 = the 21.4 min span); every figure equals the 070f186 run's |
 
 What changed the time:
 - The cal hold's three decks run 1.2 us instead of 3 us (benches/parts/cal.py, T_PAT, T_FROM,
-  T_STOP): 5.5 to 2.2 deck-minutes at tt. Scratch decks of the part at each corner, 3 us with
-  v(vcp) written out, showed the start settled within 5 uV by 300 ns at tt and ff and by 400 ns at
-  ss; after that only C1 charging through R1 (1.27 us) moves vcp, by under 1 uV (0.1 % of the
-  figure); the rout step settles within 0.1 % in 500 ns at ss. The window is now seven 100 ns
-  patterns of ref and div (10 and 17 periods) from 0.5 us, the rout step at 0.5 us read at 1.2 us.
+  T_STOP): 5.5 to 2.2 deck-minutes at tt. Scratch decks of the part at each corner, 3 us with v(vcp)
+  written out, showed the start settled within 5 uV by 300 ns at tt and ff and by 400 ns at ss;
+  after that only C1 charging through R1 (1.27 us) moves vcp, by under 1 uV (0.1 % of the figure);
+  the rout step settles within 0.1 % in 500 ns at ss. The window is now seven 100 ns patterns of ref
+  and div (10 and 17 periods) from 0.5 us, the rout step at 0.5 us read at 1.2 us.
 - The parts run side by side as soon as the parts they read have ended (benches/bench.py, NEEDS):
   bias, cal and drift start with the VCO part, buf, div and margin when it ends, the model when the
-  VCO and cal parts end; the queue takes the VCO's decks first, then the cal part's and the model's
-  (RANK), then the rest longest first. At two runs the runs were busy from the first deck to the
-  last (the sum of the deck times over two equals the span within a second at tt), the model's
-  Verilator runs now overlap the divider's decks instead of following every deck (about 50 s), and
-  the VCO part's odd eleventh deck no longer runs beside an idle run (52 s at tt before). What is
-  printed is the same lines in the same order as before.
-- Not cut: the VCO's holds. A band deck of band 3 at tt with vd written out: each level's
-  frequency, counted over 2, 4, 8 or 15 periods at the end of its hold, agrees within 0.15 MHz
-  (the window needs two periods for 10 kHz), but the frequency is still rising by about 0.05 MHz
-  a ns at the end of every 22 ns hold (the varactor gates' 35 ns); the tail gate sits at its
-  operating point from the start (0.6561 to 0.6565 V). The hold, not the window, sets the table's
-  lag behind the settled curve (2.0-2.6 MHz at tt, failure note "vco: the tuning table's first
-  segment read about 7 % shallow"): every ns cut from every hold would read the whole table about
-  0.1 MHz further below it, and the loop bench takes its preset from the same decks. The divider's
-  sixteen decks are at the plan that checks three periods of every modulus (static_plan) and the
-  drift's decks are the VCO's: neither was cut.
+  VCO and cal parts end; the queue takes the VCO's decks first, then the cal part's, the model's and
+  (from 34ffbc6) the margin part's (RANK), then the rest longest first. At two runs the runs were
+  busy from the first deck to the last (the sum of the deck times over two equals the span within a
+  second at tt), the model's Verilator runs now overlap the divider's decks instead of following
+  every deck (about 50 s), and the VCO part's odd eleventh deck no longer runs beside an idle run
+  (52 s at tt before). What is printed is the same lines in the same order as before.
+- Not cut: the VCO's holds. A band deck of band 3 at tt with vd written out: each level's frequency,
+  counted over 2, 4, 8 or 15 periods at the end of its hold, agrees within 0.15 MHz (the window
+  needs two periods for 10 kHz), but the frequency is still rising by about 0.05 MHz a ns at the end
+  of every 22 ns hold (the varactor gates' 35 ns); the tail gate sits at its operating point from
+  the start (0.6561 to 0.6565 V). The hold, not the window, sets the table's lag behind the settled
+  curve (2.0-2.6 MHz at tt, failure note "vco: the tuning table's first segment read about 7 %
+  shallow"): every ns cut from every hold would read the whole table about 0.1 MHz further below it,
+  and the loop bench takes its preset from the same decks. The divider's sixteen decks are at the
+  plan that checks three periods of every modulus (static_plan) and the drift's decks are the VCO's:
+  neither was cut.
 
 Figures: at tt every one of the 130 figures that the bench prints equals that of the run before
-(commit 96d54e8, same machine) except the cal part's cal_vcp_offset_mv (0.7516 to 0.7513 mV,
-against its 10 mV bound) and cal_vcp_offset_en1_mv (0.7869 to 0.786 mV, printed only); at ss and
-ff every row's figure equals CI run 13's except cal_vcp_offset_mv (ss 0.973 to 0.9725, FF_CAL),
-and cal_rout_ohm is unchanged at every corner (27.59 / 32.42 / FF_ROUT ohm).
+(commit 96d54e8, same machine) except the cal part's cal_vcp_offset_mv (0.7516 to 0.7513 mV, against
+its 10 mV bound) and cal_vcp_offset_en1_mv (0.7869 to 0.786 mV, printed only); at ss and ff every
+row's figure equals CI run 13's except cal_vcp_offset_mv (ss 0.973 to 0.9725, ff 0.5612 to 0.561);
+cal_vcp_offset_en1_mv reads 1.002 and 0.6027 there against 1.0031 and 0.6031 from the 3 us scratch
+decks; cal_rout_ohm is unchanged at every corner (27.59 / 32.42 / 22.39 ohm).
 
 At four runs, as in CI and the fault check, the same deck times put the bench at about 7.4 minutes
-alone instead of 10.5 (a replay of the tt deck times through both queues, the model's runs taken
-as 50 s: an estimate, not a run); in CI, where twelve or more ngspice share the 8 cores, the bench's
-deck-minutes (10 % fewer) are what counts.
+alone instead of 10.5 (a replay of the tt deck times through both queues in a scratch script, the
+model's runs taken as 50 s: an estimate, not a run); in CI, where twelve or more ngspice share the 8
+cores, the bench's deck-minutes (10 % fewer) are what counts.
