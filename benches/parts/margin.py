@@ -3,9 +3,12 @@
 margin_c2c_in_mv: the divider's cml2cmos_hi input stage (input pair XM1, XM2 and tail XMT of the
     instance Xcv in circuits/mmd.spice), its input at cml23's outputs as the divider gives them:
     mmd at modulus 23 (p = 0111, so cml23 swallows a period once a cycle: its outputs carry the
-    swallow pattern), clocked by an ideal differential sine at 2.4 GHz at the tank's common mode
-    and single-ended peak from the vco part (vco_cm_v, vco_amp_v; without it 0.70 V and 0.30 V,
-    the middle of the ranges in the cml23 header, and the part says so). 20 uA ideal sinks on
+    swallow pattern), clocked by an ideal differential sine at 2.4 GHz at the tank's smallest
+    single-ended peak and the common mode where it was measured, from the vco part
+    (vco_swing_min_v, vco_swing_cm_v: the least swing over all bands at vctrl 0.4 and 1.3 V, the
+    source that the divider part drives its tank from; design review R-15: the mid-band swing,
+    vco_amp_v, was 0.213 V at ss where the smallest is 0.169 V); without a vco part in the run,
+    0.70 V and 0.30 V, the middle of the ranges in the cml23 header, and the part says so. 20 uA ideal sinks on
     ib_cml and ib_div, as the divider part. The figure of each device is the minimum over time of
     vds - vdsat, from 4 ns to the end of a 12 ns transient (more than four periods of cml23's
     output after the bias has settled): the worst instant of a cycle. That instant is where a pair
@@ -15,7 +18,8 @@ margin_c2c_in_mv: the divider's cml2cmos_hi input stage (input pair XM1, XM2 and
     that is off has a small vdsat and a large vds, so the minimum is always taken while it conducts.
 margin_dcc_int_mv: the corrector's integrator (circuits/dcc.spice: pair Xm1, Xm2, tail Xmt, mirror
     loads Xm3, Xm4; the chopper's switches are in triode by design and are not counted), dcc fed
-    as in the chip: the output cml2cmos on the same ideal tank sine at 2.4 GHz (its duty within
+    as in the chip: the output cml2cmos on an ideal tank sine at 2.4 GHz, at the mid-band deck's
+    common mode and peak (vco_cm_v, vco_amp_v; without a vco part the same defaults) (its duty within
     about 2 % of 50 %), trim at mid-code (100000), chop = 0, vc started at 0.9 V (.ic) and the
     loop run for 250 ns (it settles in about 150-230 ns from there, circuits/dcc.spice header);
     the figure is the minimum of vds - vdsat over the last 20 ns. The stack's output device
@@ -47,11 +51,35 @@ DCC = [("Xm1", "xdcc.xm1", NL, False), ("Xm2", "xdcc.xm2", NL, False),
        ("Xm4", "xdcc.xm4", PF, True)]
 
 
+SMALLEST = ("vco_swing_cm_v", "vco_swing_min_v")   # the divider part's source (div.tank_of)
+MID_SWING = ("vco_cm_v", "vco_amp_v")               # the VCO part's mid-band deck
+
+
+def tank_sine(prev, keys):
+    """(common mode, single-ended peak, source) of the ideal tank sine, from the vco part's
+    figures keys = (common mode, peak). With no vco part in the run, the defaults, said so; a vco
+    part that ran without those figures, or gave values that no tank swings at, stops the part."""
+    vco = prev.get("vco")
+    if not vco:
+        return CM_DEF, AMP_DEF, "default (no vco part in this run)"
+    missing = [k for k in keys if k not in vco]
+    if missing:
+        raise BenchError(f"the vco part gave no {', '.join(missing)}: the margin decks' tank "
+                         "sine comes from it")
+    cm, amp = vco[keys[0]], vco[keys[1]]
+    if not (0 < amp < cm):
+        raise BenchError(f"the vco part gave {keys[0]} = {cm}, {keys[1]} = {amp}: no tank swing")
+    return cm, amp, f"vco part, {keys[1]} and {keys[0]}"
+
+
 def _tank(ctx, prev):
-    vco = prev.get("vco") or {}
-    if "vco_cm_v" in vco and "vco_amp_v" in vco:
-        return vco["vco_cm_v"], vco["vco_amp_v"], "vco part"
-    return CM_DEF, AMP_DEF, "default (no vco part in this run)"
+    """The divider's cml2cmos deck: the tank's smallest swing (R-15)."""
+    return tank_sine(prev, SMALLEST)
+
+
+def _tank_dcc(ctx, prev):
+    """The corrector's decks: the mid-band swing."""
+    return tank_sine(prev, MID_SWING)
 
 
 def _margin_lines(devs, t0, t1):
@@ -142,12 +170,13 @@ def _expect(devs, extra):
 
 def jobs(ctx, prev):
     cm, amp, _ = _tank(ctx, prev)
+    dcm, damp, _ = _tank_dcc(ctx, prev)
     dx = ["vc_end", "vc_prev", "tl_min", "oa_avg"]
     return [("margin_c2c", _c2c_deck(ctx, cm, amp),
              _expect(C2C, ["f0_hi", "f0_lo", "t_min"]), ("circuits/mmd.spice",)),
-            ("margin_dcc_50", _dcc_deck(ctx, cm, amp, None), _expect(DCC, dx), ()),
-            ("margin_dcc_45", _dcc_deck(ctx, cm, amp, 0.45), _expect(DCC, dx), ()),
-            ("margin_dcc_55", _dcc_deck(ctx, cm, amp, 0.55), _expect(DCC, dx), ())]
+            ("margin_dcc_50", _dcc_deck(ctx, dcm, damp, None), _expect(DCC, dx), ()),
+            ("margin_dcc_45", _dcc_deck(ctx, dcm, damp, 0.45), _expect(DCC, dx), ()),
+            ("margin_dcc_55", _dcc_deck(ctx, dcm, damp, 0.55), _expect(DCC, dx), ())]
 
 
 def _devices(tag, devs, r):
@@ -162,8 +191,11 @@ def _devices(tag, devs, r):
 
 def measure(ctx, prev):
     cm, amp, src = _tank(ctx, prev)
-    print(f"margin: tank sine {FIN / 1e9:.2f} GHz, cm {cm:.3f} V, peak {amp:.3f} V a side ({src})",
-          flush=True)
+    print(f"margin: divider's tank sine {FIN / 1e9:.2f} GHz, cm {cm:.3f} V, peak {amp:.3f} V a "
+          f"side ({src})", flush=True)
+    dcm, damp, dsrc = _tank_dcc(ctx, prev)
+    print(f"margin: corrector's tank sine {FIN / 1e9:.2f} GHz, cm {dcm:.3f} V, peak {damp:.3f} V "
+          f"a side ({dsrc})", flush=True)
     res = run_many(ctx, jobs(ctx, prev))
     out = {}
     r = res[0]
