@@ -2,13 +2,14 @@
 #   make        builds everything from source (the MASH for ngspice's d_cosim included)
 #   make run    the loop bench at tt_025C_1v80 (settling run and ten transistor cycles), its plots to docs/plots
 #   make lock-full  the whole of pll.spice on transistors at tt_025C_1v80, output path in (about an hour)
+#   make crossings  the pump and blocks benches at the four corner crossings (design review R-14), outside CI
 #   make test   runs `signoff run` whole on every configuration in signoff/, then prints signoff/pending
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT := tt_025C_1v80
 
-.PHONY: all run lock-full test clean
+.PHONY: all run lock-full crossings test clean
 all: rtl
 
 include mk/rtl.mk
@@ -28,6 +29,12 @@ lock-full: all
 	-LAVSSC_LOCK_FULL=1 $(SIGNOFF) sim signoff/lavssc.toml loop --corner $(TT)
 	grep -H '^full_' build/signoff/lavssc.sim.loop/spec/loop/$(TT)/command.log
 	$(PYTHON) benches/collect_plots.py build/signoff/lavssc.sim.loop docs/plots full_$(TT).png
+
+# The corner crossings: a record, never a gate. The configuration sits outside signoff/ (which
+# `make test` runs whole) and adds only corners to signoff/lavssc.toml; crossings/run.sh runs each
+# bench at each crossing with `signoff sim`, two ngspice at a time, and prints the rows' verdicts.
+crossings: all
+	crossings/run.sh
 
 test: all
 	@status=0; for c in $(CONFIGS); do $(SIGNOFF) run $$c || status=1; done; \
