@@ -6,6 +6,8 @@
     python3 benches/bench.py pump       the PFD and the pump: currents, reset, dump hold, linearity
     python3 benches/bench.py divmm      the divider under mismatch, one sample (tank from tests/cases)
     python3 benches/bench.py part NAME  one part alone, while designing (benches/dev.sh)
+    python3 benches/bench.py each NAME...  the parts in order, a failed one not stopping the
+                                        later ones (the corner crossings: crossings/run.sh)
     python3 benches/logic.py            the logic bench (its own script: no corners, no ngspice)
 
 Each part lives in benches/parts/NAME.py with measure(ctx, prev) -> dict, printing its figures;
@@ -24,16 +26,27 @@ PUMP = ["pump"]
 DIVMM = ["divmm"]
 
 
-def run(parts):
+def run(parts, keep_going=False):
+    """Run the parts in order; the first that fails stops the bench. keep_going: a failed part is
+    reported and the later ones still run (each part that needs a failed one's figures stops on
+    their absence), and the bench exits non-zero at the end; a failed vco part still stops it,
+    since every later part but bias and cal takes its figures (margin would fall back to its
+    defaults)."""
     ctx = Ctx()
     prev = {}
+    failed = []
     for part in parts:
         name, _, func = part.partition(":")
         mod = importlib.import_module(f"parts.{name}")
         try:
             prev[name] = getattr(mod, func or "measure")(ctx, prev)
         except BenchError as e:
-            fail(f"{name} at {ctx.corner}: {e}")
+            if not keep_going or name == "vco":
+                fail(f"{name} at {ctx.corner}: {e}")
+            print(f"bench error: {name} at {ctx.corner}: {e}", file=sys.stderr, flush=True)
+            failed.append(name)
+    if failed:
+        fail(f"parts that failed at {ctx.corner}: {', '.join(failed)}")
 
 
 # Benches off CI's critical path run at a lower priority, so that the loop bench, the longest,
@@ -66,6 +79,8 @@ def main(argv):
         run(DIVMM)
     elif len(argv) >= 3 and argv[1] == "part":
         run(argv[2:])
+    elif len(argv) >= 3 and argv[1] == "each":
+        run(argv[2:], keep_going=True)
     else:
         fail(__doc__)
 

@@ -23,6 +23,15 @@ for b in $benches; do
     rc=$?
     echo "$b $c rc=$rc wall_s=$(( $(date +%s) - start )) commit=$commit" | tee -a "$out/times.txt"
     [ "$rc" = 0 ] || status=1
+    # the blocks bench stopped at a part: the same parts again, each failure not stopping the rest
+    if [ "$b" = blocks ] && grep -q "the command of bench blocks exited" "$out/$b.$c.log"; then
+      start=$(date +%s)
+      signoff sim "$config" blocks_each --corner "$c" --out "$out/blocks_each.$c" \
+        > "$out/blocks_each.$c.log" 2>&1
+      rc=$?
+      echo "blocks_each $c rc=$rc wall_s=$(( $(date +%s) - start )) commit=$commit" | tee -a "$out/times.txt"
+      status=1
+    fi
   done
 done
 python3 crossings/table.py "$out" || status=1
