@@ -4,7 +4,8 @@
 Reads build/crossings/BENCH.CORNER.log (what `signoff sim` printed: its 'row NAME, met|missed
 ... at CORNER' lines) and times.txt (crossings/run.sh's record of each run's exit and wall time).
 The verdicts are signoff's own; this only lays them side by side. A run with no row lines, or
-whose log is missing, is printed as such and makes the exit non-zero.
+whose log is missing, is printed as such and makes the exit non-zero, except the crossings' own
+blocks_each and blocks_novco, whose figures no row judges (docs: the bench run-time record).
 """
 import os
 import re
@@ -31,12 +32,15 @@ def main(out):
         rows = []
         if os.path.exists(log):
             rows = [m.groups() for m in map(ROW.match, open(log).read().splitlines()) if m]
-        if not rows:
+        if not rows and not bench.startswith("blocks_"):
             bad = 1
         missed = [f"{r[0]} {r[3]}" for r in rows if r[1] != "met"]
+        stop = re.search(r"exited with \d+: (bench error: [^;(]*)", open(log).read()) if os.path.exists(log) else None
+        if stop:
+            missed.insert(0, f"stopped: {stop.group(1).strip()}")
         met = [r[0] for r in rows if r[1] == "met"]
         print(f"| {bench} | {corner} | {kv['rc']} | {int(kv['wall_s']) / 60:.1f} | "
-              f"{'; '.join(missed) or ('none' if rows else 'no row printed')} | {', '.join(met)} |")
+              f"{'; '.join(missed) or ('none' if rows else 'no row judges this bench' if bench.startswith('blocks_') else 'no row printed')} | {', '.join(met)} |")
     return bad
 
 
