@@ -12,3 +12,8 @@ two partly cancel; ff at -40 C (high mobility) with res high (RB^2 up about 30 %
 **Fix.** Not made: a reference whose current does not go as 1/R^2 (or a trimmed RB) is a
 redesign of the bias block. The other parts of the bench feed their blocks from ideal 20 uA
 sinks, so no block was run at 13.4 uA here.
+
+**At ss, -40 C, 1.71 V, res/cap high (ss_n40C_1v71)** the bias part did not finish: its
+bias_consumers deck (the real consumers on the outputs) stopped in ngspice with "out of range
+for cosh", the varactor model's overflow that the tool notes describe (blocks_each at commit
+e446c53); no bias figure exists there.

@@ -17,3 +17,9 @@ current fall, and the stage may no longer switch at 2.46 GHz. The first deck at 
 still running when the bench stopped.
 
 **Fix.** None yet.
+
+**The corrector behind it.** In the same crossing's margin part (blocks_each at commit e446c53),
+the corrector fed by this buffer on an ideal 2.4 GHz tank sine (0.332 V a side at 0.739 V) ran
+its integrator's vc to 0.282 V, still falling 56 mV in the last 20 ns: margin_dcc_int -101.9 mV
+(Xm2) against at least 50, while the ideal 45 % and 55 % inputs gave 83.1 and 81.1 mV. That
+points at the buffer's output (a duty far from 50 %, or none), not at the integrator.
