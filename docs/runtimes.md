@@ -443,3 +443,54 @@ pump and logic faults ended within 5. CI's whole run is 0.9 minutes over the 60 
 cut for the next step: the blocks bench's own length (a third of its deck-minutes are the VCO
 part's eleven decks of 364 ns each, then the divider's sixteen and the cal hold's three 3 us
 decks).
+
+## Corner crossings (design review R-14): make crossings at commit 17501f7, 13:17 to 14:08 (23 December)
+
+`make crossings` (crossings/run.sh: `signoff sim crossings/lavssc-crossings.toml BENCH --corner
+NAME`, one bench at a time, LAVSSC_JOBS = 2). The configuration includes signoff/lavssc.toml
+unchanged and adds four corners: ss_n40C_1v71 (ss, -40 C, 1.71 V, res/cap high, coil_q 12),
+ff_125C_1v71 (ff, 125 C, 1.71 V, res/cap low, coil_q 10), ff_n40C_1v89_rchigh (ff, -40 C,
+1.89 V, res/cap high, coil_q 12), ss_125C_1v71_rclow (ss, 125 C, 1.71 V, res/cap low, coil_q
+10); signoff wrote each header from the kit's sections of that process, res/cap corner,
+temperature and supply, and judged the rows of the locked and project configuration there. Where
+the blocks bench stopped at a part, blocks_each (the same parts, each failure reported and the
+rest still run; figures not judged by signoff, set against the rows here by reading) ran at commit
+e446c53. The machine was shared with two to four ngspice of other helpers' runs. Verdicts are
+signoff's ("met" / "missed" on the schematic) unless marked "read".
+
+| bench | crossing | wall | rows missed (figure against limit) | rows met |
+|---|---|---|---|---|
+| pump | ss_n40C_1v71 | 3.0 min | pfd_reset 309.6 ps (200-300); pfd_dead_zone 10 ps (at most 5) | pfd_refd 2.1 ns, pfd_divd, pfd_delay_match 0, cp_mismatch 0.77 %, icp_r1 1.482 V, cp_dump_hold 7.3 mV, cp_linearity 1.50 % |
+| pump | ff_125C_1v71 | 2.5 min | pfd_reset 199.7 ps (200-300); cp_mismatch 2.28 % (2); cp_linearity 4.36 % (2); pfd_dead_zone 10 ps (5) | pfd_refd 1.715 ns, pfd_divd, pfd_delay_match, icp_r1 1.562 V, cp_dump_hold 12.5 mV |
+| pump | ff_n40C_1v89_rchigh | 2.9 min | none | all nine (pfd_reset 262.5 ps, cp_mismatch 0.63 %, icp_r1 1.692 V, cp_linearity 0.55 %, dead zone 5 ps) |
+| pump | ss_125C_1v71_rclow | 2.7 min | cp_mismatch 3.38 % (2); cp_linearity 5.79 % (2); pfd_dead_zone 20 ps (5) | pfd_reset 219.8 ps, pfd_refd 2.184 ns, pfd_divd, pfd_delay_match, icp_r1 1.553 V, cp_dump_hold 12.6 mV |
+| blocks | ss_n40C_1v71 | 6.5 min | stopped in the buf part (buf_2g46_1: the output cml2cmos gave no edge of bo at 2.46 GHz); no row judged | VCO part printed (read): vco_fmin 2.26, vco_fmax 2.599 GHz, band_overlap 147 %, kvco_lock 87.1-110.9 MHz/V: met |
+| blocks_each | ss_n40C_1v71 | 20.0 min | buf: no figure (as above); bias: stopped in ngspice (bias_consumers, "out of range for cosh"); read: margin_c2c_in -1.7 mV (50), margin_dcc_int -101.9 mV (50), cal_forcing_impedance 1547 ohm (100) | read: div_errors 0, cal_hold_offset 1.52 mV, drift 0.812-0.998 V reach 1, loop_bw 0.925 MHz, phase_margin 62.7 deg, lock_time 9.15 us, ssc_spread 0.507 %, ssc_rate 31.32 kHz, ssc_peak_drop 9.81 dB |
+| blocks | ff_125C_1v71 | 7.0 min | stopped in the div part (div_phase: 0 rising edges of div at 1.05 x 2.528 GHz); read before it: kvco_lock_max 125.7 MHz/V (125) | read: vco_fmin 2.257, vco_fmax 2.528 GHz, band_overlap 275 %, kvco_lock_min 94.8; buf_duty 48.29 / 47.93 % |
+| blocks | ff_n40C_1v89_rchigh | 20.4 min | vco_fmax 2.396 GHz (at least 2.46); band_drift_reach 0; bias_vco 13.79, bias_cml / div / buf 13.4, bias_dcc 13.65 uA (18-22) | vco_fmin 2.123 GHz, band_overlap 176 %, div_errors 0, bias_start, loop_bw 1.128 MHz, phase_margin 58.4 deg, ssc_spread 0.506 %, ssc_rate 31.35 kHz, lock_time 10.52 us, ssc_peak_drop 9.79 dB, band_drift_vctrl_low 1.227 / high 1.3 V, cal_hold_offset 0.56 mV, cal_forcing_impedance 22.4 ohm, kvco_lock 96.5-114.5, margin_c2c_in 71.0 mV, margin_dcc_int 185.7 mV, buf_duty 51.39 / 51.41 % |
+| blocks | ss_125C_1v71_rclow | 6.2 min | stopped in the vco part: no band reaches 2.394 GHz (band 7 runs 2.413-2.502 GHz, band 0 2.618-2.736 GHz): vco_fmin about 2.41 GHz against at most 2.34 (read from the band decks) | none judged |
+
+Not run: blocks_each at ff_125C_1v71 was started at 15:08 (commit 0e39fe1's tree for the bench
+is that of e446c53) and had not finished when this record was written; the bias and cal parts at
+ss_125C_1v71_rclow (blocks_novco) were not run. rj and vco_pn are not printed by the blocks bench
+at any corner (pending rows). The loop bench is not run at crossings.
+
+The causes, as far as found, are in the failure notes "pfd: the reset overlap leaves 200-300 ps
+at the crossings", "cp: mismatch and linearity at the crossings with res low and slow or hot
+transistors", "vco: the band range leaves 2.34-2.46 GHz where the MIM's corner does not follow
+the process", "bias: the beta multiplier's outputs at 13.4-13.8 uA with ff transistors and res
+high", "cml2cmos: the output buffer on the tank gives no output edge at 2.46 GHz, ss and -40 C",
+"div: no output edge in the phase deck at ff, 125 C, 1.71 V", "div: cml2cmos_hi's input pair
+reaches triode at ss and -40 C" and "cp: the band search's forcing impedance at vcp is 1547 ohm
+at ss and -40 C". Most share one pattern: a block designed so that two spreads cancel at the
+lock's corners (MIM against MOS capacitance, R against Vsg, R against mobility), which add at the
+crossings.
+
+## margin_c2c_in at the smallest swing (R-15): benches/dev.sh ss at commit 17501f7
+
+`benches/dev.sh ss build/dev/r15_ss python3 benches/bench.py part vco margin` (header from a
+`signoff sim` run folder of ss_125C_1v71, LAVSSC_JOBS = 2), 6.6 min: the smallest swing 0.1689 V
+a side (band 7, vctrl 0.4 V, common mode 0.7814 V) against the mid-band 0.213 V: margin_c2c_in
+85.9 mV (XM1 160.1, XM2 110.0, tail XMT 85.9 mV; cml23's F0 1.311-1.648 V), against 86.1 mV at
+the mid-band swing in the README's table: the tail sets it, and the tank's swing hardly moves it.
+margin_dcc_int 99.9 mV (unchanged decks).
