@@ -5,12 +5,13 @@
 #   make test   the measurement tests (make unit), then `signoff run` whole on every configuration in
 #               signoff/, then prints signoff/pending
 #   make unit   the measurement tests alone (pytest, tests/test_*.py): seconds, no signoff
+#   make crossings  the pump and blocks benches at the four corner crossings (design review R-14), outside CI
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT := tt_025C_1v80
 
-.PHONY: all run lock-full test unit clean
+.PHONY: all run lock-full crossings unit test clean
 all: rtl
 
 include mk/rtl.mk
@@ -30,6 +31,12 @@ lock-full: all
 	-LAVSSC_LOCK_FULL=1 $(SIGNOFF) sim signoff/lavssc.toml loop --corner $(TT)
 	grep -H '^full_' build/signoff/lavssc.sim.loop/spec/loop/$(TT)/command.log
 	$(PYTHON) benches/collect_plots.py build/signoff/lavssc.sim.loop docs/plots full_$(TT).png
+
+# The corner crossings: a record, never a gate. The configuration sits outside signoff/ (which
+# `make test` runs whole) and adds only corners to signoff/lavssc.toml; crossings/run.sh runs each
+# bench at each crossing with `signoff sim`, two ngspice at a time, and prints the rows' verdicts.
+crossings: all
+	crossings/run.sh
 
 # the benches' measurements on inputs with known answers (design review R-13); a failing test
 # fails make test before any signoff run

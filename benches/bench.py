@@ -6,6 +6,8 @@
     python3 benches/bench.py pump       the PFD and the pump: currents, reset, dump hold, linearity
     python3 benches/bench.py divmm      the divider under mismatch, one sample (tank from tests/cases)
     python3 benches/bench.py part NAME  one part alone, while designing (benches/dev.sh)
+    python3 benches/bench.py each NAME...  the parts, a failed one not stopping the others
+                                        (the corner crossings: crossings/run.sh)
     python3 benches/logic.py            the logic bench (its own script: no corners, no ngspice)
 
 Each part lives in benches/parts/NAME.py with measure(ctx, prev) -> dict, printing its figures;
@@ -65,8 +67,14 @@ class _PartOut:
             self.real.flush()
 
 
-def run(parts):
+def run(parts, keep_going=False):
+    """Run the parts (side by side where NEEDS allows); the first that fails stops the bench.
+    keep_going (`bench.py each`, the corner crossings): a failed part is reported and the others
+    still run (a part that needs a failed one's figures is reported as not run), and the bench
+    exits non-zero at the end; a failed vco part still stops it, since every later part but bias,
+    cal and drift takes its figures (margin would fall back to its defaults)."""
     ctx = Ctx()
+    failed = []
     prev = {}
     names = [p.partition(":")[0] for p in parts]
     done = {n: threading.Event() for n in names}
@@ -106,14 +114,23 @@ def run(parts):
         out.real.write("".join(bufs[name]))
         out.real.flush()
         state, val = result[name]
-        if state == "error":
+        if state == "error" and keep_going and name != "vco" and isinstance(val, BenchError):
+            print(f"bench error: {name} at {ctx.corner}: {val}", file=sys.stderr, flush=True)
+            failed.append(name)
+        elif state == "error":
             sys.stdout = out.real
             if isinstance(val, BenchError):
                 fail(f"{name} at {ctx.corner}: {val}")
             raise val
+        elif state == "skipped":
+            print(f"bench error: {name} at {ctx.corner}: not run, {val} failed", file=sys.stderr,
+                  flush=True)
+            failed.append(name)
         if state == "ok":
             prev[name] = val
     sys.stdout = out.real
+    if failed:
+        fail(f"parts that failed at {ctx.corner}: {', '.join(failed)}")
     return prev
 
 
@@ -147,6 +164,8 @@ def main(argv):
         run(DIVMM)
     elif len(argv) >= 3 and argv[1] == "part":
         run(argv[2:])
+    elif len(argv) >= 3 and argv[1] == "each":
+        run(argv[2:], keep_going=True)
     else:
         fail(__doc__)
 
