@@ -50,4 +50,4 @@ def test_decks_as_described(monkeypatch, ctx):
     decks = {j[0]: j[1] for j in seen[0]}
     assert "Ven en 0 0\n" in decks["cal_en0"] and "Ven en 0 1.8\n" in decks["cal_en1"]
     assert "Itest" not in decks["cal_en0"]
-    assert "Itest 0 vcp PWL(0 0 1.5u 0 1.51u 5e-05)" in decks["cal_rout"]
+    assert "Itest 0 vcp PWL(0 0 5e-07 0 5.1e-07 5e-05)" in decks["cal_rout"]    # T_FROM = 5 x 100 ns
