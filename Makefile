@@ -1,14 +1,18 @@
 # lavssc: build, run the typical-corner loop, and sign off.
 #   make        builds everything from source (the MASH for ngspice's d_cosim included)
 #   make run    the loop bench at tt_025C_1v80 (settling run and ten transistor cycles), its plots to docs/plots
-#   make lock-full  the whole of pll.spice on transistors at tt_025C_1v80, output path in (about an hour)
-#   make test   runs `signoff run` whole on every configuration in signoff/, then prints signoff/pending
+#   make lock-full [CORNER=ss_125C_1v71]  the whole of pll.spice on transistors, output path in,
+#               settling by count of reference cycles as the loop bench does (default tt_025C_1v80)
+#   make unit   the benches' measurement tests (tests/test_*.py, pytest; R-13)
+#   make test   the measurement tests, then `signoff run` whole on every configuration in signoff/,
+#               then prints signoff/pending
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT := tt_025C_1v80
+CORNER ?= $(TT)
 
-.PHONY: all run lock-full test clean
+.PHONY: all run lock-full unit test clean
 all: rtl
 
 include mk/rtl.mk
@@ -24,12 +28,17 @@ run: all
 
 # The all-transistor settling run with the output path in: a record, never a gate (its figures,
 # full_*, and its time go in the README and the bench run-time record with the commit).
+# It stops by count: once the pump's charge per reference cycle has stayed within 0.2 fC for 20
+# cycles, or after the bench's most (benches/parts/loop.py, SETTLE_MOST); full_settled says which.
 lock-full: all
-	-LAVSSC_LOCK_FULL=1 $(SIGNOFF) sim signoff/lavssc.toml loop --corner $(TT)
-	grep -H '^full_' build/signoff/lavssc.sim.loop/spec/loop/$(TT)/command.log
-	$(PYTHON) benches/collect_plots.py build/signoff/lavssc.sim.loop docs/plots full_$(TT).png
+	-LAVSSC_LOCK_FULL=1 $(SIGNOFF) sim signoff/lavssc.toml loop --corner $(CORNER)
+	grep -H '^full_' build/signoff/lavssc.sim.loop/spec/loop/$(CORNER)/command.log
+	$(PYTHON) benches/collect_plots.py build/signoff/lavssc.sim.loop docs/plots full_$(CORNER).png
 
-test: all
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: all unit
 	@status=0; for c in $(CONFIGS); do $(SIGNOFF) run $$c || status=1; done; \
 	echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending; exit $$status
 

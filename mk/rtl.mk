@@ -2,7 +2,9 @@
 # Icarus Verilog into build/rtl/*.vvp.
 #   make -f mk/rtl.mk           standalone, from the repository root (or include it)
 #   make -f mk/rtl.mk rtl-clean
-# mash11.vvp   rtl/mash11.sv: the MASH 1-1 in the loop decks, clocked by div.
+# mash11.vvp   rtl/mash11.sv: the MASH 1-1, clocked by div.
+# mash11_pd.vvp  tb/mash11_pd.sv around rtl/mash11.sv: the p register's D input, for the loop
+#              decks, whose kit flip-flops register p on div (R-15).
 # Icarus runs once per ngspice process (libvvp is one simulation): a deck holds one ivlng
 # d_cosim instance, so the behavioural twins use plain XSPICE gates, not Icarus.
 # A deck names the .vvp by its absolute path in its d_cosim .model line (benches/parts/loop.py).
@@ -12,7 +14,7 @@ RTL_BUILD := $(RTL_ROOT)/build/rtl
 IVERILOG  ?= iverilog
 IVFLAGS   ?= -g2012 -Wall
 
-RTL_VVP := $(RTL_BUILD)/mash11.vvp
+RTL_VVP := $(RTL_BUILD)/mash11.vvp $(RTL_BUILD)/mash11_pd.vvp
 
 .PHONY: rtl rtl-clean
 rtl: $(RTL_VVP)
@@ -20,6 +22,10 @@ rtl: $(RTL_VVP)
 $(RTL_BUILD)/mash11.vvp: $(RTL_ROOT)/rtl/mash11.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVFLAGS) -s mash11 -o $@ $<
+
+$(RTL_BUILD)/mash11_pd.vvp: $(RTL_ROOT)/tb/mash11_pd.sv $(RTL_ROOT)/rtl/mash11.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVFLAGS) -s mash11_pd -o $@ $^
 
 rtl-clean:
 	rm -f $(RTL_VVP)

@@ -11,7 +11,19 @@ Two runs at every corner (architecture: the loop bench; R-1, R-4):
    first run repeats (PRESET_TRIES runs at most). The last first run gives div's edges; the settling
    run puts ref's edge PHASE_STEP after a div edge, so the first comparison starts with div 0.5 ns
    early, and releases en one and a half reference cycles before (the PFD retimes en on a ref edge,
-   DR-3). It runs T_SETTLE past the first comparison.
+   DR-3). It runs by count of reference cycles (R-11), never to a fixed time: ngspice stops at the
+   end of every reference cycle (stop when, resume, in the deck's .control), integrates the pump's
+   net charge through Vicp over that cycle (one reference period centred on the source's ref edge)
+   and goes on until that charge has stayed within SETTLE_Q_FC for SETTLE_RUN consecutive cycles,
+   or SETTLE_MOST cycles have run. One run that pauses and resumes keeps every node and the
+   integrator's history exactly; runs in chunks would restart from written node voltages, which
+   loses the charge state of the kit varactors and of the XSPICE gates and adds a start-up at
+   every chunk. The bench then recomputes every cycle's charge from the written waveform and
+   judges the loop over those 20 cycles (settle_cycles: cycles from the first comparison to the
+   end of the 20).
+   ref comes from an ideal source through the source impedance and pad load that
+   circuits/refrx.spice states, into pll's ref pin; the PFD sees the receiver's output, and the
+   phase error is measured at the PFD's two inputs (that output and div).
    Where the settling run on transistors took over 30 minutes in CI, the corner's FORM is "twins":
    the behavioural VCO and MMD (behav/) fitted to that corner's VCO bench, around the transistor
    bias, pfd, cp and lpf; each fitted figure is printed. FORM is fixed here per corner, with the
@@ -26,13 +38,21 @@ Two runs at every corner (architecture: the loop bench; R-1, R-4):
    ref is aligned to a div edge (zero phase error at the first comparison) and the PFD released.
    The ten reference cycles from the first comparison on are judged.
 
-Figures (phase error = div's rising edge minus ref's nearest rising edge, at vdd/2; div late > 0):
-  settle_locked   settling run: over its last 20 reference cycles, every ref edge has exactly one
-                  div edge within half a period and |phase error| <= LOCK_BOUND_PS (50 ps)
-  phase_err_ps    settling run: largest |phase error| over its last 20 reference cycles
+Figures (phase error = div's rising edge minus the rising edge of ref at the PFD's input nearest
+it, both at vdd/2; div late > 0):
+  settle_settled  settling run: the charge per reference cycle stayed within SETTLE_Q_FC (0.2 fC)
+                  for SETTLE_RUN (20) consecutive cycles within SETTLE_MOST cycles; 0 is a failure
+  settle_cycles   settling run: reference cycles from the first comparison to the end of those 20
+                  (the cycles run, when not settled); settle_last_q_fc the last cycle's charge
+  settle_locked   settling run, over those 20 cycles: every ref edge has exactly one div edge
+                  within half a period, |phase error| <= LOCK_BOUND_PS (50 ps), and settled
+  phase_err_ps    settling run: largest |phase error| over those 20 cycles
+  twin_div_rise_ps, cycles_div_rise_ps  div's 20-80 % rise time, median over the run's edges,
+                  out of the twin MMD and the transistor MMD (both through the same output stage)
   cycles_held     ten cycles: every ref edge has exactly one div edge within half a period, and
-                  |phase error| <= HOLD_BOUND_PS (a MASH 1-1 moves div's edge by at most 1.5 VCO
-                  periods, 0.63 ns, from where a constant ratio would put it)
+                  |phase error| <= cycles_hold_bound_ps: the MASH's reach (1.5 VCO periods at the
+                  ten cycles' frequency: a MASH 1-1 moves div's edge by at most that from where a
+                  constant ratio would put it) plus HOLD_MARGIN_PS (R-12)
   count_ok        ten cycles: each divider period spans 16 + p VCO rising crossings, p as the MASH
                   set it for that period (read on the p pins mid-period), and the ten hold all of
                   22..25 (cycles_moduli_seen); count_bad the misses
@@ -44,10 +64,15 @@ Figures (phase error = div's rising edge minus ref's nearest rising edge, at vdd
                   within SIGN_FLOOR_PS (2 ps) of the mean is not judged; sign_judged counts the
                   judged cycles, and sign_ok needs all ten judged and right. sign_gain_ua: charge
                   against error, least squares (the pump's gain, near Icp)
+  zero_charge_err_ps  ten cycles: the error at which that least-squares line crosses zero charge,
+                  the loop's static offset at the PFD's inputs (R-10)
   locked          1 only when settle_locked and cycles_held and count_ok
   power_mw        ten cycles: vdd times the supply current over the ten cycles, whole loop with
                   output buffer, corrector and loads
   settle_minutes, cycles_minutes, pre_minutes  wall times of the runs
+The MASH's p lines reach the MMD as the logic's register drives them (R-15): the MASH under d_cosim
+(tb/mash11_pd.sv) gives the p register's D input, kit flip-flops of sky130_fd_sc_hd clocked by div
+register it, and a kit buffer drives each line and its wire load (P_CELLS).
 LAVSSC_LOCK_FULL=1 (`make lock-full`, tt only): the settling run with the output path in, the whole
 of pll.spice on transistors, its figures printed under the prefix full_, and no ten-cycle run.
 The lock transient goes to DIR/loop/lock_<corner>.png, the ten cycles to DIR/cycles/cycles_<corner>.png.
@@ -82,8 +107,13 @@ FRAC_LOAD = round(0.4605 * (1 << 24))
 F_CYC = (23 + FRAC_CYC / (1 << 24)) * F_REF   # 2.394 GHz
 ICP_CODE = 1             # icp1:icp0 = 01, 190 uA
 PHASE_STEP = 0.5e-9      # settling run: div early by this at the first comparison, s
-T_SETTLE = 2.0e-6        # settling run after the first comparison, s: the twin loop's error falls
-                         # under 20 ps by about 1.7 us (slow tail of the R1 C1 zero, about 1.1 us)
+SETTLE_Q_FC = 0.2        # settled: net pump charge per reference cycle within this, fC (about 1 ps
+                         # of correction at Icp 190 uA; R-11)
+SETTLE_RUN = 20          # ... for this many consecutive reference cycles; judged over them
+SETTLE_MOST = 800        # reference cycles at most after the first comparison: six time constants
+                         # of the filter's R1 C1 zero (8.5 k x 150 pF = 1.275 us, 127.5 cycles),
+                         # the loop's slowest settling term; the tail's charge per cycle, a few fC
+                         # at 2 us in CI run 13, falls by e^-6 in that time, well under 0.2 fC
 PRESET_TOL_HZ = 1.0e6    # the VCO in the loop within this of its target at the preset
 PRESET_TRIES = 3         # first runs at most (a count, not a time)
 STEPS_PER_VCO = 50       # largest time step: a VCO period over this
@@ -91,16 +121,29 @@ T_PRE = 90e-9            # first run (PFD off), s: at ss_125C_1v71 the tank and 
                          # their first div edge only at about 22 ns (docs: failure note
                          # "loop: the first run's window was too short at ss")
 T_PICK = 50e-9           # the first comparison uses the first div edge after this
-P_DELAY = 100e-12        # MASH clock-to-output (d_cosim delay), s
+P_DELAY = 0.5e-9         # the MASH's p register input (tb/mash11_pd.sv under d_cosim) changes this
+                         # long after div's edge, s: about a kit flop's clock-to-output and a gate of
+                         # the logic; the kit flops take it at the next edge, so any time between
+                         # their hold time and that edge gives the same p
+# R-15: the p register and its line drivers, kit cells of sky130_fd_sc_hd read from the kit's
+# spice library: dfrtp_1 (p0..p2, reset to 0) and dfstp_1 (p3, set to 1) as the synthesised
+# register with its asynchronous reset to 8, each Q through buf_1, the weakest buffer the flow
+# could put on the line (the slowest edge into the MMD), into the MMD's own 20 fF line loads
+P_CELLS = ("sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfstp_1", "sky130_fd_sc_hd__buf_1")
 MASH_RELEASE = 1e-9      # MASH reset released at this time, s
 LOCK_BOUND_PS = 50.0
-HOLD_BOUND_PS = 1000.0
+# the reference's source impedance and the pad's load, as circuits/refrx.spice states them
+REF_RS = 50.0            # ohm
+REF_CPAD = 2e-12         # F
+HOLD_MARGIN_PS = LOCK_BOUND_PS   # ten cycles' hold bound: the MASH's reach plus this, ps: the
+                         # locked point itself may sit up to the settling run's lock bound from zero
 SIGN_FLOOR_PS = 2.0
 LAST_LOCK = 20           # reference cycles judged for settle_locked / phase_err_ps
 N_CYC = 10               # reference cycles of the transistor run
 TIMEOUT_S = 4 * 3600     # a safety net only; each run's length is set by its stop time
 
-VECS = ["ref", "div", "vctrl", "vcp", "tank", "icp", "idd", "p0", "p1", "p2", "p3"]
+# the written columns: ref at the PFD's input (the receiver's output), ..., ref_pin at pll's pin
+VECS = ["ref", "div", "vctrl", "vcp", "tank", "icp", "idd", "p0", "p1", "p2", "p3", "ref_pin"]
 
 
 # ---------------------------------------------------------------------------------------------
@@ -233,9 +276,9 @@ def includes(behav):
 
 
 def mash_vvp(ctx):
-    vvp = os.path.join(ctx.root, "build", "rtl", "mash11.vvp")
-    src = os.path.join(ctx.root, "rtl", "mash11.sv")
-    if not os.path.exists(vvp) or os.path.getmtime(vvp) < os.path.getmtime(src):
+    vvp = os.path.join(ctx.root, "build", "rtl", "mash11_pd.vvp")
+    srcs = [os.path.join(ctx.root, "rtl", "mash11.sv"), os.path.join(ctx.root, "tb", "mash11_pd.sv")]
+    if not os.path.exists(vvp) or os.path.getmtime(vvp) < max(os.path.getmtime(x) for x in srcs):
         r = subprocess.run(["make", "-s", "-f", os.path.join(ctx.root, "mk", "rtl.mk")],
                            cwd=ctx.root, capture_output=True, text=True)
         if r.returncode != 0 or not os.path.exists(vvp):
@@ -256,8 +299,8 @@ def ref_pwl(td, period, t_stop):
             pts.append(f"{t0 + dt:.9e} {v}")
         k += 1
     if len(pts) <= 1:                        # a first run: ref quiet
-        return "Vref ref 0 0"
-    return "Vref ref 0 PWL(" + "\n+ ".join(pts) + ")"
+        return "Vref ref_src 0 0"
+    return "Vref ref_src 0 PWL(" + "\n+ ".join(pts) + ")"
 
 
 class Setup:
@@ -269,10 +312,73 @@ class Setup:
         self.load = frac if load is None else load   # the fraction of the first MASH cycle
 
 
-def body(ctx, su, ref_td, t_en, t_stop, tstep, datafile, start=None, op_nodes=None):
+def std_cells(names):
+    """The kit's spice netlists of the named sky130_fd_sc_hd cells, copied into the deck."""
+    lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref",
+                       "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+    if not os.path.exists(lib):
+        raise BenchError(f"no {lib}: the p lines' kit cells come from it")
+    lines = open(lib).read().splitlines()
+    out = []
+    for n in names:
+        k = next((i for i, l in enumerate(lines) if l.split()[:2] == [".subckt", n]), None)
+        if k is None:
+            raise BenchError(f"{lib} has no subcircuit {n}")
+        e = next(i for i in range(k, len(lines)) if lines[i].strip().lower().startswith(".ends"))
+        out += lines[k:e + 1]
+    return out
+
+
+def pfd_ref_node(ctx):
+    """The net that feeds the PFD's ref input inside pll.spice (the reference receiver's output)."""
+    for line in open(os.path.join(ctx.root, "circuits", "pll.spice")):
+        tok = line.split()
+        if tok and tok[0] == "Xpfd":
+            if len(tok) < 6:
+                raise BenchError("circuits/pll.spice: Xpfd has too few ports")
+            return tok[4]
+    raise BenchError("circuits/pll.spice has no Xpfd")
+
+
+def ref_path():
+    """The reference's source impedance and pad load (circuits/refrx.spice states them)."""
+    return [f"* ref path: the source's {REF_RS:g} ohm into the pad's {REF_CPAD * 1e15:g} fF "
+            "(circuits/refrx.spice states both), then pll's ref pin",
+            f"Rrefs ref_src ref {REF_RS:g}", f"Crefpad ref 0 {REF_CPAD:.4e}"]
+
+
+def settle_control(t_first, T, most, bound, run, tran):
+    """.control lines: the transient, paused at the end of every reference cycle from the first
+    comparison on; the pump's charge over that cycle; stop once it has stayed within bound for run
+    consecutive cycles, or after most cycles (R-11)."""
+    return [f"let tper = {T:.9e}", f"let tn = {t_first + T / 2:.12e}", "let kc = 0", "let inrun = 0",
+            f"let qb = {bound:.4e}",
+            "stop when time > $&tn", tran,
+            f"while kc < {most}",
+            "  let tf = tn - tper",
+            "  meas tran qcyc integ i(v.xpll.vicp) from=$&tf to=$&tn",
+            "  let kc = kc + 1",
+            "  if abs(qcyc) <= qb",
+            "    let inrun = inrun + 1",
+            "  else",
+            "    let inrun = 0",
+            "  end",
+            f"  if inrun >= {run}",
+            "    break",
+            "  end",
+            "  let tn = tn + tper",
+            "  delete all",
+            "  stop when time > $&tn",
+            "  resume",
+            "end",
+            "let settle_stop_cycles = kc", "print settle_stop_cycles"]
+
+
+def body(ctx, su, ref_td, t_en, t_stop, tstep, datafile, start=None, op_nodes=None, settle=None):
     """The deck. start: a node file (.ic lines) from start_state; the transient then begins from
     it with uic instead of its own operating point. op_nodes: an operating-point deck instead,
-    vcp and vctrl held at the preset by sources, that writes every node's voltage to op_nodes."""
+    vcp and vctrl held at the preset by sources, that writes every node's voltage to op_nodes.
+    settle: (t_first, most): the settling run's transient, by count of reference cycles."""
     L = ["* the loop, from preset codes (benches/parts/loop.py)",
          "* Solver: ngspice's default sparse solver, not KLU. With KLU the time step collapsed in",
          "* the kit varactor's charge model (a q= capacitor whose B-source current, the charge, lies",
@@ -288,7 +394,7 @@ def body(ctx, su, ref_td, t_en, t_stop, tstep, datafile, start=None, op_nodes=No
     L += ["Vdd vdd 0 {vdd}",
           # ref: 20 ps ramps with a corner at vdd/2, so that a time point falls on the crossing;
           # every edge is written out (no repeated PWL)
-          ref_pwl(ref_td, T, t_stop),
+          ref_pwl(ref_td, T, t_stop), *ref_path(),
           f"Ven en 0 PWL(0 0 {t_en:.6e} 0 {t_en + 50e-12:.6e} {{vdd}})",
           "Vcal cal 0 0", "Vpd pd 0 0"]
     for i in range(3):
@@ -303,8 +409,9 @@ def body(ctx, su, ref_td, t_en, t_stop, tstep, datafile, start=None, op_nodes=No
           "+ div refd divd vcp vctrl clk_out clk_outb cmp pll",
           (f"Vhp vcp 0 {su.vctrl0:.6f}\nVhc vctrl 0 {su.vctrl0:.6f}" if op_nodes else
            f".ic v(vcp)={su.vctrl0:.6f} v(vctrl)={su.vctrl0:.6f}"),
-          "* MASH 1-1, rtl/mash11.sv under Icarus: clocked by div, p registered on its rising edge; "
-          + ("spreading at the fraction below" if su.spread else "spread off: N = 24, accumulators clear"),
+          "* MASH 1-1, rtl/mash11.sv under Icarus (tb/mash11_pd.sv: its p register's D input), "
+          "clocked by div; " + ("spreading at the fraction below" if su.spread else
+                                "spread off: N = 24, accumulators clear"),
           f"Vrst rst 0 PWL(0 {{vdd}} 0.2n {{vdd}} 0.25n 0 {MASH_RELEASE:.4e} 0 "
           f"{MASH_RELEASE + 50e-12:.4e} {{vdd}})",
           "amdin [div rst] [d_div d_rst] lp_adc",
@@ -331,18 +438,41 @@ def body(ctx, su, ref_td, t_en, t_stop, tstep, datafile, start=None, op_nodes=No
     L += [f"amash [d_div d_rst d_spread {fr}] [d_p3 d_p2 d_p1 d_p0] lp_mash",
           f'.model lp_mash d_cosim simulation="ivlng" delay={P_DELAY:.4e} '
           f'sim_args=["{mash_vvp(ctx)}"]',
-          "amout [d_p3 d_p2 d_p1 d_p0] [p3 p2 p1 p0] lp_dac",
-          ".model lp_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p",
-          ".control",
+          ".model lp_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p"]
+    if su.spread:
+        L += ["* the register's D input to analog levels: the kit flops' D pins (their own input",
+              "* edges shape nothing the MMD sees)",
+              "amout [d_p3 d_p2 d_p1 d_p0] [pd3 pd2 pd1 pd0] lp_dac",
+              "* R-15: the p register in kit flops clocked by div, reset with the MASH (p = 8), each Q",
+              "* through a kit buffer onto its line (the MMD holds the line's 20 fF wire load)",
+              *std_cells(P_CELLS),
+              "Xpr3 div pd3 rst 0 0 vdd vdd pq3 sky130_fd_sc_hd__dfstp_1",
+              "Xpr2 div pd2 rst 0 0 vdd vdd pq2 sky130_fd_sc_hd__dfrtp_1",
+              "Xpr1 div pd1 rst 0 0 vdd vdd pq1 sky130_fd_sc_hd__dfrtp_1",
+              "Xpr0 div pd0 rst 0 0 vdd vdd pq0 sky130_fd_sc_hd__dfrtp_1"]
+        for i in range(4):
+            L.append(f"Xpb{i} pq{i} 0 0 vdd vdd p{i} sky130_fd_sc_hd__buf_1")
+    else:
+        # spread off: p is 8 from the MASH's reset on and never changes, so its lines carry no
+        # edge; the register and its buffers (about 130 kit devices, 70 % more devices than the
+        # twins' deck holds) would only cost time
+        L += ["* spread off: p = 8 (N = 24) from the reset on, static: the lines straight from the",
+              "* MASH's register input (no edge ever reaches the MMD)",
+              "amout [d_p3 d_p2 d_p1 d_p0] [p3 p2 p1 p0] lp_dac"]
+    rnode = pfd_ref_node(ctx)
+    rsave = "v(ref)" if rnode == "ref" else f"v(xpll.{rnode})"
+    tran = f"tran {tstep:.6e} {t_stop:.6e} 0 {tstep:.6e}{' uic' if start else ''}"
+    L += [".control",
           "set num_threads=1",
-          "set wr_singlescale", "set wr_vecnames",
-          "save v(ref) v(div) v(vctrl) v(vcp) v(xpll.tp) v(xpll.tn) i(v.xpll.vicp) i(vdd) "
-          "v(p0) v(p1) v(p2) v(p3)",
-          f"tran {tstep:.6e} {t_stop:.6e} 0 {tstep:.6e}{' uic' if start else ''}",
+          "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+          f"save {rsave} v(div) v(vctrl) v(vcp) v(xpll.tp) v(xpll.tn) i(v.xpll.vicp) i(vdd) "
+          "v(p0) v(p1) v(p2) v(p3) v(ref)",
+          *(settle_control(settle[0], T, settle[1], SETTLE_Q_FC * 1e-15, SETTLE_RUN, tran)
+            if settle else [tran]),
           "let tank = v(xpll.tp) - v(xpll.tn)",
           "let icp = i(v.xpll.vicp)",
           "let idd = i(vdd)",
-          f"wrdata {datafile} v(ref) v(div) v(vctrl) v(vcp) tank icp idd v(p0) v(p1) v(p2) v(p3)",
+          f"wrdata {datafile} {rsave} v(div) v(vctrl) v(vcp) tank icp idd v(p0) v(p1) v(p2) v(p3) v(ref)",
           "let npts = length(time)",
           "print npts",
           ".endc"]
@@ -367,10 +497,163 @@ def body(ctx, su, ref_td, t_en, t_stop, tstep, datafile, start=None, op_nodes=No
 # ---------------------------------------------------------------------------------------------
 # measurements
 
+def _series(t, v):
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
+        raise BenchError("a waveform's time and value vectors differ in shape or hold under 2 points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise BenchError("a waveform holds a value that is not a number")
+    if np.any(np.diff(t) <= 0):
+        raise BenchError("a waveform's time does not rise")
+    return t, v
+
+
 def crossings(t, v, th):
     """Rising crossings of th, interpolated."""
+    t, v = _series(t, v)
     i = np.where((v[:-1] < th) & (v[1:] >= th))[0]
     return t[i] + (th - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i])
+
+
+def rise_time(t, v, lo, hi):
+    """Median 20-80 % rise time of the rising edges between levels lo and hi (s)."""
+    a, b = crossings(t, v, lo + 0.2 * (hi - lo)), crossings(t, v, lo + 0.8 * (hi - lo))
+    if len(a) < 1 or len(b) < 1:
+        raise BenchError("no rising edge to time")
+    j = np.searchsorted(b, a)
+    ok = j < len(b)
+    rise = b[j[ok]] - a[ok]
+    nxt = np.append(a[1:], np.inf)[ok]
+    rise = rise[b[j[ok]] < nxt]          # the 80 % crossing of the same edge, before the next 20 %
+    if len(rise) < 1:
+        raise BenchError("no complete rising edge to time")
+    return float(np.median(rise))
+
+
+def edge_errors(r, dv):
+    """Each ref edge's phase error: the nearest div edge minus the ref edge (div late > 0)."""
+    r, dv = np.asarray(r, float), np.asarray(dv, float)
+    if len(dv) < 2 or len(r) < 1:
+        raise BenchError("too few ref or div edges to judge")
+    j = np.clip(np.searchsorted(dv, r), 1, len(dv) - 1)
+    near = np.where(np.abs(dv[j - 1] - r) < np.abs(dv[j] - r), dv[j - 1], dv[j])
+    return near - r
+
+
+def one_each(r, dv, pe, T=1 / F_REF):
+    """Every ref edge has exactly one div edge within half a period."""
+    r, dv, pe = np.asarray(r, float), np.asarray(dv, float), np.asarray(pe, float)
+    if len(r) < 1 or len(r) != len(pe):
+        raise BenchError("one_each: no ref edges, or errors not one per ref edge")
+    n_div = int(np.sum((dv > r[0] - T / 2) & (dv <= r[-1] + T / 2)))
+    return n_div == len(r) and bool(np.all(np.abs(pe) < T / 2))
+
+
+def charge_per_cycle(t, i, centres, T):
+    """The charge of current i over one period T centred on each of centres (C), from the
+    waveform's trapezoidal integral, interpolated at the window's ends."""
+    t, i = _series(t, i)
+    c = np.asarray(centres, float)
+    if len(c) < 1:
+        raise BenchError("no cycle to integrate the pump's charge over")
+    lo, hi = c - T / 2, c + T / 2
+    if lo.min() < t[0] or hi.max() > t[-1]:
+        raise BenchError("a charge window reaches outside the waveform")
+    qc = np.concatenate([[0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))])
+    return np.interp(hi, t, qc) - np.interp(lo, t, qc)
+
+
+def settled_at(q, bound, run):
+    """Index of the cycle that completes the first run of `run` consecutive cycles with |q| <=
+    bound, or None."""
+    q = np.asarray(q, float)
+    if run < 1 or not np.all(np.isfinite(q)):
+        raise BenchError("settled_at: a run of at least one cycle, and finite charges")
+    k = 0
+    for n, x in enumerate(q):
+        k = k + 1 if abs(x) <= bound else 0
+        if k >= run:
+            return n
+    return None
+
+
+def settle_judgement(q, pe, r, dv, T, bound_q, run, lock_ps, most):
+    """The settling run's figures from its charge per cycle q and phase errors pe (one each per
+    reference cycle from the first comparison). Judged over the `run` cycles that end where the
+    charge criterion is first met, or over the last `run` within `most` when it never is."""
+    q, pe, r = np.asarray(q, float), np.asarray(pe, float), np.asarray(r, float)
+    if not (len(q) == len(pe) == len(r)):
+        raise BenchError("settling run: charges, errors and ref edges differ in number")
+    if len(q) < run:
+        raise BenchError(f"settling run: {len(q)} cycles, fewer than the {run} to judge")
+    q, pe, r = q[:most], pe[:most], r[:most]
+    n = settled_at(q, bound_q, run)
+    settled = n is not None
+    end = n + 1 if settled else len(q)
+    w = slice(end - run, end)
+    err = float(np.max(np.abs(pe[w]))) * 1e12
+    locked = bool(settled and one_each(r[w], dv, pe[w], T) and err <= lock_ps)
+    return {"settled": int(settled), "cycles": end, "last_q": float(q[end - 1]),
+            "phase_err_ps": err, "locked": int(locked), "window": w}
+
+
+def period_counts(tv, dl):
+    """VCO rising crossings in each divider period between consecutive div edges dl: div's
+    delay after the VCO edge that makes it (median), and the count of VCO edges per period."""
+    tv, dl = np.asarray(tv, float), np.asarray(dl, float)
+    if len(dl) < 2 or len(tv) < 2:
+        raise BenchError("too few div edges or VCO crossings to count")
+    k = np.searchsorted(tv, dl) - 1
+    if np.any(k < 0):
+        raise BenchError("a div edge has no VCO crossing before it")
+    delay = float(np.median(dl - tv[k]))
+    idx = np.array([int(np.argmin(np.abs(tv - (x - delay)))) for x in dl])
+    return np.diff(idx), delay
+
+
+def moduli_mid(t, pbits, dl):
+    """The modulus 16 + p that the p lines hold midway through each divider period."""
+    pbits = np.asarray(pbits, bool)
+    if pbits.shape[0] != 4 or pbits.shape[1] != len(t):
+        raise BenchError("the p lines are not four waveforms on the time axis")
+    mid = np.searchsorted(t, 0.5 * (np.asarray(dl[:-1]) + np.asarray(dl[1:])))
+    if np.any(mid >= len(t)):
+        raise BenchError("a divider period ends past the waveform")
+    return 16 + pbits[0, mid] + 2 * pbits[1, mid] + 4 * pbits[2, mid] + 8 * pbits[3, mid]
+
+
+def sign_judgement(e, q, floor):
+    """Each cycle's charge about the mean against its error about the mean (R-4): judged where
+    the error is more than floor from its mean; right where the signs agree."""
+    e, q = np.asarray(e, float), np.asarray(q, float)
+    if len(e) != len(q) or len(e) < 2:
+        raise BenchError("sign: errors and charges differ in number or are fewer than 2")
+    dq, de = q - q.mean(), e - e.mean()
+    judged = np.abs(de) > floor
+    return judged, judged & (np.sign(dq) == np.sign(de))
+
+
+def zero_charge(e, q):
+    """Least squares q = g e + c over the cycles: the gain g (A: C per s of error) and the error
+    at which the line crosses zero charge, -c / g (s), the loop's static offset (R-10)."""
+    e, q = np.asarray(e, float), np.asarray(q, float)
+    if len(e) != len(q) or len(e) < 3:
+        raise BenchError("zero-charge error: errors and charges differ in number or are fewer than 3")
+    if not (np.all(np.isfinite(e)) and np.all(np.isfinite(q))):
+        raise BenchError("zero-charge error: a value that is not a number")
+    if np.ptp(e) <= 0:
+        raise BenchError("zero-charge error: every error is the same; no line through them")
+    g, c = np.polyfit(e, q, 1)
+    if not g > 0:
+        raise BenchError(f"zero-charge error: charge falls as the error grows (gain {g:.3g} A)")
+    return float(-c / g), float(g)
+
+
+def hold_bound_ps(f_vco, margin_ps):
+    """The ten cycles' hold bound: a MASH 1-1's reach, 1.5 VCO periods at f_vco, plus margin (ps)."""
+    if not f_vco > 0 or margin_ps < 0:
+        raise BenchError("hold bound: a VCO frequency above zero and a margin of zero or more")
+    return 1.5 / f_vco * 1e12 + margin_ps
 
 
 def load(path):
@@ -390,9 +673,9 @@ def load(path):
     return out
 
 
-def run(ctx, name, text, inc, timeout=TIMEOUT_S):
+def run(ctx, name, text, inc, timeout=TIMEOUT_S, expect=("npts",)):
     t0 = time.time()
-    figs = run_deck(ctx, name, text, ["npts"], extra_includes=inc, timeout=timeout)
+    figs = run_deck(ctx, name, text, list(expect), extra_includes=inc, timeout=timeout)
     return figs, (time.time() - t0) / 60
 
 
@@ -482,22 +765,12 @@ def presets(ctx, name, su, pts, tstep, f_want, n_lo, n_hi):
 
 
 def phase_errors(t, d, vdd, t_from, t_to):
-    """Ref's rising edges in (t_from, t_to) and each one's phase error to the nearest div edge."""
+    """Ref's rising edges at the PFD's input in (t_from, t_to) and each one's phase error to the
+    nearest div edge."""
     r = crossings(t, d["ref"], vdd / 2)
     dv = crossings(t, d["div"], vdd / 2)
     r = r[(r > t_from) & (r < t_to)]
-    if len(dv) < 2 or len(r) < 1:
-        raise BenchError("too few ref or div edges to judge")
-    j = np.clip(np.searchsorted(dv, r), 1, len(dv) - 1)
-    near = np.where(np.abs(dv[j - 1] - r) < np.abs(dv[j] - r), dv[j - 1], dv[j])
-    return r, dv, near - r
-
-
-def one_each(r, dv, pe):
-    """Every ref edge has exactly one div edge within half a period."""
-    T = 1 / F_REF
-    n_div = int(np.sum((dv > r[0] - T / 2) & (dv <= r[-1] + T / 2)))
-    return n_div == len(r) and bool(np.all(np.abs(pe) < T / 2))
+    return r, dv, edge_errors(r, dv)
 
 
 def settle(ctx, v, table, band, vctrl0, full):
@@ -518,34 +791,52 @@ def settle(ctx, v, table, band, vctrl0, full):
     t_en = t_first - 1.5 * T                 # mid-cycle before the ref edge that releases the PFD
     if t_en < 1e-9:
         raise BenchError(f"{name}: the first div edge comes too early to release en before it")
-    t_stop = t_first + T_SETTLE
+    t_stop = t_first + (SETTLE_MOST + 1) * T  # the most; the deck stops by count before it
     data = os.path.join(ctx.dir, name, f"{name}.txt")
-    text = body(ctx, su, ref_td, t_en, t_stop, tstep, data, start=start_state(ctx, name, su, tstep))
-    _, sim_min = run(ctx, name, text, includes(behav))
+    text = body(ctx, su, ref_td, t_en, t_stop, tstep, data, start=start_state(ctx, name, su, tstep),
+                settle=(t_first, SETTLE_MOST))
+    figs, sim_min = run(ctx, name, text, includes(behav), expect=["npts", "settle_stop_cycles"])
     d = load(data)
     t = d["time"]
-    r, dv, pe = phase_errors(t, d, ctx.vdd, t_first - T / 2, t_stop - 2e-9)
-    if len(r) < LAST_LOCK + N_CYC:
-        raise BenchError(f"{name}: only {len(r)} ref edges after the first comparison")
-    w = slice(len(r) - LAST_LOCK, len(r))
-    phase_err_ps = float(np.max(np.abs(pe[w]))) * 1e12
-    locked = int(one_each(r[w], dv, pe[w]) and phase_err_ps <= LOCK_BOUND_PS)
-    m = (t >= r[-N_CYC] - T / 2) & (t <= r[-1] + T / 2)
+    # the cycles from the first comparison: windows centred on the source's ref edges
+    centres = t_first + T * np.arange(int((t[-1] - t_first - T / 2) / T + 1e-6) + 1)
+    centres = centres[centres + T / 2 <= t[-1]]
+    q = charge_per_cycle(t, d["icp"], centres, T)
+    r, dv, pe = phase_errors(t, d, ctx.vdd, t_first - T / 2, centres[-1] + T / 2)
+    if len(r) != len(centres):
+        raise BenchError(f"{name}: {len(r)} ref edges at the PFD for {len(centres)} charge windows")
+    j = settle_judgement(q, pe, r, dv, T, SETTLE_Q_FC * 1e-15, SETTLE_RUN, LOCK_BOUND_PS, SETTLE_MOST)
+    w = j["window"]
+    m = (t >= r[w][0] - T / 2) & (t <= r[w][-1] + T / 2)
     vend = float(np.mean(d["vctrl"][m]))
     power = -ctx.vdd * float(np.trapezoid(d["idd"][m], t[m]) / (t[m][-1] - t[m][0])) * 1e3
+    div_rise = rise_time(t[m], d["div"][m], 0.0, ctx.vdd)
+    ref_rise = rise_time(t[m], d["ref"][m], 0.0, ctx.vdd)
+    # the reference path's delay, pll's ref pin to the PFD's ref input (the ten cycles align to it)
+    rx_delay = float(np.median(edge_errors(crossings(t[m], d["ref_pin"][m], ctx.vdd / 2), r[w])))
+    if not 0 <= rx_delay < T / 4:
+        raise BenchError(f"{name}: ref reaches the PFD {rx_delay * 1e12:.1f} ps after pll's pin")
     print(f"loop: {name} run ({form}): band {band}, vctrl {su.vctrl0:.4f} V preset for "
           f"{F_TARGET / 1e9:.3f} GHz (table {f0 / 1e9:.4f} GHz), N = 24 with spread off; first "
           f"compared ref edge {t_first * 1e9:.3f} ns, div {PHASE_STEP * 1e12:.0f} ps early; step "
-          f"{tstep * 1e12:.2f} ps", flush=True)
-    res = {"form": form, "locked": locked, "phase_err_ps": phase_err_ps, "vctrl_end": vend,
+          f"{tstep * 1e12:.2f} ps; the deck stopped after {figs['settle_stop_cycles']:.0f} cycles, "
+          f"the waveform holds {len(q)}", flush=True)
+    for k in range(max(0, w.stop - 40), w.stop):
+        print(f"loop: {name} cycle {k + 1}: phase error {pe[k] * 1e12:+.2f} ps, pump charge "
+              f"{q[k] * 1e15:+.3f} fC", flush=True)
+    res = {"form": form, "locked": j["locked"], "phase_err_ps": j["phase_err_ps"],
+           "settled": j["settled"], "cycles": j["cycles"], "last_q_fc": j["last_q"] * 1e15,
+           "stop_cycles": figs["settle_stop_cycles"], "vctrl_end": vend,
            "f_pre": f_pre, "pre_min": pre_min, "sim_min": sim_min, "power_mw": power,
-           "fit_mhz": fit_mhz, "vparams": vparams, "band": band,
-           "png": plot_lock(ctx, name, t, d["vctrl"], r, pe, t_first, form)}
+           "fit_mhz": fit_mhz, "vparams": vparams, "band": band, "div_rise": div_rise,
+           "ref_rise": ref_rise, "rx_delay": rx_delay,
+           "png": plot_lock(ctx, name, t, d["vctrl"], r, pe, t_first, form, q)}
     return res
 
 
-def cycles(ctx, table, band, vend):
-    """Ten reference cycles on transistors alone, output path in, MASH spreading, from lock."""
+def cycles(ctx, table, band, vend, rx_delay):
+    """Ten reference cycles on transistors alone, output path in, MASH spreading, from lock.
+    rx_delay: ref's delay from pll's pin to the PFD (the settling run's), taken off ref's source."""
     pts = np.array(table[band])
     kvco = slope(pts, vend)
     if not kvco > 0:
@@ -555,8 +846,8 @@ def cycles(ctx, table, band, vend):
     T = 1 / F_REF
     su = Setup(set(), {}, True, True, FRAC_CYC, band, v0, load=FRAC_LOAD)
     t_pick, f_pre, pre_min = presets(ctx, "cycles", su, pts, tstep, F_CYC, 22, 25)
-    t_first = t_pick                         # ref aligned to div: zero error at the first comparison
-    ref_td = (t_first - 10e-12) % T
+    t_first = t_pick - rx_delay              # ref at the PFD aligned to div: zero error at the first
+    ref_td = (t_first - 10e-12) % T          # comparison
     t_en = t_first - 1.5 * T
     if t_en < 1e-9:
         raise BenchError("cycles: the first div edge comes too early to release en before it")
@@ -571,38 +862,34 @@ def cycles(ctx, table, band, vend):
     if len(r) < N_CYC:
         raise BenchError(f"cycles: {len(r)} ref edges after the first comparison, not {N_CYC}")
     r, pe = r[:N_CYC], pe[:N_CYC]
-    held = int(one_each(r, dv, pe) and float(np.max(np.abs(pe))) * 1e12 <= HOLD_BOUND_PS)
+    bound = hold_bound_ps(F_CYC, HOLD_MARGIN_PS)
+    held = int(one_each(r, dv, pe) and float(np.max(np.abs(pe))) * 1e12 <= bound)
 
     # count: the divider periods that begin at the div edges nearest the ten ref edges
     tv = crossings(t, d["tank"], 0.0)
     dl = dv[(dv > r[0] - T / 2) & (dv < t_stop - 0.2e-9)][:N_CYC + 1]
     if len(dl) < N_CYC + 1 or len(tv) < 100:
         raise BenchError(f"cycles: {len(dl)} div edges for {N_CYC} periods, or too few VCO crossings")
-    k = np.searchsorted(tv, dl) - 1
-    if np.any(k < 0):
-        raise BenchError("cycles: a div edge has no VCO crossing before it")
-    delay = float(np.median(dl - tv[k]))     # div's delay after the VCO edge that makes it
-    idx = np.array([int(np.argmin(np.abs(tv - (x - delay)))) for x in dl])
-    counts = np.diff(idx)
-    pbits = np.stack([d[f"p{i}"] for i in range(4)]) > ctx.vdd / 2
-    mid = np.searchsorted(t, 0.5 * (dl[:-1] + dl[1:]))
-    moduli = 16 + pbits[0, mid] + 2 * pbits[1, mid] + 4 * pbits[2, mid] + 8 * pbits[3, mid]
+    counts, delay = period_counts(tv, dl)
+    moduli = moduli_mid(t, np.stack([d[f"p{i}"] for i in range(4)]) > ctx.vdd / 2, dl)
     count_bad = int(np.sum(counts != moduli))
 
-    # sign: each cycle's charge about the mean against its error about the mean
-    icp, q = d["icp"], []
-    for x in r:
-        m = (t >= x - T / 2) & (t <= x + T / 2)
-        if np.sum(m) < 10:
-            raise BenchError("cycles: too few points in a reference cycle for the pump's charge")
-        q.append(float(np.trapezoid(icp[m], t[m])))
-    q, e = np.array(q), pe.copy()
+    # sign: each cycle's charge about the mean against its error about the mean; the line's
+    # crossing of zero charge (the static offset)
+    # the charge windows centre on the source's ref edges, as in the settling run
+    src = crossings(t, d["ref_pin"], ctx.vdd / 2)
+    src = src[(src > r[0] - T / 2)][:N_CYC]
+    if len(src) < N_CYC:
+        raise BenchError("cycles: too few ref edges at pll's pin")
+    q = charge_per_cycle(t, d["icp"], src, T)
+    e = pe.copy()
+    judged, right = sign_judgement(e, q, SIGN_FLOOR_PS * 1e-12)
+    e0, gain = zero_charge(e, q)
     dq, de = q - q.mean(), e - e.mean()
-    judged = np.abs(de) > SIGN_FLOOR_PS * 1e-12
-    right = judged & (np.sign(dq) == np.sign(de))
-    gain = float(np.polyfit(e, q, 1)[0])
     m = (t >= r[0] - T / 2) & (t <= r[-1] + T / 2)
     power = -ctx.vdd * float(np.trapezoid(d["idd"][m], t[m]) / (t[m][-1] - t[m][0])) * 1e3
+    div_rise = rise_time(t[m], d["div"][m], 0.0, ctx.vdd)
+    ref_rise = rise_time(t[m], d["ref"][m], 0.0, ctx.vdd)
     print(f"loop: ten cycles: band {band}, vctrl {vend:.4f} V from the settling run, moved by "
           f"Kvco {kvco / 1e6:.1f} MHz/V to {v0:.4f} V for {F_CYC / 1e9:.4f} GHz, then "
           f"{su.vctrl0:.4f} V after the first runs; MASH fraction {FRAC_CYC} / 2^24; first "
@@ -615,8 +902,9 @@ def cycles(ctx, table, band, vend):
     return {"held": held, "count_bad": count_bad, "judged": int(np.sum(judged)),
             "right": int(np.sum(right)), "gain": gain, "power_mw": power, "kvco": kvco,
             "pre_min": pre_min, "sim_min": sim_min, "f_pre": f_pre, "delay": delay,
-            "moduli": sorted(set(int(x) for x in moduli)), "png": png,
-            "max_err_ps": float(np.max(np.abs(pe))) * 1e12}
+            "moduli": sorted(set(int(x) for x in moduli)), "png": png, "bound": bound,
+            "max_err_ps": float(np.max(np.abs(pe))) * 1e12, "zero_err_ps": e0 * 1e12,
+            "div_rise": div_rise, "ref_rise": ref_rise}
 
 
 def measure(ctx, prev):
@@ -624,6 +912,9 @@ def measure(ctx, prev):
     full = os.environ.get("LAVSSC_LOCK_FULL", "0").strip() == "1"
     s = settle(ctx, v, table, band, vctrl0, full)
     if full:        # make lock-full: the whole pll.spice, output path in, its own names
+        show("full_settled", s["settled"])
+        show("full_settle_cycles", s["cycles"])
+        show("full_settle_last_q_fc", s["last_q_fc"])
         show("full_locked", s["locked"])
         show("full_phase_err_ps", s["phase_err_ps"])
         show("full_power_mw", s["power_mw"])
@@ -632,7 +923,7 @@ def measure(ctx, prev):
         show("full_pre_minutes", s["pre_min"])
         show("full_minutes", s["sim_min"])
         return s
-    c = cycles(ctx, table, band, s["vctrl_end"])
+    c = cycles(ctx, table, band, s["vctrl_end"], s["rx_delay"])
     # every count right, and all of 22..25 among them (else the check has not seen the MMD's range)
     count_ok = int(c["count_bad"] == 0 and c["moduli"] == [22, 23, 24, 25])
     sign_ok = int(c["judged"] == N_CYC and c["right"] == N_CYC)
@@ -641,6 +932,13 @@ def measure(ctx, prev):
     if s["form"] == "twins":     # the fitted figures of the twins
         show("twin_vco_fit_mhz", s["fit_mhz"])
         show("twin_cvar_ff", float(s["vparams"]["cvar"].rstrip("f")))
+        show("twin_div_rise_ps", s["div_rise"] * 1e12)
+    show("settle_ref_rise_ps", s["ref_rise"] * 1e12)
+    show("ref_rx_delay_ps", s["rx_delay"] * 1e12)
+    show("settle_settled", s["settled"])
+    show("settle_cycles", s["cycles"])
+    show("settle_most_cycles", SETTLE_MOST)
+    show("settle_last_q_fc", s["last_q_fc"])
     show("settle_locked", s["locked"])
     show("phase_err_ps", s["phase_err_ps"])
     show("lock_bound_ps", LOCK_BOUND_PS)
@@ -649,16 +947,20 @@ def measure(ctx, prev):
     show("settle_pre_minutes", s["pre_min"])
     show("settle_minutes", s["sim_min"])
     show("cycles_held", c["held"])
+    show("cycles_hold_bound_ps", c["bound"])
     show("cycles_max_err_ps", c["max_err_ps"])
     show("cycles_kvco_mhz_v", c["kvco"] / 1e6)
     show("cycles_preset_err_mhz", (c["f_pre"] - F_CYC) / 1e6)
     show("cycles_moduli_seen", len(c["moduli"]))
+    show("cycles_div_rise_ps", c["div_rise"] * 1e12)
+    show("cycles_ref_rise_ps", c["ref_rise"] * 1e12)
     show("count_ok", count_ok)
     show("count_bad", c["count_bad"])
     show("sign_ok", sign_ok)
     show("sign_judged", c["judged"])
     show("sign_right", c["right"])
     show("sign_gain_ua", c["gain"] * 1e6)
+    show("zero_charge_err_ps", c["zero_err_ps"])
     show("div_delay_ps", c["delay"] * 1e12)
     show("locked", locked)
     show("power_mw", c["power_mw"])
@@ -676,10 +978,17 @@ def _plt():
     return plt
 
 
-def plot_lock(ctx, name, t, vctrl, r, pe, t_first, form):
+def plot_lock(ctx, name, t, vctrl, r, pe, t_first, form, q):
     plt = _plt()
     png = ctx.path(name, f"{'lock' if name == 'settle' else name}_{ctx.corner}.png")
-    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4), dpi=100, sharex=True)
+    fig, (a1, a3, a2) = plt.subplots(3, 1, figsize=(6, 5.5), dpi=100, sharex=True)
+    a3.plot((r - t_first) * 1e6, q * 1e15, ".-", ms=2, lw=0.7, color="C1")
+    a3.axhline(0, color="k", lw=0.5)
+    for y in (-SETTLE_Q_FC, SETTLE_Q_FC):
+        a3.axhline(y, color="C3", lw=0.5, ls="--")
+    a3.set_ylim(-20 * SETTLE_Q_FC, 20 * SETTLE_Q_FC)
+    a3.set_ylabel("charge a cycle (fC)")
+    a3.grid(alpha=0.3)
     a1.plot((r - t_first) * 1e6, pe * 1e12, ".-", ms=2, lw=0.7)
     a1.axhline(0, color="k", lw=0.5)
     a1.set_ylabel("phase error (ps)")
