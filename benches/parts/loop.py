@@ -21,9 +21,10 @@ Two runs at every corner (architecture: the loop bench; R-1, R-4):
    every chunk. The bench then recomputes every cycle's charge from the written waveform and
    judges the loop over those 20 cycles (settle_cycles: cycles from the first comparison to the
    end of the 20).
-   ref comes from an ideal source through the source impedance and pad load that
-   circuits/refrx.spice states, into pll's ref pin; the PFD sees the receiver's output, and the
-   phase error is measured at the PFD's two inputs (that output and div).
+   ref comes from an ideal source (20 ps ramps, idling at its mean before its first edge: the
+   receiver is AC-coupled) through a source impedance and a pad load (REF_RS, REF_CPAD) into pll's
+   ref pin; the PFD sees the receiver's output (circuits/refrx.spice), and the phase error is
+   measured at the PFD's two inputs (that output and div).
    Where the settling run on transistors took over 30 minutes in CI, the corner's FORM is "twins":
    the behavioural VCO and MMD (behav/) fitted to that corner's VCO bench, around the transistor
    bias, pfd, cp and lpf; each fitted figure is printed. FORM is fixed here per corner, with the
@@ -132,9 +133,11 @@ P_DELAY = 0.5e-9         # the MASH's p register input (tb/mash11_pd.sv under d_
 P_CELLS = ("sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfstp_1", "sky130_fd_sc_hd__buf_1")
 MASH_RELEASE = 1e-9      # MASH reset released at this time, s
 LOCK_BOUND_PS = 50.0
-# the reference's source impedance and the pad's load, as circuits/refrx.spice states them
+# the reference's source impedance and the pad's load: circuits/refrx.spice (commit 1c711d0) states
+# neither, so the bench's own: a 50 ohm clock source (a terminated line), and 1 pF for the pad, its
+# ESD diodes and bond pad (refrx's coupling MIM adds its bottom plate, and pll.spice its 30 fF wire)
 REF_RS = 50.0            # ohm
-REF_CPAD = 2e-12         # F
+REF_CPAD = 1e-12         # F
 HOLD_MARGIN_PS = LOCK_BOUND_PS   # ten cycles' hold bound: the MASH's reach plus this, ps: the
                          # locked point itself may sit up to the settling run's lock bound from zero
 SIGN_FLOOR_PS = 2.0
@@ -287,9 +290,13 @@ def mash_vvp(ctx):
 
 
 def ref_pwl(td, period, t_stop):
-    """The reference as one PWL with every edge written out, from td to past t_stop."""
-    pts = ["0 0"] if td > 1e-15 else []    # a point at 0 unless the first edge starts there
-    k = 0
+    """The reference as one PWL with every edge written out, from td to past t_stop. The receiver
+    is AC-coupled (circuits/refrx.spice): the source idles at its mean, vdd/2, until it falls to 0
+    before its first rising edge, so the coupling capacitor starts at the mean it keeps."""
+    k0 = 0 if td >= 100e-12 else 1         # room for the fall to 0 before the first rising edge
+    t1 = td + k0 * period
+    pts = ["0 {vdd/2}", f"{t1 - 60e-12:.9e} {{vdd/2}}", f"{t1 - 40e-12:.9e} 0"]
+    k = k0
     while True:
         t0 = td + k * period
         if t0 > t_stop + period:
@@ -298,8 +305,8 @@ def ref_pwl(td, period, t_stop):
                       (period / 2, "{vdd}"), (period / 2 + 20e-12, "0")):
             pts.append(f"{t0 + dt:.9e} {v}")
         k += 1
-    if len(pts) <= 1:                        # a first run: ref quiet
-        return "Vref ref_src 0 0"
+    if k == k0:                              # a first run: ref quiet at its mean
+        return "Vref ref_src 0 {vdd/2}"
     return "Vref ref_src 0 PWL(" + "\n+ ".join(pts) + ")"
 
 
@@ -341,9 +348,9 @@ def pfd_ref_node(ctx):
 
 
 def ref_path():
-    """The reference's source impedance and pad load (circuits/refrx.spice states them)."""
-    return [f"* ref path: the source's {REF_RS:g} ohm into the pad's {REF_CPAD * 1e15:g} fF "
-            "(circuits/refrx.spice states both), then pll's ref pin",
+    """The reference's source impedance and pad load (REF_RS, REF_CPAD)."""
+    return [f"* ref path: the source's {REF_RS:g} ohm into the pad's {REF_CPAD * 1e15:g} fF, "
+            "then pll's ref pin (the receiver, circuits/refrx.spice, inside pll)",
             f"Rrefs ref_src ref {REF_RS:g}", f"Crefpad ref 0 {REF_CPAD:.4e}"]
 
 
