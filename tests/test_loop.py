@@ -329,3 +329,35 @@ def test_settle_control_text():
     assert "integ i(v.xpll.vicp)" in text
     assert "let tn = 1.050000000000e-07" in text     # the first cycle ends half a period after
     assert lines.index("stop when time > $&tn") < lines.index("tran 1p 8u 0 1p")
+
+
+# ---- the settling deck's own charges (deck_charges) ----
+
+def _charge_log(tmp_path, lines):
+    p = tmp_path / "settle.log"
+    p.write_text("Circuit: * lavssc settle\n" + "\n".join(lines) + "\nsettle_stop_cycles = 3\n")
+    return str(p)
+
+
+def test_deck_charges_in_order(tmp_path):
+    log = _charge_log(tmp_path, ["settle_cycle_q 1 5.1E-16", "qcyc = 5.1e-16",
+                                 "settle_cycle_q 2 -2.5E-16", "settle_cycle_q 3 1.0E-17"])
+    q = loop.deck_charges(log, 3)
+    assert list(q) == pytest.approx([5.1e-16, -2.5e-16, 1.0e-17], rel=1e-12)   # signs kept
+
+
+@pytest.mark.parametrize("lines,stop", [
+    (["settle_cycle_q 1 5E-16", "settle_cycle_q 3 1E-17"], 2),              # a cycle missing
+    (["settle_cycle_q 2 5E-16", "settle_cycle_q 1 1E-17"], 2),              # out of order
+    (["settle_cycle_q 1 5E-16", "settle_cycle_q 2 1E-17"], 3),              # fewer than the stop
+    (["settle_cycle_q 1 5E-16", "settle_cycle_q 2 abc"], 2),                # garbled value
+    (["settle_cycle_q 1 5E-16 7", "settle_cycle_q 2 1E-17"], 2),            # extra field
+])
+def test_deck_charges_refuses_a_bad_log(tmp_path, lines, stop):
+    with pytest.raises(BenchError):
+        loop.deck_charges(_charge_log(tmp_path, lines), stop)
+
+
+def test_deck_charges_missing_log(tmp_path):
+    with pytest.raises(BenchError):
+        loop.deck_charges(str(tmp_path / "none.log"), 1)

@@ -365,6 +365,7 @@ def settle_control(t_first, T, most, bound, run, tran):
             "  let tf = tn - tper",
             "  meas tran qcyc integ i(v.xpll.vicp) from=$&tf to=$&tn",
             "  let kc = kc + 1",
+            "  echo settle_cycle_q $&kc $&qcyc",
             "  if abs(qcyc) <= qb",
             "    let inrun = inrun + 1",
             "  else",
@@ -568,6 +569,32 @@ def charge_per_cycle(t, i, centres, T):
         raise BenchError("a charge window reaches outside the waveform")
     qc = np.concatenate([[0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))])
     return np.interp(hi, t, qc) - np.interp(lo, t, qc)
+
+
+def deck_charges(log, stop_cycles):
+    """The settling deck's own charge per reference cycle, as its .control loop judged it: the
+    lines 'settle_cycle_q K Q' that it echoes, K = 1, 2, ... stop_cycles in order (C). The bench
+    judges on these, so that the deck's stop and the bench's judgement read one integral (failure
+    note "loop: the settling deck stopped on its own charge sum, which the bench's read 0.045 fC
+    higher")."""
+    if not os.path.exists(log):
+        raise BenchError(f"no settling deck log {log}")
+    ks, qs = [], []
+    for line in open(log):
+        tok = line.split()
+        if tok[:1] == ["settle_cycle_q"]:
+            if len(tok) != 3:
+                raise BenchError(f"{log}: an unparsed charge line: {line.strip()}")
+            try:
+                ks.append(int(float(tok[1])))
+                qs.append(float(tok[2]))
+            except ValueError:
+                raise BenchError(f"{log}: an unparsed charge line: {line.strip()}")
+    n = int(round(stop_cycles))
+    if ks != list(range(1, n + 1)) or not np.all(np.isfinite(qs)):
+        raise BenchError(f"{log}: the deck's charges are not cycles 1 to {n} in order "
+                         f"({len(ks)} lines)")
+    return np.array(qs)
 
 
 def settled_at(q, bound, run):
@@ -808,10 +835,17 @@ def settle(ctx, v, table, band, vctrl0, full):
     # the cycles from the first comparison: windows centred on the source's ref edges
     centres = t_first + T * np.arange(int((t[-1] - t_first - T / 2) / T + 1e-6) + 1)
     centres = centres[centres + T / 2 <= t[-1]]
-    q = charge_per_cycle(t, d["icp"], centres, T)
+    q_trap = charge_per_cycle(t, d["icp"], centres, T)
     r, dv, pe = phase_errors(t, d, ctx.vdd, t_first - T / 2, centres[-1] + T / 2)
     if len(r) != len(centres):
         raise BenchError(f"{name}: {len(r)} ref edges at the PFD for {len(centres)} charge windows")
+    # judged on the deck's own charges (meas integ), the numbers that stopped it; the waveform's
+    # trapezoidal sums are printed beside them
+    q = deck_charges(ctx.path(name, f"{name}.log"), figs["settle_stop_cycles"])
+    n = min(len(q), len(centres))
+    if n < len(q) - 1:
+        raise BenchError(f"{name}: the waveform holds {len(centres)} cycles, the deck judged {len(q)}")
+    q, q_trap, r, pe = q[:n], q_trap[:n], r[:n], pe[:n]
     j = settle_judgement(q, pe, r, dv, T, SETTLE_Q_FC * 1e-15, SETTLE_RUN, LOCK_BOUND_PS, SETTLE_MOST)
     w = j["window"]
     m = (t >= r[w][0] - T / 2) & (t <= r[w][-1] + T / 2)
@@ -830,7 +864,8 @@ def settle(ctx, v, table, band, vctrl0, full):
           f"the waveform holds {len(q)}", flush=True)
     for k in range(max(0, w.stop - 40), w.stop):
         print(f"loop: {name} cycle {k + 1}: phase error {pe[k] * 1e12:+.2f} ps, pump charge "
-              f"{q[k] * 1e15:+.3f} fC", flush=True)
+              f"{q[k] * 1e15:+.4f} fC (the waveform's trapezoidal sum {q_trap[k] * 1e15:+.4f})",
+              flush=True)
     res = {"form": form, "locked": j["locked"], "phase_err_ps": j["phase_err_ps"],
            "settled": j["settled"], "cycles": j["cycles"], "last_q_fc": j["last_q"] * 1e15,
            "stop_cycles": figs["settle_stop_cycles"], "vctrl_end": vend,

@@ -17,8 +17,10 @@ up and dn pulses' charges (about 47 fC each in the reset overlap), so a 0.1 % di
 the two rules treat the pulses' edges is a quarter of the 0.2 fC bound. Which of the two is nearer
 the simulator's own charge was not found.
 
-**Fix (not made yet).** One integral for both: the deck's stop decision and the bench's judgement
-must use the same numbers. Either the bench judges on the deck's per-cycle values (printed by
-meas, parsed, every cycle present), or the deck computes the trapezoidal sum with vector arithmetic
-as the bench does. Until then the deck can stop early and the bench then reports not settled, a
-failure, never a false pass.
+**Fix.** One integral for both: the deck echoes each cycle's charge as its .control loop measured
+it (`settle_cycle_q K Q`), and the bench judges on those lines (deck_charges: every cycle from 1 to
+the deck's stop count, in order, or the bench stops), so the deck's stop and the bench's judgement
+read the same numbers; the waveform's trapezoidal sums are printed beside them for the last 40
+cycles. Checked on a small deck of the same .control loop (a decaying current through a probe:
+eight cycles echoed and parsed); the settling run itself has not yet been rerun on it. Which of
+the two integrals is nearer the circuit's own charge is still open.
