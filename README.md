@@ -7,12 +7,20 @@ part of 23) give 2.400 GHz, spread 0.5 % down with a 31.25 kHz triangle; a CML-t
 and an integrator-based corrector deliver a 50 % clock. Supply 1.8 V +/- 5 %, -40 to 125 C.
 
 This release covers the specification's first step at every corner: every analog block exists as
-transistors in circuits/ (junction areas on every device), the MASH is synthesisable SystemVerilog
-run inside ngspice through d_cosim, and the loop bench runs, at tt, ss and ff, the settling run
-with every loop block on transistors from preset codes and a 0.5 ns phase error, then ten
-reference cycles on transistors alone with the output path in and the MASH spreading. `make
-lock-full` runs the whole of pll.spice on transistors at tt to its end: on commit f69a228 it
-locked within 7.54 ps and drew 15.52 mW (bench run-time record, "make lock-full").
+transistors in circuits/ (junction areas on every device), the reference enters through a receiver
+of kit devices (circuits/refrx.spice) whose edges into the PFD match the divider's, the MASH is
+synthesisable SystemVerilog run inside ngspice through d_cosim, and the loop bench runs at tt, ss
+and ff the architecture's two-run form: the settling run, from preset codes and a 0.5 ns phase
+error, with transistor bias, receiver, PFD, pump and filter around the VCO and divider twins
+fitted to that corner's VCO bench (the twin divider drives div through the transistor divider's
+own output stage), going on by count of reference cycles until the pump's net charge has stayed
+within 0.2 fC a cycle for 20 cycles; then ten reference cycles on transistors alone with the
+output path in and the MASH spreading, its p register in kit flip-flops, which print the loop's
+static offset (the zero-charge error). `make lock-full CORNER=...` runs the whole of pll.spice on
+transistors, settling by the same count; its runs on the current cells are in the bench run-time
+record ("make lock-full on the receiver's cells"); the run of commit f69a228 (locked within 7.54
+ps, 15.52 mW) was made on earlier cells, before the receiver, the repaired PFD and pump and the
+divider's output stage.
 
 The specification's second step is in part here: the logic (rtl/: sequencer, band search, lock
 detector, registers, spread profile with the MASH, trim) as synthesisable SystemVerilog; the
@@ -171,13 +179,17 @@ SIGNOFF OPEN means that every item not met stands in signoff/pending with its re
 not a sign-off. Besides signoff: ngspice 45 with d_cosim (Icarus Verilog's ivlng), Icarus
 Verilog, Verilator 5 with a C++ compiler (the model and the logic bench), Yosys (read_slang
 built in) and OpenROAD with the stock OpenROAD-flow-scripts under FLOW_HOME (the logic's flow
-bench, flow/run.sh), the SKY130 kit under PDK_ROOT, GNU make and Python 3 with numpy, scipy and
+bench, flow/run.sh), the SKY130 kit under PDK_ROOT, GNU make and Python 3 with numpy, scipy, pytest and
 matplotlib (requirements.txt; .ci/run installs them).
 
 ## Commands
 
     make run     # the loop bench at tt_025C_1v80 (settling run, ten transistor cycles), plots to docs/plots
-    make test    # signoff run, whole, on every configuration in signoff/, then prints signoff/pending
+    make test    # the measurement tests (pytest, tests/test_*.py), then signoff run, whole, on every
+                 # configuration in signoff/, then prints signoff/pending
+    make unit    # the measurement tests alone: seconds, no signoff
+    make lock-full CORNER=ss_125C_1v71   # the whole of pll.spice on transistors (default tt), hours
+    make crossings   # the pump and blocks benches at the four corner crossings, outside CI
 
 `make` alone builds what the benches use (the MASH compiled for d_cosim); `make tb-mash` runs the
 MASH alone at the fraction 1 - 2^-24, spreading, in Icarus. `make run` takes about 40 minutes
@@ -187,14 +199,16 @@ bench run-time record). CI runs `bash .ci/run`, which installs what the project 
 
 ## Layout of the repository
 
-circuits/ the ten leaf cells (bias, pfd, cp, lpf, vco, cml23, cml2cmos, cml2cmos_hi, tspc23, dcc),
+circuits/ the eleven leaf cells (bias, refrx, pfd, cp, lpf, vco, cml23, cml2cmos, cml2cmos_hi, tspc23, dcc),
 the coil model and the levels above (mmd, pll); behav/ the behavioural twins of vco, mmd and pfd+cp;
 rtl/ the logic, one module a file; flow/ the logic's run through the stock ORFS flow on sky130hd
 (run.sh, config.mk, the SDC, a per-corner report); model/ the real-number model around it and the open-loop gain;
 tb/ the logic's testbenches (Icarus, and the logic bench's cases under Verilator); mk/ the make
 rules of the logic and the model; benches/ the bench script (parts: vco, buf, div, bias, margin,
 cal, drift, model, loop, pump, divmm; spice.py runs their decks) and the logic bench (logic.py);
-tests/ the divider mismatch bench's tank table and the model's three corner tables (tests/cases)
-and the planted faults (tests/faults); signoff/ the configuration, the locked limits and the
+tests/ the measurement tests (test_*.py, design review R-13; their inputs in tests/cases/), the
+divider mismatch bench's tank table and the model's three corner tables (tests/cases), the planted
+causes of the review's figures (tests/cases/planted) and the planted faults (tests/faults);
+crossings/ the configuration and script of `make crossings` (outside signoff/, so CI does not run it); signoff/ the configuration, the locked limits and the
 pending list; docs/ the review table, run times, logic rules, design failures and plots; doc/ the
 cases of the second review of the plan.
