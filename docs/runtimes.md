@@ -564,3 +564,24 @@ a side (band 7, vctrl 0.4 V, common mode 0.7814 V) against the mid-band 0.213 V:
 85.9 mV (XM1 160.1, XM2 110.0, tail XMT 85.9 mV; cml23's F0 1.311-1.648 V), against 86.1 mV at
 the mid-band swing in the README's table: the tail sets it, and the tank's swing hardly moves it.
 margin_dcc_int 99.9 mV (unchanged decks).
+
+## Corner crossings of the pump bench on the real paths: crossings/run.sh pump at commit 4deea3d, 15:30 to 16:00 (23 December)
+
+The pump bench again at the four crossings, now with ref through its source impedance, pad and the
+receiver (circuits/refrx.spice) and div through the divider's own output stage, the dead zone
+judged about the zero-charge offset (`crossings/run.sh pump` in a clean clone of 4deea3d, two
+ngspice, beside two `make lock-full` runs and, from 15:41, CI run 14). Verdicts are signoff's.
+
+| crossing | wall | rows missed | rows met | ref / div 20-80 % rise at the PFD |
+|---|---|---|---|---|
+| ss_n40C_1v71 | 5.2 min | pfd_reset 307.9 ps (200-300) | the other nine; pfd_zero_charge +8.92 ps, pfd_dead_zone 0, cp_linearity 1.655 % | 58.90 / 58.82 ps |
+| ff_125C_1v71 | 4.4 min | pfd_reset 199.5 ps; cp_mismatch 2.284 % (2); cp_linearity 4.476 % (2) | the other seven; pfd_zero_charge -5.82 ps, pfd_dead_zone 0 | 46.22 / 46.30 ps |
+| ff_n40C_1v89_rchigh | 8.7 min | none | all ten; pfd_reset 261.7 ps, pfd_zero_charge -3.54 ps, pfd_dead_zone 0.17 ps | 38.88 / 38.72 ps |
+| ss_125C_1v71_rclow | 9.2 min | pfd_zero_charge -10.85 ps (-10 to +10); cp_mismatch 3.383 %; cp_linearity 5.944 % | the other seven; pfd_dead_zone 0 | |
+
+The receiver's edges follow the divider's at every crossing (within 0.2 ps); the dead zone that
+read 10 to 20 ps at three crossings at 17501f7 was the static offset (R-12) and is met about the
+zero-charge offset at all four. What stays: the reset delay's span (307.9 and 199.5 ps), and the
+pump's headroom where res low raises Icp (mismatch, linearity and, at ss with res low, the static
+offset), each in signoff/pending under its crossing key. The receiver was not run through the
+blocks bench at the crossings.
