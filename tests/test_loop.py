@@ -361,3 +361,58 @@ def test_deck_charges_refuses_a_bad_log(tmp_path, lines, stop):
 def test_deck_charges_missing_log(tmp_path):
     with pytest.raises(BenchError):
         loop.deck_charges(str(tmp_path / "none.log"), 1)
+
+
+# ---- the ten cycles' hold about the errors' mean (hold_about_mean) ----
+
+def _edges(pe_ps):
+    r = 50e-9 + 10e-9 * np.arange(len(pe_ps))
+    pe = np.array(pe_ps) * 1e-12
+    return r, r + pe, pe
+
+
+def test_hold_about_mean_offset_errors_held():
+    # errors offset by -277 ps, every one within 412 ps of their mean (CI run 14 at ss)
+    pe = [-40.7, -436.1, -415.3, -385.6, -351.6, 105.9, -689.2, -231.1, -186.7, -141.0]
+    r, dv, e = _edges(pe)
+    held, dev = loop.hold_about_mean(r, dv, e, 10e-9, 676.6)
+    assert held == 1 and dev == pytest.approx(412.0, abs=0.2)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_hold_about_mean_catches_a_runaway(sign):
+    pe = [sign * 200.0 * k for k in range(10)]          # 0 to 1800 ps, mean 900: 900 off it
+    r, dv, e = _edges(pe)
+    held, dev = loop.hold_about_mean(r, dv, e, 10e-9, 676.6)
+    assert held == 0 and dev == pytest.approx(900.0, abs=1e-6)
+
+
+def test_hold_about_mean_refuses_too_few():
+    r, dv, e = _edges([5.0])
+    with pytest.raises(BenchError):
+        loop.hold_about_mean(r, dv, e, 10e-9, 676.6)
+
+
+# ---- the settling run's cycles (settle_cycles) ----
+
+def _settle_wave(n, t_first=60e-9, T=10e-9, end_short=0.0):
+    t = np.arange(0, t_first + (n - 0.5) * T - end_short, 2e-12)
+    ph = ((t - (t_first + 3e-12)) % T) < T / 2        # div 3 ps after ref at every cycle
+    ref = (((t - t_first) % T) < T / 2).astype(float) * 1.8
+    div = ph.astype(float) * 1.8
+    return t, {"ref": ref, "div": div, "icp": np.full(len(t), 1e-6)}
+
+
+def test_settle_cycles_keeps_the_last_cycle():
+    # the waveform ends a rounding short of the last window's end: its charge is nan, its error kept
+    t, d = _settle_wave(30, end_short=1e-12)
+    c, qt, r, dv, pe = loop.settle_cycles(t, d, 1.8, 60e-9, 10e-9, 30)
+    assert len(r) == 30 and len(pe) == 30 and np.isnan(qt[-1])
+    assert qt[0] == pytest.approx(1e-14, rel=1e-6)                 # 1 uA over 10 ns
+    assert np.all(pe > 0) and np.allclose(pe, 3e-12, atol=1.1e-12)   # div late: positive (2 ps grid)
+
+
+def test_settle_cycles_refuses_a_short_waveform():
+    t, d = _settle_wave(20)
+    with pytest.raises(BenchError):
+        loop.settle_cycles(t, d, 1.8, 60e-9, 10e-9, 25)

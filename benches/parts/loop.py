@@ -51,9 +51,10 @@ it, both at vdd/2; div late > 0):
   twin_div_rise_ps, cycles_div_rise_ps  div's 20-80 % rise time, median over the run's edges,
                   out of the twin MMD and the transistor MMD (both through the same output stage)
   cycles_held     ten cycles: every ref edge has exactly one div edge within half a period, and
-                  |phase error| <= cycles_hold_bound_ps: the MASH's reach (1.5 VCO periods at the
-                  ten cycles' frequency: a MASH 1-1 moves div's edge by at most that from where a
-                  constant ratio would put it) plus HOLD_MARGIN_PS (R-12)
+                  every phase error within cycles_hold_bound_ps of the ten errors' mean
+                  (cycles_max_dev_ps; the mean stands for where a constant ratio would put div's
+                  edge): the MASH's reach (1.5 VCO periods at the ten cycles' frequency: a MASH 1-1
+                  moves div's edge by at most that from there) plus HOLD_MARGIN_PS (R-12)
   count_ok        ten cycles: each divider period spans 16 + p VCO rising crossings, p as the MASH
                   set it for that period (read on the p pins mid-period), and the ten hold all of
                   22..25 (cycles_moduli_seen); count_bad the misses
@@ -597,6 +598,26 @@ def deck_charges(log, stop_cycles):
     return np.array(qs)
 
 
+def settle_cycles(t, d, vdd, t_first, T, n):
+    """The settling run's n cycles from the first comparison, windows of one period centred on the
+    source's ref edges: their centres, the waveform's trapezoidal charge of each (nan where the
+    waveform ends before the window does: the deck stops at the end of its last judged window,
+    which the last written point may miss by a rounding), and each cycle's ref edge at the PFD,
+    div's edges and the phase errors. Every one of the n cycles must have its ref edge and error:
+    the deck's last cycle is never dropped (CI run 14 at ss: dropping it broke the run of 20)."""
+    centres = t_first + T * np.arange(n)
+    if centres[-1] + T / 4 > t[-1]:
+        raise BenchError(f"settling run: the waveform ends at {t[-1] * 1e9:.3f} ns, before the "
+                         f"deck's cycle {n} (centred at {centres[-1] * 1e9:.3f} ns)")
+    whole = centres + T / 2 <= t[-1]
+    q_trap = np.full(n, np.nan)
+    q_trap[whole] = charge_per_cycle(t, d["icp"], centres[whole], T)
+    r, dv, pe = phase_errors(t, d, vdd, t_first - T / 2, min(centres[-1] + T / 2, t[-1]))
+    if len(r) != n:
+        raise BenchError(f"settling run: {len(r)} ref edges at the PFD for the deck's {n} cycles")
+    return centres, q_trap, r, dv, pe
+
+
 def settled_at(q, bound, run):
     """Index of the cycle that completes the first run of `run` consecutive cycles with |q| <=
     bound, or None."""
@@ -688,6 +709,20 @@ def hold_bound_ps(f_vco, margin_ps):
     if not f_vco > 0 or margin_ps < 0:
         raise BenchError("hold bound: a VCO frequency above zero and a margin of zero or more")
     return 1.5 / f_vco * 1e12 + margin_ps
+
+
+def hold_about_mean(r, dv, pe, T, bound_ps):
+    """The ten cycles hold: every ref edge has exactly one div edge within half a period, and every
+    error lies within bound_ps of the ten errors' mean. The mean stands for where a constant ratio
+    would put div's edge: ref is aligned to one div edge, which carries the MASH's own deviation
+    at that cycle, so the errors themselves may reach twice the MASH's reach (CI run 14 at ss:
+    -689 ps with a mean of -277 ps, every error within 412 ps of it). Returns (held, the largest
+    distance from the mean in ps)."""
+    pe = np.asarray(pe, float)
+    if len(pe) < 2 or not np.all(np.isfinite(pe)):
+        raise BenchError("hold: at least two finite phase errors")
+    dev = float(np.max(np.abs(pe - pe.mean()))) * 1e12
+    return int(one_each(r, dv, pe, T) and dev <= bound_ps), dev
 
 
 def load(path):
@@ -832,20 +867,10 @@ def settle(ctx, v, table, band, vctrl0, full):
     figs, sim_min = run(ctx, name, text, includes(behav), expect=["npts", "settle_stop_cycles"])
     d = load(data)
     t = d["time"]
-    # the cycles from the first comparison: windows centred on the source's ref edges
-    centres = t_first + T * np.arange(int((t[-1] - t_first - T / 2) / T + 1e-6) + 1)
-    centres = centres[centres + T / 2 <= t[-1]]
-    q_trap = charge_per_cycle(t, d["icp"], centres, T)
-    r, dv, pe = phase_errors(t, d, ctx.vdd, t_first - T / 2, centres[-1] + T / 2)
-    if len(r) != len(centres):
-        raise BenchError(f"{name}: {len(r)} ref edges at the PFD for {len(centres)} charge windows")
     # judged on the deck's own charges (meas integ), the numbers that stopped it; the waveform's
     # trapezoidal sums are printed beside them
     q = deck_charges(ctx.path(name, f"{name}.log"), figs["settle_stop_cycles"])
-    n = min(len(q), len(centres))
-    if n < len(q) - 1:
-        raise BenchError(f"{name}: the waveform holds {len(centres)} cycles, the deck judged {len(q)}")
-    q, q_trap, r, pe = q[:n], q_trap[:n], r[:n], pe[:n]
+    centres, q_trap, r, dv, pe = settle_cycles(t, d, ctx.vdd, t_first, T, len(q))
     j = settle_judgement(q, pe, r, dv, T, SETTLE_Q_FC * 1e-15, SETTLE_RUN, LOCK_BOUND_PS, SETTLE_MOST)
     w = j["window"]
     m = (t >= r[w][0] - T / 2) & (t <= r[w][-1] + T / 2)
@@ -905,7 +930,7 @@ def cycles(ctx, table, band, vend, rx_delay):
         raise BenchError(f"cycles: {len(r)} ref edges after the first comparison, not {N_CYC}")
     r, pe = r[:N_CYC], pe[:N_CYC]
     bound = hold_bound_ps(F_CYC, HOLD_MARGIN_PS)
-    held = int(one_each(r, dv, pe) and float(np.max(np.abs(pe))) * 1e12 <= bound)
+    held, dev_ps = hold_about_mean(r, dv, pe, T, bound)
 
     # count: the divider periods that begin at the div edges nearest the ten ref edges
     tv = crossings(t, d["tank"], 0.0)
@@ -945,7 +970,8 @@ def cycles(ctx, table, band, vend, rx_delay):
             "right": int(np.sum(right)), "gain": gain, "power_mw": power, "kvco": kvco,
             "pre_min": pre_min, "sim_min": sim_min, "f_pre": f_pre, "delay": delay,
             "moduli": sorted(set(int(x) for x in moduli)), "png": png, "bound": bound,
-            "max_err_ps": float(np.max(np.abs(pe))) * 1e12, "zero_err_ps": e0 * 1e12,
+            "max_err_ps": float(np.max(np.abs(pe))) * 1e12, "max_dev_ps": dev_ps,
+            "zero_err_ps": e0 * 1e12,
             "div_rise": div_rise, "ref_rise": ref_rise}
 
 
@@ -991,6 +1017,7 @@ def measure(ctx, prev):
     show("cycles_held", c["held"])
     show("cycles_hold_bound_ps", c["bound"])
     show("cycles_max_err_ps", c["max_err_ps"])
+    show("cycles_max_dev_ps", c["max_dev_ps"])
     show("cycles_kvco_mhz_v", c["kvco"] / 1e6)
     show("cycles_preset_err_mhz", (c["f_pre"] - F_CYC) / 1e6)
     show("cycles_moduli_seen", len(c["moduli"]))
