@@ -585,3 +585,40 @@ zero-charge offset at all four. What stays: the reset delay's span (307.9 and 19
 pump's headroom where res low raises Icp (mismatch, linearity and, at ss with res low, the static
 offset), each in signoff/pending under its crossing key. The receiver was not run through the
 blocks bench at the crossings.
+
+## CI run 14: clean clone of commit b36fbf3, empty HOME, 15:41 to 16:41 (23 December), failed and stopped
+
+`bash .ci/run` on the commit with the reference receiver, the pump bench on the real paths, the
+loop bench settling by count, the measurement tests and the shorter blocks bench. Not a clean time:
+two `make lock-full` runs (tt and ss, from 15:10) and the crossings of the pump bench (until
+16:00) shared the 8 cores, load 22 to 26. The measurement tests: 373 passed in 3.3 s. The spec
+check ended at 3,600 s with SIGNOFF FAIL: the blocks bench reached its 60-minute time-out at every
+corner with only its VCO part done (niced, four ngspice, beside 20 other runs), so each of its rows
+gave no value; and loop_lock read 0 at tt and ss. The run was stopped in its fault check.
+
+| bench | corner | whole bench | parts |
+|---|---|---|---|
+| loop | tt / ss / ff | 59 / 58 / 57 min | settling run 34.6 / 37.6 / 26.1 min, stopped by count after 544 / 636 / 371 cycles; ten cycles 6.2 / 3.6 / 7.6 min after first runs of 3.2 / 4.0 / 9.9 |
+| pump | tt / ss / ff | 10 / 6 / 6 min | |
+| blocks | tt / ss / ff | time-out at 60 min | VCO part only |
+
+Loop figures: phase_err_ps 7.46 / 5.87 / 5.21, zero_charge_err_ps +3.24 / +13.56 / +0.32,
+count_ok and sign_ok 1 at every corner, power 15.63 mW at tt. loop_lock read 0 at tt and ss for
+two faults of the bench, not of the loop (failure note "loop: the settling run's last cycle
+dropped, and the ten cycles' hold judged on the absolute error"): the bench dropped the deck's
+last cycle, breaking the run of 20 settled cycles, and at ss cycles_held judged the absolute error
+(-689 ps against 676.6) where the MASH's reach bounds the distance from the errors' mean (412 ps).
+Both are mended at eccfc2e and the judgement rerun on CI run 14's own files (the bench's code
+against the written waveforms and logs): settled and locked at tt, ss and ff (phase error 6.95 /
+5.86 / 5.21 ps), cycles_held 1 at ss. The blocks bench's time-out is now 100 minutes, a safety net.
+No whole CI run has been made on the commits after b36fbf3: on a quiet machine the loop bench's
+settling runs (26 to 38 minutes here, under load) set CI's length, about 55 minutes for the spec
+check and 15 to 20 for the fault check's three blocks reruns, an estimate over the 60 minutes that
+CI aims under and within its 120.
+
+## make lock-full on the receiver's cells: commit 3034778, from 15:10 (23 December)
+
+`make lock-full CORNER=tt_025C_1v80` and `make lock-full CORNER=ss_125C_1v71`, each in its own
+worktree of commit 3034778 (main with the receiver of eb1ddba and the loop bench of the settling
+run by count, before the fixes of b36fbf3 and eccfc2e to the bench's judgement), one ngspice each,
+beside the design runs and CI run 14 (load up to 26).
