@@ -31,10 +31,13 @@ run: all
 # full_*, and its time go in the README and the bench run-time record with the commit).
 # It stops by count: once the pump's charge per reference cycle has stayed within 0.2 fC for 20
 # cycles, or after the bench's most (benches/parts/loop.py, SETTLE_MOST); full_settled says which.
+# Its configuration, lockfull/lavssc-lock-full.toml, is signoff/lavssc.toml with patience 4: the loop
+# bench's time-out becomes 400 minutes (the runs of 3034778 stopped at its 100).
 lock-full: all
-	-LAVSSC_LOCK_FULL=1 $(SIGNOFF) sim signoff/lavssc.toml loop --corner $(CORNER)
-	grep -H '^full_' build/signoff/lavssc.sim.loop/spec/loop/$(CORNER)/command.log
-	$(PYTHON) benches/collect_plots.py build/signoff/lavssc.sim.loop docs/plots full_$(CORNER).png
+	-LAVSSC_LOCK_FULL=1 $(SIGNOFF) sim lockfull/lavssc-lock-full.toml loop --corner $(CORNER) \
+	  --out build/signoff/lock-full.$(CORNER)
+	grep -H '^full_' build/signoff/lock-full.$(CORNER)/spec/loop/$(CORNER)/command.log
+	$(PYTHON) benches/collect_plots.py build/signoff/lock-full.$(CORNER) docs/plots full_$(CORNER).png
 
 # The corner crossings: a record, never a gate. The configuration sits outside signoff/ (which
 # `make test` runs whole) and adds only corners to signoff/lavssc.toml; crossings/run.sh runs each

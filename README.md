@@ -18,7 +18,7 @@ within 0.2 fC a cycle for 20 cycles; then ten reference cycles on transistors al
 output path in and the MASH spreading, its p register in kit flip-flops, which print the loop's
 static offset (the zero-charge error). `make lock-full CORNER=...` runs the whole of pll.spice on
 transistors, settling by the same count; its runs on the current cells are in the bench run-time
-record ("make lock-full on the receiver's cells"); the run of commit f69a228 (locked within 7.54
+record ("make lock-full on the receiver's cells": both reached their time-out before settling); the run of commit f69a228 (locked within 7.54
 ps, 15.52 mW) was made on earlier cells, before the receiver, the repaired PFD and pump and the
 divider's output stage.
 
@@ -209,6 +209,7 @@ cal, drift, model, loop, pump, divmm; spice.py runs their decks) and the logic b
 tests/ the measurement tests (test_*.py, design review R-13; their inputs in tests/cases/), the
 divider mismatch bench's tank table and the model's three corner tables (tests/cases), the planted
 causes of the review's figures (tests/cases/planted) and the planted faults (tests/faults);
-crossings/ the configuration and script of `make crossings` (outside signoff/, so CI does not run it); signoff/ the configuration, the locked limits and the
+crossings/ the configuration and script of `make crossings`, and lockfull/ that of `make lock-full`
+(both outside signoff/, so CI does not run them); signoff/ the configuration, the locked limits and the
 pending list; docs/ the review table, run times, logic rules, design failures and plots; doc/ the
 cases of the second review of the plan.

@@ -622,3 +622,13 @@ CI aims under and within its 120.
 worktree of commit 3034778 (main with the receiver of eb1ddba and the loop bench of the settling
 run by count, before the fixes of b36fbf3 and eccfc2e to the bench's judgement), one ngspice each,
 beside the design runs and CI run 14 (load up to 26).
+
+Both runs reached the loop bench's 100-minute time-out (tt at about 16:50, ss at about 16:51)
+inside their settling runs, with no figure printed: `make lock-full` failed at tt and at ss. The
+settling run by count needs about 544 cycles at tt and 636 at ss on the twins (CI run 14), 5.4 and
+6.4 us of loop time; the whole pll.spice on transistors ran about 30 minutes of a core a
+microsecond on earlier cells (f69a228: 2.05 us in 61.7 minutes), so each needs three to four
+hours. `make lock-full` now runs through lockfull/lavssc-lock-full.toml (signoff/lavssc.toml with
+patience 4: a 400-minute time-out), outside signoff/; it has not been run again. These runs
+started from the deck of 3034778, whose bench judged on the waveform's trapezoidal sums and
+dropped the deck's last cycle (mended at b36fbf3 and eccfc2e).
