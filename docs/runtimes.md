@@ -623,7 +623,7 @@ worktree of commit 3034778 (main with the receiver of eb1ddba and the loop bench
 run by count, before the fixes of b36fbf3 and eccfc2e to the bench's judgement), one ngspice each,
 beside the design runs and CI run 14 (load up to 26).
 
-Both runs reached the loop bench's 100-minute time-out (tt at about 16:50, ss at about 16:51)
+Both runs reached the loop bench's 100-minute time-out (each at 16:42, 100 minutes after its start)
 inside their settling runs, with no figure printed: `make lock-full` failed at tt and at ss. The
 settling run by count needs about 544 cycles at tt and 636 at ss on the twins (CI run 14), 5.4 and
 6.4 us of loop time; the whole pll.spice on transistors ran about 30 minutes of a core a
