@@ -632,3 +632,17 @@ hours. `make lock-full` now runs through lockfull/lavssc-lock-full.toml (signoff
 patience 4: a 400-minute time-out), outside signoff/; it has not been run again. These runs
 started from the deck of 3034778, whose bench judged on the waveform's trapezoidal sums and
 dropped the deck's last cycle (mended at b36fbf3 and eccfc2e).
+
+## CI run 15: clean clone of commit 633239c, empty HOME, from 16:43 (23 December), unfinished at the session's end
+
+`bash .ci/run` on the commits after CI run 14 (the bench's settling judgement and hold mended,
+blocks time-out 100 minutes, lock-full through its own configuration), on the machine alone. At
+17:45, when it was last read: the measurement tests 379 passed in 3.1 s; the blocks bench had
+ended at every corner in about 45 minutes (loop_bw 1.044 / 0.931 / 1.114 MHz, phase margin 62.3 /
+62.1 / 62.8 deg, lock time 9.03 / 9.03 / 9.67 us, div_errors 0, vco 2.259-2.555 / 2.248-2.575 /
+2.264-2.525 GHz at tt / ss / ff, as in CI run 13); the settling decks stopped by count after 544 /
+636 / 371 cycles (ending 17:27 / 17:31 / 17:17); the loop bench at ss had ended: settled after 636
+cycles in 39.9 minutes, phase_err_ps 5.86, cycles_held 1 (412.2 ps from the mean), count_ok 1,
+sign_ok 1, locked 1, zero_charge_err_ps +13.57 (loop_static_offset, in signoff/pending), 12.38
+mW; tt and ff were in their ten cycles. The spec check's verdict, the fault check and CI's whole
+time were not seen: the session ended first. Its spec check runs about 62 minutes from CI's start.
