@@ -467,12 +467,12 @@ signoff's ("met" / "missed" on the schematic) unless marked "read".
 | blocks | ss_n40C_1v71 | 6.5 min | stopped in the buf part (buf_2g46_1: the output cml2cmos gave no edge of bo at 2.46 GHz); no row judged | VCO part printed (read): vco_fmin 2.26, vco_fmax 2.599 GHz, band_overlap 147 %, kvco_lock 87.1-110.9 MHz/V: met |
 | blocks_each | ss_n40C_1v71 | 20.0 min | buf: no figure (as above); bias: stopped in ngspice (bias_consumers, "out of range for cosh"); read: margin_c2c_in -1.7 mV (50), margin_dcc_int -101.9 mV (50), cal_forcing_impedance 1547 ohm (100) | read: div_errors 0, cal_hold_offset 1.52 mV, drift 0.812-0.998 V reach 1, loop_bw 0.925 MHz, phase_margin 62.7 deg, lock_time 9.15 us, ssc_spread 0.507 %, ssc_rate 31.32 kHz, ssc_peak_drop 9.81 dB |
 | blocks | ff_125C_1v71 | 7.0 min | stopped in the div part (div_phase: 0 rising edges of div at 1.05 x 2.528 GHz); read before it: kvco_lock_max 125.7 MHz/V (125) | read: vco_fmin 2.257, vco_fmax 2.528 GHz, band_overlap 275 %, kvco_lock_min 94.8; buf_duty 48.29 / 47.93 % |
+| blocks_each | ff_125C_1v71 | 16.8 min | div: stopped as above, and model (model_div: no div edge either); read: bias_vco 30.0, bias_cml / div / buf 26.98, bias_dcc 29.61 uA (18-22); cml23's F0 swings only 1.534-1.581 V in the margin deck (margin_c2c_in 226.3 mV, met, but over a cml23 that hardly toggles) | read: bias_start 1, margin_dcc_int 142.6 mV, cal_hold_offset 1.68 mV, cal_forcing_impedance 49.3 ohm, band drift reach 1 |
 | blocks | ff_n40C_1v89_rchigh | 20.4 min | vco_fmax 2.396 GHz (at least 2.46); band_drift_reach 0; bias_vco 13.79, bias_cml / div / buf 13.4, bias_dcc 13.65 uA (18-22) | vco_fmin 2.123 GHz, band_overlap 176 %, div_errors 0, bias_start, loop_bw 1.128 MHz, phase_margin 58.4 deg, ssc_spread 0.506 %, ssc_rate 31.35 kHz, lock_time 10.52 us, ssc_peak_drop 9.79 dB, band_drift_vctrl_low 1.227 / high 1.3 V, cal_hold_offset 0.56 mV, cal_forcing_impedance 22.4 ohm, kvco_lock 96.5-114.5, margin_c2c_in 71.0 mV, margin_dcc_int 185.7 mV, buf_duty 51.39 / 51.41 % |
 | blocks | ss_125C_1v71_rclow | 6.2 min | stopped in the vco part: no band reaches 2.394 GHz (band 7 runs 2.413-2.502 GHz, band 0 2.618-2.736 GHz): vco_fmin about 2.41 GHz against at most 2.34 (read from the band decks) | none judged |
 
-Not run: blocks_each at ff_125C_1v71 was started at 15:08 (commit 0e39fe1's tree for the bench
-is that of e446c53) and had not finished when this record was written; the bias and cal parts at
-ss_125C_1v71_rclow (blocks_novco) were not run. rj and vco_pn are not printed by the blocks bench
+blocks_each at ff_125C_1v71 ran 15:08 to 15:25 (commit e446c53's bench). Not run: the bias and
+cal parts at ss_125C_1v71_rclow (blocks_novco), for want of time. rj and vco_pn are not printed by the blocks bench
 at any corner (pending rows). The loop bench is not run at crossings.
 
 The causes, as far as found, are in the failure notes "pfd: the reset overlap leaves 200-300 ps

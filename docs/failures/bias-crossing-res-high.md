@@ -17,3 +17,6 @@ sinks, so no block was run at 13.4 uA here.
 bias_consumers deck (the real consumers on the outputs) stopped in ngspice with "out of range
 for cosh", the varactor model's overflow that the tool notes describe (blocks_each at commit
 e446c53); no bias figure exists there.
+
+**The other way, ff, 125 C, 1.71 V, res/cap low (ff_125C_1v71):** ib_vco 30.0, ib_cml / ib_div /
+ib_buf 26.98, ib_dcc 29.61 uA against 18-22 (blocks_each at commit e446c53), RB low.
