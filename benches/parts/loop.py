@@ -886,7 +886,7 @@ def settle(ctx, v, table, band, vctrl0, full):
           f"{F_TARGET / 1e9:.3f} GHz (table {f0 / 1e9:.4f} GHz), N = 24 with spread off; first "
           f"compared ref edge {t_first * 1e9:.3f} ns, div {PHASE_STEP * 1e12:.0f} ps early; step "
           f"{tstep * 1e12:.2f} ps; the deck stopped after {figs['settle_stop_cycles']:.0f} cycles, "
-          f"the waveform holds {len(q)}", flush=True)
+          f"the waveform holds {int(np.sum(np.isfinite(q_trap)))} of them whole", flush=True)
     for k in range(max(0, w.stop - 40), w.stop):
         print(f"loop: {name} cycle {k + 1}: phase error {pe[k] * 1e12:+.2f} ps, pump charge "
               f"{q[k] * 1e15:+.4f} fC (the waveform's trapezoidal sum {q_trap[k] * 1e15:+.4f})",
