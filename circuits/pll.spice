@@ -19,9 +19,9 @@
 *   cmp            the duty corrector's comparator, to the logic
 * Inside: Vicp is a 0 V current probe between the pump and the filter (the loop bench reads
 * the pump's charge through it); the tank nodes are tp and tn.
-* benches/parts/loop.py swaps blocks for their twins (behav/) by instance name: Xvco and
-* Xcoil (vco_behav, no coil), Xmmd (mmd_behav), Xpfd, Xcp and the Cwpc_* loads between them
-* (one pfd_cp_behav); keep those names.
+* benches/parts/loop.py swaps blocks for their twins (behav/) by instance name: Xvco,
+* Xcoil and the tank's wire loads Cwtp, Cwtn (vco_behav, no coil, no tank), Xmmd (mmd_behav),
+* Xpfd, Xcp and the Cwpc_* loads between them (one pfd_cp_behav); keep those names.
 * Wire loads follow the floorplan guess: pump next to the PFD, filter beside the VCO, divider
 * and output buffer on the tank's two sides, bias in the middle of the row.
 .subckt pll vdd vss ref en cal pd b0 b1 b2 icp0 icp1 p0 p1 p2 p3 t0 t1 t2 t3 t4 t5 chop

@@ -82,6 +82,8 @@ The lock transient goes to DIR/loop/lock_<corner>.png, the ten cycles to DIR/cyc
 import os
 import re
 import subprocess
+import sys
+import threading
 import time
 
 import numpy as np
@@ -118,11 +120,18 @@ SETTLE_MOST = 800        # reference cycles at most after the first comparison: 
                          # at 2 us in CI run 13, falls by e^-6 in that time, well under 0.2 fC
 PRESET_TOL_HZ = 1.0e6    # the VCO in the loop within this of its target at the preset
 PRESET_TRIES = 3         # first runs at most (a count, not a time)
-STEPS_PER_VCO = 50       # largest time step: a VCO period over this
+STEPS_PER_VCO = 50       # largest time step: a VCO period over this (transistor VCO)
+TWIN_STEPS_PER_VCO = 10  # the same with the VCO twin, whose phase is exact however the steps fall
+                         # and whose tank nodes hold no capacitance (pll_text): the step control
+                         # still resolves the PFD's, pump's and divider stage's edges (bench
+                         # run-time record, "The settling run's step with the twins")
+TANK_WIRES = ("Cwtp", "Cwtn")   # the tank's wire loads: left out with the VCO twin, as its coil is
 T_PRE = 90e-9            # first run (PFD off), s: at ss_125C_1v71 the tank and divider give
                          # their first div edge only at about 22 ns (docs: failure note
                          # "loop: the first run's window was too short at ss")
 T_PICK = 50e-9           # the first comparison uses the first div edge after this
+PRE_REF_TD = 5e-9        # first run: ref's first rising edge (the PFD stays off, en = 0); the
+                         # ten cycles read the receiver's delay from its last 40 ns
 P_DELAY = 0.5e-9         # the MASH's p register input (tb/mash11_pd.sv under d_cosim) changes this
                          # long after div's edge, s: about a kit flop's clock-to-output and a gate of
                          # the logic; the kit flops take it at the next edge, so any time between
@@ -238,7 +247,9 @@ def pll_text(ctx, behav, vparams, output, unbalance=False):
                         "Rnoout1 clk_out vss 1k", "Rnoout2 clk_outb vss 1k", "Rnoout3 cmp vss 1k",
                         "Rnoib1 vdd ib_buf 30k", "Rnoib2 vdd ib_dcc 30k"]
             continue
-        if "vco" in behav and name == "Xcoil":
+        if "vco" in behav and name in ("Xcoil",) + TANK_WIRES:
+            # the twin's tank is its phase: 50 fF through its 25 ohm would only delay its sine by
+            # 1.25 ps and make the step control trace every VCO cycle
             seen.add(name)
             continue
         if "vco" not in behav and name == "Xcoil":
@@ -262,7 +273,7 @@ def pll_text(ctx, behav, vparams, output, unbalance=False):
                         "Etpx tpo vss tp vss 1", "Vofs tpx tpo 0.1", "Etnx tnx vss tn vss 1"]
             line = " ".join(tok[:k] + ["tpx", "tnx"] + tok[k + 2:])
         out.append(line)
-    need = ({"Xvco", "Xcoil"} if "vco" in behav else set()) | ({"Xmmd"} if "mmd" in behav else set()) \
+    need = ({"Xvco", "Xcoil", *TANK_WIRES} if "vco" in behav else set()) | ({"Xmmd"} if "mmd" in behav else set()) \
         | (set() if output else set(OUTPUT_NAMES)) | (set(UNBALANCED) if unbalance else set())
     if need - seen:
         raise BenchError(f"circuits/pll.spice has no {', '.join(sorted(need - seen))} to swap or leave out")
@@ -306,7 +317,7 @@ def ref_pwl(td, period, t_stop):
                       (period / 2, "{vdd}"), (period / 2 + 20e-12, "0")):
             pts.append(f"{t0 + dt:.9e} {v}")
         k += 1
-    if k == k0:                              # a first run: ref quiet at its mean
+    if k == k0:                              # an operating-point deck: ref quiet at its mean
         return "Vref ref_src 0 {vdd/2}"
     return "Vref ref_src 0 PWL(" + "\n+ ".join(pts) + ")"
 
@@ -783,7 +794,8 @@ def start_state(ctx, name, su, tstep):
 
 
 def first_run(ctx, name, su, tstep, f_want, n_lo, n_hi):
-    """PFD off, ref quiet: div's edges and the VCO's frequency at the preset, in this deck.
+    """PFD off (en = 0), ref running from PRE_REF_TD: div's edges, the VCO's frequency at the
+    preset, and ref's delay through the receiver, in this deck.
 
     The pick is the first div edge after T_PICK whose divider period before it spans 23.5 VCO
     periods or more (a 24 or a 25). With ref aligned to the pick, the div edge before
@@ -791,9 +803,11 @@ def first_run(ctx, name, su, tstep, f_want, n_lo, n_hi):
     after that release would start a dn pulse of most of a reference period (with the MASH at 0.94
     a 23 ends 0.4 ns after the ref edge)."""
     pre = os.path.join(ctx.dir, name, f"{name}.txt")
-    text = body(ctx, su, 1e-3, 1e-3, T_PRE, tstep, pre, start=start_state(ctx, name, su, tstep))
+    text = body(ctx, su, PRE_REF_TD, 1e-3, T_PRE, tstep, pre,
+                start=start_state(ctx, name, su, tstep))
     _, minutes = run(ctx, name, text, includes(su.behav))
     d = load(pre)
+    rx_delay = receiver_delay(d, ctx.vdd, T_PRE - 40e-9)
     dv = crossings(d["time"], d["div"], ctx.vdd / 2)
     ok = [i for i in range(2, len(dv)) if dv[i] > T_PICK and (dv[i] - dv[i - 1]) * f_want >= 23.5]
     if not ok:
@@ -812,14 +826,33 @@ def first_run(ctx, name, su, tstep, f_want, n_lo, n_hi):
     if len(tvp) < 10:
         raise BenchError(f"{name}: the VCO has no steady oscillation in the last 20 ns")
     f_pre = (len(tvp) - 1) / (tvp[-1] - tvp[0])     # the VCO at the preset, PFD off
-    return t_pick, f_pre, minutes
+    return t_pick, f_pre, minutes, rx_delay
+
+
+def receiver_delay(d, vdd, t_from, t_to=np.inf):
+    """ref's delay from pll's ref pin to the PFD's ref input: the median over the rising edges
+    from t_from to t_to (s). The receiver is AC-coupled; in a first run, by t_from its input has
+    held its bias for several reference periods (failure note "refrx: ref's delay drifted after
+    the start")."""
+    t = d["time"]
+    m = (t >= t_from) & (t <= t_to)
+    pin = crossings(t[m], d["ref_pin"][m], vdd / 2)
+    at_pfd = crossings(t[m], d["ref"][m], vdd / 2)
+    if len(pin) < 2 or len(at_pfd) < 2:
+        raise BenchError(f"ref has {len(pin)} edges at pll's pin and {len(at_pfd)} at the PFD "
+                         f"after {t_from * 1e9:.1f} ns: no receiver delay to read")
+    rx = float(np.median(edge_errors(pin, at_pfd)))
+    if not 0 <= rx < 1 / F_REF / 4:
+        raise BenchError(f"ref reaches the PFD {rx * 1e12:.1f} ps after pll's pin")
+    return rx
 
 
 def presets(ctx, name, su, pts, tstep, f_want, n_lo, n_hi):
     """First runs until the VCO in the deck is within PRESET_TOL_HZ of f_want (a count of runs)."""
     minutes = 0.0
     for attempt in range(1, PRESET_TRIES + 1):
-        t_pick, f_pre, m = first_run(ctx, f"{name}_pre{attempt}", su, tstep, f_want, n_lo, n_hi)
+        t_pick, f_pre, m, rx = first_run(ctx, f"{name}_pre{attempt}", su, tstep, f_want, n_lo,
+                                         n_hi)
         minutes += m
         if abs(f_pre - f_want) <= PRESET_TOL_HZ or attempt == PRESET_TRIES:
             break
@@ -830,7 +863,7 @@ def presets(ctx, name, su, pts, tstep, f_want, n_lo, n_hi):
         print(f"loop: {name} first run {attempt}: VCO at {f_pre / 1e9:.4f} GHz with vctrl "
               f"{su.vctrl0:.4f} V; preset moved to {moved:.4f} V", flush=True)
         su.vctrl0 = moved
-    return t_pick, f_pre, minutes
+    return t_pick, f_pre, minutes, rx
 
 
 def phase_errors(t, d, vdd, t_from, t_to):
@@ -850,11 +883,11 @@ def settle(ctx, v, table, band, vctrl0, full):
     vparams, fit_mhz = twin_params(v, table) if "vco" in behav else ({}, 0.0)
     pts = np.array(table[band])
     f0 = float(np.interp(vctrl0, pts[:, 0], pts[:, 1]))
-    tstep = 1 / (STEPS_PER_VCO * max(f0, F_TARGET))
+    tstep = 1 / ((TWIN_STEPS_PER_VCO if "vco" in behav else STEPS_PER_VCO) * max(f0, F_TARGET))
     T = 1 / F_REF
     su = Setup(behav, vparams, full, False, 0, band, vctrl0)
     name = "full" if full else "settle"
-    t_pick, f_pre, pre_min = presets(ctx, name, su, pts, tstep, F_TARGET, 24, 24)
+    t_pick, f_pre, pre_min, _ = presets(ctx, name, su, pts, tstep, F_TARGET, 24, 24)
     t_first = t_pick + PHASE_STEP            # the first compared ref edge: div early by 0.5 ns
     ref_td = (t_first - 10e-12) % T          # the ramp's corner at vdd/2 on t_first
     t_en = t_first - 1.5 * T                 # mid-cycle before the ref edge that releases the PFD
@@ -879,9 +912,7 @@ def settle(ctx, v, table, band, vctrl0, full):
     div_rise = rise_time(t[m], d["div"][m], 0.0, ctx.vdd)
     ref_rise = rise_time(t[m], d["ref"][m], 0.0, ctx.vdd)
     # the reference path's delay, pll's ref pin to the PFD's ref input (the ten cycles align to it)
-    rx_delay = float(np.median(edge_errors(crossings(t[m], d["ref_pin"][m], ctx.vdd / 2), r[w])))
-    if not 0 <= rx_delay < T / 4:
-        raise BenchError(f"{name}: ref reaches the PFD {rx_delay * 1e12:.1f} ps after pll's pin")
+    rx_delay = receiver_delay(d, ctx.vdd, r[w][0] - T / 2, r[w][-1] + T / 2)
     print(f"loop: {name} run ({form}): band {band}, vctrl {su.vctrl0:.4f} V preset for "
           f"{F_TARGET / 1e9:.3f} GHz (table {f0 / 1e9:.4f} GHz), N = 24 with spread off; first "
           f"compared ref edge {t_first * 1e9:.3f} ns, div {PHASE_STEP * 1e12:.0f} ps early; step "
@@ -901,18 +932,21 @@ def settle(ctx, v, table, band, vctrl0, full):
     return res
 
 
-def cycles(ctx, table, band, vend, rx_delay):
+def cycles(ctx, table, band, vpre):
     """Ten reference cycles on transistors alone, output path in, MASH spreading, from lock.
-    rx_delay: ref's delay from pll's pin to the PFD (the settling run's), taken off ref's source."""
+    vpre: the table's preset for F_TARGET in band, moved along the table's slope to F_CYC; the
+    first runs then bring the transistor VCO within PRESET_TOL_HZ of F_CYC and read ref's delay
+    from pll's pin to the PFD (the receiver's), which is taken off ref's source. The ten cycles
+    need nothing from the settling run, and run beside it."""
     pts = np.array(table[band])
-    kvco = slope(pts, vend)
+    kvco = slope(pts, vpre)
     if not kvco > 0:
-        raise BenchError(f"band {band}: no rising slope in the VCO table at {vend:.3f} V")
-    v0 = vend + (F_CYC - F_TARGET) / kvco
+        raise BenchError(f"band {band}: no rising slope in the VCO table at {vpre:.3f} V")
+    v0 = vpre + (F_CYC - F_TARGET) / kvco
     tstep = 1 / (STEPS_PER_VCO * F_TARGET)
     T = 1 / F_REF
     su = Setup(set(), {}, True, True, FRAC_CYC, band, v0, load=FRAC_LOAD)
-    t_pick, f_pre, pre_min = presets(ctx, "cycles", su, pts, tstep, F_CYC, 22, 25)
+    t_pick, f_pre, pre_min, rx_delay = presets(ctx, "cycles", su, pts, tstep, F_CYC, 22, 25)
     t_first = t_pick - rx_delay              # ref at the PFD aligned to div: zero error at the first
     ref_td = (t_first - 10e-12) % T          # comparison
     t_en = t_first - 1.5 * T
@@ -957,10 +991,11 @@ def cycles(ctx, table, band, vend, rx_delay):
     power = -ctx.vdd * float(np.trapezoid(d["idd"][m], t[m]) / (t[m][-1] - t[m][0])) * 1e3
     div_rise = rise_time(t[m], d["div"][m], 0.0, ctx.vdd)
     ref_rise = rise_time(t[m], d["ref"][m], 0.0, ctx.vdd)
-    print(f"loop: ten cycles: band {band}, vctrl {vend:.4f} V from the settling run, moved by "
-          f"Kvco {kvco / 1e6:.1f} MHz/V to {v0:.4f} V for {F_CYC / 1e9:.4f} GHz, then "
-          f"{su.vctrl0:.4f} V after the first runs; MASH fraction {FRAC_CYC} / 2^24; first "
-          f"comparison at {t_first * 1e9:.3f} ns", flush=True)
+    print(f"loop: ten cycles: band {band}, vctrl {vpre:.4f} V (the table's preset for "
+          f"{F_TARGET / 1e9:.3f} GHz), moved by Kvco {kvco / 1e6:.1f} MHz/V to {v0:.4f} V for "
+          f"{F_CYC / 1e9:.4f} GHz, then {su.vctrl0:.4f} V after the first runs; MASH fraction "
+          f"{FRAC_CYC} / 2^24; ref's receiver delay {rx_delay * 1e12:.2f} ps (last first run); "
+          f"first comparison at {t_first * 1e9:.3f} ns", flush=True)
     for i in range(N_CYC):
         print(f"loop: cycle {i + 1}: phase error {e[i] * 1e12:+.2f} ps ({de[i] * 1e12:+.2f} about "
               f"the mean), pump charge {q[i] * 1e15:+.3f} fC ({dq[i] * 1e15:+.3f}), period "
@@ -971,15 +1006,47 @@ def cycles(ctx, table, band, vend, rx_delay):
             "pre_min": pre_min, "sim_min": sim_min, "f_pre": f_pre, "delay": delay,
             "moduli": sorted(set(int(x) for x in moduli)), "png": png, "bound": bound,
             "max_err_ps": float(np.max(np.abs(pe))) * 1e12, "max_dev_ps": dev_ps,
-            "zero_err_ps": e0 * 1e12,
+            "zero_err_ps": e0 * 1e12, "rx_delay": rx_delay,
             "div_rise": div_rise, "ref_rise": ref_rise}
+
+
+def beside(*calls):
+    """Run the calls in threads of their own and return their results in order. Each call's
+    printed lines come out after the call before it (bench.py's _PartOut gives every thread of a
+    part a buffer), so the bench prints the same lines in the same order as one call after the
+    other; the first call's error, or else the next, is raised once all have ended."""
+    out = sys.stdout
+    local = getattr(out, "local", None)
+    bufs = [[] for _ in calls]
+    res = [None] * len(calls)
+
+    def work(i, fn):
+        if local is not None:
+            local.buf = bufs[i]
+        try:
+            res[i] = ("ok", fn())
+        except BaseException as e:     # raised below, in the caller's thread
+            res[i] = ("error", e)
+
+    threads = [threading.Thread(target=work, args=(i, fn), daemon=True) for i, fn in enumerate(calls)]
+    for th in threads:
+        th.start()
+    for th in threads:
+        th.join()
+    for b in bufs:
+        out.write("".join(b))
+    out.flush()
+    for state, val in res:
+        if state == "error":
+            raise val
+    return [val for _, val in res]
 
 
 def measure(ctx, prev):
     v, table, band, vctrl0 = vco_facts(prev)
     full = os.environ.get("LAVSSC_LOCK_FULL", "0").strip() == "1"
-    s = settle(ctx, v, table, band, vctrl0, full)
-    if full:        # make lock-full: the whole pll.spice, output path in, its own names
+    if full:
+        s = settle(ctx, v, table, band, vctrl0, full)        # make lock-full: the whole pll.spice, output path in, its own names
         show("full_settled", s["settled"])
         show("full_settle_cycles", s["cycles"])
         show("full_settle_last_q_fc", s["last_q_fc"])
@@ -991,7 +1058,11 @@ def measure(ctx, prev):
         show("full_pre_minutes", s["pre_min"])
         show("full_minutes", s["sim_min"])
         return s
-    c = cycles(ctx, table, band, s["vctrl_end"], s["rx_delay"])
+    # the settling run (twins) and the ten cycles (transistors) side by side: neither reads the
+    # other's results (CI's length is the loop bench's; bench run-time record, "The loop bench's
+    # two runs side by side")
+    s, c = beside(lambda: settle(ctx, v, table, band, vctrl0, False),
+                  lambda: cycles(ctx, table, band, vctrl0))
     # every count right, and all of 22..25 among them (else the check has not seen the MMD's range)
     count_ok = int(c["count_bad"] == 0 and c["moduli"] == [22, 23, 24, 25])
     sign_ok = int(c["judged"] == N_CYC and c["right"] == N_CYC)
@@ -1023,6 +1094,7 @@ def measure(ctx, prev):
     show("cycles_moduli_seen", len(c["moduli"]))
     show("cycles_div_rise_ps", c["div_rise"] * 1e12)
     show("cycles_ref_rise_ps", c["ref_rise"] * 1e12)
+    show("cycles_rx_delay_ps", c["rx_delay"] * 1e12)
     show("count_ok", count_ok)
     show("count_bad", c["count_bad"])
     show("sign_ok", sign_ok)
