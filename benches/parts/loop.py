@@ -404,7 +404,8 @@ def body(ctx, su, ref_td, t_en, t_stop, tstep, datafile, start=None, op_nodes=No
          "* the kit varactor's charge model (a q= capacitor whose B-source current, the charge, lies",
          "* under abstol) at 13.9 ns to 604 ns; the same windows ran clean on the sparse solver, which",
          "* was also faster on this deck (82 against 58 ns of loop time a minute at tt). Gear (order 2):",
-         "* the runs that showed it were gear runs; the step stays 50 a VCO cycle",
+         "* the runs that showed it were gear runs; the largest step is 50 a VCO cycle with the",
+         "* transistor VCO, 10 with its twin (whose tank holds no capacitance)",
          "* (docs: failure note \"loop: trap integration collapsed on the varactor model\")",
          ".option method=gear"]
     L += [f"* circuits/pll.spice; twins: {', '.join(sorted(su.behav)) or 'none'}; "

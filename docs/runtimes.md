@@ -646,3 +646,37 @@ cycles in 39.9 minutes, phase_err_ps 5.86, cycles_held 1 (412.2 ps from the mean
 sign_ok 1, locked 1, zero_charge_err_ps +13.57 (loop_static_offset, in signoff/pending), 12.38
 mW; tt and ff were in their ten cycles. The spec check's verdict, the fault check and CI's whole
 time were not seen: the session ended first. Its spec check runs about 62 minutes from CI's start.
+
+## The settling run's step with the twins (23 December, evening)
+
+Scratch runs of the loop bench's settle() alone at tt_025C_1v80, stopped after 150 reference
+cycles (SETTLE_MOST = 150 in a scratch driver outside the project, the VCO table of one
+vco:measure_loop run shared by all), two to four at a time beside four helpers' design runs
+(load 4 to 8 on the 8 cores): on main at 3861947 (s*) and with the tank's wire loads Cwtp and
+Cwtn left out of the twins' deck (nc*). "noise" is the rms and the largest residual of the
+deck's charge per cycle about a quadratic over cycles 111 to 150 (the charge falls smoothly
+there; the residual is the simulator's, since ref is ideal and N = 24 is fixed).
+
+| run | largest step | method | deck minutes | points a ref period | error at cycle 150 | charge at 150 | noise rms / max |
+|---|---|---|---|---|---|---|---|
+| s50 (as before) | 8.33 ps (50 a VCO period) | gear | 9.2 | 1288 | +35.53 ps | +5.977 fC | 0.053 / 0.149 fC |
+| s10 | 41.7 ps | gear | 6.4 | 601 | +35.94 | +5.967 | 0.071 / 0.202 |
+| s5 | 83.3 ps | gear | 6.4 | 608 | +35.93 | +5.965 | 0.074 / 0.158 |
+| s10trap | 41.7 ps | trap | 5.1 | 439 | +36.15 | +6.232 | 0.120 / 0.267 |
+| nc50 | 8.33 ps | gear | 14.2 (load 8) | 1288 | +35.53 | +6.020 | 0.057 / 0.148 |
+| nc20 | 20.8 ps | gear | 10.1 (load 8) | 690 | +35.84 | +5.955 | 0.073 / 0.189 |
+| nc10 | 41.7 ps | gear | 5.1 | 518 | +35.87 | +5.965 | 0.080 / 0.213 |
+| nc5 | 83.3 ps | gear | 5.0 | 451 | +35.93 | +5.968 | 0.060 / 0.163 |
+| nc10trap | 41.7 ps | trap | 4.2 | 421 | +35.81 | +6.131 | 0.096 / 0.242 |
+
+With the twins, the time points of a quiet stretch of the reference period came from the tank's
+50 fF wire loads behind the twin's 25 ohm: the step control traced the 2.4 GHz sine on them
+(about 16 points a VCO period, 27 ps apart, whatever the largest step). The twin's phase is
+integrated exactly however the steps fall, and those loads only delayed its sine by 1.25 ps
+inside the loop; they are left out with the twin (benches/parts/loop.py, TANK_WIRES). The
+largest step is then 10 a VCO period for the twins (TWIN_STEPS_PER_VCO): 1.8 times faster than
+before; the error at cycle 150 moves by 0.3 ps and the charge by 0.01 fC; the simulator's
+noise on the charge per cycle rises from about 0.05 to 0.06-0.08 fC rms, under half of the 0.2 fC
+that settling is judged against. Trap was faster still but noisier (0.10-0.12 fC rms) and moved
+the charge by 0.15-0.25 fC: gear stays. The transistor VCO's decks (the ten cycles, make
+lock-full) keep 50 steps a VCO period.
