@@ -416,3 +416,57 @@ def test_settle_cycles_refuses_a_short_waveform():
     t, d = _settle_wave(20)
     with pytest.raises(BenchError):
         loop.settle_cycles(t, d, 1.8, 60e-9, 10e-9, 25)
+
+
+# ---- the receiver's delay (ten cycles: read from their own first runs) ----------------------
+
+def _rx_record(delay, t_stop=90e-9, td=5e-9):
+    t = np.linspace(0, t_stop, 90001)
+    pin = [td + k * T for k in range(9)]
+    return {"time": t, "ref_pin": square(t, pin, T / 2, 20e-12),
+            "ref": square(t, [e + delay for e in pin], T / 2, 60e-12)}
+
+
+def test_receiver_delay_known():
+    # pin edges ramp 0-100 % in 20 ps (mid-crossing 10 ps in), PFD edges in 60 ps (30 ps in):
+    # the crossings lie delay + 20 ps apart
+    d = _rx_record(450 * PS)
+    assert loop.receiver_delay(d, 1.8, 50e-9) == pytest.approx(470 * PS, abs=0.5 * PS)
+    d = _rx_record(200 * PS)
+    assert loop.receiver_delay(d, 1.8, 50e-9) == pytest.approx(220 * PS, abs=0.5 * PS)
+
+
+def test_receiver_delay_window():
+    # only the edges inside the window count: a record whose early edges are late reads the later
+    d = _rx_record(450 * PS)
+    late = _rx_record(900 * PS)
+    m = d["time"] < 40e-9
+    d["ref"][m] = late["ref"][m]
+    assert loop.receiver_delay(d, 1.8, 50e-9) == pytest.approx(470 * PS, abs=0.5 * PS)
+    assert loop.receiver_delay(d, 1.8, 0.0, 40e-9) == pytest.approx(920 * PS, abs=0.5 * PS)
+
+
+@pytest.mark.parametrize("delay", [-100 * PS, 3e-9])
+def test_receiver_delay_out_of_range_fails(delay):
+    # ref reaching the PFD before pll's pin, or a quarter period after it, is no receiver delay
+    with pytest.raises(BenchError):
+        loop.receiver_delay(_rx_record(delay), 1.8, 50e-9)
+
+
+def test_receiver_delay_quiet_ref_fails():
+    d = _rx_record(450 * PS)
+    d["ref_pin"][:] = 0.9
+    with pytest.raises(BenchError):
+        loop.receiver_delay(d, 1.8, 50e-9)
+
+
+# ---- the two runs side by side --------------------------------------------------------------
+
+def test_beside_order_and_error():
+    import time as _t
+    assert loop.beside(lambda: (_t.sleep(0.05), 1)[1], lambda: 2) == [1, 2]
+
+    def bad():
+        raise BenchError("deck failed")
+    with pytest.raises(BenchError):
+        loop.beside(lambda: 1, bad)
