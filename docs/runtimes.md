@@ -680,3 +680,16 @@ noise on the charge per cycle rises from about 0.05 to 0.06-0.08 fC rms, under h
 that settling is judged against. Trap was faster still but noisier (0.10-0.12 fC rms) and moved
 the charge by 0.15-0.25 fC: gear stays. The transistor VCO's decks (the ten cycles, make
 lock-full) keep 50 steps a VCO period.
+
+## The loop bench's two runs side by side: design run at commit f2db50d, 21:41 to 22:10 (23 December)
+
+`signoff sim signoff/lavssc.toml loop --corner tt_025C_1v80` on branch wip-loop (the settling
+run at 10 steps a VCO period with the twins, and the ten cycles beside it, which take their preset
+from the VCO table and read ref's receiver delay from their own first run), beside four helpers'
+design runs and a `make lock-full` (load 8 to 9 on the 8 cores): 29 minutes whole (the VCO's
+tuning decks about 5, the settling run's first run 0.3 and its deck 20.1; the ten cycles' first
+run 3.1 and their deck 7.9, both inside the settling run's time). The settling run stopped by
+count after 527 cycles (544 in CI run 14 at 50 steps), settled, last charge +0.162 fC a cycle,
+phase_err_ps 7.279; the ten cycles: held (413.9 ps from the mean, bound 676.6), count_ok and
+sign_ok 1 (10 of 10), zero_charge_err_ps +3.052 (CI run 14: +3.24), receiver delay 285.4 ps
+from the ten cycles' first run against 284.8 ps from the settling run; locked 1, 15.63 mW.
