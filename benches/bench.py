@@ -142,11 +142,12 @@ def run(parts, keep_going=False):
 # time-out with its linearity decks unfinished (CI run 11, stopped).
 NICE = {"blocks": 10, "divmm": 10}
 # ngspice runs at once within one bench (one thread each; LAVSSC_JOBS overrides, default 2). The
-# blocks bench takes four: niced, it gets little of the machine while the loop benches run, and
-# then, with the loop benches done and again when a fault reruns it at all three corners, twelve
-# runs keep the 8 cores busy where six left two idle (CI run 10: the blocks benches ran alone
-# for their last 13 minutes).
-JOBS = {"blocks": 4}
+# blocks bench takes six: niced, it gets little of the machine while the loop benches run, and
+# then, with the loop benches done and again when a fault reruns it at all three corners, its
+# runs keep the 8 cores busy (CI run 10: with two each, the blocks benches ran alone for their
+# last 13 minutes; CI runs 12 and 13: the fault check runs four benches at a time, and the third
+# of the blocks bench's three reruns under pump_mirror_slip ran alone at four, half the cores idle).
+JOBS = {"blocks": 6}
 
 
 def main(argv):
