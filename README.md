@@ -14,9 +14,9 @@ and ff the architecture's two-run form: the settling run, from preset codes and 
 error, with transistor bias, receiver, PFD, pump and filter around the VCO and divider twins
 fitted to that corner's VCO bench (the twin divider drives div through the transistor divider's
 own output stage), going on by count of reference cycles until the pump's net charge has stayed
-within 0.2 fC a cycle for 20 cycles; then ten reference cycles on transistors alone with the
-output path in and the MASH spreading, its p register in kit flip-flops, which print the loop's
-static offset (the zero-charge error). `make lock-full CORNER=...` runs the whole of pll.spice on
+within 0.2 fC a cycle for 20 cycles; and, beside it, ten reference cycles on transistors alone
+with the output path in and the MASH spreading, its p register in kit flip-flops, started in lock
+from the VCO table's preset, which print the loop's static offset (the zero-charge error). `make lock-full CORNER=...` runs the whole of pll.spice on
 transistors, settling by the same count; its runs on the current cells are in the bench run-time
 record ("make lock-full on the receiver's cells": both reached their time-out before settling); the run of commit f69a228 (locked within 7.54
 ps, 15.52 mW) was made on earlier cells, before the receiver, the repaired PFD and pump and the
