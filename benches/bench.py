@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""lavssc bench script: the command benches `blocks`, `loop` and `pump` of signoff/lavssc.toml.
+"""lavssc bench script: the command benches `blocks`, `loop`, `pump`, `divmm` and `spur` of signoff/lavssc.toml.
 
     python3 benches/bench.py blocks     VCO bands, divider, bias, cal hold, band drift at $SIGNOFF_CORNER
     python3 benches/bench.py loop       re-measures the VCO's tuning table, then the whole transistor loop
     python3 benches/bench.py pump       the PFD and the pump: currents, reset, dump hold, linearity
     python3 benches/bench.py divmm      the divider under mismatch, one sample (tank from tests/cases)
+    python3 benches/bench.py spur       the reference spur: the pump in lock, Kvco at the locked band
     python3 benches/bench.py part NAME  one part alone, while designing (benches/dev.sh)
     python3 benches/bench.py each NAME...  the parts, a failed one not stopping the others
                                         (the corner crossings: crossings/run.sh)
@@ -26,6 +27,7 @@ BLOCKS = ["vco", "buf", "div", "bias", "margin", "cal", "drift", "model"]
 LOOP = ["vco:measure_loop", "loop"]
 PUMP = ["pump"]
 DIVMM = ["divmm"]
+SPUR = ["spur"]     # measures its own locked band and Kvco (benches share no results)
 
 # What a part reads from the parts before it (its prev): a part listed here starts as soon as
 # those parts have ended, beside the others, so that the bench's runs never wait on a part that
@@ -162,6 +164,8 @@ def main(argv):
         run(PUMP)
     elif len(argv) >= 2 and argv[1] == "divmm":
         run(DIVMM)
+    elif len(argv) >= 2 and argv[1] == "spur":
+        run(SPUR)
     elif len(argv) >= 3 and argv[1] == "part":
         run(argv[2:])
     elif len(argv) >= 3 and argv[1] == "each":
