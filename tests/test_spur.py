@@ -261,13 +261,9 @@ def test_measure_end_to_end(ctx, monkeypatch):
         raise AssertionError(name)
 
     def paths(job):
+        assert job[0] == "spur_align" and "Ven en 0 0" in job[1]     # the PFD held reset
         t1 = pump.T_FIRST + pump.T_REF
-        r = {"tr": t1 + 450e-12, "td": t1 + 440e-12, "tfr": t1 + 5.45e-9, "tfd": t1 + 5.44e-9,
-             "irx": -1e-4}
-        for nd in ("refi", "div"):
-            r.update({f"{nd}_r2": t1 + 430e-12, f"{nd}_r8": t1 + 470e-12,
-                      f"{nd}_f8": t1 + 5.43e-9, f"{nd}_f2": t1 + 5.47e-9})
-        return r
+        return {"tr": t1 + 450e-12, "td": t1 + 440e-12}
 
     class Done:
         def __init__(self, v):
@@ -297,3 +293,19 @@ def test_measure_end_to_end(ctx, monkeypatch):
     assert out["spur_kvco_mhz_v"] == pytest.approx(k3 / 1e6)
     want = 20 * math.log10(k3 * abs(z1) * a1 / (2 * 100e6))
     assert out["ref_spur_dbc"] == pytest.approx(want, abs=0.05)
+
+
+def test_alignment_and_the_same_netlist(ctx):
+    t1 = pump.T_FIRST + pump.T_REF
+    assert spur.alignment({"tr": t1 + 450e-12, "td": t1 + 470e-12}) == pytest.approx(-20e-12)
+    with pytest.raises(BenchError):
+        spur.alignment({"tr": t1 - 10e-12, "td": t1 + 470e-12})
+    with pytest.raises(BenchError):
+        spur.alignment({"tr": t1 + 450e-12})
+    # the aligning deck is the lock deck's netlist: the same device lines in the same order
+    def devices(body):
+        net = body.split(".control")[0]
+        return [l.split()[0] for l in net.splitlines() if l and l[0] in "XxCcRrLlMm"]
+    a = spur.align_deck(ctx, 2)[1]
+    b = spur.spur_deck(ctx, 0.0, 0.79, 3)[1]
+    assert devices(a) == devices(b) and len(devices(a)) > 20

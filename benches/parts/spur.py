@@ -279,24 +279,18 @@ def _pll_loads(ctx):
         ["Cwpc_up", "Cwpc_upb", "Cwpc_dn", "Cwpc_dnb", "Cwvcp", "Cwvctrl"], {}))
 
 
-def spur_deck(ctx, align, vlock, band):
-    """The PFD and pump on their real paths (pump.py's builders) into the real filter and the
-    VCO's varactor load, at the locked vctrl (.ic), div offset from ref by OFFSETS_PS in the
-    order of cycle_plan(); writes the pump's output current and vctrl, and prints the offset at
-    the PFD's inputs of each measured cycle."""
+def _lock_body(ctx, vlock, band, offs, align, en, tstop, meas):
+    """The deck of the pump in lock: the PFD and pump on their real paths (pump.py's builders)
+    into the real filter and the VCO's varactor load, vcp and vctrl at vlock (.ic). The aligning
+    deck is this same netlist with en held low: under mismatch each ngspice run draws its
+    devices from the sample's seed in the netlist's order, so only an identical netlist has the
+    same receiver and divider path as the deck that it aligns (a deck of the paths alone, as
+    pump.py's, put div 24 ps off at two of ten samples at tt)."""
     v = ctx.vdd
-    plan, measured = cycle_plan()
-    offs = [OFFSETS_PS[k] * 1e-12 for k in plan]
-    meas = []
-    for j, (c, _) in enumerate(measured):
-        t = pump.T_FIRST + c * T_REF
-        meas += [f"meas tran xr{j} when v(refi)={v / 2} rise=1 td={t - 1e-9:g}",
-                 f"meas tran xd{j} when v(div)={v / 2} rise=1 td={t - 1e-9:g}"]
-    tstop = pump.T_FIRST + (len(plan) - 1) * T_REF + T_REF - T_WIN_PRE + 0.2e-9
-    body = f"""* the pump in lock at vctrl = {vlock:.4f} V: pfd, pump (code 01, real bias), filter, varactors
+    return f"""* the pump in lock at vctrl = {vlock:.4f} V: pfd, pump (code 01, real bias), filter, varactors
 Vdd vdd 0 {v}
 {pump._bias_lines()}
-Ven en 0 PWL(0 0 3n 0 3.05n {v})
+Ven en 0 {en}
 Vrs rs 0 {pump._pwl(pump.ref_src(v, offs))}
 Vds c0 0 {pump._pwl(pump.div_src(v, offs, align))}
 * ref through its source impedance, pad and receiver; div through the MMD's last stages
@@ -317,10 +311,47 @@ Xf 0 vcp vctrl lpf
 .control
 tran 5p {tstop:g} 0 20p
 {chr(10).join(meas)}
-set wr_singlescale
-set wr_vecnames
-wrdata spur_wave.dat i(vm) v(vctrl)
 .endc"""
+
+
+def align_deck(ctx, band_guess):
+    """The lock deck's netlist with the PFD held reset (en low) and ref's and div's sources
+    together: each path's arrival at the PFD's input on the second edge; align = ref's less div's."""
+    v = ctx.vdd
+    t1 = pump.T_FIRST + T_REF
+    meas = [f"meas tran tr when v(refi)={v / 2} rise=1 td={t1 - 1e-9:g}",
+            f"meas tran td when v(div)={v / 2} rise=1 td={t1 - 1e-9:g}"]
+    body = _lock_body(ctx, V_MID, band_guess, [0.0, 0.0], 0.0, "0", t1 + T_REF / 2, meas)
+    return ("spur_align", body, ["tr", "td"], ())
+
+
+def alignment(r):
+    """div's source offset that puts its edge on ref's at the PFD's inputs: ref's arrival less
+    div's, both within half a period after the sources' edge."""
+    t1 = pump.T_FIRST + T_REF
+    dr, dd = fig(r, "tr") - t1, fig(r, "td") - t1
+    if not (0 < dr < T_REF / 2 and 0 < dd < T_REF / 2):
+        raise BenchError(f"spur_align: path delays {dr * 1e12:.1f} / {dd * 1e12:.1f} ps are not "
+                         "within half a period after their edges")
+    return dr - dd
+
+
+def spur_deck(ctx, align, vlock, band):
+    """The lock deck: div offset from ref by OFFSETS_PS in the order of cycle_plan(); writes the
+    pump's output current and vctrl, and prints the offset at the PFD's inputs of each measured
+    cycle."""
+    v = ctx.vdd
+    plan, measured = cycle_plan()
+    offs = [OFFSETS_PS[k] * 1e-12 for k in plan]
+    meas = []
+    for j, (c, _) in enumerate(measured):
+        t = pump.T_FIRST + c * T_REF
+        meas += [f"meas tran xr{j} when v(refi)={v / 2} rise=1 td={t - 1e-9:g}",
+                 f"meas tran xd{j} when v(div)={v / 2} rise=1 td={t - 1e-9:g}"]
+    meas += ["set wr_singlescale", "set wr_vecnames", "wrdata spur_wave.dat i(vm) v(vctrl)"]
+    tstop = pump.T_FIRST + (len(plan) - 1) * T_REF + T_REF - T_WIN_PRE + 0.2e-9
+    en = f"PWL(0 0 3n 0 3.05n {v})"
+    body = _lock_body(ctx, vlock, band, offs, align, en, tstop, meas)
     expect = [f"{c}{j}" for j in range(len(measured)) for c in ("xr", "xd")]
     return ("spur_lock", body, expect, ())
 
@@ -369,8 +400,8 @@ def fig(r, name):
 
 
 def measure(ctx, prev):
-    # 1. the paths (they align div's offsets) and the two search bands, side by side
-    paths = submit(ctx, pump._paths_deck(ctx), prio=1e15)
+    # 1. the aligning deck and the two search bands, side by side
+    paths = submit(ctx, align_deck(ctx, SEARCH_BANDS[0]), prio=1e15)
     sres = run_many(ctx, [search_deck(b) for b in SEARCH_BANDS])
     search = {b: fig(r, "fs") for b, r in zip(SEARCH_BANDS, sres)}
     step, cands = choose_band(search)
@@ -400,7 +431,7 @@ def measure(ctx, prev):
     show("spur_kvco_mhz_v", kvco / 1e6)
 
     # 3. the pump in lock and the filter's transfer, side by side
-    align = pump.path_figures(paths.result(), pump.T_FIRST + T_REF)["align"]
+    align = alignment(paths.result())
     lock_job = spur_deck(ctx, align, vlock, band)
     rl, ra = run_many(ctx, [lock_job, ac_deck(ctx, vlock, band)])
     if abs(fig(ra, "vop_err")) > 1e-3:
