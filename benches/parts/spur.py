@@ -1,10 +1,24 @@
 """Spur bench: the reference spur of the pump in lock (the command bench `spur`).
 
-    python3 benches/bench.py spur       at $SIGNOFF_CORNER (and, under samples = N, one mismatch
-                                        sample a run: the header turns the kit's mismatch on)
-
-The method, the lock condition and the figures are in the README's section on the spur bench;
-the code below says why each number is what it is.
+Why it is built so. The reference spur is vctrl's ripple at f_ref, turned into FM by Kvco. In lock
+the loop holds the pump's net charge per cycle at zero, and at zero charge the ripple's fundamental
+is a few nA of pump current against some 200 nA that one fC of excess charge gives: so the deck
+runs two offsets (0 and +10 ps at the PFD's inputs) and the pump's current harmonics are
+interpolated to zero charge. vctrl's ripple is then the filter's own transfer (an .ac of the same
+filter, loads and pump at the locked vctrl) times those harmonics: the periodic steady state,
+which vctrl's waveform reaches only after the filter's 46 ns pole (R1 against C2, C3 and the
+varactors) has let go of the start and the excess charge's ramp, 15 cycles or more. In a design
+run the two agree: vctrl's own ripple and the transfer times the current, both interpolated to
+zero charge between neighbouring cycles of a 30-cycle deck, read 0.56-0.60 and 0.55-0.58 uV at
+tt (commit 012f778), where the bench's interpolation over its 10 ps reads 0.47 uV (1.7 dB lower).
+The varactor load is the VCO cell itself with its tank held, not the VCO running: at f_ref and its
+harmonics the load on vctrl is each varactor in series with its coupling capacitor to the tank (an
+AC ground there) and its 10 k bias, all in the cell; the tank's common-mode ripple lies at twice
+the VCO's frequency and makes no reference spur with an ideal supply; the swing's averaging of the
+C-V steps, which a held tank leaves out, moves the varactors' 1.5 pF by a fraction beside C3's
+2.4 pF at vctrl (about 0.5 dB of spur), and a running VCO would add 8 ps steps and the varactor
+gates' 35 ns start-up drift to a deck of 11 cycles. Spread is off (N = 24, the MASH held clear):
+no MASH spreading and no fractional spur enter the reference spur.
 """
 import cmath
 import math

@@ -646,3 +646,27 @@ cycles in 39.9 minutes, phase_err_ps 5.86, cycles_held 1 (412.2 ps from the mean
 sign_ok 1, locked 1, zero_charge_err_ps +13.57 (loop_static_offset, in signoff/pending), 12.38
 mW; tt and ff were in their ten cycles. The spec check's verdict, the fault check and CI's whole
 time were not seen: the session ended first. Its spec check runs about 62 minutes from CI's start.
+
+## Design runs of the spur bench (23 December, evening)
+
+The spur bench (`python3 benches/bench.py spur`): an aligning deck and two band-search decks, then
+two Kvco decks (the two bands that bracket 2.400 GHz), then the lock deck (11 reference cycles,
+reltol 1e-4) beside the filter's .ac deck. Each run at two ngspice (LAVSSC_JOBS=2) unless said,
+beside other helpers' benches. At tt the decks took (ends of their logs): aligning deck 8 s,
+band search 8-9 s each, Kvco 38 s each, lock deck 58 s, .ac 1 s.
+
+| bench | corner | wall | CPU (user) | ref_spur_dbc | run |
+|---|---|---|---|---|---|
+| spur | tt_025C_1v80 | 1 min 51 s | 2 min 27 s | -133.3 (band 3, vctrl 0.790 V, Kvco 91.8 MHz/V, zero-charge offset +5.77 ps) | `signoff sim signoff/lavssc.toml spur --corner tt_025C_1v80 --samples 0` at 34d6f7f |
+| spur | ss_125C_1v71 | 1 min 49 s | 2 min 38 s | -134.9 (band 3, 0.753 V, 91.5 MHz/V, +3.94 ps) | the same, `--corner ss_125C_1v71` |
+| spur | ff_n40C_1v89 | 1 min 55 s | 2 min 34 s | -113.9 (band 3, 0.906 V, 94.2 MHz/V, +2.88 ps) | the same, `--corner ff_n40C_1v89` |
+| spur, ten mismatch samples | tt_025C_1v80 | 171-206 s each at one ngspice, two samples at once: 18.8 minutes for the ten | | -109.2 worst (sample 6), -134.6 best (sample 7) | the headers that signoff wrote for samples 1-10 (seed = sample) in the run below, the bench at 34d6f7f, LAVSSC_JOBS=1 |
+| spur with its ten samples | tt_025C_1v80 | 7 min 58 s | 37 min | -133.4; samples 2 and 5 stopped (docs/failures, "spur: div's offset missed by 24 ps under mismatch"), the other eight -109.7 to -130.7 | `signoff sim signoff/lavssc.toml spur --corner tt_025C_1v80` at 012f778 (signoff ran the samples side by side) |
+
+The ten samples at 34d6f7f (ref_spur_dbc; zero-charge offset at the PFD's inputs; Kvco): 1 -125.8
+(+5.73 ps, 93.0 MHz/V), 2 -114.4 (+7.31, 94.6), 3 -130.3 (+14.37, 96.6), 4 -122.0 (+2.73, 91.2),
+5 -113.1 (-8.71, 89.6), 6 -109.2 (+24.37, 95.0), 7 -134.6 (+12.79, 90.9), 8 -120.9 (+5.98, 94.1),
+9 -125.4 (+5.17, 88.4), 10 -114.8 (-9.27, 91.9); every sample locked in band 3 at 0.729-0.851 V.
+Sample 6's zero-charge offset lies 14 ps beyond the deck's +10 ps offset (the bench allows 20).
+In CI the bench runs 13 times (three corners, ten samples at tt): about 40 minutes of ngspice in
+all, about 2 minutes of wall a run at two ngspice.
