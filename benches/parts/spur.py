@@ -9,8 +9,9 @@ filter, loads and pump at the locked vctrl) times those harmonics: the periodic 
 which vctrl's waveform reaches only after the filter's 46 ns pole (R1 against C2, C3 and the
 varactors) has let go of the start and the excess charge's ramp, 15 cycles or more. In a design
 run the two agree: vctrl's own ripple and the transfer times the current, both interpolated to
-zero charge between neighbouring cycles of a 30-cycle deck, read 0.56-0.60 and 0.55-0.58 uV at
-tt (commit 012f778), where the bench's interpolation over its 10 ps reads 0.47 uV (1.7 dB lower).
+zero charge between neighbouring cycles of a 30-cycle scratch deck of this circuit held near the
+zero-charge offset, read 0.56-0.60 and 0.55-0.58 uV at tt (the cells of commit 3861947), where the
+bench's interpolation over its 10 ps reads 0.47 uV (1.7 dB lower; signoff sim at 34d6f7f).
 The varactor load is the VCO cell itself with its tank held, not the VCO running: at f_ref and its
 harmonics the load on vctrl is each varactor in series with its coupling capacitor to the tank (an
 AC ground there) and its 10 k bias, all in the cell; the tank's common-mode ripple lies at twice
@@ -39,9 +40,12 @@ K_NOM = 100e6              # Hz/V, the architecture's Kvco: only to guess where 
 
 # ---- the locked band: the VCO with its real loads (parts.vco's decks), vctrl = V_MID ----
 SEARCH_BANDS = (2, 5)      # two bands measured first; the band step (about 27 MHz) from them
-T_SEARCH = 40e-9           # the search deck: the tank is up by 10 ns (design run, band 4 at tt:
-T_SEARCH_WIN = 25e-9       # 0.60 V at 10 ns, 2.3839 / 2.3817 / 2.3805 GHz read at 30 / 50 / 70
-N_SEARCH_PER = 15          # ns as the varactor gates settle): 4 MHz against a 27 MHz band step
+# the search deck: the tank is up by 10 ns; read from 25 ns, its frequency is within 4 MHz of
+# where the varactor gates settle, against a band step of 25-34 MHz (scratch deck on the cells of
+# 3861947, band 4 at tt: 0.60 V of swing at 10 ns, 2.3839 / 2.3817 / 2.3805 GHz at 30 / 50 / 70 ns)
+T_SEARCH = 40e-9
+T_SEARCH_WIN = 25e-9
+N_SEARCH_PER = 15
 KVCO_DV = 0.1              # Kvco over one 0.1 V segment, as the VCO bench's kvco_lock rows
 
 # ---- the pump in lock ----
@@ -330,7 +334,8 @@ tran 5p {tstop:g} 0 20p
 
 def align_deck(ctx, band_guess):
     """The lock deck's netlist with the PFD held reset (en low) and ref's and div's sources
-    together: each path's arrival at the PFD's input on the second edge; align = ref's less div's."""
+    together: each path's arrival at the PFD's input on the second edge; align = ref's less
+    div's."""
     v = ctx.vdd
     t1 = pump.T_FIRST + T_REF
     meas = [f"meas tran tr when v(refi)={v / 2} rise=1 td={t1 - 1e-9:g}",
@@ -379,7 +384,8 @@ def ac_deck(ctx, vlock, band):
     fs = [n * F_REF for n in range(1, N_HARM + 1)]
     lines = []
     for n, f in enumerate(fs, 1):
-        lines += [f"meas ac zr{n} find vr(vctrl) at={f:g}", f"meas ac zi{n} find vi(vctrl) at={f:g}"]
+        lines += [f"meas ac zr{n} find vr(vctrl) at={f:g}",
+                  f"meas ac zi{n} find vi(vctrl) at={f:g}"]
     body = f"""* the filter's transfer impedance, vcp current to vctrl, at vctrl = {vlock:.4f} V
 Vdd vdd 0 {v}
 {pump._bias_lines()}
