@@ -11,7 +11,10 @@ varactors) has let go of the start and the excess charge's ramp, 15 cycles or mo
 run the two agree: vctrl's own ripple and the transfer times the current, both interpolated to
 zero charge between neighbouring cycles of a 30-cycle scratch deck of this circuit held near the
 zero-charge offset, read 0.56-0.60 and 0.55-0.58 uV at tt (the cells of commit 3861947), where the
-bench's interpolation over its 10 ps reads 0.47 uV (1.7 dB lower; signoff sim at 34d6f7f).
+bench's interpolation over its 10 ps reads 0.47 uV (1.7 dB lower; signoff sim at 34d6f7f), and
+over 4-8 ps 0.54 uV (the bench at 9c5415e with those offsets): the line from 0 to 10 ps bends
+where up and dn trade which leads, at 0 ps. A second lock deck about the zero-charge offset would
+take that out for another minute a run; 70 dB under the limit it was not added.
 The varactor load is the VCO cell itself with its tank held, not the VCO running: at f_ref and its
 harmonics the load on vctrl is each varactor in series with its coupling capacitor to the tank (an
 AC ground there) and its 10 k bias, all in the cell; the tank's common-mode ripple lies at twice

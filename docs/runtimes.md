@@ -670,3 +670,10 @@ The ten samples at 34d6f7f (ref_spur_dbc; zero-charge offset at the PFD's inputs
 Sample 6's zero-charge offset lies 14 ps beyond the deck's +10 ps offset (the bench allows 20).
 In CI the bench runs 13 times (three corners, ten samples at tt): about 40 minutes of ngspice in
 all, about 2 minutes of wall a run at two ngspice.
+
+The interpolation to zero charge over the bench's two offsets (0 and +10 ps) reads the spur low at
+tt: -133.3 dBc (0.473 uV) against -132.1 dBc (0.542 uV) with offsets +4 and +8 ps about the
+zero-charge offset (+5.75 ps; `benches/dev.sh tt` at 9c5415e with the offsets set by a scratch
+script, 2 minutes), and 0.56-0.60 uV from vctrl's own ripple in a 30-cycle scratch deck held near
+that offset (the cells of 3861947, 2 min 24 s at one ngspice). Not measured at ss, ff or under
+mismatch, where the sign of the difference is not known.
