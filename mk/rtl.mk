@@ -5,6 +5,10 @@
 # mash11.vvp   rtl/mash11.sv: the MASH 1-1, clocked by div.
 # mash11_pd.vvp  tb/mash11_pd.sv around rtl/mash11.sv: the p register's D input, for the loop
 #              decks, whose kit flip-flops register p on div (R-15).
+# dcc_trim.vvp  rtl/dcc_trim.sv (with rtl/sync2.sv) for the duty bench (benches/dcc.sp), its
+#              WAIT set to DCC_WAIT reference cycles (-P, the RTL unchanged): five of the
+#              corrector's time constants at the slowest point that its design runs measured,
+#              where the chip's default of 500 would make a run 60 us long.
 # Icarus runs once per ngspice process (libvvp is one simulation): a deck holds one ivlng
 # d_cosim instance, so the behavioural twins use plain XSPICE gates, not Icarus.
 # A deck names the .vvp by its absolute path in its d_cosim .model line (benches/parts/loop.py).
@@ -14,7 +18,8 @@ RTL_BUILD := $(RTL_ROOT)/build/rtl
 IVERILOG  ?= iverilog
 IVFLAGS   ?= -g2012 -Wall
 
-RTL_VVP := $(RTL_BUILD)/mash11.vvp $(RTL_BUILD)/mash11_pd.vvp
+RTL_VVP := $(RTL_BUILD)/mash11.vvp $(RTL_BUILD)/mash11_pd.vvp $(RTL_BUILD)/dcc_trim.vvp
+DCC_WAIT ?= 75
 
 .PHONY: rtl rtl-clean
 rtl: $(RTL_VVP)
@@ -26,6 +31,10 @@ $(RTL_BUILD)/mash11.vvp: $(RTL_ROOT)/rtl/mash11.sv
 $(RTL_BUILD)/mash11_pd.vvp: $(RTL_ROOT)/tb/mash11_pd.sv $(RTL_ROOT)/rtl/mash11.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVFLAGS) -s mash11_pd -o $@ $^
+
+$(RTL_BUILD)/dcc_trim.vvp: $(RTL_ROOT)/rtl/dcc_trim.sv $(RTL_ROOT)/rtl/sync2.sv $(RTL_ROOT)/mk/rtl.mk
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVFLAGS) -s dcc_trim -Pdcc_trim.WAIT=$(DCC_WAIT) -o $@ $(RTL_ROOT)/rtl/dcc_trim.sv $(RTL_ROOT)/rtl/sync2.sv
 
 rtl-clean:
 	rm -f $(RTL_VVP)
