@@ -1,5 +1,6 @@
 dcc bench: the output cml2cmos and the duty corrector on the tank, trimmed by rtl/dcc_trim.sv
-* What the bench does, its counts and its figures: the README, section "The duty bench".
+* What it measures: the post script's head (benches/dcc_post.py); its design runs: the bench run-time
+* record, section "Design runs of the duty bench".
 
 * ---- the tank at 2.4 GHz, as the blocks bench's buf part drives it (Norton form) ----
 * Rp, the smallest swing and its common mode are the vco part's (vco_rp_ohm, vco_swing_min_v,

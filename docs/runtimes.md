@@ -646,3 +646,28 @@ cycles in 39.9 minutes, phase_err_ps 5.86, cycles_held 1 (412.2 ps from the mean
 sign_ok 1, locked 1, zero_charge_err_ps +13.57 (loop_static_offset, in signoff/pending), 12.38
 mW; tt and ff were in their ten cycles. The spec check's verdict, the fault check and CI's whole
 time were not seen: the session ended first. Its spec check runs about 62 minutes from CI's start.
+
+## Design runs of the duty bench: commit 515121b, 21:45 to 22:12 (23 December)
+
+`signoff sim signoff/lavssc.toml dcc --corner CORNER --at duty_in=D --samples 0 --out /tmp/dcc/CD`,
+two runs at a time beside other helpers' runs (load 8 to 10 on 8 cores). Each run: the output
+cml2cmos on the tank at the VCO part's smallest swing and the corrector, rtl/dcc_trim.sv under
+Icarus with WAIT = 75 reference cycles, reset for 100, the final code settled for 75, 40 periods
+in each window; the run stops by count after done. Every search ended at its first step, on a
+disagreement (split 1, trim 100000), so each run held 3.28 us of transient.
+
+| corner | duty_in | time | duty_trimmed (farther output) | clk_out / clk_outb / differential | bo (corrector's input) | vc, chop = 1 | integrator's least margin |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 45 | 7.0 min | 50.76 % (met) | 49.32 / 50.76 / 49.31 % | 39.65 % | 1.601-1.620 V | -60.6 mV (Xm4) |
+| tt_025C_1v80 | 55 | 7.1 min | 51.11 % (missed) | 51.11 / 48.97 / 51.10 % | 64.62 % | 0.306-0.319 V | -107.7 mV (Xm1) |
+| ss_125C_1v71 | 45 | 6.4 min | none: the outputs do not toggle (post script: 0 whole periods) | clk_out at 0, clk_outb at vdd | bo 0 to 0.79 V | 1.650-1.666 V | -539.9 mV (Xm2) |
+| ss_125C_1v71 | 55 | 6.7 min | none, as at 45 % | as at 45 % | bo 0 to 0.79 V | 0.024-0.066 V | -889.5 mV (Xm1) |
+| ff_n40C_1v89 | 45 | 10.2 min | 48.46 % (missed) | 48.46 / 48.85 / 49.62 % | 43.53 % | 1.158-1.173 V | 159.1 mV (Xmt) |
+| ff_n40C_1v89 | 55 | 10.4 min | 48.60 % (missed) | 48.64 / 48.60 / 49.84 % | 59.24 % | 0.536-0.537 V | 127.2 mV (Xm1) |
+
+duty_pretrim equals duty_trimmed in every run (the code stayed at mid-code). The input's duty at
+the buffer's pins read 44.99 / 55.01 % at every corner. The first cut of the deck (WAIT 20, no stop
+at done, 2.82 us) took 5.9 and 6.3 minutes at tt. Mismatch: see below; `--samples 10` was not
+run (20 runs of 7 minutes or more). In CI the bench would hold 26 runs (3 corners x 2 duties for
+duty_trimmed; 10 samples x 2 duties at tt, which duty_trimmed_mismatch and duty_pretrim share:
+signoff made one set of sample folders for both rows).

@@ -1,0 +1,25 @@
+# dcc: a run of the duty bench takes about 7 minutes, not 2
+
+**What failed.** The duty bench's aim is under 2 minutes a run (1.5 in the architecture's bench
+table); its design runs took 6.4 to 7.1 minutes each, two at a time, with the search ending at its
+first step (two readings). A search that ran all six steps would take about 25 minutes.
+
+**Runs.** The design runs of commit 515121b (bench run-time record, section "Design runs of the
+duty bench"); the first cut's deck (WAIT 20, 2.8 us) took 5.9 and 6.3 minutes.
+
+**Cause.** Two counts, both the corrector's. (1) The transient costs about 2.3 minutes of one
+ngspice thread a microsecond: 2.4 GHz at about 50 accepted points a period (the kit's BSIM4
+devices, 125 of them in the buffer and the corrector, take three quarters of the time in their
+loads; a larger step limit only added rejected points: 44,327 points for 300 ns against 39,079).
+(2) The corrector's time constant where the 45 / 55 % inputs put it, at the ends of its range, is
+about 150 ns at tt (vc from 1.5998 to 1.6143 to 1.6176 V at 805, 1030 and 1256 ns towards 1.6185 V
+in the first cut's run, a factor of 4.5 each 225 ns), against 35 ns near mid-range. Five time
+constants make a reading 750 ns (WAIT = 75 reference cycles); the start from vc = 0.9 V takes
+another 1 us (n_rst = 100), and the final code settles for one more reading before the window.
+A run with one step is 3.3 us of transient.
+
+**Fix.** None yet. The time constant at the range's ends falls once the corrector no longer works
+there (the note "dcc: the output buffer multiplies the input's duty error and leaves the corrector
+out of range"): near mid-range 5 time constants are about 18 reference cycles, and a one-step run
+would be about 1.4 us with a preset vc. The chip's own WAIT (500 reference cycles, 5 us a
+reading) is far longer than either.

@@ -1,0 +1,35 @@
+# dcc: the output buffer multiplies the input's duty error and leaves the corrector out of range
+
+**What failed.** The duty bench (the output cml2cmos on the tank at the VCO part's smallest swing,
+the corrector behind it as pll.spice loads them, rtl/dcc_trim.sv through d_cosim) with a 45 % and
+a 55 % input at the tank's pins:
+- tt_025C_1v80: the buffer's output bo has 39.65 % and 64.62 % duty. With 45 % in the corrector
+  settles at vc = 1.618 V with its mirror loads in triode (least vds - vdsat -60.6 mV, Xm4) and
+  leaves clk_out 49.32 %, clk_outb 50.76 % (duty_trimmed 50.76 %, met); with 55 % in it settles at
+  vc = 0.306 V with its input pair in triode (-107.7 mV, Xm1) and leaves clk_out 51.11 %,
+  clk_outb 48.97 % (duty_trimmed 51.11 %, missed against 49-51).
+- ss_125C_1v71: bo swings only from 0 to 0.79 V (1.71 V supply) with either input, the corrector's
+  outputs do not toggle (clk_out at 0, clk_outb at vdd), vc rails (1.666 V, 0.024 V): no duty.
+- ff_n40C_1v89: see the bench run-time record, section "Design runs of the duty bench".
+In every run the trim search ended at its first step on a disagreement, at mid-code.
+
+**Runs.** `signoff sim signoff/lavssc.toml dcc --corner CORNER --at duty_in=45` (and 55)
+`--samples 0` at commit 515121b, one folder each under /tmp/dcc (tt45, tt55, ss45, ss55).
+
+**Cause.** Measured: against the buffer's own 52.25 % at a 50 % input (buf_duty_2g34
+at tt, CI run 13) a 5 % step at the input becomes 12.4-12.6 % at bo, about 2.5 times. Suspected, by reading the cell and not yet
+isolated by a run: its third stage holds oa and ob at its inverters' trip points through 20 k
+from their outputs, a feedback that follows the output's average and so moves the trip point
+with the duty. The
+corrector's range (about -12 to +13 % at tt, -10 to +7 % at ff, from its header) then ends before
+bo is brought to 50 %: its integrator reaches a rail, the stage at the rail goes into triode, and
+the duty error left there is the loop's own, not an offset. It does not flip with chop, so the two
+readings disagree and DR-8's logic takes it for the comparator's offset: the search stops, as
+designed, and no code can help. At ss the small swing (0.169 V) less the input's offset
+(0.053 V) leaves the buffer's stage 3 with runt pulses that never reach vdd / 2.
+
+**Fix.** Not made in this step (the corrector's and the buffer's cells are shared with the blocks
+bench's buf and margin parts). To try, in order: the buffer's stage 3 without the average-following
+feedback (a fixed trip point, or the feedback through a long time constant on both sides so that it
+tracks the common mode, not the duty); a wider corrector range (stronger controlled stacks) with its
+integrator's margin kept at the ends (R-8); then the bench again at every corner.
