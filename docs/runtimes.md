@@ -667,7 +667,21 @@ disagreement (split 1, trim 100000), so each run held 3.28 us of transient.
 
 duty_pretrim equals duty_trimmed in every run (the code stayed at mid-code). The input's duty at
 the buffer's pins read 44.99 / 55.01 % at every corner. The first cut of the deck (WAIT 20, no stop
-at done, 2.82 us) took 5.9 and 6.3 minutes at tt. Mismatch: see below; `--samples 10` was not
-run (20 runs of 7 minutes or more). In CI the bench would hold 26 runs (3 corners x 2 duties for
+at done, 2.82 us) took 5.9 and 6.3 minutes at tt.
+
+Mismatch, one sample: `signoff sim` takes `--samples` of 0 or 2 and more, and runs the samples
+side by side, so sample 1 (seed 1) was run by hand, two at a time: the run.sp that signoff wrote
+for tt_025C_1v80 at each duty above (commit 515121b), with MC_MM_SWITCH set to 1 as signoff sets it
+for its samples, in a folder with the same cells.spice and .vvp link (/tmp/dcc/mm45, mm55), then
+benches/dcc_post.py with SIGNOFF_DIR and SIGNOFF_VDD as signoff gives them.
+
+| sample | duty_in | time | duty_trimmed | clk_out / clk_outb / differential | bo | vc, chop = 1 | integrator's least margin |
+|---|---|---|---|---|---|---|---|
+| 1 (seed 1) | 45 | 7.8 min | 38.19 % (missed) | 38.19 / 61.54 / 38.40 % | 32.57 % | 1.747-1.762 V | -221.0 mV (Xm4) |
+| 1 (seed 1) | 55 | 8.1 min | 50.26 % (met) | 50.10 / 50.26 / 49.94 % | 58.41 % | 0.775-0.782 V | 138.9 mV (Xm2) |
+
+The sample's buffer moves bo by about -6.5 % at both duties (its input pair's offset, multiplied as
+the duty is); at 45 % the corrector rails. Both searches again ended at their first step on a
+disagreement, at mid-code. `--samples 10` was not run (20 runs of 7 minutes or more). In CI the bench would hold 26 runs (3 corners x 2 duties for
 duty_trimmed; 10 samples x 2 duties at tt, which duty_trimmed_mismatch and duty_pretrim share:
 signoff made one set of sample folders for both rows).

@@ -10,11 +10,18 @@ a 55 % input at the tank's pins:
   clk_outb 48.97 % (duty_trimmed 51.11 %, missed against 49-51).
 - ss_125C_1v71: bo swings only from 0 to 0.79 V (1.71 V supply) with either input, the corrector's
   outputs do not toggle (clk_out at 0, clk_outb at vdd), vc rails (1.666 V, 0.024 V): no duty.
-- ff_n40C_1v89: see the bench run-time record, section "Design runs of the duty bench".
+- ff_n40C_1v89: bo has 43.53 % and 59.24 %, the corrector stays in range (vc 1.172 V and 0.536 V,
+  integrator margin 127 mV or more) and the differential duty is 49.62 % and 49.84 %, but each
+  output reads 48.46-48.85 %: the output drivers' complementarity error, which the loop splits
+  between the two outputs (failure note "dcc: weak output drivers and a split that bent the
+  duty", still open there); duty_trimmed 48.46 % and 48.60 %, missed.
+- tt_025C_1v80 under mismatch, sample 1 (seed 1): the sample's buffer moves bo by about -6.5 %
+  (32.57 % and 58.41 %); with 45 % in the corrector rails (vc 1.76 V) and clk_out reads 38.19 %;
+  with 55 % in it is in range and reads 50.10 % / 50.26 % (met).
 In every run the trim search ended at its first step on a disagreement, at mid-code.
 
 **Runs.** `signoff sim signoff/lavssc.toml dcc --corner CORNER --at duty_in=45` (and 55)
-`--samples 0` at commit 515121b, one folder each under /tmp/dcc (tt45, tt55, ss45, ss55).
+`--samples 0` at commit 515121b, one folder each under /tmp/dcc (tt45, tt55, ss45, ss55, ff45, ff55).
 
 **Cause.** Measured: against the buffer's own 52.25 % at a 50 % input (buf_duty_2g34
 at tt, CI run 13) a 5 % step at the input becomes 12.4-12.6 % at bo, about 2.5 times. Suspected, by reading the cell and not yet
