@@ -685,3 +685,15 @@ the duty is); at 45 % the corrector rails. Both searches again ended at their fi
 disagreement, at mid-code. `--samples 10` was not run (20 runs of 7 minutes or more). In CI the bench would hold 26 runs (3 corners x 2 duties for
 duty_trimmed; 10 samples x 2 duties at tt, which duty_trimmed_mismatch and duty_pretrim share:
 signoff made one set of sample folders for both rows).
+
+The corrector alone within its own 45 / 55 %: two more runs at tt of the same commit, the tank's
+duty chosen from the two runs above (bo = 52.14 % + 2.497 x (duty_in - 50 %)) so that bo reads
+about 45 and 55 %, `--at duty_in=47.14` and `51.15` (9.4 and 9.3 minutes, two at a time):
+
+| duty_in | duty_trimmed | clk_out / clk_outb / differential | bo | vc, chop = 1 | integrator's least margin |
+|---|---|---|---|---|---|
+| 47.14 | 50.25 % (met) | 49.84 / 50.25 / 49.83 % | 45.29 % | 1.024-1.036 V | 135.1 mV (Xm2) |
+| 51.15 | 50.16 % (met) | 49.90 / 50.16 / 49.90 % | 54.87 % | 0.819-0.827 V | 134.2 mV (Xmt) |
+
+These are not the rows' points (duty_in is 45 and 55 % at the tank); they show that the corrector
+settles within its range and within 0.3 % of 50 % at tt when its own input is 45 / 55 %.

@@ -35,6 +35,10 @@ readings disagree and DR-8's logic takes it for the comparator's offset: the sea
 designed, and no code can help. At ss the small swing (0.169 V) less the input's offset
 (0.053 V) leaves the buffer's stage 3 with runt pulses that never reach vdd / 2.
 
+**Check.** With the tank's duty at 47.14 % and 51.15 %, which puts bo at 45.29 % and 54.87 %, the
+same bench at tt settles in range (vc 1.035 V and 0.826 V, margin 134 mV or more) and reads
+50.25 % and 50.16 % (met): the corrector holds its own 45 / 55 %; the buffer's gain takes it out.
+
 **Fix.** Not made in this step (the corrector's and the buffer's cells are shared with the blocks
 bench's buf and margin parts). To try, in order: the buffer's stage 3 without the average-following
 feedback (a fixed trip point, or the feedback through a long time constant on both sides so that it
