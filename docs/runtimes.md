@@ -724,3 +724,54 @@ zero-charge offset (+5.75 ps; `benches/dev.sh tt` at 9c5415e with the offsets se
 script, 2 minutes), and 0.56-0.60 uV from vctrl's own ripple in a 30-cycle scratch deck held near
 that offset (the cells of 3861947, 2 min 24 s at one ngspice). Not measured at ss, ff or under
 mismatch, where the sign of the difference is not known.
+
+## Design runs of the duty bench: commit 515121b, 21:45 to 22:12 (23 December)
+
+`signoff sim signoff/lavssc.toml dcc --corner CORNER --at duty_in=D --samples 0 --out /tmp/dcc/CD`,
+two runs at a time beside other helpers' runs (load 8 to 10 on 8 cores). Each run: the output
+cml2cmos on the tank at the VCO part's smallest swing and the corrector, rtl/dcc_trim.sv under
+Icarus with WAIT = 75 reference cycles, reset for 100, the final code settled for 75, 40 periods
+in each window; the run stops by count after done. Every search ended at its first step, on a
+disagreement (split 1, trim 100000), so each run held 3.28 us of transient.
+
+| corner | duty_in | time | duty_trimmed (farther output) | clk_out / clk_outb / differential | bo (corrector's input) | vc, chop = 1 | integrator's least margin |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 45 | 7.0 min | 50.76 % (met) | 49.32 / 50.76 / 49.31 % | 39.65 % | 1.601-1.620 V | -60.6 mV (Xm4) |
+| tt_025C_1v80 | 55 | 7.1 min | 51.11 % (missed) | 51.11 / 48.97 / 51.10 % | 64.62 % | 0.306-0.319 V | -107.7 mV (Xm1) |
+| ss_125C_1v71 | 45 | 6.4 min | none: the outputs do not toggle (post script: 0 whole periods) | clk_out at 0, clk_outb at vdd | bo 0 to 0.79 V | 1.650-1.666 V | -539.9 mV (Xm2) |
+| ss_125C_1v71 | 55 | 6.7 min | none, as at 45 % | as at 45 % | bo 0 to 0.79 V | 0.024-0.066 V | -889.5 mV (Xm1) |
+| ff_n40C_1v89 | 45 | 10.2 min | 48.46 % (missed) | 48.46 / 48.85 / 49.62 % | 43.53 % | 1.158-1.173 V | 159.1 mV (Xmt) |
+| ff_n40C_1v89 | 55 | 10.4 min | 48.60 % (missed) | 48.64 / 48.60 / 49.84 % | 59.24 % | 0.536-0.537 V | 127.2 mV (Xm1) |
+
+duty_pretrim equals duty_trimmed in every run (the code stayed at mid-code). The input's duty at
+the buffer's pins read 44.99 / 55.01 % at every corner. The first cut of the deck (WAIT 20, no stop
+at done, 2.82 us) took 5.9 and 6.3 minutes at tt.
+
+Mismatch, one sample: `signoff sim` takes `--samples` of 0 or 2 and more, and runs the samples
+side by side, so sample 1 (seed 1) was run by hand, two at a time: the run.sp that signoff wrote
+for tt_025C_1v80 at each duty above (commit 515121b), with MC_MM_SWITCH set to 1 as signoff sets it
+for its samples, in a folder with the same cells.spice and .vvp link (/tmp/dcc/mm45, mm55), then
+benches/dcc_post.py with SIGNOFF_DIR and SIGNOFF_VDD as signoff gives them.
+
+| sample | duty_in | time | duty_trimmed | clk_out / clk_outb / differential | bo | vc, chop = 1 | integrator's least margin |
+|---|---|---|---|---|---|---|---|
+| 1 (seed 1) | 45 | 7.8 min | 38.19 % (missed) | 38.19 / 61.54 / 38.40 % | 32.57 % | 1.747-1.762 V | -221.0 mV (Xm4) |
+| 1 (seed 1) | 55 | 8.1 min | 50.26 % (met) | 50.10 / 50.26 / 49.94 % | 58.41 % | 0.775-0.782 V | 138.9 mV (Xm2) |
+
+The sample's buffer moves bo by about -6.5 % at both duties (its input pair's offset, multiplied as
+the duty is); at 45 % the corrector rails. Both searches again ended at their first step on a
+disagreement, at mid-code. `--samples 10` was not run (20 runs of 7 minutes or more). In CI the bench would hold 26 runs (3 corners x 2 duties for
+duty_trimmed; 10 samples x 2 duties at tt, which duty_trimmed_mismatch and duty_pretrim share:
+signoff made one set of sample folders for both rows).
+
+The corrector alone within its own 45 / 55 %: two more runs at tt of the same commit, the tank's
+duty chosen from the two runs above (bo = 52.14 % + 2.497 x (duty_in - 50 %)) so that bo reads
+about 45 and 55 %, `--at duty_in=47.14` and `51.15` (9.4 and 9.3 minutes, two at a time):
+
+| duty_in | duty_trimmed | clk_out / clk_outb / differential | bo | vc, chop = 1 | integrator's least margin |
+|---|---|---|---|---|---|
+| 47.14 | 50.25 % (met) | 49.84 / 50.25 / 49.83 % | 45.29 % | 1.024-1.036 V | 135.1 mV (Xm2) |
+| 51.15 | 50.16 % (met) | 49.90 / 50.16 / 49.90 % | 54.87 % | 0.819-0.827 V | 134.2 mV (Xmt) |
+
+These are not the rows' points (duty_in is 45 and 55 % at the tank); they show that the corrector
+settles within its range and within 0.3 % of 50 % at tt when its own input is 45 / 55 %.

@@ -1,0 +1,46 @@
+# dcc: the output buffer multiplies the input's duty error and leaves the corrector out of range
+
+**What failed.** The duty bench (the output cml2cmos on the tank at the VCO part's smallest swing,
+the corrector behind it as pll.spice loads them, rtl/dcc_trim.sv through d_cosim) with a 45 % and
+a 55 % input at the tank's pins:
+- tt_025C_1v80: the buffer's output bo has 39.65 % and 64.62 % duty. With 45 % in the corrector
+  settles at vc = 1.618 V with its mirror loads in triode (least vds - vdsat -60.6 mV, Xm4) and
+  leaves clk_out 49.32 %, clk_outb 50.76 % (duty_trimmed 50.76 %, met); with 55 % in it settles at
+  vc = 0.306 V with its input pair in triode (-107.7 mV, Xm1) and leaves clk_out 51.11 %,
+  clk_outb 48.97 % (duty_trimmed 51.11 %, missed against 49-51).
+- ss_125C_1v71: bo swings only from 0 to 0.79 V (1.71 V supply) with either input, the corrector's
+  outputs do not toggle (clk_out at 0, clk_outb at vdd), vc rails (1.666 V, 0.024 V): no duty.
+- ff_n40C_1v89: bo has 43.53 % and 59.24 %, the corrector stays in range (vc 1.172 V and 0.536 V,
+  integrator margin 127 mV or more) and the differential duty is 49.62 % and 49.84 %, but each
+  output reads 48.46-48.85 %: the output drivers' complementarity error, which the loop splits
+  between the two outputs (failure note "dcc: weak output drivers and a split that bent the
+  duty", still open there); duty_trimmed 48.46 % and 48.60 %, missed.
+- tt_025C_1v80 under mismatch, sample 1 (seed 1): the sample's buffer moves bo by about -6.5 %
+  (32.57 % and 58.41 %); with 45 % in the corrector rails (vc 1.76 V) and clk_out reads 38.19 %;
+  with 55 % in it is in range and reads 50.10 % / 50.26 % (met).
+In every run the trim search ended at its first step on a disagreement, at mid-code.
+
+**Runs.** `signoff sim signoff/lavssc.toml dcc --corner CORNER --at duty_in=45` (and 55)
+`--samples 0` at commit 515121b, one folder each under /tmp/dcc (tt45, tt55, ss45, ss55, ff45, ff55).
+
+**Cause.** Measured: against the buffer's own 52.25 % at a 50 % input (buf_duty_2g34
+at tt, CI run 13) a 5 % step at the input becomes 12.4-12.6 % at bo, about 2.5 times. Suspected, by reading the cell and not yet
+isolated by a run: its third stage holds oa and ob at its inverters' trip points through 20 k
+from their outputs, a feedback that follows the output's average and so moves the trip point
+with the duty. The
+corrector's range (about -12 to +13 % at tt, -10 to +7 % at ff, from its header) then ends before
+bo is brought to 50 %: its integrator reaches a rail, the stage at the rail goes into triode, and
+the duty error left there is the loop's own, not an offset. It does not flip with chop, so the two
+readings disagree and DR-8's logic takes it for the comparator's offset: the search stops, as
+designed, and no code can help. At ss the small swing (0.169 V) less the input's offset
+(0.053 V) leaves the buffer's stage 3 with runt pulses that never reach vdd / 2.
+
+**Check.** With the tank's duty at 47.14 % and 51.15 %, which puts bo at 45.29 % and 54.87 %, the
+same bench at tt settles in range (vc 1.035 V and 0.826 V, margin 134 mV or more) and reads
+50.25 % and 50.16 % (met): the corrector holds its own 45 / 55 %; the buffer's gain takes it out.
+
+**Fix.** Not made in this step (the corrector's and the buffer's cells are shared with the blocks
+bench's buf and margin parts). To try, in order: the buffer's stage 3 without the average-following
+feedback (a fixed trip point, or the feedback through a long time constant on both sides so that it
+tracks the common mode, not the duty); a wider corrector range (stronger controlled stacks) with its
+integrator's margin kept at the ends (R-8); then the bench again at every corner.
