@@ -22,7 +22,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
 from spice import BenchError, Ctx, fail  # noqa: E402
 
-BLOCKS = ["vco", "buf", "div", "bias", "margin", "cal", "drift", "model"]
+BLOCKS = ["vco", "buf", "div", "bias", "margin", "cal", "drift", "model", "noise"]
 LOOP = ["vco:measure_loop", "loop"]
 PUMP = ["pump"]
 DIVMM = ["divmm"]
@@ -35,7 +35,7 @@ DIVMM = ["divmm"]
 # benches run in order, as before). margin reads the VCO's common mode and swing, and without the
 # vco part would print its defaults: it must wait for it.
 NEEDS = {"vco": (), "buf": ("vco",), "div": ("vco",), "bias": (), "margin": ("vco",),
-         "cal": (), "drift": (), "model": ("vco", "cal")}
+         "cal": (), "drift": (), "model": ("vco", "cal"), "noise": ("vco", "model")}
 # The queue's order between parts (spice.submit: rank first, then the longest deck): the VCO's
 # decks first, since every part but bias, cal and drift waits on them; then the cal part and the
 # model's decks, on which the model's runs wait (two minutes of Verilator, no ngspice: they
@@ -44,6 +44,9 @@ NEEDS = {"vco": (), "buf": ("vco",), "div": ("vco",), "bias": (), "margin": ("vc
 # fallbacks, gmin and source stepping, and, queued last as the shortest, ran alone at the end of
 # the bench: design run at 070f186); then the rest, longest first.
 RANK = {"vco": 3, "cal": 2, "model": 2, "margin": 2, "buf": 1, "div": 1, "bias": 1, "drift": 1}
+# the noise part (after the model: it takes the locked band and vctrl) starts last and its
+# transient is the longest of what is left then: first in the queue
+RANK["noise"] = 3
 
 
 class _PartOut:
