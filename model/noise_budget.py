@@ -104,31 +104,36 @@ def rising_zero(t, y):
     return t[k] + (-a[k]) / (b[k] - a[k]) * (t[k + 1] - t[k])
 
 
-def kick_steps(tc, kicks, skip, fit, width=0.0):
+def kick_steps(tc, kicks, skip, fit, width=0.0, guard=0.05):
     """[(theta, dphi, period)] for each kick time in kicks (rising), from the crossings tc.
 
-    The crossing just after a kick (within width of it) is its first 'after' crossing only once
-    the kick has ended; the fit windows are F = fit crossings before and after the skip."""
+    The kick lasts from tau - width to tau + width; a crossing within guard of a period before
+    it (its interpolation may hold a time point that the kick has moved) leaves the 'before'
+    window, which holds the fit crossings before that; the 'after' window the fit crossings from
+    skip cycles after the first crossing past the kick. theta is taken from the fitted line."""
     tc = np.asarray(tc, float)
     out = []
     prev_n1 = None
     for k, tau in enumerate(kicks):
         n1 = int(np.searchsorted(tc, tau + width, side="right"))
-        lo, hi = n1 - fit, n1 + skip + fit
+        per0 = np.median(np.diff(tc[max(n1 - fit - 2, 0):n1])) if n1 >= 3 else 0.0
+        nb = n1 - 1 if n1 >= 1 and tc[n1 - 1] > tau - width - guard * per0 else n1
+        lo, hi = nb - fit, n1 + skip + fit
         if lo < 1 or hi > len(tc):
             raise NoiseError(f"kick {k} at {tau * 1e9:.3f} ns: too few crossings around it")
         if prev_n1 is not None and lo < prev_n1 + skip:
             raise NoiseError(f"kick {k}: its 'before' window reaches into the previous kick's skip")
         if k + 1 < len(kicks) and tc[hi - 1] >= kicks[k + 1] - width:
             raise NoiseError(f"kick {k}: its 'after' window reaches the next kick")
-        n = np.r_[np.arange(lo, n1), np.arange(n1 + skip, hi)]
+        n = np.r_[np.arange(lo, nb), np.arange(n1 + skip, hi)]
         m = (n - n1).astype(float)
         a = np.column_stack([np.ones_like(m), m, m * m, (m >= 0).astype(float)])
         coef, *_ = np.linalg.lstsq(a, tc[n], rcond=None)
-        _, per, _, dt = coef
+        a0, per, c2, dt = coef
         if not per > 0:
             raise NoiseError(f"kick {k}: no period from the crossings")
-        theta = 2 * math.pi * ((tau - tc[n1 - 1]) / per % 1.0)
+        t_last = a0 - per + c2                      # the fitted crossing n1 - 1
+        theta = 2 * math.pi * ((tau - t_last) / per % 1.0)
         out.append((theta, -2 * math.pi * dt / per, per))
         prev_n1 = n1
     return out
