@@ -347,7 +347,8 @@ def plot(ctx, f, out_src, vco_src, l_out, l_vco, rj):
         a.grid(True, which="both", lw=0.3)
         a.legend(fontsize=6.5, loc="lower left", ncol=2)
         a.set_ylim(-185, -70)
-    fig.text(0.01, 0.005, f"blocks bench, noise part, commit {_commit(ctx.root)}, "
+    cmd = " ".join(["python3", os.path.relpath(sys.argv[0], ctx.root)] + sys.argv[1:]) if sys.argv else ""
+    fig.text(0.01, 0.005, f"{cmd} (noise part) at {ctx.corner}, commit {_commit(ctx.root)}, "
              f"run folder {ctx.dir}", fontsize=6)
     fig.tight_layout(rect=(0, 0.02, 1, 1))
     path = ctx.path("noise", f"pn_{ctx.corner}.png")
