@@ -646,3 +646,56 @@ cycles in 39.9 minutes, phase_err_ps 5.86, cycles_held 1 (412.2 ps from the mean
 sign_ok 1, locked 1, zero_charge_err_ps +13.57 (loop_static_offset, in signoff/pending), 12.38
 mW; tt and ff were in their ten cycles. The spec check's verdict, the fault check and CI's whole
 time were not seen: the session ended first. Its spec check runs about 62 minutes from CI's start.
+
+## Design runs of the noise budget (23 December, evening)
+
+The blocks bench's noise part (benches/parts/noise.py, model/noise_budget.py), after the parts
+that it needs: `benches/dev.sh CORNER /tmp/noise/part_CORNER python3 benches/bench.py part vco
+cal model noise` at commit 3e8201c (ss 22:00, tt 22:13) and e4cdc51 (ff 22:26: only the plot's foot
+changed), LAVSSC_JOBS=2, one corner after the other, the machine shared with other helpers' runs (load 9 to 12). The parts run alone
+this way are not niced; a `signoff sim ... blocks` run started first at 21:49 was stopped after
+ten minutes with four of the VCO's band decks begun: niced under that load its decks got about
+15 % of a core. Deck times from the run folders' file times.
+
+| corner | whole run | noise decks | noise part's wall after the model part | rj_ps | vco_pn_1m_dbc |
+|---|---|---|---|---|---|
+| ss_125C_1v71 | 12.5 min | noise_isf 123 s, noise_vco, noise_cv, noise_loop 1 s each | 2.1 min | 0.434 | -113.8 |
+| tt_025C_1v80 | 12.6 min | noise_isf 147 s, noise_vco 2 s, the others 1 s | 2.6 min | 0.407 | -114.3 |
+| ff_n40C_1v89 | 13.4 min | noise_isf 159 s, noise_vco 3 s, the others 1 s | 2.8 min | 0.392 | -114.0 |
+
+The part costs 2.1 to 2.7 deck-minutes a corner, within the 3 that the issue allows: noise_isf is
+one transient of 160 start-up cycles, 48 kicks 14 1/16 cycles apart and 15 cycles after the last,
+then 300 cycles of the pushing step, at 80 steps a cycle (91,475 time points at every corner);
+noise_vco is 64 .noise analyses of the VCO alone (16 bias points, four outputs each). It starts
+after the model part (it takes the locked band and vctrl), so it adds its ISF transient's length
+to the blocks bench's wall time. The VCO's ISF and the pushing are at the vco part's preset
+(band 3, vctrl 0.69 / 0.73 / 0.84 V at ss / tt / ff); the model locked at band 4, vctrl 1.106 /
+1.086 / 1.162 V, where the loop's transfers, Icp (153 / 191 / 237 uA) and Kvco (98 / 105 / 107
+MHz/V) are taken.
+
+Sources at 1 MHz, dBc/Hz, free VCO, ss / tt / ff: pair -116.7 / -117.7 / -118.0, tail filter
+-121.7 / -118.7 / -117.0, varactor gates' bias (frequency modulation) -121.5 / -123.3 / -125.2,
+coil and tank losses -122.5 / -126.8 / -129.9, tail -137.6 / -135.2 / -134.4, bank -133.8 /
+-140.7 / -146.2. At the output, rj's parts in ps, ss / tt / ff: VCO 0.335 / 0.314 / 0.305, pump
+0.201 / 0.187 / 0.175, filter resistors 0.135 / 0.109 / 0.087, reference and divider floors
+(-150 dBc/Hz each at the PFD; the divider's is assumed, not measured) 0.094 / 0.101 / 0.105 each.
+Pushing 6.07 / 7.38 / 7.73 MHz/mA, settling in 53 / 43 / 35 ns. The plots are
+docs/plots/pn_ss_125C_1v71.png and pn_ff_n40C_1v89.png of these runs, copied from their run
+folders (the ss plot's foot says "blocks bench, noise part, commit 3e8201c" and its run folder; the
+ff plot's names its command, commit e4cdc51 and run folder).
+
+Checks of the method (design runs at tt, the noise part alone with the tt table of tests/cases):
+- steps a cycle: the ISF's Fourier coefficients from a first run at 100 steps a cycle (200
+  start-up cycles, kicks 16 cycles apart, commit before 20a914e) and from the part's 80 steps
+  agree within 0.4 % in rms (0.2976 / 0.2966 rad/pC on outp, 0.0657 / 0.0653 on ct) and within
+  0.005 rad/pC in every coefficient; outp and outn give equal and opposite fundamentals and equal
+  means, ct no fundamental (its second harmonic 0.049 rad/pC), as the tank's symmetry asks;
+- skip and fit windows: 6 to 12 cycles skipped and 4 or 6 fitted (the 100-step run) move the ISF's
+  samples by under 0.02 rad/pC, 3 % of its peak of 0.51;
+- kick size: 10 fC kicks instead of 20 (the same part with Q_KICK set to 10 fC in a scratch
+  driver, the model's tt parameters of the run above, commit e4cdc51) gave ISF rms 0.2949 /
+  0.2987 / 0.0681 rad/pC on outp / outn / ct against 0.2966 / 0.2973 / 0.0650, pushing 7.363
+  against 7.382 MHz/mA, vco_pn_1m_dbc -114.28 against -114.3 and rj_ps 0.4065 against 0.4069:
+  the kicks are small enough to be linear.
+Not run: the whole blocks bench through signoff with this part at any corner in this session
+(see above); CI's blocks bench runs it at every corner.
