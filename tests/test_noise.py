@@ -201,3 +201,22 @@ def test_the_part_needs_the_vco_and_model_parts(ctx):
         noise.measure(ctx, {"vco": {"table": {}, "preset_band": 3, "preset_vctrl_v": 0.7}})
     with pytest.raises(BenchError):
         noise.measure(ctx, {"vco": {"table": {}}, "model": {"params": "x", "band": 3, "vctrl": 0.7}})
+
+
+def test_read_cv_of_a_ramp(tmp_path):
+    t = np.linspace(0, noise.CV_T, 2001)
+    v = noise.CV_V0 + (noise.CV_V1 - noise.CV_V0) * t / noise.CV_T
+    c = 3e-15 + 1e-15 * np.tanh((v - 0.3) / 0.1)
+    p = tmp_path / "cv.txt"
+    np.savetxt(p, np.column_stack([t, c]))
+    cu, dcu = noise.read_cv(str(p))
+    assert cu(0.3) == pytest.approx(3e-15, rel=1e-3)
+    assert dcu(0.3) == pytest.approx(1e-14, rel=0.02)          # 1 fF / 0.1 V at the step
+    np.savetxt(p, np.column_stack([t, -c]))
+    with pytest.raises(BenchError):
+        noise.read_cv(str(p))
+    p.write_text("1.0 0.0\n")
+    with pytest.raises(BenchError):
+        noise.read_cv(str(p))
+    with pytest.raises(BenchError):
+        noise.read_cv(str(tmp_path / "none.txt"))

@@ -281,6 +281,21 @@ def isf(rec, kicks):
     return coefs, pts, float(np.mean([s[2] for s in steps]))
 
 
+def read_cv(path):
+    """C_u(v), C_u'(v) of the varactor unit from noise_cv's record (time, capacitance) of the
+    ramp, its first and last 5 ns left out (the ramp's corners)."""
+    try:
+        cv = np.loadtxt(path)
+        if cv.ndim != 2 or cv.shape[1] != 2 or cv.shape[0] < 100:
+            raise ValueError(f"{cv.shape} values, not a record of time and capacitance")
+        sel = (cv[:, 0] > 5e-9) & (cv[:, 0] < CV_T - 5e-9)
+        vg = CV_V0 + (CV_V1 - CV_V0) * cv[sel, 0] / CV_T
+        vg, ix = np.unique(np.round(vg, 4), return_index=True)
+        return nb.cv_unit(vg, cv[sel, 1][ix])
+    except (OSError, ValueError, nb.NoiseError) as e:
+        raise BenchError(f"noise_cv: cannot read {path}: {e}")
+
+
 def _read(ctx, deck, fn, npts):
     try:
         return nb.read_noise(os.path.join(ctx.dir, deck, fn), npts)
@@ -401,17 +416,12 @@ def measure(ctx, prev):
     h_push = 2 * math.pi * dfp / I_PUSH
 
     # the gates' shares of Kvco
-    cvf = os.path.join(ctx.dir, "noise_cv", "cv.txt")
+    cu, dcu = read_cv(os.path.join(ctx.dir, "noise_cv", "cv.txt"))
     try:
-        cv = np.loadtxt(cvf)
-        sel = (cv[:, 0] > 5e-9) & (cv[:, 0] < 395e-9)
-        vg = CV_V0 + (CV_V1 - CV_V0) * cv[sel, 0] / CV_T
-        vg, ix = np.unique(np.round(vg, 4), return_index=True)
-        cu, dcu = nb.cv_unit(vg, cv[sel, 1][ix])
         dw = {g: nb.gate_weight(ops[g] - vpre, cu, dcu, UNITS[g[-1]], C_COUPLE) for g in GATES}
         sh = nb.shares(dw)
-    except (OSError, ValueError, IndexError) as e:
-        raise BenchError(f"noise_cv: cannot read {cvf}: {e}")
+    except nb.NoiseError as e:
+        raise BenchError(f"the gates' shares of Kvco: {e}")
     kv_pre = loop_gain.kvco(p, band, vpre)
     kg = {g: kv_pre * s for g, s in sh.items()}
 
