@@ -897,6 +897,9 @@ def settle(ctx, v, table, band, vctrl0, full):
            "f_pre": f_pre, "pre_min": pre_min, "sim_min": sim_min, "power_mw": power,
            "fit_mhz": fit_mhz, "vparams": vparams, "band": band, "div_rise": div_rise,
            "ref_rise": ref_rise, "rx_delay": rx_delay,
+           # the model's comparison (benches/parts/agree.py): the preset and the phase errors
+           "step": {"name": name, "band": band, "vctrl0": su.vctrl0, "pe": pe,
+                    "whole": int(np.sum(np.isfinite(q_trap)))},
            "png": plot_lock(ctx, name, t, d["vctrl"], r, pe, t_first, form, q)}
     return res
 
@@ -978,7 +981,10 @@ def cycles(ctx, table, band, vend, rx_delay):
 def measure(ctx, prev):
     v, table, band, vctrl0 = vco_facts(prev)
     full = os.environ.get("LAVSSC_LOCK_FULL", "0").strip() == "1"
+    from parts import agree     # the model's decks and build run beside the settling run
+    model_step = agree.Params(ctx, v)
     s = settle(ctx, v, table, band, vctrl0, full)
+    model_step.compare(s, "full" if full else "")     # step_err_pct (model_agreement)
     if full:        # make lock-full: the whole pll.spice, output path in, its own names
         show("full_settled", s["settled"])
         show("full_settle_cycles", s["cycles"])
