@@ -305,3 +305,123 @@ def test_model_from_preset_refuses_a_missing_parameter(step_exe, tmp_path):
     bad.write_text("".join(l for l in open(src) if not l.startswith("t_mmd ")))
     with pytest.raises(BenchError):
         agree.run_step(step_exe, str(bad), band, v, -500e-12, 20, str(tmp_path / "s.txt"))
+
+
+# ---- the phase margin over the lock range ----
+
+def params_variant(tmp_path, edit):
+    src = os.path.join(CASES, "model_params_tt_025C_1v80.txt")
+    out = tmp_path / "p.txt"
+    out.write_text("".join(edit(l) for l in open(src)))
+    return str(out)
+
+
+def test_margin_over_range_at_tt():
+    pm, band, v, fc, load = agree.margin_over_range(os.path.join(CASES, "model_params_tt_025C_1v80.txt"))
+    assert 55 < pm < 70 and 0.7e6 < fc < 1.4e6
+    assert band in range(8) and 0.4 <= v <= 1.3
+    assert 1.0e-12 < load < 3.0e-12
+
+
+def test_margin_over_range_takes_the_largest_load(tmp_path):
+    # a load of 20 pF at 1.3 V (linear from vdd/2): the worst point moves to the top of the range
+    path = params_variant(tmp_path, lambda l: "cvar_1v3 2e-11\n" if l.startswith("cvar_1v3 ") else l)
+    pm, band, v, fc, load = agree.margin_over_range(path)
+    assert v == pytest.approx(1.3)
+    assert load == pytest.approx(2e-11)
+    pm0 = agree.margin_over_range(os.path.join(CASES, "model_params_tt_025C_1v80.txt"))[0]
+    assert pm < pm0 - 5
+
+
+def test_margin_over_range_leaves_out_points_outside_the_lock_range(tmp_path):
+    # the same load, but every band's 1.3 V point moved to 2.50 GHz: those points are not judged
+    def edit(l):
+        tok = l.split()
+        if l.startswith("cvar_1v3 "):
+            return "cvar_1v3 2e-11\n"
+        if tok and tok[0] == "vco" and tok[2] == "1.3000":
+            return f"vco {tok[1]} 1.3000 2.500000e+09\n"
+        return l
+    pm, band, v, fc, load = agree.margin_over_range(params_variant(tmp_path, edit))
+    assert v < 1.3
+
+
+def test_margin_over_range_fails_without_a_point_in_range(tmp_path):
+    path = params_variant(tmp_path, lambda l: (f"vco {l.split()[1]} {l.split()[2]} 2.000000e+09\n"
+                                                if l.startswith("vco ") else l))
+    with pytest.raises(BenchError):
+        agree.margin_over_range(path)
+
+
+# ---- the parameter file from the decks' figures ----
+
+def deck_figures(r_cal=40.0, cv04=2.2, cv13=1.3):
+    """Figures of the decks that params() reads, with known answers."""
+    pump = {f"iup{k}": 190e-6 * (1 + 0.01 * (k - 3)) for k in range(7)}
+    pump.update({f"idn{k}": -188e-6 * (1 - 0.01 * (k - 3)) for k in range(7)})
+    # k = 7: code 01 at vdd/2; 8, 9, 10: codes 00, 10, 11
+    for k, (u, d) in zip(range(7, 11), ((190e-6, 188e-6), (140e-6, 139e-6), (240e-6, 238e-6),
+                                        (290e-6, 287e-6))):
+        pump[f"iup{k}"], pump[f"idn{k}"] = u, -d
+    return {
+        "model_lpf": {"xr1_val": 8.5e3, "xc1_val": 150e-12, "xc2_val": 1.5e-12,
+                      "xr3_val": 1.5e3, "xc3_val": 2.4e-12},
+        "pump_dc": pump,
+        "pump_pfd": {"tu_r": 1.00e-9, "td_r": 1.02e-9, "tu_f": 1.25e-9, "td_f": 1.26e-9,
+                     "refd_d": 1.5e-9, "divd_d": 1.52e-9},
+        "model_dz": {f"q{j}": (1e-15 * o if abs(o) > 5 else (-1e-16 if o > 0 else 1e-16))
+                     for j, o in enumerate([0, 2, -2, 5, -5, 10, -10, 20, -20, 50, -50, 200, -200])},
+        "vco_cvar_0v4": {"v0v4_cvar_ff": cv04 * 1e3, "v0v4_drift_r": 0.2},
+        "vco_cvar_1v3": {"v1v3_cvar_ff": cv13 * 1e3, "v1v3_drift_r": 0.2},
+        "cal_rout": {"vpre": 0.9, "vend": 0.9 + r_cal * 50e-6},
+    }
+
+
+def vco_figures():
+    table = {b: [(round(0.4 + 0.1 * k, 2), 2.45e9 - 0.027e9 * b + 0.1e9 * 0.1 * k) for k in range(10)]
+             for b in range(8)}
+    return {"table": table, "vco_cvar_ff": 1770.0}
+
+
+def test_params_file_holds_the_decks_figures(ctx, monkeypatch):
+    monkeypatch.setattr(agree.model, "mmd_delay", lambda c, fin: 0.42e-9)
+    path = agree.params(ctx, vco_figures(), deck_figures(), 2.4e9)
+    from loop_gain import read_params
+    p = read_params(path)
+    assert open(path).readline().startswith("# lavssc model parameters, written by benches/parts/agree.py")
+    assert p["r1"] == 8.5e3 and p["c3"] == 2.4e-12
+    assert p["r_cal"] == pytest.approx(40.0)
+    assert p["cvar_0v4"] == pytest.approx(2.2e-12) and p["cvar_1v3"] == pytest.approx(1.3e-12)
+    assert p["cvar_mid"] == pytest.approx(1.77e-12)
+    assert p["i_up_01"] == pytest.approx(190e-6) and p["i_dn_01"] == pytest.approx(188e-6)
+    assert p["i_up_00"] == pytest.approx(140e-6) and p["i_dn_11"] == pytest.approx(287e-6)
+    assert p["t_rst"] == pytest.approx(0.23e-9)          # 1.25 - 1.02 ns
+    assert p["t_refd"] == pytest.approx(1.5e-9) and p["t_divd"] == pytest.approx(1.52e-9)
+    assert p["t_dz"] == pytest.approx(10e-12)            # the charge has the offset's sign from 10 ps
+    assert p["t_mmd"] == pytest.approx(0.42e-9)
+    assert len(p["pump"]) == 8 and len(p["vco"]) == 8
+
+
+def test_params_refuses_a_load_that_is_not_one(ctx, monkeypatch):
+    monkeypatch.setattr(agree.model, "mmd_delay", lambda c, fin: 0.42e-9)
+    with pytest.raises(BenchError):
+        agree.params(ctx, vco_figures(), deck_figures(cv04=-1.0), 2.4e9)
+    with pytest.raises(BenchError):
+        agree.params(ctx, vco_figures(), deck_figures(r_cal=-10.0), 2.4e9)
+    bad = deck_figures()
+    del bad["pump_pfd"]["tu_f"]
+    with pytest.raises(KeyError):
+        agree.params(ctx, vco_figures(), bad, 2.4e9)
+
+
+def test_run_jobs_in_order_and_stopped(ctx, monkeypatch):
+    seen = []
+    monkeypatch.setattr(agree, "run_deck", lambda c, n, b, e, extra_includes=(): seen.append(n) or {n: 1})
+    import threading
+    jobs = [("a", "", [], ()), ("b", "", [], ())]
+    assert agree.run_jobs(ctx, jobs) == {"a": {"a": 1}, "b": {"b": 1}}
+    assert seen == ["a", "b"]
+    stop = threading.Event()
+    stop.set()
+    with pytest.raises(BenchError):
+        agree.run_jobs(ctx, jobs, stop)

@@ -17,6 +17,7 @@ gives the preset, its waveform the phase errors; the parameter file defaults to 
 bench wrote beside it (DIR/agree/model_params_CORNER.txt).
 """
 import argparse
+import atexit
 import os
 import re
 import subprocess
@@ -77,10 +78,13 @@ def param_jobs(ctx, vco):
     return jobs, fin
 
 
-def run_jobs(ctx, jobs):
-    """The decks one after the other (one ngspice beside the settling run's), {name: figures}."""
+def run_jobs(ctx, jobs, stop=None):
+    """The decks one after the other (one ngspice beside the settling run's), {name: figures};
+    none starts once stop (a threading.Event) is set."""
     out = {}
     for name, body, expect, inc in jobs:
+        if stop is not None and stop.is_set():
+            raise BenchError("the model's parameter decks were stopped with the bench")
         out[name] = run_deck(ctx, name, body, expect, extra_includes=inc)
     return out
 
@@ -139,6 +143,24 @@ def params(ctx, vco, res, fin):
     with open(path, "w") as f:
         f.writelines(lines)
     return path
+
+
+def margin_over_range(path, f_lo=2.34e9, f_hi=2.46e9):
+    """The least phase margin (model/loop_gain.py: C3 as measured at this corner, vctrl's wire
+    load and the varactors' measured load at that vctrl) over every band and VCO-table point
+    whose frequency lies within f_lo..f_hi, where the loop can lock (R-5: C3 below the varactors'
+    largest load at some corner); (margin deg, band, vctrl, bandwidth Hz, the load F)."""
+    p = model.loop_gain.read_params(path)
+    worst = None
+    for b in sorted(p["vco"]):
+        for v, f in p["vco"][b]:
+            if f_lo <= f <= f_hi:
+                fc, pm, _, _, _ = model.loop_gain.bandwidth_margin(p, b, v)
+                if worst is None or pm < worst[0]:
+                    worst = (pm, b, v, fc, model.loop_gain.cvar(p, v))
+    if worst is None:
+        raise BenchError(f"{path}: no VCO table point within {f_lo / 1e9}-{f_hi / 1e9} GHz")
+    return worst
 
 
 # ---------------------------------------------------------------------------------------------
@@ -317,13 +339,20 @@ class Params:
         self.ctx, self.vco, self.res = ctx, vco, {}
         jobs, self.fin = param_jobs(ctx, vco)
         self.t0 = time.time()
+        self.stop = threading.Event()
         self.th = threading.Thread(target=self._work, args=(jobs,), daemon=True)
         self.th.start()
+        atexit.register(self._end)     # the bench stopped (the settling run failed): no deck
+                                       # starts, and the running one ends before the bench does
+
+    def _end(self):
+        self.stop.set()
+        self.th.join()
 
     def _work(self, jobs):
         try:
             self.res["exe"] = build(self.ctx.path("agree", "obj", "x")[:-2])
-            self.res["decks"] = run_jobs(self.ctx, jobs)
+            self.res["decks"] = run_jobs(self.ctx, jobs, self.stop)
         except BaseException as e:     # handed to compare(), in the bench's thread
             self.res["error"] = e
         self.res["minutes"] = (time.time() - self.t0) / 60
@@ -333,7 +362,18 @@ class Params:
         if "error" in self.res:
             raise self.res["error"]
         path = params(self.ctx, self.vco, self.res["decks"], self.fin)
-        show(f"{tag + '_' if tag else ''}step_params_minutes", self.res["minutes"])
+        pre = tag + "_" if tag else ""
+        show(f"{pre}step_params_minutes", self.res["minutes"])
+        pm, b, v, fc, load = margin_over_range(path)
+        p = model.loop_gain.read_params(path)
+        print(f"loop: {pre}pm_range_min_deg: the model's open-loop gain (model/loop_gain.py) from "
+              f"{path}, least over every band and table point within 2.34-2.46 GHz: band {b}, "
+              f"vctrl {v:.2f} V, bandwidth {fc / 1e6:.3f} MHz, varactors {load * 1e12:.3f} pF "
+              f"beside C3 {p['c3'] * 1e12:.3f} pF", flush=True)
+        show(f"{pre}pm_range_min_deg", pm)
+        show(f"{pre}model_c3_pf", p["c3"] * 1e12)
+        for k in ("cvar_0v4", "cvar_mid", "cvar_1v3"):
+            show(f"{pre}model_{k}_pf", p[k] * 1e12)
         return compare(self.ctx.dir, self.ctx.corner, self.res["exe"], path, s["step"], tag,
                        div_part._commit(self.ctx.root))
 
