@@ -267,10 +267,10 @@ def whole_cycles(t_end, t_first, n):
     return int(np.sum(t_first + T * np.arange(n) + T / 2 <= t_end))
 
 
-def compare(ctx_dir, corner, exe, params_path, st, tag, commit):
+def compare(ctx_dir, corner, exe, params_path, st, tag, label):
     """The model from the settling run's preset against its phase errors; prints the figures
-    (prefix tag) and writes the plot. st: band, vctrl0, pe (one per deck cycle), whole (cycles
-    the waveform holds whole), name."""
+    (prefix tag) and writes the plot, which names the run by label. st: band, vctrl0, pe (one
+    per deck cycle), whole (cycles the waveform holds whole), name."""
     n = int(st["whole"])
     if n < 2:
         raise BenchError(f"the settling run holds {n} whole cycles: nothing to compare")
@@ -292,12 +292,12 @@ def compare(ctx_dir, corner, exe, params_path, st, tag, commit):
     show(f"{pre}step_err_cycle", k + 1)
     show(f"{pre}step_cycles", n)
     show(f"{pre}step_first_ps", pe_t[0] * 1e12)
-    png = plot(out, corner, st["name"], pe_m, pe_t, err, k, commit)
+    png = plot(out, corner, st["name"], pe_m, pe_t, err, k, label)
     return {"step_err_pct": err, "cycle": k + 1, "cycles": n, "png": png,
             "pe_model": pe_m, "pe_trans": pe_t}
 
 
-def plot(out, corner, name, pe_m, pe_t, err, k, commit):
+def plot(out, corner, name, pe_m, pe_t, err, k, label):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -311,8 +311,9 @@ def plot(out, corner, name, pe_m, pe_t, err, k, commit):
     a1.axhline(0, color="k", lw=0.5)
     a1.set_ylabel("phase error at the PFD (ps)")
     a1.legend(fontsize=7)
-    a1.set_title(f"phase step of {STEP * 1e12:.0f} ps at {corner}: model against {what}\n"
-                 f"step_err_pct {err:.2f} (cycle {k + 1}); benches/parts/agree.py, commit {commit}",
+    a1.set_title(f"phase step at {corner}: model against {what}, first error "
+                 f"{pe_t[0] * 1e12:+.1f} ps at the PFD\nstep_err_pct {err:.2f} of "
+                 f"{STEP * 1e12:.0f} ps (cycle {k + 1}); benches/parts/agree.py, {label}",
                  fontsize=8)
     a2.plot(c, 100 * (pe_m - pe_t) / STEP, lw=0.8, color="C2")
     for y in (-LIMIT_PCT, LIMIT_PCT):
@@ -375,7 +376,7 @@ class Params:
         for k in ("cvar_0v4", "cvar_mid", "cvar_1v3"):
             show(f"{pre}model_{k}_pf", p[k] * 1e12)
         return compare(self.ctx.dir, self.ctx.corner, self.res["exe"], path, s["step"], tag,
-                       div_part._commit(self.ctx.root))
+                       f"loop bench at commit {div_part._commit(self.ctx.root)}")
 
 
 def from_folder(folder, vdd=None):
@@ -428,6 +429,8 @@ def main(argv):
     ap.add_argument("--run", required=True, help="a settling run's folder (settle/ or full/)")
     ap.add_argument("--params", help="the model's parameter file at that corner")
     ap.add_argument("--out", help="where agree/ goes (default: the run's folder's parent)")
+    ap.add_argument("--label", help="the run, as the plot names it (default: this commit and the "
+                    "folder)")
     a = ap.parse_args(argv)
     run = os.path.abspath(a.run)
     st = from_folder(run)
@@ -438,8 +441,9 @@ def main(argv):
         raise BenchError(f"no parameter file {par} (--params)")
     exe = build(os.path.join(base, "agree", "obj"))
     print(f"loop: the {st['name']} run in {run}", flush=True)
+    label = a.label or f"rerun at commit {div_part._commit(ROOT)} on {run}"
     compare(base, st["corner"], exe, os.path.abspath(par), st,
-            "full" if st["name"] == "full" else "", div_part._commit(ROOT))
+            "full" if st["name"] == "full" else "", label)
 
 
 if __name__ == "__main__":

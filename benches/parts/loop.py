@@ -72,6 +72,8 @@ it, both at vdd/2; div late > 0):
   power_mw        ten cycles: vdd times the supply current over the ten cycles, whole loop with
                   output buffer, corrector and loads
   settle_minutes, cycles_minutes, pre_minutes  wall times of the runs
+  step_err_pct    the model from the settling run's preset and first phase error against that run
+                  (benches/parts/agree.py, with its parameter decks beside the settling run)
 The MASH's p lines reach the MMD as the logic's register drives them (R-15): the MASH under d_cosim
 (tb/mash11_pd.sv) gives the p register's D input, kit flip-flops of sky130_fd_sc_hd clocked by div
 register it, and a kit buffer drives each line and its wire load (P_CELLS).
