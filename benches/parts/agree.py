@@ -22,6 +22,7 @@ import os
 import re
 import subprocess
 import sys
+import textwrap
 import threading
 import time
 
@@ -312,9 +313,8 @@ def plot(out, corner, name, pe_m, pe_t, err, k, label):
     a1.set_ylabel("phase error at the PFD (ps)")
     a1.legend(fontsize=7)
     a1.set_title(f"phase step at {corner}: model against {what}, first error "
-                 f"{pe_t[0] * 1e12:+.1f} ps at the PFD\nstep_err_pct {err:.2f} of "
-                 f"{STEP * 1e12:.0f} ps (cycle {k + 1}); benches/parts/agree.py, {label}",
-                 fontsize=8)
+                 f"{pe_t[0] * 1e12:+.1f} ps at the PFD\nstep_err_pct {err:.2f} "
+                 f"(largest difference over {STEP * 1e12:.0f} ps, at cycle {k + 1})", fontsize=8)
     a2.plot(c, 100 * (pe_m - pe_t) / STEP, lw=0.8, color="C2")
     for y in (-LIMIT_PCT, LIMIT_PCT):
         a2.axhline(y, color="C3", lw=0.5, ls="--")
@@ -323,7 +323,9 @@ def plot(out, corner, name, pe_m, pe_t, err, k, label):
     a2.set_xlabel("reference cycle from the first comparison")
     for a in (a1, a2):
         a.grid(alpha=0.3)
-    fig.tight_layout()
+    fig.text(0.01, 0.005, "\n".join(textwrap.wrap(f"benches/parts/agree.py; {label}", 110)),
+             fontsize=6, va="bottom")
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
     fig.savefig(png)
     plt.close(fig)
     return png
