@@ -25,13 +25,15 @@ $(MODEL_OBJ)/Vlavssc_model_run: $(MODEL_SRC)
 # The model from a preset with a phase step, the loop bench's comparison (benches/parts/agree.py):
 #   make -f mk/model.mk STEP_OBJ=DIR model-step    builds DIR/Vlavssc_model_step
 STEP_OBJ ?= $(MODEL_ROOT)/build/model_step
+# the C++ compiler's optimisation (the measurement tests build at -O0: a quicker build, the same run)
+STEP_CFLAGS ?= -O2
 .PHONY: model-step
 model-step: $(STEP_OBJ)/Vlavssc_model_step
 
 $(STEP_OBJ)/Vlavssc_model_step: $(MODEL_LOGIC) $(MODEL_ROOT)/model/lavssc_model.sv $(MODEL_ROOT)/model/lavssc_model_step.sv
 	@mkdir -p $(STEP_OBJ)
 	$(VERILATOR) --binary --top-module lavssc_model_step -Wno-fatal -Wno-lint -Wno-style \
-	  --build-jobs 1 -O2 -CFLAGS -O2 -Mdir $(STEP_OBJ) -o Vlavssc_model_step $^
+	  --build-jobs 1 -O2 -CFLAGS $(STEP_CFLAGS) -Mdir $(STEP_OBJ) -o Vlavssc_model_step $^
 
 # The logic bench's cases (tb/logic_tb.sv) around the model, the RTL's SVA live (--assert):
 #   make -f mk/model.mk LOGIC_OBJ=DIR logic-tb     builds DIR/Vlogic_tb (benches/parts/logic.py)

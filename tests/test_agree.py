@@ -265,7 +265,7 @@ def test_run_step_fails_when_the_trace_is_short(tmp_path):
 def step_exe(tmp_path_factory):
     if shutil.which("verilator") is None:
         pytest.fail("verilator is not installed: the model's step run cannot be built")
-    return agree.build(str(tmp_path_factory.mktemp("step_obj")))
+    return agree.build(str(tmp_path_factory.mktemp("step_obj")), cflags="-O0")
 
 
 def preset_of(params_path, f=2.4e9):
