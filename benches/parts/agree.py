@@ -90,7 +90,7 @@ def run_jobs(ctx, jobs, stop=None):
     return out
 
 
-def params(ctx, vco, res, fin):
+def params(ctx, vco, res, fin, commit=None):
     """The model's parameter file from the decks' figures, as benches/parts/model.py builds it
     (the same decks, the same rules); returns its path."""
     r_lpf, r_pump, r_pfd, r_dz = res["model_lpf"], res["pump_dc"], res["pump_pfd"], res["model_dz"]
@@ -140,7 +140,7 @@ def params(ctx, vco, res, fin):
         lines = f.read().splitlines(True)
     lines[0] = (f"# lavssc model parameters, written by benches/parts/agree.py (loop bench) with "
                 f"benches/parts/model.py's decks at {ctx.corner}, run folder {ctx.dir}, commit "
-                f"{div_part._commit(ctx.root)}\n")
+                f"{commit or div_part._commit(ctx.root)}\n")
     with open(path, "w") as f:
         f.writelines(lines)
     return path
@@ -342,6 +342,7 @@ class Params:
 
     def __init__(self, ctx, vco):
         self.ctx, self.vco, self.res = ctx, vco, {}
+        self.commit = div_part._commit(ctx.root)   # the bench's code, read as it starts
         jobs, self.fin = param_jobs(ctx, vco)
         self.t0 = time.time()
         self.stop = threading.Event()
@@ -366,7 +367,7 @@ class Params:
         self.th.join()
         if "error" in self.res:
             raise self.res["error"]
-        path = params(self.ctx, self.vco, self.res["decks"], self.fin)
+        path = params(self.ctx, self.vco, self.res["decks"], self.fin, self.commit)
         pre = tag + "_" if tag else ""
         show(f"{pre}step_params_minutes", self.res["minutes"])
         pm, b, v, fc, load = margin_over_range(path)
@@ -380,7 +381,7 @@ class Params:
         for k in ("cvar_0v4", "cvar_mid", "cvar_1v3"):
             show(f"{pre}model_{k}_pf", p[k] * 1e12)
         return compare(self.ctx.dir, self.ctx.corner, self.res["exe"], path, s["step"], tag,
-                       f"loop bench at commit {div_part._commit(self.ctx.root)}")
+                       f"loop bench at commit {self.commit}")
 
 
 def from_folder(folder, vdd=None):

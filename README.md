@@ -20,7 +20,15 @@ static offset (the zero-charge error). `make lock-full CORNER=...` runs the whol
 transistors, settling by the same count; its runs on the current cells are in the bench run-time
 record ("make lock-full on the receiver's cells": both reached their time-out before settling); the run of commit f69a228 (locked within 7.54
 ps, 15.52 mW) was made on earlier cells, before the receiver, the repaired PFD and pump and the
-divider's output stage.
+divider's output stage. The loop bench compares the model with its settling run at every corner
+(benches/parts/agree.py, row model_agreement: the model from the same preset and first phase
+error, the largest difference of the two phase-error responses over 0.5 ns, plotted in
+docs/plots/step_CORNER.png); `make lock-full` prints the same comparison against the whole
+pll.spice as full_step_err_pct, and a lock-full run made before the comparison existed is compared
+on its folder with `python3 benches/parts/agree.py --run
+build/signoff/lock-full.tt_025C_1v80/spec/loop/tt_025C_1v80/full --params
+tests/cases/model_params_tt_025C_1v80.txt` (docs/plots/step_full_tt_025C_1v80.png); no lock-full
+run on the current cells has been compared yet.
 
 The specification's second step is in part here: the logic (rtl/: sequencer, band search, lock
 detector, registers, spread profile with the MASH, trim) as synthesisable SystemVerilog; the
@@ -30,8 +38,8 @@ and prints loop_bw, phase_margin, ssc_spread, ssc_rate, lock_time and ssc_peak_d
 corner; and the logic bench (benches/logic.py, tb/logic_tb.sv), which closes the logic's loops
 around the model at the three corners' parameter tables (tests/cases) and runs the Icarus reset
 test. The logic also goes through the stock OpenROAD flow (flow/, bench `flow`): routed clean,
-hold met, setup not yet met at the slow corner. The noise budget, the spur and corrector benches,
-the model's comparison with the transistor loop and the drawn divider cell come with later steps;
+hold met, setup not yet met at the slow corner. The noise budget, the spur and corrector benches
+and the drawn divider cell come with later steps;
 signoff/pending lists each of them.
 
 ## Block diagram

@@ -16,21 +16,22 @@ commit 0356fd8 and CI run 12 that of commit 97dc282 (bench run-time record).
 | DR-1 (second half) | logic bench, case mid at the three corner tables (tests/cases): the VCO moved so that 2.394 GHz lies midway between the two band centres around it at vdd/2, spread on, vctrl over two spread periods within 0.4-1.3 V, its excursion printed (mid_vctrl_excursion_v_CORNER) | met in the logic bench's design run at commit 6950f3b and in CI run 12 (logic bench: failures 0, cal_fail_flagged 1, reset_x_outputs 0; the band-search fault caught with 51 failed checks): vctrl 0.976-1.105 / 0.957-1.093 / 1.006-1.140 V at the tt / ss / ff tables (excursion 0.129 / 0.136 / 0.134 V) |
 | DR-2 ACQ has no way out | logic bench at the three corner tables: case far (the VCO 200 MHz below its table: CAL_FAIL from the search) and case reach (the VCO 150 MHz fast once cal falls: ACQ times out, the neighbour is tried, then CAL_FAIL), lock never claimed in either: the row logic_cal_fail | met in the logic bench's design run at commit 6950f3b and in CI run 12 (logic bench: failures 0, cal_fail_flagged 1, reset_x_outputs 0; the band-search fault caught with 51 failed checks) (cal_fail_flagged = 1; CAL_FAIL 8.3 us and 35.5 us after reset); a VCO held 4 MHz off (case pinned) claims lock and loses it 0.05 us later, then ends in CAL_FAIL through the neighbour (rtl/seq.sv: a loss within 10 us of the claim counts as ACQ's time-out; logic bench design run of commit 8587ac1); the brief claim is the listed miss miss-lock_det-slow-slip |
 | DR-3 PFD and pump run in band search | blocks bench, cal part: vcp's offset from vdd/2 with cal = 1, en = 0 and div at 1.7 x ref (cal_vcp_offset_mv, within 10 mV); the pfd's en input and the pump's cal mode; lavssc_ctrl's SVA (en = 0 whenever cal = 1) live in every case of the logic bench (Verilator --assert), and the bench's own watch of the same rule | covered at every corner; the SVA held in every logic bench case of the design run at commit 6950f3b |
-| DR-4 phase margin with the planned filter | lpf.spice holds R1 8.5 k and C1 150 p; with the MIM C3 of R-5 (2.4 p at vctrl, R3 1.5 k for the 6 ns pole), C2 is 1.5 p so that R1's pole stays in place; the blocks bench's model part measures each filter device at the corner (deck model_lpf) and the varactors' load at 0.4 V, vdd/2 and 1.3 V (VCO part), and model/loop_gain.py takes C3 plus vctrl's wire load plus that load at the locked vctrl: rows loop_bw and phase_margin | met at every corner in CI run 12 (clean clone of commit 97dc282): phase margin 62.3 / 62.1 / 62.8 deg, loop bandwidth 1.044 / 0.931 / 1.114 MHz at tt / ss / ff; the agreement of the model with the transistor loop (model_agreement) comes with the next step |
+| DR-4 phase margin with the planned filter | lpf.spice holds R1 8.5 k and C1 150 p; with the MIM C3 of R-5 (2.4 p at vctrl, R3 1.5 k for the 6 ns pole), C2 is 1.5 p so that R1's pole stays in place; the blocks bench's model part measures each filter device at the corner (deck model_lpf) and the varactors' load at 0.4 V, vdd/2 and 1.3 V (VCO part), and model/loop_gain.py takes C3 plus vctrl's wire load plus that load at the locked vctrl: rows loop_bw and phase_margin; the loop bench builds the same parameter file at its corner from the same decks (benches/parts/agree.py) and prints the least margin over every band and table point within 2.34-2.46 GHz (pm_range_min_deg); the model against the transistor loop: the row model_agreement (loop.step_err_pct, the model from the settling run's preset and phase step) | met at every corner in CI run 12 (clean clone of commit 97dc282) and CI run 15 (clean clone of 633239c): phase margin 62.3 / 62.1 / 62.8 deg, loop bandwidth 1.044 / 0.931 / 1.114 MHz at tt / ss / ff at the locked vctrl; least over the lock range 61.0 / 59.5 / 61.6 deg at tt / ss / ff (design runs of the model's agreement, bench run-time record); model_agreement met at every corner in the same design runs: step_err_pct 3.15 / 3.92 / 1.46 % against 20 (not yet through a whole CI run) |
 | DR-5 Icp trim from Kvco counts | bias.spice makes ib_cp from vdd across res_high_po drawn like R1; blocks bench, bias part prints icp_r1_v at every corner | covered here at every corner |
 | DR-6 five bias outputs for six consumers | bias.spice has six outputs; blocks bench, bias part prints each consumer's current at every corner | covered here at every corner |
 | DR-7 lock detector and a leading divider | pfd.spice gives refd and divd through matched delays (pump bench rows pfd_refd, pfd_divd, pfd_delay_match); rtl/lock_det.sv (up at refd, dn at divd, 64 clean cycles and a count of 64 +/- 1); logic bench case dr7 at the three tables: the VCO 20 MHz fast with the loop opened | met in the logic bench's design run at commit 6950f3b and in CI run 12 (logic bench: failures 0, cal_fail_flagged 1, reset_x_outputs 0; the band-search fault caught with 51 failed checks): no lock claimed at any table; the slow-slip limit of the specified criterion (under about 9.4 MHz) is the listed miss miss-lock_det-slow-slip |
-| DR-8 chopped integrator | dcc.spice: chop swaps the integrator's input and output together, the trim DAC inside the chopper, and leaves the comparator unchopped (the second review's case 3 showed that chopping the comparator's inputs too makes the readings contradict; "Design review: cases of the second review of the plan", case 3, holds the runs); rtl/dcc_trim.sv (a reading at chop 0 and an inverted one at chop 1 each step, a disagreement ends the search); logic bench case trim against the model's stand-in comparator with planted offsets: integrator -1.7 % and comparator +0.1 %, +2.3 % and -0.1 % (readings agree), +0.05 % inside a comparator offset of 0.3 % (they disagree); the dcc bench on transistors comes with the next step | the logic met in the logic bench's design run at commit 6950f3b: trim 45 and 14, residual -0.01 and -0.04 % (within the comparator's offset plus a step), and mid-code on the disagreement; on transistors pending (bench-dcc) |
+| DR-8 chopped integrator | dcc.spice: chop swaps the integrator's input and output together, the trim DAC inside the chopper, and leaves the comparator unchopped (the second review's case 3 showed that chopping the comparator's inputs too makes the readings contradict; "Design review: cases of the second review of the plan", case 3, holds the runs); rtl/dcc_trim.sv (a reading at chop 0 and an inverted one at chop 1 each step, a disagreement ends the search); logic bench case trim against the model's stand-in comparator with planted offsets: integrator -1.7 % and comparator +0.1 %, +2.3 % and -0.1 % (readings agree), +0.05 % inside a comparator offset of 0.3 % (they disagree) | the logic met in the logic bench's design run at commit 6950f3b: trim 45 and 14, residual -0.01 and -0.04 % (within the comparator's offset plus a step), and mid-code on the disagreement |
+| DR-8 (duty half) | the dcc bench on transistors (buffer and corrector with the RTL's trim steps): to be covered by that bench when it lands; its run is named here then | pending (bench-dcc, duty_trimmed in signoff/pending) |
 | DR-9 first TSPC cell at ss | blocks bench, divider part: moduli 16-31 and a MASH sequence at 1.05 x the VCO's measured top at that corner (div_errors) | covered here at every corner |
 | DR-10 bench times | the bench run-time record (docs) holds each bench's time at each corner and CI's whole time | recorded; CI run 6 took the transistor settling run 33 to 40 minutes a corner, over the 30 at which the architecture's two-run form takes over, so every corner now runs the settling run on the fitted twins (13 to 14 minutes in CI run 7) and the ten cycles on transistors; the whole spec check took 36 minutes in CI run 7 |
 | R-1 settling run cannot finish | loop bench at every corner: the settling run on ngspice's default sparse solver (failure note "loop: KLU stopped the settling run in the varactor's charge model"), since CI run 7 in the two-run form at every corner (transistor bias, PFD, pump and filter with the VCO and divider twins fitted to that corner's VCO bench), then the ten transistor cycles with the output path in, started from a node file; `make lock-full` at tt on transistors | covered at every corner: CI run 3 locked on transistors at tt, ss and ff (7.83, 11.69, 8.11 ps); CI run 6 regressed (30.32 and 27.79 ps at tt and ss, from a 70 ps static error that div's slow edge made; the ff ten cycles stopped at their operating point: failure note "loop: CI run 6, the ff cycles deck's operating point and a 30 ps phase error"); mended in CI run 8 (clean clone of commit 0356fd8): locked at tt, ss and ff, phase_err_ps 14.37 / 9.83 / 13.25 on the twins' settling run, the ten transistor cycles held with counts right over 22-25 and every sign right (pump gain 183.8 / 150.9 / 225.0 uA), 15.52 mW at tt; `make lock-full` was not rerun on these cells |
 | R-2 junctions missing | every MOS of every leaf gives ad, as, pd and ps; the blocks bench rerun at every corner on the repaired cells (design runs of commit 6a3518d and CI run 3) | covered at every corner |
 | R-3 budgets not judged | project rows in the configuration: cal_hold_offset, cal_forcing_impedance, bias_vco/cml/div/buf/dcc, kvco_lock_low/high (blocks bench); pfd_reset, pfd_refd, pfd_divd, pfd_delay_match, cp_mismatch, icp_r1 (pump bench) | met at every corner in CI run 8 (clean clone of commit 0356fd8): pfd_reset 222.4 / 237.6 / 220.3 ps at tt / ss / ff after the reset delay's redesign (240.8 / 267.0 / 242.5 in CI run 6, before the flops' steeper reset) (a mirrored charge current started by the flops' slave nodes; three earlier attempts in the design failures), kvco_lock 89.6-114.4 / 86.2-112.7 / 87.5-113.5 MHz/V after the varactors' redesign (six groups whose C-V steps span the corners' shift); the PFD reset fault (pfd_reset_no_delay) is run by signoff on the pump bench |
 | R-4 count and sign checks | loop bench, ten transistor cycles at MASH fraction 0.94 (its first cycle at 0.4605 so that 22 to 25 all occur): count_ok needs every count right and all four moduli; sign_ok judges each cycle's charge about its mean against the error about its mean, sign_judged = 10, sign_gain_ua printed | covered at every corner: CI run 3, counts right over 22-25, sign_judged 10 and all right, pump gain 180.7 / 148.6 / 220.9 uA against Icp 187.5 / 151.2 / 232.9 uA (tt / ss / ff) |
-| R-5 no linear capacitance on vctrl | lpf.spice: MIM C3 2.4 pF (the varactors' largest load over 0.4-1.3 V, 2.36 pF at ff when it was drawn), R3 1.5 k, C2 1.5 pF; the VCO bench prints the varactors' load at 0.4 V, vdd/2 and 1.3 V; the model's open-loop gain takes C3 and the measured load | C3 drawn and the load printed at every corner; since the varactors' redesign for Kvco the load at 0.4 V is 2255 / 1828 / 2629 fF at tt / ss / ff (CI run 6), above C3 at ff; with that load the phase margin is 62.3 / 62.1 / 62.8 deg at the locked vctrl (CI run 12), so the test holds; the fix's sizing (C3 at least the varactors' own load) does not hold at ff, where C3 measures 2.13 pF (deck model_lpf) against a load of 2.63 pF at 0.4 V: open, C3 to be resized or the case argued from the margin |
-| R-6 dump node not held | pump bench: dump hold (cp_dump_hold) and pump linearity (cp_linearity, pfd_dead_zone) at vcp 0.4, vdd/2, 1.3 V; PFD and pump on transistors into the real filter, offsets -0.5 to +0.5 ns; the fault pfd_reset_no_delay on that bench | dump held and the fault caught in CI run 8 (clean clone of commit 0356fd8): cp_dump_dev_mv 9.9 / 8.0 / 15.3 at tt / ss / ff, pfd_dead_zone_ps 5 / 5 / 5 (met), pfd_reset_no_delay caught; not met: cp_linearity 2.04 / 3.86 / 0.95 % against 2 at tt / ss / ff (five attempts recorded in the design failures), in signoff/pending |
-| R-7 divider from an ideal sine | VCO decks loaded by cml23 with its converter, the output buffer and the corrector's input; divider part fed through the tank's impedance (Rp of the smallest-swing band) at that swing, at fmin and 1.05 x fmax, MASH p at 0.4 ns; buf part; divmm bench (samples = 10) | covered at every corner in CI run 6: smallest swing 0.262 / 0.169 / 0.330 V (band 7, 0.4 V), div_errors 0 at both frequencies, output buffer duty 47.7-52.3 % (rows buf_duty_2g34/2g46), divider under mismatch 0 wrong periods in 10 of 10 samples |
-| R-8 margins not printed | blocks bench, margin part: margin_c2c_in and margin_dcc_int at every corner | met at every corner in CI run 6: 66.8 / 86.1 / 74.8 mV and 151.5 / 99.9 / 185.2 mV at tt / ss / ff, after the redesigns (the divider's converter is now cml2cmos_hi with a thick-oxide input pair; the corrector's integrator on a 10 uA tail with an lvt pair; the attempts in the design failures) |
+| R-5 no linear capacitance on vctrl | lpf.spice: MIM C3 2.4 pF (the varactors' largest load over 0.4-1.3 V, 2.36 pF at ff when it was drawn), R3 1.5 k, C2 1.5 pF; the VCO bench prints the varactors' load at 0.4 V, vdd/2 and 1.3 V; the model's open-loop gain takes C3 as measured at the corner (deck model_lpf) plus the measured load: phase_margin (blocks bench, at the locked vctrl) and pm_range_min_deg (loop bench, benches/parts/agree.py: the least over every band and table point within 2.34-2.46 GHz, with C3 and the three loads printed beside it) | closed by its test: the phase margin from C3 and the measured load holds at every corner, 62.3 / 62.1 / 62.8 deg at the locked vctrl (CI runs 12 and 15) and at least 61.0 / 59.5 / 61.6 deg anywhere in the lock range (design runs of the model's agreement: tt on signoff sim's loop run of 3861947, ss and ff as recorded there), against 55; the fix's sizing rule (C3 at least the varactors' own load) does not hold at ff, where C3 measures 2.125 pF against 2.629 pF at 0.4 V, and the case is argued from that margin: at ff the least margin over the range is 61.6 deg, where the load is largest |
+| R-6 dump node not held | pump bench: dump hold (cp_dump_hold) and pump linearity (cp_linearity, pfd_dead_zone) at vcp 0.4, vdd/2, 1.3 V; PFD and pump on transistors into the real filter, offsets -0.5 to +0.5 ns; the fault pfd_reset_no_delay on that bench | dump held and the fault caught in CI run 8 (clean clone of commit 0356fd8) and in CI run 13 (clean clone of c234dd7, the README's results): cp_dump_dev_mv 9.93 / 7.95 / 15.34 at tt / ss / ff, pfd_dead_zone_ps 5 / 5 / 5 (met); not met: cp_linearity 2.16 / 3.88 / 0.74 % against 2 at tt / ss / ff on the real paths (signoff sim of eb1ddba; five attempts recorded in the design failures), in signoff/pending |
+| R-7 divider from an ideal sine | VCO decks loaded by cml23 with its converter, the output buffer and the corrector's input; divider part fed through the tank's impedance (Rp of the smallest-swing band) at that swing, at fmin and 1.05 x fmax, MASH p at 0.4 ns; buf part; divmm bench (samples = 10) | covered at every corner in CI run 6: smallest swing 0.262 / 0.169 / 0.330 V (band 7, 0.4 V), div_errors 0 at both frequencies, divider under mismatch 0 wrong periods in 10 of 10 samples; in CI run 13 (the README's results): div_errors 0 at every corner, output buffer duty 52.25 / 48.82 / 51.44 % at 2.34 GHz and 52.24 / 47.66 / 51.46 % at 2.46 GHz (rows buf_duty_2g34/2g46, 45-55) |
+| R-8 margins not printed | blocks bench, margin part: margin_c2c_in and margin_dcc_int at every corner | met at every corner in CI run 6 and in CI run 13 (the README's results): margin_c2c_in 66.8 / 86.1 / 75.2 mV and margin_dcc_int 151.5 / 99.9 / 185.2 mV at tt / ss / ff, after the redesigns (the divider's converter is now cml2cmos_hi with a thick-oxide input pair; the corrector's integrator on a 10 uA tail with an lvt pair; the attempts in the design failures); at the smallest swing margin_c2c_in is 85.9 mV at ss (R-15) |
 | R-9 drift figures identical at two corners | blocks bench, drift part: each deck's process (read from its header), supply, die temperature, three frequencies and supply current, and drift_same_band | shown at tt and ss (design runs of 90cfb75): the decks differ (band 4 at -40 C and 1.3 V: 2.42994 against 2.42585 GHz, 3.083 against 3.028 mA); the vctrl figures agree because band 4 is picked at both temperatures at both corners and its curve below 1.0 V moves under 0.1 MHz |
 | Second review, case 1: band search keeps the farther band | rtl/band_cal.sv keeps every count and chooses the nearest among all; logic bench case nearest (a table whose nearest band is outside the search's last pair) | met in the logic bench's design run at commit 6950f3b and in CI run 12 (logic bench: failures 0, cal_fail_flagged 1, reset_x_outputs 0; the band-search fault caught with 51 failed checks): trials 4, 6, 5, 6, band 4 chosen |
 | Second review, case 2: the MASH runs with spread off | rtl/ssc_tri.sv and lavssc_ctrl.sv hold N at exactly 24 with the accumulators clear; SVA; logic bench case spread | met in the logic bench's design run at commit 6950f3b and in CI run 12 (logic bench: failures 0, cal_fail_flagged 1, reset_x_outputs 0; the band-search fault caught with 51 failed checks): N = 24 in all of 20,000 cycles after spread off, accumulators clear |

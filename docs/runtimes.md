@@ -646,3 +646,33 @@ cycles in 39.9 minutes, phase_err_ps 5.86, cycles_held 1 (412.2 ps from the mean
 sign_ok 1, locked 1, zero_charge_err_ps +13.57 (loop_static_offset, in signoff/pending), 12.38
 mW; tt and ff were in their ten cycles. The spec check's verdict, the fault check and CI's whole
 time were not seen: the session ended first. Its spec check runs about 62 minutes from CI's start.
+
+## Design runs of the model's agreement (issue 9, item 4), 23 December, 20:38 to 22:48
+
+The loop bench's comparison of the model with its settling run (benches/parts/agree.py, row
+model_agreement, loop.step_err_pct): the model (model/lavssc_model_step.sv around the RTL) started
+from the settling run's preset band and vctrl (every filter node) and its first phase error at
+the PFD, against that run's phase errors over every cycle its waveform holds whole; the figure is
+the largest difference over 0.5 ns. Its parameter file is built at the corner from the blocks
+bench's model decks (model_lpf, pump_dc, pump_pfd, model_dz, model_div), the varactor-load decks
+at 0.4 and 1.3 V and the cal part's cal_rout deck, run one after the other beside the settling
+run (one ngspice), with the Verilator build of the model's step run before them. Beside the 8
+cores: other helpers' design runs and a `make lock-full` run (load 4 to 11).
+
+| corner | run | settling run | parameter decks | step_err_pct | largest difference | pm_range_min_deg |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | `signoff sim signoff/lavssc.toml loop --corner tt_025C_1v80` at commit 3861947 (bench before the comparison, 20:38 to 21:35, locked, phase_err_ps 6.95); the comparison rerun on its settle/ folder with `python3 benches/parts/agree.py --run DIR/settle --params FILE` at da2c70b, FILE from agree.py's decks on that run's VCO part (`benches/dev.sh tt`, 21:37 to 21:41) | 31.5 min, 544 cycles, 543 whole; first error -822.5 ps at the PFD | 4.5 min | 3.15 % | cycle 76: model +82.8 ps, transistors +67.1 ps | 61.0 deg (band 2, vctrl 1.0 V) |
+| ss_125C_1v71 | loop.py's settle() of 3861947 alone after the loop bench's VCO part (benches/dev.sh ss, one ngspice, 20:51 to 21:44; a scratch driver outside the project, not through signoff); the comparison rerun on its settle/ folder as at tt, parameters from its VCO part (21:45 to 21:49) | 40.2 min, 636 cycles, 635 whole; first error -890.8 ps | 4.5 min | 3.92 % | cycle 72: model +77.2 ps, transistors +57.6 ps | 59.5 deg (band 2, vctrl 0.9 V) |
+| ff_n40C_1v89 | `LAVSSC_JOBS=1 signoff sim signoff/lavssc.toml loop --corner ff_n40C_1v89` at commit f17c236, the comparison inside the bench (21:44 to 22:48, 64 min, one ngspice for the VCO part; locked, phase_err_ps 5.21, model_agreement met); the plot redrawn on its files with agree.py at the branch's head | 27.2 min, 371 cycles, 371 whole; first error -764.9 ps | 12.8 min with the Verilator build, beside the settling run | 1.46 % | cycle 26: model -53.0 ps, transistors -45.7 ps | 61.6 deg (band 0, vctrl 0.4 V) |
+
+The first phase error at the PFD is 0.5 ns plus the reference path's delay from the source to the
+PFD's input: the receiver (ref_rx_delay_ps, from pll's pin: 285.1 ps at tt, 353.8 at ss, 227.8 at
+ff) and 37 ps more at every corner (within 0.4 ps), of the order of the source's 50 ohm into the
+pad's 1 pF ahead of the pin, since the settling run places ref's source edge 0.5 ns after div's; the model
+starts from that measured first error, and the figure still divides by 0.5 ns. The tt and ss
+parameter files equal tests/cases/model_params_CORNER.txt (made at 3708793) to the printed digits
+but r_cal's rounding, and so does the ff file that the bench wrote. The model's step run itself
+takes under a second; its Verilator build 1 to 8 minutes niced, by the load. In the loop bench the
+decks and the build run beside the settling run (12.8 minutes of its 27.2 at ff), so the bench's
+length is unchanged; it runs one ngspice more for those minutes. The tt and ss plots name their
+runs below them; the ff plot is the bench's own comparison, redrawn on its files.
