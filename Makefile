@@ -7,13 +7,14 @@
 #               signoff/, then prints signoff/pending
 #   make unit   the measurement tests alone (pytest, tests/test_*.py): seconds, no signoff
 #   make crossings  the pump and blocks benches at the four corner crossings (design review R-14), outside CI
+#   make dcc [CORNER=...]  the duty bench (output buffer, corrector, the RTL's trim) at 45 and 55 % in, outside CI
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT := tt_025C_1v80
 CORNER ?= $(TT)
 
-.PHONY: all run lock-full crossings unit test clean
+.PHONY: all run lock-full crossings dcc unit test clean
 all: rtl
 
 include mk/rtl.mk
@@ -44,6 +45,15 @@ lock-full: all
 # bench at each crossing with `signoff sim`, two ngspice at a time, and prints the rows' verdicts.
 crossings: all
 	crossings/run.sh
+
+# The duty bench: a record, never a gate, until its runs fit CI's time (signoff/pending,
+# miss-dcc-bench-time). Its configuration, dccbench/lavssc-dcc.toml, adds the bench to
+# signoff/lavssc.toml; signoff sim exits non-zero while its rows are unmet, so its status is not
+# taken here, the figures are: a run that failed printed no duty_trimmed_pct line.
+dcc: all
+	-$(SIGNOFF) sim dccbench/lavssc-dcc.toml dcc --corner $(CORNER) --at duty_in=45,55 \
+	  --out build/signoff/dcc.$(CORNER)
+	grep -H '^duty_trimmed_pct = ' build/signoff/dcc.$(CORNER)/spec/dcc/*/post.log
 
 # the benches' measurements on inputs with known answers (design review R-13); a failing test
 # fails make test before any signoff run

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""lavssc bench script: the command benches `blocks`, `loop` and `pump` of signoff/lavssc.toml.
+"""lavssc bench script: the command benches `blocks`, `loop`, `pump`, `divmm` and `spur` of signoff/lavssc.toml.
 
     python3 benches/bench.py blocks     VCO bands, divider, bias, cal hold, band drift at $SIGNOFF_CORNER
     python3 benches/bench.py loop       re-measures the VCO's tuning table, then the whole transistor loop
     python3 benches/bench.py pump       the PFD and the pump: currents, reset, dump hold, linearity
     python3 benches/bench.py divmm      the divider under mismatch, one sample (tank from tests/cases)
+    python3 benches/bench.py spur       the reference spur: the pump in lock, Kvco at the locked band
     python3 benches/bench.py part NAME  one part alone, while designing (benches/dev.sh)
     python3 benches/bench.py each NAME...  the parts, a failed one not stopping the others
                                         (the corner crossings: crossings/run.sh)
@@ -26,6 +27,7 @@ BLOCKS = ["vco", "buf", "div", "bias", "margin", "cal", "drift", "model"]
 LOOP = ["vco:measure_loop", "loop"]
 PUMP = ["pump"]
 DIVMM = ["divmm"]
+SPUR = ["spur"]     # measures its own locked band and Kvco (benches share no results)
 
 # What a part reads from the parts before it (its prev): a part listed here starts as soon as
 # those parts have ended, beside the others, so that the bench's runs never wait on a part that
@@ -142,11 +144,12 @@ def run(parts, keep_going=False):
 # time-out with its linearity decks unfinished (CI run 11, stopped).
 NICE = {"blocks": 10, "divmm": 10}
 # ngspice runs at once within one bench (one thread each; LAVSSC_JOBS overrides, default 2). The
-# blocks bench takes four: niced, it gets little of the machine while the loop benches run, and
-# then, with the loop benches done and again when a fault reruns it at all three corners, twelve
-# runs keep the 8 cores busy where six left two idle (CI run 10: the blocks benches ran alone
-# for their last 13 minutes).
-JOBS = {"blocks": 4}
+# blocks bench takes six: niced, it gets little of the machine while the loop benches run, and
+# then, with the loop benches done and again when a fault reruns it at all three corners, its
+# runs keep the 8 cores busy (CI run 10: with two each, the blocks benches ran alone for their
+# last 13 minutes; CI runs 12 and 13: the fault check runs four benches at a time, and the third
+# of the blocks bench's three reruns under pump_mirror_slip ran alone at four, half the cores idle).
+JOBS = {"blocks": 6}
 
 
 def main(argv):
@@ -162,6 +165,8 @@ def main(argv):
         run(PUMP)
     elif len(argv) >= 2 and argv[1] == "divmm":
         run(DIVMM)
+    elif len(argv) >= 2 and argv[1] == "spur":
+        run(SPUR)
     elif len(argv) >= 3 and argv[1] == "part":
         run(argv[2:])
     elif len(argv) >= 3 and argv[1] == "each":

@@ -425,3 +425,27 @@ def test_run_jobs_in_order_and_stopped(ctx, monkeypatch):
     stop.set()
     with pytest.raises(BenchError):
         agree.run_jobs(ctx, jobs, stop)
+
+
+def test_params_decks_wait_for_after(ctx, monkeypatch):
+    import threading
+    called = threading.Event()
+    monkeypatch.setattr(agree, "param_jobs", lambda c, v: ([("a", "", [], ())], 2.4e9))
+    monkeypatch.setattr(agree, "build", lambda obj, cflags=None: "exe")
+    monkeypatch.setattr(agree, "run_jobs", lambda c, jobs, stop=None: called.set() or {"a": {}})
+    p = agree.Params(ctx, {}, start=False)
+    assert not called.wait(0.3)                # the decks wait for after()
+    assert p.after(42) == 42
+    assert called.wait(5)
+    p.th.join(5)
+    assert p.res["exe"] == "exe" and p.res["decks"] == {"a": {}}
+
+
+def test_params_stopped_before_its_decks(ctx, monkeypatch):
+    seen = []
+    monkeypatch.setattr(agree, "param_jobs", lambda c, v: ([("a", "", [], ())], 2.4e9))
+    monkeypatch.setattr(agree, "build", lambda obj, cflags=None: "exe")
+    monkeypatch.setattr(agree, "run_deck", lambda *a, **k: seen.append(a) or {})
+    p = agree.Params(ctx, {}, start=False)
+    p._end()                                   # the bench ends (a run failed): no deck starts
+    assert seen == [] and isinstance(p.res["error"], BenchError)

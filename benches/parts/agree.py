@@ -337,39 +337,51 @@ def plot(out, corner, name, pe_m, pe_t, err, k, label):
 # the loop bench's use, and a settling run's folder
 
 class Params:
-    """The parameter decks and the model's build, beside the settling run (start), then the
+    """The model's build at once and its parameter decks in a thread of their own, beside the
+    settling run: the decks from the start (start), or once after() has been called (the loop
+    bench calls it as its ten cycles end, so that the decks take their ngspice); then the
     comparison (compare) once the settling run has ended."""
 
-    def __init__(self, ctx, vco):
+    def __init__(self, ctx, vco, start=True):
         self.ctx, self.vco, self.res = ctx, vco, {}
         self.commit = div_part._commit(ctx.root)   # the bench's code, read as it starts
         jobs, self.fin = param_jobs(ctx, vco)
         self.t0 = time.time()
-        self.stop = threading.Event()
+        self.stop, self.go = threading.Event(), threading.Event()
+        if start:
+            self.go.set()
         self.th = threading.Thread(target=self._work, args=(jobs,), daemon=True)
         self.th.start()
         atexit.register(self._end)     # the bench stopped (the settling run failed): no deck
                                        # starts, and the running one ends before the bench does
 
+    def after(self, value):
+        """Start the decks (if not yet started) and hand value back."""
+        self.go.set()
+        return value
+
     def _end(self):
         self.stop.set()
+        self.go.set()
         self.th.join()
 
     def _work(self, jobs):
         try:
             self.res["exe"] = build(self.ctx.path("agree", "obj", "x")[:-2])
+            self.go.wait()
             self.res["decks"] = run_jobs(self.ctx, jobs, self.stop)
         except BaseException as e:     # handed to compare(), in the bench's thread
             self.res["error"] = e
         self.res["minutes"] = (time.time() - self.t0) / 60
 
     def compare(self, s, tag=""):
+        self.go.set()
         self.th.join()
         if "error" in self.res:
             raise self.res["error"]
         path = params(self.ctx, self.vco, self.res["decks"], self.fin, self.commit)
         pre = tag + "_" if tag else ""
-        show(f"{pre}step_params_minutes", self.res["minutes"])
+        show(f"{pre}step_params_minutes", self.res["minutes"])   # from the bench's start
         pm, b, v, fc, load = margin_over_range(path)
         p = model.loop_gain.read_params(path)
         print(f"loop: {pre}pm_range_min_deg: the model's open-loop gain (model/loop_gain.py) from "

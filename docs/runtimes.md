@@ -675,4 +675,138 @@ but r_cal's rounding, and so does the ff file that the bench wrote. The model's 
 takes under a second; its Verilator build 1 to 8 minutes niced, by the load. In the loop bench the
 decks and the build run beside the settling run (12.8 minutes of its 27.2 at ff), so the bench's
 length is unchanged; it runs one ngspice more for those minutes. The tt and ss plots name their
-runs below them; the ff plot is the bench's own comparison, redrawn on its files.
+runs below them; the ff plot is the bench's own comparison, redrawn on its files. All three
+settling runs took 50 steps a VCO period, before the twins' step of 10 ("The settling run's step
+with the twins") and before the ten cycles ran beside the settling run; with the merge of those
+(the branch's merge of main at 68cdc0c), the decks start once the ten cycles have ended, so that
+the loop bench still runs two ngspice at once. No loop bench has run the comparison on that merge
+yet.
+
+## The settling run's step with the twins (23 December, evening)
+
+Scratch runs of the loop bench's settle() alone at tt_025C_1v80, stopped after 150 reference
+cycles (SETTLE_MOST = 150 in a scratch driver outside the project, the VCO table of one
+vco:measure_loop run shared by all), two to four at a time beside four helpers' design runs
+(load 4 to 8 on the 8 cores): on main at 3861947 (s*) and with the tank's wire loads Cwtp and
+Cwtn left out of the twins' deck (nc*). "noise" is the rms and the largest residual of the
+deck's charge per cycle about a quadratic over cycles 111 to 150 (the charge falls smoothly
+there; the residual is the simulator's, since ref is ideal and N = 24 is fixed).
+
+| run | largest step | method | deck minutes | points a ref period | error at cycle 150 | charge at 150 | noise rms / max |
+|---|---|---|---|---|---|---|---|
+| s50 (as before) | 8.33 ps (50 a VCO period) | gear | 9.2 | 1288 | +35.53 ps | +5.977 fC | 0.053 / 0.149 fC |
+| s10 | 41.7 ps | gear | 6.4 | 601 | +35.94 | +5.967 | 0.071 / 0.202 |
+| s5 | 83.3 ps | gear | 6.4 | 608 | +35.93 | +5.965 | 0.074 / 0.158 |
+| s10trap | 41.7 ps | trap | 5.1 | 439 | +36.15 | +6.232 | 0.120 / 0.267 |
+| nc50 | 8.33 ps | gear | 14.2 (load 8) | 1288 | +35.53 | +6.020 | 0.057 / 0.148 |
+| nc20 | 20.8 ps | gear | 10.1 (load 8) | 690 | +35.84 | +5.955 | 0.073 / 0.189 |
+| nc10 | 41.7 ps | gear | 5.1 | 518 | +35.87 | +5.965 | 0.080 / 0.213 |
+| nc5 | 83.3 ps | gear | 5.0 | 451 | +35.93 | +5.968 | 0.060 / 0.163 |
+| nc10trap | 41.7 ps | trap | 4.2 | 421 | +35.81 | +6.131 | 0.096 / 0.242 |
+
+With the twins, the time points of a quiet stretch of the reference period came from the tank's
+50 fF wire loads behind the twin's 25 ohm: the step control traced the 2.4 GHz sine on them
+(about 16 points a VCO period, 27 ps apart, whatever the largest step). The twin's phase is
+integrated exactly however the steps fall, and those loads only delayed its sine by 1.25 ps
+inside the loop; they are left out with the twin (benches/parts/loop.py, TANK_WIRES). The
+largest step is then 10 a VCO period for the twins (TWIN_STEPS_PER_VCO): 1.8 times faster than
+before; the error at cycle 150 moves by 0.3 ps and the charge by 0.01 fC; the simulator's
+noise on the charge per cycle rises from about 0.05 to 0.06-0.08 fC rms, under half of the 0.2 fC
+that settling is judged against. Trap was faster still but noisier (0.10-0.12 fC rms) and moved
+the charge by 0.15-0.25 fC: gear stays. The transistor VCO's decks (the ten cycles, make
+lock-full) keep 50 steps a VCO period.
+
+## The loop bench's two runs side by side: design run at commit f2db50d, 21:41 to 22:10 (23 December)
+
+`signoff sim signoff/lavssc.toml loop --corner tt_025C_1v80` on branch wip-loop (the settling
+run at 10 steps a VCO period with the twins, and the ten cycles beside it, which take their preset
+from the VCO table and read ref's receiver delay from their own first run), beside four helpers'
+design runs and a `make lock-full` (load 8 to 9 on the 8 cores): 29 minutes whole (the VCO's
+tuning decks about 5, the settling run's first run 0.3 and its deck 20.1; the ten cycles' first
+run 3.1 and their deck 7.9, both inside the settling run's time). The settling run stopped by
+count after 527 cycles (544 in CI run 14 at 50 steps), settled, last charge +0.162 fC a cycle,
+phase_err_ps 7.279; the ten cycles: held (413.9 ps from the mean, bound 676.6), count_ok and
+sign_ok 1 (10 of 10), zero_charge_err_ps +3.052 (CI run 14: +3.24), receiver delay 285.4 ps
+from the ten cycles' first run against 284.8 ps from the settling run; locked 1, 15.63 mW.
+
+## Design runs of the spur bench (23 December, evening)
+
+The spur bench (`python3 benches/bench.py spur`): an aligning deck and two band-search decks, then
+two Kvco decks (the two bands that bracket 2.400 GHz), then the lock deck (11 reference cycles,
+reltol 1e-4) beside the filter's .ac deck. Each run at two ngspice (LAVSSC_JOBS=2) unless said,
+beside other helpers' benches. At tt the decks took (ends of their logs): aligning deck 8 s,
+band search 8-9 s each, Kvco 38 s each, lock deck 58 s, .ac 1 s.
+
+| bench | corner | wall | CPU (user) | ref_spur_dbc | run |
+|---|---|---|---|---|---|
+| spur | tt_025C_1v80 | 1 min 51 s | 2 min 27 s | -133.3 (band 3, vctrl 0.790 V, Kvco 91.8 MHz/V, zero-charge offset +5.77 ps) | `signoff sim signoff/lavssc.toml spur --corner tt_025C_1v80 --samples 0` at 34d6f7f |
+| spur | ss_125C_1v71 | 1 min 49 s | 2 min 38 s | -134.9 (band 3, 0.753 V, 91.5 MHz/V, +3.94 ps) | the same, `--corner ss_125C_1v71` |
+| spur | ff_n40C_1v89 | 1 min 55 s | 2 min 34 s | -113.9 (band 3, 0.906 V, 94.2 MHz/V, +2.88 ps) | the same, `--corner ff_n40C_1v89` |
+| spur, ten mismatch samples | tt_025C_1v80 | 171-206 s each at one ngspice, two samples at once: 18.8 minutes for the ten | | -109.2 worst (sample 6), -134.6 best (sample 7) | the headers that signoff wrote for samples 1-10 (seed = sample) in the run below, the bench at 34d6f7f, LAVSSC_JOBS=1 |
+| spur with its ten samples | tt_025C_1v80 | 7 min 58 s | 37 min | -133.4; samples 2 and 5 stopped (docs/failures, "spur: div's offset missed by 24 ps under mismatch"), the other eight -109.7 to -130.7 | `signoff sim signoff/lavssc.toml spur --corner tt_025C_1v80` at 012f778 (signoff ran the samples side by side) |
+
+The ten samples at 34d6f7f (ref_spur_dbc; zero-charge offset at the PFD's inputs; Kvco): 1 -125.8
+(+5.73 ps, 93.0 MHz/V), 2 -114.4 (+7.31, 94.6), 3 -130.3 (+14.37, 96.6), 4 -122.0 (+2.73, 91.2),
+5 -113.1 (-8.71, 89.6), 6 -109.2 (+24.37, 95.0), 7 -134.6 (+12.79, 90.9), 8 -120.9 (+5.98, 94.1),
+9 -125.4 (+5.17, 88.4), 10 -114.8 (-9.27, 91.9); every sample locked in band 3 at 0.729-0.851 V.
+Sample 6's zero-charge offset lies 14 ps beyond the deck's +10 ps offset (the bench allows 20).
+In CI the bench runs 13 times (three corners, ten samples at tt): about 40 minutes of ngspice in
+all, about 2 minutes of wall a run at two ngspice.
+
+The interpolation to zero charge over the bench's two offsets (0 and +10 ps) reads the spur low at
+tt: -133.3 dBc (0.473 uV) against -132.1 dBc (0.542 uV) with offsets +4 and +8 ps about the
+zero-charge offset (+5.75 ps; `benches/dev.sh tt` at 9c5415e with the offsets set by a scratch
+script, 2 minutes), and 0.56-0.60 uV from vctrl's own ripple in a 30-cycle scratch deck held near
+that offset (the cells of 3861947, 2 min 24 s at one ngspice). Not measured at ss, ff or under
+mismatch, where the sign of the difference is not known.
+
+## Design runs of the duty bench: commit 515121b, 21:45 to 22:12 (23 December)
+
+`signoff sim signoff/lavssc.toml dcc --corner CORNER --at duty_in=D --samples 0 --out /tmp/dcc/CD`,
+two runs at a time beside other helpers' runs (load 8 to 10 on 8 cores). Each run: the output
+cml2cmos on the tank at the VCO part's smallest swing and the corrector, rtl/dcc_trim.sv under
+Icarus with WAIT = 75 reference cycles, reset for 100, the final code settled for 75, 40 periods
+in each window; the run stops by count after done. Every search ended at its first step, on a
+disagreement (split 1, trim 100000), so each run held 3.28 us of transient.
+
+| corner | duty_in | time | duty_trimmed (farther output) | clk_out / clk_outb / differential | bo (corrector's input) | vc, chop = 1 | integrator's least margin |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 45 | 7.0 min | 50.76 % (met) | 49.32 / 50.76 / 49.31 % | 39.65 % | 1.601-1.620 V | -60.6 mV (Xm4) |
+| tt_025C_1v80 | 55 | 7.1 min | 51.11 % (missed) | 51.11 / 48.97 / 51.10 % | 64.62 % | 0.306-0.319 V | -107.7 mV (Xm1) |
+| ss_125C_1v71 | 45 | 6.4 min | none: the outputs do not toggle (post script: 0 whole periods) | clk_out at 0, clk_outb at vdd | bo 0 to 0.79 V | 1.650-1.666 V | -539.9 mV (Xm2) |
+| ss_125C_1v71 | 55 | 6.7 min | none, as at 45 % | as at 45 % | bo 0 to 0.79 V | 0.024-0.066 V | -889.5 mV (Xm1) |
+| ff_n40C_1v89 | 45 | 10.2 min | 48.46 % (missed) | 48.46 / 48.85 / 49.62 % | 43.53 % | 1.158-1.173 V | 159.1 mV (Xmt) |
+| ff_n40C_1v89 | 55 | 10.4 min | 48.60 % (missed) | 48.64 / 48.60 / 49.84 % | 59.24 % | 0.536-0.537 V | 127.2 mV (Xm1) |
+
+duty_pretrim equals duty_trimmed in every run (the code stayed at mid-code). The input's duty at
+the buffer's pins read 44.99 / 55.01 % at every corner. The first cut of the deck (WAIT 20, no stop
+at done, 2.82 us) took 5.9 and 6.3 minutes at tt.
+
+Mismatch, one sample: `signoff sim` takes `--samples` of 0 or 2 and more, and runs the samples
+side by side, so sample 1 (seed 1) was run by hand, two at a time: the run.sp that signoff wrote
+for tt_025C_1v80 at each duty above (commit 515121b), with MC_MM_SWITCH set to 1 as signoff sets it
+for its samples, in a folder with the same cells.spice and .vvp link (/tmp/dcc/mm45, mm55), then
+benches/dcc_post.py with SIGNOFF_DIR and SIGNOFF_VDD as signoff gives them.
+
+| sample | duty_in | time | duty_trimmed | clk_out / clk_outb / differential | bo | vc, chop = 1 | integrator's least margin |
+|---|---|---|---|---|---|---|---|
+| 1 (seed 1) | 45 | 7.8 min | 38.19 % (missed) | 38.19 / 61.54 / 38.40 % | 32.57 % | 1.747-1.762 V | -221.0 mV (Xm4) |
+| 1 (seed 1) | 55 | 8.1 min | 50.26 % (met) | 50.10 / 50.26 / 49.94 % | 58.41 % | 0.775-0.782 V | 138.9 mV (Xm2) |
+
+The sample's buffer moves bo by about -6.5 % at both duties (its input pair's offset, multiplied as
+the duty is); at 45 % the corrector rails. Both searches again ended at their first step on a
+disagreement, at mid-code. `--samples 10` was not run (20 runs of 7 minutes or more). In CI the bench would hold 26 runs (3 corners x 2 duties for
+duty_trimmed; 10 samples x 2 duties at tt, which duty_trimmed_mismatch and duty_pretrim share:
+signoff made one set of sample folders for both rows).
+
+The corrector alone within its own 45 / 55 %: two more runs at tt of the same commit, the tank's
+duty chosen from the two runs above (bo = 52.14 % + 2.497 x (duty_in - 50 %)) so that bo reads
+about 45 and 55 %, `--at duty_in=47.14` and `51.15` (9.4 and 9.3 minutes, two at a time):
+
+| duty_in | duty_trimmed | clk_out / clk_outb / differential | bo | vc, chop = 1 | integrator's least margin |
+|---|---|---|---|---|---|
+| 47.14 | 50.25 % (met) | 49.84 / 50.25 / 49.83 % | 45.29 % | 1.024-1.036 V | 135.1 mV (Xm2) |
+| 51.15 | 50.16 % (met) | 49.90 / 50.16 / 49.90 % | 54.87 % | 0.819-0.827 V | 134.2 mV (Xmt) |
+
+These are not the rows' points (duty_in is 45 and 55 % at the tank); they show that the corrector
+settles within its range and within 0.3 % of 50 % at tt when its own input is 45 / 55 %.
