@@ -72,6 +72,8 @@ it, both at vdd/2; div late > 0):
   power_mw        ten cycles: vdd times the supply current over the ten cycles, whole loop with
                   output buffer, corrector and loads
   settle_minutes, cycles_minutes, pre_minutes  wall times of the runs
+  step_err_pct    the model from the settling run's preset and first phase error against that run
+                  (benches/parts/agree.py, with its parameter decks beside the settling run)
 The MASH's p lines reach the MMD as the logic's register drives them (R-15): the MASH under d_cosim
 (tb/mash11_pd.sv) gives the p register's D input, kit flip-flops of sky130_fd_sc_hd clocked by div
 register it, and a kit buffer drives each line and its wire load (P_CELLS).
@@ -929,6 +931,9 @@ def settle(ctx, v, table, band, vctrl0, full):
            "f_pre": f_pre, "pre_min": pre_min, "sim_min": sim_min, "power_mw": power,
            "fit_mhz": fit_mhz, "vparams": vparams, "band": band, "div_rise": div_rise,
            "ref_rise": ref_rise, "rx_delay": rx_delay,
+           # the model's comparison (benches/parts/agree.py): the preset and the phase errors
+           "step": {"name": name, "band": band, "vctrl0": su.vctrl0, "pe": pe,
+                    "whole": int(np.sum(np.isfinite(q_trap)))},
            "png": plot_lock(ctx, name, t, d["vctrl"], r, pe, t_first, form, q)}
     return res
 
@@ -1046,8 +1051,13 @@ def beside(*calls):
 def measure(ctx, prev):
     v, table, band, vctrl0 = vco_facts(prev)
     full = os.environ.get("LAVSSC_LOCK_FULL", "0").strip() == "1"
+    # the model's comparison (benches/parts/agree.py): its build now, its parameter decks once the
+    # ten cycles have ended (one ngspice beside the settling run's, as before the two runs)
+    from parts import agree
+    model_step = agree.Params(ctx, v, start=full)
     if full:
         s = settle(ctx, v, table, band, vctrl0, full)        # make lock-full: the whole pll.spice, output path in, its own names
+        model_step.compare(s, "full")                        # full_step_err_pct
         show("full_settled", s["settled"])
         show("full_settle_cycles", s["cycles"])
         show("full_settle_last_q_fc", s["last_q_fc"])
@@ -1063,7 +1073,8 @@ def measure(ctx, prev):
     # other's results (CI's length is the loop bench's; bench run-time record, "The loop bench's
     # two runs side by side")
     s, c = beside(lambda: settle(ctx, v, table, band, vctrl0, False),
-                  lambda: cycles(ctx, table, band, vctrl0))
+                  lambda: model_step.after(cycles(ctx, table, band, vctrl0)))
+    model_step.compare(s)     # step_err_pct (model_agreement)
     # every count right, and all of 22..25 among them (else the check has not seen the MMD's range)
     count_ok = int(c["count_bad"] == 0 and c["moduli"] == [22, 23, 24, 25])
     sign_ok = int(c["judged"] == N_CYC and c["right"] == N_CYC)
