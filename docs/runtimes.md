@@ -697,5 +697,11 @@ Checks of the method (design runs at tt, the noise part alone with the tt table 
   0.2987 / 0.0681 rad/pC on outp / outn / ct against 0.2966 / 0.2973 / 0.0650, pushing 7.363
   against 7.382 MHz/mA, vco_pn_1m_dbc -114.28 against -114.3 and rj_ps 0.4065 against 0.4069:
   the kicks are small enough to be linear.
-Not run: the whole blocks bench through signoff with this part at any corner in this session
-(see above); CI's blocks bench runs it at every corner.
+The whole blocks bench through signoff at the slow corner: `signoff sim signoff/lavssc.toml blocks
+--corner ss_125C_1v71 --out /tmp/noise/blocks_ss_125C_1v71` at commit 9ac668a (the bench's code as
+at e4cdc51), LAVSSC_JOBS=2, 22:45 to 23:04, load 3 to 4: 18.1 minutes, 29 rows judged, rj met
+(0.4337 ps, at most 3), vco_pn missed (-113.8 dBc/Hz, at most -115; a stretch row), every other row
+met; noise_isf 137 s, noise_vco 1 s; the noise part ran from the model part's end (22:55:45) to
+22:59:36, beside the divider's last decks. Its figures equal the design run's above. Not run
+through signoff: tt and ff (the design runs above stand for them; CI's blocks bench runs the
+part at every corner).
