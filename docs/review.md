@@ -16,7 +16,7 @@ commit 0356fd8 and CI run 12 that of commit 97dc282 (bench run-time record).
 | DR-1 (second half) | logic bench, case mid at the three corner tables (tests/cases): the VCO moved so that 2.394 GHz lies midway between the two band centres around it at vdd/2, spread on, vctrl over two spread periods within 0.4-1.3 V, its excursion printed (mid_vctrl_excursion_v_CORNER) | met in the logic bench's design run at commit 6950f3b and in CI run 12 (logic bench: failures 0, cal_fail_flagged 1, reset_x_outputs 0; the band-search fault caught with 51 failed checks): vctrl 0.976-1.105 / 0.957-1.093 / 1.006-1.140 V at the tt / ss / ff tables (excursion 0.129 / 0.136 / 0.134 V) |
 | DR-2 ACQ has no way out | logic bench at the three corner tables: case far (the VCO 200 MHz below its table: CAL_FAIL from the search) and case reach (the VCO 150 MHz fast once cal falls: ACQ times out, the neighbour is tried, then CAL_FAIL), lock never claimed in either: the row logic_cal_fail | met in the logic bench's design run at commit 6950f3b and in CI run 12 (logic bench: failures 0, cal_fail_flagged 1, reset_x_outputs 0; the band-search fault caught with 51 failed checks) (cal_fail_flagged = 1; CAL_FAIL 8.3 us and 35.5 us after reset); a VCO held 4 MHz off (case pinned) claims lock and loses it 0.05 us later, then ends in CAL_FAIL through the neighbour (rtl/seq.sv: a loss within 10 us of the claim counts as ACQ's time-out; logic bench design run of commit 8587ac1); the brief claim is the listed miss miss-lock_det-slow-slip |
 | DR-3 PFD and pump run in band search | blocks bench, cal part: vcp's offset from vdd/2 with cal = 1, en = 0 and div at 1.7 x ref (cal_vcp_offset_mv, within 10 mV); the pfd's en input and the pump's cal mode; lavssc_ctrl's SVA (en = 0 whenever cal = 1) live in every case of the logic bench (Verilator --assert), and the bench's own watch of the same rule | covered at every corner; the SVA held in every logic bench case of the design run at commit 6950f3b |
-| DR-4 phase margin with the planned filter | lpf.spice holds R1 8.5 k and C1 150 p; with the MIM C3 of R-5 (2.4 p at vctrl, R3 1.5 k for the 6 ns pole), C2 is 1.5 p so that R1's pole stays in place; the blocks bench's model part measures each filter device at the corner (deck model_lpf) and the varactors' load at 0.4 V, vdd/2 and 1.3 V (VCO part), and model/loop_gain.py takes C3 plus vctrl's wire load plus that load at the locked vctrl: rows loop_bw and phase_margin; the loop bench builds the same parameter file at its corner from the same decks (benches/parts/agree.py) and prints the least margin over every band and table point within 2.34-2.46 GHz (pm_range_min_deg); the model against the transistor loop: the row model_agreement (loop.step_err_pct, the model from the settling run's preset and phase step) | met at every corner in CI run 12 (clean clone of commit 97dc282) and CI run 15 (clean clone of 633239c): phase margin 62.3 / 62.1 / 62.8 deg, loop bandwidth 1.044 / 0.931 / 1.114 MHz at tt / ss / ff at the locked vctrl; least over the lock range 61.0 / 59.5 / 61.6 deg at tt / ss / ff (design runs of the model's agreement, bench run-time record); model_agreement met at every corner in the same design runs: step_err_pct 3.15 / 3.92 / 1.46 % against 20 (not yet through a whole CI run) |
+| DR-4 phase margin with the planned filter | lpf.spice holds R1 8.5 k and C1 150 p; with the MIM C3 of R-5 (2.4 p at vctrl, R3 1.5 k for the 6 ns pole), C2 is 1.5 p so that R1's pole stays in place; the blocks bench's model part measures each filter device at the corner (deck model_lpf) and the varactors' load at 0.4 V, vdd/2 and 1.3 V (VCO part), and model/loop_gain.py takes C3 plus vctrl's wire load plus that load at the locked vctrl: rows loop_bw and phase_margin; the loop bench builds the same parameter file at its corner from the same decks (benches/parts/agree.py) and prints the least margin over every band and table point within 2.34-2.46 GHz (pm_range_min_deg); the model against the transistor loop: the row model_agreement (loop.step_err_pct, the model from the settling run's preset and phase step) | met at every corner in CI run 12 (clean clone of commit 97dc282) and CI run 15 (clean clone of 633239c): phase margin 62.3 / 62.1 / 62.8 deg, loop bandwidth 1.044 / 0.931 / 1.114 MHz at tt / ss / ff at the locked vctrl; least over the lock range 61.0 / 59.5 / 61.6 deg at tt / ss / ff (design runs of the model's agreement, bench run-time record); model_agreement met at every corner in the same design runs: step_err_pct 3.15 / 3.92 / 1.46 % against 20, and 3.23 % at tt in the loop bench at the merge 0eedb62 (not yet through a whole CI run) |
 | DR-5 Icp trim from Kvco counts | bias.spice makes ib_cp from vdd across res_high_po drawn like R1; blocks bench, bias part prints icp_r1_v at every corner | covered here at every corner |
 | DR-6 five bias outputs for six consumers | bias.spice has six outputs; blocks bench, bias part prints each consumer's current at every corner | covered here at every corner |
 | DR-7 lock detector and a leading divider | pfd.spice gives refd and divd through matched delays (pump bench rows pfd_refd, pfd_divd, pfd_delay_match); rtl/lock_det.sv (up at refd, dn at divd, 64 clean cycles and a count of 64 +/- 1); logic bench case dr7 at the three tables: the VCO 20 MHz fast with the loop opened | met in the logic bench's design run at commit 6950f3b and in CI run 12 (logic bench: failures 0, cal_fail_flagged 1, reset_x_outputs 0; the band-search fault caught with 51 failed checks): no lock claimed at any table; the slow-slip limit of the specified criterion (under about 9.4 MHz) is the listed miss miss-lock_det-slow-slip |

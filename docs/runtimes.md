@@ -679,8 +679,12 @@ runs below them; the ff plot is the bench's own comparison, redrawn on its files
 settling runs took 50 steps a VCO period, before the twins' step of 10 ("The settling run's step
 with the twins") and before the ten cycles ran beside the settling run; with the merge of those
 (the branch's merge of main at 68cdc0c), the decks start once the ten cycles have ended, so that
-the loop bench still runs two ngspice at once. No loop bench has run the comparison on that merge
-yet.
+the loop bench still runs two ngspice at once. Then `signoff sim signoff/lavssc.toml loop --corner tt_025C_1v80` at the merge, commit 0eedb62
+(22:56 to 23:23, 27 minutes, the comparison inside the bench; docs/plots/step_tt_025C_1v80.png is
+its plot): settled after 527 cycles in a 21.3-minute settling run, locked, phase_err_ps 7.28;
+step_err_pct 3.23 % (cycle 72: model +86.0 ps, transistors +69.8 ps; first error -821.6 ps),
+pm_range_min_deg 60.99; the parameter decks and the build took 20.7 minutes from the bench's start,
+the decks after the ten cycles, all inside the settling run's time.
 
 ## The settling run's step with the twins (23 December, evening)
 
