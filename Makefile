@@ -1,6 +1,6 @@
 # lavssc: build, run the typical-corner loop, and sign off.
 #   make        builds everything from source (the MASH for ngspice's d_cosim included)
-#   make run    the loop bench at tt_025C_1v80 (settling run and ten transistor cycles), its plots to docs/plots
+#   make run    the loop bench at tt_025C_1v80 (settling run, ten transistor cycles, the model's step), its plots to docs/plots
 #   make lock-full [CORNER=ss_125C_1v71]  the whole of pll.spice on transistors, output path in,
 #               settling by count of reference cycles as the loop bench does (default tt_025C_1v80)
 #   make test   the measurement tests (make unit), then `signoff run` whole on every configuration in
@@ -26,7 +26,7 @@ run: all
 	-$(SIGNOFF) sim signoff/lavssc.toml loop --corner $(TT)
 	grep -H '^locked = ' build/signoff/lavssc.sim.loop/spec/loop/$(TT)/command.log
 	$(PYTHON) benches/collect_plots.py build/signoff/lavssc.sim.loop docs/plots \
-	  lock_$(TT).png cycles_$(TT).png tuning_$(TT).png
+	  lock_$(TT).png cycles_$(TT).png tuning_$(TT).png step_$(TT).png
 
 # The all-transistor settling run with the output path in: a record, never a gate (its figures,
 # full_*, and its time go in the README and the bench run-time record with the commit).
@@ -38,7 +38,8 @@ lock-full: all
 	-LAVSSC_LOCK_FULL=1 $(SIGNOFF) sim lockfull/lavssc-lock-full.toml loop --corner $(CORNER) \
 	  --out build/signoff/lock-full.$(CORNER)
 	grep -H '^full_' build/signoff/lock-full.$(CORNER)/spec/loop/$(CORNER)/command.log
-	$(PYTHON) benches/collect_plots.py build/signoff/lock-full.$(CORNER) docs/plots full_$(CORNER).png
+	$(PYTHON) benches/collect_plots.py build/signoff/lock-full.$(CORNER) docs/plots full_$(CORNER).png \
+	  step_full_$(CORNER).png
 
 # The corner crossings: a record, never a gate. The configuration sits outside signoff/ (which
 # `make test` runs whole) and adds only corners to signoff/lavssc.toml; crossings/run.sh runs each
