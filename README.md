@@ -38,9 +38,22 @@ and prints loop_bw, phase_margin, ssc_spread, ssc_rate, lock_time and ssc_peak_d
 corner; and the logic bench (benches/logic.py, tb/logic_tb.sv), which closes the logic's loops
 around the model at the three corners' parameter tables (tests/cases) and runs the Icarus reset
 test. The logic also goes through the stock OpenROAD flow (flow/, bench `flow`): routed clean,
-hold met, setup not yet met at the slow corner. The noise budget, the spur and corrector benches
-and the drawn divider cell come with later steps;
-signoff/pending lists each of them.
+hold met, setup not yet met at the slow corner.
+
+The rest of the second step is here too: the noise budget (model/noise_budget.py, the blocks
+bench's noise part: the VCO's impulse sensitivity from 48 charge kicks in one transient and its
+device noise from .noise at 16 bias points of a cycle, the pump's and filter's noise, the reference
+and divider floors, each through the loop's transfer from the model's parameters; rj_ps and the
+stretch row vco_pn_1m_dbc at every corner, estimates from the ISF and .noise, never a noiseless
+run's jitter; docs/plots/pn_CORNER.png); the spur bench (benches/parts/spur.py: the PFD and pump in
+lock on their real paths into the real filter and the VCO's varactor load, Kvco at the locked band
+from the VCO's own decks; ref_spur_dbc at every corner and over ten mismatch samples); the model's
+agreement with the settling run (step_err_pct at every corner, both traces in
+docs/plots/step_CORNER.png); and the duty bench (benches/dcc.sp, the output buffer and the
+corrector on the tank with rtl/dcc_trim.sv running its own steps through d_cosim), which runs
+outside CI (`make dcc`) while a run takes 6 to 10 minutes and its trimmed duty is unmet. The drawn
+divider cell and the corrector behind the extracted loop come with later steps; signoff/pending
+lists what is unmet or unbuilt.
 
 ## Block diagram
 
@@ -192,17 +205,18 @@ matplotlib (requirements.txt; .ci/run installs them).
 
 ## Commands
 
-    make run     # the loop bench at tt_025C_1v80 (settling run, ten transistor cycles), plots to docs/plots
+    make run     # the loop bench at tt_025C_1v80 (settling run, ten transistor cycles, the model's step), plots to docs/plots
     make test    # the measurement tests (pytest, tests/test_*.py), then signoff run, whole, on every
                  # configuration in signoff/, then prints signoff/pending
-    make unit    # the measurement tests alone: seconds, no signoff
+    make unit    # the measurement tests alone: about a minute (the model's step run is built), no signoff
     make lock-full CORNER=ss_125C_1v71   # the whole of pll.spice on transistors (default tt), hours
     make crossings   # the pump and blocks benches at the four corner crossings, outside CI
+    make dcc CORNER=tt_025C_1v80   # the duty bench at 45 and 55 % in, outside CI
 
 `make` alone builds what the benches use (the MASH compiled for d_cosim); `make tb-mash` runs the
-MASH alone at the fraction 1 - 2^-24, spreading, in Icarus. `make run` takes about 40 minutes
-(VCO part 4, settling run 25 to 27, ten cycles 7 to 10); `make lock-full` about an hour (the
-bench run-time record). CI runs `bash .ci/run`, which installs what the project uses and calls
+MASH alone at the fraction 1 - 2^-24, spreading, in Icarus. `make run` takes about 30 minutes
+(VCO part 5, settling run 20, the ten cycles 11 beside it: design run at 41551ec); `make
+lock-full` some hours (the settling run by count on transistors; bench run-time record). CI runs `bash .ci/run`, which installs what the project uses and calls
 `make test`.
 
 ## Layout of the repository
@@ -213,11 +227,11 @@ rtl/ the logic, one module a file; flow/ the logic's run through the stock ORFS 
 (run.sh, config.mk, the SDC, a per-corner report); model/ the real-number model around it and the open-loop gain;
 tb/ the logic's testbenches (Icarus, and the logic bench's cases under Verilator); mk/ the make
 rules of the logic and the model; benches/ the bench script (parts: vco, buf, div, bias, margin,
-cal, drift, model, loop, pump, divmm; spice.py runs their decks) and the logic bench (logic.py);
+cal, drift, model, noise, loop, agree, pump, spur, divmm; spice.py runs their decks; dcc.sp and dcc_post.py the duty bench) and the logic bench (logic.py);
 tests/ the measurement tests (test_*.py, design review R-13; their inputs in tests/cases/), the
 divider mismatch bench's tank table and the model's three corner tables (tests/cases), the planted
 causes of the review's figures (tests/cases/planted) and the planted faults (tests/faults);
-crossings/ the configuration and script of `make crossings`, and lockfull/ that of `make lock-full`
-(both outside signoff/, so CI does not run them); signoff/ the configuration, the locked limits and the
+crossings/ the configuration and script of `make crossings`, lockfull/ that of `make lock-full`
+and dccbench/ that of `make dcc` (all outside signoff/, so CI does not run them); signoff/ the configuration, the locked limits and the
 pending list; docs/ the review table, run times, logic rules, design failures and plots; doc/ the
 cases of the second review of the plan.
