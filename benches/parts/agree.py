@@ -169,13 +169,15 @@ def margin_over_range(path, f_lo=2.34e9, f_hi=2.46e9):
 
 def build(obj, cflags=None):
     """Verilator build of model/lavssc_model_step.sv around the RTL (mk/model.mk, model-step) in
-    obj, niced; cflags: the C++ compiler's optimisation (the make file's -O2 unless given);
-    returns the binary."""
+    obj, at the bench's own priority (niced to 19 in CI run 16, it got almost none of the machine
+    beside the blocks bench and held the loop bench for over 30 minutes after its runs had ended);
+    cflags: the C++ compiler's optimisation (the make file's -O2 unless given); returns the
+    binary."""
     os.makedirs(obj, exist_ok=True)
     log = os.path.join(obj, "build.log")
     extra = [f"STEP_CFLAGS={cflags}"] if cflags else []
     with open(log, "w") as f:
-        r = subprocess.run(["nice", "-n", "19", "make", "-f", "mk/model.mk", f"STEP_OBJ={obj}",
+        r = subprocess.run(["make", "-f", "mk/model.mk", f"STEP_OBJ={obj}",
                             *extra, "model-step"], cwd=ROOT, stdout=f, stderr=subprocess.STDOUT)
     exe = os.path.join(obj, "Vlavssc_model_step")
     if r.returncode or not os.path.exists(exe):
