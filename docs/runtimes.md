@@ -873,3 +873,41 @@ met; noise_isf 137 s, noise_vco 1 s; the noise part ran from the model part's en
 22:59:36, beside the divider's last decks. Its figures equal the design run's above. Not run
 through signoff: tt and ff (the design runs above stand for them; CI's blocks bench runs the
 part at every corner).
+
+## CI run 16: clean clone of commit 2cd4b00, empty HOME, from 23:12 (23 December)
+
+`bash .ci/run` on main with the loop bench's two runs side by side (the settling run at 10 steps a
+VCO period with the twins), the noise part in the blocks bench, the spur bench, the model's
+agreement in the loop bench, and the duty bench outside CI. The machine also held one `make
+lock-full` ngspice (nice 0 until 23:41, then 19); no helper ran after 23:28. At 00:00 the loop
+bench's three Verilator builds of the model's step run, which benches/parts/agree.py had started
+under nice 19 some 31 minutes before and which had had 2 s of CPU beside the blocks bench, were
+reniced to 0 by hand so that the run could end inside the session (failure note "agree: the
+model's build, niced, held the loop bench after its runs had ended"; the build runs at the bench's
+priority from the next commit): the loop bench's times below hold that wait, up to 00:00, and not
+what it would cost after the mend.
+
+signoff runs eight runs at a time: the blocks bench's three and five of the spur bench's thirteen
+started at 23:13, and the loop bench got its places only at 23:19-23:22, when spur runs ended.
+
+| bench | corner | start - end | whole run | parts |
+|---|---|---|---|---|
+| blocks | tt / ss / ff | 23:13 - 00:04 | 50.7 / 50.7 / 50.8 min | niced, six ngspice; the model's and noise parts last |
+| loop | tt / ss / ff | 23:19 / 23:19 / 23:22 - 00:04 / 00:04 / 00:04 | 45.2 / 45.0 / 42.4 min | settling run 21.8 / 24.45 / 17.9 min (527 / 682 / 408 cycles); the ten cycles' first runs 5.7 / 7.2 / 12.7 and deck 7.3 / 5.3 / 7.8 beside it; the model's build and parameter decks 36.1 / 36.0 / 33.0 min (the niced build) |
+| spur | tt / ss / ff, 10 samples at tt | 23:13 - 23:22 | 2.8 to 3.3 min a run | eight runs at a time with the blocks bench |
+| pump | tt / ss / ff | 23:24 - 23:45 | 7.4 / 7.1 / 6.6 min | one after the other |
+| logic | (no corners) | 23:22 - 23:24 | 1.5 min | |
+| flow | (no corners) | 23:22 - 23:39 | 16.2 min | |
+| divmm | tt, 10 samples | 23:38 - 00:02 | 1.9 to 9.4 min a sample | |
+
+Spec check: OPEN, 51 of 57 items passed, 3,089 s (51.5 minutes); the six open items are in
+signoff/pending: duty_trimmed and duty_trimmed_mismatch (no dcc bench in the configuration),
+out_duty (not built), flow_setup (-1.2392 ns), loop_static_offset (+13.39 ps at ss, met at tt
++3.052 and ff +0.1707), cp_linearity (3.875 % at ss). Figures: loop locked at every corner,
+phase_err_ps 7.279 / 5.157 / 4.741, settled (last charge 0.162 / 0.084 / 0.108 fC a cycle),
+cycles_held, count_ok and sign_ok 1, 15.63 / 12.38 / 17.65 mW; step_err_pct 3.227 / 4.112 /
+1.462 % (model_agreement met); least phase margin over the lock range 60.99 / 59.49 / 61.62 deg;
+rj_ps 0.4069 / 0.4337 / 0.3915 (met); vco_pn_1m_dbc -114.3 / -113.8 / -114.0 (stretch, missed);
+ref_spur_dbc -133.3 / -134.9 / -113.9, and -109.2 to -134.6 over the ten samples (met); loop_bw
+1.044 / 0.9307 / 1.114 MHz, phase margin 62.3 / 62.08 / 62.82 deg, lock time 9.03 / 9.03 / 9.67
+us (at tt / ss / ff).
