@@ -38,6 +38,6 @@ commit 0356fd8 and CI run 12 that of commit 97dc282 (bench run-time record).
 | R-10 the twin divider hides the loop's static offset | circuits/refrx.spice, the reference receiver ahead of the PFD in pll.spice (AC-coupled, replica-biased input, then the divider buffer's stages into div's load); the loop bench drives pll's ref pin through 50 ohm and a 1 pF pad, measures errors at the PFD's inputs, and the twin divider drives div through the transistor divider's own four-inverter output stage; the ten cycles print zero_charge_err_ps, held by the row loop_static_offset (-5 to +5 ps); the pump bench drives ref and div through the same real paths (row pfd_zero_charge, -10 to +10 ps) | pump bench (design runs of eb1ddba and CI run 14, clean clone of b36fbf3): edges at the PFD matched within 0.1 ps (ref / div rise 46.12 / 46.18, 54.17 / 54.16, 38.83 / 38.73 ps at tt / ss / ff), pfd_zero_charge +3.37 / -3.78 / -3.11 ps, met; loop bench, CI run 14: zero_charge_err_ps +3.24 / +13.56 / +0.32 ps at tt / ss / ff (-16.39 ps at tt before the receiver, design run of 96d54e8), twin div rise 46.4 ps against the transistor divider's 48.8 at tt: met at tt and ff, missed at ss (signoff/pending, loop_static_offset); `make lock-full` at tt and ss on these cells started at 3034778, see the bench run-time record |
 | R-11 the settling run judged before it has settled | loop bench: the settling run's .control loop pauses at every reference cycle's end, measures the pump's charge over it and stops once 20 consecutive cycles lie within 0.2 fC, or after 800 (six R1 C1 time constants); the bench judges on the charges the deck echoed (one integral for the stop and the judgement) and prints settle_settled, settle_cycles, settle_last_q_fc | CI run 14 stopped the decks after 544 / 636 / 371 cycles at tt / ss / ff (settling runs of 34.6 / 37.6 / 26.1 minutes), last charge 0.130 / 0.169 / 0.117 fC; the bench read tt and ss as not settled by dropping the deck's last cycle (failure note "loop: the settling run's last cycle dropped ..."), mended at eccfc2e and rejudged from CI run 14's own files: settled and locked at all three, phase error 6.95 / 5.86 / 5.21 ps; CI run 16 (clean clone of 2cd4b00, the twins at 10 steps a VCO period, the ten cycles beside the settling run): settled after 527 / 682 / 408 cycles, last charge 0.162 / 0.084 / 0.108 fC, locked, phase error 7.279 / 5.157 / 4.741 ps; the run's first error at the PFD is about 0.8 ns, not 0.5 (signoff/pending, miss-settle-step-at-pfd) |
 | R-12 figures that cannot fail | cycles_held: every error within the MASH's reach (1.5 VCO periods at 2.394 GHz) plus 50 ps of the ten errors' mean, 676.6 ps, cycles_max_dev_ps printed; pump bench: offsets in 1 ps steps to 8 ps at the PFD's inputs, the zero-charge offset printed on its own (pfd_zero_charge_ps) and the dead zone judged about it; pfd_refd_divd_diff_ps on the real paths; planted causes in tests/cases/planted (refrx_weak_driver, pump_dead_zone_wire, mash_no_differentiator), each a patch to a copy | planted causes move each figure past its bound: pfd_refd_divd_diff_ps 0.002 to 143.2 ps (bound 50) and pfd_dead_zone_ps 0 to 59.49 ps (bound 5), `signoff sim` of the pump bench at tt on patched copies of eb1ddba; the ten cycles' largest error 454.7 to 1817.7 ps with mash_no_differentiator, in scratch runs of the ten cycles alone at tt (not through `signoff sim`), so cycles_held 1 to 0; unplanted, CI run 14: pfd_delay_match 0.002 / 0.014 / 0.003 ps, pfd_dead_zone 0 / 0.079 / 0 ps, cycles_max_dev_ps 412 ps at ss |
-| R-13 measurements with no tests | tests/test_*.py (pytest), run by `make unit` and first in `make test`: every measurement of spice.py, vco, buf, div, bias, cal, drift, margin, divmm, model, loop_gain, flow, results_table, logic, loop and pump, on inputs with known answers (factor 2, swapped edge or sign, worst picked in both orders, missing or garbled input) | 373 passed in CI run 14 (3.3 s); 379 at eccfc2e; 31 measurement faults planted in a throwaway copy by the tests helper, all caught; six measurement bugs found and mended (failure notes, among them the spread rate's window mean and the figure parser's unit suffix) |
+| R-13 measurements with no tests | tests/test_*.py (pytest), run by `make unit` and first in `make test`: every measurement of spice.py, vco, buf, div, bias, cal, drift, margin, divmm, model, loop_gain, flow, results_table, logic, loop and pump, on inputs with known answers (factor 2, swapped edge or sign, worst picked in both orders, missing or garbled input) | 373 passed in CI run 14 (3.3 s); 379 at eccfc2e; 526 in CI run 16 (41.3 s, with the noise, spur, duty and model-agreement tests, which build the model's step run); 31 measurement faults planted in a throwaway copy by the tests helper, all caught; six measurement bugs found and mended (failure notes, among them the spread rate's window mean and the figure parser's unit suffix) |
 | R-14 the corner crossings were never run | `make crossings` (crossings/lavssc-crossings.toml includes signoff/lavssc.toml and adds four corners; outside signoff/): the pump and blocks benches at ss -40 C 1.71 V, ff 125 C 1.71 V, ff with res/cap high and ss with res/cap low | recorded in the bench run-time record ("Corner crossings", 17501f7 and e446c53; the pump bench again on the real paths at 4deea3d): many rows miss at the crossings (PFD reset span, pump headroom with res low, VCO band range where MIM and MOS capacitance part, bias with ff and res high, the output buffer and cml2cmos_hi at ss cold, the divider at ff hot); nothing mended yet; each miss is a crossing-* key in signoff/pending; no crossing case is a row of the configuration yet |
 | R-15 smaller repairs | margin part takes the tank's smallest swing (d01c5bf); the MASH's p register in sky130_fd_sc_hd flip-flops clocked by div, each line through a buf_1, in the spreading decks (tb/mash11_pd.sv gives the MASH's next value to them); `make lock-full CORNER=...`; the README's lock-full sentence names f69a228's run as one of earlier cells | margin_c2c_in 85.9 mV at ss at the smallest swing (0.169 V; 86.1 at mid-band), benches/dev.sh at 17501f7; p reaches the divider 0.33-0.52 ns after div at tt (scratch deck of the loop helper); count_ok 1 at every corner in CI run 14; `make lock-full` at tt and ss on the current cells: see the bench run-time record |
