@@ -911,3 +911,12 @@ rj_ps 0.4069 / 0.4337 / 0.3915 (met); vco_pn_1m_dbc -114.3 / -113.8 / -114.0 (st
 ref_spur_dbc -133.3 / -134.9 / -113.9, and -109.2 to -134.6 over the ten samples (met); loop_bw
 1.044 / 0.9307 / 1.114 MHz, phase margin 62.3 / 62.08 / 62.82 deg, lock time 9.03 / 9.03 / 9.67
 us (at tt / ss / ff).
+
+CI run 16 ended at 00:27 (24 December): rc 0 in 75 minutes, SIGNOFF OPEN (spec 3,089 s; faults
+1,349 s, 22.5 minutes, all three caught; the measurement tests 526 passed in 41.3 s). Green, and
+within CI's 120 minutes, but 15 minutes over the 60 that it aims under. Where the time went and
+what to cut next: the loop bench got its first place 6 to 9 minutes after the spec check began
+(eight runs at a time, the spur bench's samples ahead of it); the model's niced build held it
+about 10 minutes after its runs (mended after 2cd4b00); the fault check's three blocks reruns,
+22.5 minutes, follow the spec check; the blocks bench's own model build is niced to 19 as well
+(benches/parts/model.py) and starves the same way while other benches run.
