@@ -920,3 +920,12 @@ what to cut next: the loop bench got its first place 6 to 9 minutes after the sp
 about 10 minutes after its runs (mended after 2cd4b00); the fault check's three blocks reruns,
 22.5 minutes, follow the spec check; the blocks bench's own model build is niced to 19 as well
 (benches/parts/model.py) and starves the same way while other benches run.
+
+## make lock-full at tt: commit 3861947, from 20:14 (23 December), unfinished
+
+`make lock-full CORNER=tt_025C_1v80` in its own worktree of 3861947 (before the settling run's
+changes of this evening; the transistor VCO keeps 50 steps a VCO period, so its deck is the same),
+one ngspice at nice 0 until 23:41 and at nice 19 beside CI run 16 after it. Its all-transistor
+settling deck started at 20:46 and was still running at 00:30 with about 2 h 45 min of CPU, no
+figure printed: unfinished when the session ended, so no lock-full figure and no lock-full
+comparison of the model (issue 9, item 4) stand from it.
