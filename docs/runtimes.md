@@ -926,6 +926,6 @@ about 10 minutes after its runs (mended after 2cd4b00); the fault check's three 
 `make lock-full CORNER=tt_025C_1v80` in its own worktree of 3861947 (before the settling run's
 changes of this evening; the transistor VCO keeps 50 steps a VCO period, so its deck is the same),
 one ngspice at nice 0 until 23:41 and at nice 19 beside CI run 16 after it. Its all-transistor
-settling deck started at 20:46 and was still running at 00:30 with about 2 h 45 min of CPU, no
+settling deck started at 20:46 and was still running at 00:30 with 2 h 56 min of CPU, no
 figure printed: unfinished when the session ended, so no lock-full figure and no lock-full
 comparison of the model (issue 9, item 4) stand from it.
