@@ -296,8 +296,10 @@ def write_params(ctx, path, p, table, sources):
 # the model's runs
 
 def build(ctx):
-    """Verilator build of the model in DIR/model/obj (mk/model.mk), niced; returns (binary,
-    logic files, log) or raises."""
+    """Verilator build of the model in DIR/model/obj (mk/model.mk), at the bench's own priority
+    (niced further, to 19, it starved behind the bench's own ngspice while the model, noise and
+    loop parts waited on it: failure note "agree: the model's build, niced, held the loop bench
+    after its runs had ended"); returns (binary, logic files, log) or raises."""
     obj = ctx.path("model", "obj", "x")[:-2]
     logic = subprocess.run(["make", "-s", "-f", "mk/model.mk", f"MODEL_OBJ={obj}", "model-logic"],
                            cwd=ctx.root, capture_output=True, text=True)
@@ -305,8 +307,7 @@ def build(ctx):
         raise BenchError(f"mk/model.mk model-logic failed: {logic.stderr.strip()}")
     log = os.path.join(obj, "build.log")
     with open(log, "w") as f:
-        r = subprocess.run(["nice", "-n", "19", "make", "-f", "mk/model.mk", f"MODEL_OBJ={obj}",
-                            "model"], cwd=ctx.root, stdout=f, stderr=subprocess.STDOUT)
+        r = subprocess.run(["make", "-f", "mk/model.mk", f"MODEL_OBJ={obj}", "model"], cwd=ctx.root, stdout=f, stderr=subprocess.STDOUT)
     exe = os.path.join(obj, "Vlavssc_model_run")
     if r.returncode or not os.path.exists(exe):
         raise BenchError(f"the model's Verilator build failed (log {log})")
