@@ -297,9 +297,10 @@ def write_params(ctx, path, p, table, sources):
 
 def build(ctx):
     """Verilator build of the model in DIR/model/obj (mk/model.mk), at the bench's own priority
-    (niced further, to 19, it starved behind the bench's own ngspice while the model, noise and
-    loop parts waited on it: failure note "agree: the model's build, niced, held the loop bench
-    after its runs had ended"); returns (binary, logic files, log) or raises."""
+    (niced further, to 19, it starved behind the bench's own ngspice while the model and noise
+    parts waited on it; the loop bench's build did the same: failure note "agree: the model's
+    build, niced, held the loop bench after its runs had ended"); returns (binary, logic files,
+    log) or raises."""
     obj = ctx.path("model", "obj", "x")[:-2]
     logic = subprocess.run(["make", "-s", "-f", "mk/model.mk", f"MODEL_OBJ={obj}", "model-logic"],
                            cwd=ctx.root, capture_output=True, text=True)
