@@ -918,8 +918,9 @@ within CI's 120 minutes, but 15 minutes over the 60 that it aims under. Where th
 what to cut next: the loop bench got its first place 6 to 9 minutes after the spec check began
 (eight runs at a time, the spur bench's samples ahead of it); the model's niced build held it
 about 10 minutes after its runs (mended after 2cd4b00); the fault check's three blocks reruns,
-22.5 minutes, follow the spec check; the blocks bench's own model build is niced to 19 as well
-(benches/parts/model.py) and starves the same way while other benches run.
+22.5 minutes, follow the spec check; the blocks bench's own model build was niced to 19 as well
+(benches/parts/model.py) and starved the same way (mended with the loop bench's, after this run;
+not yet through a whole CI run).
 
 ## make lock-full at tt: commit 3861947, from 20:14 (23 December), unfinished
 
