@@ -108,24 +108,7 @@ def params(ctx, vco, res, fin, commit=None):
          "c2": vals["XC2"], "r3": vals["XR3"], "c3": vals["XC3"], "cw_vcp": cw_vcp,
          "cw_vctrl": cw_vctrl, "r_cal": r_cal, "cvar_0v4": cv["v0v4"] * 1e-15,
          "cvar_mid": vco["vco_cvar_ff"] * 1e-15, "cvar_1v3": cv["v1v3"] * 1e-15}
-    nl = len(pump_part.VCP_LEVELS)
-    iup = [r_pump[f"iup{k}"] for k in range(11)]
-    idn = [-r_pump[f"idn{k}"] for k in range(11)]
-    if min(iup + idn) <= 0:
-        raise BenchError("pump_dc: a pump current has the wrong sign or is zero")
-    cur = {"01": (iup[nl], idn[nl])}
-    for j, c in enumerate(("00", "10", "11")):
-        cur[c] = (iup[nl + 1 + j], idn[nl + 1 + j])
-    for c in model.ICP_CODES:
-        p[f"i_up_{c}"], p[f"i_dn_{c}"] = cur[c]
-    prow = sorted([(v, iup[k] / iup[nl], idn[k] / idn[nl]) for k, v in enumerate(pump_part.VCP_LEVELS)]
-                  + [(ctx.vdd / 2, 1.0, 1.0)])
-    ov = min(r_pfd["tu_f"], r_pfd["td_f"]) - max(r_pfd["tu_r"], r_pfd["td_r"])
-    if not ov > 0:
-        raise BenchError(f"pump_pfd: up and dn do not overlap on coincident edges ({ov * 1e12:.1f} ps)")
-    p.update(t_rst=ov, t_refd=r_pfd["refd_d"], t_divd=r_pfd["divd_d"])
-    qs = [r_dz[f"q{j}"] for j in range(len(model.OFFSETS_PS))]
-    p["t_dz"] = pump_part._dead_zone(model.OFFSETS_PS, qs) * 1e-12
+    prow, _ = model.pump_pfd_params(ctx, p, r_pump, r_pfd, r_dz)
     p["t_mmd"] = model.mmd_delay(ctx, fin)
     table = {"pump": prow, "vco": {int(b): sorted(pts) for b, pts in vco["table"].items()}}
     path = ctx.path("agree", f"model_params_{ctx.corner}.txt")

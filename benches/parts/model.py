@@ -274,6 +274,33 @@ def need(prev, part, keys):
     return d
 
 
+def pump_pfd_params(ctx, p, r_pump, r_pfd, r_dz):
+    """Into p: the pump's up and dn currents at every code (deck pump_dc, at vdd/2), the PFD's
+    reset overlap on coincident edges and its delay lines (pump_pfd), and the dead zone (model_dz).
+    Returns the pump table's rows (vcp, up and dn relative to vdd/2) and the dead zone deck's
+    charges, one per OFFSETS_PS. The blocks bench's model part and the loop bench's comparison
+    (benches/parts/agree.py) both build their parameter files with it."""
+    nl = len(pump_part.VCP_LEVELS)
+    iup = [r_pump[f"iup{k}"] for k in range(11)]
+    idn = [-r_pump[f"idn{k}"] for k in range(11)]
+    if min(iup + idn) <= 0:
+        raise BenchError("pump_dc: a pump current has the wrong sign or is zero")
+    cur = {"01": (iup[nl], idn[nl])}
+    for j, c in enumerate(("00", "10", "11")):
+        cur[c] = (iup[nl + 1 + j], idn[nl + 1 + j])
+    for c in ICP_CODES:
+        p[f"i_up_{c}"], p[f"i_dn_{c}"] = cur[c]
+    prow = sorted([(v, iup[k] / iup[nl], idn[k] / idn[nl]) for k, v in enumerate(pump_part.VCP_LEVELS)]
+                  + [(ctx.vdd / 2, 1.0, 1.0)])
+    ov = min(r_pfd["tu_f"], r_pfd["td_f"]) - max(r_pfd["tu_r"], r_pfd["td_r"])
+    if not ov > 0:
+        raise BenchError(f"pump_pfd: up and dn do not overlap on coincident edges ({ov * 1e12:.1f} ps)")
+    p.update(t_rst=ov, t_refd=r_pfd["refd_d"], t_divd=r_pfd["divd_d"])
+    qs = [r_dz[f"q{j}"] for j in range(len(OFFSETS_PS))]
+    p["t_dz"] = pump_part._dead_zone(OFFSETS_PS, qs) * 1e-12
+    return prow, qs
+
+
 def write_params(ctx, path, p, table, sources):
     with open(path, "w") as f:
         f.write(f"# lavssc model parameters, written by benches/parts/model.py (blocks bench, model "
@@ -501,29 +528,8 @@ def measure(ctx, prev):
         zm = loop_gain.z_filter(bare, 2j * math.pi * f, ctx.vdd / 2)
         err = max(err, 100 * abs(zm - zs) / abs(zs))
 
-    # the pump
-    nl = len(pump_part.VCP_LEVELS)
-    iup = [r_pump[f"iup{k}"] for k in range(11)]
-    idn = [-r_pump[f"idn{k}"] for k in range(11)]
-    if min(iup + idn) <= 0:
-        raise BenchError("pump_dc: a pump current has the wrong sign or is zero")
-    cur = {"01": (iup[nl], idn[nl])}
-    for j, c in enumerate(("00", "10", "11")):
-        cur[c] = (iup[nl + 1 + j], idn[nl + 1 + j])
-    for c in ICP_CODES:
-        p[f"i_up_{c}"], p[f"i_dn_{c}"] = cur[c]
-    prow = sorted([(v, iup[k] / iup[nl], idn[k] / idn[nl]) for k, v in enumerate(pump_part.VCP_LEVELS)]
-                  + [(ctx.vdd / 2, 1.0, 1.0)])
-
-    # the PFD: reset overlap and delay lines
-    ov = min(r_pfd["tu_f"], r_pfd["td_f"]) - max(r_pfd["tu_r"], r_pfd["td_r"])
-    if not ov > 0:
-        raise BenchError(f"pump_pfd: up and dn do not overlap on coincident edges ({ov * 1e12:.1f} ps)")
-    p.update(t_rst=ov, t_refd=r_pfd["refd_d"], t_divd=r_pfd["divd_d"])
-
-    # the dead zone
-    qs = [r_dz[f"q{j}"] for j in range(len(OFFSETS_PS))]
-    p["t_dz"] = pump_part._dead_zone(OFFSETS_PS, qs) * 1e-12
+    # the pump, the PFD and the dead zone
+    prow, qs = pump_pfd_params(ctx, p, r_pump, r_pfd, r_dz)
     _, q_gain = pump_part._fit([o * 1e-12 for o in OFFSETS_PS], qs)
     print("model: charge a cycle against div's offset at vdd/2 (deck model_dz): " + ", ".join(
         f"{o:+d} ps {q * 1e15:+.2f} fC" for o, q in zip(OFFSETS_PS, qs)), flush=True)
