@@ -32,13 +32,13 @@ dcc bench: the output cml2cmos and the duty corrector on the tank, trimmed by rt
 * constants at the slowest point measured; the deck prints the first chop = 1 reading's length in
 * reference cycles (dcc_chop1_ref_cycles), which is the .vvp's WAIT
 .param t_ref = 10n
-.param n_wait = 75
+.param n_wait = 6
 * reference cycles in reset before the search: the corrector settles from vc = 0.9 V
-.param n_rst = 100
+.param n_rst = 8
 * reference cycles from done to the final window: the last code's settling, as a reading's
-.param n_fin = 75
+.param n_fin = 6
 * periods in each window that the post script measures (it needs 30 whole ones)
-.param n_meas = 40
+.param n_meas = 34
 .param t_rel = {n_rst * t_ref + t_ref / 2}
 * the longest search: reset, one idle cycle, six steps of two readings
 .param t_most = {(n_rst + 2 + 12 * n_wait + n_fin) * t_ref + (n_meas + 2) * t_clk}

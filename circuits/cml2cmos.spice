@@ -16,7 +16,7 @@
 *   image. oa flips where the two currents cross, that is at the input's differential zero
 *   crossing, with no trip point to match to a common mode.
 * Stage 3: an inverter on each side with 20 k back to its input (it holds oa and ob off the
-*   rails), then the output drivers.
+*   rails), two small inverters, then the output drivers.
 .subckt cml2cmos vdd vss ib inp inn out outb
 
 * ---- bias ----
@@ -79,12 +79,29 @@ XMP1b ob1 ob vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 * is kept.
 XRFa oa oa1 vss sky130_fd_pr__res_high_po_0p35 l=19.1
 XRFb ob ob1 vss sky130_fd_pr__res_high_po_0p35 l=19.1 $ ob side, as XRFa
+* two small inverters between the first inverter and the driver (1/2 um, then 2/4 um): the first
+* inverter, which sits in the 20 k loop, then drives about 5 fF instead of the driver's 17 fF, so
+* that oa1 swings fully at ss from the tank's smallest swing with a 45 / 55 % input; with the
+* driver on oa1 the output at ss gave runt pulses (0 to 0.79 V) there
+XMN3a oa2 oa1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP3a oa2 oa1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS twice the NMOS
+XMN4a oa3 oa2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP4a oa3 oa2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS twice the NMOS
+XMN3b ob2 ob1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ob side, as XMN3a
+XMP3b ob2 ob1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ob side, as XMP3a
+XMN4b ob3 ob2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ob side, as XMN4a
+XMP4b ob3 ob2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ob side, as XMP4a
+* wire loads: short local nets
+CWoa2 oa2 vss 2f
+CWob2 ob2 vss 2f
+CWoa3 oa3 vss 2f
+CWob3 ob3 vss 2f
 * output driver 3.5/7 um (fanout about 2.3): drives 15-50 fF of wire plus the next block's
 * clock input (tspc23: about 20 fF) with edges near 40 ps; in the divider it is inside cml23's loop
-XMN2a out oa1 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMP2a out oa1 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ PMOS of the driver, twice the NMOS
-XMN2b outb ob1 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ outb driver, as XMN2a
-XMP2b outb ob1 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ outb driver, as XMP2a
+XMN2a out oa3 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMP2a out oa3 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ PMOS of the driver, twice the NMOS
+XMN2b outb ob3 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ outb driver, as XMN2a
+XMP2b outb ob3 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ outb driver, as XMP2a
 * wire load
 CWoa1 oa1 vss 3f
 * wire load

@@ -6,8 +6,8 @@
 * out  corrected clock, in phase with in; outb its complement; each drives 100 fF plus wire
 * ib   20 uA that the bias block sinks: drain and gate of the PMOS diode below
 * t5..t0  offset trim, binary; 100000 (mid-code) adds no offset. A higher code raises
-*      out's settled duty at chop = 0: 111111 gives +3.9 % at tt, about 0.13 % a step
-*      (dcc_trim.sv's successive approximation)
+*      out's settled duty at chop = 0 (dcc_trim.sv's successive approximation); the step in
+*      duty was 0.13 % at tt before the cut of four adjust stages and is not re-measured
 * chop  swaps the integrator's input and output together, so the loop's sign never changes;
 *      the integrator's own offset then moves the settled duty the other way
 * cmp  CMOS, 1 when the averaged out is above the averaged outb, i.e. out's duty above 50 %
@@ -17,19 +17,21 @@
 *      comparator's offset does not, so the logic's inverted chop = 1 reading cancels the
 *      comparator's offset (DR-8). Both readings agree on the sign of the trim to apply.
 *
-* Signal path: in -> duty-adjust inverter (x1) -> inverter -> duty-adjust inverter (x2) ->
-* buffer -> out (two inversions) and outb (three). Each adjust inverter is a main inverter in
+* Signal path: in -> four duty-adjust inverters (x1, x2, x5, x6) with an inverter between each
+* two -> buffer -> out (two inversions) and outb (three). Each adjust inverter is a main inverter in
 * parallel with a controlled stack (a switch in series with a device whose gate is vc):
 * raising vc strengthens the pull-down and weakens the pull-up, so the stage's output falls
-* earlier and rises later. With one inversion between the two stages both shifts add, and
+* earlier and rises later. With one inversion between two stages their shifts add, and
 * out's duty rises with vc.
-* Loop: out and outb are averaged by RC filters (10 ns) into oa and ob; a gm-C integrator (a
+* Loop: out and outb are averaged by two RC sections each into oa and ob; a gm-C integrator (a
 * five-transistor OTA, lvt NMOS pair with a 10 uA tail mirrored from ib) integrates ob - oa onto
-* 3 pF at vc. Settled, the averages of out and outb are equal, so the differential duty (out
+* 1.8 pF at vc. Settled, the averages of out and outb are equal, so the differential duty (out
 * above outb) is 50 %; each output's own duty at vdd / 2 is off by half of the pair's
-* complementarity error, -1.3 % at ff to +0.5 % at ss (docs/failures/dcc-output-drivers.md).
-* Start-up: the DC operating point puts vc at its upper rail; from there a 55 % input settles
-* in 330 ns at ss; started at vc = 0.9 V (.ic) in about 150-230 ns.
+* complementarity error (docs/failures/dcc-output-drivers.md); the finals' P:N and the
+* cross-coupled pair set it to +0.5 / +0.6 % at tt, +0.5 to +1.0 % at ss and -0.5 / -0.6 % at ff
+* in the duty bench's runs (bench run-time record, section "Duty bench, issue 9 item 3").
+* Start-up: started at vc = 0.9 V (.ic), the loop slews at about 5.5 mV/ns (10 uA into 1.8 pF)
+* and settles from a 50 % input within about 40 ns at tt and 50 ns at ss.
 * Chopping: the OTA's two halves (pair device plus mirror device) swap roles as a whole: the
 * input gates swap, and the mirror's diode and output sides swap, so every offset of the OTA
 * (pair and mirror) flips sign while the loop's sign stays. The trim is a binary current DAC
@@ -58,9 +60,10 @@ Xptr tr ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 * mult scales the kit's mismatch to the copies' area
 Xntr tr tr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-*** duty-adjust stages: main inverter P:N 3.25:1 (a 50 % input settles near vc = 0.9 V at tt);
-*** the stacks set the gain (about 45 %/V at tt, 100 %/V at ss) and the range (about -12 to
-*** +13 % at tt, -10 to +7 % at ff: open-loop sweeps in /work/dev/dcc/proto/v_J)
+*** duty-adjust stages: main inverter P:N 3.25:1 (a 50 % input settles near vc = 0.87 V at tt);
+*** the stacks (PMOS 6 um, NMOS 3.5 um) set the gain and the range: in the duty bench the
+*** buffer's 27 / 72 % at ss settle at vc 1.19 / 0.43 V, its 42 / 62 % at tt at 0.92 / 0.76 V.
+*** The NMOS stacks were 2.2 um: a 28 % input at ss railed vc at 1.6 V with out at 43 %
 * stage 1, main inverter: keeps x1 swinging at any vc
 Xp1m x1 in vdd vdd sky130_fd_pr__pfet_01v8 w=3.25 l=0.15 ad=0.9425 as=0.9425 pd=7.08 ps=7.08
 Xn1m x1 in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -68,8 +71,8 @@ Xn1m x1 in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 Xp1s x1 in p1c vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xp1c p1c vc vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * stage 1, controlled pull-down: switch plus an NMOS whose gate is vc (stronger as vc rises)
-Xn1s x1 in n1c vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-Xn1c n1c vc vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+Xn1s x1 in n1c vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xn1c n1c vc vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 * wire load: short local net
 C1w x1 vss 2f
 * inverter between the stages, so that their shifts add: P:N 3:1 for equal delays
@@ -82,17 +85,48 @@ Xp2m x2 x1b vdd vdd sky130_fd_pr__pfet_01v8 w=3.25 l=0.15 ad=0.9425 as=0.9425 pd
 Xn2m x2 x1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xp2s x2 x1b p2c vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xp2c p2c vc vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xn2s x2 x1b n2c vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-Xn2c n2c vc vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+Xn2s x2 x1b n2c vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xn2c n2c vc vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 * wire load: short local net
 C2w x2 vss 2f
+* second pair of adjust stages, as the first (an inverter, stage 3, an inverter, stage 4): the
+* range doubles, so that the buffer's output duty (27 / 72 % at ss from a 45 / 55 % tank)
+* lies inside it with vc away from the integrator's rails (R-8)
+Xp2i x2b x2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xn2i x2b x2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* wire load: short local net
+C2bw x2b vss 2f
+* stage 3, the same as stage 1 on x2b
+Xp3m x5 x2b vdd vdd sky130_fd_pr__pfet_01v8 w=3.25 l=0.15 ad=0.9425 as=0.9425 pd=7.08 ps=7.08
+Xn3m x5 x2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xp3s x5 x2b p3c vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xp3c p3c vc vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xn3s x5 x2b n3c vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xn3c n3c vc vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* wire load: short local net
+C5w x5 vss 2f
+* inverter between stages 3 and 4
+Xp5i x5b x5 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xn5i x5b x5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* wire load: short local net
+C5bw x5b vss 2f
+* stage 4, the same as stage 2 on x5b
+Xp4m x6 x5b vdd vdd sky130_fd_pr__pfet_01v8 w=3.25 l=0.15 ad=0.9425 as=0.9425 pd=7.08 ps=7.08
+Xn4m x6 x5b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xp4s x6 x5b p4c vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xp4c p4c vc vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xn4s x6 x5b n4c vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xn4c n4c vc vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* wire load: short local net
+C6w x6 vss 2f
 
 *** output drivers: out = in through two inversions after x3 (a1, final), outb through three
-*** (b0, b1, final); P:N 3:1 (b0 2.75:1, which evens out and outb's duties at tt) so that each
-*** stage keeps the duty; a weak cross-coupled pair between a1 and b1 pulls b0's delay in
+*** (b0, b1, final); P:N 3:1 (b0 2.75:1) so that each stage keeps the duty; a cross-coupled
+*** pair between a1 and b1, as strong as level 1, makes b1 the complement of a1 so that b0's
+*** own duty error stays out of outb
 * buffer: restores x2's slow edges
-Xp3 x3 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
-Xn3 x3 x2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xp3 x3 x6 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+Xn3 x3 x6 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * wire load: short local net
 C3w x3 vss 2f
 * branch b's extra inversion, small: it drives only b1's gate
@@ -103,34 +137,51 @@ Xpa1 a1 x3 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 p
 Xna1 a1 x3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xpb1 b1 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xnb1 b1 b0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* weak cross-coupled pair on a1, b1 (a fifth of level 1's drive)
-Xpx1a b1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-Xnx1a b1 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xpx1b a1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-Xnx1b a1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* cross-coupled pair on a1, b1, as strong as level 1: a fifth of that left out and outb
+* 48.54 / 48.84 % at ff against 48.94 / 49.25 % (50 % in)
+Xpx1a b1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnx1a b1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpx1b a1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnx1b a1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * wire loads: short local nets
 Cb0w b0 vss 2f
 Ca1w a1 vss 2f
 Cb1w b1 vss 2f
-* final drivers: 110 fF in about 90 ps (10-90 %) at tt
-Xpoa out a1 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* final drivers: 110 fF in about 90 ps (10-90 %) at tt; P:N 3.15:1 centres out's duty between
+* the corners (at 50 % in: P 15 gave 49.9 % at tt and 48.9 % at ff, P 16.5 51.0 % and 49.8 %)
+Xpoa out a1 vdd vdd sky130_fd_pr__pfet_01v8 w=15.75 l=0.15 ad=4.5675 as=4.5675 pd=32.08 ps=32.08
 Xnoa out a1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xpob outb b1 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+Xpob outb b1 vdd vdd sky130_fd_pr__pfet_01v8 w=15.75 l=0.15 ad=4.5675 as=4.5675 pd=32.08 ps=32.08
 Xnob outb b1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * wire load: the output's run to the pad drivers
 Cow out vss 10f
 * wire load: the same for outb
 Cobw outb vss 10f
 
-*** averaging filters: 50 k and 200 fF, tau 10 ns: 20 mV ripple at 2.4 GHz, pole well above the loop
-* 50 k in high-po poly (about 1 k per um at 0.35 um)
-Xrfa out oa vss sky130_fd_pr__res_high_po_0p35 l=50
-* 200 fF MIM, 10 x 10 um
-Xcfa oa vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+*** averaging filters, two RC sections a side (2.5 k / 100 fF, then 5 k / 50 fF, with the pair's
+*** gates and the comparator's section on oa): their delays add to about 1 ns, so the loop can
+*** close near 10 ns; the ripple at 2.4 GHz left on oa and ob is about 0.1 V peak to peak,
+*** symmetric about the average, so the pair's zero crossing stays (with 5 k / 10 k the loop
+*** rang at ss with a 50 % input)
+* 2.5 k in high-po poly (about 1 k per um at 0.35 um)
+Xrfa out fa vss sky130_fd_pr__res_high_po_0p35 l=2.5
+* 100 fF MIM, 7.07 x 7.07 um
+Xcfa fa vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+* second section, 5 k
+Xrfa2 fa oa vss sky130_fd_pr__res_high_po_0p35 l=5
+* 50 fF MIM, 5 x 5 um
+Xcfa2 oa vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * the same for outb
-Xrfb outb ob vss sky130_fd_pr__res_high_po_0p35 l=50
-* 200 fF MIM
-Xcfb ob vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Xrfb outb fb vss sky130_fd_pr__res_high_po_0p35 l=2.5
+Xcfb fb vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+Xrfb2 fb ob vss sky130_fd_pr__res_high_po_0p35 l=5
+Xcfb2 ob vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* the comparator's own third section, 80 k / 25 fF (2 ns): it takes the ripple down to a few mV
+* so that cmp does not toggle at the clock's rate near balance; its 25 fF adds little to oa, ob
+Xrca oa oc vss sky130_fd_pr__res_high_po_0p35 l=80
+Xcca oc vss sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54
+Xrcb ob obc vss sky130_fd_pr__res_high_po_0p35 l=80
+Xccb obc vss sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54
 
 *** control inverters for chop and the trim bits
 * minimum inverters: they drive only switch gates
@@ -161,19 +212,22 @@ Xnc3 g1 chop oa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 Xpc3 g1 chopb oa vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xnc4 g2 chop ob vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpc4 g2 chopb ob vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* input pair, lvt 3/2: gm 45-66 uS at 5 uA (ss-ff), what the first cut's regular 2/2 pair had at
-* the current its starved tail gave it; l=2 for a linear range well past the 20 mV ripple. lvt
-* and 5 uA keep its Vgs near 0.6 V, so the tail keeps 0.22-0.28 V at the vdd / 2 input (the
-* regular 2/2 pair at 10 uA needed 0.78 V and left the tail 0.07 V, in triode: R-8,
-* docs/failures/dcc-int-tail-triode.md)
-Xm1 da g1 tl vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xm2 db g2 tl vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* input pair, lvt 1.5/1: the W/L of the earlier 3/2 (gm 45-66 uS at 5 uA, ss-ff) at a quarter
+* of its gate area, 14 fF on each filter node instead of about 50 fF (it added to the filter's
+* delay). lvt and 5 uA keep its Vgs near 0.6 V, so the tail keeps 0.22-0.28 V at the vdd / 2
+* input (the regular 2/2 pair at 10 uA needed 0.78 V and left the tail 0.07 V, in triode: R-8,
+* docs/failures/dcc-int-tail-triode.md); a 1/1.5 pair with a 32/1 tail lowered the least
+* margin at tt from 113 to 72 mV
+Xm1 da g1 tl vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xm2 db g2 tl vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * tail, 10 uA, 1:1 with the diode Xnnt
 Xmt tl nt vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* mirror devices, 7.5 uA each (5 of the pair, 2.5 of the trim DAC); l=2 for output resistance;
-* w=10 keeps Vsg at 1.1-1.3 V, so the diode side leaves the pair about 0.18 V of margin
-Xm3 da gm vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xm4 db gm vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* mirror devices, 7.5 uA each (5 of the pair, 2.5 of the trim DAC); w=8 l=0.5: 4 um2 of gate
+* (the earlier 10/2 had 20 um2, whose pole at the mirror's gate made the loop ring), and a low
+* vdsat, so that the output side stays saturated with vc at 1.19 V at ss (2.5/0.5 left it
+* -116 mV there)
+Xm3 da gm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xm4 db gm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * output chopper: transmission gates that close the diode (to gm) and the output (to vc);
 * w=1: they carry 7.5 uA with a few mV of drop
 Xnd1 gm chopb da vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -184,8 +238,11 @@ Xnd2 gm chop db vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 Xpd2 gm chopb db vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xno2 vc chop da vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpo2 vc chopb da vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* integrating capacitor, 3 pF MIM (39 x 39 um): loop tau about 35 ns at tt, 15 ns at ss
-Xci vc vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+* integrating capacitor, 1.8 pF MIM (30 x 30 um): the loop's time constant about 8 ns at tt,
+* estimated from scratch decks' settling at 1.5 pF (within 1 mV of vc 35 ns after the start)
+* (dcc_trim's WAIT of 6 reference cycles: 2 of them the cmp synchroniser's, 4 about five time
+* constants); 0.9 pF made it ring at ss with a 50 % input, where the stages' gain is highest
+Xci vc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 *** trim DAC: cell k (weight 2^k LSB, LSB = 78 nA) sinks from da when t_k = 1, else from db;
 *** one fixed LSB always sinks from db, so the two halves differ by (2 code - 64) LSB: zero
@@ -218,8 +275,8 @@ Xwfb db vdd sf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 
 *** comparator: oa against ob, two stages, 10 uA; cmp = 1 when oa > ob
 * input pair, l=1 for a few mV of offset
-Xq1 c0 oa tq vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xq2 c1 ob tq vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xq1 c0 oc tq vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xq2 c1 obc tq vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * tail, 5 uA
 Xqt tq nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * mirror load, 2.5 uA a side

@@ -19,7 +19,7 @@ IVERILOG  ?= iverilog
 IVFLAGS   ?= -g2012 -Wall
 
 RTL_VVP := $(RTL_BUILD)/mash11.vvp $(RTL_BUILD)/mash11_pd.vvp $(RTL_BUILD)/dcc_trim.vvp
-DCC_WAIT ?= 75
+DCC_WAIT ?= 6
 
 .PHONY: rtl rtl-clean
 rtl: $(RTL_VVP)
