@@ -50,10 +50,12 @@ crossings: all
 # The duty bench: a record, never a gate, until its runs fit CI's time (signoff/pending,
 # miss-dcc-bench-time). Its configuration, dccbench/lavssc-dcc.toml, adds the bench to
 # signoff/lavssc.toml; signoff sim exits non-zero while its rows are unmet, so its status is not
-# taken here, the figures are: a run that failed printed no duty_trimmed_pct line.
+# taken here, the figures are: a run that failed printed no duty_trimmed_pct line. SAMPLES=0 (the
+# default) runs the corner's two duties alone; SAMPLES=10 adds the mismatch rows' twenty runs.
+SAMPLES ?= 0
 dcc: all
 	-$(SIGNOFF) sim dccbench/lavssc-dcc.toml dcc --corner $(CORNER) --at duty_in=45,55 \
-	  --out build/signoff/dcc.$(CORNER)
+	  --samples $(SAMPLES) --out build/signoff/dcc.$(CORNER)
 	grep -H '^duty_trimmed_pct = ' build/signoff/dcc.$(CORNER)/spec/dcc/*/post.log
 
 # the benches' measurements on inputs with known answers (design review R-13); a failing test

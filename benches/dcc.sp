@@ -28,12 +28,14 @@ dcc bench: the output cml2cmos and the duty corrector on the tank, trimmed by rt
 .param v_off = {2 * vs * sin(3.14159265358979 * (duty - 50) / 100)}
 
 * ---- counts (reference cycles of 10 ns, and periods of the 2.4 GHz clock) ----
-* n_wait: build/rtl/dcc_trim.vvp's WAIT (mk/rtl.mk, DCC_WAIT), five of the corrector's time
-* constants at the slowest point measured; the deck prints the first chop = 1 reading's length in
-* reference cycles (dcc_chop1_ref_cycles), which is the .vvp's WAIT
+* n_wait: build/rtl/dcc_trim.vvp's WAIT (mk/rtl.mk, DCC_WAIT): two cycles of the cmp
+* synchroniser, whose reading is two cycles old, and four (40 ns), about five of the corrector's
+* time constants; the deck prints the first chop = 1 reading's length in reference cycles
+* (dcc_chop1_ref_cycles), which is the .vvp's WAIT
 .param t_ref = 10n
 .param n_wait = 6
-* reference cycles in reset before the search: the corrector settles from vc = 0.9 V
+* reference cycles in reset before the search: the corrector settles from vc = 0.9 V (it slews
+* at about 5.5 mV/ns: 0.29 V to ss's 45 % point in 53 ns, then settles)
 .param n_rst = 8
 * reference cycles from done to the final window: the last code's settling, as a reading's
 .param n_fin = 6
@@ -210,6 +212,6 @@ let a6 = {$tp}.v(done)[$j0,$j1]
 setscale ts
 wrdata dcc_fin.txt a1 a2 a3 a4 a5 a6
 setplot $tp
-rusage totiter traniter tranpoints
+rusage totiter traniter tranpoints trantime
 .endc
 .end

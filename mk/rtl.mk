@@ -6,9 +6,10 @@
 # mash11_pd.vvp  tb/mash11_pd.sv around rtl/mash11.sv: the p register's D input, for the loop
 #              decks, whose kit flip-flops register p on div (R-15).
 # dcc_trim.vvp  rtl/dcc_trim.sv (with rtl/sync2.sv) for the duty bench (benches/dcc.sp), its
-#              WAIT set to DCC_WAIT reference cycles (-P, the RTL unchanged): five of the
-#              corrector's time constants at the slowest point that its design runs measured,
-#              where the chip's default of 500 would make a run 60 us long.
+#              WAIT set to DCC_WAIT reference cycles (-P, the RTL unchanged): the cmp
+#              synchroniser's two cycles and five of the corrector's time constants (about 8 ns
+#              at tt since the corrector's loop was made faster), where the chip's
+#              TRIM_WAIT of 500 (rtl/lavssc_ctrl.sv) would make a run 60 us long.
 # Icarus runs once per ngspice process (libvvp is one simulation): a deck holds one ivlng
 # d_cosim instance, so the behavioural twins use plain XSPICE gates, not Icarus.
 # A deck names the .vvp by its absolute path in its d_cosim .model line (benches/parts/loop.py).

@@ -51,7 +51,8 @@ from the VCO's own decks; ref_spur_dbc at every corner and over ten mismatch sam
 agreement with the settling run (step_err_pct at every corner, both traces in
 docs/plots/step_CORNER.png); and the duty bench (benches/dcc.sp, the output buffer and the
 corrector on the tank with rtl/dcc_trim.sv running its own steps through d_cosim), which runs
-outside CI (`make dcc`) while a run takes 6 to 10 minutes and its trimmed duty is unmet. The drawn
+outside CI (`make dcc`) while a run can take more than the 1.5 minutes that CI allows it (0.7
+minutes of CPU when the search ends at its first step, 2.2 after three steps). The drawn
 divider cell and the corrector behind the extracted loop come with later steps; signoff/pending
 lists what is unmet or unbuilt.
 
@@ -213,7 +214,7 @@ matplotlib (requirements.txt; .ci/run installs them).
     make unit    # the measurement tests alone: about a minute (the model's step run is built), no signoff
     make lock-full CORNER=ss_125C_1v71   # the whole of pll.spice on transistors (default tt), hours
     make crossings   # the pump and blocks benches at the four corner crossings, outside CI
-    make dcc CORNER=tt_025C_1v80   # the duty bench at 45 and 55 % in, outside CI
+    make dcc CORNER=tt_025C_1v80   # the duty bench at 45 and 55 % in, outside CI (SAMPLES=10: and mismatch)
 
 `make` alone builds what the benches use (the MASH compiled for d_cosim); `make tb-mash` runs the
 MASH alone at the fraction 1 - 2^-24, spreading, in Icarus. `make run` takes about 30 minutes
