@@ -930,3 +930,37 @@ one ngspice at nice 0 until 23:41 and at nice 19 beside CI run 16 after it. Its 
 settling deck started at 20:46 and was still running at 00:30 with 2 h 56 min of CPU, no
 figure printed: unfinished when the session ended, so no lock-full figure and no lock-full
 comparison of the model (issue 9, item 4) stand from it.
+
+## Duty bench, issue 9 item 3: commit 4fbdc82 (24 December)
+
+`signoff sim dccbench/lavssc-dcc.toml dcc --corner CORNER --at duty_in=45,55 --samples 0 -j 2
+--out /tmp/dcc/runs/f_CORNER` (the same as `make dcc CORNER=...`), one corner after the other, two
+ngspice at a time beside other helpers' runs (load 10 to 20 on 8 cores). Each run: the output
+cml2cmos on the tank at the VCO part's smallest swing and the corrector, rtl/dcc_trim.sv under
+Icarus with WAIT = 6 reference cycles, reset for 8, the final code settled for 6, 34 periods in
+each window; the run stops by count after done. Every nominal search ended at its first step on a
+disagreement (split 1, trim 100000), so each run held 0.285 us of transient. "CPU" is ngspice's
+own transient analysis time (`rusage trantime`, printed in run.log); "wall" is the pair's.
+
+| corner | duty_in | CPU | wall (pair) | duty_trimmed (farther output) | clk_out / clk_outb / differential | bo (corrector's input) | vc, chop = 1 | integrator's least margin |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 45 | 52.7 s | 54 s | 50.71 % (met) | 50.52 / 50.71 / 49.93 % | 41.64 % | 0.921-0.928 V | 114.0 mV (Xmt) |
+| tt_025C_1v80 | 55 | 51.1 s | 54 s | 50.58 % (met) | 50.58 / 50.52 / 50.07 % | 62.17 % | 0.755-0.757 V | 112.6 mV (Xmt) |
+| ss_125C_1v71 | 45 | 45.5 s | 47 s | 50.87 % (met) | 49.67 / 50.87 / 49.62 % | 27.06 % | 1.192-1.201 V | 70.4 mV |
+| ss_125C_1v71 | 55 | 43.4 s | 47 s | 51.03 % (missed) | 51.03 / 50.82 / 50.34 % | 72.12 % | 0.432-0.447 V | -16.2 mV (Xm1) |
+| ff_n40C_1v89 | 45 | 72.1 s | 75 s | 49.38 % (met) | 49.38 / 49.67 / 49.83 % | 42.83 % | 0.925-0.935 V | 143.3 mV |
+| ff_n40C_1v89 | 55 | 69.6 s | 75 s | 49.47 % (met) | 49.47 / 49.55 / 49.94 % | 57.67 % | 0.789-0.794 V | 141.9 mV |
+
+duty_pretrim equals duty_trimmed within 0.004 % in every nominal run (the code stayed at
+mid-code). The input's duty at the buffer's pins read 44.99 / 55.01 %. At 2.3 to 3.4 minutes of
+CPU a microsecond of transient, a search of three steps (0.645 us) takes about 2 minutes and one
+of six (about 0.9 us) about 3: over the 1.5 minutes a run that CI's 26 duty runs allow, so the
+bench stays outside CI (miss-dcc-bench-time).
+
+Mismatch, two samples at tt, commit ae1b68a (the same cells and counts; the deck without the
+rusage line): `signoff sim ... --corner tt_025C_1v80 --at duty_in=45,55 --samples 2 -j 2 --out
+/tmp/dcc/runs/mm2`, 6 minutes 16 seconds of wall and 8 minutes 20 seconds of user time for its six
+runs (two nominal, four samples). duty_trimmed 50.54 / 50.53 % (45 % in, samples 1 / 2) and
+50.54 / 50.36 % (55 % in); duty_pretrim 50.54 / 50.97 / 50.61 / 50.78 %; the searches of sample 2
+at 45 % and of both samples at 55 % ran three steps (48.5 reference cycles, codes 36, 28, 36),
+the others one.

@@ -18,8 +18,16 @@ constants make a reading 750 ns (WAIT = 75 reference cycles); the start from vc 
 another 1 us (n_rst = 100), and the final code settles for one more reading before the window.
 A run with one step is 3.3 us of transient.
 
-**Fix.** None yet. The time constant at the range's ends falls once the corrector no longer works
-there (the note "dcc: the output buffer multiplies the input's duty error and leaves the corrector
-out of range"): near mid-range 5 time constants are about 18 reference cycles, and a one-step run
-would be about 1.4 us with a preset vc. The chip's own WAIT (500 reference cycles, 5 us a
-reading) is far longer than either.
+**Fix (issue 9, item 3): the time constant, made.** The corrector's loop now settles in about
+40 ns at tt and 50 ns at ss (two RC sections of about 1 ns a side in place of one of 10 ns, 1.8 pF
+in place of 3 pF, the mirror's gate area cut from 20 to 4 um2, four adjust stages that keep vc off
+its rails): WAIT is 6 reference cycles (two of them the cmp synchroniser's), the reset 8 and the
+final settling 6; the windows hold 34 periods. A run whose search ends at its first step holds
+0.29 us of transient, one of three steps 0.65 us, one of six about 0.9 us. The first figures
+(bench run-time record, section "Duty bench, issue 9 item 3"): 8 minutes 20 seconds of CPU for six
+tt runs (two nominal, four mismatch samples; three searches of one step, three of three steps).
+
+**Still open.** A run still takes 2.3 to 3.4 minutes of one ngspice thread a microsecond (the
+buffer's and the corrector's 140 BSIM4 devices at 2.4 GHz), so a search of three steps takes
+about 2 minutes and one of six about 3, against the 1.5 minutes a run that CI's 26 duty runs
+allow: the bench stays outside CI (`make dcc`), and the lead decides (miss-dcc-bench-time).

@@ -39,8 +39,31 @@ designed, and no code can help. At ss the small swing (0.169 V) less the input's
 same bench at tt settles in range (vc 1.035 V and 0.826 V, margin 134 mV or more) and reads
 50.25 % and 50.16 % (met): the corrector holds its own 45 / 55 %; the buffer's gain takes it out.
 
-**Fix.** Not made in this step (the corrector's and the buffer's cells are shared with the blocks
-bench's buf and margin parts). To try, in order: the buffer's stage 3 without the average-following
-feedback (a fixed trip point, or the feedback through a long time constant on both sides so that it
-tracks the common mode, not the duty); a wider corrector range (stronger controlled stacks) with its
-integrator's margin kept at the ends (R-8); then the bench again at every corner.
+**Fix (issue 9, item 3): partly made; the gain near 1 is still open.** Scratch decks of the
+buffer alone on the same tank (its input's duty 45 / 50 / 55 %, 35 fF on bo, one ngspice each,
+design session of 24 December on the cells of 98fb98c) located the gain: the stages 1 and 2 keep
+the duty (the differential oa - ob crosses zero for 43.6 % of a period at tt from a 45 % input,
+43.4 % at ss), and stage 3 adds the rest. Its inverters trip on oa alone, a slow node (it swings
+0.3 to 1.2 V at tt as a triangle, not a square) whose average follows the duty through the 20 k
+feedback. Attempts, bo's duty at 45 / 50 / 55 % in (tt unless named):
+1. 20 k made 5 k or 10 k: 30.7 / 46.5 / 65.5 and 40.8 / 51.5 / 61.5 %; ss at 10 k 18.2 / 45.8 / 75.1 %.
+2. The 20 k to a replica of the inverter's trip point (a self-biased 0.84 / 0.42 um inverter,
+   200 fF) instead of to oa1, 4 to 10 k: 17.7 / 61.4 % / no edge at 4 k; worse at every value.
+3. A latch on oa, ob in place of the 20 k (0.84/0.42 to 1.5/0.6 um): it held oa and ob, no
+   output edge; a weak latch on oa1, ob1 beside the 20 k: 37.1 / 50.9 / 64.7 %, runts at ss.
+4. No feedback: no output edge at 45 and 55 %.
+5. The two first inverters with shared sources on 200 uA tails (a pseudo-differential pair):
+   38.0 / 64.1 % / no edge.
+6. Stage 2's copies at twice the current: 28.5 / 45.4 / 57.7 %.
+7. Two small inverters (1/2 um, then 2/4 um) between the first inverter and the driver, so that
+   the first inverter in the 20 k loop drives about 5 fF: 42.2 / 52.1 / 61.8 %, ss 34.0 / 51.1 /
+   66.5 % with full swing, ff 42.8 / 50.3 / 57.7 %. Kept (commit ae1b68a): it mends the runts at
+   ss. A larger driver behind it (6/12 or 9/18 um) gave no edge at ss.
+With the corrector as its load (the duty bench at ae1b68a), bo reads 41.6 / 62.2 % at tt, 27.1 /
+72.1 % at ss and 42.8 / 57.7 % at ff: the gain is still 2 to 4.5.
+
+The corrector was then widened to take it (four adjust stages in place of two: failure note
+"dcc: the corrector's integrator at its range's ends at ss"), and the duty bench reads
+duty_trimmed 50.58-50.71 % at tt, 49.38-49.47 % at ff and 50.87 / 51.03 % at ss (45 / 55 % in):
+the ss 55 % run misses by 0.03 %. A buffer whose duty error gain is near 1 would need stage 3 to
+decide on oa - ob, not on oa; none of the attempts above did that at 2.4 GHz.

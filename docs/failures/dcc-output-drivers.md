@@ -28,3 +28,13 @@ differential duty (out above outb) stays near 50 %.
 
 The scratch decks .include circuits/dcc.spice; the figures above came from the cut described
 here, since replaced.
+
+**Later (issue 9, item 3).** With the corrector's faster loop the error at ff put both outputs
+low together (48.10 / 48.44 % at a 50 % input, scratch deck of the corrector alone, ff_n40C_1v89):
+each final driver narrows its own output by the same amount, which a loop that equalises the two
+averages cannot see. A cross-coupled pair as strong as level 1 (P 6 / N 2 um, was a fifth of it)
+made b1 the complement of a1 (48.94 / 49.25 %), and finals of P 15.75 / N 5 um centred the
+corners (P 15: 49.9 % at tt, 48.9 % at ff; P 16.5: 51.0 % and 49.8 %). In the duty bench at
+ae1b68a each output lies within +0.5 to +1.0 % of 50 % at tt and ss and -0.5 to -0.6 % at ff; the
+spread between the corners (about 1.5 %) is what is left of this failure.
+
