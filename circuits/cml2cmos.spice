@@ -5,7 +5,10 @@
 * V peak a side by the VCO bench). The divider's cell after cml23 is cml2cmos_hi: at cml23's high
 * level (vdd - 0.04 V) this cell's lvt pair ran 118-198 mV into triode (R-8). Works from a 0.65 V to a 1.7 V
 * input common mode: at the tank's low common mode the tail leaves saturation but the pair still
-* steers it, and the output's duty cycle stays 50.7-52.2 % (scratch decks at tt/ss/ff).
+* steers it, and the output's duty cycle stays 50.3-52.1 % from a 50 % input (scratch decks at
+* tt/ss/ff, 35 fF on out). A 45 / 55 % input still comes out at about 42 / 62 % at tt and 34 / 66 %
+* at ss: stage 3 trips on oa alone, whose average follows the duty through its 20 k
+* (docs/failures/dcc-buffer-duty-gain.md).
 * DC-coupled all the way, so that an edge's delay does not depend on the pattern before it (a
 * first cut AC-coupled into self-biased inverters moved div's edges by 47 ps with p0:
 * docs/failures/div-cml2cmos-isi.md).

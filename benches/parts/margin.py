@@ -21,7 +21,7 @@ margin_dcc_int_mv: the corrector's integrator (circuits/dcc.spice: pair Xm1, Xm2
     as in the chip: the output cml2cmos on an ideal tank sine at 2.4 GHz, at the mid-band deck's
     common mode and peak (vco_cm_v, vco_amp_v; without a vco part the same defaults) (its duty within
     about 2 % of 50 %), trim at mid-code (100000), chop = 0, vc started at 0.9 V (.ic) and the
-    loop run for 250 ns (it settles in about 150-230 ns from there, circuits/dcc.spice header);
+    loop run for 250 ns (it settles within about 50 ns from there, circuits/dcc.spice header);
     the figure is the minimum of vds - vdsat over the last 20 ns. The stack's output device
     (Xm2 and Xm4 at chop = 0) has its drain on vc, so its margin depends on where vc settles:
     two more decks drive dcc's input with an ideal 45 % and 55 % pulse at 2.4 GHz (edges 30 ps),

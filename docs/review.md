@@ -20,7 +20,7 @@ commit 0356fd8 and CI run 12 that of commit 97dc282 (bench run-time record).
 | DR-5 Icp trim from Kvco counts | bias.spice makes ib_cp from vdd across res_high_po drawn like R1; blocks bench, bias part prints icp_r1_v at every corner | covered here at every corner |
 | DR-6 five bias outputs for six consumers | bias.spice has six outputs; blocks bench, bias part prints each consumer's current at every corner | covered here at every corner |
 | DR-7 lock detector and a leading divider | pfd.spice gives refd and divd through matched delays (pump bench rows pfd_refd, pfd_divd, pfd_delay_match); rtl/lock_det.sv (up at refd, dn at divd, 64 clean cycles and a count of 64 +/- 1); logic bench case dr7 at the three tables: the VCO 20 MHz fast with the loop opened | met in the logic bench's design run at commit 6950f3b and in CI run 12 (logic bench: failures 0, cal_fail_flagged 1, reset_x_outputs 0; the band-search fault caught with 51 failed checks): no lock claimed at any table; the slow-slip limit of the specified criterion (under about 9.4 MHz) is the listed miss miss-lock_det-slow-slip |
-| DR-8 chopped integrator | dcc.spice: chop swaps the integrator's input and output together, the trim DAC inside the chopper, and leaves the comparator unchopped (the second review's case 3 showed that chopping the comparator's inputs too makes the readings contradict; "Design review: cases of the second review of the plan", case 3, holds the runs); rtl/dcc_trim.sv (a reading at chop 0 and an inverted one at chop 1 each step, a disagreement ends the search); logic bench case trim against the model's stand-in comparator with planted offsets: integrator -1.7 % and comparator +0.1 %, +2.3 % and -0.1 % (readings agree), +0.05 % inside a comparator offset of 0.3 % (they disagree); the dcc bench on transistors comes with the next step | the logic met in the logic bench's design run at commit 6950f3b: trim 45 and 14, residual -0.01 and -0.04 % (within the comparator's offset plus a step), and mid-code on the disagreement; on transistors the dcc bench (outside CI, `make dcc`: the output cml2cmos and the corrector on the tank, rtl/dcc_trim.sv through d_cosim) prints the integrator's output over every chop = 1 reading beside the duty rows: 1.601-1.620 V and 0.306-0.319 V at tt (45 / 55 % in), 1.158-1.173 V and 0.536-0.537 V at ff, railed at ss (1.650-1.666 V, 0.024-0.066 V) where the buffer's output does not reach the corrector (design runs of commit 515121b); chop does not rail it where the loop is in range, but every search stopped at its first step on a disagreement, since the error left at the range's ends does not flip with chop; duty rows pending (duty_trimmed) |
+| DR-8 chopped integrator | dcc.spice: chop swaps the integrator's input and output together, the trim DAC inside the chopper, and leaves the comparator unchopped (the second review's case 3 showed that chopping the comparator's inputs too makes the readings contradict; "Design review: cases of the second review of the plan", case 3, holds the runs); rtl/dcc_trim.sv (a reading at chop 0 and an inverted one at chop 1 each step, a disagreement ends the search); logic bench case trim against the model's stand-in comparator with planted offsets: integrator -1.7 % and comparator +0.1 %, +2.3 % and -0.1 % (readings agree), +0.05 % inside a comparator offset of 0.3 % (they disagree); the dcc bench on transistors comes with the next step | the logic met in the logic bench's design run at commit 6950f3b: trim 45 and 14, residual -0.01 and -0.04 % (within the comparator's offset plus a step), and mid-code on the disagreement; on transistors the dcc bench (outside CI, `make dcc`: the output cml2cmos and the corrector on the tank, rtl/dcc_trim.sv through d_cosim) prints the integrator's output over every chop = 1 reading beside the duty rows. After the corrector's redesign (four adjust stages, a loop of about 8 ns, WAIT 6; design runs of commit 4fbdc82, bench run-time record, "Duty bench, issue 9 item 3"): 0.921-0.928 V and 0.755-0.757 V at tt (45 / 55 % in), 1.192-1.201 V and 0.432-0.447 V at ss, 0.925-0.935 V and 0.789-0.794 V at ff: chop moves vc by 15 mV or less and never rails it; every nominal search ended at its first step on a disagreement (the offset left within the comparator's), and under mismatch at tt searches of three steps moved the code to 28 and 36 (ae1b68a). duty_trimmed met but at ss 55 % (51.03 %), pending; the integrator's least margin at ss (R-8) -16.2 mV at 55 % in (the pair, at vc 0.43 V), 70.4 mV at 45 % |
 | DR-9 first TSPC cell at ss | blocks bench, divider part: moduli 16-31 and a MASH sequence at 1.05 x the VCO's measured top at that corner (div_errors) | covered here at every corner |
 | DR-10 bench times | the bench run-time record (docs) holds each bench's time at each corner and CI's whole time | recorded; CI run 6 took the transistor settling run 33 to 40 minutes a corner, over the 30 at which the architecture's two-run form takes over, so every corner now runs the settling run on the fitted twins (13 to 14 minutes in CI run 7) and the ten cycles on transistors; the whole spec check took 36 minutes in CI run 7 |
 | R-1 settling run cannot finish | loop bench at every corner: the settling run on ngspice's default sparse solver (failure note "loop: KLU stopped the settling run in the varactor's charge model"), since CI run 7 in the two-run form at every corner (transistor bias, PFD, pump and filter with the VCO and divider twins fitted to that corner's VCO bench), then the ten transistor cycles with the output path in, started from a node file; `make lock-full` at tt on transistors | covered at every corner: CI run 3 locked on transistors at tt, ss and ff (7.83, 11.69, 8.11 ps); CI run 6 regressed (30.32 and 27.79 ps at tt and ss, from a 70 ps static error that div's slow edge made; the ff ten cycles stopped at their operating point: failure note "loop: CI run 6, the ff cycles deck's operating point and a 30 ps phase error"); mended in CI run 8 (clean clone of commit 0356fd8): locked at tt, ss and ff, phase_err_ps 14.37 / 9.83 / 13.25 on the twins' settling run, the ten transistor cycles held with counts right over 22-25 and every sign right (pump gain 183.8 / 150.9 / 225.0 uA), 15.52 mW at tt; `make lock-full` was not rerun on these cells |

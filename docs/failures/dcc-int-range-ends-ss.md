@@ -13,7 +13,7 @@ the integrator from the search's start, against 50 mV, R-8):
 1. Four adjust stages (a second inverter-stage-inverter-stage pair), NMOS stacks 2.2 um, mirror
    loads 2.5 / 0.5 um: ss 45 % in settled at vc 1.47 V with Xm4 at -115.7 mV and clk_outb 51.31 %;
    ss 55 % 50.99 % at 73.8 mV.
-2. NMOS stacks 3.5 um and mirror loads 8 / 0.5 um (lower vdsat): ss 45 % at vc 1.19 V, 70.4 mV,
+2. NMOS stacks 3.5 um and mirror loads 8 / 0.5 um (lower vdsat): ss 45 % at vc 1.19 V, 70.4 mV (the tail Xmt),
    50.87 %; ss 55 % at vc 0.43 V, where the pair Xm1 / Xm2 drops to -16.2 mV, and 51.03 %. Kept
    (commit ae1b68a); tt 112.6 / 114.0 mV and ff 141.9 / 143.3 mV.
 3. Stacks PMOS 8 and NMOS 4.5 um with 2.4 pF: ss 55 % railed vc at 0.34 V (no output edge), ss
