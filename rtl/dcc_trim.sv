@@ -6,8 +6,10 @@
 // error that the integrator's offset and the trim leave flips sign with chop, and the
 // comparator's offset does not (DR-8 as corrected by the second review, case 3).
 //
-// Step k (bit 5 first): set bit k, chop = 0, wait WAIT ref cycles (five integrator time
-// constants), read cmp (r0); chop = 1, wait WAIT, read cmp and invert it (r1).
+// Step k (bit 5 first): set bit k, chop = 0, wait WAIT ref cycles, read cmp (r0); chop = 1,
+// wait WAIT, read cmp and invert it (r1). The value read is cmp as the synchroniser held it two
+// cycles before, so a reading sees the corrector WAIT - 2 cycles after its settings changed: WAIT
+// is five integrator time constants plus those two.
 //   r0 = r1:  both say the duty is above (1) or below (0) 50 %: clear bit k on 1, keep it on 0.
 //   r0 != r1: the offset left is within the comparator's own: the search ends with bit k set
 //             (the middle of the interval left) and the bits under it clear.
@@ -17,7 +19,8 @@
 `timescale 1ns / 1ps
 
 module dcc_trim #(
-    parameter int WAIT = 500           // ref cycles a reading waits: 5 integrator time constants
+    parameter int WAIT = 6             // ref cycles a reading waits: cmp_s's 2 of synchroniser
+                                       // latency and 5 integrator time constants (about 8 ns)
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,          // ref_clk domain's reset, active low
