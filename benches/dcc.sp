@@ -134,38 +134,7 @@ echo "dcc_chop1_ref_cycles = $&nc1"
 meas tran t_done when v(done)=vh rise=1
 let nd = (t_done - t_rel) / t_ref
 echo "dcc_search_ref_cycles = $&nd"
-* DR-8: the integrator's output over every chop = 1 reading
-let m1 = v(chop) gt vh
-let vc1_hi = vecmax(v(xdcc.vc) * m1 - 10 * (1 - m1))
-let vc1_lo = vecmin(v(xdcc.vc) * m1 + 10 * (1 - m1))
-echo "dcc_vc_chop1_min_v = $&vc1_lo"
-echo "dcc_vc_chop1_max_v = $&vc1_hi"
-* R-8: the integrator's least vds - vdsat (|vds| - |vdsat| for its PMOS loads) from the search's
-* start to the end
-let ms = time ge t_c1r - n_meas * t_clk
-let g1 = @m.xdcc.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdcc.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let g2 = @m.xdcc.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdcc.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let g3 = @m.xdcc.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xdcc.xmt.msky130_fd_pr__nfet_01v8[vdsat]
-let g4 = abs(@m.xdcc.xm3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdcc.xm3.msky130_fd_pr__pfet_01v8[vdsat])
-let g5 = abs(@m.xdcc.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdcc.xm4.msky130_fd_pr__pfet_01v8[vdsat])
-let gm1 = vecmin(g1 * ms + 10 * (1 - ms)) * 1000
-let gm2 = vecmin(g2 * ms + 10 * (1 - ms)) * 1000
-let gm3 = vecmin(g3 * ms + 10 * (1 - ms)) * 1000
-let gm4 = vecmin(g4 * ms + 10 * (1 - ms)) * 1000
-let gm5 = vecmin(g5 * ms + 10 * (1 - ms)) * 1000
-let gv = vector(5)
-let gv[0] = gm1
-let gv[1] = gm2
-let gv[2] = gm3
-let gv[3] = gm4
-let gv[4] = gm5
-let gmin = vecmin(gv)
-echo "dcc_int_margin_xm1_mv = $&gm1"
-echo "dcc_int_margin_xm2_mv = $&gm2"
-echo "dcc_int_margin_xmt_mv = $&gm3"
-echo "dcc_int_margin_xm3_mv = $&gm4"
-echo "dcc_int_margin_xm4_mv = $&gm5"
-echo "dcc_int_margin_mv = $&gmin"
+* DR-8 and R-8 come from the search window that the post script reads (dcc_srch.txt, below)
 * the trim code at the end, and whether the search ended on a disagreement
 let code = (v(t5)[n-1] gt vh) * 32 + (v(t4)[n-1] gt vh) * 16 + (v(t3)[n-1] gt vh) * 8 + (v(t2)[n-1] gt vh) * 4 + (v(t1)[n-1] gt vh) * 2 + (v(t0)[n-1] gt vh)
 let spl = v(split)[n-1] gt vh
@@ -211,6 +180,31 @@ let a5 = {$tp}.v(chop)[$j0,$j1]
 let a6 = {$tp}.v(done)[$j0,$j1]
 setscale ts
 wrdata dcc_fin.txt a1 a2 a3 a4 a5 a6
+setplot $tp
+* the search window: from n_meas periods before the first chop = 1 reading to the end, vc, chop
+* and the integrator's vds - vdsat (|vds| - |vdsat| for its PMOS loads), for the post script's
+* DR-8 range and R-8 margin
+let g1 = @m.xdcc.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdcc.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let g2 = @m.xdcc.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdcc.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let g3 = @m.xdcc.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xdcc.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let g4 = abs(@m.xdcc.xm3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdcc.xm3.msky130_fd_pr__pfet_01v8[vdsat])
+let g5 = abs(@m.xdcc.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdcc.xm4.msky130_fd_pr__pfet_01v8[vdsat])
+let tw0 = t_c1r - n_meas * t_clk
+let i0 = floor(n - mean(time ge tw0) * n)
+let i1 = n - 1
+set j0 = "$&i0"
+set j1 = "$&i1"
+setplot new
+let ts = {$tp}.time[$j0,$j1]
+let a1 = {$tp}.v(xdcc.vc)[$j0,$j1]
+let a2 = {$tp}.v(chop)[$j0,$j1]
+let a3 = {$tp}.g1[$j0,$j1]
+let a4 = {$tp}.g2[$j0,$j1]
+let a5 = {$tp}.g3[$j0,$j1]
+let a6 = {$tp}.g4[$j0,$j1]
+let a7 = {$tp}.g5[$j0,$j1]
+setscale ts
+wrdata dcc_srch.txt a1 a2 a3 a4 a5 a6 a7
 setplot $tp
 rusage totiter traniter tranpoints trantime
 .endc

@@ -7,16 +7,23 @@ writes two windows of its transient with wrdata, each a whole number of vectors 
                the corrector settled; columns clk_out, clk_outb, bo, inp - inn
   dcc_fin.txt  the last periods of the run, after the search: columns clk_out, clk_outb, bo,
                inp - inn, chop, done
+  dcc_srch.txt from the pre-trim window's start to the run's end: columns vc, chop and the
+               integrator's vds - vdsat of Xm1, Xm2, Xmt, Xm3, Xm4 (|vds| - |vdsat| for the PMOS
+               loads Xm3, Xm4), as the deck computes them from the devices' operating points
 Duty of a single-ended signal: the share of whole periods, from its first rising crossing of
 vdd / 2 in the window to its last, that it spends above vdd / 2; crossings are interpolated
 linearly between time points. The input's duty is that of inp - inn about 0 V, the
 differential duty that of clk_out - clk_outb about 0 V.
+DR-8: the integrator's output vc over every chop = 1 reading, its least and greatest value at the
+points where chop is above vdd / 2 (dcc_vc_chop1_min_v, dcc_vc_chop1_max_v). R-8: each device's
+least vds - vdsat over the search window, in mV (dcc_int_margin_<device>_mv), and the least of
+them (dcc_int_margin_mv); the device is the one whose own figure equals it.
 The row's figure (duty_pretrim_pct, duty_trimmed_pct) is the duty of whichever of clk_out and
 clk_outb lies farther from 50 %: the forwarded clock is the pair, and each output drives a pad
 driver of its own. Each output's duty, the differential duty and the input's are printed beside it.
 A window that is missing, garbled, holds fewer than N_MIN whole periods or a period more than 1 %
-off the clock's, or a final window where done is not 1 or chop is not 0 throughout, stops the
-script with a non-zero exit: no figure is printed from it.
+off the clock's, a final window where done is not 1 or chop is not 0 throughout, or a search
+window with no point at chop = 1, stops the script with a non-zero exit: no figure is printed.
 """
 import os
 import sys
@@ -28,6 +35,8 @@ N_MIN = 30           # whole periods a window must hold (the deck writes 40 and 
 
 PRE = ("clk_out", "clk_outb", "bo", "vin")
 FIN = ("clk_out", "clk_outb", "bo", "vin", "chop", "done")
+MARGIN_DEVICES = ("xm1", "xm2", "xmt", "xm3", "xm4")
+SRCH = ("vc", "chop") + tuple(f"m_{d}" for d in MARGIN_DEVICES)
 
 
 class PostError(RuntimeError):
@@ -111,6 +120,21 @@ def check_final(w, vdd):
         raise PostError("final window: chop is not 0 throughout")
 
 
+def chop1_range(w, vdd):
+    """(least, greatest) vc over the points of the search window where chop is at 1 (DR-8)."""
+    on = w["chop"] > vdd / 2
+    if not np.any(on):
+        raise PostError("search window: chop is never 1 (no chop = 1 reading)")
+    return float(np.min(w["vc"][on])), float(np.max(w["vc"][on]))
+
+
+def int_margins(w):
+    """Each device's least vds - vdsat in mV over the search window, and (device, least) of all (R-8)."""
+    m = {d: 1000 * float(np.min(w[f"m_{d}"])) for d in MARGIN_DEVICES}
+    worst = min(MARGIN_DEVICES, key=lambda d: m[d])
+    return m, (worst, m[worst])
+
+
 def figures(folder, vdd):
     pre = window_figures(read_window(os.path.join(folder, "dcc_pre.txt"), PRE), vdd, "pre-trim")
     wf = read_window(os.path.join(folder, "dcc_fin.txt"), FIN)
@@ -120,6 +144,13 @@ def figures(folder, vdd):
     for tag, d in (("pre", pre), ("fin", fin)):
         for k in ("out", "outb", "diff", "bo", "in"):
             out[f"dcc_{tag}_{k}_duty_pct"] = d[k]
+    ws = read_window(os.path.join(folder, "dcc_srch.txt"), SRCH)
+    out["dcc_vc_chop1_min_v"], out["dcc_vc_chop1_max_v"] = chop1_range(ws, vdd)
+    m, (dev, least) = int_margins(ws)
+    for d in MARGIN_DEVICES:
+        out[f"dcc_int_margin_{d}_mv"] = m[d]
+    out["dcc_int_margin_mv"] = least
+    out["_margin_device"] = dev
     return out
 
 
@@ -135,6 +166,7 @@ def main():
     except PostError as e:
         print(f"dcc_post: {e}", file=sys.stderr)
         return 1
+    out.pop("_margin_device")
     for k, v in out.items():
         print(f"{k} = {v:.4f}", flush=True)
     return 0

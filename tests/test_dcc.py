@@ -68,7 +68,8 @@ def test_threshold_is_half_the_supply():
 
 
 def test_final_window_figures(tmp_path):
-    for n, names in (("dcc_pre.txt", "pre_outb_far.txt"), ("dcc_fin.txt", "fin_good.txt")):
+    for n, names in (("dcc_pre.txt", "pre_outb_far.txt"), ("dcc_fin.txt", "fin_good.txt"),
+                     ("dcc_srch.txt", "srch_good.txt")):
         with open(os.path.join(CASES, names)) as src, open(tmp_path / n, "w") as dst:
             dst.write(src.read())
     out = dp.figures(str(tmp_path), VDD)
@@ -107,3 +108,56 @@ def test_script_exits_non_zero_and_prints_nothing_on_a_missing_window(tmp_path):
     assert r.returncode != 0
     assert " = " not in r.stdout
     assert "missing" in r.stderr
+
+
+def srch(name):
+    return dp.read_window(os.path.join(CASES, name), dp.SRCH)
+
+
+def test_vc_range_over_the_chop_1_readings_alone():
+    lo, hi = dp.chop1_range(srch("srch_good.txt"), VDD)
+    # 0.90 V through the reading, 0.95 V for a fifth of a period in it; 0.80 before, 0.70 and a
+    # dip to 0.60 after it are at chop = 0 and must not count
+    assert lo == pytest.approx(0.90, abs=1e-9)
+    assert hi == pytest.approx(0.95, abs=1e-9)
+
+
+def test_no_chop_1_reading_fails():
+    with pytest.raises(dp.PostError, match="chop is never 1"):
+        dp.chop1_range(srch("srch_no_chop.txt"), VDD)
+
+
+def test_least_margin_and_its_device_both_orders():
+    m, (dev, least) = dp.int_margins(srch("srch_good.txt"))
+    assert (dev, least) == ("xm2", pytest.approx(40.0, abs=1e-6))
+    assert m["xmt"] == pytest.approx(60.0, abs=1e-6)
+    assert m["xm1"] == pytest.approx(200.0, abs=1e-6) and m["xm4"] == pytest.approx(450.0, abs=1e-6)
+    m, (dev, least) = dp.int_margins(srch("srch_other.txt"))
+    assert (dev, least) == ("xmt", pytest.approx(40.0, abs=1e-6))
+    assert m["xm2"] == pytest.approx(60.0, abs=1e-6)
+
+
+def test_margins_are_in_millivolts_and_keep_their_sign():
+    w = srch("srch_good.txt")
+    w["m_xm3"] = w["m_xm3"] - 0.6          # 0.5 V at its least, now -0.1 V: triode
+    m, (dev, least) = dp.int_margins(w)
+    assert (dev, least) == ("xm3", pytest.approx(-100.0, abs=1e-6))
+
+
+def test_search_window_figures_printed(tmp_path):
+    for n, src in (("dcc_pre.txt", "pre_outb_far.txt"), ("dcc_fin.txt", "fin_good.txt"),
+                   ("dcc_srch.txt", "srch_other.txt")):
+        with open(os.path.join(CASES, src)) as a, open(tmp_path / n, "w") as b:
+            b.write(a.read())
+    out = dp.figures(str(tmp_path), VDD)
+    assert out["dcc_vc_chop1_min_v"] == pytest.approx(0.90, abs=1e-9)
+    assert out["dcc_int_margin_mv"] == pytest.approx(40.0, abs=1e-6)
+    assert out["dcc_int_margin_xmt_mv"] == pytest.approx(40.0, abs=1e-6)
+
+
+def test_missing_search_window_fails(tmp_path):
+    for n, src in (("dcc_pre.txt", "pre_outb_far.txt"), ("dcc_fin.txt", "fin_good.txt")):
+        with open(os.path.join(CASES, src)) as a, open(tmp_path / n, "w") as b:
+            b.write(a.read())
+    with pytest.raises(dp.PostError, match="dcc_srch.txt is missing"):
+        dp.figures(str(tmp_path), VDD)

@@ -66,6 +66,24 @@ def main():
     # the clock at 2.0 GHz, not 2.4
     write("pre_wrong_clock.txt", [lambda t, T: trap(t, T, 0.47), lambda t, T: trap(t, T, 0.525, 0.47 * T),
                                   lambda t, T: trap(t, T, 0.44), lambda t, T: sine(t, T, 0.45)], P, f=2.0e9)
+    # search windows (dcc_srch.txt): vc, chop and the five margins in volts. chop is 1 over
+    # periods 4 to 7; vc is 0.80 V before, 0.90 V during (0.95 V for a fifth of a period), 0.70 V after
+    # (0.60 V for a fifth of a period outside the reading, which must not count). Margins 0.8 V
+    # but for a fifth of a period each: Xm2 least
+    # (0.040 V for a fifth of a period), then the tail (0.060 V); the other order in srch_other.txt.
+    def vc(t, T):
+        u = (t - 1.0e-6) / T
+        if 4 <= u < 8:
+            return 0.95 if 5.0 <= u < 5.2 else 0.90
+        return 0.60 if 9.0 <= u < 9.2 else (0.80 if u < 4 else 0.70)
+    chop = lambda t, T: VDD if 4 <= (t - 1.0e-6) / T < 8 else 0.0
+    dip = lambda lo, at: (lambda t, T: lo if at <= (t - 1.0e-6) / T < at + 0.2 else 0.800)
+    write("srch_good.txt", [vc, chop, dip(0.200, 2.0), dip(0.040, 6.0), dip(0.060, 10.0),
+                            dip(0.500, 3.0), dip(0.450, 7.0)], P)
+    write("srch_other.txt", [vc, chop, dip(0.200, 2.0), dip(0.060, 6.0), dip(0.040, 10.0),
+                             dip(0.500, 3.0), dip(0.450, 7.0)], P)
+    write("srch_no_chop.txt", [vc, lambda t, T: 0.0, dip(0.200, 2.0), dip(0.040, 6.0),
+                               dip(0.060, 10.0), dip(0.500, 3.0), dip(0.450, 7.0)], P)
     # garbled: a good window with one line cut short and one word in it
     with open(os.path.join(HERE, "pre_out_far.txt")) as fh:
         lines = fh.read().splitlines()
