@@ -964,3 +964,49 @@ runs (two nominal, four samples). duty_trimmed 50.54 / 50.53 % (45 % in, samples
 50.54 / 50.36 % (55 % in); duty_pretrim 50.54 / 50.97 / 50.61 / 50.78 %; the searches of sample 2
 at 45 % and of both samples at 55 % ran three steps (48.5 reference cycles, codes 36, 28, 36),
 the others one.
+
+Mismatch, ten samples at tt, commit 4fbdc82: `signoff sim dccbench/lavssc-dcc.toml dcc --corner
+tt_025C_1v80 --at duty_in=45,55 --samples 10 -j 2 --out /tmp/dcc/runs/mm10` (the same as `make dcc
+SAMPLES=10`), 15 minutes 58 seconds of wall and 30 minutes 4 seconds of user time for its 22 runs
+(two nominal, twenty samples), 03:21 to 03:37 (24 December). A search's steps are (search cycles
+- 0.5) / 12.
+
+| duty_in | sample | steps | CPU | duty_pretrim | duty_trimmed | code | vc, chop = 1 | least margin |
+|---|---|---|---|---|---|---|---|---|
+| 45 | 1 | 1 | 51.0 s | 50.54 % | 50.54 % | 32 | 0.928-0.935 V | 114.4 mV |
+| 45 | 2 | 4 | 111.6 s | 50.97 % | 50.53 % | 36 | 0.917-0.932 V | 118.0 mV |
+| 45 | 3 | 4 | 110.9 s | 51.08 % | 51.19 % (missed) | 28 | 0.886-0.904 V | 118.6 mV |
+| 45 | 4 | 6 | 163.9 s | 50.80 % | 50.90 % | 31 | 0.917-0.937 V | 114.6 mV |
+| 45 | 5 | 3 | 98.8 s | 51.35 % | 50.59 % | 40 | 0.929-0.942 V | 113.9 mV |
+| 45 | 6 | 1 | 54.3 s | 50.60 % | 50.60 % | 32 | 0.904-0.911 V | 116.5 mV |
+| 45 | 7 | 4 | 124.0 s | 50.76 % | 51.03 % (missed) | 28 | 0.923-0.943 V | 108.8 mV |
+| 45 | 8 | 1 | 51.8 s | 50.68 % | 50.68 % | 32 | 0.894-0.901 V | 114.9 mV |
+| 45 | 9 | 1 | 56.3 s | 50.71 % | 50.72 % | 32 | 0.934-0.941 V | 116.0 mV |
+| 45 | 10 | 1 | 52.3 s | 50.15 % | 50.15 % | 32 | 0.878-0.886 V | 105.1 mV |
+| 55 | 1 | 4 | 112.7 s | 50.61 % | 50.54 % | 28 | 0.746-0.764 V | 112.7 mV |
+| 55 | 2 | 4 | 111.3 s | 50.78 % | 50.36 % | 36 | 0.742-0.758 V | 116.3 mV |
+| 55 | 3 | 6 | 154.0 s | 51.17 % | 50.85 % | 29 | 0.665-0.694 V | 116.5 mV |
+| 55 | 4 | 1 | 50.7 s | 50.77 % | 50.77 % | 32 | 0.763-0.764 V | 113.7 mV |
+| 55 | 5 | 3 | 89.4 s | 51.16 % | 50.66 % | 40 | 0.756-0.767 V | 112.6 mV |
+| 55 | 6 | 1 | 51.2 s | 50.66 % | 50.66 % | 32 | 0.737-0.738 V | 115.1 mV |
+| 55 | 7 | 5 | 131.6 s | 50.82 % | 50.65 % | 30 | 0.748-0.766 V | 107.7 mV |
+| 55 | 8 | 1 | 48.9 s | 50.65 % | 50.65 % | 32 | 0.715-0.716 V | 113.4 mV |
+| 55 | 9 | 1 | 52.9 s | 50.56 % | 50.56 % | 32 | 0.773-0.776 V | 114.6 mV |
+| 55 | 10 | 1 | 55.3 s | 50.07 % | 50.07 % | 32 | 0.688-0.690 V | 103.7 mV |
+
+The nominal runs of this set repeat those above (57.8 and 57.6 s of CPU here). The differential
+duty (out above outb) went from 49.21-50.41 % before the trim to 49.66-50.23 % after it; each
+output stays about 0.5-0.7 % above 50 % at tt, the drivers' common error, which the trim does not
+see. duty_trimmed_mismatch 50.07-51.19 %, two of twenty outside 49-51.
+
+The post script's search window (commit b5484dc: vc, chop and the margins written by the deck,
+measured in benches/dcc_post.py) gave the same DR-8 and R-8 figures as the deck's own
+measurements of 4fbdc82 at ss (1.1921-1.2010 V, 70.43 mV; 0.4319-0.4474 V, -16.167 mV), 55.6 s of
+wall for the pair; the window is about 4.6 MB a run.
+
+Power of the output path, scratch deck at tt (the tank at the VCO part's smallest swing, 50 % in,
+trim 100000, chop 0, average over 60-80 ns): buffer 1.59 mW and corrector 3.44 mW with the cells
+of 98fb98c, 2.02 and 4.72 mW with those of ae1b68a (+1.7 mW: the two adjust stages, the stronger
+cross-coupled pair and the filters' 2.5 k inputs, about 0.3 mW a side). Not the loop bench's
+power_mw, which the lead runs.
+
