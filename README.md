@@ -52,7 +52,7 @@ agreement with the settling run (step_err_pct at every corner, both traces in
 docs/plots/step_CORNER.png); and the duty bench (benches/dcc.sp, the output buffer and the
 corrector on the tank with rtl/dcc_trim.sv running its own steps through d_cosim), which runs
 outside CI (`make dcc`) while a run can take more than the 1.5 minutes that CI allows it (0.7
-minutes of CPU when the search ends at its first step, 2.2 after three steps). The drawn
+minutes of CPU when the search ends at its first step, 2.6-2.7 after six steps). The drawn
 divider cell and the corrector behind the extracted loop come with later steps; signoff/pending
 lists what is unmet or unbuilt.
 

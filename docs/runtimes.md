@@ -953,8 +953,8 @@ own transient analysis time (`rusage trantime`, printed in run.log); "wall" is t
 
 duty_pretrim equals duty_trimmed within 0.004 % in every nominal run (the code stayed at
 mid-code). The input's duty at the buffer's pins read 44.99 / 55.01 %. At 2.3 to 3.4 minutes of
-CPU a microsecond of transient, a search of three steps (0.645 us) takes about 2 minutes and one
-of six (about 0.9 us) about 3: over the 1.5 minutes a run that CI's 26 duty runs allow, so the
+CPU a microsecond of transient, a search of four steps (0.645 us) takes about 2 minutes and one
+of six (0.88 us) 2.6-2.7 (the mismatch samples below): over the 1.5 minutes a run that CI's 26 duty runs allow, so the
 bench stays outside CI (miss-dcc-bench-time).
 
 Mismatch, two samples at tt, commit ae1b68a (the same cells and counts; the deck without the
@@ -962,7 +962,7 @@ rusage line): `signoff sim ... --corner tt_025C_1v80 --at duty_in=45,55 --sample
 /tmp/dcc/runs/mm2`, 6 minutes 16 seconds of wall and 8 minutes 20 seconds of user time for its six
 runs (two nominal, four samples). duty_trimmed 50.54 / 50.53 % (45 % in, samples 1 / 2) and
 50.54 / 50.36 % (55 % in); duty_pretrim 50.54 / 50.97 / 50.61 / 50.78 %; the searches of sample 2
-at 45 % and of both samples at 55 % ran three steps (48.5 reference cycles, codes 36, 28, 36),
+at 45 % and of both samples at 55 % ran four steps (48.5 reference cycles, codes 36, 28, 36),
 the others one.
 
 Mismatch, ten samples at tt, commit 4fbdc82: `signoff sim dccbench/lavssc-dcc.toml dcc --corner

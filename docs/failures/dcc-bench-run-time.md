@@ -23,11 +23,12 @@ A run with one step is 3.3 us of transient.
 in place of 3 pF, the mirror's gate area cut from 20 to 4 um2, four adjust stages that keep vc off
 its rails): WAIT is 6 reference cycles (two of them the cmp synchroniser's), the reset 8 and the
 final settling 6; the windows hold 34 periods. A run whose search ends at its first step holds
-0.29 us of transient, one of three steps 0.65 us, one of six about 0.9 us. The first figures
+0.29 us of transient, one of four steps 0.65 us, one of six about 0.9 us. The first figures
 (bench run-time record, section "Duty bench, issue 9 item 3"): 8 minutes 20 seconds of CPU for six
-tt runs (two nominal, four mismatch samples; three searches of one step, three of three steps).
+tt runs (two nominal, four mismatch samples; three searches of one step, three of four steps);
+the ten samples at tt took 49-164 s of CPU a run (section "Duty bench, issue 9 item 3").
 
 **Still open.** A run still takes 2.3 to 3.4 minutes of one ngspice thread a microsecond (the
-buffer's and the corrector's 140 BSIM4 devices at 2.4 GHz), so a search of three steps takes
-about 2 minutes and one of six about 3, against the 1.5 minutes a run that CI's 26 duty runs
+buffer's and the corrector's 140 BSIM4 devices at 2.4 GHz), so a search of four steps takes
+about 2 minutes and one of six 2.6-2.7, against the 1.5 minutes a run that CI's 26 duty runs
 allow: the bench stays outside CI (`make dcc`), and the lead decides (miss-dcc-bench-time).
