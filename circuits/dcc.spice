@@ -147,11 +147,11 @@ Xnx1b a1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 Cb0w b0 vss 2f
 Ca1w a1 vss 2f
 Cb1w b1 vss 2f
-* final drivers: 110 fF in about 90 ps (10-90 %) at tt; P:N 3.15:1 centres out's duty between
+* final drivers: 110 fF in about 90 ps (10-90 %) at tt; P:N 3.08:1 centres out's duty between
 * the corners (at 50 % in: P 15 gave 49.9 % at tt and 48.9 % at ff, P 16.5 51.0 % and 49.8 %)
-Xpoa out a1 vdd vdd sky130_fd_pr__pfet_01v8 w=15.75 l=0.15 ad=4.5675 as=4.5675 pd=32.08 ps=32.08
+Xpoa out a1 vdd vdd sky130_fd_pr__pfet_01v8 w=15.4 l=0.15 ad=4.466 as=4.466 pd=31.38 ps=31.38
 Xnoa out a1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xpob outb b1 vdd vdd sky130_fd_pr__pfet_01v8 w=15.75 l=0.15 ad=4.5675 as=4.5675 pd=32.08 ps=32.08
+Xpob outb b1 vdd vdd sky130_fd_pr__pfet_01v8 w=15.4 l=0.15 ad=4.466 as=4.466 pd=31.38 ps=31.38
 Xnob outb b1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * wire load: the output's run to the pad drivers
 Cow out vss 10f
