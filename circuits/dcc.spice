@@ -27,9 +27,10 @@
 * five-transistor OTA, lvt NMOS pair with a 10 uA tail mirrored from ib) integrates ob - oa onto
 * 1.8 pF at vc. Settled, the averages of out and outb are equal, so the differential duty (out
 * above outb) is 50 %; each output's own duty at vdd / 2 is off by half of the pair's
-* complementarity error (docs/failures/dcc-output-drivers.md); the finals' P:N and the
-* cross-coupled pair set it to +0.5 / +0.6 % at tt, +0.5 to +1.0 % at ss and -0.5 / -0.6 % at ff
-* in the duty bench's runs (bench run-time record, section "Duty bench, issue 9 item 3").
+* complementarity error (docs/failures/dcc-output-drivers.md); with the finals' P:N and the
+* cross-coupled pair each output lies within +0.2 to +0.4 % of 50 % at tt, -0.7 to +0.6 % at ss
+* and -0.5 to -0.8 % at ff in the duty bench's runs (bench run-time record, section "Duty bench,
+* issue 9 item 3").
 * Start-up: started at vc = 0.9 V (.ic), the loop slews at about 5.5 mV/ns (10 uA into 1.8 pF)
 * and settles from a 50 % input within about 40 ns at tt and 50 ns at ss.
 * Chopping: the OTA's two halves (pair device plus mirror device) swap roles as a whole: the
@@ -148,7 +149,9 @@ Cb0w b0 vss 2f
 Ca1w a1 vss 2f
 Cb1w b1 vss 2f
 * final drivers: 110 fF in about 90 ps (10-90 %) at tt; P:N 3.08:1 centres out's duty between
-* the corners (at 50 % in: P 15 gave 49.9 % at tt and 48.9 % at ff, P 16.5 51.0 % and 49.8 %)
+* the corners (at 50 % in: P 15 gave 49.9 % at tt and 48.9 % at ff, P 16.5 51.0 % and 49.8 %;
+* in the duty bench P 15.75 gave 50.58-50.71 % at tt, 51.03 % at ss and 49.38 % at ff, farther
+* outputs, and P 15.4 50.31-50.41, 49.31-50.61 and 49.17-49.26 %)
 Xpoa out a1 vdd vdd sky130_fd_pr__pfet_01v8 w=15.4 l=0.15 ad=4.466 as=4.466 pd=31.38 ps=31.38
 Xnoa out a1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xpob outb b1 vdd vdd sky130_fd_pr__pfet_01v8 w=15.4 l=0.15 ad=4.466 as=4.466 pd=31.38 ps=31.38

@@ -1010,3 +1010,25 @@ of 98fb98c, 2.02 and 4.72 mW with those of ae1b68a (+1.7 mW: the two adjust stag
 cross-coupled pair and the filters' 2.5 k inputs, about 0.3 mW a side). Not the loop bench's
 power_mw, which the lead runs.
 
+
+Blocks bench, buf and margin parts at ss after the cells' changes: `benches/dev.sh ss
+/tmp/dcc/blk_ss python3 benches/bench.py part vco buf margin` at commit b96c8fd (the cells of
+ae1b68a), two ngspice, 8 minutes 58 seconds of wall and 16 minutes 33 seconds of user time, 03:39
+to 03:48 (24 December). buf_duty_2g34 / 2g46 51.20 / 50.98 % (48.82 / 47.66 % in CI run 13 with
+the old buffer), buf_delay 371.8 / 369.6 ps, buf_swing 0.1689 V at a common mode of 0.7814 V,
+buf_dcc_cin_ff 15.27; margin_dcc_int 65.8 mV (99.9 in CI run 13), margin_c2c_in 85.9 mV (not this
+cell's). tt and ff were not run for these parts.
+
+Finals at P 15.4 um, commit c03c607: the same nominal runs (`--out /tmp/dcc/runs/h_CORNER`),
+57.7 / 51.0 / 70.3 s of wall for the pairs at tt / ss / ff.
+
+| corner | duty_in | CPU | duty_trimmed (farther output) | clk_out / clk_outb / differential | bo | vc, chop = 1 | integrator's least margin |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 45 | 56.0 s | 50.41 % (met) | 50.24 / 50.41 / 49.93 % | 41.64 % | 0.9206-0.9280 V | 109.0 mV |
+| tt_025C_1v80 | 55 | 52.6 s | 50.31 % (met) | 50.31 / 50.23 / 50.07 % | 62.17 % | 0.7554-0.7572 V | 107.5 mV |
+| ss_125C_1v71 | 45 | 49.0 s | 49.31 % (met) | 49.31 / 50.43 / 49.65 % | 27.06 % | 1.1924-1.2012 V | 63.8 mV |
+| ss_125C_1v71 | 55 | 47.4 s | 50.61 % (met) | 50.61 / 50.37 / 50.36 % | 72.12 % | 0.4327-0.4481 V | -6.6 mV (Xm1) |
+| ff_n40C_1v89 | 45 | 63.4 s | 49.17 % (met) | 49.17 / 49.46 / 49.83 % | 42.83 % | 0.9252-0.9347 V | 139.4 mV |
+| ff_n40C_1v89 | 55 | 67.5 s | 49.26 % (met) | 49.26 / 49.34 / 49.94 % | 57.67 % | 0.7892-0.7938 V | 138.0 mV |
+
+Every search ended at its first step on a disagreement, at mid-code.

@@ -64,6 +64,8 @@ With the corrector as its load (the duty bench at ae1b68a), bo reads 41.6 / 62.2
 
 The corrector was then widened to take it (four adjust stages in place of two: failure note
 "dcc: the corrector's integrator at its range's ends at ss"), and the duty bench reads
-duty_trimmed 50.58-50.71 % at tt, 49.38-49.47 % at ff and 50.87 / 51.03 % at ss (45 / 55 % in):
-the ss 55 % run misses by 0.03 %. A buffer whose duty error gain is near 1 would need stage 3 to
-decide on oa - ob, not on oa; none of the attempts above did that at 2.4 GHz.
+duty_trimmed 50.41 / 50.31 % at tt, 49.31 / 50.61 % at ss and 49.17 / 49.26 % at ff (45 / 55 %
+in, commit c03c607), met; but at ss the corrector works at its range's ends, with its
+integrator's pair 6.6 mV into triode at 55 % in. A buffer whose duty error gain is near 1 would
+need stage 3 to decide on oa - ob, not on oa; none of the attempts above did that at 2.4 GHz: the
+gain stays open.

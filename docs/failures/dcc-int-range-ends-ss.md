@@ -25,6 +25,9 @@ the integrator from the search's start, against 50 mV, R-8):
 at the top the output PMOS's vds (vdd - vc), at the bottom the pair's drain (vc) over a tail node
 near 0.3 V. The buffer's gain at ss (about 4.5) sets the range.
 
-**Open.** The ss 55 % run: 51.03 % against 51, the pair 16 mV into triode
-(lavssc:spec:duty_trimmed in signoff/pending). The fix belongs to the buffer (a smaller duty error
-gain at ss) more than to the integrator.
+**Open.** With the finals at P 15.4 um (commit c03c607, for the outputs' common error: failure
+note "dcc: weak output drivers and a split that bent the duty") the ss 55 % run reads 50.61 %,
+met, and its pair sits 6.6 mV into triode at vc 0.43-0.45 V (dcc_int_margin_mv -6.6; 63.8 mV at
+45 %); the blocks bench's margin row at ss, from ideal 45 / 55 % pulses and the buffer at the
+mid-band swing, reads 65.8 mV (benches/dev.sh ss, parts vco buf margin, at b96c8fd). The fix
+belongs to the buffer (a smaller duty error gain at ss) more than to the integrator.

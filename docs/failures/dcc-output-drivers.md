@@ -35,6 +35,8 @@ each final driver narrows its own output by the same amount, which a loop that e
 averages cannot see. A cross-coupled pair as strong as level 1 (P 6 / N 2 um, was a fifth of it)
 made b1 the complement of a1 (48.94 / 49.25 %), and finals of P 15.75 / N 5 um centred the
 corners (P 15: 49.9 % at tt, 48.9 % at ff; P 16.5: 51.0 % and 49.8 %). In the duty bench at
-ae1b68a each output lies within +0.5 to +1.0 % of 50 % at tt and ss and -0.5 to -0.6 % at ff; the
-spread between the corners (about 1.5 %) is what is left of this failure.
+ae1b68a each output lies within +0.5 to +1.0 % of 50 % at tt and ss and -0.5 to -0.6 % at ff; with
+P 15.4 um (c03c607) within +0.2 to +0.4 % at tt, -0.7 to +0.6 % at ss and -0.5 to -0.8 % at ff.
+The spread between the corners (about 1.5 %) is what is left of this failure; under mismatch the
+trim, which reads the two averages' difference, cannot take it out.
 
