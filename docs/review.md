@@ -20,7 +20,7 @@ commit 0356fd8 and CI run 12 that of commit 97dc282 (bench run-time record).
 | DR-5 Icp trim from Kvco counts | bias.spice makes ib_cp from vdd across res_high_po drawn like R1; blocks bench, bias part prints icp_r1_v at every corner | covered here at every corner |
 | DR-6 five bias outputs for six consumers | bias.spice has six outputs; blocks bench, bias part prints each consumer's current at every corner | covered here at every corner |
 | DR-7 lock detector and a leading divider | pfd.spice gives refd and divd through matched delays (pump bench rows pfd_refd, pfd_divd, pfd_delay_match); rtl/lock_det.sv (up at refd, dn at divd, 64 clean cycles and a count of 64 +/- 1); logic bench case dr7 at the three tables: the VCO 20 MHz fast with the loop opened | met in the logic bench's design run at commit 6950f3b and in CI run 12 (logic bench: failures 0, cal_fail_flagged 1, reset_x_outputs 0; the band-search fault caught with 51 failed checks): no lock claimed at any table; the slow-slip limit of the specified criterion (under about 9.4 MHz) is the listed miss miss-lock_det-slow-slip |
-| DR-8 chopped integrator | dcc.spice: chop swaps the integrator's input and output together, the trim DAC inside the chopper, and leaves the comparator unchopped (the second review's case 3 showed that chopping the comparator's inputs too makes the readings contradict; "Design review: cases of the second review of the plan", case 3, holds the runs); rtl/dcc_trim.sv (a reading at chop 0 and an inverted one at chop 1 each step, a disagreement ends the search); logic bench case trim against the model's stand-in comparator with planted offsets: integrator -1.7 % and comparator +0.1 %, +2.3 % and -0.1 % (readings agree), +0.05 % inside a comparator offset of 0.3 % (they disagree); the dcc bench on transistors comes with the next step | the logic met in the logic bench's design run at commit 6950f3b: trim 45 and 14, residual -0.01 and -0.04 % (within the comparator's offset plus a step), and mid-code on the disagreement; on transistors the dcc bench (outside CI, `make dcc`: the output cml2cmos and the corrector on the tank, rtl/dcc_trim.sv through d_cosim) prints the integrator's output over every chop = 1 reading beside the duty rows. After the corrector's redesign (four adjust stages, a loop of about 8 ns, WAIT 6; design runs of commit 4fbdc82, bench run-time record, "Duty bench, issue 9 item 3"): 0.921-0.928 V and 0.755-0.757 V at tt (45 / 55 % in), 1.192-1.201 V and 0.432-0.447 V at ss, 0.925-0.935 V and 0.789-0.794 V at ff: chop moves vc by 15 mV or less and never rails it; every nominal search ended at its first step on a disagreement (the offset left within the comparator's), and under mismatch at tt searches of three steps moved the code to 28 and 36 (ae1b68a). duty_trimmed met but at ss 55 % (51.03 %), pending; the integrator's least margin at ss (R-8) -16.2 mV at 55 % in (the pair, at vc 0.43 V), 70.4 mV at 45 % |
+| DR-8 chopped integrator | dcc.spice: chop swaps the integrator's input and output together, the trim DAC inside the chopper, and leaves the comparator unchopped (the second review's case 3 showed that chopping the comparator's inputs too makes the readings contradict; "Design review: cases of the second review of the plan", case 3, holds the runs); rtl/dcc_trim.sv (a reading at chop 0 and an inverted one at chop 1 each step, a disagreement ends the search); logic bench case trim against the model's stand-in comparator with planted offsets: integrator -1.7 % and comparator +0.1 %, +2.3 % and -0.1 % (readings agree), +0.05 % inside a comparator offset of 0.3 % (they disagree); the dcc bench on transistors comes with the next step | the logic met in the logic bench's design run at commit 6950f3b: trim 45 and 14, residual -0.01 and -0.04 % (within the comparator's offset plus a step), and mid-code on the disagreement; on transistors the dcc bench (outside CI, `make dcc`: the output cml2cmos and the corrector on the tank, rtl/dcc_trim.sv through d_cosim) prints the integrator's output over every chop = 1 reading beside the duty rows. After the corrector's redesign (four adjust stages, a loop of about 8 ns, WAIT 6; design runs of commit c03c607, bench run-time record, "Duty bench, issue 9 item 3"): 0.921-0.928 V and 0.755-0.757 V at tt (45 / 55 % in), 1.192-1.201 V and 0.433-0.448 V at ss, 0.925-0.935 V and 0.789-0.794 V at ff: chop moves vc by 16 mV or less and never rails it; every nominal search ended at its first step on a disagreement (the offset left within the comparator's), and under mismatch at tt searches of up to six steps moved the code to 28-40. duty_trimmed met at every corner (49.17-50.61 %), pending while the bench is outside CI; the integrator's least margin at ss (R-8) -6.6 mV at 55 % in (the pair, at vc 0.43 V), 63.8 mV at 45 % |
 | DR-9 first TSPC cell at ss | blocks bench, divider part: moduli 16-31 and a MASH sequence at 1.05 x the VCO's measured top at that corner (div_errors) | covered here at every corner |
 | DR-10 bench times | the bench run-time record (docs) holds each bench's time at each corner and CI's whole time | recorded; CI run 6 took the transistor settling run 33 to 40 minutes a corner, over the 30 at which the architecture's two-run form takes over, so every corner now runs the settling run on the fitted twins (13 to 14 minutes in CI run 7) and the ten cycles on transistors; the whole spec check took 36 minutes in CI run 7 |
 | R-1 settling run cannot finish | loop bench at every corner: the settling run on ngspice's default sparse solver (failure note "loop: KLU stopped the settling run in the varactor's charge model"), since CI run 7 in the two-run form at every corner (transistor bias, PFD, pump and filter with the VCO and divider twins fitted to that corner's VCO bench), then the ten transistor cycles with the output path in, started from a node file; `make lock-full` at tt on transistors | covered at every corner: CI run 3 locked on transistors at tt, ss and ff (7.83, 11.69, 8.11 ps); CI run 6 regressed (30.32 and 27.79 ps at tt and ss, from a 70 ps static error that div's slow edge made; the ff ten cycles stopped at their operating point: failure note "loop: CI run 6, the ff cycles deck's operating point and a 30 ps phase error"); mended in CI run 8 (clean clone of commit 0356fd8): locked at tt, ss and ff, phase_err_ps 14.37 / 9.83 / 13.25 on the twins' settling run, the ten transistor cycles held with counts right over 22-25 and every sign right (pump gain 183.8 / 150.9 / 225.0 uA), 15.52 mW at tt; `make lock-full` was not rerun on these cells |
@@ -30,7 +30,7 @@ commit 0356fd8 and CI run 12 that of commit 97dc282 (bench run-time record).
 | R-5 no linear capacitance on vctrl | lpf.spice: MIM C3 2.4 pF (the varactors' largest load over 0.4-1.3 V, 2.36 pF at ff when it was drawn), R3 1.5 k, C2 1.5 pF; the VCO bench prints the varactors' load at 0.4 V, vdd/2 and 1.3 V; the model's open-loop gain takes C3 as measured at the corner (deck model_lpf) plus the measured load: phase_margin (blocks bench, at the locked vctrl) and pm_range_min_deg (loop bench, benches/parts/agree.py: the least over every band and table point within 2.34-2.46 GHz, with C3 and the three loads printed beside it) | closed by its test: the phase margin from C3 and the measured load holds at every corner, 62.3 / 62.1 / 62.8 deg at the locked vctrl (CI runs 12 and 15) and at least 61.0 / 59.5 / 61.6 deg anywhere in the lock range (design runs of the model's agreement: tt on signoff sim's loop run of 3861947, ss and ff as recorded there), against 55; the fix's sizing rule (C3 at least the varactors' own load) does not hold at ff, where C3 measures 2.125 pF against 2.629 pF at 0.4 V, and the case is argued from that margin: at ff the least margin over the range is 61.6 deg, where the load is largest |
 | R-6 dump node not held | pump bench: dump hold (cp_dump_hold) and pump linearity (cp_linearity, pfd_dead_zone) at vcp 0.4, vdd/2, 1.3 V; PFD and pump on transistors into the real filter, offsets -0.5 to +0.5 ns; the fault pfd_reset_no_delay on that bench | dump held and the fault caught in CI run 8 (clean clone of commit 0356fd8) and in CI run 13 (clean clone of c234dd7, the README's results): cp_dump_dev_mv 9.93 / 7.95 / 15.34 at tt / ss / ff, pfd_dead_zone_ps 5 / 5 / 5 (met); not met: cp_linearity 2.16 / 3.88 / 0.74 % against 2 at tt / ss / ff on the real paths (signoff sim of eb1ddba; five attempts recorded in the design failures), in signoff/pending |
 | R-7 divider from an ideal sine | VCO decks loaded by cml23 with its converter, the output buffer and the corrector's input; divider part fed through the tank's impedance (Rp of the smallest-swing band) at that swing, at fmin and 1.05 x fmax, MASH p at 0.4 ns; buf part; divmm bench (samples = 10) | covered at every corner in CI run 6: smallest swing 0.262 / 0.169 / 0.330 V (band 7, 0.4 V), div_errors 0 at both frequencies, divider under mismatch 0 wrong periods in 10 of 10 samples; in CI run 13 (the README's results): div_errors 0 at every corner, output buffer duty 52.25 / 48.82 / 51.44 % at 2.34 GHz and 52.24 / 47.66 / 51.46 % at 2.46 GHz (rows buf_duty_2g34/2g46, 45-55) |
-| R-8 margins not printed | blocks bench, margin part: margin_c2c_in and margin_dcc_int at every corner | met at every corner in CI run 6 and in CI run 13 (the README's results): margin_c2c_in 66.8 / 86.1 / 75.2 mV and margin_dcc_int 151.5 / 99.9 / 185.2 mV at tt / ss / ff, after the redesigns (the divider's converter is now cml2cmos_hi with a thick-oxide input pair; the corrector's integrator on a 10 uA tail with an lvt pair; the attempts in the design failures); at the smallest swing margin_c2c_in is 85.9 mV at ss (R-15); the corrector's integrator during the dcc bench's trim search, 45 / 55 % at the tank: least vds - vdsat -60.6 / -107.7 mV at tt, -539.9 / -889.5 mV at ss, 159.1 / 127.2 mV at ff (design runs of commit 515121b): the buffer puts the corrector at its range's ends, where the stage at the rail leaves saturation (failure note "dcc: the output buffer multiplies the input's duty error and leaves the corrector out of range") |
+| R-8 margins not printed | blocks bench, margin part: margin_c2c_in and margin_dcc_int at every corner | met at every corner in CI run 6 and in CI run 13 (the README's results): margin_c2c_in 66.8 / 86.1 / 75.2 mV and margin_dcc_int 151.5 / 99.9 / 185.2 mV at tt / ss / ff, after the redesigns (the divider's converter is now cml2cmos_hi with a thick-oxide input pair; the corrector's integrator on a 10 uA tail with an lvt pair; the attempts in the design failures); at the smallest swing margin_c2c_in is 85.9 mV at ss (R-15); the corrector's integrator during the dcc bench's trim search, 45 / 55 % at the tank: least vds - vdsat -60.6 / -107.7 mV at tt, -539.9 / -889.5 mV at ss, 159.1 / 127.2 mV at ff (design runs of commit 515121b); after the corrector's redesign (four adjust stages, mirror loads 8 / 0.5 um) 109.0 / 107.5 mV at tt, 63.8 / -6.6 mV at ss, 139.4 / 138.0 mV at ff (design runs of c03c607): at ss 55 % the buffer's 72 % still puts vc at 0.43 V, where the pair leaves saturation (failure note "dcc: the corrector's integrator at its range's ends at ss"); margin_dcc_int at ss 65.8 mV with the new cells (benches/dev.sh ss, parts vco buf margin, at b96c8fd; tt and ff not rerun) |
 | R-9 drift figures identical at two corners | blocks bench, drift part: each deck's process (read from its header), supply, die temperature, three frequencies and supply current, and drift_same_band | shown at tt and ss (design runs of 90cfb75): the decks differ (band 4 at -40 C and 1.3 V: 2.42994 against 2.42585 GHz, 3.083 against 3.028 mA); the vctrl figures agree because band 4 is picked at both temperatures at both corners and its curve below 1.0 V moves under 0.1 MHz |
 | Second review, case 1: band search keeps the farther band | rtl/band_cal.sv keeps every count and chooses the nearest among all; logic bench case nearest (a table whose nearest band is outside the search's last pair) | met in the logic bench's design run at commit 6950f3b and in CI run 12 (logic bench: failures 0, cal_fail_flagged 1, reset_x_outputs 0; the band-search fault caught with 51 failed checks): trials 4, 6, 5, 6, band 4 chosen |
 | Second review, case 2: the MASH runs with spread off | rtl/ssc_tri.sv and lavssc_ctrl.sv hold N at exactly 24 with the accumulators clear; SVA; logic bench case spread | met in the logic bench's design run at commit 6950f3b and in CI run 12 (logic bench: failures 0, cal_fail_flagged 1, reset_x_outputs 0; the band-search fault caught with 51 failed checks): N = 24 in all of 20,000 cycles after spread off, accumulators clear |
