@@ -1032,3 +1032,36 @@ Finals at P 15.4 um, commit c03c607: the same nominal runs (`--out /tmp/dcc/runs
 | ff_n40C_1v89 | 55 | 67.5 s | 49.26 % (met) | 49.26 / 49.34 / 49.94 % | 57.67 % | 0.7892-0.7938 V | 138.0 mV |
 
 Every search ended at its first step on a disagreement, at mid-code.
+
+Mismatch, ten samples at tt with the finals at P 15.4 um, commit c03c607: `signoff sim
+dccbench/lavssc-dcc.toml dcc --corner tt_025C_1v80 --at duty_in=45,55 --samples 10 -j 2 --out
+/tmp/dcc/runs/mm10b` (`make dcc SAMPLES=10`), 18 minutes 50 seconds of wall and 33 minutes 33
+seconds of user time for its 22 runs, 03:52 to 04:11 (24 December), beside a heavier load than
+the first set's (the same searches took 2 to 44 % more CPU).
+
+| duty_in | sample | steps | CPU | duty_pretrim | duty_trimmed | code | vc, chop = 1 | least margin |
+|---|---|---|---|---|---|---|---|---|
+| 45 | 1 | 1 | 52.0 s | 50.27 % | 50.27 % | 32 | 0.928-0.935 V | 109.3 mV |
+| 45 | 2 | 4 | 117.8 s | 50.67 % | 50.24 % | 36 | 0.917-0.932 V | 112.9 mV |
+| 45 | 3 | 4 | 120.6 s | 50.81 % | 50.90 % | 28 | 0.886-0.904 V | 113.4 mV |
+| 45 | 4 | 6 | 174.1 s | 50.50 % | 50.61 % | 31 | 0.917-0.937 V | 109.3 mV |
+| 45 | 5 | 3 | 101.1 s | 51.05 % | 50.32 % | 40 | 0.929-0.942 V | 108.8 mV |
+| 45 | 6 | 1 | 53.0 s | 50.32 % | 50.32 % | 32 | 0.904-0.911 V | 111.3 mV |
+| 45 | 7 | 4 | 146.9 s | 50.49 % | 50.73 % | 28 | 0.923-0.943 V | 103.5 mV |
+| 45 | 8 | 1 | 68.1 s | 50.38 % | 50.38 % | 32 | 0.894-0.901 V | 109.7 mV |
+| 45 | 9 | 1 | 75.0 s | 50.43 % | 50.43 % | 32 | 0.934-0.941 V | 110.9 mV |
+| 45 | 10 | 1 | 75.4 s | 49.70 % | 49.71 % | 32 | 0.878-0.886 V | 100.0 mV |
+| 55 | 1 | 4 | 147.2 s | 50.35 % | 50.23 % | 28 | 0.747-0.764 V | 107.6 mV |
+| 55 | 2 | 4 | 135.8 s | 50.49 % | 50.09 % | 36 | 0.742-0.758 V | 111.2 mV |
+| 55 | 3 | 6 | 190.0 s | 50.89 % | 50.56 % | 29 | 0.665-0.694 V | 111.4 mV |
+| 55 | 4 | 1 | 56.2 s | 50.50 % | 50.50 % | 32 | 0.763-0.765 V | 108.3 mV |
+| 55 | 5 | 3 | 118.8 s | 50.85 % | 50.40 % | 40 | 0.756-0.767 V | 107.5 mV |
+| 55 | 6 | 1 | 65.1 s | 50.39 % | 50.39 % | 32 | 0.737-0.738 V | 110.0 mV |
+| 55 | 7 | 5 | 167.6 s | 50.56 % | 50.36 % | 30 | 0.748-0.766 V | 102.4 mV |
+| 55 | 8 | 1 | 66.7 s | 50.38 % | 50.38 % | 32 | 0.715-0.716 V | 108.2 mV |
+| 55 | 9 | 1 | 59.7 s | 50.28 % | 50.28 % | 32 | 0.773-0.776 V | 109.5 mV |
+| 55 | 10 | 1 | 63.3 s | 49.64 % | 49.64 % | 32 | 0.688-0.690 V | 98.6 mV |
+
+duty_trimmed_mismatch 49.64-50.90 % (met, all twenty within 49-51); duty_pretrim (stretch)
+49.64-51.05 %, one outside (sample 5 at 45 % in). The differential duty went from 49.22-50.41 %
+to 49.66-50.24 % with the trim. The nominal runs of this set repeat those above (60.1 and 58.9 s).
