@@ -28,7 +28,7 @@ final settling 6; the windows hold 34 periods. A run whose search ends at its fi
 tt runs (two nominal, four mismatch samples; three searches of one step, three of four steps);
 the ten samples at tt took 49-164 s of CPU a run (section "Duty bench, issue 9 item 3").
 
-**Still open.** A run still takes 2.3 to 3.4 minutes of one ngspice thread a microsecond (the
+**Still open.** A run still takes 2.3 to 4.4 minutes of one ngspice thread a microsecond (the
 buffer's and the corrector's 140 BSIM4 devices at 2.4 GHz), so a search of four steps takes
 about 2 minutes and one of six 2.6-2.7, against the 1.5 minutes a run that CI's 26 duty runs
 allow: the bench stays outside CI (`make dcc`), and the lead decides (miss-dcc-bench-time).
