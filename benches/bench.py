@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""lavssc bench script: the command benches `blocks`, `loop`, `pump`, `divmm` and `spur` of signoff/lavssc.toml.
+"""lavssc bench script: the command benches `blocks`, `hold`, `loop`, `pump`, `divmm` and `spur` of signoff/lavssc.toml.
 
-    python3 benches/bench.py blocks     VCO bands, divider, bias, cal hold, band drift at $SIGNOFF_CORNER
+    python3 benches/bench.py blocks     VCO bands, buffer, divider, bias, margins, cal's forcing impedance,
+                                        the model and the noise budget at $SIGNOFF_CORNER
+    python3 benches/bench.py hold       vcp held in band search (cal = 1) and the band frozen over temperature
     python3 benches/bench.py loop       re-measures the VCO's tuning table, then the whole transistor loop
     python3 benches/bench.py pump       the PFD and the pump: currents, reset, dump hold, linearity
     python3 benches/bench.py divmm      the divider under mismatch, one sample (tank from tests/cases)
@@ -23,7 +25,11 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
 from spice import BenchError, Ctx, fail  # noqa: E402
 
-BLOCKS = ["vco", "buf", "div", "bias", "margin", "cal", "drift", "model", "noise"]
+BLOCKS = ["vco", "buf", "div", "bias", "margin", "cal:measure_rout", "model", "noise"]
+# The band search's vcp hold (cal = 1) and the band drift over temperature need nothing from the
+# VCO part and feed no model figure: a bench of their own, so that a fault that reruns the blocks
+# bench at every corner for a model row (pump_mirror_slip, loop_bw) does not rerun them too
+HOLD = ["cal:measure_hold", "drift"]
 LOOP = ["vco:measure_loop", "loop"]
 PUMP = ["pump"]
 DIVMM = ["divmm"]
@@ -145,7 +151,7 @@ def run(parts, keep_going=False):
 # depend on it. The pump bench is short and runs at the loop's priority: niced beside the blocks
 # bench's twelve runs it got so little of the machine that its tt run reached its 30-minute
 # time-out with its linearity decks unfinished (CI run 11, stopped).
-NICE = {"blocks": 10, "divmm": 10}
+NICE = {"blocks": 10, "divmm": 10, "hold": 10}
 # ngspice runs at once within one bench (one thread each; LAVSSC_JOBS overrides, default 2). The
 # blocks bench takes six: niced, it gets little of the machine while the loop benches run, and
 # then, with the loop benches done and again when a fault reruns it at all three corners, its
@@ -162,6 +168,8 @@ def main(argv):
         os.environ.setdefault("LAVSSC_JOBS", str(JOBS[argv[1]]))
     if len(argv) >= 2 and argv[1] == "blocks":
         run(BLOCKS)
+    elif len(argv) >= 2 and argv[1] == "hold":
+        run(HOLD)
     elif len(argv) >= 2 and argv[1] == "loop":
         run(LOOP)
     elif len(argv) >= 2 and argv[1] == "pump":

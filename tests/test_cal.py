@@ -51,3 +51,24 @@ def test_decks_as_described(monkeypatch, ctx):
     assert "Ven en 0 0\n" in decks["cal_en0"] and "Ven en 0 1.8\n" in decks["cal_en1"]
     assert "Itest" not in decks["cal_en0"]
     assert "Itest 0 vcp PWL(0 0 5e-07 0 5.1e-07 5e-05)" in decks["cal_rout"]    # T_FROM = 5 x 100 ns
+
+
+def test_the_hold_bench_runs_the_two_offset_decks_alone(monkeypatch, ctx):
+    figs = {"cal_en0": {"vmax": 0.904, "vmin": 0.899}, "cal_en1": {"vmax": 0.9, "vmin": 0.88}}
+    seen = stub_runs(monkeypatch, cal, lambda job: figs[job[0]])
+    out = cal.measure_hold(ctx, {})
+    assert out == pytest.approx({"cal_vcp_offset_mv": 4.0, "cal_vcp_offset_en1_mv": 20.0})
+    assert [[j[0] for j in jobs] for jobs in seen] == [["cal_en0", "cal_en1"]]
+
+
+def test_the_blocks_bench_runs_the_forcing_deck_alone(monkeypatch, ctx):
+    seen = stub_runs(monkeypatch, cal, lambda job: {"vpre": 0.9, "vend": 0.9021})
+    out = cal.measure_rout(ctx, {})
+    assert out == pytest.approx({"cal_rout_ohm": 42.0})
+    assert [[j[0] for j in jobs] for jobs in seen] == [["cal_rout"]]
+
+
+def test_a_falling_forcing_step_fails_in_the_blocks_bench_too(monkeypatch, ctx):
+    stub_runs(monkeypatch, cal, lambda job: {"vpre": 0.9, "vend": 0.899})
+    with pytest.raises(BenchError):
+        cal.measure_rout(ctx, {})

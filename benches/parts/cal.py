@@ -69,15 +69,36 @@ def jobs(ctx):
             ("cal_rout", _deck(ctx, 0, 50e-6), ["vpre", "vend"], ())]
 
 
-def measure(ctx, prev):
+def _offsets(ctx, r0, r1):
     h = ctx.vdd / 2
-    r0, r1, rr = run_many(ctx, jobs(ctx))
     off0 = 1e3 * max(abs(r0["vmax"] - h), abs(r0["vmin"] - h))
     off1 = 1e3 * max(abs(r1["vmax"] - h), abs(r1["vmin"] - h))
+    show("cal_vcp_offset_mv", off0)
+    show("cal_vcp_offset_en1_mv", off1)
+    return {"cal_vcp_offset_mv": off0, "cal_vcp_offset_en1_mv": off1}
+
+
+def _rout(rr):
     rout = (rr["vend"] - rr["vpre"]) / 50e-6
     if rout <= 0:
         raise BenchError("cal_rout: v(vcp) did not rise with current pushed into it")
-    show("cal_vcp_offset_mv", off0)
-    show("cal_vcp_offset_en1_mv", off1)
     show("cal_rout_ohm", rout)
-    return {"cal_vcp_offset_mv": off0, "cal_vcp_offset_en1_mv": off1, "cal_rout_ohm": rout}
+    return {"cal_rout_ohm": rout}
+
+
+def measure(ctx, prev):
+    """All three decks (`bench.py part cal`, the corner crossings)."""
+    r0, r1, rr = run_many(ctx, jobs(ctx))
+    return {**_offsets(ctx, r0, r1), **_rout(rr)}
+
+
+def measure_rout(ctx, prev):
+    """The blocks bench's cal part: the forcing impedance alone, which the model takes (r_cal)."""
+    (rr,) = run_many(ctx, jobs(ctx)[2:])
+    return _rout(rr)
+
+
+def measure_hold(ctx, prev):
+    """The hold bench's cal part: vcp's offsets with en = 0 and en = 1."""
+    r0, r1 = run_many(ctx, jobs(ctx)[:2])
+    return _offsets(ctx, r0, r1)

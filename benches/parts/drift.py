@@ -81,6 +81,10 @@ def deck(band, temp, levels):
     meas = (f"meas tran idd_last avg i(vdd) from={t_end - vco.T_WIN:.4e} to={t_end:.4e}\n"
             "let ma_last = -idd_last * 1e3\n"
             'echo "idd_last_ma = $&ma_last"\n')
+    # the band deck saves only the tank's two nodes; this measure reads the supply's current too
+    if body.count("save v(outp) v(outn)\n") != 1:
+        raise BenchError(f"{name}: the band deck has no single save line to add i(vdd) to")
+    body = body.replace("save v(outp) v(outn)\n", "save v(outp) v(outn) i(vdd)\n")
     if body.count(".endc") != 1:
         raise BenchError(f"{name}: the band deck has no single .endc to put the power measure before")
     body = body.replace(".endc", meas + ".endc")

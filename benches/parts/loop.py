@@ -762,6 +762,12 @@ def run(ctx, name, text, inc, timeout=TIMEOUT_S, expect=("npts",)):
     return figs, (time.time() - t0) / 60
 
 
+# operating-point decks run in this bench: their text (node file's name taken out) -> (name,
+# start file); the settling run and the ten cycles run in threads of their own
+_OP_DONE = {}
+_OP_LOCK = threading.Lock()
+
+
 def start_state(ctx, name, su, tstep):
     """Where a deck holds the output path with the transistor VCO (the ten cycles, make lock-full),
     its transient starts from node voltages instead of its own operating point: ngspice's operating
@@ -779,8 +785,18 @@ def start_state(ctx, name, su, tstep):
         return None
     op = Setup(su.behav, su.vparams, True, su.spread, su.frac, su.band, su.vctrl0, load=su.load)
     nodes = ctx.path(f"{name}_op", "nodes.txt")
-    run(ctx, f"{name}_op", body(ctx, op, 1e-3, 1e-3, T_PRE, tstep, None, op_nodes=nodes),
-        includes(su.behav))
+    text = body(ctx, op, 1e-3, 1e-3, T_PRE, tstep, None, op_nodes=nodes)
+    # the same operating point again (the ten cycles' deck after a first run that left the preset
+    # where it was): its start file is taken, not run twice. The deck's text names its own node
+    # file, so the key is the text with that name taken out.
+    key = text.replace(nodes, "NODES")
+    with _OP_LOCK:
+        done = _OP_DONE.get(key)
+    if done:
+        print(f"loop: {name}_op: the same operating-point deck as {done[0]}_op; its start state "
+              f"is taken", flush=True)
+        return done[1]
+    run(ctx, f"{name}_op", text, includes(su.behav))
     if not os.path.exists(nodes):
         raise BenchError(f"{name}_op: the operating point wrote no node file")
     keep = [l for l in open(nodes).read().splitlines()
@@ -793,6 +809,8 @@ def start_state(ctx, name, su, tstep):
     with open(start, "w") as f:
         f.write(f"* {name}: start state from {name}_op's operating point (benches/parts/loop.py, start_state)\n")
         f.write("\n".join(keep) + "\n")
+    with _OP_LOCK:
+        _OP_DONE[key] = (name, start)
     return start
 
 
@@ -890,8 +908,11 @@ def settle(ctx, v, table, band, vctrl0, full):
     T = 1 / F_REF
     su = Setup(behav, vparams, full, False, 0, band, vctrl0)
     name = "full" if full else "settle"
-    t_pick, f_pre, pre_min, _ = presets(ctx, name, su, pts, tstep, F_TARGET, 24, 24)
-    t_first = t_pick + PHASE_STEP            # the first compared ref edge: div early by 0.5 ns
+    t_pick, f_pre, pre_min, rx_pre = presets(ctx, name, su, pts, tstep, F_TARGET, 24, 24)
+    # the first compared ref edge reaches the PFD PHASE_STEP after div's: the source's edge leads it
+    # by the receiver's delay from the first run, as in the ten cycles (failure note "loop: the
+    # settling run's phase step reaches the PFD as about 0.8 ns, not 0.5")
+    t_first = t_pick + PHASE_STEP - rx_pre   # the source's edge; its charge window centres on it
     ref_td = (t_first - 10e-12) % T          # the ramp's corner at vdd/2 on t_first
     t_en = t_first - 1.5 * T                 # mid-cycle before the ref edge that releases the PFD
     if t_en < 1e-9:
