@@ -82,16 +82,16 @@ set_input_delay -clock div_clk -max $UPDN_END [get_ports dn]
 set_input_delay -clock div_clk -min 0.0 [get_ports dn]
 
 # ---------------- the spread's data paths ----------------
-# ssc_tri's triangle (frac, its position cnt) and mash11's accumulators (acc1, acc2, c2_d) compute
-# only while spreading: with spread = 0 (ssc_tri's flop, as mash11 reads it) or hold = 1 (cal
-# synchronised) each of their registers loads a constant or the static top, whatever the adders
-# hold. ssc_tri's spread is 1 after an edge only if cal_d was 0 before it, and then p leaves that
-# edge as mash11's code, 6 to 9 (N = 22 to 25; N = 16 needs cal_d = 1): so an adder's result is
-# taken only at the end of a period of 22 VCO cycles or more, at most 2.72 GHz (the VCO top that
+# ssc_tri's triangle (frac, its position cnt) and mash11's accumulators (acc1, acc2, c1_d, c2_d)
+# compute only while spreading: with spread = 0 (ssc_tri's flop, as mash11 reads it) or hold = 1
+# (cal synchronised) each of their registers loads a constant or the static top, whatever the
+# adders hold. ssc_tri's spread is 1 after an edge only if cal_d was 0 before it, and then p leaves
+# that edge as mash11's code, 6 to 9 (N = 22 to 25; N = 16 needs cal_d = 1): so an adder's result
+# is taken only at the end of a period of 22 VCO cycles or more, at most 2.72 GHz (the VCO top that
 # gives div_clk's 170 MHz at N = 16): 8.09 ns. Paths between these data registers get that bound;
 # the selects (spread, hold) and everything else keep div_clk's period.
 set SPREAD_PERIOD [expr {22.0 / (16.0 * 170.0e-3)}]
-set spread_data [get_cells {u_ssc.frac* u_ssc.cnt* u_mash.acc1* u_mash.acc2* u_mash.c2_d*}]
+set spread_data [get_cells {u_ssc.frac* u_ssc.cnt* u_mash.acc1* u_mash.acc2* u_mash.c1_d* u_mash.c2_d*}]
 set_max_delay $SPREAD_PERIOD -from $spread_data -to [concat $spread_data [get_cells {u_mash.p*}]]
 
 # ---------------- crossings ----------------

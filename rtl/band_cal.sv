@@ -14,6 +14,10 @@
 // (DR-1; second review, case 1), the first counted on a tie. fail = 1 when even that one is
 // more than MAX_ERR_X10 from the target: no band reaches it at vdd/2 (DR-2), CAL_FAIL.
 //
+// A count's error and side (hi) are registered in a state of their own (ERROR, one ref cycle
+// between WAITING and DECIDE), so that the multiply by ten and the subtractions have a reference
+// period, and DECIDE's comparison and selects another: 40 ns on a search of about 8.4 us.
+//
 // Crossing: the ref side opens a window (win, a flop) for WINDOW cycles; the div side counts
 // the edges while its synchronised copy is high and raises cnt_done when it falls; the ref side
 // reads the held count after cnt_done's synchronised rising edge. A div_clk that does not run
@@ -66,7 +70,7 @@ module band_cal #(
     end
 
     // ---------------- ref_clk side: the search ----------------
-    typedef enum logic [2:0] {IDLE, SETTLING, COUNTING, WAITING, DECIDE} st_t;
+    typedef enum logic [2:0] {IDLE, SETTLING, COUNTING, WAITING, ERROR, DECIDE} st_t;
     st_t         st;
     logic [15:0] tmr;
     logic [1:0]  n;                    // count number 0..3
@@ -74,8 +78,10 @@ module band_cal #(
     logic [9:0]  got;                  // the count just read
     logic        done_s, done_d;       // cnt_done synchronised, and one cycle later
     logic [15:0] x10;                  // 10 x got
-    logic        hi;                   // got above the target
-    logic [15:0] err;                  // |10 x got - target|
+    logic        hi_c;                 // got above the target
+    logic [15:0] err_c;                // |10 x got - target|
+    logic        hi;                   // hi_c, registered in ERROR
+    logic [15:0] err;                  // err_c, registered in ERROR
     logic [15:0] best_err;
     logic [2:0]  best_code;
     logic        best_fast;
@@ -85,8 +91,8 @@ module band_cal #(
     sync2 u_done (.clk(ref_clk), .rst_n(rst_ref_n), .d(cnt_done), .q(done_s));
 
     assign x10     = {3'd0, got, 3'b000} + {5'd0, got, 1'b0};
-    assign hi      = x10 > TGT;
-    assign err     = hi ? x10 - TGT : TGT - x10;
+    assign hi_c    = x10 > TGT;
+    assign err_c   = hi_c ? x10 - TGT : TGT - x10;
     assign nb_none = hi && trial == 3'd7;
     assign nb      = hi ? trial + 3'd1 : trial - 3'd1;
 
@@ -97,6 +103,8 @@ module band_cal #(
             n         <= 2'd0;
             trial     <= 3'd4;
             got       <= 10'd0;
+            hi        <= 1'b0;
+            err       <= 16'd0;
             win       <= 1'b0;
             done_d    <= 1'b0;
             best_err  <= 16'hFFFF;
@@ -138,11 +146,16 @@ module band_cal #(
                         tmr <= tmr + 16'd1;
                         if (done_s && !done_d) begin
                             got <= cnt;        // held on the div side since cnt_done rose
-                            st  <= DECIDE;
+                            st  <= ERROR;
                         end else if (tmr == T_LAST) begin
                             got <= 10'd0;      // div_clk not running
-                            st  <= DECIDE;
+                            st  <= ERROR;
                         end
+                    end
+                    ERROR: begin
+                        hi  <= hi_c;
+                        err <= err_c;
+                        st  <= DECIDE;
                     end
                     DECIDE: begin
                         tmr <= 16'd0;

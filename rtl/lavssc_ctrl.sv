@@ -195,7 +195,7 @@ module lavssc_ctrl #(
         cal_q |-> p == 4'd0)
         else $error("modulus %0d in band search (must be 16)", 16 + p);
     a_mash_clear: assert property (@(posedge div_clk) disable iff (!rst_div_n)
-        !spread_m |-> (u_mash.acc1 == 24'd0 && u_mash.acc2 == 24'd0))
+        !spread_m |-> (u_mash.acc1 == 24'd0 && u_mash.acc2 == 24'd0 && u_mash.c1_d && !u_mash.c2_d))
         else $error("MASH accumulators not clear with spread off");
     a_en_cal: assert property (@(posedge ref_clk) disable iff (!rst_ref_n)
         cal |-> !en)

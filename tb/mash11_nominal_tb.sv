@@ -1,6 +1,7 @@
 // mash11_nominal_tb: the MASH spreading at the fraction 1 - 2^-24 (how the first step ran it),
-// 20,000 divider cycles. Prints the cycles where the ratio is not 24 after start-up: the phase
-// pulses of the second review's case 2. Run: make tb-mash (Icarus).
+// 20,000 divider cycles. Prints the cycles where the ratio is not 24 after start-up (24, 23, 25:
+// the pipeline's fill, then the first pair): the phase pulses of the second review's case 2.
+// Run: make tb-mash (Icarus).
 `timescale 1ns / 1ps
 module mash11_nominal_tb;
     logic clk = 0, rst_n = 0;
@@ -17,7 +18,7 @@ module mash11_nominal_tb;
                 $display("FAIL: p unknown at cycle %0d", n);
                 $fatal(1);
             end
-            if (n > 2 && p != 4'd8) begin
+            if (n > 3 && p != 4'd8) begin
                 $display("cycle %0d: N = %0d", n, 16 + p);
                 if (p == 4'd7) pairs++;
             end
