@@ -82,16 +82,18 @@ set_input_delay -clock div_clk -max $UPDN_END [get_ports dn]
 set_input_delay -clock div_clk -min 0.0 [get_ports dn]
 
 # ---------------- the spread's data paths ----------------
-# ssc_tri's triangle (frac, its position cnt) and mash11's accumulators (acc1, acc2, c1_d, c2_d)
-# compute only while spreading: with spread = 0 (ssc_tri's flop, as mash11 reads it) or hold = 1
-# (cal synchronised) each of their registers loads a constant or the static top, whatever the
-# adders hold. ssc_tri's spread is 1 after an edge only if cal_d was 0 before it, and then p leaves
-# that edge as mash11's code, 6 to 9 (N = 22 to 25; N = 16 needs cal_d = 1): so an adder's result
-# is taken only at the end of a period of 22 VCO cycles or more, at most 2.72 GHz (the VCO top that
-# gives div_clk's 170 MHz at N = 16): 8.09 ns. Paths between these data registers get that bound;
-# the selects (spread, hold) and everything else keep div_clk's period.
+# ssc_tri's triangle (frac, its position cnt and the decisions registered from it, down and last)
+# and mash11's accumulators (acc1, acc2, c1_d, c2_d) compute only while spreading: with spread = 0
+# (ssc_tri's flop, as mash11 reads it) or hold = 1 (cal synchronised) each of their registers loads
+# a constant or the static top, whatever the adders hold. ssc_tri's spread is 1 after an edge only
+# if cal_d was 0 before it, and then p leaves that edge as mash11's code, 6 to 9 (N = 22 to 25;
+# N = 16 needs cal_d = 1): so an adder's result is taken only at the end of a period of 22 VCO
+# cycles or more, at most 2.72 GHz (the VCO top that gives div_clk's 170 MHz at N = 16): 8.09 ns. Paths
+# between these data registers get that bound; the selects (spread, hold) and everything else keep
+# div_clk's period.
 set SPREAD_PERIOD [expr {22.0 / (16.0 * 170.0e-3)}]
-set spread_data [get_cells {u_ssc.frac* u_ssc.cnt* u_mash.acc1* u_mash.acc2* u_mash.c1_d* u_mash.c2_d*}]
+set spread_data [get_cells {u_ssc.frac* u_ssc.cnt* u_ssc.down* u_ssc.last* u_mash.acc1* u_mash.acc2*
+    u_mash.c1_d* u_mash.c2_d*}]
 set_max_delay $SPREAD_PERIOD -from $spread_data -to [concat $spread_data [get_cells {u_mash.p*}]]
 
 # ---------------- crossings ----------------
@@ -111,8 +113,9 @@ proc xing {from to} {
 }
 # ref_clk -> div_clk, synchronised: band_cal's count window, the spread request, cal.
 xing [get_clocks ref_clk] [get_pins {u_bc.u_win.meta*/D u_run.meta*/D u_cal.meta*/D}]
-# ref_clk -> div_clk, held: the triangle's top (FRAC_NOM) changes only while cal or pd holds the
-# loop, and ssc_tri reads it only as the triangle's start while held, from then on every div edge.
+# ref_clk -> div_clk, held: the triangle's top (FRAC_NOM, raised to the triangle's depth before
+# its flop) changes only while cal or pd holds the loop, and ssc_tri reads it only as the
+# triangle's start while held, from then on every div edge; the flop drives frac's select alone.
 xing [get_cells {frac_top*}] [get_clocks div_clk]
 # div_clk -> ref_clk: band_cal's done flag, synchronised; the count it announces, held on the div
 # side from one div edge before the flag rose until the next window (read two ref edges after it).

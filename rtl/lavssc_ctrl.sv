@@ -133,7 +133,8 @@ module lavssc_ctrl #(
     assign icp  = icp_ovr ? icp_ovr_code : 2'b01;
 
     // ---------------- into div_clk: spread profile, MASH, modulus ----------------
-    logic [23:0] frac_top;             // FRAC_NOM as the loop sees it
+    localparam logic [23:0] SSC_DEPTH = 24'(SSC_HALF * int'(SSC_STEP));   // ssc_tri's swing
+    logic [23:0] frac_top;             // FRAC_NOM as the loop sees it, at least SSC_DEPTH
     logic        run_r;                // spread requested, a flop for the synchroniser
     logic        run_d, cal_d;         // in div_clk
     logic [23:0] frac;
@@ -145,7 +146,9 @@ module lavssc_ctrl #(
             frac_top <= 24'hFFFFFF;
             run_r    <= 1'b0;
         end else begin
-            if (cal || pd) frac_top <= frac_nom;   // only while the loop is held
+            // only while the loop is held; raised to the depth here, in the reference domain,
+            // so that the crossing into ssc_tri is this flop's output alone
+            if (cal || pd) frac_top <= (frac_nom < SSC_DEPTH) ? SSC_DEPTH : frac_nom;
             run_r <= spread_en && in_lock;
         end
     end

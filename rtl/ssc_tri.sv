@@ -13,7 +13,12 @@
 // held for band search) stops it at once.
 //
 // top comes from the reference domain (FRAC_NOM) and changes only while the loop is held, when
-// spread is 0; a top under the depth is raised to the depth so frac never wraps below 0.
+// spread is 0. It must be at least the depth (HALF x STEP) so that frac never wraps below 0:
+// lavssc_ctrl raises a smaller FRAC_NOM to the depth in the reference domain, so that the
+// crossing carries a flop's output straight into frac with no logic between.
+//
+// The ramp's decisions (down: the next step goes down; last: the period's last cycle) are
+// registered one cycle ahead from cnt, so that a step of frac is one 24-bit addition and a select.
 `timescale 1ns / 1ps
 
 module ssc_tri #(
@@ -32,27 +37,44 @@ module ssc_tri #(
     localparam logic [15:0] LAST  = 16'(2 * HALF - 1);        // last cycle of the period
     localparam logic [15:0] TURN  = 16'(HALF);                // first cycle of the up ramp
 
-    logic [23:0] top_eff;          // top, at least the depth
     logic [15:0] cnt;              // position in the period, 0 at the top
-
-    assign top_eff = (top < DEPTH) ? DEPTH : top;
+    logic        down;             // cnt < TURN
+    logic        last;             // cnt == LAST
 
     always_ff @(posedge div_clk or negedge rst_n) begin
         if (!rst_n) begin
             spread <= 1'b0;
             cnt    <= 16'd0;
+            down   <= 1'b1;
+            last   <= 1'b0;
             frac   <= 24'd0;
         end else if (hold || !spread) begin
             spread <= run && !hold;
             cnt    <= 16'd0;
-            frac   <= top_eff;
-        end else if (cnt == LAST) begin
+            down   <= 1'b1;                // cnt = 0 < TURN
+            last   <= 1'b0;                // LAST >= 1
+            frac   <= top;
+        end else if (last) begin
             spread <= run;                 // back at the top: stop here if run has fallen
             cnt    <= 16'd0;
-            frac   <= top_eff;             // exact return: top - STEP + STEP
+            down   <= 1'b1;
+            last   <= 1'b0;
+            frac   <= top;                 // exact return: top - STEP + STEP
         end else begin
             cnt    <= cnt + 16'd1;
-            frac   <= (cnt < TURN) ? frac - STEP : frac + STEP;
+            down   <= cnt + 16'd1 < TURN;
+            last   <= cnt + 16'd1 == LAST;
+            frac   <= down ? frac - STEP : frac + STEP;
         end
     end
+
+`ifndef SYNTHESIS
+`ifndef __ICARUS__
+    // verilator lint_off SYNCASYNCNET
+    // (the reset disables the property while it is asserted; not a flop's use)
+    a_top_depth: assert property (@(posedge div_clk) disable iff (!rst_n) top >= DEPTH)
+        else $error("triangle's top %0h under its depth %0h", top, DEPTH);
+    // verilator lint_on SYNCASYNCNET
+`endif
+`endif
 endmodule

@@ -121,8 +121,23 @@ def test_check_segments_skip_first():
 # ---- the MASH 1-1 sequence model ----
 
 def mash_rtl(frac_code, n):
-    """rtl/mash11.sv's equations: s1 = acc1 + frac, s2 = acc2 + s1[23:0],
-    N = 23 + s1[24] + s2[24] - c2_d; acc1, acc2, c2_d <= s1[23:0], s2[23:0], s2[24]."""
+    """rtl/mash11.sv's equations: s1 = acc1 + frac, s2 = acc2 + acc1,
+    N = 23 + c1_d + s2[24] - c2_d; acc1, acc2, c1_d, c2_d <= s1[23:0], s2[23:0], s1[24], s2[24];
+    from reset acc1 = acc2 = c2_d = 0, c1_d = 1."""
+    acc1 = acc2 = c2_d = 0
+    c1_d = 1
+    out = []
+    for _ in range(n):
+        s1 = acc1 + frac_code
+        s2 = acc2 + acc1
+        out.append(23 + c1_d + (s2 >> 24) - c2_d)
+        acc1, acc2, c1_d, c2_d = s1 & 0xFFFFFF, s2 & 0xFFFFFF, s1 >> 24, s2 >> 24
+    return out
+
+
+def mash_unpipelined(frac_code, n):
+    """The MASH 1-1 without the pipeline (rtl/mash11.sv before it): s2 = acc2 + s1[23:0],
+    N = 23 + s1[24] + s2[24] - c2_d."""
     acc1 = acc2 = c2_d = 0
     out = []
     for _ in range(n):
@@ -134,9 +149,10 @@ def mash_rtl(frac_code, n):
 
 
 def test_mash11_by_hand():
-    # frac 1/2: 23, 24, 24, 23 repeating; frac 1/4: 23, 23, 24, 23, 23, 24, 23, 23
-    assert div.mash11(0.5, 8, 0) == [23, 24, 24, 23, 23, 24, 24, 23]
-    assert div.mash11(0.25, 8, 0) == [23, 23, 24, 23, 23, 24, 23, 23]
+    # the pipeline's fill (24), then frac 1/2: 23, 24, 24, 23 repeating; frac 1/4: 23, 23, 24, 23,
+    # 23, 24, 23, 23
+    assert div.mash11(0.5, 8, 0) == [24, 23, 24, 24, 23, 23, 24, 24]
+    assert div.mash11(0.25, 8, 0) == [24, 23, 23, 24, 23, 23, 24, 23]
 
 
 @pytest.mark.parametrize("frac", [0.939, 0.5, 0.123456, 1 - 2 ** -24, 0.0])
@@ -146,31 +162,43 @@ def test_mash11_against_the_rtl_equations(frac):
     assert div.mash11(frac, 100, 676) == got[676:776]        # skip drops the first ones
 
 
+@pytest.mark.parametrize("frac", [0.939, 0.5, 0.123456, 1 - 2 ** -24, 0.0])
+def test_mash11_is_the_unpipelined_sequence_one_cycle_later(frac):
+    code = int(round(frac * 2 ** 24))
+    got = div.mash11(frac, 3001, 0)
+    assert got[0] == 24                                      # the fill: spread off's ratio
+    assert got[1:] == mash_unpipelined(code, 3000)
+    assert got[:-1] != mash_unpipelined(code, 3000) or frac == 0.0   # not without the delay
+
+
 @pytest.mark.parametrize("frac", [0.939, 0.3, 0.0625, 0.999])
 def test_mash11_running_sum_tracks_the_fraction(frac):
-    # sum of (N - 23) over the first n ratios = floor(n frac 2^24 / 2^24) + c2 of the last one
-    # (the second stage's carries telescope): it never leaves [floor(n f), floor(n f) + 1]
+    # sum of (N - 23) over the first n ratios = 1 (the fill) + floor((n - 1) frac 2^24 / 2^24) + c2
+    # of the last one (the second stage's carries telescope): never outside that floor plus 0 or 1
     f = int(round(frac * 2 ** 24))
     seq = np.array(div.mash11(frac, 5000, 0)) - 23
     assert set(seq) <= {-1, 0, 1, 2}
     s = np.cumsum(seq)
-    fl = (np.arange(1, 5001) * f) >> 24
+    fl = 1 + ((np.arange(0, 5000) * f) >> 24)
     assert np.all((s - fl >= 0) & (s - fl <= 1))
 
 
 def test_mash11_near_one_pairs_where_the_rtl_run_found_them():
-    # rtl/mash11.sv's header: at frac 2^24 - 1 the ratios are 23, 25, then 24 until cycle 5,793,
-    # where a 23, 25 pair comes; then pairs at 8,192, 10,033, 11,585 (Icarus, counted from 1)
+    # rtl/mash11.sv's header: at frac 2^24 - 1 the ratios are 24, 23, 25, then 24 until cycle
+    # 5,794, where a 23, 25 pair comes; then pairs at 8,193, 10,034, 11,586 (Icarus, make tb-mash,
+    # counted from 1)
     s = div.mash11(1 - 2 ** -24, 12000, 0)
-    assert s[:3] == [23, 25, 24]
-    pairs = [k + 1 for k in range(2, len(s)) if s[k] == 23]
-    assert pairs == [5793, 8192, 10033, 11585]
-    assert all(s[k] == 25 for k in (5793, 8192, 10033, 11585))
+    assert s[:4] == [24, 23, 25, 24]
+    pairs = [k + 1 for k in range(3, len(s)) if s[k] == 23]
+    assert pairs == [5794, 8193, 10034, 11586]
+    assert all(s[k] == 25 for k in (5794, 8193, 10034, 11586))
 
 
 def test_mash_seq_holds_all_four_ratios():
     assert sorted(set(div.MASH_SEQ)) == [22, 23, 24, 25]
     assert len(div.MASH_SEQ) == 18
+    # the divider's MASH decks as before the pipeline: the unpipelined sequence's 676..693
+    assert div.MASH_SEQ == mash_unpipelined(int(round(0.939 * 2 ** 24)), 694)[676:]
 
 
 # ---- p-tied sequences ----

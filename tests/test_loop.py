@@ -312,6 +312,16 @@ def test_hold_bound():
         loop.hold_bound_ps(2.4e9, -1.0)
 
 
+def test_frac_load_puts_all_four_moduli_in_every_early_window():
+    from parts import div
+    seq = div.mash11(loop.FRAC_CYC / 2 ** 24, 40, 0, load=loop.FRAC_LOAD / 2 ** 24)
+    assert seq[0] == 24                                       # the pipeline's fill
+    assert all(set(seq[i:i + 10]) == {22, 23, 24, 25} for i in range(9))
+    # without the load a MASH from reset at 0.94 gives no 22 for thousands of cycles
+    plain = div.mash11(loop.FRAC_CYC / 2 ** 24, 3000, 0)
+    assert 22 not in plain
+
+
 def test_bench_hold_bound_is_the_mash_reach():
     # the bench's own figure: the MASH's reach at the ten cycles' frequency plus the lock bound
     assert loop.hold_bound_ps(loop.F_CYC, loop.HOLD_MARGIN_PS) == pytest.approx(

@@ -67,26 +67,32 @@ REPS_FMIN = 3.0       # at fmin: the least that static_plan allows (MIN_PER = 3 
                       # every segment, after start-up or a change of p), 8 % shorter decks
 
 
-def mash11(frac, n, skip):
-    """MASH 1-1, 24-bit accumulators from zero: ratios 23 + y, y in -1..2; n of them after skip."""
+def mash11(frac, n, skip, load=None):
+    """MASH 1-1 as rtl/mash11.sv (pipelined), 24-bit accumulators from reset: ratios 23 + y,
+    y = c1(z^-1) + c2 - c2(z^-1) in -1..2, the second accumulator adding the first one's
+    registered residue; the first ratio is the pipeline's fill, 24 (c1_d resets to 1), then the
+    unpipelined MASH's sequence one cycle later. n ratios after skip. load: the fraction read at
+    the first edge only (the loop bench's FRAC_LOAD), frac from the second on."""
     m = 1 << 24
     f = int(round(frac * m))
+    f0 = f if load is None else int(round(load * m))
     a1 = a2 = c2p = 0
+    c1p = 1
     out = []
     for k in range(skip + n):
-        a1 += f
-        c1 = a1 >> 24
-        a1 &= m - 1
-        a2 += a1
+        a2 += a1                    # acc1 as registered: the residue of the cycle before
         c2 = a2 >> 24
         a2 &= m - 1
         if k >= skip:
-            out.append(23 + c1 + c2 - c2p)
+            out.append(23 + c1p + c2 - c2p)
+        a1 += f0 if k == 0 else f
+        c1p = a1 >> 24
+        a1 &= m - 1
         c2p = c2
     return out
 
 
-MASH_SEQ = mash11(0.939, 18, 676)   # contains 22, 23, 24 and 25
+MASH_SEQ = mash11(0.939, 18, 677)   # contains 22, 23, 24 and 25 (the unpipelined MASH's 676..693)
 WINDOW_SEQ = [16, 31, 17, 30, 16, 31, 17, 30]
 
 

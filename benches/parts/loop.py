@@ -107,8 +107,9 @@ FRAC_CYC = round(0.94 * (1 << 24))   # ten cycles: MASH fraction, N = 23.94 on a
 # MASH cleared by reset and run at 0.94 gives no 22 in its first 3,000 cycles (and at no fraction
 # of the spread's 0.88 to 1 before its 26th cycle): this one cycle takes the accumulators to a
 # state that a spreading MASH passes through, and then every 10 consecutive cycles that start in
-# the first nine hold all of 22, 23, 24 and 25 (the MASH's equations, as benches/parts/div.py's mash11 counts
-# them). The MMD sees only moduli 22..25 throughout.
+# the first nine hold all of 22, 23, 24 and 25 (the pipelined MASH's equations, as
+# benches/parts/div.py's mash11 counts them: its first ratio is the pipeline's fill, 24, and the
+# windows starting in the first ten all hold the four). The MMD sees only moduli 22..25 throughout.
 FRAC_LOAD = round(0.4605 * (1 << 24))
 F_CYC = (23 + FRAC_CYC / (1 << 24)) * F_REF   # 2.394 GHz
 ICP_CODE = 1             # icp1:icp0 = 01, 190 uA

@@ -32,7 +32,7 @@ div_clk flop: 0 (N = 16) while cal, else mash11's code (8, N = 24 exactly, with 
 is lock_det's verdict in the LOCKED state only, so never with cal_fail. Assertions (Verilator;
 under `ifndef SYNTHESIS`, and out of Icarus, which has no property implication): modulus 22..25
 while spreading, exactly 24 with spread off and out of band search, 16 in band search, the MASH's
-accumulators clear with spread off, en = 0 whenever cal = 1, band steady while locked, no lock
+accumulators clear (its pipeline holding N = 24) with spread off, en = 0 whenever cal = 1, band steady while locked, no lock
 with cal_fail. Benches that release rst_n before div_clk's first edge must give rst_n a falling
 edge (Icarus resets an always_ff only on the event; the circuit resets on the level).
 
@@ -56,7 +56,20 @@ trial's neighbour toward the target; code 0 when that was never counted; none wh
 fast). Every count is kept and the nearest chosen, the first on a tie. fail when the nearest is
 more than 40 MHz (four counts) off: no band reaches the target at vdd/2 (CAL_FAIL at once). The
 count crosses as a held value with a synchronised done flag; a div_clk that does not run reads 0
-after 64 ref cycles. CAL_INFO (0x18) gives the chosen count.
+after 64 ref cycles. CAL_INFO (0x18) gives the chosen count. A count's error and its side are
+registered in a state of their own (ERROR, one ref cycle between the read and the decision), so
+that the multiply by ten and the subtractions have a reference period and the comparison with the
+best so far another (issue 11; failure note "flow: setup misses at the slow corner in mash11 and
+band_cal's decision"): 40 ns on a search of about 8.4 us.
+
+**mash11.** A MASH 1-1, 24-bit accumulators, pipelined: the second accumulator adds the first
+one's registered residue and the first stage's carry is delayed a cycle to meet it, so each 24-bit
+addition has a divider period of its own; N = 23 + c1(z^-1) + c2 - c2(z^-1), the noise transfer
+(1 - z^-1)^2 unchanged, the fraction one cycle later. With spread off the accumulators and c2's
+differentiator are clear and the delayed carry is held at 1, so the pipeline holds N = 24: the
+first code after spread rises is that 24, then the unpipelined MASH's sequence follows exactly, one
+divider cycle later (Icarus, 30,000 cycles against the unpipelined module with the fraction
+stepping: no mismatch).
 
 **lock_det.** up flopped on refd, dn on divd; a reference cycle is unclean when either is high
 (the window is 1.5 ns less the reset delay either side). Lock: 64 clean cycles in a row and a div
