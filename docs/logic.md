@@ -27,13 +27,15 @@ level that leaves a flop) and rst_sync (asynchronous assert, release on the doma
 decisions, dcc_trim), div_clk (band_cal's counter, ssc_tri, mash11, the p flop), refd and divd
 (lock_det's samples and its divd counters), each with its own rst_sync. Into div_clk cross cal
 and the spread request (a flop, then sync2) and the triangle's top, 24 bits taken from FRAC_NOM
-only while the loop is held (cal or pd), so it is static whenever the div side reads it. p is a
+only while the loop is held (cal or pd), so it is static whenever the div side reads it; a
+FRAC_NOM under the triangle's depth is raised to it before that flop, so the crossing carries the
+flop's output alone. p is a
 div_clk flop: 0 (N = 16) while cal, else mash11's code (8, N = 24 exactly, with spread off). lock
 is lock_det's verdict in the LOCKED state only, so never with cal_fail. Assertions (Verilator;
 under `ifndef SYNTHESIS`, and out of Icarus, which has no property implication): modulus 22..25
 while spreading, exactly 24 with spread off and out of band search, 16 in band search, the MASH's
-accumulators clear (its pipeline holding N = 24) with spread off, en = 0 whenever cal = 1, band steady while locked, no lock
-with cal_fail. Benches that release rst_n before div_clk's first edge must give rst_n a falling
+accumulators clear (its pipeline holding N = 24) with spread off, en = 0 whenever cal = 1, band
+steady while locked, no lock with cal_fail; in ssc_tri, the triangle's top never under its depth. Benches that release rst_n before div_clk's first edge must give rst_n a falling
 edge (Icarus resets an always_ff only on the event; the circuit resets on the level).
 
 **seq.** RESET (pd) -> BIAS (1 us; cal = 1 already, so vcp is at vdd/2 before the first count) ->
@@ -83,7 +85,11 @@ ended on a disagreement). pready = 1; loss_of_lock is set over a clearing write 
 **ssc_tri.** In div_clk: frac from the top down by 1258 LSB a cycle for 1,600 cycles and back
 (3,200 cycles, 31.25 kHz in lock; 1 - 2^-24 down to 0.880028, 0.49988 % of 24). It starts at the
 top and, when spread is switched off, runs to the end of its period before mash11's spread falls,
-so neither switch steps the ratio by more than 6e-8; cal stops it at once.
+so neither switch steps the ratio by more than 6e-8; cal stops it at once. The ramp's decisions
+(down, and the period's last cycle) are flops set a cycle ahead from the position, so that a step
+of frac is one 24-bit addition and a select (Icarus, 200,000 cycles with run, hold and the top
+changed at random, at the default and at a three-cycle ramp: frac and spread equal to the
+module's form before, cycle by cycle).
 
 **dcc_trim.** Bit 5 first: set the bit, chop = 0, wait 500 ref cycles, read cmp; chop = 1, wait,
 read and invert. Agree: clear the bit when the duty reads above 50 % (a higher code raises the
