@@ -112,3 +112,17 @@ with p's cal term removed in a copy, a_mod_cal fired; with band_cal's comparison
 copy, ctrl_loop_tb failed (band 0 chosen, no lock). Yosys synth of the top: 2,141 generic cells,
 407 flops, no latch. Known limit: the failure note "lock_det: a slow slip passes the 64-cycle
 criterion".
+
+**Runs of issue 11's repair (commit 95892a6, this machine).** `make -f mk/rtl.mk rtl-check`:
+Verilator -Wall lint of every file and of the top, clean; Yosys read_slang, hierarchy and proc
+with check -assert, no problem; reset_x_outputs = 0; lock_det_tb and ctrl_loop_tb failures = 0
+(lock from reset in 11.09 us on band 5, spread mean N 23.94000 over 3,200 cycles with 22 and 25
+both present, spread off exactly 24 over 20,000 cycles with the accumulators clear), and the same
+under Verilator with --assert (`tb-sva`), no assertion firing. `make -f mk/rtl.mk tb-mash`: at
+1 - 2^-24 the first ratios are 24, 23, 25, then pairs at cycles 5,794, 8,193, 10,034, 11,586 (each
+one later than the unpipelined MASH's). `signoff sim signoff/lavssc.toml logic --out
+/tmp/flow/logic2` at 260f200 (this RTL): failures = 0, cal_fail_flagged 1, reset_x_outputs 0,
+misses 1 (the listed one). The flow bench at 95892a6: setup +0.1191 ns at the slow corner, hold
+0.0778 ns at the fast one, 0 router violations (failure note "flow: setup misses at the slow
+corner in mash11 and band_cal's decision", the repair's runs). Not run here: the loop bench,
+whose ten transistor cycles run this MASH under d_cosim.

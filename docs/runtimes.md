@@ -930,3 +930,20 @@ one ngspice at nice 0 until 23:41 and at nice 19 beside CI run 16 after it. Its 
 settling deck started at 20:46 and was still running at 00:30 with 2 h 56 min of CPU, no
 figure printed: unfinished when the session ended, so no lock-full figure and no lock-full
 comparison of the model (issue 9, item 4) stand from it.
+
+## Design runs of the flow bench after the RTL's repair: commit 95892a6 (24 December, early)
+
+`nice -n 19 signoff sim signoff/lavssc.toml flow --out /tmp/flow/flow2` at commit 95892a6 (the
+pipelined MASH, band_cal's ERROR state, ssc_tri's registered decisions), two OpenROAD threads,
+02:43 to 03:00 beside other helpers' design runs (load 15 to 20): flow_minutes 16.6; global
+routing 2.1 minutes (122 s of CPU), detailed routing 4.3 minutes (388 s of CPU, 149 %), about
+10.4 CPU minutes over the flow's steps as their logs time them. A run of the same bench at
+901e96a, started at 02:18 under a load of 41, had reached global placement at 02:41, when it was
+stopped.
+
+| bench | corner | wall time | note |
+|---|---|---|---|
+| flow | (no corners) | 16.6 min | 95892a6; setup +0.1191 / hold 0.0778 ns, 0 violations |
+| logic | (no corners) | 8.9 min | 901e96a, 02:20:48 to 02:29:43 under a load of 41 (Verilator's build 8.4 min of it) |
+| logic | (no corners) | 1.0 min | 260f200 (the RTL of 95892a6), 03:02:50 to 03:03:50, load about 6 |
+| blocks, parts vco cal div model alone | tt_025C_1v80 | 29.9 min | `LAVSSC_JOBS=2 nice -n 10 benches/dev.sh tt /tmp/flow/blk python3 benches/bench.py part vco cal div model`, 02:27:55 to 02:57:49, two ngspice; its files as in 95892a6 (the model built at 02:53, after that commit's RTL) |

@@ -34,13 +34,13 @@ Without the 5 % derate the MASH path still missed by 0.74 ns (attempt 3 below).
 6. Not kept (a scratch copy of rtl/mash11.sv): both carries from one three-operand sum
    (acc1 + frac + acc2, whose bits 25:24 are c1 + c2; bit-exact): -1.34 ns before placement.
 
-**Fix (the RTL's, not done here).**
+**Fix (the RTL's; done, see "The RTL's repair" below).**
 - mash11: pipeline the second stage as a pipelined MASH 1-1 does (acc2 adds the registered first
   residue, c1 delayed one cycle so that the carries still cancel; the same sequence one cycle
   later): each 24-bit addition then has a period alone.
 - band_cal: err and hi from got in a state of their own, registered, between WAITING and DECIDE
   (one reference cycle a count, 40 ns on a search of 8.4 us).
-Until then the row flow_setup is unmet, with its figure (-1.24 ns at the slow corner).
+Until then the row flow_setup was unmet, with its figure (-1.24 ns at the slow corner).
 
 **Runs.** `nice -n 19 signoff sim signoff/lavssc.toml flow` at commit 4b6fb88 (benches/flow.py,
 two OpenROAD threads, 16.1 minutes): setup -1.2392 / +0.3868 ns and hold 0.2805 / 0.0936 ns at
@@ -49,3 +49,32 @@ figures from the bench in a run folder of its own at commit ab22abc (the routed 
 equal). The endpoint count and total negative slack: OpenSTA on that run's 6_final.odb with its
 two corner SPEFs. Attempts 1 to 3, 5 and 6 ran flow/run.sh to the floorplan or to the end from the
 working tree before commit ab22abc, timed by OpenSTA at the slow corner.
+
+**The RTL's repair (issue 11, item 1).**
+7. Commit 901e96a: mash11's second stage pipelined (acc2 adds the registered acc1, c1 delayed a
+   cycle, c1_d held at 1 with spread off so that the pipeline's fill is N = 24; the sequence is
+   the unpipelined one a divider cycle later, the noise transfer (1 - z^-1)^2 unchanged), and
+   band_cal's error and side registered in a state of their own (ERROR) before DECIDE. Timed
+   after the flow's floorplan repair (OpenSTA, slow library, no wires): the MASH +0.93 ns against
+   8.09 ns, band_cal off the worst list; two new worst paths came forward: the triangle's top
+   crossing into ssc_tri's frac through its depth clamp (a 24-bit compare and a select on the
+   crossing, 4.47 ns against the crossing's 5.0 ns, +0.23 ns, the "top bits of frac" above), and
+   prdata from paddr through the read select (-0.07 ns). Run stopped at placement (its fixes
+   were clear) to start the next.
+8. Commit 95892a6: the top's depth clamp moved before its flop in the reference domain (the
+   crossing now a flop's output into frac's select alone), and ssc_tri's ramp decisions (down,
+   last) registered a cycle ahead, so that a step of frac is one addition and a select (Icarus:
+   equal to the module before, cycle by cycle, over 200,000 cycles). Met: after routing, setup
+   +0.1191 ns at slow (prdata[19], paddr to prdata within the APB budget of 4 ns) and +0.3945 ns
+   at fast, hold 0.2527 / 0.0778 ns at slow / fast, 0 router violations. OpenSTA on that run's
+   6_final.odb with its slow SPEF: the MASH's worst +0.34 ns (u_mash.acc1[22]), its p +0.61 ns,
+   ssc_tri's frac +1.05 ns, band_cal's best_cnt +1.62 ns and err +1.92 ns; total negative slack 0.
+   Nothing of the SDC was eased: the spread's bound (8.09 ns) and the crossing's (5.0 ns) are as
+   before, with the new registers (c1_d, down, last) named among the spread's data registers,
+   whose reason holds for them (each loads a constant with spread off or held).
+
+**Runs of the repair.** `nice -n 19 signoff sim signoff/lavssc.toml flow --out /tmp/flow/flow2`
+at commit 95892a6: setup_slack_ns 0.1191, hold_slack_ns 0.0778, route_violations 0, flow_minutes
+16.6 (two OpenROAD threads), 2,408 cells after synthesis, 2,585 placed. Attempt 7's figures: the
+same bench at 901e96a, stopped after the floorplan, timed by OpenSTA on its 2_floorplan.odb.
+
