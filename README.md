@@ -38,7 +38,9 @@ and prints loop_bw, phase_margin, ssc_spread, ssc_rate, lock_time and ssc_peak_d
 corner; and the logic bench (benches/logic.py, tb/logic_tb.sv), which closes the logic's loops
 around the model at the three corners' parameter tables (tests/cases) and runs the Icarus reset
 test. The logic also goes through the stock OpenROAD flow (flow/, bench `flow`): routed clean,
-hold met, setup not yet met at the slow corner.
+hold met; setup met at both corners since the RTL's repair (the MASH pipelined, band_cal's error
+registered: +0.1191 ns at the slow corner in a design run of the flow bench at commit 95892a6; the
+results table below is CI run 16's, from before it).
 
 The rest of the second step is here too: the noise budget (model/noise_budget.py, the blocks
 bench's noise part: the VCO's impulse sensitivity from 48 charge kicks in one transient and its
