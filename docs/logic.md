@@ -9,7 +9,8 @@ simulations, and bind those parts when they are written. Each part is on the pen
   2.394 GHz among all of them, not only among the last pair; the fourth count stays, for code 0.
 - ssc_tri and seq: with spread off, hold the ratio at exactly 24 (integer 24, fraction 0, the
   MASH's accumulators cleared); run the MASH at 23 + frac only while spreading. At 1 - 2^-24 the
-  MASH puts a 23, 25 pair into the loop from cycle 5,793 on (Icarus run of rtl/mash11.sv).
+  MASH puts a 23, 25 pair into the loop from cycle 5,793 on (Icarus run of rtl/mash11.sv; 5,794
+  since its pipeline).
 - dcc_trim: the corrector's chop swaps only the integrator's input and output (circuits/dcc.spice);
   the comparator is not chopped. Invert the chop = 1 reading and decide from both: they agree on the
   sign of the integrator's offset whenever it exceeds the comparator's. A disagreement means the
@@ -35,7 +36,8 @@ is lock_det's verdict in the LOCKED state only, so never with cal_fail. Assertio
 under `ifndef SYNTHESIS`, and out of Icarus, which has no property implication): modulus 22..25
 while spreading, exactly 24 with spread off and out of band search, 16 in band search, the MASH's
 accumulators clear (its pipeline holding N = 24) with spread off, en = 0 whenever cal = 1, band
-steady while locked, no lock with cal_fail; in ssc_tri, the triangle's top never under its depth. Benches that release rst_n before div_clk's first edge must give rst_n a falling
+steady while locked, no lock with cal_fail; in ssc_tri, the triangle's top never under its depth.
+Benches that release rst_n before div_clk's first edge must give rst_n a falling
 edge (Icarus resets an always_ff only on the event; the circuit resets on the level).
 
 **seq.** RESET (pd) -> BIAS (1 us; cal = 1 already, so vcp is at vdd/2 before the first count) ->
