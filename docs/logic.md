@@ -9,7 +9,8 @@ simulations, and bind those parts when they are written. Each part is on the pen
   2.394 GHz among all of them, not only among the last pair; the fourth count stays, for code 0.
 - ssc_tri and seq: with spread off, hold the ratio at exactly 24 (integer 24, fraction 0, the
   MASH's accumulators cleared); run the MASH at 23 + frac only while spreading. At 1 - 2^-24 the
-  MASH puts a 23, 25 pair into the loop from cycle 5,793 on (Icarus run of rtl/mash11.sv).
+  MASH puts a 23, 25 pair into the loop from cycle 5,793 on (Icarus run of rtl/mash11.sv; 5,794
+  since its pipeline).
 - dcc_trim: the corrector's chop swaps only the integrator's input and output (circuits/dcc.spice);
   the comparator is not chopped. Invert the chop = 1 reading and decide from both: they agree on the
   sign of the integrator's offset whenever it exceeds the comparator's. A disagreement means the
@@ -27,13 +28,16 @@ level that leaves a flop) and rst_sync (asynchronous assert, release on the doma
 decisions, dcc_trim), div_clk (band_cal's counter, ssc_tri, mash11, the p flop), refd and divd
 (lock_det's samples and its divd counters), each with its own rst_sync. Into div_clk cross cal
 and the spread request (a flop, then sync2) and the triangle's top, 24 bits taken from FRAC_NOM
-only while the loop is held (cal or pd), so it is static whenever the div side reads it. p is a
+only while the loop is held (cal or pd), so it is static whenever the div side reads it; a
+FRAC_NOM under the triangle's depth is raised to it before that flop, so the crossing carries the
+flop's output alone. p is a
 div_clk flop: 0 (N = 16) while cal, else mash11's code (8, N = 24 exactly, with spread off). lock
 is lock_det's verdict in the LOCKED state only, so never with cal_fail. Assertions (Verilator;
 under `ifndef SYNTHESIS`, and out of Icarus, which has no property implication): modulus 22..25
 while spreading, exactly 24 with spread off and out of band search, 16 in band search, the MASH's
-accumulators clear with spread off, en = 0 whenever cal = 1, band steady while locked, no lock
-with cal_fail. Benches that release rst_n before div_clk's first edge must give rst_n a falling
+accumulators clear (its pipeline holding N = 24) with spread off, en = 0 whenever cal = 1, band
+steady while locked, no lock with cal_fail; in ssc_tri, the triangle's top never under its depth.
+Benches that release rst_n before div_clk's first edge must give rst_n a falling
 edge (Icarus resets an always_ff only on the event; the circuit resets on the level).
 
 **seq.** RESET (pd) -> BIAS (1 us; cal = 1 already, so vcp is at vdd/2 before the first count) ->
@@ -56,7 +60,20 @@ trial's neighbour toward the target; code 0 when that was never counted; none wh
 fast). Every count is kept and the nearest chosen, the first on a tie. fail when the nearest is
 more than 40 MHz (four counts) off: no band reaches the target at vdd/2 (CAL_FAIL at once). The
 count crosses as a held value with a synchronised done flag; a div_clk that does not run reads 0
-after 64 ref cycles. CAL_INFO (0x18) gives the chosen count.
+after 64 ref cycles. CAL_INFO (0x18) gives the chosen count. A count's error and its side are
+registered in a state of their own (ERROR, one ref cycle between the read and the decision), so
+that the multiply by ten and the subtractions have a reference period and the comparison with the
+best so far another (issue 11; failure note "flow: setup misses at the slow corner in mash11 and
+band_cal's decision"): 40 ns on a search of about 8.4 us.
+
+**mash11.** A MASH 1-1, 24-bit accumulators, pipelined: the second accumulator adds the first
+one's registered residue and the first stage's carry is delayed a cycle to meet it, so each 24-bit
+addition has a divider period of its own; N = 23 + c1(z^-1) + c2 - c2(z^-1), the noise transfer
+(1 - z^-1)^2 unchanged, the fraction one cycle later. With spread off the accumulators and c2's
+differentiator are clear and the delayed carry is held at 1, so the pipeline holds N = 24: the
+first code after spread rises is that 24, then the unpipelined MASH's sequence follows exactly, one
+divider cycle later (Icarus, 30,000 cycles against the unpipelined module with the fraction
+stepping: no mismatch).
 
 **lock_det.** up flopped on refd, dn on divd; a reference cycle is unclean when either is high
 (the window is 1.5 ns less the reset delay either side). Lock: 64 clean cycles in a row and a div
@@ -70,7 +87,11 @@ ended on a disagreement). pready = 1; loss_of_lock is set over a clearing write 
 **ssc_tri.** In div_clk: frac from the top down by 1258 LSB a cycle for 1,600 cycles and back
 (3,200 cycles, 31.25 kHz in lock; 1 - 2^-24 down to 0.880028, 0.49988 % of 24). It starts at the
 top and, when spread is switched off, runs to the end of its period before mash11's spread falls,
-so neither switch steps the ratio by more than 6e-8; cal stops it at once.
+so neither switch steps the ratio by more than 6e-8; cal stops it at once. The ramp's decisions
+(down, and the period's last cycle) are flops set a cycle ahead from the position, so that a step
+of frac is one 24-bit addition and a select (Icarus, 200,000 cycles with run, hold and the top
+changed at random, at the default and at a three-cycle ramp: frac and spread equal to the
+module's form before, cycle by cycle).
 
 **dcc_trim.** Bit 5 first: set the bit, chop = 0, wait 500 ref cycles, read cmp; chop = 1, wait,
 read and invert. Agree: clear the bit when the duty reads above 50 % (a higher code raises the
@@ -93,3 +114,17 @@ with p's cal term removed in a copy, a_mod_cal fired; with band_cal's comparison
 copy, ctrl_loop_tb failed (band 0 chosen, no lock). Yosys synth of the top: 2,141 generic cells,
 407 flops, no latch. Known limit: the failure note "lock_det: a slow slip passes the 64-cycle
 criterion".
+
+**Runs of issue 11's repair (commit 95892a6, this machine).** `make -f mk/rtl.mk rtl-check`:
+Verilator -Wall lint of every file and of the top, clean; Yosys read_slang, hierarchy and proc
+with check -assert, no problem; reset_x_outputs = 0; lock_det_tb and ctrl_loop_tb failures = 0
+(lock from reset in 11.09 us on band 5, spread mean N 23.94000 over 3,200 cycles with 22 and 25
+both present, spread off exactly 24 over 20,000 cycles with the accumulators clear), and the same
+under Verilator with --assert (`tb-sva`), no assertion firing. `make -f mk/rtl.mk tb-mash`: at
+1 - 2^-24 the first ratios are 24, 23, 25, then pairs at cycles 5,794, 8,193, 10,034, 11,586 (each
+one later than the unpipelined MASH's). `signoff sim signoff/lavssc.toml logic --out
+/tmp/flow/logic2` at 260f200 (this RTL): failures = 0, cal_fail_flagged 1, reset_x_outputs 0,
+misses 1 (the listed one). The flow bench at 95892a6: setup +0.1191 ns at the slow corner, hold
+0.0778 ns at the fast one, 0 router violations (failure note "flow: setup misses at the slow
+corner in mash11 and band_cal's decision", the repair's runs). Not run here: the loop bench,
+whose ten transistor cycles run this MASH under d_cosim.
