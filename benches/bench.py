@@ -153,12 +153,15 @@ def run(parts, keep_going=False):
 # time-out with its linearity decks unfinished (CI run 11, stopped).
 NICE = {"blocks": 10, "divmm": 10, "hold": 10}
 # ngspice runs at once within one bench (one thread each; LAVSSC_JOBS overrides, default 2). The
-# blocks bench takes six: niced, it gets little of the machine while the loop benches run, and
-# then, with the loop benches done and again when a fault reruns it at all three corners, its
-# runs keep the 8 cores busy (CI run 10: with two each, the blocks benches ran alone for their
-# last 13 minutes; CI runs 12 and 13: the fault check runs four benches at a time, and the third
-# of the blocks bench's three reruns under pump_mirror_slip ran alone at four, half the cores idle).
-JOBS = {"blocks": 6}
+# blocks bench takes three: when a fault reruns it at all three corners, four benches at a time,
+# its three reruns and a pump bench then hold eleven ngspice on the 8 cores (with two each, the
+# third of them ran alone at the end of the fault check in CI runs 12 and 13). It took six until
+# CI run 16, when the spec check's first minutes held 23 ngspice; every deck ran about a quarter
+# slower on the crowded machine than on a quiet one (the divider's deck of moduli 19, 28, 23, 24
+# at tt: 40 s of CPU with the machine's load near 40, 31 s near 8; bench run-time record, "Where
+# CI's time goes"). The loop bench takes three for its VCO part, the first link of its chain;
+# the settling run and the ten cycles then hold two.
+JOBS = {"blocks": 3, "loop": 3}
 
 
 def main(argv):

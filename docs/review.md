@@ -15,7 +15,7 @@ commit 0356fd8 and CI run 12 that of commit 97dc282 (bench run-time record).
 | DR-1 band plan: search error plus spread | blocks bench, VCO part: eight bands over vctrl 0.4-1.3 V at every corner (vco_fmin_ghz, vco_fmax_ghz, band_overlap_pct, Kvco range, tuning-curve plot) | covered here at every corner |
 | DR-1 (second half) | logic bench, case mid at the three corner tables (tests/cases): the VCO moved so that 2.394 GHz lies midway between the two band centres around it at vdd/2, spread on, vctrl over two spread periods within 0.4-1.3 V, its excursion printed (mid_vctrl_excursion_v_CORNER) | met in the logic bench's design run at commit 6950f3b and in CI run 12 (logic bench: failures 0, cal_fail_flagged 1, reset_x_outputs 0; the band-search fault caught with 51 failed checks): vctrl 0.976-1.105 / 0.957-1.093 / 1.006-1.140 V at the tt / ss / ff tables (excursion 0.129 / 0.136 / 0.134 V) |
 | DR-2 ACQ has no way out | logic bench at the three corner tables: case far (the VCO 200 MHz below its table: CAL_FAIL from the search) and case reach (the VCO 150 MHz fast once cal falls: ACQ times out, the neighbour is tried, then CAL_FAIL), lock never claimed in either: the row logic_cal_fail | met in the logic bench's design run at commit 6950f3b and in CI run 12 (logic bench: failures 0, cal_fail_flagged 1, reset_x_outputs 0; the band-search fault caught with 51 failed checks) (cal_fail_flagged = 1; CAL_FAIL 8.3 us and 35.5 us after reset); a VCO held 4 MHz off (case pinned) claims lock and loses it 0.05 us later, then ends in CAL_FAIL through the neighbour (rtl/seq.sv: a loss within 10 us of the claim counts as ACQ's time-out; logic bench design run of commit 8587ac1); the brief claim is the listed miss miss-lock_det-slow-slip |
-| DR-3 PFD and pump run in band search | blocks bench, cal part: vcp's offset from vdd/2 with cal = 1, en = 0 and div at 1.7 x ref (cal_vcp_offset_mv, within 10 mV); the pfd's en input and the pump's cal mode; lavssc_ctrl's SVA (en = 0 whenever cal = 1) live in every case of the logic bench (Verilator --assert), and the bench's own watch of the same rule | covered at every corner; the SVA held in every logic bench case of the design run at commit 6950f3b |
+| DR-3 PFD and pump run in band search | hold bench (blocks bench until 85e2a90), cal part: vcp's offset from vdd/2 with cal = 1, en = 0 and div at 1.7 x ref (cal_vcp_offset_mv, within 10 mV); the pfd's en input and the pump's cal mode; lavssc_ctrl's SVA (en = 0 whenever cal = 1) live in every case of the logic bench (Verilator --assert), and the bench's own watch of the same rule | covered at every corner; the SVA held in every logic bench case of the design run at commit 6950f3b |
 | DR-4 phase margin with the planned filter | lpf.spice holds R1 8.5 k and C1 150 p; with the MIM C3 of R-5 (2.4 p at vctrl, R3 1.5 k for the 6 ns pole), C2 is 1.5 p so that R1's pole stays in place; the blocks bench's model part measures each filter device at the corner (deck model_lpf) and the varactors' load at 0.4 V, vdd/2 and 1.3 V (VCO part), and model/loop_gain.py takes C3 plus vctrl's wire load plus that load at the locked vctrl: rows loop_bw and phase_margin; the loop bench builds the same parameter file at its corner from the same decks (benches/parts/agree.py) and prints the least margin over every band and table point within 2.34-2.46 GHz (pm_range_min_deg); the model against the transistor loop: the row model_agreement (loop.step_err_pct, the model from the settling run's preset and phase step) | met at every corner in CI run 12 (clean clone of commit 97dc282) and CI run 15 (clean clone of 633239c): phase margin 62.3 / 62.1 / 62.8 deg, loop bandwidth 1.044 / 0.931 / 1.114 MHz at tt / ss / ff at the locked vctrl; least over the lock range 61.0 / 59.5 / 61.6 deg at tt / ss / ff (design runs of the model's agreement, bench run-time record); model_agreement met at every corner in the same design runs: step_err_pct 3.15 / 3.92 / 1.46 % against 20, and 3.23 % at tt in the loop bench at the merge 0eedb62 (not yet through a whole CI run) |
 | DR-5 Icp trim from Kvco counts | bias.spice makes ib_cp from vdd across res_high_po drawn like R1; blocks bench, bias part prints icp_r1_v at every corner | covered here at every corner |
 | DR-6 five bias outputs for six consumers | bias.spice has six outputs; blocks bench, bias part prints each consumer's current at every corner | covered here at every corner |
@@ -31,7 +31,7 @@ commit 0356fd8 and CI run 12 that of commit 97dc282 (bench run-time record).
 | R-6 dump node not held | pump bench: dump hold (cp_dump_hold) and pump linearity (cp_linearity, pfd_dead_zone) at vcp 0.4, vdd/2, 1.3 V; PFD and pump on transistors into the real filter, offsets -0.5 to +0.5 ns; the fault pfd_reset_no_delay on that bench | dump held and the fault caught in CI run 8 (clean clone of commit 0356fd8) and in CI run 13 (clean clone of c234dd7, the README's results): cp_dump_dev_mv 9.93 / 7.95 / 15.34 at tt / ss / ff, pfd_dead_zone_ps 5 / 5 / 5 (met); not met: cp_linearity 2.16 / 3.88 / 0.74 % against 2 at tt / ss / ff on the real paths (signoff sim of eb1ddba; five attempts recorded in the design failures), in signoff/pending |
 | R-7 divider from an ideal sine | VCO decks loaded by cml23 with its converter, the output buffer and the corrector's input; divider part fed through the tank's impedance (Rp of the smallest-swing band) at that swing, at fmin and 1.05 x fmax, MASH p at 0.4 ns; buf part; divmm bench (samples = 10) | covered at every corner in CI run 6: smallest swing 0.262 / 0.169 / 0.330 V (band 7, 0.4 V), div_errors 0 at both frequencies, divider under mismatch 0 wrong periods in 10 of 10 samples; in CI run 13 (the README's results): div_errors 0 at every corner, output buffer duty 52.25 / 48.82 / 51.44 % at 2.34 GHz and 52.24 / 47.66 / 51.46 % at 2.46 GHz (rows buf_duty_2g34/2g46, 45-55) |
 | R-8 margins not printed | blocks bench, margin part: margin_c2c_in and margin_dcc_int at every corner | met at every corner in CI run 6 and in CI run 13 (the README's results): margin_c2c_in 66.8 / 86.1 / 75.2 mV and margin_dcc_int 151.5 / 99.9 / 185.2 mV at tt / ss / ff, after the redesigns (the divider's converter is now cml2cmos_hi with a thick-oxide input pair; the corrector's integrator on a 10 uA tail with an lvt pair; the attempts in the design failures); at the smallest swing margin_c2c_in is 85.9 mV at ss (R-15); the corrector's integrator during the dcc bench's trim search, 45 / 55 % at the tank: least vds - vdsat -60.6 / -107.7 mV at tt, -539.9 / -889.5 mV at ss, 159.1 / 127.2 mV at ff (design runs of commit 515121b): the buffer puts the corrector at its range's ends, where the stage at the rail leaves saturation (failure note "dcc: the output buffer multiplies the input's duty error and leaves the corrector out of range") |
-| R-9 drift figures identical at two corners | blocks bench, drift part: each deck's process (read from its header), supply, die temperature, three frequencies and supply current, and drift_same_band | shown at tt and ss (design runs of 90cfb75): the decks differ (band 4 at -40 C and 1.3 V: 2.42994 against 2.42585 GHz, 3.083 against 3.028 mA); the vctrl figures agree because band 4 is picked at both temperatures at both corners and its curve below 1.0 V moves under 0.1 MHz |
+| R-9 drift figures identical at two corners | hold bench (blocks bench until 85e2a90), drift part: each deck's process (read from its header), supply, die temperature, three frequencies and supply current, and drift_same_band | shown at tt and ss (design runs of 90cfb75): the decks differ (band 4 at -40 C and 1.3 V: 2.42994 against 2.42585 GHz, 3.083 against 3.028 mA); the vctrl figures agree because band 4 is picked at both temperatures at both corners and its curve below 1.0 V moves under 0.1 MHz |
 | Second review, case 1: band search keeps the farther band | rtl/band_cal.sv keeps every count and chooses the nearest among all; logic bench case nearest (a table whose nearest band is outside the search's last pair) | met in the logic bench's design run at commit 6950f3b and in CI run 12 (logic bench: failures 0, cal_fail_flagged 1, reset_x_outputs 0; the band-search fault caught with 51 failed checks): trials 4, 6, 5, 6, band 4 chosen |
 | Second review, case 2: the MASH runs with spread off | rtl/ssc_tri.sv and lavssc_ctrl.sv hold N at exactly 24 with the accumulators clear; SVA; logic bench case spread | met in the logic bench's design run at commit 6950f3b and in CI run 12 (logic bench: failures 0, cal_fail_flagged 1, reset_x_outputs 0; the band-search fault caught with 51 failed checks): N = 24 in all of 20,000 cycles after spread off, accumulators clear |
 | Second review, case 3: chopping the comparator too | dcc.spice leaves the comparator unchopped (runs in "Design review: cases of the second review of the plan", case 3); logic bench case trim; the dcc bench on transistors comes with the next step | the logic met in the logic bench's design run at commit 6950f3b; the transistor bench pending (bench-dcc) |

@@ -947,3 +947,35 @@ stopped.
 | logic | (no corners) | 8.9 min | 901e96a, 02:20:48 to 02:29:43 under a load of 41 (Verilator's build 8.4 min of it) |
 | logic | (no corners) | 1.0 min | 260f200 (the RTL of 95892a6), 03:02:50 to 03:03:50, load about 6 |
 | blocks, parts vco cal div model alone | tt_025C_1v80 | 29.9 min | `LAVSSC_JOBS=2 nice -n 10 benches/dev.sh tt /tmp/flow/blk python3 benches/bench.py part vco cal div model`, 02:27:55 to 02:57:49, two ngspice; its files as in 95892a6 (the model built at 02:53, after that commit's RTL) |
+
+## Where CI's time goes: the CPU of each bench (24 December, 02:14 to 02:48)
+
+`signoff sim signoff/lavssc.toml BENCH --corner tt_025C_1v80` for blocks, loop, pump, spur and
+divmm, all five at once from one clone of commit 98fb98c (spur and divmm ran their ten mismatch
+samples too), beside two `make lock-full` runs: load 15 to 40 on the 8 cores, as in CI. The CPU
+time of every ngspice and compiler process was read from /proc every 3 s (a sampler outside the
+project) and summed by run folder; figures in CPU minutes.
+
+| bench | CPU at tt | its largest decks |
+|---|---|---|
+| blocks | 41.9 | the VCO's eight sweeps 12.1 and its mid and two varactor-load decks 3.6; the divider's 19 decks 9.5; the band drift's four decks 5.8; noise_isf 2.8; the cal hold's three decks 2.8; the model's decks 2.0; margin 1.8; the model's build 0.7 |
+| loop | 46.8 | settling run 17.9 (527 cycles); ten cycles 6.3, their first run 3.5 and two operating-point decks 1.3 each; the VCO part 13.5; the model's decks 2.3; the model's build 0.5 |
+| pump | 10.1 | six linearity decks 9.0 |
+| spur | 3.2 a run (13 runs: 41 at the three corners and ten samples) | the two Kvco decks 1.5 |
+| divmm | 0.8 to 1.9 a sample | |
+
+With the flow's 19 CPU minutes and the logic bench's 2, the spec check holds about 370 CPU
+minutes (the three corners), and the fault check about 160 more: the blocks bench again at every
+corner under pump_mirror_slip (126), the pump bench under pfd_reset_no_delay (30) and the logic
+bench: some 530 CPU minutes, 66 minutes of the 8 cores at best, against CI run 16's 75 and the
+60 that CI aims under. The crowding costs besides: the divider's deck of moduli 19, 28, 23 and 24
+took 40 s of CPU in the blocks bench of this run and 31 s alone on a machine at load 8 (the same
+deck, commit 98fb98c); band 4's VCO sweep 1.56 min in the blocks bench, 1.27 near load 12.
+
+What follows from it (the commits after 98fb98c): the band search's vcp hold and the band drift
+(8.6 CPU minutes a corner, no model figure) leave the blocks bench for a bench of their own, hold,
+which no fault reruns; the ten cycles' deck takes the first run's start state when its operating
+point deck would be the same one (1.3 minutes a corner); the VCO's sweeps keep only the tank's two
+nodes (8 % of each sweep, the same frequencies to the hertz: band 4 at tt, 1.20 against 1.30 CPU
+minutes beside it); the blocks bench holds three ngspice, not six, so that fewer processes crowd
+the machine, and the loop bench three for its VCO part, the first link of its chain.

@@ -17,7 +17,10 @@ settling by count, phase_err_ps and locked are judged after it, and the model's 
 traces compare like with like; step_err_pct divides by 0.5 ns, not by the larger step, so it
 reads high rather than low.
 
-**Fix, not yet made.** Take the receiver's delay off the source's edge, as the ten cycles do,
-with the delay read from the settling run's own first run (first_run now returns it). Not made in
-this session: CI run 16 was already running on 2cd4b00 and no second whole run fitted the
-session; it stands in signoff/pending as miss-settle-step-at-pfd.
+**Fix.** The source's edge now leads the compared div edge by PHASE_STEP less the receiver's
+delay that the settling run's own first run reads (settle() in benches/parts/loop.py, as the ten
+cycles do). In the loop bench's design run at 79db1b3 (`signoff sim signoff/lavssc.toml loop
+--corner tt_025C_1v80`, 03:08 to 03:35, 24 December) the first error at the PFD read -537.2 ps
+(against -821.6 before); the 37 ps left over is the receiver's delay with the PFD running
+against the first run's, where it is off. The run settled after 468 cycles (527 before, the
+smaller step), phase_err_ps 7.278, step_err_pct 2.397 (3.227 in CI run 16).
