@@ -55,6 +55,12 @@ RANK = {"vco": 3, "cal": 2, "model": 2, "margin": 2, "buf": 1, "div": 1, "bias":
 # the noise part (after the model: it takes the locked band and vctrl) starts last and its
 # transient is the longest of what is left then: first in the queue
 RANK["noise"] = 3
+# Parts with decks that need less than the part itself: once the parts named here have ended, the
+# part's early(ctx, prev) queues those decks (at the part's rank) while the part waits for the
+# rest of NEEDS. The noise part's ISF transient (the blocks bench's longest deck) needs only the
+# VCO part's preset: it runs beside the model's part, not after it, and is no longer the last
+# link of the bench's chain (when the fault check reruns the blocks bench alone at its end).
+EARLY = {"noise": ("vco",)}
 
 
 class _PartOut:
@@ -102,13 +108,19 @@ def run(parts, keep_going=False):
             needs = names[:k]         # not listed: after every part before it
         needs = [n for n in needs if n in done and n != name]
         try:
+            mod = importlib.import_module(f"parts.{name}")
+            first = [n for n in EARLY.get(name, ()) if n in done and n != name]
+            if first and hasattr(mod, "early"):
+                for n in first:
+                    done[n].wait()
+                if all(result[n][0] == "ok" for n in first):
+                    mod.early(ctx, {n: result[n][1] for n in first})
             for n in needs:
                 done[n].wait()
                 if result[n][0] != "ok":
                     result[name] = ("skipped", n)
                     return
             mine = {n: result[n][1] for n in needs}
-            mod = importlib.import_module(f"parts.{name}")
             result[name] = ("ok", getattr(mod, func or "measure")(ctx, mine))
         except BaseException as e:    # handed to the main thread, which reports it in order
             result[name] = ("error", e)
@@ -152,16 +164,19 @@ def run(parts, keep_going=False):
 # bench's twelve runs it got so little of the machine that its tt run reached its 30-minute
 # time-out with its linearity decks unfinished (CI run 11, stopped).
 NICE = {"blocks": 10, "divmm": 10, "hold": 10}
-# ngspice runs at once within one bench (one thread each; LAVSSC_JOBS overrides, default 2). The
-# blocks bench takes three: when a fault reruns it at all three corners, four benches at a time,
-# its three reruns and a pump bench then hold eleven ngspice on the 8 cores (with two each, the
-# third of them ran alone at the end of the fault check in CI runs 12 and 13). It took six until
-# CI run 16, when the spec check's first minutes held 23 ngspice; every deck ran about a quarter
-# slower on the crowded machine than on a quiet one (the divider's deck of moduli 19, 28, 23, 24
-# at tt: 40 s of CPU with the machine's load near 40, 31 s near 8; bench run-time record, "Where
-# CI's time goes"). The loop bench takes three for its VCO part, the first link of its chain;
-# the settling run and the ten cycles then hold two.
-JOBS = {"blocks": 3, "loop": 3}
+# ngspice runs at once within one bench (one thread each; LAVSSC_JOBS overrides, default 2), and
+# the first of them that start whatever the machine holds (LAVSSC_MIN_JOBS, default 1): beyond
+# those, a bench starts a deck only while fewer than spice.MACHINE_RUNS ngspice run on the
+# machine (spice.room). The blocks bench takes up to eight: in the fault check, which runs each
+# fault's corners two at a time, its third rerun under pump_mirror_slip runs alone at the end
+# (CI run 16: 7.6 minutes at six, the rest of the machine idle), while in the spec check the
+# machine's bound keeps it from crowding the others (CI run 16: 23 ngspice on the 8 cores in the
+# spec check's first minutes, every deck about a quarter slower than on a quiet machine; bench
+# run-time record, "Where CI's time goes"). The loop bench runs its VCO part, the first link of
+# its chain, at three whatever the machine holds; its settling run and ten cycles then hold two
+# beside it. The pump bench keeps its two (niced and crowded it once ran into its time-out).
+JOBS = {"blocks": 8, "loop": 3, "hold": 4}
+MIN_JOBS = {"loop": 3, "pump": 2}
 
 
 def main(argv):
@@ -169,6 +184,8 @@ def main(argv):
         os.nice(NICE[argv[1]])
     if len(argv) >= 2 and argv[1] in JOBS:
         os.environ.setdefault("LAVSSC_JOBS", str(JOBS[argv[1]]))
+    if len(argv) >= 2 and argv[1] in MIN_JOBS:
+        os.environ.setdefault("LAVSSC_MIN_JOBS", str(MIN_JOBS[argv[1]]))
     if len(argv) >= 2 and argv[1] == "blocks":
         run(BLOCKS)
     elif len(argv) >= 2 and argv[1] == "hold":

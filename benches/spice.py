@@ -10,10 +10,12 @@ import atexit
 import heapq
 import itertools
 import os
+import random
 import re
 import subprocess
 import sys
 import threading
+import time
 from concurrent.futures import Future
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -47,6 +49,10 @@ class Ctx:
         # ngspice runs in parallel, one thread each; LAVSSC_JOBS bounds how many at once for the
         # whole bench (default 2: signoff runs both benches at three corners side by side).
         self.jobs = max(1, int(env.get("LAVSSC_JOBS", "2")))
+        # ... and the machine's bound: beyond its first min_jobs decks, a bench starts another
+        # only while fewer than LAVSSC_MACHINE_RUNS ngspice run on the machine (see _Pool)
+        self.min_jobs = max(1, min(self.jobs, int(env.get("LAVSSC_MIN_JOBS", "1"))))
+        self.machine_runs = max(1, int(env.get("LAVSSC_MACHINE_RUNS", str(MACHINE_RUNS))))
         self.root = ROOT
 
     def path(self, *parts):
@@ -130,17 +136,69 @@ def deck_cost(body):
     return cost or 1.0
 
 
+# ngspice runs on the whole machine beyond which a bench's further deck waits: signoff runs eight
+# benches at a time, each with its own pool, and with no bound across them the spec check's first
+# minutes held 23 ngspice on the 8 cores (CI run 16), every deck a quarter slower than on a quiet
+# machine (bench run-time record, "Where CI's time goes"); a bench that runs alone at the end
+# (the fault check's last blocks rerun) may still take all of its own jobs.
+MACHINE_RUNS = 10
+ROOM_POLL_S = 1.0   # a waiting deck looks again after 0.5 to 1.5 of this (s), at a spread that is
+                    # its bench's own (seeded by the process id), so that the benches' looks do
+                    # not fall together; a bench starts at most one deck beyond its min_jobs
+                    # every ROOM_POLL_S, so that the last one shows in /proc before the next look.
+                    # Only when decks start depends on it, never what they compute.
+
+
+def ngspice_running():
+    """ngspice processes on the machine now (any bench's, any user's)."""
+    n = 0
+    for pid in os.listdir("/proc"):
+        if pid.isdigit():
+            try:
+                with open(f"/proc/{pid}/comm") as f:
+                    n += f.read().strip() == "ngspice"
+            except OSError:
+                pass
+    return n
+
+
+def room(own, min_jobs, machine_runs, count=ngspice_running):
+    """May a bench that runs `own` decks start one more? Always below its min_jobs; above, only
+    while the machine holds fewer than machine_runs ngspice."""
+    return own < min_jobs or count() < machine_runs
+
+
 class _Pool:
     """ctx.jobs worker threads for the whole bench, each running one ngspice at a time; the
     queued deck with the highest priority (by default its part's rank, then its deck_cost: the
-    longest first) starts whenever a worker is free, whichever part queued it."""
+    longest first) starts whenever a worker is free and the machine has room (room()), whichever
+    part queued it."""
 
-    def __init__(self, n):
+    def __init__(self, n, min_jobs=None, machine_runs=None, count=ngspice_running):
         self.heap, self.cv, self.seq = [], threading.Condition(), itertools.count()
         self.busy = 0
+        self.running = 0
+        self.min_jobs = n if min_jobs is None else min_jobs
+        self.machine_runs = machine_runs or MACHINE_RUNS
+        self.count = count
+        self.last = -1e9
+        self.rng = random.Random(os.getpid())
         for _ in range(n):
             threading.Thread(target=self._work, daemon=True).start()
         atexit.register(self.close)
+
+    def _wait_room(self):
+        while True:
+            with self.cv:
+                now = time.monotonic()
+                if self.running < self.min_jobs or (
+                        now - self.last >= ROOM_POLL_S
+                        and room(self.running, self.min_jobs, self.machine_runs, self.count)):
+                    self.running += 1
+                    self.last = now
+                    return
+                wait = ROOM_POLL_S * (0.5 + self.rng.random())
+            time.sleep(wait)
 
     def _work(self):
         while True:
@@ -149,6 +207,7 @@ class _Pool:
                     self.cv.wait()
                 _, _, fut, fn, args = heapq.heappop(self.heap)
                 self.busy += 1
+            self._wait_room()
             try:
                 if fut.set_running_or_notify_cancel():
                     try:
@@ -158,6 +217,7 @@ class _Pool:
             finally:
                 with self.cv:
                     self.busy -= 1
+                    self.running -= 1
                     self.cv.notify_all()
 
     def close(self):
@@ -190,7 +250,8 @@ def _pool(ctx):
     global _POOL
     with _POOL_LOCK:
         if _POOL is None:
-            _POOL = _Pool(ctx.jobs)
+            _POOL = _Pool(ctx.jobs, getattr(ctx, "min_jobs", ctx.jobs),
+                          getattr(ctx, "machine_runs", MACHINE_RUNS))
         return _POOL
 
 

@@ -1,5 +1,6 @@
 """Tests of benches/spice.py: the figure parser, the error patterns, run_deck and run_many."""
 import threading
+import time
 
 import pytest
 
@@ -219,3 +220,64 @@ def test_queue_starts_the_longest_deck_first(ctx, monkeypatch, fresh_pool):
 ])
 def test_deck_cost(body, cost):
     assert deck_cost(body) == pytest.approx(cost, rel=1e-9)
+
+
+# ---- the machine's bound on ngspice runs (spice.room, spice._Pool) ----
+
+def test_room_below_the_bench_s_own_minimum_whatever_the_machine_holds():
+    assert spice.room(0, 1, 10, count=lambda: 50)
+    assert spice.room(2, 3, 10, count=lambda: 50)
+    assert not spice.room(3, 3, 10, count=lambda: 50)
+
+
+def test_room_above_the_minimum_only_while_the_machine_has_fewer_than_its_bound():
+    assert spice.room(1, 1, 10, count=lambda: 9)
+    assert not spice.room(1, 1, 10, count=lambda: 10)
+    assert not spice.room(5, 1, 10, count=lambda: 11)
+
+
+def test_ngspice_running_counts_a_number():
+    n = spice.ngspice_running()
+    assert isinstance(n, int) and n >= 0
+
+
+def test_pool_holds_its_further_decks_while_the_machine_is_full(monkeypatch):
+    monkeypatch.setattr(spice, "ROOM_POLL_S", 0.01)
+    full = {"n": 99}
+    pool = spice._Pool(3, min_jobs=1, machine_runs=10, count=lambda: full["n"])
+    gate = threading.Event()
+    started = []
+
+    def deck(k):
+        started.append(k)
+        gate.wait(5)
+        return k
+
+    futs = [pool.submit(0, deck, k) for k in range(3)]
+    time.sleep(0.3)
+    assert len(started) == 1            # its minimum alone, the machine being full
+    full["n"] = 0                       # room: the others start, one a poll apart
+    time.sleep(0.3)
+    assert len(started) == 3
+    gate.set()
+    assert sorted(f.result(timeout=5) for f in futs) == [0, 1, 2]
+    pool.close()
+
+
+def test_pool_runs_up_to_its_minimum_at_once_on_a_full_machine(monkeypatch):
+    monkeypatch.setattr(spice, "ROOM_POLL_S", 0.01)
+    pool = spice._Pool(4, min_jobs=2, machine_runs=10, count=lambda: 99)
+    gate = threading.Event()
+    started = []
+
+    def deck(k):
+        started.append(k)
+        gate.wait(5)
+        return k
+
+    futs = [pool.submit(0, deck, k) for k in range(4)]
+    time.sleep(0.3)
+    assert len(started) == 2
+    gate.set()
+    assert sorted(f.result(timeout=5) for f in futs) == [0, 1, 2, 3]
+    pool.close()

@@ -39,7 +39,7 @@ import sys
 
 import numpy as np
 
-from spice import BenchError, run_many, show
+from spice import BenchError, run_many, show, submit
 from parts import pump as pump_part
 from parts import vco as vco_part
 
@@ -382,15 +382,30 @@ def need(prev, part, keys):
     return d
 
 
+def _isf_for(vco):
+    band, vpre = int(vco["preset_band"]), float(vco["preset_vctrl_v"])
+    f_est = _f_of(vco["table"], band, vpre)
+    return band, vpre, isf_deck(band, vpre, f_est)
+
+
+def early(ctx, prev):
+    """Once the VCO part has ended (benches/bench.py, EARLY): the ISF's transient and the C-V
+    deck, which need only its preset, are queued then, beside the model's part, and not after it
+    (the ISF's deck is the blocks bench's longest, and was its last)."""
+    vco = need(prev, "vco", ("table", "preset_band", "preset_vctrl_v"))
+    _, _, (isf_job, _, _, _) = _isf_for(vco)
+    for job in (isf_job, cv_deck()):
+        submit(ctx, job)
+
+
 def measure(ctx, prev):
     vco = need(prev, "vco", ("table", "preset_band", "preset_vctrl_v"))
     mdl = need(prev, "model", ("params", "band", "vctrl"))
-    band, vpre = int(vco["preset_band"]), float(vco["preset_vctrl_v"])
-    f_est = _f_of(vco["table"], band, vpre)
+    band, vpre, (isf_job, kicks, T, t_push) = _isf_for(vco)
     p = loop_gain.read_params(mdl["params"])
     lband, vlock = int(mdl["band"]), float(mdl["vctrl"])
 
-    isf_job, kicks, T, t_push = isf_deck(band, vpre, f_est)
+    # the ISF and C-V decks were queued by early(); the same decks are not run again (spice.submit)
     run_many(ctx, [isf_job, cv_deck(), noise_loop_deck(ctx, p, vlock)])
 
     # the ISF
