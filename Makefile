@@ -1,5 +1,6 @@
 # lavssc: build, run the typical-corner loop, and sign off.
-#   make        builds everything from source (the MASH for ngspice's d_cosim included)
+#   make        builds everything from source (the MASH for ngspice's d_cosim included, cml23's layout)
+#   make layout cml23 drawn in Magic (layout/cml23.tcl) and its LVS schematic, into build/layout
 #   make run    the loop bench at tt_025C_1v80 (settling run, ten transistor cycles, the model's step), its plots to docs/plots
 #   make lock-full [CORNER=ss_125C_1v71]  the whole of pll.spice on transistors, output path in,
 #               settling by count of reference cycles as the loop bench does (default tt_025C_1v80)
@@ -14,10 +15,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT := tt_025C_1v80
 CORNER ?= $(TT)
 
-.PHONY: all run lock-full crossings dcc unit test clean
-all: rtl
+.PHONY: all run lock-full crossings dcc unit test clean layout
+all: rtl layout
 
 include mk/rtl.mk
+include mk/layout.mk
 
 # signoff sim exits non-zero while rows of the loop bench stay unprinted (model_agreement, out_duty:
 # later steps), so its status is not taken here; the bench's own figures and plots are: a run that
