@@ -16,7 +16,7 @@ cellname create cml23
 load cml23
 
 # ---- sizes (um) ----
-set GAP 2.0          ;# between devices in a row: the gate strap's via pad and a link slot
+set GAP 1.5          ;# between devices in a row: the gate strap's via pad and a link slot
 set PITCH 0.8        ;# metal3 track pitch (0.42 track, 0.3 rule + via pads)
 set TW 0.42          ;# metal3 track width (via3's metal3 pad)
 set DW 0.2           ;# metal2 drop width
@@ -162,69 +162,79 @@ proc mim {name w l top bot} {
     term $bot 1b [expr {$ox + ($a+$c)/2.0}] [expr {$b + 0.3}] m4 B
 }
 
-# ---- row A: the NMOS, bias and logic first, then the four latches ----
-# Matched pairs in units placed a b b a (common centroid in x); each latch's tail beside its clock pair.
+# ---- row A: the NMOS ----
+# Matched pairs in units placed a b b a (common centroid in x). The four clock pairs and their
+# tails stand together in the middle, under the coupling capacitors, so that the clock nets
+# (the cell's heaviest) stay short; the F latches' logic to their left, the D latches' to the right.
 set straps {}
-mos A XMNV nfet_01v8 1.23 0.15 1 vg vg vss
-mos A XMNB nfet_01v8 2 0.5 1 nbd nbd vss
-mos A XMNA1 nfet_01v8 1.5 0.15 1 mpb modin na
-mos A XMNA2 nfet_01v8 1.5 0.15 1 na p vss
 proc abba {pfx type w l nf da ga sa db gb sb} {
     mos A ${pfx}a1 $type $w $l $nf $da $ga $sa
     mos A ${pfx}b1 $type $w $l $nf $db $gb $sb
     mos A ${pfx}b2 $type $w $l $nf $db $gb $sb
     mos A ${pfx}a2 $type $w $l $nf $da $ga $sa
 }
-# LF1: tail, clock pair (S = sample half on ckn, H = hold half on ckp), the logic, the hold pair
-mos A XMT1 nfet_01v8 2 0.5 13 t1 nbd vss
-abba XMC1 nfet_01v8 2 0.15 2 s1 ckn t1 h1 ckp t1
+# the NAND (mpb) beside LF1's logic, which alone reads it
+mos A XMNA2 nfet_01v8 1.5 0.15 1 na p vss
+mos A XMNA1 nfet_01v8 1.5 0.15 1 mpb modin na
+# LF1's logic and hold pair
+mos A XMB3 nfet_01v8_lvt 2 0.15 4 b1 modin b2
+mos A XMB4 nfet_01v8_lvt 2 0.15 4 b2 p s1
+mos A XMB2 nfet_01v8_lvt 2 0.15 4 g1p modout b1
 mos A XMA1 nfet_01v8_lvt 2 0.15 3 g1n outn a1
 mos A XMA2 nfet_01v8_lvt 2 0.15 2 a1 mpb s1
 mos A XMA3 nfet_01v8_lvt 1.5 0.15 2 a1 dn s1
 mos A XMB1 nfet_01v8_lvt 1.5 0.15 2 g1p outp s1
-mos A XMB2 nfet_01v8_lvt 2 0.15 4 g1p modout b1
-mos A XMB3 nfet_01v8_lvt 2 0.15 4 b1 modin b2
-mos A XMB4 nfet_01v8_lvt 2 0.15 4 b2 p s1
 abba XMH1 nfet_01v8_lvt 1.5 0.15 1 g1p g1n h1 g1n g1p h1
-# LF2
-mos A XMT2 nfet_01v8 2 0.5 18 t2 nbd vss
-abba XMC2 nfet_01v8 2.5 0.15 2 s2 ckp t2 h2 ckn t2
+# LF2's data and hold pairs
 abba XMD2 nfet_01v8_lvt 2 0.15 1 outn g1p s2 outp g1n s2
 abba XMH2 nfet_01v8_lvt 2 0.15 1 outp outn h2 outn outp h2
-# LD1
-mos A XMT3 nfet_01v8 2 0.5 13 t3 nbd vss
+# the clock cluster: tails and clock pairs (S = sample half, H = hold half) of LF1, LF2, LD1,
+# LD2, the reference diode XMNB in its middle beside the tails it sets
+set clk_x0 $rowx(A)
+mos A XMT1 nfet_01v8 2 0.5 13 t1 nbd vss
+abba XMC1 nfet_01v8 2 0.15 2 s1 ckn t1 h1 ckp t1
+mos A XMT2 nfet_01v8 2 0.5 18 t2 nbd vss
+abba XMC2 nfet_01v8 2.5 0.15 2 s2 ckp t2 h2 ckn t2
+mos A XMNB nfet_01v8 2 0.5 1 nbd nbd vss
+mos A XMNV nfet_01v8 1.23 0.15 1 vg vg vss
 abba XMC3 nfet_01v8 2 0.15 2 s3 ckn t3 h3 ckp t3
+mos A XMT3 nfet_01v8 2 0.5 13 t3 nbd vss
+abba XMC4 nfet_01v8 2 0.15 2 s4 ckp t4 h4 ckn t4
+mos A XMT4 nfet_01v8 2 0.5 13 t4 nbd vss
+set clk_x1 $rowx(A)
+# LD1's and LD2's data and hold pairs
 abba XMD3 nfet_01v8_lvt 1.5 0.15 1 g3n outp s3 g3p outn s3
 abba XMH3 nfet_01v8_lvt 1.5 0.15 1 g3p g3n h3 g3n g3p h3
-# LD2
-mos A XMT4 nfet_01v8 2 0.5 13 t4 nbd vss
-abba XMC4 nfet_01v8 2 0.15 2 s4 ckp t4 h4 ckn t4
 abba XMD4 nfet_01v8_lvt 1.5 0.15 1 dn g3p s4 modout g3n s4
 abba XMH4 nfet_01v8_lvt 1.5 0.15 1 modout dn h4 dn modout h4
 
-# ---- row B: PMOS (one n-well), the loads pair by pair, the clock coupling and bias ----
-set pmos_x0 $rowx(B)
-mos B XMPM pfet_01v8 2 1 1 nbd ib vdd 1
-mos B XMPB pfet_01v8 2 1 1 ib ib vdd 1
-mos B XMPV pfet_01v8 2 1 1 vb ib vdd 1
-mos B XMPA1 pfet_01v8 3 0.15 1 mpb modin vdd 1
-mos B XMPA2 pfet_01v8 3 0.15 1 mpb p vdd 1
-set pmos_x1 [expr {$rowx(B) - $GAP}]
-set rowx(B) [expr {$rowx(B) + 0.6}]
+# ---- row B: the loads over their latches, the clock coupling and bias over the clock cluster,
+# the PMOS (one n-well) at the right ----
 res XRL1p res_high_po_1p41 4.45 vdd g1p
 res XRL1n res_high_po_1p41 4.45 vdd g1n
 res XRL2p res_high_po_1p41 3.14 vdd outp
 res XRL2n res_high_po_1p41 3.14 vdd outn
+# the coupling group centred over the clock cluster
+set wclk [expr {2 * 11.2 + 8 + 3 * 1.27 + 6 * 2.0 + 6 * $GAP}]
+set rowx(B) [expr {max($rowx(B), ($clk_x0 + $clk_x1 - $wclk) / 2.0)}]
+res XRCp res_high_po_0p35 19.1 vb ckp
+mim XCCp 11.2 11.2 clkp ckp
+res XRV res_high_po_0p35 19.1 vb vg
+mim XCV 8 8 vb vss
+mim XCCn 11.2 11.2 clkn ckn
+res XRCn res_high_po_0p35 19.1 vb ckn
 res XRL3p res_high_po_1p41 4.45 vdd g3p
 res XRL3n res_high_po_1p41 4.45 vdd g3n
 res XRL4p res_high_po_1p41 4.45 vdd modout
 res XRL4n res_high_po_1p41 4.45 vdd dn
-res XRCp res_high_po_0p35 19.1 vb ckp
-res XRV res_high_po_0p35 19.1 vb vg
-res XRCn res_high_po_0p35 19.1 vb ckn
-mim XCCp 11.2 11.2 clkp ckp
-mim XCV 8 8 vb vss
-mim XCCn 11.2 11.2 clkn ckn
+set rowx(B) [expr {$rowx(B) + 0.6}]
+set pmos_x0 $rowx(B)
+mos B XMPA1 pfet_01v8 3 0.15 1 mpb modin vdd 1
+mos B XMPA2 pfet_01v8 3 0.15 1 mpb p vdd 1
+mos B XMPM pfet_01v8 2 1 1 nbd ib vdd 1
+mos B XMPB pfet_01v8 2 1 1 ib ib vdd 1
+mos B XMPV pfet_01v8 2 1 1 vb ib vdd 1
+set pmos_x1 [expr {$rowx(B) - $GAP}]
 
 # ---- the vertical plan ----
 # nets of each channel (sorted), the channels' heights, then the rows' centres
@@ -235,7 +245,16 @@ foreach t $terms {
 }
 # vss also in channel 0 (the ring's taps); vdd in channel 2 (the n-well's tap)
 foreach {ch n} {0 vss 2 vdd} { if {[lsearch $nets($ch) $n] < 0} { lappend nets($ch) $n } }
-foreach ch {0 1a 1b 2} { set nets($ch) [lsort $nets($ch)] }
+# sorted, with an empty track (a spacer) each side of the clock nets and of F: their neighbours'
+# coupling was most of their wiring load
+set quiet {ckp ckn outp outn}
+foreach ch {0 1a 1b 2} {
+    set l {}
+    foreach n [lsort $nets($ch)] {
+        if {[lsearch $quiet $n] >= 0} { lappend l "" $n "" } else { lappend l $n }
+    }
+    set nets($ch) $l
+}
 proc chh {ch} { global nets PITCH CHM; return [expr {2*$CHM + [llength $nets($ch)] * $PITCH}] }
 
 set tapy 0.0

@@ -31,9 +31,10 @@ def main(gds, png, width=1600):
         p.dither_pattern = dither
         view.insert_layer(view.end_layers(), p)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    cv = view.cellview(view.active_cellview_index)
+    box = cv.cell.dbbox()
     height = int(width * box.height() / box.width())
+    view.zoom_box(box.enlarged(0.5, 0.5))
     view.save_image(png, width, height)
 
 
