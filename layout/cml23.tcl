@@ -163,9 +163,9 @@ proc mim {name w l top bot} {
 }
 
 # ---- row A: the NMOS ----
-# Matched pairs in units placed a b b a (common centroid in x). The four clock pairs and their
-# tails stand together in the middle, under the coupling capacitors, so that the clock nets
-# (the cell's heaviest) stay short; the F latches' logic to their left, the D latches' to the right.
+# Matched pairs in units placed a b b a (common centroid in x). The latches' logic stands in the
+# order the data passes (LF2, LF1, LD2, LD1: F and D each run to their neighbour), the four clock
+# pairs and their tails together at the right, under the coupling capacitors.
 set straps {}
 proc abba {pfx type w l nf da ga sa db gb sb} {
     mos A ${pfx}a1 $type $w $l $nf $da $ga $sa
@@ -173,47 +173,59 @@ proc abba {pfx type w l nf da ga sa db gb sb} {
     mos A ${pfx}b2 $type $w $l $nf $db $gb $sb
     mos A ${pfx}a2 $type $w $l $nf $da $ga $sa
 }
-# the NAND (mpb) beside LF1's logic, which alone reads it
+# the NAND (mpb), under its PMOS
 mos A XMNA2 nfet_01v8 1.5 0.15 1 na p vss
 mos A XMNA1 nfet_01v8 1.5 0.15 1 mpb modin na
-# LF1's logic and hold pair
-mos A XMB3 nfet_01v8_lvt 2 0.15 4 b1 modin b2
-mos A XMB4 nfet_01v8_lvt 2 0.15 4 b2 p s1
-mos A XMB2 nfet_01v8_lvt 2 0.15 4 g1p modout b1
-mos A XMA1 nfet_01v8_lvt 2 0.15 3 g1n outn a1
-mos A XMA2 nfet_01v8_lvt 2 0.15 2 a1 mpb s1
-mos A XMA3 nfet_01v8_lvt 1.5 0.15 2 a1 dn s1
-mos A XMB1 nfet_01v8_lvt 1.5 0.15 2 g1p outp s1
-abba XMH1 nfet_01v8_lvt 1.5 0.15 1 g1p g1n h1 g1n g1p h1
 # LF2's data and hold pairs
 abba XMD2 nfet_01v8_lvt 2 0.15 1 outn g1p s2 outp g1n s2
 abba XMH2 nfet_01v8_lvt 2 0.15 1 outp outn h2 outn outp h2
-# the clock cluster: tails and clock pairs (S = sample half, H = hold half) of LF1, LF2, LD1,
-# LD2, the reference diode XMNB in its middle beside the tails it sets
-set clk_x0 $rowx(A)
-mos A XMT1 nfet_01v8 2 0.5 13 t1 nbd vss
-abba XMC1 nfet_01v8 2 0.15 2 s1 ckn t1 h1 ckp t1
-mos A XMT2 nfet_01v8 2 0.5 18 t2 nbd vss
-abba XMC2 nfet_01v8 2.5 0.15 2 s2 ckp t2 h2 ckn t2
-mos A XMNB nfet_01v8 2 0.5 1 nbd nbd vss
-mos A XMNV nfet_01v8 1.23 0.15 1 vg vg vss
-abba XMC3 nfet_01v8 2 0.15 2 s3 ckn t3 h3 ckp t3
-mos A XMT3 nfet_01v8 2 0.5 13 t3 nbd vss
-abba XMC4 nfet_01v8 2 0.15 2 s4 ckp t4 h4 ckn t4
-mos A XMT4 nfet_01v8 2 0.5 13 t4 nbd vss
-set clk_x1 $rowx(A)
-# LD1's and LD2's data and hold pairs
-abba XMD3 nfet_01v8_lvt 1.5 0.15 1 g3n outp s3 g3p outn s3
-abba XMH3 nfet_01v8_lvt 1.5 0.15 1 g3p g3n h3 g3n g3p h3
+# LF1's logic and hold pair
+abba XMH1 nfet_01v8_lvt 1.5 0.15 1 g1p g1n h1 g1n g1p h1
+mos A XMB1 nfet_01v8_lvt 1.5 0.15 2 g1p outp s1
+mos A XMA1 nfet_01v8_lvt 2 0.15 3 g1n outn a1
+mos A XMA2 nfet_01v8_lvt 2 0.15 2 a1 mpb s1
+mos A XMA3 nfet_01v8_lvt 1.5 0.15 2 a1 dn s1
+mos A XMB2 nfet_01v8_lvt 2 0.15 4 g1p modout b1
+mos A XMB3 nfet_01v8_lvt 2 0.15 4 b1 modin b2
+mos A XMB4 nfet_01v8_lvt 2 0.15 4 b2 p s1
+# LD2's and LD1's data and hold pairs
 abba XMD4 nfet_01v8_lvt 1.5 0.15 1 dn g3p s4 modout g3n s4
 abba XMH4 nfet_01v8_lvt 1.5 0.15 1 modout dn h4 dn modout h4
+abba XMD3 nfet_01v8_lvt 1.5 0.15 1 g3n outp s3 g3p outn s3
+abba XMH3 nfet_01v8_lvt 1.5 0.15 1 g3p g3n h3 g3n g3p h3
+# the clock cluster: tails and clock pairs (S = sample half, H = hold half), the reference diode
+# XMNB in its middle beside the tails it sets
+set clk_x0 $rowx(A)
+mos A XMT2 nfet_01v8 2 0.5 18 t2 nbd vss
+abba XMC2 nfet_01v8 2.5 0.15 2 s2 ckp t2 h2 ckn t2
+mos A XMT1 nfet_01v8 2 0.5 13 t1 nbd vss
+abba XMC1 nfet_01v8 2 0.15 2 s1 ckn t1 h1 ckp t1
+mos A XMNB nfet_01v8 2 0.5 1 nbd nbd vss
+mos A XMNV nfet_01v8 1.23 0.15 1 vg vg vss
+abba XMC4 nfet_01v8 2 0.15 2 s4 ckp t4 h4 ckn t4
+mos A XMT4 nfet_01v8 2 0.5 13 t4 nbd vss
+abba XMC3 nfet_01v8 2 0.15 2 s3 ckn t3 h3 ckp t3
+mos A XMT3 nfet_01v8 2 0.5 13 t3 nbd vss
+set clk_x1 $rowx(A)
 
-# ---- row B: the loads over their latches, the clock coupling and bias over the clock cluster,
-# the PMOS (one n-well) at the right ----
-res XRL1p res_high_po_1p41 4.45 vdd g1p
-res XRL1n res_high_po_1p41 4.45 vdd g1n
+# ---- row B: the PMOS (one n-well) at the left over the NAND, the loads over their latches, the
+# clock coupling and bias over the clock cluster ----
+set pmos_x0 $rowx(B)
+mos B XMPA1 pfet_01v8 3 0.15 1 mpb modin vdd 1
+mos B XMPA2 pfet_01v8 3 0.15 1 mpb p vdd 1
+mos B XMPM pfet_01v8 2 1 1 nbd ib vdd 1
+mos B XMPB pfet_01v8 2 1 1 ib ib vdd 1
+mos B XMPV pfet_01v8 2 1 1 vb ib vdd 1
+set pmos_x1 [expr {$rowx(B) - $GAP}]
+set rowx(B) [expr {$rowx(B) + 0.6}]
 res XRL2p res_high_po_1p41 3.14 vdd outp
 res XRL2n res_high_po_1p41 3.14 vdd outn
+res XRL1p res_high_po_1p41 4.45 vdd g1p
+res XRL1n res_high_po_1p41 4.45 vdd g1n
+res XRL4p res_high_po_1p41 4.45 vdd modout
+res XRL4n res_high_po_1p41 4.45 vdd dn
+res XRL3p res_high_po_1p41 4.45 vdd g3p
+res XRL3n res_high_po_1p41 4.45 vdd g3n
 # the coupling group centred over the clock cluster
 set wclk [expr {2 * 11.2 + 8 + 3 * 1.27 + 6 * 2.0 + 6 * $GAP}]
 set rowx(B) [expr {max($rowx(B), ($clk_x0 + $clk_x1 - $wclk) / 2.0)}]
@@ -223,41 +235,93 @@ res XRV res_high_po_0p35 19.1 vb vg
 mim XCV 8 8 vb vss
 mim XCCn 11.2 11.2 clkn ckn
 res XRCn res_high_po_0p35 19.1 vb ckn
-res XRL3p res_high_po_1p41 4.45 vdd g3p
-res XRL3n res_high_po_1p41 4.45 vdd g3n
-res XRL4p res_high_po_1p41 4.45 vdd modout
-res XRL4n res_high_po_1p41 4.45 vdd dn
-set rowx(B) [expr {$rowx(B) + 0.6}]
-set pmos_x0 $rowx(B)
-mos B XMPA1 pfet_01v8 3 0.15 1 mpb modin vdd 1
-mos B XMPA2 pfet_01v8 3 0.15 1 mpb p vdd 1
-mos B XMPM pfet_01v8 2 1 1 nbd ib vdd 1
-mos B XMPB pfet_01v8 2 1 1 ib ib vdd 1
-mos B XMPV pfet_01v8 2 1 1 vb ib vdd 1
-set pmos_x1 [expr {$rowx(B) - $GAP}]
 
 # ---- the vertical plan ----
-# nets of each channel (sorted), the channels' heights, then the rows' centres
-foreach ch {0 1a 1b 2} { set nets($ch) {} }
+# The ring's vss taps and the n-well tap's vdd join the terminals (their x is known now).
+set xmax [expr {max($rowx(A), $rowx(B))}]
+set rl -1.2
+set rr [expr {$xmax + 0.2}]
+set gx1 [expr {$rl - 1.0}]
+set gx2 [expr {$rr + 1.0}]
+set gy1 -1.0
+foreach x [list [expr {$gx1 + 0.6}] [expr {$gx2 - 0.6}]] { lappend terms [list vss 0 $x $gy1 m1 ring] }
+lappend terms [list vdd 2 [expr {$pmos_x0 - 0.45}] 2.4 m1 B]
+set chans {0 1a 1b 2}
+array set span {}
 foreach t $terms {
-    lassign $t net ch
-    if {[lsearch $nets($ch) $net] < 0} { lappend nets($ch) $net }
+    lassign $t net ch x
+    lappend span($ch,$net) $x
 }
-# vss also in channel 0 (the ring's taps); vdd in channel 2 (the n-well's tap)
-foreach {ch n} {0 vss 2 vdd} { if {[lsearch $nets($ch) $n] < 0} { lappend nets($ch) $n } }
-# sorted, with an empty track (a spacer) each side of the clock nets and of F: their neighbours'
-# coupling was most of their wiring load
-set quiet {ckp ckn outp outn}
-foreach ch {0 1a 1b 2} {
-    set l {}
-    foreach n [lsort $nets($ch)] {
-        if {[lsearch $quiet $n] >= 0} { lappend l "" $n "" } else { lappend l $n }
+# A net in more than one channel gets one metal2 link, at the free x nearest its first terminal:
+# 0.54 um at least from every drop of the channels it passes and from the links beside it.
+array set link {}
+set links {}
+proc chidx {ch} { return [lsearch {0 1a 1b 2} $ch] }
+set allnets {}
+foreach t $terms { set n [lindex $t 0]; if {[lsearch $allnets $n] < 0} { lappend allnets $n } }
+foreach net [lsort $allnets] {
+    set chs {}
+    foreach ch $chans { if {[info exists span($ch,$net)]} { lappend chs $ch } }
+    if {[llength $chs] < 2} continue
+    set i1 [chidx [lindex $chs 0]]; set i2 [chidx [lindex $chs end]]
+    set near {}
+    foreach t $terms {
+        set i [chidx [lindex $t 1]]
+        if {$i >= $i1 && $i <= $i2} { lappend near [lindex $t 2] }
     }
-    set nets($ch) $l
+    foreach l $links {
+        lassign $l lx j1 j2
+        if {$j1 <= $i2 && $j2 >= $i1} { lappend near $lx }
+    }
+    set x0 [lindex $span([lindex $chs 0],$net) 0]
+    set xl ""
+    for {set k 1} {$k < 4000} {incr k} {
+        set dx [expr {($k / 2) * 0.05 * (($k % 2) ? 1 : -1)}]
+        set x [q [expr {$x0 + $dx}]]
+        if {$x < -0.5 || $x > $xmax} continue
+        set ok 1
+        foreach nx $near { if {abs($nx - $x) < 0.54} { set ok 0; break } }
+        if {$ok} { set xl $x; break }
+    }
+    if {$xl eq ""} { error "no link slot for $net" }
+    set link($net) [list $xl $chs]
+    lappend links [list $xl $i1 $i2]
+    foreach ch $chs { lappend span($ch,$net) $xl }
 }
-proc chh {ch} { global nets PITCH CHM; return [expr {2*$CHM + [llength $nets($ch)] * $PITCH}] }
+# Tracks: each net's metal3 runs from its first to its last drop (0.7 um at least: metal3's least
+# area). Nets share a track where their runs leave 0.4 um between them (left edge first). The
+# clock nets and F each take a track of their own with an empty one beside it: their
+# neighbours' coupling was most of their wiring load.
+set quiet {ckp ckn outp outn}
+array set tk {}
+foreach ch $chans {
+    set iv {}
+    foreach key [array names span $ch,*] {
+        set net [lindex [split $key ,] 1]
+        set x1 [expr {[tcl::mathfunc::min {*}$span($key)] - 0.21}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$span($key)] + 0.21, $x1 + 0.7)}]
+        lappend iv [list $net $x1 $x2]
+    }
+    set iv [lsort -real -index 1 $iv]
+    set n 0
+    foreach i $iv {
+        lassign $i net x1 x2
+        if {[lsearch $quiet $net] >= 0} { set tk($ch,$net) [list [expr {$n + 1}] $x1 $x2]; incr n 2 }
+    }
+    if {$n > 0} { incr n }
+    set ends {}
+    foreach i $iv {
+        lassign $i net x1 x2
+        if {[lsearch $quiet $net] >= 0} continue
+        set k 0
+        while {$k < [llength $ends] && [lindex $ends $k] + 0.4 > $x1} { incr k }
+        if {$k == [llength $ends]} { lappend ends $x2 } else { lset ends $k $x2 }
+        set tk($ch,$net) [list [expr {$n + $k}] $x1 $x2]
+    }
+    set ntk($ch) [expr {$n + [llength $ends]}]
+}
+proc chh {ch} { global ntk PITCH CHM; return [expr {2*$CHM + $ntk($ch) * $PITCH}] }
 
-set tapy 0.0
 set y [expr {0.0}]
 set base(0) $y
 set y [expr {$y + [chh 0]}]
@@ -276,10 +340,9 @@ set base(2) $y
 set y [expr {$y + [chh 2]}]
 set ytop $y
 proc tracky {ch net} {
-    global base nets CHM PITCH
-    set k [lsearch $nets($ch) $net]
-    if {$k < 0} { error "net $net has no track in channel $ch" }
-    return [expr {$base($ch) + $CHM + ($k + 0.5) * $PITCH}]
+    global base tk CHM PITCH
+    if {![info exists tk($ch,$net)]} { error "net $net has no track in channel $ch" }
+    return [expr {$base($ch) + $CHM + ([lindex $tk($ch,$net) 0] + 0.5) * $PITCH}]
 }
 
 # ---- place the devices ----
@@ -296,12 +359,6 @@ foreach s $straps {
 
 # ---- the guard ring (the kit's guard_ring procedure), tapped into vss ----
 # drawn first: the procedure paints the substrate type (psub) over all it encloses ...
-set xmax [expr {max($rowx(A), $rowx(B))}]
-set rl -1.2
-set rr [expr {$xmax + 0.2}]
-set gx1 [expr {$rl - 1.0}]
-set gx2 [expr {$rr + 1.0}]
-set gy1 -1.0
 set gy2 [expr {$ytop + 1.0}]
 box [q [expr {($gx1+$gx2)/2.0}]]um [q [expr {($gy1+$gy2)/2.0}]]um [q [expr {($gx1+$gx2)/2.0}]]um [q [expr {($gy1+$gy2)/2.0}]]um
 sky130::guard_ring [expr {$gx2 - $gx1}] [expr {$gy2 - $gy1}] [dict merge $sky130::ruleset \
@@ -324,18 +381,14 @@ rect nsubdiffcont [expr {$pmos_x0 - 0.5}] [expr {$ny - 0.085}] [expr {$pmos_x1}]
 rect locali [expr {$pmos_x0 - 0.7}] [expr {$ny - 0.145}] [expr {$pmos_x1 + 0.2}] [expr {$ny + 0.145}]
 rect mcon [expr {$pmos_x0 - 0.5}] [expr {$ny - 0.085}] [expr {$pmos_x1}] [expr {$ny + 0.085}]
 rect metal1 [expr {$pmos_x0 - 0.7}] [expr {$ny - 0.15}] [expr {$pmos_x1 + 0.2}] [expr {$ny + 0.15}]
-lappend terms [list vdd 2 [expr {$pmos_x0 - 0.45}] [expr {$ny - $rowc(B)}] m1 B]
 
 # the tap row joins the ring at both ends
 rect psubdiff $gx1 [expr {$tapy - 0.25}] $rl [expr {$tapy + 0.25}]
 rect psubdiff $rr [expr {$tapy - 0.25}] $gx2 [expr {$tapy + 0.25}]
 rect locali $gx1 [expr {$tapy - 0.145}] $rl [expr {$tapy + 0.145}]
 rect locali $rr [expr {$tapy - 0.145}] $gx2 [expr {$tapy + 0.145}]
-foreach x [list [expr {$gx1 + 1.5}] [expr {$gx2 - 1.5}]] { lappend terms [list vss 0 $x $gy1 m1 ring] }
 
-# ---- drops, tracks, links ----
-set m2segs {}
-array set span {}
+# ---- drops, links, tracks ----
 foreach t $terms {
     lassign $t net ch x y layer row
     if {$row eq "A" || $row eq "B"} { set y [expr {$y + $rowc($row)}] }
@@ -346,50 +399,22 @@ foreach t $terms {
         via1 $x $y
         rect metal2 [expr {$x - $DW/2}] [expr {min($y,$ty)}] [expr {$x + $DW/2}] [expr {max($y,$ty)}]
         via2 $x $ty
-        lappend m2segs [list $x [expr {min($y,$ty) - 0.2}] [expr {max($y,$ty) + 0.2}]]
     } else {
         rect metal4 [expr {$x - 0.21}] [expr {min($y,$ty)}] [expr {$x + 0.21}] [expr {max($y,$ty)}]
         via3 $x $ty
     }
-    lappend span($ch,$net) $x
 }
-# a net in more than one channel: one metal2 link at the nearest free x to its first terminal
-proc free {x y1 y2} {
-    global m2segs
-    foreach s $m2segs {
-        lassign $s sx sy1 sy2
-        if {abs($sx - $x) < 0.54 && $sy2 > $y1 - 0.3 && $sy1 < $y2 + 0.3} { return 0 }
-    }
-    return 1
-}
-set allnets {}
-foreach t $terms { set n [lindex $t 0]; if {[lsearch $allnets $n] < 0} { lappend allnets $n } }
-foreach net [lsort $allnets] {
-    set chs {}
-    foreach ch {0 1a 1b 2} { if {[info exists span($ch,$net)]} { lappend chs $ch } }
-    if {[llength $chs] < 2} continue
+foreach net [array names link] {
+    lassign $link($net) xl chs
     set ys {}
     foreach ch $chs { lappend ys [tracky $ch $net] }
-    set y1 [tcl::mathfunc::min {*}$ys]; set y2 [tcl::mathfunc::max {*}$ys]
-    set x0 [lindex $span([lindex $chs 0],$net) 0]
-    set xl ""
-    for {set k 1} {$k < 2000} {incr k} {
-        set dx [expr {($k / 2) * 0.1 * (($k % 2) ? 1 : -1)}]
-        set x [q [expr {$x0 + $dx}]]
-        if {$x > -0.5 && $x < $xmax && [free $x $y1 $y2]} { set xl $x; break }
-    }
-    if {$xl eq ""} { error "no link slot for $net" }
-    rect metal2 [expr {$xl - $DW/2}] $y1 [expr {$xl + $DW/2}] $y2
-    foreach ch $chs { via2 $xl [tracky $ch $net]; lappend span($ch,$net) $xl }
-    lappend m2segs [list $xl [expr {$y1 - 0.2}] [expr {$y2 + 0.2}]]
+    rect metal2 [expr {$xl - $DW/2}] [tcl::mathfunc::min {*}$ys] [expr {$xl + $DW/2}] [tcl::mathfunc::max {*}$ys]
+    foreach y $ys { via2 $xl $y }
 }
-# the tracks, from the first to the last drop of their net
-foreach key [array names span] {
+foreach key [array names tk] {
     lassign [split $key ,] ch net
-    set xs $span($key)
+    lassign $tk($key) k x1 x2
     set ty [tracky $ch $net]
-    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.21}]
-    set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.21, $x1 + 0.7)}]   ;# 0.7 um at least: metal3's least area
     rect metal3 $x1 [expr {$ty - $TW/2}] $x2 [expr {$ty + $TW/2}]
 }
 
