@@ -173,6 +173,53 @@ architecture's two-run form; CI run 6 took the transistor settling run 33 to 40 
 and the ten transistor cycles after it; CI run 6's regression (30 ps phase errors, the ff operating
 point) is mended: see the design failures, "loop: CI run 6".
 
+## The drawn cell: cml23 (issue 10)
+
+cml23, the divider's first cell, is drawn in Magic: `make layout` (mk/layout.mk, part of `make`)
+runs layout/cml23.tcl in Magic's batch mode into build/layout (cml23.gds and the generated
+devices' .mag files; nothing of it is committed) and writes the LVS schematic,
+build/layout/cml23_lvs.spice, from circuits/cml23.spice less its twelve estimated wire loads
+(CW..., ideal capacitors that LVS refuses and that the drawing replaces) with
+layout/lvs_schematic.py. circuits/cml23.spice itself is unchanged and is still what the decks
+simulate where the drawn cell is not asked for (`--schematic`).
+
+- Devices: every transistor, resistor and MIM comes from the kit's own generators in Magic's
+  technology (magic::gencell on sky130::sky130_fd_pr__*), sized as circuits/cml23.spice sizes it;
+  the script reads each generated cell's contacts back and draws all the wiring itself.
+- Floor plan, bottom to top: a channel, the NMOS row over a p-tap row, two channels, the row of
+  load resistors, PMOS (one n-well with its tap) and the clock coupling (two 11.2 um MIMs, vb's
+  8 um MIM, the three 19.1 um bias resistors), a channel; the kit's guard ring (p-tap) round all.
+- Matching: every differential pair (data, hold and clock pairs) is split into two units a side
+  and placed a b b a; the four clock pairs and their tails stand in one cluster with the
+  reference diode in its middle, under the coupling capacitors; the latches' logic stands in
+  data order (LF2, LF1, LD2, LD1). Each load pair and each pair of coupling capacitors or bias
+  resistors sits side by side in the same orientation (no dummies yet).
+- Wiring: metal1 inside the devices (gate straps), a metal2 drop from each terminal to its net's
+  metal3 track in the channel beside it, a metal2 link between one net's tracks, metal4 from the
+  MIM plates. Nets share a track along a channel where their runs do not meet; the clock nets
+  and F each have a track alone with an empty one beside it. Every port is labelled on its
+  metal3 track in the top cell.
+- signoff/cml23.toml (kind analog, the locked signoff/cml23.limits.toml included) judges it:
+  drc and lvs clean, cml23.area_um2 15,344 um2 and cml23.wiring_fF 654 fF at commit 3b6445b
+  (`signoff run signoff/cml23.toml --only drc,lvs,pex`); its bench, benches/cml23_fmax.sp with
+  benches/cml23_fmax_post.py, drives the extracted cell alone through the tank's impedance at the
+  VCO's smallest swing, loaded by the divider's cml2cmos_hi, dividing by 2 and by 3 (p and modin
+  held) at eleven frequencies 2.2-4.2 GHz: cml23_fmax 3.4 / 0 / 3.2 GHz at tt / ss / ff
+  (`signoff sim signoff/cml23.toml cml23 --corner CORNER` at 3b6445b), met at tt and ff; at ss
+  the cell divides by 2 to 2.8 GHz and never by 3, on the schematic too (signoff/pending,
+  cml23:spec:cml23_fmax; failure notes "cml23: divide by 3 fails at ss ..." and "cml23 layout:
+  the first drawings loaded the clock and F ...").
+- The fault cml23_spacing (tests/faults/cml23_spacing.patch) pulls one load resistor 1.9 um
+  towards its pair; drc catches it (poly.2, li.3).
+- Back in the loop: signoff/lavssc.toml gives cml23 its layout (a [[cell]] entry, capacitance
+  only), so every bench of lavssc.toml that holds cml23 (blocks, loop, spur, divmm) simulates the
+  extracted cell; the results table below still names its source "schematic" for those rows
+  until a run on the extracted cell renews it. The blocks bench at tt on the extracted cell:
+  bench run-time record, section "cml23 drawn: the blocks bench on the extracted cell".
+
+docs/plots/layout_cml23.png is the drawing at commit 3b6445b, written by layout/plot.py (KLayout
+in batch: `$PYTHON_EXE layout/plot.py build/layout/cml23.gds docs/plots/layout_cml23.png`).
+
 ## Plots
 
 - VCO tuning curves at tt_025C_1v80, eight bands over vctrl 0.4-1.3 V against the 2.34-2.46 GHz
@@ -192,6 +239,8 @@ point) is mended: see the design failures, "loop: CI run 6".
   in: docs/plots/full_tt_025C_1v80.png (`make lock-full` of commit f69a228: locked within 7.54 ps
   over its last 20 reference cycles, 15.52 mW, 61.7 minutes of settling run; bench run-time record).
 
+- cml23 as drawn (commit 3b6445b): docs/plots/layout_cml23.png, written by layout/plot.py.
+
 `make run` writes the first three again from a loop bench run at tt, and `make lock-full` the last.
 
 ## Tools this project needs
@@ -203,7 +252,9 @@ not a sign-off. Besides signoff: ngspice 45 with d_cosim (Icarus Verilog's ivlng
 Verilog, Verilator 5 with a C++ compiler (the model and the logic bench), Yosys (read_slang
 built in) and OpenROAD with the stock OpenROAD-flow-scripts under FLOW_HOME (the logic's flow
 bench, flow/run.sh), the SKY130 kit under PDK_ROOT, GNU make and Python 3 with numpy, scipy, pytest and
-matplotlib (requirements.txt; .ci/run installs them).
+matplotlib (requirements.txt; .ci/run installs them). cml23's layout takes Magic (8.3, with the
+kit's sky130A technology files), Netgen (signoff's LVS) and KLayout's Python module under
+$PYTHON_EXE (the layout plot).
 
 ## Commands
 
@@ -214,6 +265,7 @@ matplotlib (requirements.txt; .ci/run installs them).
     make lock-full CORNER=ss_125C_1v71   # the whole of pll.spice on transistors (default tt), hours
     make crossings   # the pump and blocks benches at the four corner crossings, outside CI
     make dcc CORNER=tt_025C_1v80   # the duty bench at 45 and 55 % in, outside CI
+    make layout  # cml23 drawn in Magic and its LVS schematic, into build/layout (part of make)
 
 `make` alone builds what the benches use (the MASH compiled for d_cosim); `make tb-mash` runs the
 MASH alone at the fraction 1 - 2^-24, spreading, in Icarus. `make run` takes about 30 minutes
@@ -225,7 +277,8 @@ lock-full` some hours (the settling run by count on transistors; bench run-time 
 
 circuits/ the eleven leaf cells (bias, refrx, pfd, cp, lpf, vco, cml23, cml2cmos, cml2cmos_hi, tspc23, dcc),
 the coil model and the levels above (mmd, pll); behav/ the behavioural twins of vco, mmd and pfd+cp;
-rtl/ the logic, one module a file; flow/ the logic's run through the stock ORFS flow on sky130hd
+rtl/ the logic, one module a file; layout/ cml23's drawing (cml23.tcl for Magic, lvs_schematic.py,
+plot.py); flow/ the logic's run through the stock ORFS flow on sky130hd
 (run.sh, config.mk, the SDC, a per-corner report); model/ the real-number model around it and the open-loop gain;
 tb/ the logic's testbenches (Icarus, and the logic bench's cases under Verilator); mk/ the make
 rules of the logic and the model; benches/ the bench script (parts: vco, buf, div, bias, margin,
