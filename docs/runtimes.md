@@ -930,3 +930,59 @@ one ngspice at nice 0 until 23:41 and at nice 19 beside CI run 16 after it. Its 
 settling deck started at 20:46 and was still running at 00:30 with 2 h 56 min of CPU, no
 figure printed: unfinished when the session ended, so no lock-full figure and no lock-full
 comparison of the model (issue 9, item 4) stand from it.
+
+## cml23 drawn (issue 10, the layout helper): commits 3c0c19b to aa661c7 (24 December, 02:50 to 04:02)
+
+Magic, Netgen and KLayout runs are seconds: `make layout` 5 s (Magic in batch, 56 generated
+devices); `signoff run signoff/cml23.toml --only drc,lvs,pex` 8 to 10 s; `signoff extract
+signoff/cml23.toml cml23` 2 s; the fault cml23_spacing (patch, `make layout`, drc) 10 s.
+
+The fmax bench (benches/cml23_fmax.sp, 22 transients of 60 input periods, one ngspice a corner),
+`signoff sim signoff/cml23.toml cml23 --corner CORNER`, wall time beside other helpers' runs
+(load 7 to 14):
+
+| commit | corner | time | cml23_fmax |
+|---|---|---|---|
+| 3c0c19b (attempt 1) | tt_025C_1v80 | 118 s | 2.4 GHz |
+| 3c0c19b | ss_125C_1v71 | 114 s | 0 |
+| 6eda09d (attempt 2) | tt_025C_1v80 | 109 s | 2.6 GHz |
+| 6eda09d | ss_125C_1v71 | 104 s | 0 |
+| 3b6445b (attempt 3) | tt_025C_1v80 | 110 s | 3.4 GHz |
+| 3b6445b | ss_125C_1v71 | 106 s | 0 |
+| 3b6445b | ff_n40C_1v89 | 217 s | 3.2 GHz |
+
+`signoff run signoff/cml23.toml -j 2`, whole, at aa661c7 (the layout of 3b6445b): 255 s, SIGNOFF
+OPEN (lock, drc, lvs, pex, faults pass; spec open: cml23_fmax 3.4 / 0 / 3.2 GHz at tt / ss / ff,
+the ss miss in signoff/pending); cml23.area_um2 15,344, cml23.wiring_fF 653.7.
+
+### cml23 drawn: the blocks bench on the extracted cell
+
+`LAVSSC_JOBS=2 signoff sim signoff/lavssc.toml blocks --corner tt_025C_1v80 --out /tmp/lay/blk_tt`
+at 3b6445b (cml23's [[cell]] layout key in signoff/lavssc.toml; the run's netlists/cml23.spice is
+Magic's extraction): 03:15:11 to 03:47:58, 32.8 minutes at two ngspice (the bench takes six
+unless LAVSSC_JOBS says otherwise). Against CI run 16 (clean clone of 2cd4b00, the schematic
+cml23; no circuit has changed since) at tt, what moved by more than 0.3 %:
+
+| figure | schematic (CI run 16) | extracted cml23 |
+|---|---|---|
+| vco_fmin_ghz / vco_fmax_ghz | 2.259 / 2.555 | 2.251 / 2.544 |
+| kvco_lock_min / max, MHz/V | 89.6 / 114.4 | 88.7 / 112.6 |
+| vco_swing_min_v, vco_rp_ohm | 0.2615, 226.8 | 0.2601, 225.9 |
+| div_errors (fmin and 1.05 x fmax), div_fin_ghz | 0, 2.683 | 0, 2.671 |
+| div_sweep_1.1x / 1.2x / 1.3x errors | 0 / 0 / 0 | 6 / 0 / 0 |
+| div_fmax_ghz (highest clean) | 3.487 | 2.671 |
+| div_mash_dev_ps (1.05 x fmax / fmin) | 2.557 / 2.632 | 2.471 / 2.849 |
+| margin_c2c_in_mv | 68.2 | 77.0 |
+| preset band / vctrl, V | 4 / 0.7277 | 3 / 0.8231 |
+| loop_bw_mhz, lock_time_us | 1.044, 9.03 | 0.9999, 9.25 |
+| rj_ps | 0.4069 | 0.4196 |
+
+The VCO runs 8 to 11 MHz lower (the drawn cell's clock inputs: MIM top plates and their wiring,
+about 14 fF a side, where the schematic had none), so the band search picks band 3 where it
+picked 4 and the lock vctrl moves up. The divider still counts every modulus at fmin and at
+1.05 x fmax, but the sweep above it loses 6 periods at 1.1 x (2.94 GHz, moduli 17 and 31) while
+1.2 x and 1.3 x run clean: div_fmax_ghz falls from 3.487 to 2.671 GHz (not a row; the cause is not
+found: the fmax deck's cell alone, p and modin held, divides cleanly from 2.2 to 3.4 GHz at tt).
+The other rows of the run were met as in CI run 16 (vco_pn -114.1 against -115, a stretch row,
+missed as before). Not run: the blocks bench at ss and ff on the extracted cell, and the loop,
+spur and divmm benches (the lead's runs).
