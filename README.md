@@ -213,7 +213,7 @@ simulate where the drawn cell is not asked for (`--schematic`).
   towards its pair; drc catches it (poly.2, li.3).
 - Back in the loop: signoff/lavssc.toml gives cml23 its layout (a [[cell]] entry, capacitance
   only), so every bench of lavssc.toml that holds cml23 (blocks, loop, spur, divmm) simulates the
-  extracted cell. The results table below (written by benches/results_table.py from CI run 13)
+  extracted cell. The results table above (written by benches/results_table.py from CI run 16)
   names the source of every transistor bench's figures "schematic": it does not yet say that
   those benches now take the extracted cml23 (signoff/pending, readme-table-extracted). The blocks bench at tt on the extracted cell:
   bench run-time record, section "cml23 drawn: the blocks bench on the extracted cell".
