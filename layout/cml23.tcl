@@ -1,11 +1,6 @@
 # cml23 layout
-# Magic batch script (make layout): every device comes from the kit's generators
-# (magic::gencell on the sky130 PCell procedures); placement and wiring are drawn here.
-# Floor plan, bottom to top: channel 0, the NMOS row over its substrate tap row, channel 1a,
-# channel 1b, the resistor / PMOS / MIM row, channel 2; a p-tap guard ring round all of it.
-# Wiring: metal1 inside the devices, metal2 drops from each terminal to its net's metal3 track
-# in the channel beside it (one track a net a channel), metal2 links between one net's tracks,
-# metal4 drops from the MIM plates. The README's layout section gives the plan and its reasons.
+# Magic batch script for make layout; the README's layout section gives the floor plan, the
+# wiring scheme and their reasons.
 
 set out [lindex $argv end]
 if {$out eq "" || ![file isdirectory $out]} { error "cml23.tcl: give the output folder as the last argument" }
