@@ -931,7 +931,7 @@ settling deck started at 20:46 and was still running at 00:30 with 2 h 56 min of
 figure printed: unfinished when the session ended, so no lock-full figure and no lock-full
 comparison of the model (issue 9, item 4) stand from it.
 
-## cml23 drawn (issue 10, the layout helper): commits 3c0c19b to aa661c7 (24 December, 02:50 to 04:02)
+## cml23 drawn (issue 10, the layout helper): commits 0d9033a to 9e4af61 (24 December, 02:30 to 04:10)
 
 Magic, Netgen and KLayout runs are seconds: `make layout` 5 s (Magic in batch, 56 generated
 devices); `signoff run signoff/cml23.toml --only drc,lvs,pex` 8 to 10 s; `signoff extract
@@ -953,7 +953,9 @@ The fmax bench (benches/cml23_fmax.sp, 22 transients of 60 input periods, one ng
 
 `signoff run signoff/cml23.toml -j 2`, whole, at aa661c7 (the layout of 3b6445b): 255 s, SIGNOFF
 OPEN (lock, drc, lvs, pex, faults pass; spec open: cml23_fmax 3.4 / 0 / 3.2 GHz at tt / ss / ff,
-the ss miss in signoff/pending); cml23.area_um2 15,344, cml23.wiring_fF 653.7.
+the ss miss in signoff/pending); cml23.area_um2 15,344, cml23.wiring_fF 653.7. Again at 9e4af61
+(the same drawing; the script's head and the fault's patch renewed): 254 s, the same verdict and
+figures.
 
 ### cml23 drawn: the blocks bench on the extracted cell
 
