@@ -18,7 +18,12 @@ master's three-high swallow path (D, modin, p) does not win against the G = 1 si
 note "cml23: divide-by-3 erratic at ss with the tank's 0.22 V swing" (which was mended at 0.18 V
 and up). The blocks bench's div part, where modin is a one-period pulse from the TSPC cells, read
 no wrong period at ss with the same tank (a run of 23 December, 23:03, on another worktree):
-why the held modin fails where the pulsed one passes is not found.
+why the held modin fails where the pulsed one passes is not found. The same div deck (moduli
+16, 31, 20, 27 at fmin, 2.248 GHz, at ss; scratch copy in /tmp/lay/dbg3) with the extracted cml23
+of 3b6445b in place of the schematic counts every held modulus right, but the period that spans
+the first two changes of p reads 28.04 and 23.11 input periods (neither modulus) where the
+schematic reads 30.98 and 20.01: not judged here (the div part counts a period under new p only
+when it starts 1 ns after the change), and worth the blocks bench at ss on the extracted cell.
 
 **Fix.** None yet: cml23's sizes are outside the layout's remit (its schematic fails the row as
 well). The row stands in signoff/pending as cml23:spec:cml23_fmax at ss.
