@@ -19,7 +19,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from results_table import CORNERS, ROOT, limit, made_by, rows  # noqa: E402
+from results_table import CORNERS, ROOT, limit, rows, source  # noqa: E402
 
 PLOTS = [
     ("VCO tuning curves, eight bands over vctrl 0.4-1.3 V", "tuning_tt_025C_1v80.png"),
@@ -43,13 +43,6 @@ def load(folder):
             values.setdefault(rec["row"], {})[rec["where"]] = rec["value"]
             netlist.setdefault(rec["row"], set()).add(rec["netlist"])
     return report, states, values, netlist
-
-
-def source(r, nets):
-    m = made_by(r)
-    if m.startswith("schematic") and nets and nets != {"schematic"}:
-        return m.replace("schematic", "/".join(sorted(nets)), 1)
-    return m
 
 
 def table(rs, states, values, netlist):

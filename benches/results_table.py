@@ -56,6 +56,15 @@ def made_by(r):
     return "schematic"
 
 
+def source(r, nets):
+    """made_by(r), with the netlists that signoff's values.csv records for the row's figures in
+    place of 'schematic' where they are not the schematic alone (a drawn cell's extraction)."""
+    m = made_by(r)
+    if m.startswith("schematic") and nets and nets != {"schematic"}:
+        return m.replace("schematic", "/".join(sorted(nets)), 1)
+    return m
+
+
 def limit(r):
     parts = []
     if "min" in r:
@@ -96,12 +105,13 @@ def main(folder, run_name):
     if report:
         states = {i["name"]: ("open" if "pending" in i else i["status"])
                   for i in report["checks"]["spec"]["items"]}
-    values = {}
+    values, nets = {}, {}
     vals = os.path.join(folder, "spec", "values.csv")
     if report and os.path.exists(vals):
         with open(vals) as f:
             for rec in csv.DictReader(f):
                 values.setdefault(rec["row"], {})[rec["where"]] = rec["value"]
+                nets.setdefault(rec["row"], set()).add(rec["netlist"])
     else:
         values = printed(folder)
     verdict = report["verdict"] if report else "not reached: the run had not ended; nothing judged"
@@ -110,7 +120,8 @@ def main(folder, run_name):
              "each figure named in its row (blocks: block benches and, after them, the model; hold: the band search's vcp hold and the band drift; loop: the "
              "whole loop; logic: the logic bench) and what made it (made by: the model, model/lavssc_model.sv "
              "around the RTL with its parameters from the same corner's block benches; the schematic "
-             f"netlists on transistors). Verdict of that run: {verdict}.",
+             "netlists on transistors; where a drawn cell's extraction stood in for its schematic, the "
+             f"netlists that signoff recorded for the figure). Verdict of that run: {verdict}.",
              "",
              "| row | figure | made by | limit | " + " | ".join(CORNERS) + " | state |",
              "|---|---|---|---|" + "---|" * len(CORNERS) + "---|"]
@@ -123,7 +134,7 @@ def main(folder, run_name):
         state = states.get(r["name"], "not judged")
         if r.get("stretch"):
             state += " (stretch)"
-        lines.append(f"| {r['name']} | {r['figure']} | {made_by(r)} | {limit(r)} | " + " | ".join(cells)
+        lines.append(f"| {r['name']} | {r['figure']} | {source(r, nets.get(r['name']))} | {limit(r)} | " + " | ".join(cells)
                      + f" | {state} |")
     path = os.path.join(ROOT, "README.md")
     with open(path) as f:

@@ -114,3 +114,12 @@ def test_missing_run_folder_fails(root):
     with pytest.raises(SystemExit):
         results_table.main(os.path.join(CASE, "no_such_run"), "typo")
     assert (root / "README.md").read_text() == before
+
+
+def test_source_names_the_extraction_where_values_csv_records_it():
+    r = {"name": "div_errors", "figure": "blocks.div_errors"}
+    assert results_table.source(r, {"schematic"}) == "schematic"
+    assert results_table.source(r, None) == "schematic"
+    assert results_table.source(r, {"extracted", "schematic"}) == "extracted/schematic"
+    m = {"name": "loop_bw", "figure": "blocks.loop_bw_mhz"}
+    assert results_table.source(m, {"extracted"}) == "model"
