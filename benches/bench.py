@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""lavssc bench script: the command benches `blocks`, `loop`, `pump`, `divmm` and `spur` of signoff/lavssc.toml.
+"""lavssc bench script: the command benches `blocks`, `hold`, `loop`, `pump`, `divmm` and `spur` of signoff/lavssc.toml.
 
-    python3 benches/bench.py blocks     VCO bands, divider, bias, cal hold, band drift at $SIGNOFF_CORNER
+    python3 benches/bench.py blocks     VCO bands, buffer, divider, bias, margins, cal's forcing impedance,
+                                        the model and the noise budget at $SIGNOFF_CORNER
+    python3 benches/bench.py hold       vcp held in band search (cal = 1) and the band frozen over temperature
     python3 benches/bench.py loop       re-measures the VCO's tuning table, then the whole transistor loop
     python3 benches/bench.py pump       the PFD and the pump: currents, reset, dump hold, linearity
     python3 benches/bench.py divmm      the divider under mismatch, one sample (tank from tests/cases)
@@ -23,7 +25,11 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
 from spice import BenchError, Ctx, fail  # noqa: E402
 
-BLOCKS = ["vco", "buf", "div", "bias", "margin", "cal", "drift", "model", "noise"]
+BLOCKS = ["vco", "buf", "div", "bias", "margin", "cal:measure_rout", "model", "noise"]
+# The band search's vcp hold (cal = 1) and the band drift over temperature need nothing from the
+# VCO part and feed no model figure: a bench of their own, so that a fault that reruns the blocks
+# bench at every corner for a model row (pump_mirror_slip, loop_bw) does not rerun them too
+HOLD = ["cal:measure_hold", "drift"]
 LOOP = ["vco:measure_loop", "loop"]
 PUMP = ["pump"]
 DIVMM = ["divmm"]
@@ -49,6 +55,12 @@ RANK = {"vco": 3, "cal": 2, "model": 2, "margin": 2, "buf": 1, "div": 1, "bias":
 # the noise part (after the model: it takes the locked band and vctrl) starts last and its
 # transient is the longest of what is left then: first in the queue
 RANK["noise"] = 3
+# Parts with decks that need less than the part itself: once the parts named here have ended, the
+# part's early(ctx, prev) queues those decks (at the part's rank) while the part waits for the
+# rest of NEEDS. The noise part's ISF transient (the blocks bench's longest deck) needs only the
+# VCO part's preset: it runs beside the model's part, not after it, and is no longer the last
+# link of the bench's chain (when the fault check reruns the blocks bench alone at its end).
+EARLY = {"noise": ("vco",)}
 
 
 class _PartOut:
@@ -96,13 +108,19 @@ def run(parts, keep_going=False):
             needs = names[:k]         # not listed: after every part before it
         needs = [n for n in needs if n in done and n != name]
         try:
+            mod = importlib.import_module(f"parts.{name}")
+            first = [n for n in EARLY.get(name, ()) if n in done and n != name]
+            if first and hasattr(mod, "early"):
+                for n in first:
+                    done[n].wait()
+                if all(result[n][0] == "ok" for n in first):
+                    mod.early(ctx, {n: result[n][1] for n in first})
             for n in needs:
                 done[n].wait()
                 if result[n][0] != "ok":
                     result[name] = ("skipped", n)
                     return
             mine = {n: result[n][1] for n in needs}
-            mod = importlib.import_module(f"parts.{name}")
             result[name] = ("ok", getattr(mod, func or "measure")(ctx, mine))
         except BaseException as e:    # handed to the main thread, which reports it in order
             result[name] = ("error", e)
@@ -145,14 +163,20 @@ def run(parts, keep_going=False):
 # depend on it. The pump bench is short and runs at the loop's priority: niced beside the blocks
 # bench's twelve runs it got so little of the machine that its tt run reached its 30-minute
 # time-out with its linearity decks unfinished (CI run 11, stopped).
-NICE = {"blocks": 10, "divmm": 10}
-# ngspice runs at once within one bench (one thread each; LAVSSC_JOBS overrides, default 2). The
-# blocks bench takes six: niced, it gets little of the machine while the loop benches run, and
-# then, with the loop benches done and again when a fault reruns it at all three corners, its
-# runs keep the 8 cores busy (CI run 10: with two each, the blocks benches ran alone for their
-# last 13 minutes; CI runs 12 and 13: the fault check runs four benches at a time, and the third
-# of the blocks bench's three reruns under pump_mirror_slip ran alone at four, half the cores idle).
-JOBS = {"blocks": 6}
+NICE = {"blocks": 10, "divmm": 10, "hold": 10}
+# ngspice runs at once within one bench (one thread each; LAVSSC_JOBS overrides, default 2), and
+# the first of them that start whatever the machine holds (LAVSSC_MIN_JOBS, default 1): beyond
+# those, a bench starts a deck only while fewer than spice.MACHINE_RUNS ngspice run on the
+# machine (spice.room). The blocks bench takes up to eight: in the fault check, which runs each
+# fault's corners two at a time, its third rerun under pump_mirror_slip runs alone at the end
+# (CI run 16: 7.6 minutes at six, the rest of the machine idle), while in the spec check the
+# machine's bound keeps it from crowding the others (CI run 16: 23 ngspice on the 8 cores in the
+# spec check's first minutes, every deck about a quarter slower than on a quiet machine; bench
+# run-time record, "Where CI's time goes"). The loop bench runs its VCO part, the first link of
+# its chain, at three whatever the machine holds; its settling run and ten cycles then hold two
+# beside it. The pump bench keeps its two (niced and crowded it once ran into its time-out).
+JOBS = {"blocks": 8, "loop": 3, "hold": 4}
+MIN_JOBS = {"loop": 3, "pump": 2}
 
 
 def main(argv):
@@ -160,8 +184,12 @@ def main(argv):
         os.nice(NICE[argv[1]])
     if len(argv) >= 2 and argv[1] in JOBS:
         os.environ.setdefault("LAVSSC_JOBS", str(JOBS[argv[1]]))
+    if len(argv) >= 2 and argv[1] in MIN_JOBS:
+        os.environ.setdefault("LAVSSC_MIN_JOBS", str(MIN_JOBS[argv[1]]))
     if len(argv) >= 2 and argv[1] == "blocks":
         run(BLOCKS)
+    elif len(argv) >= 2 and argv[1] == "hold":
+        run(HOLD)
     elif len(argv) >= 2 and argv[1] == "loop":
         run(LOOP)
     elif len(argv) >= 2 and argv[1] == "pump":

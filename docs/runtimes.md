@@ -931,6 +931,113 @@ settling deck started at 20:46 and was still running at 00:30 with 2 h 56 min of
 figure printed: unfinished when the session ended, so no lock-full figure and no lock-full
 comparison of the model (issue 9, item 4) stand from it.
 
+## Design runs of the flow bench after the RTL's repair: commit 95892a6 (24 December, early)
+
+`nice -n 19 signoff sim signoff/lavssc.toml flow --out /tmp/flow/flow2` at commit 95892a6 (the
+pipelined MASH, band_cal's ERROR state, ssc_tri's registered decisions), two OpenROAD threads,
+02:43 to 03:00 beside other helpers' design runs (load 15 to 20): flow_minutes 16.6; global
+routing 2.1 minutes (122 s of CPU), detailed routing 4.3 minutes (388 s of CPU, 149 %), about
+10.4 CPU minutes over the flow's steps as their logs time them. A run of the same bench at
+901e96a, started at 02:18 under a load of 41, had reached global placement at 02:41, when it was
+stopped.
+
+| bench | corner | wall time | note |
+|---|---|---|---|
+| flow | (no corners) | 16.6 min | 95892a6; setup +0.1191 / hold 0.0778 ns, 0 violations |
+| logic | (no corners) | 8.9 min | 901e96a, 02:20:48 to 02:29:43 under a load of 41 (Verilator's build 8.4 min of it) |
+| logic | (no corners) | 1.0 min | 260f200 (the RTL of 95892a6), 03:02:50 to 03:03:50, load about 6 |
+| blocks, parts vco cal div model alone | tt_025C_1v80 | 29.9 min | `LAVSSC_JOBS=2 nice -n 10 benches/dev.sh tt /tmp/flow/blk python3 benches/bench.py part vco cal div model`, 02:27:55 to 02:57:49, two ngspice; its files as in 95892a6 (the model built at 02:53, after that commit's RTL) |
+
+## Where CI's time goes: the CPU of each bench (24 December, 02:14 to 02:48)
+
+`signoff sim signoff/lavssc.toml BENCH --corner tt_025C_1v80` for blocks, loop, pump, spur and
+divmm, all five at once from one clone of commit 98fb98c (spur and divmm ran their ten mismatch
+samples too), beside two `make lock-full` runs: load 15 to 40 on the 8 cores, as in CI. The CPU
+time of every ngspice and compiler process was read from /proc every 3 s (a sampler outside the
+project) and summed by run folder; figures in CPU minutes.
+
+| bench | CPU at tt | its largest decks |
+|---|---|---|
+| blocks | 41.9 | the VCO's eight sweeps 12.1 and its mid and two varactor-load decks 3.6; the divider's 19 decks 9.5; the band drift's four decks 5.8; noise_isf 2.8; the cal hold's three decks 2.8; the model's decks 2.0; margin 1.8; the model's build 0.7 |
+| loop | 46.8 | settling run 17.9 (527 cycles); ten cycles 6.3, their first run 3.5 and two operating-point decks 1.3 each; the VCO part 13.5; the model's decks 2.3; the model's build 0.5 |
+| pump | 10.1 | six linearity decks 9.0 |
+| spur | 3.2 a run (13 runs: 41 at the three corners and ten samples) | the two Kvco decks 1.5 |
+| divmm | 0.8 to 1.9 a sample | |
+
+With the flow's 19 CPU minutes and the logic bench's 2, the spec check holds about 370 CPU
+minutes (the three corners), and the fault check about 160 more: the blocks bench again at every
+corner under pump_mirror_slip (126), the pump bench under pfd_reset_no_delay (30) and the logic
+bench: some 530 CPU minutes, 66 minutes of the 8 cores at best, against CI run 16's 75 and the
+60 that CI aims under. The crowding costs besides: the divider's deck of moduli 19, 28, 23 and 24
+took 40 s of CPU in the blocks bench of this run and 31 s alone on a machine at load 8 (the same
+deck, commit 98fb98c); band 4's VCO sweep 1.56 min in the blocks bench, 1.27 near load 12.
+
+What follows from it (the commits after 98fb98c): the band search's vcp hold and the band drift
+(8.6 CPU minutes a corner, no model figure) leave the blocks bench for a bench of their own, hold,
+which no fault reruns; the ten cycles' deck takes the first run's start state when its operating
+point deck would be the same one (1.3 minutes a corner); the VCO's sweeps keep only the tank's two
+nodes (8 % of each sweep, the same frequencies to the hertz: band 4 at tt, 1.20 against 1.30 CPU
+minutes beside it); the blocks bench holds three ngspice, not six, so that fewer processes crowd
+the machine, and the loop bench three for its VCO part, the first link of its chain.
+
+## cml23 drawn (issue 10, the layout helper): commits 0d9033a to 9e4af61 (24 December, 02:30 to 04:10)
+
+Magic, Netgen and KLayout runs are seconds: `make layout` 5 s (Magic in batch, 56 generated
+devices); `signoff run signoff/cml23.toml --only drc,lvs,pex` 8 to 10 s; `signoff extract
+signoff/cml23.toml cml23` 2 s; the fault cml23_spacing (patch, `make layout`, drc) 10 s.
+
+The fmax bench (benches/cml23_fmax.sp, 22 transients of 60 input periods, one ngspice a corner),
+`signoff sim signoff/cml23.toml cml23 --corner CORNER`, wall time beside other helpers' runs
+(load 7 to 14):
+
+| commit | corner | time | cml23_fmax |
+|---|---|---|---|
+| 3c0c19b (attempt 1) | tt_025C_1v80 | 118 s | 2.4 GHz |
+| 3c0c19b | ss_125C_1v71 | 114 s | 0 |
+| 6eda09d (attempt 2) | tt_025C_1v80 | 109 s | 2.6 GHz |
+| 6eda09d | ss_125C_1v71 | 104 s | 0 |
+| 3b6445b (attempt 3) | tt_025C_1v80 | 110 s | 3.4 GHz |
+| 3b6445b | ss_125C_1v71 | 106 s | 0 |
+| 3b6445b | ff_n40C_1v89 | 217 s | 3.2 GHz |
+
+`signoff run signoff/cml23.toml -j 2`, whole, at aa661c7 (the layout of 3b6445b): 255 s, SIGNOFF
+OPEN (lock, drc, lvs, pex, faults pass; spec open: cml23_fmax 3.4 / 0 / 3.2 GHz at tt / ss / ff,
+the ss miss in signoff/pending); cml23.area_um2 15,344, cml23.wiring_fF 653.7. Again at 9e4af61
+(the same drawing; the script's head and the fault's patch renewed): 254 s, the same verdict and
+figures.
+
+### cml23 drawn: the blocks bench on the extracted cell
+
+`LAVSSC_JOBS=2 signoff sim signoff/lavssc.toml blocks --corner tt_025C_1v80 --out /tmp/lay/blk_tt`
+at 3b6445b (cml23's [[cell]] layout key in signoff/lavssc.toml; the run's netlists/cml23.spice is
+Magic's extraction): 03:15:11 to 03:47:58, 32.8 minutes at two ngspice (the bench takes six
+unless LAVSSC_JOBS says otherwise). Against CI run 16 (clean clone of 2cd4b00, the schematic
+cml23; no circuit has changed since) at tt, what moved by more than 0.3 %:
+
+| figure | schematic (CI run 16) | extracted cml23 |
+|---|---|---|
+| vco_fmin_ghz / vco_fmax_ghz | 2.259 / 2.555 | 2.251 / 2.544 |
+| kvco_lock_min / max, MHz/V | 89.6 / 114.4 | 88.7 / 112.6 |
+| vco_swing_min_v, vco_rp_ohm | 0.2615, 226.8 | 0.2601, 225.9 |
+| div_errors (fmin and 1.05 x fmax), div_fin_ghz | 0, 2.683 | 0, 2.671 |
+| div_sweep_1.1x / 1.2x / 1.3x errors | 0 / 0 / 0 | 6 / 0 / 0 |
+| div_fmax_ghz (highest clean) | 3.487 | 2.671 |
+| div_mash_dev_ps (1.05 x fmax / fmin) | 2.557 / 2.632 | 2.471 / 2.849 |
+| margin_c2c_in_mv | 68.2 | 77.0 |
+| preset band / vctrl, V | 4 / 0.7277 | 3 / 0.8231 |
+| loop_bw_mhz, lock_time_us | 1.044, 9.03 | 0.9999, 9.25 |
+| rj_ps | 0.4069 | 0.4196 |
+
+The VCO runs 8 to 11 MHz lower (the drawn cell's clock inputs: MIM top plates and their wiring,
+about 14 fF a side, where the schematic had none), so the band search picks band 3 where it
+picked 4 and the lock vctrl moves up. The divider still counts every modulus at fmin and at
+1.05 x fmax, but the sweep above it loses 6 periods at 1.1 x (2.94 GHz, moduli 17 and 31) while
+1.2 x and 1.3 x run clean: div_fmax_ghz falls from 3.487 to 2.671 GHz (not a row; the cause is not
+found: the fmax deck's cell alone, p and modin held, divides cleanly from 2.2 to 3.4 GHz at tt).
+The other rows of the run were met as in CI run 16 (vco_pn -114.1 against -115, a stretch row,
+missed as before). Not run: the blocks bench at ss and ff on the extracted cell, and the loop,
+spur and divmm benches (the lead's runs).
+
 ## Duty bench, issue 9 item 3: commit 4fbdc82 (24 December)
 
 `signoff sim dccbench/lavssc-dcc.toml dcc --corner CORNER --at duty_in=45,55 --samples 0 -j 2
