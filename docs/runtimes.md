@@ -1172,3 +1172,6 @@ the first set's (the same searches took 2 to 44 % more CPU).
 duty_trimmed_mismatch 49.64-50.90 % (met, all twenty within 49-51); duty_pretrim (stretch)
 49.64-51.05 %, one outside (sample 5 at 45 % in). The differential duty went from 49.22-50.41 %
 to 49.66-50.24 % with the trim. The nominal runs of this set repeat those above (60.1 and 58.9 s).
+
+After the merge of main into the branch (commit 2848957), the tt pair again (`--out
+/tmp/dcc/runs/m_tt`): 50.41 / 50.31 %, the same figures, 54 s of wall.
