@@ -977,8 +977,12 @@ What follows from it (the commits after 98fb98c): the band search's vcp hold and
 which no fault reruns; the ten cycles' deck takes the first run's start state when its operating
 point deck would be the same one (1.3 minutes a corner); the VCO's sweeps keep only the tank's two
 nodes (8 % of each sweep, the same frequencies to the hertz: band 4 at tt, 1.20 against 1.30 CPU
-minutes beside it); the blocks bench holds three ngspice, not six, so that fewer processes crowd
-the machine, and the loop bench three for its VCO part, the first link of its chain.
+minutes beside it); beyond its first deck (the loop bench's first three, the pump bench's two) a
+bench starts another only while fewer than ten ngspice run on the machine (benches/spice.py,
+room), so that the spec check's benches no longer crowd the 8 cores, and the blocks bench may
+take up to eight when it runs alone (the fault check's last rerun); the noise part's ISF deck,
+which needs only the VCO part's preset, starts beside the model's part instead of after it; the
+loop bench runs its VCO part, the first link of its chain, at three.
 
 ## cml23 drawn (issue 10, the layout helper): commits 0d9033a to 9e4af61 (24 December, 02:30 to 04:10)
 
