@@ -65,8 +65,15 @@ dcc: all
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side (the drawn cell's, a few minutes, beside the loop's), each
+# into its own log, printed in turn once both have ended; a run that left no exit status fails.
 test: all unit
-	@status=0; for c in $(CONFIGS); do $(SIGNOFF) run $$c || status=1; done; \
+	@status=0; mkdir -p build; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); rm -f build/signoff-$$n.rc; \
+	  ( $(SIGNOFF) run $$c > build/signoff-$$n.log 2>&1; echo $$? > build/signoff-$$n.rc ) & done; \
+	wait; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
+	  cat build/signoff-$$n.log; [ "$$(cat build/signoff-$$n.rc 2>/dev/null)" = 0 ] || status=1; done; \
 	echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending; exit $$status
 
 clean:

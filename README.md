@@ -214,12 +214,13 @@ simulate where the drawn cell is not asked for (`--schematic`).
   the first drawings loaded the clock and F ...").
 - The fault cml23_spacing (tests/faults/cml23_spacing.patch) pulls one load resistor 1.9 um
   towards its pair; drc catches it (poly.2, li.3).
-- Back in the loop: signoff/lavssc.toml gives cml23 its layout (a [[cell]] entry, capacitance
-  only), so every bench of lavssc.toml that holds cml23 (blocks, loop, spur, divmm) simulates the
-  extracted cell. The results table above (written by benches/results_table.py from CI run 16)
-  names the source of every transistor bench's figures "schematic": it does not yet say that
-  those benches now take the extracted cml23 (signoff/pending, readme-table-extracted). The blocks bench at tt on the extracted cell:
-  bench run-time record, section "cml23 drawn: the blocks bench on the extracted cell".
+- Not yet back in the loop: the benches of signoff/lavssc.toml still simulate cml23's schematic
+  (signoff/pending, extracted-cml23-in-lavssc). With the drawn cell's extraction in their place
+  (a [[cell]] entry with its layout, capacitance only), the blocks bench at tt lost the divider's
+  top (div_fmax_ghz 3.487 to 2.671 GHz, design run at 3b6445b) and at ss stopped in the divider
+  part (div_phase: no third div edge at 1.05 x the VCO's top; design run at 1bbcb8c, 24 December
+  04:10): the drawing's 654 fF of wiring against the schematic's estimated loads. Bench run-time
+  record, section "cml23 drawn: the blocks bench on the extracted cell".
 
 docs/plots/layout_cml23.png is the drawing at commit 3b6445b, written by layout/plot.py (KLayout
 in batch: `$PYTHON_EXE layout/plot.py build/layout/cml23.gds docs/plots/layout_cml23.png`).

@@ -1042,6 +1042,15 @@ The other rows of the run were met as in CI run 16 (vco_pn -114.1 against -115, 
 missed as before). Not run: the blocks bench at ss and ff on the extracted cell, and the loop,
 spur and divmm benches (the lead's runs).
 
+At ss: `signoff sim signoff/lavssc.toml blocks --corner ss_125C_1v71` at 1bbcb8c (main with
+cml23's layout key, 04:10 to 04:28, 24 December, beside a loop bench and two `make lock-full`
+runs): the VCO part gave 2.240 / 2.564 GHz (2.248 / 2.575 on the schematic in CI run 16) and the
+preset band 3; the divider part stopped the bench: "div_phase: 2 rising edges of div, 3 needed for
+the p timing", at 1.05 x the VCO's top, so every row after it went unmeasured. With the drawn cell
+the configuration would fail at ss; cml23's layout key is therefore not in signoff/lavssc.toml
+at the commit after it (signoff/pending, extracted-cml23-in-lavssc), and the benches of that
+configuration simulate cml23's schematic, as before.
+
 ## Duty bench, issue 9 item 3: commit 4fbdc82 (24 December)
 
 `signoff sim dccbench/lavssc-dcc.toml dcc --corner CORNER --at duty_in=45,55 --samples 0 -j 2
