@@ -1188,3 +1188,22 @@ to 49.66-50.24 % with the trim. The nominal runs of this set repeat those above 
 
 After the merge of main into the branch (commit 2848957), the tt pair again (`--out
 /tmp/dcc/runs/m_tt`): 50.41 / 50.31 %, the same figures, 54 s of wall.
+
+## Design runs of the loop bench after the merges: commit d4bd28a (24 December, 04:39 to 05:16)
+
+`signoff sim signoff/lavssc.toml loop --corner NAME`, the three corners side by side from one
+clone of d4bd28a (the settling run's step mended, the MASH's second stage pipelined, the output
+buffer and corrector of the duty helper, the machine's bound on ngspice runs), beside two `make
+lock-full` runs (load 8 to 10). CPU from the sampler of "Where CI's time goes".
+
+| corner | whole bench | CPU | settling run | ten cycles: first runs + deck | result |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 28 min | 55.6 min | 468 cycles, 19.7 min (last charge 0.162 fC) | 5.3 + 9.8 min | locked, phase_err_ps 7.278, count_ok and sign_ok 1, zero_charge_err_ps +13.97, step_err_pct 2.397, 14.83 mW |
+| ss_125C_1v71 | 28 min | 55.7 min | 562 cycles, 20.9 min (0.081 fC) | 8.2 (two first runs) + 7.6 min | locked, 5.153 ps, count_ok and sign_ok 1, zero_charge_err_ps -1.538, step_err_pct 2.93, 12.89 mW |
+| ff_n40C_1v89 | 37 min | 62.2 min | 373 cycles, 17.2 min (0.0085 fC) | 13.1 (two first runs) + 11.6 min | locked, 4.883 ps, count_ok and sign_ok 1, zero_charge_err_ps +9.257, step_err_pct 1.417, 19.18 mW |
+
+The settling runs stop sooner than in CI run 16 (527 / 682 / 408 cycles) since their step at the
+PFD is now 0.5 ns, not about 0.8. The settling deck at tt, the same deck as in the design run of
+79db1b3 (468 cycles both), took 19.3 minutes of CPU here against 15.9 there, with one loop
+bench on the machine: the crowding again. The ten cycles' deck holds the duty helper's output
+path (four adjust stages, stronger drivers): 9.7 CPU minutes at tt against 5.2 at 79db1b3.
