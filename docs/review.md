@@ -41,4 +41,4 @@ commit 0356fd8 and CI run 12 that of commit 97dc282 (bench run-time record).
 | R-13 measurements with no tests | tests/test_*.py (pytest), run by `make unit` and first in `make test`: every measurement of spice.py, vco, buf, div, bias, cal, drift, margin, divmm, model, loop_gain, flow, results_table, logic, loop and pump, on inputs with known answers (factor 2, swapped edge or sign, worst picked in both orders, missing or garbled input) | 373 passed in CI run 14 (3.3 s); 379 at eccfc2e; 526 in CI run 16 (41.3 s, with the noise, spur, duty and model-agreement tests, which build the model's step run); 31 measurement faults planted in a throwaway copy by the tests helper, all caught; six measurement bugs found and mended (failure notes, among them the spread rate's window mean and the figure parser's unit suffix) |
 | R-14 the corner crossings were never run | `make crossings` (crossings/lavssc-crossings.toml includes signoff/lavssc.toml and adds four corners; outside signoff/): the pump and blocks benches at ss -40 C 1.71 V, ff 125 C 1.71 V, ff with res/cap high and ss with res/cap low | recorded in the bench run-time record ("Corner crossings", 17501f7 and e446c53; the pump bench again on the real paths at 4deea3d): many rows miss at the crossings (PFD reset span, pump headroom with res low, VCO band range where MIM and MOS capacitance part, bias with ff and res high, the output buffer and cml2cmos_hi at ss cold, the divider at ff hot); nothing mended yet; each miss is a crossing-* key in signoff/pending; no crossing case is a row of the configuration yet |
 | R-15 smaller repairs | margin part takes the tank's smallest swing (d01c5bf); the MASH's p register in sky130_fd_sc_hd flip-flops clocked by div, each line through a buf_1, in the spreading decks (tb/mash11_pd.sv gives the MASH's next value to them); `make lock-full CORNER=...`; the README's lock-full sentence names f69a228's run as one of earlier cells | margin_c2c_in 85.9 mV at ss at the smallest swing (0.169 V; 86.1 at mid-band), benches/dev.sh at 17501f7; p reaches the divider 0.33-0.52 ns after div at tt (scratch deck of the loop helper); count_ok 1 at every corner in CI run 14; `make lock-full` at tt and ss on the current cells: see the bench run-time record |
-| Issue 10: cml23 drawn in Magic, back in the loop | layout/cml23.tcl (Magic in batch, the kit's generators, `make layout`); signoff/cml23.toml (kind analog, the locked limits): drc, lvs, pex, the fmax bench on the extracted cell (benches/cml23_fmax.sp, benches/cml23_fmax_post.py, tests/test_cml23_fmax.py), the fault cml23_spacing; cml23's layout key in signoff/lavssc.toml | `signoff run signoff/cml23.toml -j 2` at aa661c7 and again at 9e4af61 (the layout of 3b6445b): SIGNOFF OPEN, drc and lvs clean, 15,344 um2, 653.7 fF of wiring, the fault caught; cml23_fmax 3.4 / 0 / 3.2 GHz at tt / ss / ff, the ss miss (no divide by 3 at the smallest swing, on the schematic too) in signoff/pending; the blocks bench at tt on the extracted cell (`signoff sim` at 3b6445b): div_errors 0, div_fmax_ghz 3.487 to 2.671 GHz, the VCO 8 to 11 MHz lower (bench run-time record, "cml23 drawn: the blocks bench on the extracted cell"); the blocks bench at ss and ff and the loop bench on the extracted cell not run yet |
+| Issue 10: cml23 drawn in Magic, back in the loop | layout/cml23.tcl (Magic in batch, the kit's generators, `make layout`); signoff/cml23.toml (kind analog, the locked limits): drc, lvs, pex, the fmax bench on the extracted cell (benches/cml23_fmax.sp, benches/cml23_fmax_post.py, tests/test_cml23_fmax.py), the fault cml23_spacing; cml23's layout key kept out of signoff/lavssc.toml (signoff/pending, extracted-cml23-in-lavssc) | `signoff run signoff/cml23.toml -j 2` at aa661c7 and again at 9e4af61 (the layout of 3b6445b): SIGNOFF OPEN, drc and lvs clean, 15,344 um2, 653.7 fF of wiring, the fault caught; cml23_fmax 3.4 / 0 / 3.2 GHz at tt / ss / ff, the ss miss (no divide by 3 at the smallest swing, on the schematic too) in signoff/pending; the blocks bench at tt on the extracted cell (`signoff sim` at 3b6445b): div_errors 0, div_fmax_ghz 3.487 to 2.671 GHz, the VCO 8 to 11 MHz lower (bench run-time record, "cml23 drawn: the blocks bench on the extracted cell"); at ss (`signoff sim` at 1bbcb8c) the blocks bench stopped in its divider part on the extracted cell (no third div edge at 1.05 x the VCO's top), so the configuration's benches keep cml23's schematic; the loop bench on the extracted cell not run to its end |
