@@ -1207,3 +1207,36 @@ PFD is now 0.5 ns, not about 0.8. The settling deck at tt, the same deck as in t
 79db1b3 (468 cycles both), took 19.3 minutes of CPU here against 15.9 there, with one loop
 bench on the machine: the crowding again. The ten cycles' deck holds the duty helper's output
 path (four adjust stages, stronger drivers): 9.7 CPU minutes at tt against 5.2 at 79db1b3.
+
+## CI run 17: clean clone of commit d4bd28a, empty HOME, 05:17 to 06:39 (24 December)
+
+`bash .ci/run` (/work/dev/ci.sh: clean clone, copy of the shared folder beside it, empty HOME,
+CI=true) with two `make lock-full` ngspice reniced to 19 beside it. **Red: rc 2 after 81
+minutes.** signoff/cml23.toml: SIGNOFF OPEN (cml23_fmax 0 GHz at ss, pending; drc, lvs, pex, the
+fault passed). signoff/lavssc.toml: SIGNOFF FAIL, spec 3,588 s (51 of 57 items), faults 1,244 s
+(3 of 3 caught): div_errors_mismatch read 1 wrong period in sample 6 at tt and was not in
+signoff/pending (failure note "div: one wrong period under mismatch after the output buffer
+grew"); its row is there at the next commit. Every other open item was pending. 558 measurement
+tests passed (52 s). The flow's rows met: setup +0.1191 ns, hold +0.0778 ns, 0 route violations
+(7.9 minutes).
+
+| bench | runs | start - end |
+|---|---|---|
+| blocks | tt / ss / ff | 05:19 - 06:18 (the VCO part ended only at 06:04 to 06:10: niced and held to one deck by the machine's bound while the loop benches ran) |
+| spur | 3 corners, 10 samples | 05:19 - 05:30 |
+| loop | tt / ss / ff | 05:26 - 05:53 / 05:53 / 06:12 |
+| logic, flow | | 05:30 - 05:31, 05:30 - 05:38 |
+| hold | tt / ss / ff | 05:31 - 06:11 |
+| pump | tt / ss / ff | 05:53 - 06:06 |
+| divmm | 10 samples | 06:00 - 06:13 |
+
+CPU of the run's processes (the sampler of "Where CI's time goes"): 418 CPU minutes in its
+first 56 minutes, 7.5 of the 8 cores: the run was bound by CPU throughout. Loop benches 169
+(56 a corner: the ten cycles' deck with the new output path, and the crowding), blocks about
+110, spur 43, pump 36, hold 33, divmm 23, cml23 8. The machine's bound on ngspice runs did not
+shorten the run: it held the niced blocks benches to one deck while the loop benches ran, so
+that they became the spec check's tail, and the decks still ran about a fifth slower than on a
+quiet machine. CI's 60 minutes need the spec check's CPU cut by about a third, or fewer runs:
+the loop bench's VCO part repeats the blocks bench's (about 14 CPU minutes a corner), the ten
+cycles' output path costs 4.5 more a corner since the corrector grew, and the fault check's
+blocks reruns (two corners at a time, then the third alone) take 20 minutes.
