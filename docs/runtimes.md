@@ -1240,3 +1240,12 @@ quiet machine. CI's 60 minutes need the spec check's CPU cut by about a third, o
 the loop bench's VCO part repeats the blocks bench's (about 14 CPU minutes a corner), the ten
 cycles' output path costs 4.5 more a corner since the corrector grew, and the fault check's
 blocks reruns (two corners at a time, then the third alone) take 20 minutes.
+
+## make lock-full at tt and ss: commit 98fb98c, from 02:13 (24 December), unfinished
+
+`make lock-full CORNER=tt_025C_1v80` and `CORNER=ss_125C_1v71`, each in its own worktree of
+98fb98c (before the settling run's step was mended: the step reaches the PFD as about 0.8 ns),
+one ngspice each, nice 0 until 05:17 and nice 19 beside CI run 17 until 06:40. Their
+all-transistor settling decks started at 02:28 and at 06:41 held 166.6 (tt) and 165.7 (ss) CPU
+minutes, no figure printed yet: unfinished when this session's record was written, so no
+lock-full figure and no lock-full comparison of the model (issue 9, item 4) stand from them.
