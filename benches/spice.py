@@ -191,9 +191,9 @@ class _Pool:
         while True:
             with self.cv:
                 now = time.monotonic()
-                if self.running < self.min_jobs or (
-                        now - self.last >= ROOM_POLL_S
-                        and room(self.running, self.min_jobs, self.machine_runs, self.count)):
+                # beyond its minimum, one start a poll apart (see ROOM_POLL_S)
+                if room(self.running, self.min_jobs, self.machine_runs, self.count) and (
+                        self.running < self.min_jobs or now - self.last >= ROOM_POLL_S):
                     self.running += 1
                     self.last = now
                     return

@@ -241,10 +241,8 @@ def test_ngspice_running_counts_a_number():
     assert isinstance(n, int) and n >= 0
 
 
-def test_pool_holds_its_further_decks_while_the_machine_is_full(monkeypatch):
-    monkeypatch.setattr(spice, "ROOM_POLL_S", 0.01)
-    full = {"n": 99}
-    pool = spice._Pool(3, min_jobs=1, machine_runs=10, count=lambda: full["n"])
+def _held_decks(pool, n):
+    """n decks on pool, each held until the returned gate is set; the list of those started."""
     gate = threading.Event()
     started = []
 
@@ -253,7 +251,14 @@ def test_pool_holds_its_further_decks_while_the_machine_is_full(monkeypatch):
         gate.wait(5)
         return k
 
-    futs = [pool.submit(0, deck, k) for k in range(3)]
+    return [pool.submit(0, deck, k) for k in range(n)], gate, started
+
+
+def test_pool_holds_its_further_decks_while_the_machine_is_full(monkeypatch):
+    monkeypatch.setattr(spice, "ROOM_POLL_S", 0.01)
+    full = {"n": 99}
+    pool = spice._Pool(3, min_jobs=1, machine_runs=10, count=lambda: full["n"])
+    futs, gate, started = _held_decks(pool, 3)
     time.sleep(0.3)
     assert len(started) == 1            # its minimum alone, the machine being full
     full["n"] = 0                       # room: the others start, one a poll apart
@@ -267,15 +272,7 @@ def test_pool_holds_its_further_decks_while_the_machine_is_full(monkeypatch):
 def test_pool_runs_up_to_its_minimum_at_once_on_a_full_machine(monkeypatch):
     monkeypatch.setattr(spice, "ROOM_POLL_S", 0.01)
     pool = spice._Pool(4, min_jobs=2, machine_runs=10, count=lambda: 99)
-    gate = threading.Event()
-    started = []
-
-    def deck(k):
-        started.append(k)
-        gate.wait(5)
-        return k
-
-    futs = [pool.submit(0, deck, k) for k in range(4)]
+    futs, gate, started = _held_decks(pool, 4)
     time.sleep(0.3)
     assert len(started) == 2
     gate.set()
