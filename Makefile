@@ -8,7 +8,7 @@
 #               signoff/, then prints signoff/pending
 #   make unit   the measurement tests alone (pytest, tests/test_*.py): seconds, no signoff
 #   make crossings  the pump and blocks benches at the four corner crossings (design review R-14), outside CI
-#   make dcc [CORNER=...]  the duty bench (output buffer, corrector, the RTL's trim) at 45 and 55 % in, outside CI
+#   make dcc [CORNER=...]  the duty bench alone (output buffer, corrector, the RTL's trim) at 45 and 55 % in; CI runs it in make test
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -49,14 +49,14 @@ lock-full: all
 crossings: all
 	crossings/run.sh
 
-# The duty bench: a record, never a gate, until its runs fit CI's time (signoff/pending,
-# miss-dcc-bench-time). Its configuration, dccbench/lavssc-dcc.toml, adds the bench to
-# signoff/lavssc.toml; signoff sim exits non-zero while its rows are unmet, so its status is not
-# taken here, the figures are: a run that failed printed no duty_trimmed_pct line. SAMPLES=0 (the
-# default) runs the corner's two duties alone; SAMPLES=10 adds the mismatch rows' twenty runs.
+# The duty bench alone at one corner, while designing: its [[bench]] is in signoff/lavssc.toml,
+# so `make test` judges its rows with the others; signoff sim exits non-zero while its rows are
+# unmet, so its status is not taken here, the figures are: a run that failed printed no
+# duty_trimmed_pct line. SAMPLES=0 (the default) runs the corner's two duties alone; SAMPLES=10
+# adds the mismatch rows' twenty runs.
 SAMPLES ?= 0
 dcc: all
-	-$(SIGNOFF) sim dccbench/lavssc-dcc.toml dcc --corner $(CORNER) --at duty_in=45,55 \
+	-$(SIGNOFF) sim signoff/lavssc.toml dcc --corner $(CORNER) --at duty_in=45,55 \
 	  --samples $(SAMPLES) --out build/signoff/dcc.$(CORNER)
 	grep -H '^duty_trimmed_pct = ' build/signoff/dcc.$(CORNER)/spec/dcc/*/post.log
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""lavssc bench script: the command benches `blocks`, `hold`, `loop`, `pump`, `divmm` and `spur` of signoff/lavssc.toml.
+"""lavssc bench script: the command benches `blocks`, `hold`, `loop`, `pump`, `divmm`, `bufmm` and `spur` of signoff/lavssc.toml.
 
     python3 benches/bench.py blocks     VCO bands, buffer, divider, bias, margins, cal's forcing impedance,
                                         the model and the noise budget at $SIGNOFF_CORNER
@@ -7,6 +7,7 @@
     python3 benches/bench.py loop       re-measures the VCO's tuning table, then the whole transistor loop
     python3 benches/bench.py pump       the PFD and the pump: currents, reset, dump hold, linearity
     python3 benches/bench.py divmm      the divider under mismatch, one sample (tank from tests/cases)
+    python3 benches/bench.py bufmm      the output buffer under mismatch, one sample (R-18)
     python3 benches/bench.py spur       the reference spur: the pump in lock, Kvco at the locked band
     python3 benches/bench.py part NAME  one part alone, while designing (benches/dev.sh)
     python3 benches/bench.py each NAME...  the parts, a failed one not stopping the others
@@ -33,6 +34,7 @@ HOLD = ["cal:measure_hold", "drift"]
 LOOP = ["vco:measure_loop", "loop"]
 PUMP = ["pump"]
 DIVMM = ["divmm"]
+BUFMM = ["buf:measure_mm"]
 SPUR = ["spur"]     # measures its own locked band and Kvco (benches share no results)
 
 # What a part reads from the parts before it (its prev): a part listed here starts as soon as
@@ -163,7 +165,7 @@ def run(parts, keep_going=False):
 # depend on it. The pump bench is short and runs at the loop's priority: niced beside the blocks
 # bench's twelve runs it got so little of the machine that its tt run reached its 30-minute
 # time-out with its linearity decks unfinished (CI run 11, stopped).
-NICE = {"blocks": 10, "divmm": 10, "hold": 10}
+NICE = {"blocks": 10, "divmm": 10, "bufmm": 10, "hold": 10}
 # ngspice runs at once within one bench (one thread each; LAVSSC_JOBS overrides, default 2), and
 # the first of them that start whatever the machine holds (LAVSSC_MIN_JOBS, default 1): beyond
 # those, a bench starts a deck only while fewer than spice.MACHINE_RUNS ngspice run on the
@@ -196,6 +198,8 @@ def main(argv):
         run(PUMP)
     elif len(argv) >= 2 and argv[1] == "divmm":
         run(DIVMM)
+    elif len(argv) >= 2 and argv[1] == "bufmm":
+        run(BUFMM)
     elif len(argv) >= 2 and argv[1] == "spur":
         run(SPUR)
     elif len(argv) >= 3 and argv[1] == "part":

@@ -19,13 +19,16 @@ dcc bench: the output cml2cmos and the duty corrector on the tank, trimmed by rt
 .param cm = {is_tt * 0.7327 + is_ss * 0.7814 + is_ff * 0.6779}
 * the pair's current into the tank: 2 Vs / Rp peak gives a single-ended peak Vs
 .param i_amp = {2 * vs / max(rp, 1)}
-* the input's duty: an offset v_off in series between the tank's pins and the buffer's inputs
-* (+v_off/2 on inp, -v_off/2 on inn) moves the differential sine's zero crossings, so that the
-* buffer's input inp - inn = 2 Vs sin(wt) + v_off is above 0 V for duty_in % of a period:
-* v_off = 2 Vs sin(pi (duty_in - 50) / 100), -0.31 Vs for 45 %. It stands for an offset of the
-* buffer's input pair; the tank itself stays symmetric. The post script prints the duty reached.
+* the input's duty: the tank's own waveform, a second harmonic in series between each pin and the
+* buffer's input (+b Vs cos 2wt on inp, -b Vs cos 2wt on inn), so that inp - inn =
+* 2 Vs (sin wt + b cos 2wt) is above 0 V for duty_in % of a period: b = -sin(phi) / cos(2 phi),
+* phi = pi (0.5 - duty_in / 100), -0.1645 for 45 % (benches/parts/buf.py, h2_ratio; its tests).
+* Its average is 0 V, so the buffer's input coupling passes its duty; the offset in series that
+* stood here before R-18 (inp - inn = 2 Vs sin wt + v_off) stood for an offset of the buffer's input
+* pair in front of that coupling, which blocks it. The post script prints the duty reached.
 .param duty = {duty_in}
-.param v_off = {2 * vs * sin(3.14159265358979 * (duty - 50) / 100)}
+.param phi = {3.14159265358979 * (0.5 - duty / 100)}
+.param b_h2 = {-sin(phi) / cos(2 * phi)}
 
 * ---- counts (reference cycles of 10 ns, and periods of the 2.4 GHz clock) ----
 * n_wait: build/rtl/dcc_trim.vvp's WAIT (mk/rtl.mk, DCC_WAIT): two cycles of the cmp
@@ -68,9 +71,9 @@ Ctn tn tcm {2 * c_diff}
 * the VCO pair's current, into tp and out of tn
 Iip tcm tp sin(0 {i_amp} {f_clk})
 Iin tn tcm sin(0 {i_amp} {f_clk})
-* the input's duty offset, half on each side
-Voffp inp tp {v_off / 2}
-Voffn inn tn {-v_off / 2}
+* the input's duty: the second harmonic, half on each side
+Vh2p inp tp sin(0 {b_h2 * vs} {2 * f_clk} 0 0 90)
+Vh2n inn tn sin(0 {-b_h2 * vs} {2 * f_clk} 0 0 90)
 * ---- the output path as pll.spice has it (Xbuf, Cwbo, Cwbob, Xdcc, Clout, Cloutb, Cwcmp) ----
 Xbuf vdd 0 ib_buf inp inn bo bob cml2cmos
 * wire load: buffer to corrector

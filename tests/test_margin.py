@@ -50,7 +50,8 @@ def _figs(devs, margins_mv):
 
 def run(monkeypatch, ctx, c2c, dcc50, dcc45, dcc55):
     extra_c = {"f0_hi": 1.8, "f0_lo": 1.2, "t_min": 0.3}
-    extra_d = {"vc_end": 0.9, "vc_prev": 0.9, "tl_min": 0.2, "oa_avg": 0.9}
+    extra_d = {"vc_end": 0.9, "vc_prev": 0.9, "tl_min": 0.2, "oa_avg": 0.9, "a_xm2": 0.3,
+               "a_xm4": 0.1}
     figs = {"margin_c2c": {**_figs(margin.C2C, c2c), **extra_c},
             "margin_dcc_50": {**_figs(margin.DCC, dcc50), **extra_d},
             "margin_dcc_45": {**_figs(margin.DCC, dcc45), **extra_d},
@@ -93,3 +94,26 @@ def test_a_nan_margin_in_the_corrector_fails(monkeypatch, ctx, k):
     d[k] = float("nan")
     with pytest.raises(BenchError, match="NaN"):
         run(monkeypatch, ctx, [90.0] * 3, BASE, d, BASE)
+
+
+def test_vc_place_in_the_output_range(monkeypatch, ctx):
+    # vc 0.9 V with Xm2 0.3 V above its vdsat and Xm4 0.1 V: range 0.6-1.0 V, vc at 75 %
+    out = run(monkeypatch, ctx, [90.0] * 3, BASE, BASE, BASE)
+    assert out["margin_dcc_vc_v"] == pytest.approx(0.9)
+    assert out["margin_dcc_vc_lo_v"] == pytest.approx(0.6)
+    assert out["margin_dcc_vc_hi_v"] == pytest.approx(1.0)
+    assert out["margin_dcc_vc_place_pct"] == pytest.approx(75.0)
+
+
+@pytest.mark.parametrize("below,above,place", [(0.2, 0.2, 50.0), (-0.05, 0.25, -25.0),
+                                               (0.0, 0.4, 0.0)])
+def test_vc_range_known(below, above, place):
+    vc, lo, hi, p = margin.vc_range({"vc_end": 1.0, "a_xm2": below, "a_xm4": above})
+    assert (lo, hi) == (pytest.approx(1.0 - below), pytest.approx(1.0 + above))
+    assert p == pytest.approx(place)
+
+
+@pytest.mark.parametrize("below,above", [(-0.2, 0.1), (float("nan"), 0.1), (0.0, 0.0)])
+def test_vc_range_empty_fails(below, above):
+    with pytest.raises(BenchError, match="output range"):
+        margin.vc_range({"vc_end": 1.0, "a_xm2": below, "a_xm4": above})

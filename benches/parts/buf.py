@@ -28,20 +28,53 @@ Figures (printed), at 2.34 and 2.46 GHz (tags 2g34, 2g46), the VCO's required ra
   buf_cm_<tag>_v         the input's common mode that it got
   buf_dcc_cin_ff         the corrector's input load on out: charge into it over a rising edge over
                          the edge's voltage step, at 2.34 GHz (the VCO decks carry it as Cdccin)
+The duty error gain (design review R-18), at 2.34 GHz with the drive of the 2g34 figure deck:
+  buf_duty_gain          (out's duty at a 55 % input - at a 45 % input) / (the input's duty at 55 % -
+                         at 45 %), both read from the decks' crossings; 1 keeps the tank's duty
+                         error, a negative figure reverses it
+  buf_duty_in45_pct, buf_duty_in55_pct, buf_duty_out45_pct, buf_duty_out55_pct  the four duties
+The input's duty is that of the tank's own waveform, a second harmonic in phase with the cosine
+of twice the fundamental's angle: inp - inn = 2 Vs (sin wt + b cos 2wt) is above 0 V for
+50 - asin(s) / pi % of a period with s the root of 2 b s^2 - s - b = 0, so that a duty D asks
+b = -sin(phi) / cos(2 phi), phi = pi (0.5 - D / 100) (b = -/+0.1645 for 45 / 55 %). It stands in
+series between each pin and the buffer's input (+b Vs cos 2wt on inp, -b Vs cos 2wt on inn): a
+waveform whose average is 0 V, so that a coupling capacitor passes its duty. An offset in series
+(the duty bench's form before R-18) would stand for an offset of the buffer's input pair in front
+of it, which the buffer's input coupling blocks: its own pair's offset lies behind that coupling,
+in the mismatch bench (bufmm) instead.
+The mismatch bench `bufmm` (measure_mm): one sample a run at tt, the figure deck at 2.40 GHz at
+50 % in, tag 2g40 (buf_duty_2g40_pct), at the swing budget's floor, 0.67 x 0.25 V a side (design
+review R-16: the tank swings 0.25 V a side or more, its loads work at 0.67 of it), Rp and the
+common mode of the tt tank from tests/cases/divmm_tank.txt (the divider's mismatch bench's table,
+written by the blocks bench's div part at tt). Benches share no results: the VCO's own decks
+would add about a minute a sample and fold the VCO's mismatch into a figure of the buffer's.
 """
 import math
 
 from spice import BenchError, run_many, show
+
 
 FREQS = (("2g34", 2.34e9), ("2g46", 2.46e9))
 L_DIFF = 2e-9          # the coil's differential inductance (coil.spice)
 N_MEAS = 20            # periods measured
 T_STOP = 22e-9
 NEED = ("vco_rp_ohm", "vco_swing_min_v", "vco_swing_cm_v")
+GAIN_DUTIES = (45.0, 55.0)   # the tank's duty in the gain decks, %
+MM_F = 2.40e9          # the mismatch bench's frequency
+MM_SWING = 0.67 * 0.25  # the swing budget's floor, V a side (R-16)
 
 
-def deck(ctx, tag, f, rp, i_amp, cm, k):
-    """One deck at f: Norton tank (rp, L, C at f) with a current of i_amp (A, peak) a side."""
+def h2_ratio(duty):
+    """b of inp - inn = 2 Vs (sin wt + b cos 2wt) whose share of a period above 0 V is duty %."""
+    phi = math.pi * (0.5 - duty / 100)
+    return -math.sin(phi) / math.cos(2 * phi)
+
+
+def deck(ctx, tag, f, rp, i_amp, cm, k, duty_in=None, vs=0.0):
+    """One deck at f: Norton tank (rp, L, C at f) with a current of i_amp (A, peak) a side; with
+    duty_in (%), the second harmonic for that duty at the single-ended peak vs in series with the
+    pins (none: 0 V sources)."""
+    h2 = 0.0 if duty_in is None else h2_ratio(duty_in) * vs
     c_diff = 1 / ((2 * math.pi * f) ** 2 * L_DIFF)
     T = 1 / f
     ws = T_STOP - (N_MEAS + 2) * T
@@ -77,8 +110,12 @@ Ctn tn tcm {2 * c_diff:.5e}
 * the pair's current, {i_amp * 1e3:.4f} mA peak into tp and out of tn
 Iip tcm tp sin(0 {i_amp:.6e} {f:.6e})
 Iin tn tcm sin(0 {i_amp:.6e} {f:.6e})
+* the input's duty: a second harmonic of {h2 * 1e3:.3f} mV peak in series with each pin, + on inp,
+* - on inn, in phase with cos 2wt ({'the gain decks' if duty_in is not None else '0 V: a 50 % input'})
+Vh2p inp tp sin(0 {h2:.6e} {2 * f:.6e} 0 0 90)
+Vh2n inn tn sin(0 {-h2:.6e} {2 * f:.6e} 0 0 90)
 * ---- the output path as pll.spice has it ----
-Xbuf vdd 0 ib_buf tp tn bo bob cml2cmos
+Xbuf vdd 0 ib_buf inp inn bo bob cml2cmos
 * wire load: buffer to corrector (pll.spice's Cwbo), bob's stub (Cwbob)
 Cwbo bo 0 20f
 Cwbob bob 0 10f
@@ -97,7 +134,7 @@ Cwcmp cmp 0 20f
 .control
 set num_threads=1
 tran {T / 200:.4e} {T_STOP:.4e} 0 {T / 200:.4e}
-let vin = v(tp) - v(tn)
+let vin = v(inp) - v(inn)
 let vcmi = (v(tp) + v(tn)) / 2
 meas tran vmx max v(tp) from={ws:.5e} to={T_STOP:.5e}
 meas tran vmn min v(tp) from={ws:.5e} to={T_STOP:.5e}
@@ -121,11 +158,19 @@ def figures(r, f):
     for d in rise + fall:
         if not 0 < d < T:
             raise BenchError(f"buf at {f / 1e9:.2f} GHz: an output edge {d * 1e12:.1f} ps after the input's")
-    # the input is a sine about its differential zero: its falls lie half a period after its
-    # rises, so out's high time is T/2 plus the falling delay less the rising one
-    duty = 50 + 100 * (sum(fall) / len(fall) - sum(rise) / len(rise)) / T
+    # out's high time is the input's (from a rising zero crossing to the next falling one) plus
+    # the falling delay less the rising one; a sine's falls lie half a period after its rises
+    duty = input_duty(r, f) + 100 * (sum(fall) / len(fall) - sum(rise) / len(rise)) / T
     delay = (sum(rise) / len(rise) + sum(fall) / len(fall)) / 2
     return duty, delay
+
+
+def input_duty(r, f):
+    """The input's duty in %: its mean high time, each fall's distance after the rise before it
+    (the deck's j-th falling crossing may come before or after its j-th rising one), over T."""
+    T = 1 / f
+    high = [(r[f"xf{j}"] - r[f"xr{j}"]) % T for j in range(1, N_MEAS + 1)]
+    return 100 * sum(high) / len(high) / T
 
 
 def measure(ctx, prev):
@@ -140,7 +185,11 @@ def measure(ctx, prev):
         if not r["sw"] > 0.2 * vs:
             raise BenchError(f"buf at {f / 1e9:.2f} GHz: the input swing is {r['sw']} V for {vs} V wanted")
         second.append(deck(ctx, tag, f, rp, i0 * vs / r["sw"], cm, 2))
-    res = run_many(ctx, second)
+    # the gain decks: the 2g34 figure deck's drive, with the tank's duty at 45 and 55 %
+    f_g = FREQS[0][1]
+    i_g = i0 * vs / first[0]["sw"]
+    gain = [deck(ctx, f"gain{d:.0f}", f_g, rp, i_g, cm, 2, duty_in=d, vs=vs) for d in GAIN_DUTIES]
+    res = run_many(ctx, second + gain)
     out = {}
     for (tag, f), r in zip(FREQS, res):
         duty, delay = figures(r, f)
@@ -149,6 +198,40 @@ def measure(ctx, prev):
         out[f"buf_swing_{tag}_v"] = r["sw"]
         out[f"buf_cm_{tag}_v"] = r["cmg"]
     out["buf_dcc_cin_ff"] = res[0]["cin_ff"]
+    g = duty_gain([(input_duty(r, f_g), figures(r, f_g)[0]) for r in res[len(FREQS):]])
+    out.update(g)
+    for k, v in out.items():
+        show(k, v)
+    return out
+
+
+def duty_gain(pairs):
+    """From (input duty, output duty) at 45 and 55 % in: the four duties and the gain."""
+    (i45, o45), (i55, o55) = pairs
+    if not i55 - i45 > 5:
+        raise BenchError(f"buf gain decks: the input's duty is {i45:.2f} and {i55:.2f} %: "
+                         "no step to divide by")
+    return {"buf_duty_in45_pct": i45, "buf_duty_in55_pct": i55, "buf_duty_out45_pct": o45,
+            "buf_duty_out55_pct": o55, "buf_duty_gain": (o55 - o45) / (i55 - i45)}
+
+
+def measure_mm(ctx, prev):
+    """The bufmm bench: one mismatch sample, the figure deck at 2.40 GHz and 50 % in, at the
+    swing budget's floor on the tt tank of tests/cases/divmm_tank.txt."""
+    from parts import divmm
+    head, t = divmm.read_table(ctx)
+    print(f"bufmm: Rp and common mode from {divmm.TABLE}: {head[1:].strip()}", flush=True)
+    rp, cm, vs = t["rp_ohm"], t["cm_v"], MM_SWING
+    print(f"bufmm: {MM_F / 1e9:.2f} GHz, {vs:.4f} V a side (0.67 of the 0.25 V budget), "
+          f"Rp {rp:.1f} ohm, common mode {cm:.4f} V", flush=True)
+    i0 = 2 * vs / rp
+    (r1,) = run_many(ctx, [deck(ctx, "2g40", MM_F, rp, i0, cm, 1)])
+    if not r1["sw"] > 0.2 * vs:
+        raise BenchError(f"bufmm: the input swing is {r1['sw']} V for {vs} V wanted")
+    (r,) = run_many(ctx, [deck(ctx, "2g40", MM_F, rp, i0 * vs / r1["sw"], cm, 2)])
+    duty, delay = figures(r, MM_F)
+    out = {"buf_duty_2g40_pct": duty, "buf_delay_2g40_ps": delay * 1e12,
+           "buf_swing_2g40_v": r["sw"], "buf_duty_in_2g40_pct": input_duty(r, MM_F)}
     for k, v in out.items():
         show(k, v)
     return out

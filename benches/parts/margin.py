@@ -27,6 +27,13 @@ margin_dcc_int_mv: the corrector's integrator (circuits/dcc.spice: pair Xm1, Xm2
     two more decks drive dcc's input with an ideal 45 % and 55 % pulse at 2.4 GHz (edges 30 ps),
     which settle vc toward the two ends of its working range. chop = 1 swaps the halves' roles and
     mirrors the same stack; it is not run here.
+margin_dcc_vc_v, margin_dcc_vc_lo_v, margin_dcc_vc_hi_v, margin_dcc_vc_place_pct (design review
+    R-18): where the corrector fed by the output cml2cmos settles in its range. The range is the
+    integrator's output range at chop = 0, where both devices on vc stay saturated: from vc less
+    the pair's output device's vds - vdsat (Xm2, drain db on vc through the chopper) up to vc plus
+    the mirror's output device's |vds| - |vdsat| (Xm4), each the mean over the last 20 ns; the
+    place is (vc - lo) / (hi - lo) in %, 50 in the middle, 25 to 75 the middle half. The same is
+    printed, not judged, for the ideal 45 % and 55 % decks.
 Both: vdsat and vds from the device's own BSIM4 operating point (@m.<path>.msky130_fd_pr__*[vds],
 [vdsat]) saved in the transient. Sign convention: for a PMOS, vds and vdsat are both taken as
 magnitudes (|vds| - |vdsat|, source above drain), so a positive figure means saturation for
@@ -161,6 +168,8 @@ def _dcc_deck(ctx, cm, amp, duty):
         f"meas tran vc_prev avg v(xdcc.vc) from={t1 - 2 * tw:.4e} to={t1 - tw:.4e}",
         f"meas tran tl_min min v(xdcc.tl) from={t1 - tw:.4e} to={t1:.4e}",
         f"meas tran oa_avg avg v(xdcc.oa) from={t1 - tw:.4e} to={t1:.4e}",
+        f"meas tran a_xm2 avg mg_Xm2 from={t1 - tw:.4e} to={t1:.4e}",
+        f"meas tran a_xm4 avg mg_Xm4 from={t1 - tw:.4e} to={t1:.4e}",
         ".endc"])
 
 
@@ -171,7 +180,7 @@ def _expect(devs, extra):
 def jobs(ctx, prev):
     cm, amp, _ = _tank(ctx, prev)
     dcm, damp, _ = _tank_dcc(ctx, prev)
-    dx = ["vc_end", "vc_prev", "tl_min", "oa_avg"]
+    dx = ["vc_end", "vc_prev", "tl_min", "oa_avg", "a_xm2", "a_xm4"]
     return [("margin_c2c", _c2c_deck(ctx, cm, amp),
              _expect(C2C, ["f0_hi", "f0_lo", "t_min"]), ("circuits/mmd.spice",)),
             ("margin_dcc_50", _dcc_deck(ctx, dcm, damp, None), _expect(DCC, dx), ()),
@@ -190,6 +199,16 @@ def _devices(tag, devs, r):
             raise BenchError(f"margin: {tag} {lab}: vds - vdsat came out as NaN")
         least = m if least is None else min(least, m)
     return least
+
+
+def vc_range(r):
+    """(vc, lo, hi, place in %) of a dcc deck's figures: the integrator's saturated output range
+    about its settled vc, from the mean margins of its two output devices (Xm2 below, Xm4 above)."""
+    vc, below, above = r["vc_end"], r["a_xm2"], r["a_xm4"]
+    if not (below == below and above == above) or below + above <= 0:
+        raise BenchError(f"margin: the integrator's output range is empty (Xm2 {below * 1e3:.1f} mV "
+                         f"below vc, Xm4 {above * 1e3:.1f} mV above)")
+    return vc, vc - below, vc + above, 100 * below / (below + above)
 
 
 def measure(ctx, prev):
@@ -215,8 +234,17 @@ def measure(ctx, prev):
               f"last 20 ns), tail node min {r['tl_min']:.3f} V, oa {r['oa_avg']:.3f} V", flush=True)
         m = _devices(f"dcc({tag})", DCC, r)
         least = m if least is None else min(least, m)
+        vc, lo, hi, place = vc_range(r)
+        print(f"margin: dcc input {tag}: vc {vc:.3f} V in the integrator's output range "
+              f"{lo:.3f}-{hi:.3f} V, at {place:.1f} % of it", flush=True)
+        if name == "margin_dcc_50":
+            rng = {"margin_dcc_vc_v": vc, "margin_dcc_vc_lo_v": lo, "margin_dcc_vc_hi_v": hi,
+                   "margin_dcc_vc_place_pct": place}
     show("margin_dcc_int_mv", least, "{:.1f}")
     out["margin_dcc_int_mv"] = least
+    for k, v in rng.items():
+        show(k, v, "{:.4f}" if k.endswith("_v") else "{:.1f}")
+        out[k] = v
     if c2c != c2c or least != least:
         raise BenchError("a margin came out as NaN")
     return out
