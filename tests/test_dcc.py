@@ -161,3 +161,19 @@ def test_missing_search_window_fails(tmp_path):
             b.write(a.read())
     with pytest.raises(dp.PostError, match="dcc_srch.txt is missing"):
         dp.figures(str(tmp_path), VDD)
+
+
+@pytest.mark.parametrize("duty_in", [45.0, 55.0])
+def test_deck_second_harmonic_is_the_buf_parts(duty_in):
+    # benches/dcc.sp's .param lines for the input's duty, evaluated as ngspice would, give the
+    # second harmonic of benches/parts/buf.py's h2_ratio (whose own tests check the duty it gives)
+    import math
+    from parts import buf
+    with open(os.path.join(HERE, "..", "benches", "dcc.sp")) as f:
+        lines = [l for l in f if l.startswith((".param phi", ".param b_h2", ".param duty "))]
+    assert len(lines) == 3
+    env = {"duty_in": duty_in, "sin": math.sin, "cos": math.cos}
+    for l in lines:
+        name, expr = l[len(".param "):].split("=", 1)
+        env[name.strip()] = eval(expr.strip().strip("{}"), env)
+    assert env["b_h2"] == pytest.approx(buf.h2_ratio(duty_in), rel=1e-12)

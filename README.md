@@ -52,9 +52,13 @@ lock on their real paths into the real filter and the VCO's varactor load, Kvco 
 from the VCO's own decks; ref_spur_dbc at every corner and over ten mismatch samples); the model's
 agreement with the settling run (step_err_pct at every corner, both traces in
 docs/plots/step_CORNER.png); and the duty bench (benches/dcc.sp, the output buffer and the
-corrector on the tank with rtl/dcc_trim.sv running its own steps through d_cosim), which runs
-outside CI (`make dcc`) while a run can take more than the 1.5 minutes that CI allows it (0.8-1.3
-minutes of CPU when the search ends at its first step, 2.6-3.2 after six steps). The drawn
+corrector on the tank with rtl/dcc_trim.sv running its own steps through d_cosim), which CI runs
+with the other benches of signoff/lavssc.toml (`make dcc` runs it alone at one corner). The
+output buffer (circuits/cml2cmos.spice, design review R-18) keeps the tank's duty: the tank
+AC-coupled into a differential pair on a saturated tail with resistor loads, each load
+AC-coupled into an inverter self-biased by a resistor from its output, weak cross-coupled
+inverters between the two sides, then the drivers; the blocks bench's buf part prints its duty
+error gain and the bufmm bench its duty under mismatch. The drawn
 divider cell and the corrector behind the extracted loop come with later steps; signoff/pending
 lists what is unmet or unbuilt.
 
@@ -269,7 +273,7 @@ $PYTHON_EXE (the layout plot).
     make unit    # the measurement tests alone: about a minute (the model's step run is built), no signoff
     make lock-full CORNER=ss_125C_1v71   # the whole of pll.spice on transistors (default tt), hours
     make crossings   # the pump and blocks benches at the four corner crossings, outside CI
-    make dcc CORNER=tt_025C_1v80   # the duty bench at 45 and 55 % in, outside CI (SAMPLES=10: and mismatch)
+    make dcc CORNER=tt_025C_1v80   # the duty bench alone at 45 and 55 % in (SAMPLES=10: and mismatch); CI runs it in make test
     make layout  # cml23 drawn in Magic and its LVS schematic, into build/layout (part of make)
 
 `make` alone builds what the benches use (the MASH compiled for d_cosim); `make tb-mash` runs the
@@ -287,11 +291,11 @@ plot.py); flow/ the logic's run through the stock ORFS flow on sky130hd
 (run.sh, config.mk, the SDC, a per-corner report); model/ the real-number model around it and the open-loop gain;
 tb/ the logic's testbenches (Icarus, and the logic bench's cases under Verilator); mk/ the make
 rules of the logic and the model; benches/ the bench script (parts: vco, buf, div, bias, margin,
-cal, drift, model, noise, loop, agree, pump, spur, divmm; spice.py runs their decks; dcc.sp and dcc_post.py the duty bench) and the logic bench (logic.py);
+cal, drift, model, noise, loop, agree, pump, spur, divmm; buf.py also holds the bufmm bench; spice.py runs their decks; dcc.sp and dcc_post.py the duty bench) and the logic bench (logic.py);
 tests/ the measurement tests (test_*.py, design review R-13; their inputs in tests/cases/), the
 divider mismatch bench's tank table and the model's three corner tables (tests/cases), the planted
 causes of the review's figures (tests/cases/planted) and the planted faults (tests/faults);
-crossings/ the configuration and script of `make crossings`, lockfull/ that of `make lock-full`
-and dccbench/ that of `make dcc` (all outside signoff/, so CI does not run them); signoff/ the configuration, the locked limits and the
+crossings/ the configuration and script of `make crossings` and lockfull/ that of `make lock-full`
+(both outside signoff/, so CI does not run them); signoff/ the configuration, the locked limits and the
 pending list; docs/ the review table, run times, logic rules, design failures and plots; doc/ the
 cases of the second review of the plan.
