@@ -67,5 +67,34 @@ The corrector was then widened to take it (four adjust stages in place of two: f
 duty_trimmed 50.41 / 50.31 % at tt, 49.31 / 50.61 % at ss and 49.17 / 49.26 % at ff (45 / 55 %
 in, commit c03c607), met; but at ss the corrector works at its range's ends, with its
 integrator's pair 6.6 mV into triode at 55 % in. A buffer whose duty error gain is near 1 would
-need stage 3 to decide on oa - ob, not on oa; none of the attempts above did that at 2.4 GHz: the
-gain stays open.
+need stage 3 to decide on oa - ob, not on oa; none of the attempts above did that at 2.4 GHz.
+
+**Fix (issue 22, item 1; design review R-18): made.** circuits/cml2cmos.spice is a new cell in
+which every threshold is its signal's own average: the tank AC-coupled (100 fF) into an lvt pair
+on a saturated 300 uA tail with 3.2 k resistor loads, each load AC-coupled (50 fF) into an
+inverter self-biased by 51 k from its output, weak cross-coupled inverters between the two sides,
+then the drivers. A differential pair's differential output is an odd function of its input, so
+its zero crossings are the tank's; the coupling takes each side's average out, and the
+self-biased inverter's input sits at its output's average, which pulls the duty toward 50 %
+instead of pushing it away. The duty error gain is now a small number of either sign.
+The tank's duty in the benches is now a second harmonic in series with the pins (zero average),
+not an offset in series: the coupling blocks an offset that stands in front of it, so with the
+offset form the new buffer reads a gain of 0 (tt, 0.17 V a side, 45 / 55 % in: 49.61 / 49.61 %
+out, scratch deck), which says nothing; the buffer's own offset (its pair, behind the coupling) is the bufmm
+bench's. Figures, buf part at the smallest swing (buf_duty_gain; out's duty at 45 / 55 % in):
+- tt_025C_1v80: -0.114 (50.81 / 49.68 %), vco part of the same run (`benches/dev.sh tt DIR python3
+  benches/bench.py part vco buf` at 5194b8b's cells, swing 0.2591 V);
+- ss_125C_1v71: -0.178 (51.74 / 49.97 %), ff_n40C_1v89: +0.061 (49.23 / 49.84 %), the buf part
+  alone with the vco figures of the duty bench's deck (swing 0.1689 / 0.33 V, design runs of
+  3861947) at 5194b8b.
+Scratch decks of the buffer alone (35 fF on out) at 0.17 V a side gave -0.17 / -0.10 / +0.06 at
+ss / tt / ff, +0.08 at ff at 0.45 V a side and -0.24 at ss at 0.12 V.
+Attempts on the way, the failures of the new cell's first cut (scratch decks, build/dev/buf):
+1. The pair's gate bias from two stacked diodes (an lvt replica over a tail unit) put the tail
+   node at 0.79-0.83 V at tt and the pair's drains 0.96 V low: the pair went into triode on each
+   peak. Fixed with the replica over 17 k (the tail node at 0.37-0.41 V, 0.18-0.24 V of margin).
+2. First inverters 1 / 2.5 um and the next 2 / 5 um: the output's duty spread over 49.80-52.10 %
+   in ten mismatch samples at tt (0.2615 V a side), one sample 0.1 % outside 50 +/- 2; at 2 / 5
+   and 3 / 7.5 um 49.41-50.68 %.
+The corrector then works in the middle of its integrator's range (margin part, margin_dcc_vc_place,
+vc at 37.1 % at tt and 40.1 % at ss, scratch runs of 5194b8b).
