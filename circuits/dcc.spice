@@ -62,9 +62,10 @@ Xptr tr ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 Xntr tr tr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *** duty-adjust stages: main inverter P:N 3.25:1 (a 50 % input settles near vc = 0.87 V at tt);
-*** the stacks (PMOS 6 um, NMOS 3.5 um) set the gain and the range: in the duty bench the
-*** buffer's 27 / 72 % at ss settle at vc 1.19 / 0.43 V, its 42 / 62 % at tt at 0.92 / 0.76 V.
-*** The NMOS stacks were 2.2 um: a 28 % input at ss railed vc at 1.6 V with out at 43 %
+*** the stacks (PMOS 6 um, NMOS 3.5 um) set the gain and the range: in the duty bench the first
+*** output buffer's 27 / 72 % at ss settled at vc 1.19 / 0.43 V; the buffer that keeps the duty
+*** (R-18) hands it 49.6-51.8 % and vc settles at 0.84-0.86 V at tt and ss (duty bench, 45 / 55 %
+*** tank). The NMOS stacks were 2.2 um: a 28 % input at ss railed vc at 1.6 V with out at 43 %
 * stage 1, main inverter: keeps x1 swinging at any vc
 Xp1m x1 in vdd vdd sky130_fd_pr__pfet_01v8 w=3.25 l=0.15 ad=0.9425 as=0.9425 pd=7.08 ps=7.08
 Xn1m x1 in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -91,8 +92,9 @@ Xn2c n2c vc vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.
 * wire load: short local net
 C2w x2 vss 2f
 * second pair of adjust stages, as the first (an inverter, stage 3, an inverter, stage 4): the
-* range doubles, so that the buffer's output duty (27 / 72 % at ss from a 45 / 55 % tank)
-* lies inside it with vc away from the integrator's rails (R-8)
+* range doubled for the first buffer's 27 / 72 % at ss (R-8); with the buffer of R-18 the range
+* is wider than it needs, and the stages stay: their gain sets the loop's time constant, on which
+* dcc_trim's WAIT and the finals' P:N were sized
 Xp2i x2b x2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xn2i x2b x2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * wire load: short local net
