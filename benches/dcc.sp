@@ -37,12 +37,14 @@ dcc bench: the output cml2cmos and the duty corrector on the tank, trimmed by rt
 * (dcc_chop1_ref_cycles), which is the .vvp's WAIT
 .param t_ref = 10n
 .param n_wait = 6
-* reference cycles in reset before the search: the corrector settles from vc = 0.9 V (it slews
-* at about 5.5 mV/ns, then settles over about 40 ns at tt and 50 ns at ss). With 4 in place of 8 vc
-* at ss was still 9 mV below where it settles when the pre-trim window and the first decision came
-* (duty_pretrim 0.36 % off duty_trimmed at the same code; failure note "dcc: four reference cycles
-* of reset left the corrector unsettled at ss")
-.param n_rst = 8
+* reference cycles in reset before the search: with the first reading's (n_wait, at chop = 0)
+* they hold the corrector from vc = 0.9 V until the pre-trim window and the first decision,
+* n_rst + 7 cycles (110 ns at 4). With the buffer that keeps the duty (R-18) vc settles at
+* 0.84-0.87 V, under 0.1 V away, and with 3.6 pF it is within 0.5 mV of its final value 40-50 ns
+* after the start (circuits/dcc.spice, Xci); the first buffer's 27 / 72 % at ss put vc 0.29 V away
+* and needed 8. With 4 and 1.8 pF the corrector's limit cycle at ss showed as an unsettled
+* pre-trim window (failure note "dcc: the corrector's loop oscillates at ss near a 50 % input")
+.param n_rst = 4
 * reference cycles from done to the final window: the last code's settling, as a reading's
 .param n_fin = 6
 * periods in each window that the post script measures (it needs 30 whole ones)

@@ -25,13 +25,13 @@
 * out's duty rises with vc.
 * Loop: out and outb are averaged by two RC sections each into oa and ob; a gm-C integrator (a
 * five-transistor OTA, lvt NMOS pair with a 10 uA tail mirrored from ib) integrates ob - oa onto
-* 1.8 pF at vc. Settled, the averages of out and outb are equal, so the differential duty (out
+* 3.6 pF at vc. Settled, the averages of out and outb are equal, so the differential duty (out
 * above outb) is 50 %; each output's own duty at vdd / 2 is off by half of the pair's
 * complementarity error (docs/failures/dcc-output-drivers.md); with the finals' P:N and the
 * cross-coupled pair each output lies within +0.2 to +0.4 % of 50 % at tt, -0.7 to +0.6 % at ss
 * and -0.5 to -0.8 % at ff in the duty bench's runs (bench run-time record, section "Duty bench,
 * issue 9 item 3").
-* Start-up: started at vc = 0.9 V (.ic), the loop slews at about 5.5 mV/ns (10 uA into 1.8 pF)
+* Start-up: started at vc = 0.9 V (.ic), the loop slews (10 uA into 3.6 pF: 2.8 mV/ns)
 * and settles from a 50 % input within about 40 ns at tt and 50 ns at ss.
 * Chopping: the OTA's two halves (pair device plus mirror device) swap roles as a whole: the
 * input gates swap, and the mirror's diode and output sides swap, so every offset of the OTA
@@ -243,11 +243,14 @@ Xnd2 gm chop db vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 Xpd2 gm chopb db vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xno2 vc chop da vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpo2 vc chopb da vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* integrating capacitor, 1.8 pF MIM (30 x 30 um): the loop's time constant about 8 ns at tt,
-* estimated from scratch decks' settling at 1.5 pF (within 1 mV of vc 35 ns after the start)
-* (dcc_trim's WAIT of 6 reference cycles: 2 of them the cmp synchroniser's, 4 about five time
-* constants); 0.9 pF made it ring at ss with a 50 % input, where the stages' gain is highest
-Xci vc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* integrating capacitor, 3.6 pF MIM (42.4 x 42.4 um): with the buffer that keeps the duty (R-18)
+* the corrector works near a 50 % input, where the four stages' gain is highest, and at ss 1.8 pF
+* held vc in a limit cycle of 17.8 mV peak to peak, period 12.8 ns (failure note "dcc: the
+* corrector's loop oscillates at ss near a 50 % input"); 2.7 pF still rang for about 80 ns. At
+* 3.6 pF vc comes within 0.5 mV of its final value 40 ns (tt) and 50 ns (ss, ff) after a start
+* from 0.9 V (scratch decks, the buffer on the tank, 55 % in), inside dcc_trim's WAIT of 6
+* reference cycles (2 of them the cmp synchroniser's)
+Xci vc vss sky130_fd_pr__cap_mim_m3_1 w=42.4 l=42.4
 
 *** trim DAC: cell k (weight 2^k LSB, LSB = 78 nA) sinks from da when t_k = 1, else from db;
 *** one fixed LSB always sinks from db, so the two halves differ by (2 code - 64) LSB: zero

@@ -31,3 +31,10 @@ met, and its pair sits 6.6 mV into triode at vc 0.43-0.45 V (dcc_int_margin_mv -
 45 %); the blocks bench's margin row at ss, from ideal 45 / 55 % pulses and the buffer at the
 mid-band swing, reads 65.8 mV (benches/dev.sh ss, parts vco buf margin, at b96c8fd). The fix
 belongs to the buffer (a smaller duty error gain at ss) more than to the integrator.
+
+**Mended (issue 22, R-18).** With the output buffer that keeps the duty the corrector gets 49.8-51.8 %
+from a 45 / 55 % tank at ss and settles at vc 0.84-0.86 V (duty bench, `signoff sim
+signoff/lavssc.toml dcc --corner ss_125C_1v71 --at duty_in=45,55`, design runs of 13056ff); the
+integrator's least margin over the search is 57-65 mV (the tail, Xmt, as at tt's 108 mV and
+ff's 140 mV), and the margin part puts vc at 40.1 % of the integrator's output range at ss (37.1 %
+at tt, 35.6 % at ff; scratch runs of 5194b8b's parts with the vco figures given).
