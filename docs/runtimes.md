@@ -1249,3 +1249,44 @@ one ngspice each, nice 0 until 05:17 and nice 19 beside CI run 17 until 06:40. T
 all-transistor settling decks started at 02:28 and at 06:41 held 166.6 (tt) and 165.7 (ss) CPU
 minutes, no figure printed yet: unfinished when this session's record was written, so no
 lock-full figure and no lock-full comparison of the model (issue 9, item 4) stand from them.
+
+## Output buffer and duty bench, issue 22 items 1 and 2: commits 01c5cd2 to b773528 (24 December)
+
+The helper of the output buffer (R-18), one or two ngspice at a time beside five other helpers
+(load 8 to 11 on 8 cores). "user" is /usr/bin/time's user time of the whole command (ngspice,
+Icarus, the post script); ngspice's own "Transient analysis time" in each run.log read 20-40 %
+above it under this load and is not used for CPU here.
+
+The buffer (circuits/cml2cmos.spice) and its figures:
+- buf part at tt with the vco part before it: `benches/dev.sh tt DIR python3 benches/bench.py part
+  vco buf` at 5194b8b's cells, 14:58 to 15:12: buf_duty_2g34 / 2g46 50.32 / 50.41 %,
+  buf_duty_gain -0.114 (out 50.81 / 49.68 % at 45.03 / 54.98 % in), vco_swing_min_v 0.2591 V.
+- buf and margin parts at ss and ff, the margin part at tt, with the vco figures given (the duty
+  bench's deck's tank at ss / ff, design runs of 3861947; tt from the run above): scratch driver
+  build/dev/buf/part_with.py under benches/dev.sh at 5194b8b, two ngspice: ss buf + margin 2 min 26 s
+  of wall and 3 min 49 s of user, tt margin 1 min 51 s of wall, ff buf + margin 2 min 57 s of wall
+  and 4 min 14 s of user. ss: buf_duty 50.88 / 50.85 %, gain -0.178; ff: 49.54 / 49.68 %, gain
+  +0.061. margin_dcc_vc_place 40.1 / 37.1 / 35.6 % at ss / tt / ff (the corrector at 1.8 pF).
+- bufmm, ten samples at tt: `signoff sim signoff/lavssc.toml bufmm --corner tt_025C_1v80
+  --samples 10 -j 2` at b60e095: 267 s of user, 140 s of wall (27 s a sample, two decks of 22
+  ns); buf_duty_2g40_pct 48.68-50.79 % (sigma 0.67), buf_duty_mismatch met.
+
+The duty bench, now in signoff/lavssc.toml: `signoff sim signoff/lavssc.toml dcc --corner CORNER
+--at duty_in=45,55 --samples 0|10 -j 2` at b773528 (integrator 3.6 pF, reset 4 reference cycles):
+
+| corner | runs | user | wall | duty_trimmed | duty_pretrim | search steps | bo | vc at chop = 1 | integrator's least margin |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 2 nominal + 20 samples | 1612 s (73 s a run) | 18 min 38 s | 50.32 / 50.34 % nominal; 49.94-50.71 % over the samples | 49.93-50.72 % | 17 runs 1, five 4-5 | 48.6-52.0 % | 0.833-0.877 V | 100.0 mV (Xmt) |
+| ss_125C_1v71 | 2 | 279 s (140 s a run) | 3 min 0 s | 50.54 / 50.53 % | 50.46 / 50.45 % | 6 and 6 (code 31) | 51.84 / 49.80 % | 0.838-0.860 V | 64.7 mV (Xmt) |
+| ff_n40C_1v89 | 2 | 106 s (53 s a run) | 1 min 4 s | 49.20 / 49.21 % | 49.20 / 49.21 % | 1 and 1 | 49.37 / 49.82 % | 0.861-0.869 V | 140.2 mV (Xmt) |
+
+Per run, by the search's length (transient CPU as ngspice printed it, for the spread): one step
+(0.245 us of transient) 54-102 s at tt, 58-61 s at ff; four to six steps (0.605-0.845 us) 153-233 s
+at tt, 173-176 s at ss. CI's 26 duty runs (this table's): 1997 s of user, 33 minutes; with bufmm's
+ten samples 38 minutes.
+
+Before the capacitor (1.8 pF, commits 13056ff and b60e095, the same commands): the ss runs held a
+limit cycle (failure note "dcc: the corrector's loop oscillates at ss near a 50 % input"); tt
+nominal and ten samples at b60e095 (reset 8, 0.285 us a one-step run) took 1819 s of user and
+16 min 30 s of wall for 22 runs, duty_trimmed_mismatch 49.94-50.71 %; the first buffer's runs at
+b3d5aaf (tt 45 %, reset 8) 71.5 s of transient CPU for 0.285 us, as the new buffer's.

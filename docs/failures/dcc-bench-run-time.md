@@ -32,3 +32,12 @@ the ten samples at tt took 49-164 s of CPU a run (section "Duty bench, issue 9 i
 buffer's and the corrector's 140 BSIM4 devices at 2.4 GHz), so a search of four steps takes
 about 2 minutes and one of six 2.6-2.7, against the 1.5 minutes a run that CI's 26 duty runs
 allow: the bench stays outside CI (`make dcc`), and the lead decides (miss-dcc-bench-time).
+
+**Later (issue 22, item 2).** The bench is in signoff/lavssc.toml and CI runs it. With the output
+buffer that keeps the duty (R-18) vc starts within 0.1 V of where it settles, and with the
+integrator at 3.6 pF (failure note "dcc: the corrector's loop oscillates at ss near a 50 % input")
+within 0.5 mV of it 40-50 ns after the start: the reset is 4 reference cycles (was 8), and a
+search of one step holds 0.245 us of transient (was 0.285). The searches' steps are dcc_trim's:
+two readings of WAIT = 6 reference cycles each, 0.12 us a step; a run of six steps holds 0.845 us.
+What a run costs is in the bench run-time record, section "Output buffer and duty bench, issue 22
+items 1 and 2", and what stays over the minute a run in signoff/pending (miss-dcc-run-cpu).

@@ -34,7 +34,8 @@ belongs to the buffer (a smaller duty error gain at ss) more than to the integra
 
 **Mended (issue 22, R-18).** With the output buffer that keeps the duty the corrector gets 49.8-51.8 %
 from a 45 / 55 % tank at ss and settles at vc 0.84-0.86 V (duty bench, `signoff sim
-signoff/lavssc.toml dcc --corner ss_125C_1v71 --at duty_in=45,55`, design runs of 13056ff); the
-integrator's least margin over the search is 57-65 mV (the tail, Xmt, as at tt's 108 mV and
-ff's 140 mV), and the margin part puts vc at 40.1 % of the integrator's output range at ss (37.1 %
-at tt, 35.6 % at ff; scratch runs of 5194b8b's parts with the vco figures given).
+signoff/lavssc.toml dcc --corner ss_125C_1v71 --at duty_in=45,55`, at b773528, the integrator at
+3.6 pF); the integrator's least margin over the search is 64.7 mV at ss (the tail, Xmt; 100.0 mV
+at tt over ten samples, 140.2 mV at ff), and the margin part puts vc at 40.1 % of the integrator's
+output range at ss (margin_dcc_vc_place; scratch runs of the margin part with the vco figures given,
+bench run-time record, section "Output buffer and duty bench, issue 22 items 1 and 2").
