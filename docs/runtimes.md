@@ -1271,6 +1271,12 @@ The buffer (circuits/cml2cmos.spice) and its figures:
   --samples 10 -j 2` at b60e095: 267 s of user, 140 s of wall (27 s a sample, two decks of 22
   ns); buf_duty_2g40_pct 48.68-50.79 % (sigma 0.67), buf_duty_mismatch met.
 
+The margin part again at b773528 (the integrator at 3.6 pF), the same driver and vco figures, two
+ngspice: ss 139 s of user and 144 s of wall, tt 150 / 142 s, ff 157 / 135 s; margin_dcc_int_mv
+63.1 / 125.4 / 166.9 mV, vc 0.846 / 0.848 / 0.862 V in the integrator's output range 0.370-1.558 /
+0.363-1.670 / 0.357-1.775 V, margin_dcc_vc_place 40.1 / 37.1 / 35.6 % at ss / tt / ff (the same
+as at 1.8 pF: a DC figure).
+
 The duty bench, now in signoff/lavssc.toml: `signoff sim signoff/lavssc.toml dcc --corner CORNER
 --at duty_in=45,55 --samples 0|10 -j 2` at b773528 (integrator 3.6 pF, reset 4 reference cycles):
 
