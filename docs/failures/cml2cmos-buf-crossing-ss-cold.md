@@ -23,3 +23,9 @@ the corrector fed by this buffer on an ideal 2.4 GHz tank sine (0.332 V a side a
 its integrator's vc to 0.282 V, still falling 56 mV in the last 20 ns: margin_dcc_int -101.9 mV
 (Xm2) against at least 50, while the ideal 45 % and 55 % inputs gave 83.1 and 81.1 mV. That
 points at the buffer's output (a duty far from 50 %, or none), not at the integrator.
+
+**Later (issue 22, R-18).** The cell is now the AC-coupled buffer of R-18 (commit 01c5cd2). A
+scratch deck of it alone (35 fF on out; build/dev/buf/run.py with the ss header at -40 C and
+coil_q 12, res and cap high) on the same tank, 2.46 GHz, 0.2906 V a side at 0.764 V, Rp 244.2 ohm,
+gives full edges: out's duty 49.22 % at a 50 % tank, 52.29 / 45.85 % at 45 / 55 % (a duty error
+gain of -0.64). `make crossings` was not run on it: the crossing row stays until it is.
