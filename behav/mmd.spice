@@ -1,17 +1,21 @@
-* mmd_behav: behavioural twin of circuits/mmd.spice (cml23, cml2cmos, 3 x tspc23), same ports.
+* mmd_behav: phase-domain twin of circuits/mmd.spice (cml23, cml2cmos, 3 x tspc23), same ports.
 *
-* One div rising edge per N VCO cycles, N = 16 + 8 p3 + 4 p2 + 2 p1 + p0 (16..31).
-* XSPICE gates (a deck can hold only one Icarus d_cosim, which the MASH takes):
-* - c4..c0, a 5-bit ripple counter of the VCO's rising crossings, is loaded with 17 at f3's
-*   rising edge, so after k more rising crossings it holds 17 + k (mod 32);
-* - p is latched when c4 c3 first both read 1 (c = 24, the 7th VCO rising edge after f3's
-*   rising edge): p may change until then (2.9 ns at 2.4 GHz; the p flops change it about 0.5 ns after div);
-* - at the falling crossing where c = 0 p3 p2 p1 p0 (k = 15 + p = N - 1), arm rises 50 ps late
-*   (clkp - clkn is then well below zero); the next rising crossing is f3's edge and loads 17;
-* - f3 = vdd (arm s + hold - arm s hold), s = the VCO clock through a tanh of width w, hold = c4:
-*   f3 rises at the VCO's Nth rising crossing itself, with no bridge quantisation, stays high
-*   for 15 VCO cycles and falls for the last N - 15. rdiv cdiv (1 ps) make f3 a state that
-*   the step control sees. f3 stands for the last tspc23's output.
+* One div rising edge per N VCO cycles, N = 16 + 8 p3 + 4 p2 + 2 p1 + p0 (16..31), read from the
+* VCO twin's phase (behav/vco.spice: clkp - clkn is the phase in cycles, not a waveform; R-21):
+*   e = (phase - R) mod 64, the VCO cycles since the last boundary R (kept in [-0.5, 63.5));
+*   f3 rises where e reaches N and falls where e reaches 15 (high for 15 VCO cycles, low for the
+*   last N - 15), each edge a tanh of width w cycles of the phase: f3's edges are functions of
+*   the phase itself, exact however the time steps fall, and the step control resolves them on
+*   the output stage's devices.
+* XSPICE holds the state (a deck can hold only one Icarus d_cosim, which the MASH takes):
+* - q3..q0, p latched where e first exceeds 7 (7 VCO cycles after f3's rising edge, as the
+*   transistor MMD's cells take p; the p flops change p about 0.5 ns after div);
+* - r5..r0, R mod 64, loaded with (R + N) mod 64 where e first exceeds N + 0.25, after f3's
+*   rising edge has ended; e then drops by N to about 0.25, where f3 is held high by its second
+*   term, so the load makes no edge. R and N reach the analog side through 0..1 V bridges
+*   thresholded at 0.5, so every bit of R moves at the same time point.
+* These are the only digital events: two a divider period (no counter follows the VCO's cycles),
+* so that ngspice's time step follows the PFD's, pump's and output stage's edges.
 * - div is f3 through the transistor MMD's own output stage (R-10): the four tapered inverters
 *   of circuits/mmd.spice on kit devices, with its wire loads on f3, div and the p lines, so that
 *   the PFD sees the same edge from the twin as from the transistor divider. The loop bench
@@ -19,56 +23,51 @@
 * Bridges and gates have explicit delays (XSPICE's default is 1 ns).
 * The twin draws no supply current except the two ib loads and its output stage.
 .subckt mmd_behav vdd vss ib_cml ib_div clkp clkn p0 p1 p2 p3 div
-+ w=0.1 vth={0.5*vdd} tarm=50p
++ w=0.02 vth={0.5*vdd}
 * ib loads: 30 k from vdd stands for each consumer's diode-connected PMOS
 Rib1 vdd ib_cml 30k
 Rib2 vdd ib_div 30k
-* the VCO clock to logic: rising crossing of clkp - clkn, 1 ps bridge
-aclk [%vd(clkp clkn)] [ck] mmd_clk_adc
-.model mmd_clk_adc adc_bridge in_low=0 in_high=0 rise_delay=1p fall_delay=1p
 * the modulus bits, CMOS, threshold at half the supply
 ap [p3 p2 p1 p0] [dp3 dp2 dp1 dp0] mmd_p_adc
 .model mmd_p_adc adc_bridge in_low={vth} in_high={vth} rise_delay=1p fall_delay=1p
-aone one mmd_one
-.model mmd_one d_pullup
-* ripple counter: bit 0 toggles on the VCO's rising crossing, bit i on bit i-1 falling;
-* ld (arm AND clock) sets it to 17 = 10001 while high; starts at 17
-ac0 one ck ld null c0 nc0 mmd_tff1
-ac1 one nc0 null ld c1 nc1 mmd_tff0
-ac2 one nc1 null ld c2 nc2 mmd_tff0
-ac3 one nc2 null ld c3 nc3 mmd_tff0
-ac4 one nc3 ld null c4 nc4 mmd_tff1
-.model mmd_tff0 d_tff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0
-.model mmd_tff1 d_tff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=1
-* p latched at c = 24 (c4 and c3 first both high)
-alat [c4 c3] clat mmd_and
+* the state to analog 0..1 V levels, thresholded at 0.5 where used
+aqa [q3 q2 q1 q0] [qa3 qa2 qa1 qa0] mmd_dac
+ara [r5 r4 r3 r2 r1 r0] [ra5 ra4 ra3 ra2 ra1 ra0] mmd_dac
+.model mmd_dac dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=1p t_fall=1p
+* N = 16 + q, R = r5..r0
+Bn nmod vss V = 16 + (v(qa3,vss) > 0.5 ? 8 : 0) + (v(qa2,vss) > 0.5 ? 4 : 0) + (v(qa1,vss) > 0.5 ? 2 : 0)
++ + (v(qa0,vss) > 0.5 ? 1 : 0)
+Br rmod vss V = (v(ra5,vss) > 0.5 ? 32 : 0) + (v(ra4,vss) > 0.5 ? 16 : 0) + (v(ra3,vss) > 0.5 ? 8 : 0)
++ + (v(ra2,vss) > 0.5 ? 4 : 0) + (v(ra1,vss) > 0.5 ? 2 : 0) + (v(ra0,vss) > 0.5 ? 1 : 0)
+* e: VCO cycles since the last boundary
+Be e vss V = v(clkp,clkn) - v(rmod,vss) + 0.5 - 64*floor((v(clkp,clkn) - v(rmod,vss) + 0.5)/64) - 0.5
+* the next R's bits, (R + N) mod 64, as 0/1 V levels
+Bs5 s5 vss V = floor((v(rmod,vss) + v(nmod,vss))/32) - 2*floor((v(rmod,vss) + v(nmod,vss))/64)
+Bs4 s4 vss V = floor((v(rmod,vss) + v(nmod,vss))/16) - 2*floor((v(rmod,vss) + v(nmod,vss))/32)
+Bs3 s3 vss V = floor((v(rmod,vss) + v(nmod,vss))/8) - 2*floor((v(rmod,vss) + v(nmod,vss))/16)
+Bs2 s2 vss V = floor((v(rmod,vss) + v(nmod,vss))/4) - 2*floor((v(rmod,vss) + v(nmod,vss))/8)
+Bs1 s1 vss V = floor((v(rmod,vss) + v(nmod,vss))/2) - 2*floor((v(rmod,vss) + v(nmod,vss))/4)
+Bs0 s0 vss V = floor(v(rmod,vss) + v(nmod,vss)) - 2*floor((v(rmod,vss) + v(nmod,vss))/2)
+as [s5 s4 s3 s2 s1 s0] [ds5 ds4 ds3 ds2 ds1 ds0] mmd_half_adc
+* the two events: e past 7 (take p), e past N + 0.25 (load R)
+Blat ulat vss V = (v(e,vss) > 7 ? 1 : 0)
+Bupd uupd vss V = (v(e,vss) > v(nmod,vss) + 0.25 ? 1 : 0)
+aev [ulat uupd] [clat cupd] mmd_half_adc
+.model mmd_half_adc adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
 al3 dp3 clat null null q3 null mmd_dff
 al2 dp2 clat null null q2 null mmd_dff
 al1 dp1 clat null null q1 null mmd_dff
 al0 dp0 clat null null q0 null mmd_dff
+ar5 ds5 cupd null null r5 null mmd_dff
+ar4 ds4 cupd null null r4 null mmd_dff
+ar3 ds3 cupd null null r3 null mmd_dff
+ar2 ds2 cupd null null r2 null mmd_dff
+ar1 ds1 cupd null null r1 null mmd_dff
+ar0 ds0 cupd null null r0 null mmd_dff
 .model mmd_dff d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0
-* match: c = 0 q3 q2 q1 q0
-ax3 [c3 q3] m3 mmd_xnor
-ax2 [c2 q2] m2 mmd_xnor
-ax1 [c1 q1] m1 mmd_xnor
-ax0 [c0 q0] m0 mmd_xnor
-am [nc4 m3 m2 m1 m0] match mmd_and
-* arm: match sampled at the VCO's falling crossing, tarm late
-ainv ck nck mmd_inv
-aarm match nck null null arm null mmd_armff
-.model mmd_armff d_dff clk_delay={tarm} set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0
-* load: arm and the clock high (f3's rising edge), until the falling crossing clears arm
-ald [arm ck] ld mmd_and
-.model mmd_and d_and rise_delay=1p fall_delay=1p
-.model mmd_xnor d_xnor rise_delay=1p fall_delay=1p
-.model mmd_inv d_inverter rise_delay=1p fall_delay=1p
-* arm and hold (= c4) as 0..1 V levels, 20 ps ramps
-aout [arm c4] [arma hold] mmd_dac
-.model mmd_dac dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=20p t_fall=20p
-* s: the VCO's clock as a 0..1 level, rising at clkp = clkn
-Bs s vss V = 0.5*(1 + tanh(v(clkp,clkn)/{w}))
-* f3 = arm AND s, OR hold, at the supply's level
-Bdiv divx vss V = v(vdd,vss)*(v(arma)*v(s,vss) + v(hold) - v(arma)*v(s,vss)*v(hold))
+* f3: rises where e reaches N, falls where e reaches 15, at the supply's level
+Bdiv divx vss V = v(vdd,vss)*max(0.5*(1 + tanh((v(e,vss) - v(nmod,vss))/{w})),
++ 0.5*(1 - tanh((v(e,vss) - 15)/{w})))
 Rdiv divx f3 100
 Cdiv f3 vss 5f
 * wire load: as circuits/mmd.spice's Cwf3 (with cdiv, 10 fF as before)

@@ -1,4 +1,4 @@
-* vco_behav: behavioural twin of circuits/vco.spice (with its coil), same ports.
+* vco_behav: phase-domain twin of circuits/vco.spice (with its coil), same ports.
 *
 * f(band, vctrl) is a cubic per band about vmid, fitted to the corner's VCO bench:
 *   f = a0 + a1 x + a2 x^2 + a3 x^3,  x = clamp(vctrl, vlo, vhi) - vmid     (GHz, V)
@@ -6,14 +6,17 @@
 * polynomial. fK_0..fK_3 are band K's a0..a3 (band code b2:b0, code 0 = highest band).
 * The defaults are the plan's band table (architecture.md: 2.26-2.54 GHz at tt, 27 MHz apart,
 * 100 MHz/V); benches/parts/loop.py passes the fit of the corner's table instead.
-* The phase is integrated as a node voltage in cycles (phase = integral of f dt), and the
-* outputs are cm +/- amp sin(2 pi phase): the frequency is exact however the steps fall.
-* The phase starts a quarter cycle back (outp - outn at its minimum), so the first rising
-* crossing comes a quarter period after t = 0. cvar is the varactors' load on vctrl.
+* Phase domain (design review R-21): the twin gives its phase, not its waveform. The phase is
+* integrated as a node voltage in cycles (phase = integral of f dt, 0 at t = 0), and outp - outn
+* is that phase: outp = phase, outn = 0. Its one load is the twin MMD (behav/mmd.spice), which
+* reads the phase and makes div's edge where the phase reaches the modulus boundary. No 2.4 GHz
+* waveform is computed, so ngspice's time step follows the PFD's, pump's and divider stage's
+* edges. The twin never drives a transistor tank load (the output path is out of the settling
+* run). cvar is the varactors' load on vctrl.
 * No coil goes with the twin: ct sits at cm through rct, as the tank's centre tap would.
 * The twin draws no supply current except the ib load (its power is not the VCO's).
 .subckt vco_behav vdd vss ib vctrl b0 b1 b2 ct outp outn
-+ vmid=0.85 vlo=0.4 vhi=1.3 cm=1.1 amp=0.5 rout=25 cvar=0.5p
++ vmid=0.85 vlo=0.4 vhi=1.3 cm=1.1 cvar=0.5p
 + f0_0=2.4950 f0_1=0.1 f0_2=0 f0_3=0
 + f1_0=2.4680 f1_1=0.1 f1_2=0 f1_3=0
 + f2_0=2.4410 f2_1=0.1 f2_2=0 f2_3=0
@@ -49,11 +52,9 @@ Bf fghz vss V = v(a0,vss) + v(x,vss)*(v(a1,vss) + v(x,vss)*(v(a2,vss) + v(x,vss)
 Bph vss ph I = (time > 0 ? 1e9*v(fghz,vss) : 0)
 Cph ph vss 1
 Rph ph vss 1e12
-* the tank voltages, through rout (the tank's source resistance seen by its loads)
-Bp op vss V = {cm} + {amp}*sin(6.283185307179586*(v(ph,vss) - 0.25))
-Bn on vss V = {cm} - {amp}*sin(6.283185307179586*(v(ph,vss) - 0.25))
-Rop op outp {rout}
-Ron on outn {rout}
+* the twin's output: its phase in cycles between outp and outn
+Bp outp vss V = v(ph,vss)
+Bn outn vss V = 0
 * the centre tap at the tank's common mode
 Bct ctx vss V = {cm}
 Rct ctx ct 1k

@@ -480,3 +480,53 @@ def test_beside_order_and_error():
         raise BenchError("deck failed")
     with pytest.raises(BenchError):
         loop.beside(lambda: 1, bad)
+
+
+# ---- the static offset from the settled window (R-20) ----------------------------------------
+
+def test_settled_zero_mean_less_charge_over_gain():
+    g = 190e-6
+    pe = np.array([6.0, 6.4, 5.8, 6.2]) * PS          # mean +6.1 ps
+    q = np.array([0.15, 0.19, 0.17, 0.13]) * FC       # mean +0.16 fC: div still a little late
+    # zero charge lies 0.16 fC / 190 uA = 0.842 ps below the mean error
+    assert loop.settled_zero(pe, q, g) == pytest.approx(6.1 * PS - 0.16 * FC / g, abs=1e-3 * PS)
+    assert loop.settled_zero(pe, q, g) * 1e12 == pytest.approx(5.258, abs=0.001)
+    # swapped sign of the charge moves it the other way; a negative mean error stays negative
+    assert loop.settled_zero(pe, -q, g) * 1e12 == pytest.approx(6.942, abs=0.001)
+    assert loop.settled_zero(-pe, q, g) * 1e12 == pytest.approx(-6.942, abs=0.001)
+    # twice the gain halves the correction (a factor of 2 in the gain is seen)
+    assert loop.settled_zero(pe, q, 2 * g) * 1e12 == pytest.approx(5.679, abs=0.001)
+
+
+@pytest.mark.parametrize("bad", ["short", "nan", "lengths", "gain"])
+def test_settled_zero_garbled(bad):
+    pe, q, g = np.array([1.0, 2.0, 3.0]) * PS, np.array([0.1, 0.1, 0.1]) * FC, 190e-6
+    with pytest.raises(BenchError):
+        if bad == "short":
+            loop.settled_zero(pe[:1], q[:1], g)
+        elif bad == "nan":
+            loop.settled_zero(np.array([1.0, np.nan, 3.0]) * PS, q, g)
+        elif bad == "lengths":
+            loop.settled_zero(pe, q[:2], g)
+        else:
+            loop.settled_zero(pe, q, 0.0)
+
+
+# ---- the VCO's frequency in a first run: waveform or the twin's phase (R-21) -----------------
+
+def test_vco_frequency_from_the_tank_and_from_the_phase():
+    f = 2.4e9
+    t = np.linspace(0, 90e-9, 900001)
+    tank = 0.3 * np.sin(2 * np.pi * f * t + 0.3)
+    assert loop.vco_frequency(t, tank, 70e-9, False) == pytest.approx(f, rel=1e-5)
+    # the twin: outp - outn is the phase in cycles; uneven steps change nothing
+    tt = np.sort(np.concatenate([np.linspace(0, 90e-9, 301), [71.3e-9, 80.01e-9]]))
+    ph = 2.3e9 * tt + 0.25
+    assert loop.vco_frequency(tt, ph, 70e-9, True) == pytest.approx(2.3e9, rel=1e-9)
+    # read as a phase, a waveform's sine is refused (it falls), not measured
+    with pytest.raises(BenchError):
+        loop.vco_frequency(t, tank, 70e-9, True)
+    with pytest.raises(BenchError):
+        loop.vco_frequency(t, np.zeros_like(t), 70e-9, False)
+    with pytest.raises(BenchError):
+        loop.vco_frequency(tt, ph, 89.5e-9, True)

@@ -124,10 +124,12 @@ SETTLE_MOST = 800        # reference cycles at most after the first comparison: 
 PRESET_TOL_HZ = 1.0e6    # the VCO in the loop within this of its target at the preset
 PRESET_TRIES = 3         # first runs at most (a count, not a time)
 STEPS_PER_VCO = 50       # largest time step: a VCO period over this (transistor VCO)
-TWIN_STEPS_PER_VCO = 10  # the same with the VCO twin, whose phase is exact however the steps fall
-                         # and whose tank nodes hold no capacitance (pll_text): the step control
-                         # still resolves the PFD's, pump's and divider stage's edges (bench
-                         # run-time record, "The settling run's step with the twins")
+TWIN_TMAX = 200e-12       # largest time step with the twins, s: the VCO twin gives its phase, not
+                         # its waveform (behav/vco.spice, R-21), and the MMD twin makes div's
+                         # edge from that phase, so no step follows the VCO; the step control
+                         # resolves the PFD's, pump's and output stage's edges, and between them
+                         # the filter's nodes move over nanoseconds (bench run-time record, "The
+                         # settling run's VCO twin in the phase domain")
 TANK_WIRES = ("Cwtp", "Cwtn")   # the tank's wire loads: left out with the VCO twin, as its coil is
 T_PRE = 90e-9            # first run (PFD off), s: at ss_125C_1v71 the tank and divider give
                          # their first div edge only at about 22 ns (docs: failure note
@@ -154,6 +156,11 @@ REF_CPAD = 1e-12         # F
 HOLD_MARGIN_PS = LOCK_BOUND_PS   # ten cycles' hold bound: the MASH's reach plus this, ps: the
                          # locked point itself may sit up to the settling run's lock bound from zero
 SIGN_FLOOR_PS = 2.0
+ICP_NOM = 190e-6         # the pump's current at ICP_CODE (01), A: the static offset's correction for
+                         # the settled window's residual charge (at most 0.2 fC, about 1 ps) divides
+                         # by it; the pump's gain near zero offset is 10-20 % above it (failure note
+                         # "cp: charge per cycle bends at large offsets"), which moves the figure by
+                         # 0.2 ps at most
 LAST_LOCK = 20           # reference cycles judged for settle_locked / phase_err_ps
 N_CYC = 10               # reference cycles of the transistor run
 TIMEOUT_S = 4 * 3600     # a safety net only; each run's length is set by its stop time
@@ -192,11 +199,11 @@ def slope(pts, v):
 
 def twin_params(v, table, vmid=0.85):
     """vco_behav parameters: a cubic in (vctrl - vmid) per band, in GHz; cm, amp, cvar."""
-    for k in ("vco_cm_v", "vco_amp_v", "vco_cvar_ff"):
+    for k in ("vco_cm_v", "vco_cvar_ff"):
         if k not in v:
             raise BenchError(f"the VCO part did not give {k}, which the VCO twin needs (the loop "
                              "bench runs vco:measure_loop, whose mid-band deck gives them)")
-    params = {"vmid": vmid, "cm": v["vco_cm_v"], "amp": v["vco_amp_v"],
+    params = {"vmid": vmid, "cm": v["vco_cm_v"],
               "cvar": f"{v['vco_cvar_ff']:.4g}f"}
     lo, hi, worst = [], [], 0.0
     for band in range(8):
@@ -719,6 +726,22 @@ def zero_charge(e, q):
     return float(-c / g), float(g)
 
 
+def settled_zero(pe, q, gain):
+    """The loop's static offset from a settled window with spread off (R-20): the mean phase error
+    less the mean charge over the gain, the error at which the pump's net charge per cycle is zero
+    at the loop's own operating point, read where the errors sit within a few ps of it (the pump's
+    charge against error is linear there; its slope changes beyond about 50 ps). pe in s, q in C,
+    gain in A; returns s."""
+    pe, q = np.asarray(pe, float), np.asarray(q, float)
+    if len(pe) != len(q) or len(pe) < 2:
+        raise BenchError("static offset: errors and charges differ in number or are fewer than 2")
+    if not (np.all(np.isfinite(pe)) and np.all(np.isfinite(q))):
+        raise BenchError("static offset: a value that is not a number")
+    if not gain > 0:
+        raise BenchError(f"static offset: the pump's gain {gain!r} A is not above zero")
+    return float(np.mean(pe) - np.mean(q) / gain)
+
+
 def hold_bound_ps(f_vco, margin_ps):
     """The ten cycles' hold bound: a MASH 1-1's reach, 1.5 VCO periods at f_vco, plus margin (ps)."""
     if not f_vco > 0 or margin_ps < 0:
@@ -843,12 +866,28 @@ def first_run(ctx, name, su, tstep, f_want, n_lo, n_hi):
                          f"{', '.join(f'{p:.2f}' for p in per)} VCO periods at "
                          f"{f_want / 1e9:.3f} GHz, not {n_lo}..{n_hi}: the VCO is off its table "
                          f"or the MMD miscounts")
-    tvp = crossings(d["time"], d["tank"], 0.0)
-    tvp = tvp[tvp > T_PRE - 20e-9]
-    if len(tvp) < 10:
-        raise BenchError(f"{name}: the VCO has no steady oscillation in the last 20 ns")
-    f_pre = (len(tvp) - 1) / (tvp[-1] - tvp[0])     # the VCO at the preset, PFD off
+    f_pre = vco_frequency(d["time"], d["tank"], T_PRE - 20e-9, "vco" in su.behav)
     return t_pick, f_pre, minutes, rx_delay
+
+
+def vco_frequency(t, tank, t_from, phase):
+    """The VCO's frequency from t_from to the waveform's end (Hz): from the tank's rising zero
+    crossings (the transistor VCO), or from the slope of the twin's phase in cycles (phase: the
+    VCO twin gives outp - outn = its phase, behav/vco.spice)."""
+    t, tank = _series(t, tank)
+    if phase:
+        m = t >= t_from
+        if np.sum(m) < 2 or t[-1] - t_from < 1e-9:
+            raise BenchError("the VCO twin's phase holds under 1 ns after the window's start")
+        tm, ph = t[m], tank[m]
+        if np.any(np.diff(ph) < 0):
+            raise BenchError("the VCO twin's phase falls: not a phase")
+        return float((ph[-1] - ph[0]) / (tm[-1] - tm[0]))
+    tvp = crossings(t, tank, 0.0)
+    tvp = tvp[tvp > t_from]
+    if len(tvp) < 10:
+        raise BenchError("the VCO has no steady oscillation in the window")
+    return float((len(tvp) - 1) / (tvp[-1] - tvp[0]))
 
 
 def receiver_delay(d, vdd, t_from, t_to=np.inf):
@@ -905,7 +944,7 @@ def settle(ctx, v, table, band, vctrl0, full):
     vparams, fit_mhz = twin_params(v, table) if "vco" in behav else ({}, 0.0)
     pts = np.array(table[band])
     f0 = float(np.interp(vctrl0, pts[:, 0], pts[:, 1]))
-    tstep = 1 / ((TWIN_STEPS_PER_VCO if "vco" in behav else STEPS_PER_VCO) * max(f0, F_TARGET))
+    tstep = TWIN_TMAX if "vco" in behav else 1 / (STEPS_PER_VCO * max(f0, F_TARGET))
     T = 1 / F_REF
     su = Setup(behav, vparams, full, False, 0, band, vctrl0)
     name = "full" if full else "settle"
@@ -931,6 +970,7 @@ def settle(ctx, v, table, band, vctrl0, full):
     centres, q_trap, r, dv, pe = settle_cycles(t, d, ctx.vdd, t_first, T, len(q))
     j = settle_judgement(q, pe, r, dv, T, SETTLE_Q_FC * 1e-15, SETTLE_RUN, LOCK_BOUND_PS, SETTLE_MOST)
     w = j["window"]
+    zero = settled_zero(pe[w], q[w], ICP_NOM)
     m = (t >= r[w][0] - T / 2) & (t <= r[w][-1] + T / 2)
     vend = float(np.mean(d["vctrl"][m]))
     power = -ctx.vdd * float(np.trapezoid(d["idd"][m], t[m]) / (t[m][-1] - t[m][0])) * 1e3
@@ -952,7 +992,8 @@ def settle(ctx, v, table, band, vctrl0, full):
            "stop_cycles": figs["settle_stop_cycles"], "vctrl_end": vend,
            "f_pre": f_pre, "pre_min": pre_min, "sim_min": sim_min, "power_mw": power,
            "fit_mhz": fit_mhz, "vparams": vparams, "band": band, "div_rise": div_rise,
-           "ref_rise": ref_rise, "rx_delay": rx_delay,
+           "ref_rise": ref_rise, "rx_delay": rx_delay, "zero_err_ps": zero * 1e12,
+           "mean_err_ps": float(np.mean(pe[w])) * 1e12, "mean_q_fc": float(np.mean(q[w])) * 1e15,
            # the model's comparison (benches/parts/agree.py): the preset and the phase errors
            "step": {"name": name, "band": band, "vctrl0": su.vctrl0, "pe": pe,
                     "whole": int(np.sum(np.isfinite(q_trap)))},
@@ -1034,7 +1075,7 @@ def cycles(ctx, table, band, vpre):
             "pre_min": pre_min, "sim_min": sim_min, "f_pre": f_pre, "delay": delay,
             "moduli": sorted(set(int(x) for x in moduli)), "png": png, "bound": bound,
             "max_err_ps": float(np.max(np.abs(pe))) * 1e12, "max_dev_ps": dev_ps,
-            "zero_err_ps": e0 * 1e12, "rx_delay": rx_delay,
+            "line_zero_err_ps": e0 * 1e12, "rx_delay": rx_delay,
             "div_rise": div_rise, "ref_rise": ref_rise}
 
 
@@ -1116,6 +1157,9 @@ def measure(ctx, prev):
     show("phase_err_ps", s["phase_err_ps"])
     show("lock_bound_ps", LOCK_BOUND_PS)
     show("settle_vctrl_end_v", s["vctrl_end"])
+    show("settle_mean_err_ps", s["mean_err_ps"])
+    show("settle_mean_q_fc", s["mean_q_fc"])
+    show("zero_charge_err_ps", s["zero_err_ps"])
     show("settle_preset_err_mhz", (s["f_pre"] - F_TARGET) / 1e6)
     show("settle_pre_minutes", s["pre_min"])
     show("settle_minutes", s["sim_min"])
@@ -1135,7 +1179,7 @@ def measure(ctx, prev):
     show("sign_judged", c["judged"])
     show("sign_right", c["right"])
     show("sign_gain_ua", c["gain"] * 1e6)
-    show("zero_charge_err_ps", c["zero_err_ps"])
+    show("cycles_line_zero_err_ps", c["line_zero_err_ps"])
     show("div_delay_ps", c["delay"] * 1e12)
     show("locked", locked)
     show("power_mw", c["power_mw"])
