@@ -69,6 +69,15 @@ ar0 ds0 cupd null null r0 null mmd_dff
 Bdiv divx vss V = v(vdd,vss)*max(0.5*(1 + tanh((v(e,vss) - v(nmod,vss))/{w})),
 + 0.5*(1 - tanh((v(e,vss) - 15)/{w})))
 Rdiv divx f3 100
+* pilot: a node that rises over the last 0.6 VCO cycle before f3's rising edge (a tanh of width
+* 0.2 cycle centred 0.2 cycle ahead of it) into 100 ohm and 1 pF, loading nothing; the curvature
+* of its charge makes the step control shorten the step before the edge, which it otherwise
+* finds only by rejecting a step of up to the largest (standalone deck, tt, 200 ps largest
+* step: div's period 0.28 ps rms off its count of VCO periods without it, 0.064 ps with it, as
+* the waveform twin's 0.059 ps at 10 steps a VCO period)
+Bpl pl0 vss V = tanh((v(e,vss) - v(nmod,vss) + 0.2)/0.2)
+Rpl pl0 pl 100
+Cpl pl vss 1p
 Cdiv f3 vss 5f
 * wire load: as circuits/mmd.spice's Cwf3 (with cdiv, 10 fF as before)
 Cwf3 f3 vss 5f

@@ -28,7 +28,11 @@ Two runs at every corner (architecture: the loop bench; R-1, R-4):
    Where the settling run on transistors took over 30 minutes in CI, the corner's FORM is "twins":
    the behavioural VCO and MMD (behav/) fitted to that corner's VCO bench, around the transistor
    bias, pfd, cp and lpf; each fitted figure is printed. FORM is fixed here per corner, with the
-   times that decided it in the bench run-time record; it is never chosen at run time.
+   times that decided it in the bench run-time record; it is never chosen at run time. The twins
+   work in the phase domain (R-21): the VCO twin gives its phase in cycles, not a 2.4 GHz
+   waveform, and the MMD twin makes f3's edges where that phase reaches the modulus boundary,
+   through the transistor MMD's own output stage, so that the time step follows the PFD's,
+   pump's and output stage's edges (largest step TWIN_TMAX).
 
 2. The ten transistor cycles. Everything on transistors, the output path in, the MASH spreading at
    fraction FRAC_CYC (0.94: mean ratio 23.94), its first cycle at FRAC_LOAD so that every modulus
@@ -66,8 +70,19 @@ it, both at vdd/2; div late > 0):
                   within SIGN_FLOOR_PS (2 ps) of the mean is not judged; sign_judged counts the
                   judged cycles, and sign_ok needs all ten judged and right. sign_gain_ua: charge
                   against error, least squares (the pump's gain, near Icp)
-  zero_charge_err_ps  ten cycles: the error at which that least-squares line crosses zero charge,
-                  the loop's static offset at the PFD's inputs (R-10)
+  zero_charge_err_ps  settling run, spread off, over the 20 settled cycles: the mean phase error
+                  less the mean charge per cycle over Icp (ICP_NOM), the error at which the pump's
+                  net charge is zero at the loop's own operating point: the loop's static offset
+                  at the PFD's inputs (R-10, R-20). Read there, not from the ten cycles: the
+                  pump's charge against error is steeper within about 50 ps of zero than beyond
+                  100 ps (failure note "cp: charge per cycle bends at large offsets"), the MASH
+                  puts the ten cycles' errors hundreds of ps apart with at most one or two near
+                  zero, and a line through them reads the bend as an offset that follows the
+                  modulus pattern (failure note "loop: the static offset read from the ten
+                  cycles' line followed the MASH's start"). settle_mean_err_ps and
+                  settle_mean_q_fc are its two terms
+  cycles_line_zero_err_ps  ten cycles: the error at which the least-squares line of charge against
+                  error crosses zero charge (printed only: see zero_charge_err_ps)
   locked          1 only when settle_locked and cycles_held and count_ok
   power_mw        ten cycles: vdd times the supply current over the ten cycles, whole loop with
                   output buffer, corrector and loads
