@@ -530,3 +530,42 @@ def test_vco_frequency_from_the_tank_and_from_the_phase():
         loop.vco_frequency(t, np.zeros_like(t), 70e-9, False)
     with pytest.raises(BenchError):
         loop.vco_frequency(tt, ph, 89.5e-9, True)
+
+
+# ---- recorded cycles (tests/cases/loop, written by tests/cases/loop/record.py) -----------------
+
+CASES = os.path.join(ROOT, "tests", "cases", "loop")
+
+
+def recorded(name):
+    d = np.loadtxt(os.path.join(CASES, name))
+    if d.ndim != 2 or d.shape[1] != 3:
+        raise ValueError(f"{name}: not cycle, error, charge rows")
+    return d[:, 0].astype(int), d[:, 1] * PS, d[:, 2] * FC
+
+
+def test_recorded_ten_cycles_line_follows_the_mash_start():
+    """R-20's failing case, on the tt cycles of b3d5aaf: the MASH's start one cycle later moves the
+    ten cycles' line by 12.6 ps, and the line over the cycles within 0.5 ns or 250 ps moves too;
+    so the static offset is not read from them (failure note "loop: the static offset read from
+    the ten cycles' line followed the MASH's start")."""
+    _, e_b, q_b = recorded("cycles_tt_base.txt")
+    _, e_s, q_s = recorded("cycles_tt_shift.txt")
+    assert len(e_b) == len(e_s) == 10
+    assert loop.zero_charge(e_b, q_b)[0] / PS == pytest.approx(13.97, abs=0.01)   # CI run 17's figure
+    assert loop.zero_charge(e_s, q_s)[0] / PS == pytest.approx(1.35, abs=0.01)
+    for span in (500, 250):
+        mb, ms = np.abs(e_b) <= span * PS, np.abs(e_s) <= span * PS
+        assert mb.sum() >= 5 and ms.sum() >= 5
+        zb, zs = loop.zero_charge(e_b[mb], q_b[mb])[0], loop.zero_charge(e_s[ms], q_s[ms])[0]
+        assert abs(zb - zs) > 5 * PS
+
+
+def test_recorded_settled_window_old_twins():
+    """The settled figure on the tt settling run of b3d5aaf (the waveform twins): the last 20
+    cycles that the deck judged settled, mean error +7.187 ps, mean charge +0.1792 fC."""
+    k, e, q = recorded("settle_tt_old_twin.txt")
+    assert list(k[-20:]) == list(range(449, 469))
+    z = loop.settled_zero(e[-20:], q[-20:], loop.ICP_NOM)
+    assert z / PS == pytest.approx(7.187 - 0.179155 / 0.190, abs=0.002)
+    assert z / PS == pytest.approx(6.244, abs=0.002)
