@@ -569,3 +569,15 @@ def test_recorded_settled_window_old_twins():
     z = loop.settled_zero(e[-20:], q[-20:], loop.ICP_NOM)
     assert z / PS == pytest.approx(7.187 - 0.179155 / 0.190, abs=0.002)
     assert z / PS == pytest.approx(6.244, abs=0.002)
+
+
+def test_recorded_settled_window_phase_twins_agree_with_the_waveform_twins():
+    """The same settling run at tt with the phase-domain twins (d2e9f82): its last 20 cycles give
+    +6.082 ps, within 0.2 ps of the waveform twins' +6.244 (R-21: the figure is as meaningful)."""
+    k, e, q = recorded("settle_tt_new_twin.txt")
+    assert list(k[-20:]) == list(range(470, 490))
+    z_new = loop.settled_zero(e[-20:], q[-20:], loop.ICP_NOM)
+    assert z_new / PS == pytest.approx(6.725 - 0.12224 / 0.190, abs=0.002)
+    _, e_o, q_o = recorded("settle_tt_old_twin.txt")
+    z_old = loop.settled_zero(e_o[-20:], q_o[-20:], loop.ICP_NOM)
+    assert abs(z_new - z_old) < 0.2 * PS
