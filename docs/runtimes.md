@@ -1249,3 +1249,32 @@ one ngspice each, nice 0 until 05:17 and nice 19 beside CI run 17 until 06:40. T
 all-transistor settling decks started at 02:28 and at 06:41 held 166.6 (tt) and 165.7 (ss) CPU
 minutes, no figure printed yet: unfinished when this session's record was written, so no
 lock-full figure and no lock-full comparison of the model (issue 9, item 4) stand from them.
+
+## The static offset and the phase-domain twins (issue 22 items 3 and 4, R-20, R-21): commits b3d5aaf to 1dee80c (24 December, 14:49 onwards)
+
+Runs on branch wip-loop, nice 5, at most two ngspice of this helper at once, beside five helpers'
+runs (load 7 to 11 on the 8 cores); wall times, each deck one ngspice thread at 70-96 % of a core.
+"Scratch driver": benches/parts/loop.py's settle() or cycles() called alone through benches/dev.sh
+tt, the VCO part's figures read from the tt loop run's vco decks' logs (a driver in build/, not
+committed).
+
+| run | what | wall | result |
+|---|---|---|---|
+| `signoff sim signoff/lavssc.toml loop --corner tt_025C_1v80` at b3d5aaf | VCO part, then the ten cycles (first run, operating point, deck) | 14:49 - 15:25 (VCO part 7 min; ten cycles' first run and deck 26 min) | ten cycles: errors -685.3 to +109.5 ps, line through them +13.97 ps; the settling run stopped: its first run took the phase-domain twin files edited while the bench ran (the decks include behav/ by path), not a figure |
+| scratch driver, settle(), b3d5aaf (waveform twins, 10 steps a VCO period) | settling run, tt | 24.45 min (first run 0.35) | settled after 468 cycles, last charge +0.162 fC, phase_err_ps 7.278, locked; 516 time points a reference period; settled window (cycles 449-468): mean error +7.187 ps, mean charge +0.1792 fC, static offset +6.244 ps; step_err_pct 2.407 (benches/parts/agree.py on the run with tests/cases/model_params_tt_025C_1v80.txt) |
+| scratch driver, settle(), d2e9f82 (phase-domain twins, pilot node, largest step 200 ps) | settling run, tt, same preset and step | 19.34 min (first run 0.44) | settled after 489 cycles, last charge +0.012 fC, phase_err_ps 6.816, locked; 419 time points a reference period; settled window (cycles 470-489): mean error +6.725 ps, mean charge +0.1222 fC, static offset +6.082 ps; step_err_pct 2.512 (same parameter file); div's 20-80 % rise 46.71 ps (46.87 with the waveform twins) |
+| scratch driver, cycles(), b3d5aaf with the MASH's reset released at 20 ns | ten cycles, tt, the MASH's start one divider cycle later | 15:26 - 15:45 | errors -295.6 to +512.4 ps, line through them +1.35 ps (12.6 ps from the unshifted run) |
+| `signoff sim signoff/lavssc.toml pump --corner tt_025C_1v80` at f3b4646 (LAVSSC_JOBS=1) | pump bench | 15:47 - 16:03 | pfd_zero_charge_0v4 / mid / 1v3 = +3.367 / -0.627 / -2.105 ps (vcp 0.389 / 0.889 / 1.289 V at the end); pfd_ref_rise 46.12, pfd_div_rise 46.18 ps |
+
+The phase-domain twins cost 2.37 s of wall a settled cycle at tt against 3.13 s for the waveform
+twins: 24 % less, 5.1 minutes on this run, not the factor that removing the 2.4 GHz waveform
+suggested. Time points a reference period, in 0.5 ns bins from the source's ref edge (cycles
+3.0-3.5 us): the waveform twins had 12 a bin between the edges (the 41.7 ps largest step), the
+phase-domain twins 2-3 (200 ps); but the edges' own points (ref's and div's edges at the PFD, the
+pump's pulses and reset, the receiver, div's falling edge through the output stage) are about 380
+a period with the new twins against about 260, partly the pilot node's (its 0.6 VCO cycle before
+f3's rising edge) and partly steps regrown from shorter ones. What is left of the settling run's
+cost is the transistor blocks' edges, not the VCO. The phase error of the two runs differs by less
+than 0.9 ps at every cycle (docs/plots/twins_tt_025C_1v80.png, benches/plot_twins.py); the new
+twins' charge per cycle carries 0.053 fC rms of simulator noise about a smooth curve over the
+last 40 cycles (the waveform twins' 0.0005), which moved the end of settling by 21 cycles.
