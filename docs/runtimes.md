@@ -1278,3 +1278,15 @@ cost is the transistor blocks' edges, not the VCO. The phase error of the two ru
 than 0.9 ps at every cycle (docs/plots/twins_tt_025C_1v80.png, benches/plot_twins.py); the new
 twins' charge per cycle carries 0.053 fC rms of simulator noise about a smooth curve over the
 last 40 cycles (the waveform twins' 0.0005), which moved the end of settling by 21 cycles.
+
+The same at ss_125C_1v71, the whole bench on the phase-domain twins:
+`signoff sim signoff/lavssc.toml loop --corner ss_125C_1v71` at f3b4646 (LAVSSC_JOBS=2, nice 5,
+load 10 to 11), 15:52 - 16:35, 43 minutes whole: the settling run 28.01 minutes (about 19.5 of
+CPU: 17.1 at 24.7 minutes of wall) for 559 cycles, settled (last charge +0.160 fC), phase_err_ps
+5.460, locked, 386 time points a reference period, 0.013 fC rms of simulator noise on the last
+40 cycles' charge; the ten cycles' two first runs 12.34 and their deck 11.33 minutes beside it;
+step_err_pct 2.839, zero_charge_err_ps +4.419 (settle_mean_err_ps +5.358, settle_mean_q_fc
++0.1783), cycles_line_zero_err_ps -1.538, locked 1, power 12.89 mW. The design run of d4bd28a
+(waveform twins, load 8 to 10) took 20.9 minutes of wall for 562 cycles at ss: at these loads the
+two cannot be told apart, and no waveform-twin run at ss was made beside this one. ff_n40C_1v89
+was not run on the phase-domain twins.
