@@ -144,7 +144,7 @@ TWIN_TMAX = 200e-12       # largest time step with the twins, s: the VCO twin gi
                          # edge from that phase, so no step follows the VCO; the step control
                          # resolves the PFD's, pump's and output stage's edges, and between them
                          # the filter's nodes move over nanoseconds (bench run-time record, "The
-                         # settling run's VCO twin in the phase domain")
+                         # static offset and the phase-domain twins")
 TANK_WIRES = ("Cwtp", "Cwtn")   # the tank's wire loads: left out with the VCO twin, as its coil is
 T_PRE = 90e-9            # first run (PFD off), s: at ss_125C_1v71 the tank and divider give
                          # their first div edge only at about 22 ns (docs: failure note
