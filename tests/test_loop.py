@@ -480,3 +480,104 @@ def test_beside_order_and_error():
         raise BenchError("deck failed")
     with pytest.raises(BenchError):
         loop.beside(lambda: 1, bad)
+
+
+# ---- the static offset from the settled window (R-20) ----------------------------------------
+
+def test_settled_zero_mean_less_charge_over_gain():
+    g = 190e-6
+    pe = np.array([6.0, 6.4, 5.8, 6.2]) * PS          # mean +6.1 ps
+    q = np.array([0.15, 0.19, 0.17, 0.13]) * FC       # mean +0.16 fC: div still a little late
+    # zero charge lies 0.16 fC / 190 uA = 0.842 ps below the mean error
+    assert loop.settled_zero(pe, q, g) == pytest.approx(6.1 * PS - 0.16 * FC / g, abs=1e-3 * PS)
+    assert loop.settled_zero(pe, q, g) * 1e12 == pytest.approx(5.258, abs=0.001)
+    # swapped sign of the charge moves it the other way; a negative mean error stays negative
+    assert loop.settled_zero(pe, -q, g) * 1e12 == pytest.approx(6.942, abs=0.001)
+    assert loop.settled_zero(-pe, q, g) * 1e12 == pytest.approx(-6.942, abs=0.001)
+    # twice the gain halves the correction (a factor of 2 in the gain is seen)
+    assert loop.settled_zero(pe, q, 2 * g) * 1e12 == pytest.approx(5.679, abs=0.001)
+
+
+@pytest.mark.parametrize("bad", ["short", "nan", "lengths", "gain"])
+def test_settled_zero_garbled(bad):
+    pe, q, g = np.array([1.0, 2.0, 3.0]) * PS, np.array([0.1, 0.1, 0.1]) * FC, 190e-6
+    with pytest.raises(BenchError):
+        if bad == "short":
+            loop.settled_zero(pe[:1], q[:1], g)
+        elif bad == "nan":
+            loop.settled_zero(np.array([1.0, np.nan, 3.0]) * PS, q, g)
+        elif bad == "lengths":
+            loop.settled_zero(pe, q[:2], g)
+        else:
+            loop.settled_zero(pe, q, 0.0)
+
+
+# ---- the VCO's frequency in a first run: waveform or the twin's phase (R-21) -----------------
+
+def test_vco_frequency_from_the_tank_and_from_the_phase():
+    f = 2.4e9
+    t = np.linspace(0, 90e-9, 900001)
+    tank = 0.3 * np.sin(2 * np.pi * f * t + 0.3)
+    assert loop.vco_frequency(t, tank, 70e-9, False) == pytest.approx(f, rel=1e-5)
+    # the twin: outp - outn is the phase in cycles; uneven steps change nothing
+    tt = np.sort(np.concatenate([np.linspace(0, 90e-9, 301), [71.3e-9, 80.01e-9]]))
+    ph = 2.3e9 * tt + 0.25
+    assert loop.vco_frequency(tt, ph, 70e-9, True) == pytest.approx(2.3e9, rel=1e-9)
+    # read as a phase, a waveform's sine is refused (it falls), not measured
+    with pytest.raises(BenchError):
+        loop.vco_frequency(t, tank, 70e-9, True)
+    with pytest.raises(BenchError):
+        loop.vco_frequency(t, np.zeros_like(t), 70e-9, False)
+    with pytest.raises(BenchError):
+        loop.vco_frequency(tt, ph, 89.5e-9, True)
+
+
+# ---- recorded cycles (tests/cases/loop, written by tests/cases/loop/record.py) -----------------
+
+CASES = os.path.join(ROOT, "tests", "cases", "loop")
+
+
+def recorded(name):
+    d = np.loadtxt(os.path.join(CASES, name))
+    if d.ndim != 2 or d.shape[1] != 3:
+        raise ValueError(f"{name}: not cycle, error, charge rows")
+    return d[:, 0].astype(int), d[:, 1] * PS, d[:, 2] * FC
+
+
+def test_recorded_ten_cycles_line_follows_the_mash_start():
+    """R-20's failing case, on the tt cycles of b3d5aaf: the MASH's start one cycle later moves the
+    ten cycles' line by 12.6 ps, and the line over the cycles within 0.5 ns or 250 ps moves too;
+    so the static offset is not read from them (failure note "loop: the static offset read from
+    the ten cycles' line followed the MASH's start")."""
+    _, e_b, q_b = recorded("cycles_tt_base.txt")
+    _, e_s, q_s = recorded("cycles_tt_shift.txt")
+    assert len(e_b) == len(e_s) == 10
+    assert loop.zero_charge(e_b, q_b)[0] / PS == pytest.approx(13.97, abs=0.01)   # CI run 17's figure
+    assert loop.zero_charge(e_s, q_s)[0] / PS == pytest.approx(1.35, abs=0.01)
+    for span in (500, 250):
+        mb, ms = np.abs(e_b) <= span * PS, np.abs(e_s) <= span * PS
+        assert mb.sum() >= 5 and ms.sum() >= 5
+        zb, zs = loop.zero_charge(e_b[mb], q_b[mb])[0], loop.zero_charge(e_s[ms], q_s[ms])[0]
+        assert abs(zb - zs) > 5 * PS
+
+
+def test_recorded_settled_window_old_twins():
+    """The settled figure on the tt settling run of b3d5aaf (the waveform twins): the last 20
+    cycles that the deck judged settled, mean error +7.187 ps, mean charge +0.1792 fC."""
+    k, e, q = recorded("settle_tt_old_twin.txt")
+    assert list(k[-20:]) == list(range(449, 469))
+    z = loop.settled_zero(e[-20:], q[-20:], loop.ICP_NOM)
+    assert z / PS == pytest.approx(7.187 - 0.179155 / 0.190, abs=0.002)
+    assert z / PS == pytest.approx(6.244, abs=0.002)
+
+
+def test_recorded_settled_window_phase_twins_agree_with_the_waveform_twins():
+    """The same settling run at tt with the phase-domain twins (d2e9f82): its last 20 cycles give
+    +6.082 ps, within 0.2 ps of the waveform twins' +6.244 (R-21: the figure is as meaningful)."""
+    k, e, q = recorded("settle_tt_new_twin.txt")
+    assert list(k[-20:]) == list(range(470, 490))
+    z_new = loop.settled_zero(e[-20:], q[-20:], loop.ICP_NOM)
+    assert z_new / PS == pytest.approx(6.725 - 0.12224 / 0.190, abs=0.002)
+    _, e_o, q_o = recorded("settle_tt_old_twin.txt")
+    z_old = loop.settled_zero(e_o[-20:], q_o[-20:], loop.ICP_NOM)
+    assert abs(z_new - z_old) < 0.2 * PS
