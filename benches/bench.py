@@ -16,10 +16,13 @@
 Each part lives in benches/parts/NAME.py with measure(ctx, prev) -> dict, printing its figures;
 NAME:FUNC runs another function of the same form (vco:measure_loop, the sweeps and the mid-band deck).
 """
+import atexit
 import importlib
 import os
+import resource
 import sys
 import threading
+import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
@@ -103,6 +106,7 @@ def run(parts, keep_going=False):
         name, _, func = part.partition(":")
         out.local.buf = bufs[name]
         spice.set_rank(RANK.get(name, 0))
+        spice.set_part(name)
         needs = NEEDS.get(name)
         if needs is None:
             needs = names[:k]         # not listed: after every part before it
@@ -179,7 +183,20 @@ JOBS = {"blocks": 8, "loop": 3, "hold": 4}
 MIN_JOBS = {"loop": 3, "pump": 2}
 
 
+def record_bench_cpu(ctx, name, t0):
+    """At the bench's exit (passed or failed): its whole CPU, the script's own and that of every
+    process it ran and waited for (ngspice, the model's Verilator builds and runs), into
+    $SIGNOFF_DIR/cpu.log beside each deck's line (spice.record_cpu)."""
+    me, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.record_cpu(ctx, "bench", name, me.ru_utime + kids.ru_utime, me.ru_stime + kids.ru_stime,
+                     time.monotonic() - t0, part="")
+
+
 def main(argv):
+    if len(argv) >= 2 and os.environ.get("SIGNOFF_DIR"):
+        # registered before any deck's pool (spice._Pool registers its close at its first deck),
+        # so it runs after the pool has let its running decks end
+        atexit.register(record_bench_cpu, Ctx(), " ".join(argv[1:]), time.monotonic())
     if len(argv) >= 2 and argv[1] in NICE:
         os.nice(NICE[argv[1]])
     if len(argv) >= 2 and argv[1] in JOBS:

@@ -90,17 +90,17 @@ def run_deck(ctx, name, body, expect, extra_includes=(), timeout=3600):
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write("set num_threads=1\nset ngbehavior=hsa\nset skywaterpdk\noption noinit\n")
     log = os.path.join(folder, f"{name}.log")
-    try:
-        r = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                           text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
+    t0 = time.monotonic()
+    rc, stdout, stderr, user, system = run_ngspice(folder, f"{name}.sp", timeout)
+    record_cpu(ctx, "deck", name, user, system, time.monotonic() - t0)
+    if rc is None:
         raise BenchError(f"{name}: ngspice ran past {timeout} s")
-    out = r.stdout + "\n" + r.stderr
+    out = stdout + "\n" + stderr
     with open(log, "w") as f:
         f.write(out)
     bad = [l for l in out.splitlines() if ERRORS.search(l) and "warning" not in l.lower()]
-    if r.returncode != 0 or bad:
-        raise BenchError(f"{name}: ngspice failed (exit {r.returncode}): "
+    if rc != 0 or bad:
+        raise BenchError(f"{name}: ngspice failed (exit {rc}): "
                          + "; ".join(bad[:5]) + f" (log {log})")
     figs = {}
     for l in out.splitlines():
@@ -111,6 +111,62 @@ def run_deck(ctx, name, body, expect, extra_includes=(), timeout=3600):
     if missing:
         raise BenchError(f"{name}: the deck printed no value for {', '.join(missing)} (log {log})")
     return figs
+
+
+def run_ngspice(folder, deck, timeout):
+    """`ngspice -b deck` in folder: (exit status, stdout, stderr, user s, system s). The CPU is
+    the kernel's accounting of that one process (os.wait4), whatever else runs beside it; the exit
+    status is None when it ran past timeout (s of wall time) and was killed."""
+    p = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=subprocess.PIPE,
+                         stderr=subprocess.PIPE, text=True)
+    outs = {}
+
+    def read(key, stream):
+        outs[key] = stream.read()
+
+    readers = [threading.Thread(target=read, args=(k, s), daemon=True)
+               for k, s in (("out", p.stdout), ("err", p.stderr))]
+    for t in readers:
+        t.start()
+    lock, state = threading.Lock(), {"reaped": False, "killed": False}
+
+    def kill():
+        with lock:
+            if not state["reaped"]:
+                state["killed"] = True
+                os.kill(p.pid, 9)
+
+    timer = threading.Timer(timeout, kill)
+    timer.daemon = True
+    timer.start()
+    # wait for the exit without reaping (the pid stays ngspice's, so that kill() can't hit
+    # another process), then reap it with its resource usage
+    os.waitid(os.P_PID, p.pid, os.WEXITED | os.WNOWAIT)
+    with lock:
+        state["reaped"] = True
+        _, status, ru = os.wait4(p.pid, 0)
+    timer.cancel()
+    p.returncode = os.waitstatus_to_exitcode(status)   # reaped here: Popen must not wait again
+    for t in readers:
+        t.join()
+    rc = None if state["killed"] else p.returncode
+    return rc, outs.get("out", ""), outs.get("err", ""), ru.ru_utime, ru.ru_stime
+
+
+# Each bench run's CPU, for the bench run-time record (benches/cpu_table.py reads it): one line
+# for each ngspice deck as it ends, and the bench's whole process at its end (benches/bench.py),
+# tab-separated: kind (deck or bench), name, part, user s, system s, wall s.
+CPU_LOG = "cpu.log"
+_CPU_LOCK = threading.Lock()
+
+
+def record_cpu(ctx, kind, name, user, system, wall, part=None):
+    if part is None:
+        part = getattr(_RANK, "part", "")
+    line = f"{kind}\t{name}\t{part}\t{user:.2f}\t{system:.2f}\t{wall:.2f}\n"
+    with _CPU_LOCK:
+        with open(os.path.join(ctx.dir, CPU_LOG), "a") as f:
+            f.write(line)
 
 
 TRAN = re.compile(r"(?im)^[ \t]*\.?tran[ \t]+(\S+)[ \t]+(\S+)(?:[ \t]+\S+(?:[ \t]+(\S+))?)?")
@@ -240,7 +296,7 @@ class _Pool:
 
 _POOL = None
 _POOL_LOCK = threading.Lock()
-_RANK = threading.local()   # the calling part's rank (benches/bench.py, RANK), per thread
+_RANK = threading.local()   # the calling part's rank (benches/bench.py, RANK) and name, per thread
 RANK_STEP = 1e9             # above any deck_cost: a higher rank always starts first
 _MEMO = {}        # (name, body, expect, includes) -> the future of that deck, once queued
 LATER = -1e12     # priority offset of decks queued ahead of their part (prefetch)
@@ -261,6 +317,19 @@ def set_rank(rank):
     _RANK.rank = rank
 
 
+def set_part(name):
+    """The part whose decks this thread queues from now on: each deck's CPU line names it."""
+    _RANK.part = name
+
+
+def _as_part(part, fn):
+    """fn run in a pool worker as the part that queued it (for record_cpu)."""
+    def call(*args):
+        _RANK.part = part
+        return fn(*args)
+    return call
+
+
 def submit(ctx, job, prio=None):
     """Queue one (name, body, expect, includes) deck; returns a future of its figures. prio
     (default: the calling part's rank x RANK_STEP + deck_cost(body)) orders the queue: highest
@@ -274,7 +343,7 @@ def submit(ctx, job, prio=None):
     if fut is None:
         if prio is None:
             prio = getattr(_RANK, "rank", 0) * RANK_STEP + deck_cost(body)
-        fut = _pool(ctx).submit(prio, run_deck, ctx, *job)
+        fut = _pool(ctx).submit(prio, _as_part(getattr(_RANK, "part", ""), run_deck), ctx, *job)
         with _POOL_LOCK:
             _MEMO[key] = fut
     return fut

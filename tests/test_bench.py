@@ -1,5 +1,6 @@
 """Tests of benches/bench.py's part runner: a part's early decks once the parts that they need
 have ended, before the rest of what the part needs (EARLY)."""
+import os
 import sys
 import time
 import types
@@ -54,3 +55,15 @@ def test_no_early_call_when_its_parts_are_not_in_the_bench(monkeypatch, tmp_path
     monkeypatch.setitem(bench.EARLY, "fn2", ("absent",))
     bench.run(["fn2"])
     assert seen == ["measure"]
+
+
+def test_the_bench_records_its_whole_cpu_at_its_end(ctx):
+    import time
+    import bench
+    import spice
+    sum(i * i for i in range(200000))          # some CPU of the script's own
+    bench.record_bench_cpu(ctx, "blocks", time.monotonic() - 1.0)
+    with open(os.path.join(ctx.dir, spice.CPU_LOG)) as f:
+        (kind, name, part, user, system, wall), = [l.rstrip("\n").split("\t") for l in f]
+    assert (kind, name, part) == ("bench", "blocks", "")
+    assert float(user) > 0 and float(wall) >= 1.0

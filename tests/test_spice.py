@@ -1,4 +1,5 @@
 """Tests of benches/spice.py: the figure parser, the error patterns, run_deck and run_many."""
+import os
 import threading
 import time
 
@@ -278,3 +279,52 @@ def test_pool_runs_up_to_its_minimum_at_once_on_a_full_machine(monkeypatch):
     gate.set()
     assert sorted(f.result(timeout=5) for f in futs) == [0, 1, 2, 3]
     pool.close()
+
+
+# ---- each deck's CPU, by the kernel's accounting of its ngspice (run_ngspice, cpu.log) ----
+
+LONG = """R1 a b 1k
+C1 b 0 1p
+V1 a 0 pulse(0 1 0 1p 1p 1n 2n)
+.control
+tran 1p {stop}
+print v(b)[3]
+.endc
+"""
+
+
+def cpu_lines(ctx):
+    with open(os.path.join(ctx.dir, spice.CPU_LOG)) as f:
+        return [l.rstrip("\n").split("\t") for l in f]
+
+
+def test_each_deck_leaves_its_cpu_line_with_its_part(ctx):
+    spice.set_part("vco")
+    try:
+        run_deck(ctx, "rc_long", LONG.format(stop="0.2u"), [])
+    finally:
+        spice.set_part("")
+    (kind, name, part, user, system, wall), = cpu_lines(ctx)
+    assert (kind, name, part) == ("deck", "rc_long", "vco")
+    # 250 cycles at 1 ps steps: ngspice's own work, measurable; never more CPU than its wall time
+    assert float(user) > 0.05
+    assert float(user) + float(system) <= float(wall) + 0.05
+
+
+def test_a_failed_deck_still_leaves_its_cpu_line(ctx):
+    with pytest.raises(BenchError):
+        run_deck(ctx, "unknown_subckt2", "X1 a 0 nosuch\n.op\n", [])
+    assert [l[:2] for l in cpu_lines(ctx)] == [["deck", "unknown_subckt2"]]
+
+
+def test_a_deck_past_its_timeout_is_killed_and_fails(ctx):
+    with pytest.raises(BenchError, match="ran past"):
+        run_deck(ctx, "rc_endless", LONG.format(stop="10"), [], timeout=0.5)
+    assert [l[:2] for l in cpu_lines(ctx)] == [["deck", "rc_endless"]]
+
+
+def test_run_ngspice_returns_the_exit_status_and_both_streams(tmp_path):
+    (tmp_path / "t.sp").write_text("* t\nR1 a 0 1k\nV1 a 0 1\n.control\nop\nprint v(a)\n.endc\n.end\n")
+    rc, out, err, user, system = spice.run_ngspice(str(tmp_path), "t.sp", 60)
+    assert rc == 0 and "v(a) = 1" in out
+    assert user >= 0 and system >= 0
