@@ -9,14 +9,29 @@
 #   make unit   the measurement tests alone (pytest, tests/test_*.py): seconds, no signoff
 #   make crossings  the pump and blocks benches at the four corner crossings (design review R-14), outside CI
 #   make dcc [CORNER=...]  the duty bench (output buffer, corrector, the RTL's trim) at 45 and 55 % in, outside CI
+#   make venv   the Python packages of requirements.txt in build/venv (each target that runs Python makes it)
 SIGNOFF ?= signoff
+# The Python that the Makefile's commands and the benches run: a venv of the build's own, made from
+# requirements.txt once (its stamp; again only when requirements.txt changes) by the first target
+# that runs Python. Its bin leads PATH in every recipe, so that the benches that signoff starts
+# (`python3 benches/...`) find it too, in a fault's copy of the project as well.
+VENV := build/venv
+SYS_PYTHON ?= $(firstword $(wildcard /usr/bin/python3) python3)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT := tt_025C_1v80
 CORNER ?= $(TT)
 
-.PHONY: all run lock-full crossings dcc unit test clean layout
+.PHONY: all run lock-full crossings dcc unit test clean layout venv
 all: rtl layout
+
+venv: $(VENV)/.stamp
+$(VENV)/.stamp: requirements.txt
+	rm -rf $(VENV)
+	$(SYS_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 include mk/rtl.mk
 include mk/layout.mk
@@ -24,7 +39,7 @@ include mk/layout.mk
 # signoff sim exits non-zero while rows of the loop bench stay unprinted (model_agreement, out_duty:
 # later steps), so its status is not taken here; the bench's own figures and plots are: a run that
 # failed printed no 'locked' line and wrote no plots, and the lines below then fail.
-run: all
+run: all venv
 	-$(SIGNOFF) sim signoff/lavssc.toml loop --corner $(TT)
 	grep -H '^locked = ' build/signoff/lavssc.sim.loop/spec/loop/$(TT)/command.log
 	$(PYTHON) benches/collect_plots.py build/signoff/lavssc.sim.loop docs/plots \
@@ -36,7 +51,7 @@ run: all
 # cycles, or after the bench's most (benches/parts/loop.py, SETTLE_MOST); full_settled says which.
 # Its configuration, lockfull/lavssc-lock-full.toml, is signoff/lavssc.toml with patience 4: the loop
 # bench's time-out becomes 400 minutes (the runs of 3034778 stopped at its 100).
-lock-full: all
+lock-full: all venv
 	-LAVSSC_LOCK_FULL=1 $(SIGNOFF) sim lockfull/lavssc-lock-full.toml loop --corner $(CORNER) \
 	  --out build/signoff/lock-full.$(CORNER)
 	grep -H '^full_' build/signoff/lock-full.$(CORNER)/spec/loop/$(CORNER)/command.log
@@ -46,7 +61,7 @@ lock-full: all
 # The corner crossings: a record, never a gate. The configuration sits outside signoff/ (which
 # `make test` runs whole) and adds only corners to signoff/lavssc.toml; crossings/run.sh runs each
 # bench at each crossing with `signoff sim`, two ngspice at a time, and prints the rows' verdicts.
-crossings: all
+crossings: all venv
 	crossings/run.sh
 
 # The duty bench: a record, never a gate, until its runs fit CI's time (signoff/pending,
@@ -62,7 +77,7 @@ dcc: all
 
 # the benches' measurements on inputs with known answers (design review R-13); a failing test
 # fails make test before any signoff run
-unit:
+unit: venv
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side (the drawn cell's, a few minutes, beside the loop's), each
