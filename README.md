@@ -257,11 +257,14 @@ not a sign-off. Besides signoff: ngspice 45 with d_cosim (Icarus Verilog's ivlng
 Verilog, Verilator 5 with a C++ compiler (the model and the logic bench), Yosys (read_slang
 built in) and OpenROAD with the stock OpenROAD-flow-scripts under FLOW_HOME (the logic's flow
 bench, flow/run.sh), the SKY130 kit under PDK_ROOT, GNU make and Python 3 with numpy, scipy, pytest and
-matplotlib (requirements.txt; .ci/run installs them). cml23's layout takes Magic (8.3, with the
+matplotlib (requirements.txt; the Makefile installs them in build/venv). cml23's layout takes Magic (8.3, with the
 kit's sky130A technology files), Netgen (signoff's LVS) and KLayout's Python module under
 $PYTHON_EXE (the layout plot).
 
 ## Commands
+
+On a fresh clone these two are all that a newcomer types; each sets up what it needs (the Python
+packages of requirements.txt in build/venv, made once, and the builds of `make`):
 
     make run     # the loop bench at tt_025C_1v80 (settling run, ten transistor cycles, the model's step), plots to docs/plots
     make test    # the measurement tests (pytest, tests/test_*.py), then signoff run, whole, on every
@@ -271,12 +274,16 @@ $PYTHON_EXE (the layout plot).
     make crossings   # the pump and blocks benches at the four corner crossings, outside CI
     make dcc CORNER=tt_025C_1v80   # the duty bench at 45 and 55 % in, outside CI (SAMPLES=10: and mismatch)
     make layout  # cml23 drawn in Magic and its LVS schematic, into build/layout (part of make)
+    make venv    # build/venv from requirements.txt (the targets that run Python make it first)
 
 `make` alone builds what the benches use (the MASH compiled for d_cosim); `make tb-mash` runs the
 MASH alone at the fraction 1 - 2^-24, spreading, in Icarus. `make run` takes about 30 minutes
 (VCO part 5, settling run 20, the ten cycles 11 beside it: design run at 41551ec); `make
-lock-full` some hours (the settling run by count on transistors; bench run-time record). CI runs `bash .ci/run`, which installs what the project uses and calls
-`make test`.
+lock-full` some hours (the settling run by count on transistors; bench run-time record). CI runs
+`bash .ci/run`, which installs the system packages that the project uses, calls `make test`, and
+prints at its end, passed or failed, the CPU minutes of every process of the run (user and
+system). `python3 benches/cpu_table.py build/signoff/lavssc` tables a signoff run's CPU minutes
+for each bench at each corner, the fault check's reruns apart (bench run-time record).
 
 ## Layout of the repository
 
