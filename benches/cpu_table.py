@@ -186,7 +186,7 @@ def parts_lines(recs):
             each = ", ".join(f"{n} {c / 60:.2f}" for n, c in sorted(decks, key=lambda x: -x[1]))
             out.append(f"  {part}: {sum(c for _, c in decks) / 60:.2f} ({len(decks)} decks: {each})")
         if total is not None and not r["how"]:
-            out.append(f"  besides the decks (the script, the model's builds and runs): "
+            out.append(f"  besides the decks (the script and every other process it ran): "
                        f"{total - decks_s / 60:.2f}")
     return out
 

@@ -55,7 +55,7 @@ def test_parts_split_a_run_into_its_parts_and_the_rest():
     out = "\n".join(cpu_table.parts_lines(cpu_table.runs(RUN, CORNERS)))
     assert "spec check: blocks at tt_025C_1v80: 10.0 CPU minutes, 3 decks 3.5" in out
     assert "  vco: 3.00 (2 decks: vco_b0 1.60, vco_b1 1.40)" in out
-    assert "  besides the decks (the script, the model's builds and runs): 6.50" in out
+    assert "  besides the decks (the script and every other process it ran): 6.50" in out
 
 
 @pytest.mark.parametrize("label,want", [
