@@ -1249,3 +1249,90 @@ one ngspice each, nice 0 until 05:17 and nice 19 beside CI run 17 until 06:40. T
 all-transistor settling decks started at 02:28 and at 06:41 held 166.6 (tt) and 165.7 (ss) CPU
 minutes, no figure printed yet: unfinished when this session's record was written, so no
 lock-full figure and no lock-full comparison of the model (issue 9, item 4) stand from them.
+
+## CI's cost (issue 22, items 4 and 5; R-21): commits b3d5aaf to 00223f2 (24 December, from 14:53)
+
+**How CPU is counted from 1f6778b on.** benches/spice.py reaps each deck's ngspice with
+os.wait4 and writes its user and system seconds, its part and its wall time to cpu.log in the
+bench's run folder; benches/bench.py adds, at its end (passed or failed), the bench's whole
+process with every process it waited for (getrusage: ngspice, the model's Verilator builds and
+runs). `python3 benches/cpu_table.py FOLDER [--parts]` tables a signoff run folder by bench and
+corner, the fault check's reruns apart (a deck bench, which signoff runs itself: ngspice's own
+transient time, `rusage trantime`, as the duty bench prints it). .ci/run prints that table for
+each configuration and then its own total, the CPU of every process it waited for
+(/proc/$$/stat: utime, stime, cutime, cstime), passed or failed, its exit status unchanged.
+
+**The blocks bench at tt, one ngspice.** `LAVSSC_JOBS=1 nice -n 5 signoff sim
+signoff/lavssc.toml blocks --corner tt_025C_1v80` at b3d5aaf, 14:53 to 15:35, beside other
+helpers' runs (load 5 to 11 on the 8 cores): 41.5 minutes of wall, **41.0 CPU minutes** (user
+2,433.9 s, system 27.1 s: /usr/bin/time -v around the signoff sim; 98 % of one core). It started
+before cpu.log existed: each deck's CPU was read from /proc every second by a sampler outside the
+project (by run folder); the first three VCO sweeps, which ran before the sampler, and the decks
+too short for it are their logs' wall times (marked *), within a few seconds of their CPU on one
+ngspice. Figures as in CI run 17 (vco_fmin 2.259 GHz, loop_bw 1.045 MHz, rj 0.4068 ps; every
+project row met at tt).
+
+| part | CPU minutes at tt | its decks |
+|---|---|---|
+| vco | 17.2 | eight band sweeps 12.6 (1.41 to 1.75 each; b0-b2 *), vco_mid 1.51, the varactor-load decks vco_cvar_0v4 1.61 and vco_cvar_1v3 1.54 |
+| div | 11.1 | static moduli at 1.05 x fmax 3.50 (four decks 0.87-0.89) and at fmin 3.13 (0.73-0.85), MASH 0.87 and 1.09 (fmin), sweeps 1.1 / 1.2 / 1.3 x 1.47, window 0.52, phase 0.28 and 0.26 |
+| margin | 3.2 | margin_dcc_50 1.23, margin_dcc_45 0.95, margin_dcc_55 0.93, margin_c2c 0.07 |
+| noise | 3.0 | noise_isf 2.94, the .noise decks 0.06 |
+| model | 3.6 | model_dz 1.26, pump_pfd 0.94, model_div 0.20, pump_dc 0.05, model_lpf 0.01 *; the model's Verilator build 1.1 (cc1plus); its two runs under 0.1 |
+| cal (forcing impedance) | 1.4 | cal_rout 1.36 |
+| buf | 0.9 | four decks 0.20-0.24 |
+| bias | 0.1 | bias_consumers 0.03, three start-up ramps * |
+| all | 41.0 | decks 39.3, the rest (the model's build and runs, Python) 1.7 |
+
+**The spur bench at tt, cpu.log end to end.** `LAVSSC_JOBS=1 nice -n 5 signoff sim
+signoff/lavssc.toml spur --corner tt_025C_1v80 --samples 0` at 6685499, 15:37 to 15:41: 3.6
+minutes of wall; cpu.log's bench line 214.5 s (3.6 CPU minutes), its seven decks 3.57 (spur_lock
+1.32, spur_kvco_b3 0.85, spur_kvco_b4 0.81); ref_spur -133.3 dBc as in CI run 17.
+
+**The fault that moves a model row (item 4).** pump_mirror_slip (fails = "spec:loop_bw") reruns
+the blocks bench at the three corners: at 41.0 CPU minutes at tt, about 125 in all (CI run 17:
+about 126, crowded). Every row of the model (loop_bw, phase_margin, rj, ssc_spread, ssc_rate,
+lock_time, ssc_peak_drop, vco_pn) is a figure of the blocks bench by its locked name, so no other
+circuit fault reaches a model row on a shorter bench: the loop bench's model_agreement reruns a
+bench of 56 CPU minutes a corner, and the logic bench's rows take the model's committed parameter
+tables, which no circuit fault moves. Within the blocks bench, the parts that feed neither a
+locked row nor the model are buf and margin (4.1 CPU minutes at tt) and the bias part's consumer
+currents (0.03); div (div_errors), bias (bias_start), vco, noise (rj, vco_pn) hold locked rows,
+and cal's forcing impedance is the model's r_cal. A bench of their own for buf and margin would
+save 3 x 4.1 = 12 CPU minutes in the fault check and spend, in the spec check, the VCO part that
+they read (the eight band sweeps for the smallest swing and vco_mid for margin's common mode: 14.1
+at tt) at every corner, 42: 30 more in all. Not done; the configuration is unchanged and the
+fault's comment says what it costs.
+
+**CI's expected CPU with the duty bench in.** CI run 17 ran 81 minutes bound by CPU (7.5 of the
+8 cores on average: about 600 CPU minutes; the 530 of "Where CI's time goes" add up single runs
+before the crowding, which slows every deck by about a fifth). Against that:
+
+| change | CPU minutes | from |
+|---|---|---|
+| CI run 17 | about 600 | 81 minutes x 7.5 cores ("CI run 17") |
+| the duty bench in CI: 26 runs (45 and 55 % at three corners; ten samples at tt, 45 and 55 %; duty_pretrim reads the same runs) | + 39 (21 to 83) | 1.5 a run over the 22 tt runs of c03c607, 0.8 to 3.2 a run (signoff/pending, miss-dcc-bench-time) |
+| bufmm, ten samples | + 2 | about 10 s a sample (the buffer helper's configuration comment) |
+| buf's duty-gain decks in the blocks bench, spec and fault checks | + about 3 | four decks of about 0.2 at tt here; two to four more a corner, six runs |
+| crowding on the additions (a fifth) | + 9 | as above |
+| the settling run's VCO twin in the phase domain (the loop helper) | - up to 70 | the settling runs took 19.7 / 20.9 / 17.2 CPU minutes at d4bd28a, 58, a fifth more crowded |
+| expected | about 583 to 653 | |
+
+75 minutes on 8 cores at CI run 17's 7.5 busy cores is about 560 CPU minutes: the duty bench
+fits only if the loop helper's change removes most of the settling runs' CPU and something more
+goes. What this branch measured as further levers, for whoever owns them: the fault
+pfd_reset_no_delay reruns the whole pump bench (about 10 CPU minutes a corner, 9 of them its six
+linearity decks) for a row (pfd_reset) that needs only its paths and PFD decks: a bench of their
+own would cut its reruns from about 30 to about 5 CPU minutes, for the paths deck run twice in the
+spec check; the loop bench's VCO part repeats the blocks bench's sweeps (13.5 CPU minutes a corner
+in "Where CI's time goes").
+
+**The set-up on a fresh clone (item 5).** `git clone /work/wt-cicost /tmp/newcomer-1/lavssc` at
+fa42d25, /work/shared copied beside it, run under `env -i HOME=<empty folder>
+PATH=/usr/local/bin:/usr/bin:/bin`: `make unit` made build/venv from requirements.txt
+(/usr/bin/python3 3.13.5) and passed 563 tests in 65 s, 1 minute 29 s in all; after it `make -n
+unit` runs pytest alone (the stamp). `make run` then built the RTL and cml23's layout and started
+the loop bench, whose bench.py ran under build/venv/bin/python3 (its PATH led by the venv's bin,
+read from /proc); it was stopped at its first VCO deck. The lock copy is as before: the locked
+limits are committed copies, which signoff's lock check compares with ../shared/lock; neither
+.ci/run nor the Makefile copies them.
