@@ -169,6 +169,10 @@ def table(recs, corners_order):
     return lines
 
 
+def _n(k, word):
+    return f"{k} {word}" + ("" if k == 1 else "s")
+
+
 def parts_lines(recs):
     out = []
     for r in sorted(recs, key=lambda r: (r["scope"] != "spec check", r["scope"], r["bench"],
@@ -178,13 +182,13 @@ def parts_lines(recs):
         where = f"{r['scope']}: {r['bench']} at {r['corner']}" + (f" {r['label']}" if r["label"] else "")
         total = r["cpu_s"] / 60 if r["cpu_s"] is not None else None
         decks_s = sum(c for _, _, c in r["decks"])
-        out.append(f"{where}: {fmt([r])} CPU minutes, {len(r['decks'])} decks {decks_s / 60:.1f}")
+        out.append(f"{where}: {fmt([r])} CPU minutes, {_n(len(r['decks']), 'deck')} {decks_s / 60:.1f}")
         by_part = {}
         for name, part, c in r["decks"]:
             by_part.setdefault(part or "(no part)", []).append((name, c))
         for part, decks in sorted(by_part.items(), key=lambda kv: -sum(c for _, c in kv[1])):
             each = ", ".join(f"{n} {c / 60:.2f}" for n, c in sorted(decks, key=lambda x: -x[1]))
-            out.append(f"  {part}: {sum(c for _, c in decks) / 60:.2f} ({len(decks)} decks: {each})")
+            out.append(f"  {part}: {sum(c for _, c in decks) / 60:.2f} ({_n(len(decks), 'deck')}: {each})")
         if total is not None and not r["how"]:
             out.append(f"  besides the decks (the script and every other process it ran): "
                        f"{total - decks_s / 60:.2f}")
