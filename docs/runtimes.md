@@ -1250,7 +1250,7 @@ all-transistor settling decks started at 02:28 and at 06:41 held 166.6 (tt) and 
 minutes, no figure printed yet: unfinished when this session's record was written, so no
 lock-full figure and no lock-full comparison of the model (issue 9, item 4) stand from them.
 
-## CI's cost (issue 22, items 4 and 5; R-21): commits b3d5aaf to 00223f2 (24 December, from 14:53)
+## CI's cost (issue 22, items 4 and 5; R-21): commits b3d5aaf to 9f828c6 (24 December, 14:53 to 16:16)
 
 **How CPU is counted from 1f6778b on.** benches/spice.py reaps each deck's ngspice with
 os.wait4 and writes its user and system seconds, its part and its wall time to cpu.log in the
@@ -1284,14 +1284,24 @@ project row met at tt).
 | bias | 0.1 | bias_consumers 0.03, three start-up ramps * |
 | all | 41.0 | decks 39.3, the rest (the model's build and runs, Python) 1.7 |
 
+**The blocks bench at ss, one ngspice, from its cpu.log.** `LAVSSC_JOBS=1 nice -n 5 signoff sim
+signoff/lavssc.toml blocks --corner ss_125C_1v71` at 9f828c6, 15:42 to 16:16 (load 7 to 10): 34.0
+minutes of wall, **34.3 CPU minutes** (cpu.log's bench line; /usr/bin/time around the signoff sim
+34.4); figures as in CI run 17 (loop_bw 0.9307 MHz, rj 0.4337 ps; vco_pn -113.8 dBc/Hz, the
+stretch row missed as before). By part (`python3 benches/cpu_table.py build/signoff/blocks_ss
+--parts`): vco 15.0 (eight band sweeps 11.2, 1.34 to 1.56 each; vco_mid 1.16; the varactor-load
+decks 1.16 and 1.31), div 10.0 (16 decks), noise 2.6 (noise_isf 2.49), margin 2.1, model 1.8 in
+decks (pump_pfd 0.88, model_dz 0.73, model_div 0.18) and about 1 beside them (its build and runs),
+buf 0.8, cal_rout 0.8, bias 0.1; decks 33.2, the rest 1.1.
+
 **The spur bench at tt, cpu.log end to end.** `LAVSSC_JOBS=1 nice -n 5 signoff sim
 signoff/lavssc.toml spur --corner tt_025C_1v80 --samples 0` at 6685499, 15:37 to 15:41: 3.6
 minutes of wall; cpu.log's bench line 214.5 s (3.6 CPU minutes), its seven decks 3.57 (spur_lock
 1.32, spur_kvco_b3 0.85, spur_kvco_b4 0.81); ref_spur -133.3 dBc as in CI run 17.
 
 **The fault that moves a model row (item 4).** pump_mirror_slip (fails = "spec:loop_bw") reruns
-the blocks bench at the three corners: at 41.0 CPU minutes at tt, about 125 in all (CI run 17:
-about 126, crowded). Every row of the model (loop_bw, phase_margin, rj, ssc_spread, ssc_rate,
+the blocks bench at the three corners: 41.0 CPU minutes at tt and 34.3 at ss, about 115 in all
+with ff not run here (CI run 17: about 126, crowded). Every row of the model (loop_bw, phase_margin, rj, ssc_spread, ssc_rate,
 lock_time, ssc_peak_drop, vco_pn) is a figure of the blocks bench by its locked name, so no other
 circuit fault reaches a model row on a shorter bench: the loop bench's model_agreement reruns a
 bench of 56 CPU minutes a corner, and the logic bench's rows take the model's committed parameter
@@ -1299,10 +1309,11 @@ tables, which no circuit fault moves. Within the blocks bench, the parts that fe
 locked row nor the model are buf and margin (4.1 CPU minutes at tt) and the bias part's consumer
 currents (0.03); div (div_errors), bias (bias_start), vco, noise (rj, vco_pn) hold locked rows,
 and cal's forcing impedance is the model's r_cal. A bench of their own for buf and margin would
-save 3 x 4.1 = 12 CPU minutes in the fault check and spend, in the spec check, the VCO part that
-they read (the eight band sweeps for the smallest swing and vco_mid for margin's common mode: 14.1
-at tt) at every corner, 42: 30 more in all. Not done; the configuration is unchanged and the
-fault's comment says what it costs.
+save their 4.1 (tt) and 2.9 (ss) CPU minutes a corner in the fault check, about 10 in all, and
+spend, in the spec check, the VCO decks that they read (the eight band sweeps for the smallest
+swing and vco_mid for margin's common mode: 14.1 at tt, 12.7 at ss) at every corner, about 40:
+some 30 more in all. Not done; the configuration's benches are unchanged and the fault's comment
+says what it costs.
 
 **CI's expected CPU with the duty bench in.** CI run 17 ran 81 minutes bound by CPU (7.5 of the
 8 cores on average: about 600 CPU minutes; the 530 of "Where CI's time goes" add up single runs
