@@ -1289,7 +1289,7 @@ signoff/lavssc.toml blocks --corner ss_125C_1v71` at 9f828c6, 15:42 to 16:16 (lo
 minutes of wall, **34.3 CPU minutes** (cpu.log's bench line; /usr/bin/time around the signoff sim
 34.4); figures as in CI run 17 (loop_bw 0.9307 MHz, rj 0.4337 ps; vco_pn -113.8 dBc/Hz, the
 stretch row missed as before). By part (`python3 benches/cpu_table.py build/signoff/blocks_ss
---parts`): vco 15.0 (eight band sweeps 11.2, 1.34 to 1.56 each; vco_mid 1.16; the varactor-load
+--parts`): vco 15.0 (eight band sweeps 11.4, 1.34 to 1.56 each; vco_mid 1.16; the varactor-load
 decks 1.16 and 1.31), div 10.0 (16 decks), noise 2.6 (noise_isf 2.49), margin 2.1, model 1.8 in
 decks (pump_pfd 0.88, model_dz 0.73, model_div 0.18) and about 1 beside them (its build and runs),
 buf 0.8, cal_rout 0.8, bias 0.1; decks 33.2, the rest 1.1.
@@ -1311,7 +1311,7 @@ currents (0.03); div (div_errors), bias (bias_start), vco, noise (rj, vco_pn) ho
 and cal's forcing impedance is the model's r_cal. A bench of their own for buf and margin would
 save their 4.1 (tt) and 2.9 (ss) CPU minutes a corner in the fault check, about 10 in all, and
 spend, in the spec check, the VCO decks that they read (the eight band sweeps for the smallest
-swing and vco_mid for margin's common mode: 14.1 at tt, 12.7 at ss) at every corner, about 40:
+swing and vco_mid for margin's common mode: 14.1 at tt, 12.6 at ss) at every corner, about 40:
 some 30 more in all. Not done; the configuration's benches are unchanged and the fault's comment
 says what it costs.
 
