@@ -1250,7 +1250,7 @@ all-transistor settling decks started at 02:28 and at 06:41 held 166.6 (tt) and 
 minutes, no figure printed yet: unfinished when this session's record was written, so no
 lock-full figure and no lock-full comparison of the model (issue 9, item 4) stand from them.
 
-## CI's cost (issue 22, items 4 and 5; R-21): commits b3d5aaf to 9f828c6 (24 December, 14:53 to 16:16)
+## CI's cost (issue 22, items 4 and 5; R-21): commits b3d5aaf to ff887ba (24 December, 14:53 to 16:37)
 
 **How CPU is counted from 1f6778b on.** benches/spice.py reaps each deck's ngspice with
 os.wait4 and writes its user and system seconds, its part and its wall time to cpu.log in the
@@ -1294,6 +1294,12 @@ decks 1.16 and 1.31), div 10.0 (16 decks), noise 2.6 (noise_isf 2.49), margin 2.
 decks (pump_pfd 0.88, model_dz 0.73, model_div 0.18) and about 1 beside them (its build and runs),
 buf 0.8, cal_rout 0.8, bias 0.1; decks 33.2, the rest 1.1.
 
+**The blocks bench at ff, stopped.** The same at ff_n40C_1v89, at ff887ba, 16:17 to 16:37 (load
+10 to 11), stopped by hand after its VCO part so as to end before the session's stop: no figure
+judged. Its cpu.log (decks only, no bench line, as for any bench that is stopped): the VCO part
+16.9 CPU minutes (eight band sweeps 12.7, 1.50 to 1.73 each; vco_mid 1.35; the varactor-load decks
+1.37 and 1.41), cal_rout 0.97, the divider's two phase decks 0.39.
+
 **The spur bench at tt, cpu.log end to end.** `LAVSSC_JOBS=1 nice -n 5 signoff sim
 signoff/lavssc.toml spur --corner tt_025C_1v80 --samples 0` at 6685499, 15:37 to 15:41: 3.6
 minutes of wall; cpu.log's bench line 214.5 s (3.6 CPU minutes), its seven decks 3.57 (spur_lock
@@ -1311,7 +1317,7 @@ currents (0.03); div (div_errors), bias (bias_start), vco, noise (rj, vco_pn) ho
 and cal's forcing impedance is the model's r_cal. A bench of their own for buf and margin would
 save their 4.1 (tt) and 2.9 (ss) CPU minutes a corner in the fault check, about 10 in all, and
 spend, in the spec check, the VCO decks that they read (the eight band sweeps for the smallest
-swing and vco_mid for margin's common mode: 14.1 at tt, 12.6 at ss) at every corner, about 40:
+swing and vco_mid for margin's common mode: 14.1 at tt, 12.6 at ss, 14.1 at ff) at every corner, about 41:
 some 30 more in all. Not done; the configuration's benches are unchanged and the fault's comment
 says what it costs.
 
