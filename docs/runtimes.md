@@ -1269,8 +1269,8 @@ helpers' runs (load 5 to 11 on the 8 cores): 41.5 minutes of wall, **41.0 CPU mi
 before cpu.log existed: each deck's CPU was read from /proc every second by a sampler outside the
 project (by run folder); the first three VCO sweeps, which ran before the sampler, and the decks
 too short for it are their logs' wall times (marked *), within a few seconds of their CPU on one
-ngspice. Figures as in CI run 17 (vco_fmin 2.259 GHz, loop_bw 1.045 MHz, rj 0.4068 ps; every
-project row met at tt).
+ngspice. Figures as in CI run 17 (vco_fmin 2.259 GHz, loop_bw 1.045 MHz, rj 0.4068 ps; vco_pn
+-114.3 dBc/Hz, the stretch row missed as before; every other row met at tt).
 
 | part | CPU minutes at tt | its decks |
 |---|---|---|
