@@ -1,27 +1,49 @@
-cml23 fmax: the drawn cell alone on the tank, dividing by 2 and by 3, stepped upward in frequency
+cml23 fmax: the cell on the tank, held at divide by 2 and 3 and closing modin in the divider chain
 * What it measures and how it is judged: the post script's head (benches/cml23_fmax_post.py).
+* One circuit: the tank, the output buffer on it, and the divider's chain as circuits/mmd.spice
+* wires it (cml23 -> cml2cmos_hi -> three tspc23; the div buffer's input as a load), in which
+* cml23's modin is either the first tspc23's modout (chain = 1) or held (chain = 0): held runs
+* hold p0 and modin low, then high, so that cml23 divides by 2, then by 3, loaded as in the chain.
 
-* ---- the tank, as the blocks bench's div part drives it (Norton form, benches/parts/div.py) ----
-* Rp, the smallest swing and its common mode at each corner are the vco part's (vco_rp_ohm,
-* vco_swing_min_v, vco_swing_cm_v), as the README's block figures give them (CI run 8, commit
-* 0356fd8) and benches/dcc.sp takes them. A deck is told its corner by its supply alone (1.80,
-* 1.71, 1.89 V); any other supply leaves rp at 0 and the deck stops on the tank's 0-ohm resistors.
+* ---- the corner's tank: the vco part's figures (vco_rp_ohm, vco_swing_min_v, vco_swing_cm_v,
+* vco_fmin_ghz) ----
+* Rp and the common mode at tt / ss / ff as benches/dcc.sp takes them (the README's block figures
+* of CI run 8, commit 0356fd8); fmin of CI run 17 (clean clone of d4bd28a). The smallest swing:
+* 0.2615 / 0.33 V at tt / ff (CI run 8); at ss the swing budget's 0.25 V (design review R-16), which
+* the VCO is being raised to meet (0.169 V today), in place of a measured figure until the vco
+* part prints one. A deck is told its corner by its supply alone (1.80, 1.71, 1.89 V); any other
+* supply leaves rp at 0 and the deck stops on the tank's 0-ohm resistors.
 .param is_tt = {abs(vdd - 1.80) < 0.005}
 .param is_ss = {abs(vdd - 1.71) < 0.005}
 .param is_ff = {abs(vdd - 1.89) < 0.005}
 .param rp = {is_tt * 226.8 + is_ss * 191.5 + is_ff * 261.2}
-.param vs = {is_tt * 0.2615 + is_ss * 0.1689 + is_ff * 0.33}
+.param vs = {is_tt * 0.2615 + is_ss * 0.25 + is_ff * 0.33}
 .param cm = {is_tt * 0.7327 + is_ss * 0.7814 + is_ff * 0.6779}
-* the input frequency (stepped by the control block) and the modulus: mod3 = 1 holds p and
-* modin high (divide by 3), 0 holds them low (divide by 2)
-.param fin = 2.2e9
-.param mod3 = 0
+.param fmin = {is_tt * 2.259e9 + is_ss * 2.248e9 + is_ff * 2.264e9}
+.csparam fmin = {fmin}
+.csparam vsmin = {vs}
+.csparam vddc = {vdd}
+* the input frequency and the swing, set by the control block: fin = fr x fmin + fk x 0.1 GHz,
+* the tank swings sw x vs a side
+.param fr = 0.95
+.param fk = 0
+.param fin = {fr * fmin + fk * 1e8}
+.csparam fin = {fin}
+.param sw = 1
+.param chain = 0
 .param l_tank = 2e-9
-* the loads' differential capacitance taken out of the tank's C (as div.py: about 120 fF a side)
+* the loads' differential capacitance taken out of the tank's C (as benches/parts/div.py)
 .param c_loads = 60f
 .param c_tank = {1 / ((2 * 3.14159265358979 * fin) ** 2 * l_tank) - c_loads}
-* the pair's current into the tank: 2 Vs / Rp peak gives a single-ended peak Vs
-.param i_amp = {2 * vs / max(rp, 1)}
+* the pair's current into the tank: 2 A / Rp peak gives a single-ended peak A = sw x vs
+.param i_amp = {2 * sw * vs / max(rp, 1)}
+* held: p0 and modin low (divide by 2) until 40 input periods, then high (divide by 3)
+.param t_mod3 = {40 / fin}
+* the chain's changes of modulus (below)
+.param t1 = {100 / fin}
+.param t2 = {230 / fin}
+.param t3 = {320 / fin}
+.param te = 30p
 
 Vss vss 0 0
 Vdd vdd 0 {vdd}
@@ -29,6 +51,10 @@ Vdd vdd 0 {vdd}
 Iib1 ib_cml vss 20u
 Iib2 ib_div vss 20u
 Iib3 ib_buf vss 20u
+
+* ---- the tank (Norton form, as benches/parts/div.py): 2 nH in two coupled halves, centre tap at
+* the common mode, the C that resonates at fin less the loads', Rp in two halves, the pair's
+* current ----
 Vct ct vss {cm}
 Ltp clkp ct {l_tank / 3}
 Ltn ct clkn {l_tank / 3}
@@ -40,28 +66,47 @@ Itk clkn clkp sin(0 {i_amp} {fin} 0 0 0)
 * wire load: tank to the divider and the output buffer, each side (as pll.spice)
 Cwtp clkp vss 50f
 Cwtn clkn vss 50f
-* the output path's buffer on the same tank nodes, with its loads (as div.py)
+* the output path's buffer on the same nodes, with its loads (as div.py)
 Vddb vddb 0 {vdd}
 Xbuf vddb vss ib_buf clkp clkn bo bob cml2cmos
 Cwbo bo vss 20f
 Cwbob bob vss 10f
 Cdcc bo vss 25f
 
-* ---- the cell under test, its modulus inputs held, its load as mmd.spice draws it ----
-Vp p vss {mod3 * vdd}
-Vm modin vss {mod3 * vdd}
-Xdut vdd vss ib_cml clkp clkn p modin f0p f0n m0 cml23
-* wire load: F to the converter (mmd.spice Cw0p, Cw0n)
+* ---- the divider's chain, as circuits/mmd.spice wires it (its wire loads too) ----
+* cml23's modin: in the chain (chain = 1) the first tspc23's modout through 1 ohm; held (chain =
+* 0) the source Vmh through 1 ohm, the modout left on its wire
+.param r_chain = {chain * 1 + (1 - chain) * 1e9}
+.param r_held = {chain * 1e9 + (1 - chain) * 1}
+Xc0 vdd vss ib_cml clkp clkn p0 modin f0p f0n m0 cml23
+Rmc m1 modin {r_chain}
+Rmh vmh modin {r_held}
+Vmh vmh vss pwl(0 0 {t_mod3} 0 {t_mod3 + te} {vdd})
+* wire load: cml23 to cml2cmos_hi (mmd.spice Cw0p, Cw0n)
 Cw0p f0p vss 15f
 Cw0n f0n vss 15f
-* the divider's converter and the first TSPC cell that it clocks (mmd.spice Xcv, Xt1), the
-* latter held at divide by 2 with its own loads
 Xcv vdd vss ib_div f0p f0n c1 c1b cml2cmos_hi
 Cwc1 c1 vss 15f
 Cwc1b c1b vss 5f
-Xt1 vdd vss c1 vss vss c2 m1 tspc23
+Xt1 vdd vss c1 p1 m2 c2 m1 tspc23
 Cwm1 m1 vss 15f
 Cwc2 c2 vss 15f
+Xt2 vdd vss c2 p2 m3 c3 m2 tspc23
+Cwm2 m2 vss 10f
+Cwc3 c3 vss 15f
+Xt3 vdd vss c3 p3 vdd f3 m3 tspc23
+Cwm3 m3 vss 10f
+* wire load of f3 and the gates of mmd.spice's div buffer's first inverter (1 + 2 um)
+Cwf3 f3 vss 8f
+* p3..p0: held (chain = 0) p0 low until 40 input periods, then high, p3..p1 low (the run ends
+* at 100 input periods); the chain: 0000 (16) from 0, 1111 (31) from 100, 0001 (17) from 230,
+* 1110 (30) from 320 input periods (each change flips every bit)
+.param ta0 = {chain * t1 + (1 - chain) * t_mod3}
+.param v30 = {chain * 0 + (1 - chain) * vdd}
+Vp0 p0 vss pwl(0 0 {ta0} 0 {ta0 + te} {vdd} {t3} {vdd} {t3 + te} {v30})
+Vp1 p1 vss pwl(0 0 {t1} 0 {t1 + te} {vdd} {t2} {vdd} {t2 + te} 0 {t3} 0 {t3 + te} {vdd})
+Vp2 p2 vss pwl(0 0 {t1} 0 {t1 + te} {vdd} {t2} {vdd} {t2 + te} 0 {t3} 0 {t3 + te} {vdd})
+Vp3 p3 vss pwl(0 0 {t1} 0 {t1 + te} {vdd} {t2} {vdd} {t2 + te} 0 {t3} 0 {t3 + te} {vdd})
 
 .include $ROOT/circuits/cml2cmos.spice
 .include $ROOT/circuits/cml2cmos_hi.spice
@@ -70,24 +115,63 @@ Cwc2 c2 vss 15f
 .option method=trap
 .control
 set num_threads=1
-* a fixed list of input frequencies, upward; at each, 60 input periods a modulus (the post script
-* judges the last 40), 50 steps a period
-foreach f 2.2e9 2.4e9 2.6e9 2.8e9 3.0e9 3.2e9 3.4e9 3.6e9 3.8e9 4.0e9 4.2e9
-  foreach n 2 3
-    alterparam fin = $f
-    if $n = 3
-      alterparam mod3 = 1
-    else
-      alterparam mod3 = 0
-    end
+set wr_singlescale
+* 50 steps an input period. Held: ten frequencies 0.95 x fmin + k x 0.1 GHz (k = 0..9: past
+* 1.05 x the VCO's top and the row's 2.7 GHz at every corner), each at the smallest swing (sw = 1)
+* and at 0.67 of it, 100 input periods a run. The chain: k = 0, 3, 6, 9 at both swings, 446 input
+* periods a run (four moduli). The swing search at fmin, held: 0.67, 0.57, 0.48, 0.41, 0.35 and
+* 0.30 of the smallest swing (0.67 x 0.85^j), 100 input periods a run. 34 runs; plan.txt lists
+* each: file, fin, sw, input periods.
+echo "# vdd $&vddc smallest swing $&vsmin" > plan.txt
+echo "# run fin_hz sw periods" >> plan.txt
+alterparam fr = 0.95
+foreach k 0 1 2 3 4 5 6 7 8 9
+  foreach s 1 0.67
+    alterparam fk = $k
+    alterparam sw = $s
+    alterparam chain = 0
     reset
-    let tstep = 1 / ($f * 50)
-    let tstop = 60 / $f
+    let tstep = 1 / (fin * 50)
+    let tstop = 100 / fin
     tran $&tstep $&tstop 0
-    wrdata fmax_{$f}_{$n}.txt v(f0p) v(f0n) v(c1)
+    let fa = v(f0p) - v(f0n)
+    let ta = v(clkp) - v(clkn)
+    wrdata held_{$k}_{$s}.txt fa ta
+    echo "held_{$k}_{$s}.txt $&fin $s 100" >> plan.txt
     destroy all
   end
 end
-echo "fmax_runs = 22"
+foreach k 0 3 6 9
+  foreach s 1 0.67
+    alterparam fk = $k
+    alterparam sw = $s
+    alterparam chain = 1
+    reset
+    let tstep = 1 / (fin * 50)
+    let tstop = 446 / fin
+    tran $&tstep $&tstop 0
+    let fb = v(f0p) - v(f0n)
+    let tb = v(clkp) - v(clkn)
+    wrdata chain_{$k}_{$s}.txt fb v(f3) tb
+    echo "chain_{$k}_{$s}.txt $&fin $s 446" >> plan.txt
+    destroy all
+  end
+end
+alterparam fr = 1
+alterparam fk = 0
+foreach s 0.67 0.57 0.48 0.41 0.35 0.30
+  alterparam sw = $s
+  alterparam chain = 0
+  reset
+  let tstep = 1 / (fin * 50)
+  let tstop = 100 / fin
+  tran $&tstep $&tstop 0
+  let fa = v(f0p) - v(f0n)
+  let ta = v(clkp) - v(clkn)
+  wrdata search_{$s}.txt fa ta
+  echo "search_{$s}.txt $&fin $s 100" >> plan.txt
+  destroy all
+end
+echo "fmax_runs = 34"
 .endc
 .end
