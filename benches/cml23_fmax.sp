@@ -118,10 +118,10 @@ set num_threads=1
 set wr_singlescale
 * 50 steps an input period. Held: ten frequencies 0.95 x fmin + k x 0.1 GHz (k = 0..9: past
 * 1.05 x the VCO's top and the row's 2.7 GHz at every corner), each at the smallest swing (sw = 1)
-* and at 0.67 of it, 100 input periods a run. The chain: k = 0, 3, 6, 9 at both swings, 446 input
-* periods a run (four moduli). The swing search at fmin, held: 0.67, 0.57, 0.48, 0.41, 0.35 and
-* 0.30 of the smallest swing (0.67 x 0.85^j), 100 input periods a run. 34 runs; plan.txt lists
-* each: file, fin, sw, input periods.
+* and at 0.67 of it, 100 input periods a run. The chain: k = 0, 3, 6 at both swings (to 2.74-2.75
+* GHz, past the row's 2.7), 446 input periods a run (four moduli). The swing search at fmin, held:
+* 0.67, 0.57, 0.48, 0.41, 0.35 and 0.30 of the smallest swing (0.67 x 0.85^j), 100 input periods
+* a run. 32 runs; plan.txt lists each: file, fin, sw, input periods.
 echo "# vdd $&vddc smallest swing $&vsmin" > plan.txt
 echo "# run fin_hz sw periods" >> plan.txt
 alterparam fr = 0.95
@@ -141,7 +141,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9
     destroy all
   end
 end
-foreach k 0 3 6 9
+foreach k 0 3 6
   foreach s 1 0.67
     alterparam fk = $k
     alterparam sw = $s
@@ -172,6 +172,6 @@ foreach s 0.67 0.57 0.48 0.41 0.35 0.30
   echo "search_{$s}.txt $&fin $s 100" >> plan.txt
   destroy all
 end
-echo "fmax_runs = 34"
+echo "fmax_runs = 32"
 .endc
 .end

@@ -9,7 +9,7 @@ periods). It writes plan.txt (the supply and the smallest swing, then a line a r
 input periods) and a file a run: held_K_S and search_S (time, F, tank), chain_K_S (time, F of the
 divider's cml23, div, tank); F and the tank are differential.
 
-Runs: held at ten frequencies 0.95 x fmin x 1.04^k (k = 0..9), the chain at k = 0, 3, 6, 9, each at
+Runs: held at ten frequencies 0.95 x fmin + k x 0.1 GHz (k = 0..9), the chain at k = 0, 3, 6, each at
 sw = 1 and 0.67; held 100 input periods, the chain 446; the search at fmin, held, 100 input
 periods, at sw = 0.67 x 0.85^j (j = 0..5).
 
@@ -38,8 +38,8 @@ import sys
 
 import numpy as np
 
-HELD_K = tuple(range(10))    # frequencies 0.95 x fmin x 1.04^k of the held sweep
-CHAIN_K = (0, 3, 6, 9)       # and of the chain
+HELD_K = tuple(range(10))    # frequencies 0.95 x fmin + k x 0.1 GHz of the held sweep
+CHAIN_K = (0, 3, 6)          # and of the chain (to 2.74-2.75 GHz, past the row's 2.7)
 SWINGS = ("1", "0.67")       # sw of the sweep, as the deck names its files
 SEARCH = ("0.67", "0.57", "0.48", "0.41", "0.35", "0.30")
 P_HELD = 100                 # input periods of a held or search run

@@ -56,10 +56,12 @@ XN5b e3 clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.
 XP6 mb n2m vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XN6a mb clk e4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock device of stage 3, 2 um (series)
 XN6b e4 n2m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ n2 device of stage 3, 2 um (series)
-* modout inverter: 2/3 um; in cell 1 it drives cml23's modin (a switch gate and a NAND, about
-* 20 fF) and the wire, inside the loop that must close in two input periods (cml23's header)
-XNm modout mb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPm modout mb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ PMOS of the modout inverter, 3 um
+* modout inverter: 4/6 um; in cell 1 it drives cml23's modin (a switch gate, an inverter and the
+* cell's own wiring, about 30 fF) and the wire (15 fF), inside the loop that must close in two
+* input periods (cml23's header): c1 to modin 176 ps at ss, 2.74 GHz, against 204 ps with 2/3 um
+* (chain run of the cml23 bench with the drawn cml23's wiring)
+XNm modout mb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPm modout mb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ PMOS of the modout inverter, 6 um
 * wire load
 CWmb mb vss 5f
 

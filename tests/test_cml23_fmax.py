@@ -198,12 +198,12 @@ def test_main_on_a_folder(tmp_path, capsys):
     post.main(str(tmp_path))
     out = capsys.readouterr().out
     assert "fmax_held_ghz = 2.690" in out           # 0.95 x 2.2 + 0.6 GHz, k = 6
-    assert "fmax_chain_ghz = 2.390" in out          # k = 3
+    assert "fmax_chain_ghz = 2.390" in out          # k = 3 (k = 6 fails)
     assert "fmax_ghz = 2.390" in out
     assert "steps_held = 7" in out and "steps_chain = 2" in out
     assert "fmin_swing_levels_passed = 4" in out
     assert "fmin_swing_v = 0.1025" in out           # 0.41 x 0.25 V
-    (tmp_path / "chain_9_1.txt").unlink()
+    (tmp_path / "chain_6_1.txt").unlink()
     with pytest.raises(post.PostError):
         post.main(str(tmp_path))
 
