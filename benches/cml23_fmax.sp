@@ -7,19 +7,20 @@ cml23 fmax: the cell on the tank, held at divide by 2 and 3 and closing modin in
 
 * ---- the corner's tank: the vco part's figures (vco_rp_ohm, vco_swing_min_v, vco_swing_cm_v,
 * vco_fmin_ghz) ----
-* Rp and the common mode at tt / ss / ff as benches/dcc.sp takes them (the README's block figures
-* of CI run 8, commit 0356fd8); fmin of CI run 17 (clean clone of d4bd28a). The smallest swing:
-* 0.2615 / 0.33 V at tt / ff (CI run 8); at ss the swing budget's 0.25 V (design review R-16), which
-* the VCO is being raised to meet (0.169 V today), in place of a measured figure until the vco
-* part prints one. A deck is told its corner by its supply alone (1.80, 1.71, 1.89 V); any other
-* supply leaves rp at 0 and the deck stops on the tank's 0-ohm resistors.
+* The figures at tt / ss / ff are those of the VCO of the swing budget (R-16; circuits/vco.spice
+* at commit 156ef9e of branch wip-vco, its tail 4.4 mA), from the vco part alone on that commit
+* (`benches/dev.sh CORNER ... python3 benches/bench.py part vco`; at ff from the same run's band
+* decks, the part having stopped at its varactor-load check), as written to the project's brief
+* of VCO figures: the smallest swing a side (band 7, vctrl 0.4 V), Rp and the common mode there.
+* A deck is told its corner by its supply alone (1.80, 1.71, 1.89 V); any other supply leaves rp
+* at 0 and the deck stops on the tank's 0-ohm resistors.
 .param is_tt = {abs(vdd - 1.80) < 0.005}
 .param is_ss = {abs(vdd - 1.71) < 0.005}
 .param is_ff = {abs(vdd - 1.89) < 0.005}
-.param rp = {is_tt * 226.8 + is_ss * 191.5 + is_ff * 261.2}
-.param vs = {is_tt * 0.2615 + is_ss * 0.25 + is_ff * 0.33}
-.param cm = {is_tt * 0.7327 + is_ss * 0.7814 + is_ff * 0.6779}
-.param fmin = {is_tt * 2.259e9 + is_ss * 2.248e9 + is_ff * 2.264e9}
+.param rp = {is_tt * 228 + is_ss * 192 + is_ff * 262}
+.param vs = {is_tt * 0.407 + is_ss * 0.300 + is_ff * 0.491}
+.param cm = {is_tt * 0.710 + is_ss * 0.781 + is_ff * 0.651}
+.param fmin = {is_tt * 2.268e9 + is_ss * 2.253e9 + is_ff * 2.272e9}
 .csparam fmin = {fmin}
 .csparam vsmin = {vs}
 .csparam vddc = {vdd}
