@@ -1249,3 +1249,40 @@ one ngspice each, nice 0 until 05:17 and nice 19 beside CI run 17 until 06:40. T
 all-transistor settling decks started at 02:28 and at 06:41 held 166.6 (tt) and 165.7 (ss) CPU
 minutes, no figure printed yet: unfinished when this session's record was written, so no
 lock-full figure and no lock-full comparison of the model (issue 9, item 4) stand from them.
+
+## cml23 schematic and bench (issue 21, items 2 and 3's sizing): commits 2af2ade and cd2262b (24 December)
+
+The bench benches/cml23_fmax.sp with benches/cml23_fmax_post.py, as signoff/cml23.toml runs it,
+on cml23's schematic with its wire loads (a scratch configuration, build/cml23_sch.toml of this
+worktree: signoff/cml23.limits.toml, schematic circuits/cml23.spice, no layout): `signoff sim
+build/cml23_sch.toml cml23 --corner CORNER`, one ngspice, nice 5, beside the other helpers' runs
+(load average 7-11 on the 8 cores). 32 transients a corner: 20 held (ten frequencies x two
+swings, 100 input periods each), 6 in the divider's chain (three frequencies x two swings, 446
+input periods), 6 of the swing search at fmin (100 input periods). Times read from the run
+folder's files; each run's operating point takes 3-4 s of it (ngspice's gmin stepping).
+
+| corner | commit (tank) | wall = CPU | held, 20 runs | chain, 6 runs | search, 6 runs |
+|---|---|---|---|---|---|
+| ss_125C_1v71 | cd2262b | 9.0 min | 210 s | 272 s | 50 s |
+| tt_025C_1v80 | 2af2ade (the tank before cd2262b) | 8.9 min | 228 s | 244 s | 50 s |
+| ff_n40C_1v89 | cd2262b | 9.2 min | 232 s | 262 s | 47 s |
+
+Figures (the row cml23_fmax, at least 2.7 GHz, is the lower of the two tops; every step of both
+lists passed at every corner, so each top is the list's top, a lower bound):
+
+| corner | smallest swing asked, a side | fmax_held_ghz | fmax_chain_ghz | fmax_ghz | fmin_swing_v (all six levels clean) | tank reached / asked |
+|---|---|---|---|---|---|---|
+| ss | 0.300 V (cd2262b) | 3.040 | 2.740 | 2.740 | 0.0900 (0.30 x 0.300 V) | 0.982-0.991 |
+| tt | 0.2615 V (2af2ade) | 3.046 | 2.746 | 2.746 | 0.0785 (0.30 x 0.2615 V) | 0.976-0.989 |
+| ff | 0.491 V (cd2262b) | 3.058 | 2.758 | 2.758 | 0.1473 (0.30 x 0.491 V) | 0.981-0.991 |
+
+tt was not run again on cd2262b's tank (0.407 V a side): its run on 2af2ade drove the smaller
+swing. At ss on 2af2ade's tank (0.25 V a side, the budget) the same bench read 3.036 / 2.736 GHz
+held / chain and fmin_swing_v 0.075 V (run folder c3_ss, chain at four frequencies then; the post
+script of 2af2ade reads its runs). Not on the list: a scratch chain run at ss, 2.886 GHz, 0.67 of
+0.25 V, on 2af2ade's cell split a swallow on modin's fall (failure note "cml23: the swallow split
+over two edges once mpb carried its drawn wiring"), though the chain ran clean at 3.036 GHz in
+c3_ss: the loop's two edges meet their reads at different frequencies, so the chain's top is not
+one threshold, and its list stops at 0.95 x fmin + 0.6 GHz rather than claim the gap.
+The extracted cell's runs (signoff/cml23.toml) are the merge's: its drawing of these sizes is the
+drawing's branch.
