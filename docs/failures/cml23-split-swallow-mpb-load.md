@@ -33,3 +33,16 @@ bench's figures on it are in the bench run-time record, section "cml23 schematic
 The loop still closes within about 0.2 input period of the read at 2.9 GHz at ss (a scratch chain
 run at 2.886 GHz, 0.67 of the swing, split a swallow on modin's falling edge: mpb back up 5.01
 input periods after, the read at 5.0); the largest part left is cml2cmos_hi's 310 ps from F to c1.
+
+**Still failing on the extraction.** The drawing of 2af2ade's sizes (drawing 44b9a27 of branch
+wip-draw), run with this bench of 2af2ade (tank 0.25 V a side) at ss on that branch, divides right
+held at every step, but in the chain at 2.736 GHz modulus 31 read 32 and 17 read 18 at the full
+swing, 31 read 35 with F split 2.32 / 1.65 input periods at 0.67 of it: fmax_chain_ghz 2.436.
+The drawing holds more on the loop's nets than the schematic's estimates (pb 20 fF against 5,
+modin 16 against 13, mpb 22 with 6.5 to modin, dn 28, the tails 22-27). A scratch chain run of the
+schematic with those loads added (cell copy c3x, the tank of cd2262b, 0.300 V a side) ran clean at
+2.74 GHz at both swings, with mpb back up 4.96 input periods after the clock edge that raised F
+(the read at 5.0): the margin on modin's fall is about 15 ps. Doubling tspc23's modout inverter
+again and the mpb inverter to 4 / 9 um gained 0.03 input period there (c3xf). Not tried yet: a
+faster cml2cmos_hi (310 ps of the loop), less wiring on modin, mpb and pb. The row stands in
+signoff/pending with the extraction's figure.
