@@ -1286,3 +1286,10 @@ c3_ss: the loop's two edges meet their reads at different frequencies, so the ch
 one threshold, and its list stops at 0.95 x fmin + 0.6 GHz rather than claim the gap.
 The extracted cell's runs (signoff/cml23.toml) are the merge's: its drawing of these sizes is the
 drawing's branch.
+
+The blocks bench's div part at ss on these cells (f910e65's circuits: cml23 and tspc23 of 2af2ade),
+alone, its tank given the VCO of the swing budget's figures (0.300 V a side, 192 ohm, 0.781 V,
+fmin 2.253, fmax 2.589 GHz) in place of the vco part (a scratch runner calling parts/div.py's
+measure through benches/dev.sh, LAVSSC_JOBS=1): div_errors 0 (static, MASH and window decks at
+2.718 GHz and at fmin), div_fmax_ghz 2.718 (the sweep at 1.1 x, 2.99 GHz, 3 wrong periods; at 1.2
+and 1.3 x none), div_power_mw 3.916, div_mash_dev_ps 7.50; 17 decks, 9.9 minutes at one ngspice.
