@@ -43,8 +43,8 @@ CWnb nbd vss 10f
 * 250 fF MIM (11.2 x 11.2 um) a side, bottom plate on the gate side: about 80 % of the tank swing
 * reaches the gates (about 60 fF of gates, bottom plate and wire behind it); the tank sees about
 * 50 fF a side
-XCCp clkp ckp sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 m=1
-XCCn clkn ckn sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 m=1 $ n side, matched to XCCp
+XCCp ckp clkp sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 m=1
+XCCn ckn clkn sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 m=1 $ n side, matched to XCCp
 * 20 k to vb (0.35 um res_high_po, 19.1 um): high-pass corner near 30 MHz, far below 2.2 GHz
 XRCp ckp vb vss sky130_fd_pr__res_high_po_0p35 l=19.1
 XRCn ckn vb vss sky130_fd_pr__res_high_po_0p35 l=19.1 $ n side, matched to XRCp
