@@ -12,10 +12,32 @@ load cml23
 
 # ---- sizes (um) ----
 set GAP 1.5          ;# between devices in a row: the gate strap's via pad and a link slot
-set PITCH 0.8        ;# metal3 track pitch (0.42 track, 0.3 rule + via pads)
+set RGAP 0.9         ;# between the segments of one bias resistor (joined by a metal1 jumper)
+set PITCH 0.72       ;# metal3 track pitch (0.42 track and via pads, 0.3 rule)
 set TW 0.42          ;# metal3 track width (via3's metal3 pad)
 set DW 0.2           ;# metal2 drop width
-set CHM 0.7          ;# channel margin to the rows
+set CHM 0.6          ;# channel margin to the rows
+
+# ---- the sizes of circuits/cml23.spice that the drawing takes: a re-size is a change here ----
+# MOS: total width split into units (w a unit, fingers a unit); resistors: length; MIM: side.
+set S(tail_u)   {2 0.5}      ;# tail unit w l (the reference diode XMNB is one unit)
+set S(mt1) 13; set S(mt2) 18; set S(mt3) 13; set S(mt4) 13     ;# tail units a latch
+set S(mc1) {2 2}             ;# clock pair of LF1: w nf of each of 2 units a side (8 um)
+set S(mc2) {2.5 2}           ;# LF2's (10 um)
+set S(mc3) {2 2}             ;# LD1's (8 um)
+set S(mc4) {2 2}             ;# LD2's (8 um)
+set S(md2) {2 1}; set S(mh2) {2 1}     ;# LF2 data and hold: w nf a unit, 2 units a side
+set S(mh1) {1.5 1}                     ;# LF1 hold
+set S(md3) {1.5 1}; set S(mh3) {1.5 1} ;# LD1
+set S(md4) {1.5 1}; set S(mh4) {1.5 1} ;# LD2
+set S(ma1) {2 3}; set S(ma2) {2 2}; set S(ma3) {1.5 2}; set S(mb1) {1.5 2}
+set S(mb2) {2 4}; set S(mb3) {2 4}; set S(mb4) {2 4}
+set S(mna) 1.5; set S(mpa) 3           ;# NAND: NMOS and PMOS widths
+set S(mpbias) {2 1}                    ;# the three bias PMOS (XMPB, XMPM, XMPV): w l
+set S(mnv) 1.23                        ;# vg replica width
+set S(rl1) 4.45; set S(rl2) 3.14; set S(rl3) 4.45; set S(rl4) 4.45   ;# loads, res_high_po_1p41
+set S(rbias) 19.1                      ;# XRCp, XRCn, XRV: res_high_po_0p35, in three segments
+set S(cc) 11.2; set S(cv) 8            ;# coupling MIMs and vb's MIM
 
 proc q {v} { return [expr {round($v / 0.005) * 0.005}] }
 proc rect {layer x1 y1 x2 y2} {
@@ -30,8 +52,6 @@ proc via3 {x y} { sq metal3 $x $y 0.42; sq metal4 $x $y 0.42; sq via3 $x $y 0.32
 # ---- device generation: one kit PCell a device, its contacts read back from the cell ----
 # Each device is generated, its cell saved and read (contacts: diffusion, poly, resistor heads,
 # MIM plates), and placed later by its own centre. dev(NAME) = {cell row x rects}.
-set devs {}
-array set dev {}
 proc gen {name type params} {
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$type tmp_$name {*}$params
@@ -69,24 +89,31 @@ proc of_type {rects types} {
     return [lsort -real -index 0 $o]
 }
 
-# Terminals: {net chan x y layer}: layer m1 (a via1 pad, then a metal2 drop) or m4 (a metal4
+# Rows, bottom to top: T the tails and the bias NMOS; L1 the D latches (LD2, LD1); C the four
+# clock pairs; L2 the F latches (LF2, LF1) and the NAND's NMOS; R the PMOS, the loads and the
+# bias resistors, with the three MIMs over them. Each row has a channel below (ROWd) and above
+# (ROWu); a terminal's metal2 drop runs to its net's metal3 track in one of them.
+set ROWS {T L1 C L2 R}
+set chans {}
+foreach r $ROWS { lappend chans ${r}d ${r}u; set rowx($r) 0.0; set rowh($r) 0.0 }
+
+# Terminals: {net chan x y layer row}: layer m1 (a via1 pad, then a metal2 drop) or m4 (a metal4
 # drop); the drop runs to the net's track in channel chan.
 set terms {}
 set placed {}
-set rowx(A) 0.0
-set rowx(B) 0.0
-set rowh(A) 0.0
-set rowh(B) 0.0
+set straps {}
+set jumpers {}
 
-# place NAME on ROW after the last device there; returns the offset of its origin
-proc put {row name type params} {
+# place NAME on ROW after the last device there, GAP after it; returns the offset of its origin
+proc put {row name type params {gap ""}} {
     global rowx rowh placed GAP
+    if {$gap eq ""} { set gap $GAP }
     lassign [gen $name $type $params] cd r
     lassign [bbox_of $r] x1 y1 x2 y2
     set ox [expr {$rowx($row) - $x1}]
-    set rowx($row) [expr {$ox + $x2 + $GAP}]
+    set rowx($row) [expr {$ox + $x2 + $gap}]
     set rowh($row) [expr {max($rowh($row), 2*max(abs($y1),abs($y2)))}]
-    lappend placed [list $name $cd $row $ox]
+    lappend placed [list $name $cd $row $ox 0.0]
     return [list $ox $r $x1 $y1 $x2 $y2]
 }
 proc term {net chan x y layer row} {
@@ -94,15 +121,15 @@ proc term {net chan x y layer row} {
     lappend terms [list $net $chan $x $y $layer $row]
 }
 
-# A MOS: d g s nets; sources down, drains up (flip = 1 on row B: sources up, drains down).
-# Gates: the poly contacts of each side strapped in metal1 out to a via pad left of the device.
-proc mos {row name type w l nf d g s {flip 0}} {
-    global GAP
-    set topc 1; set botc 0
-    if {$flip} { set topc 0; set botc 1 }
+# A MOS: d g s nets; sources down and drains up (flip 1: sources up, drains down); the gates'
+# poly contacts on the side gside (top or bot), strapped in metal1 out to a via pad left of the
+# device.
+proc mos {row name type w l nf d g s {flip 0} {gside top}} {
+    set topc [expr {$gside eq "top"}]
+    set botc [expr {$gside eq "bot"}]
     set p [list w $w l $l nf $nf guard 0 topc $topc botc $botc full_metal 1]
     lassign [put $row $name $type $p] ox r x1 y1 x2 y2
-    if {$row eq "A"} { set up 1a; set dn 0 } else { set up 2; set dn 1b }
+    set up ${row}u; set dn ${row}d
     set cols [concat [of_type $r ndiffc] [of_type $r pdiffc]]
     set cols [lsort -real -index 0 $cols]
     set k 0
@@ -111,147 +138,206 @@ proc mos {row name type w l nf d g s {flip 0}} {
         set x [expr {$ox + ($a+$cc)/2.0}]
         set isd [expr {$k % 2}]
         if {$flip} { set isd [expr {1 - $isd}] }
-        if {$isd} {
-            # drain (row A: up) / row B flipped: the drain column goes down
-            if {$flip} { term $d $dn $x [expr {$b + 0.18}] m1 $row } else { term $d $up $x [expr {$dd - 0.18}] m1 $row }
-        } else {
-            if {$flip} { term $s $up $x [expr {$dd - 0.18}] m1 $row } else { term $s $dn $x [expr {$b + 0.18}] m1 $row }
-        }
+        set net [expr {$isd ? $d : $s}]
+        # drains go up unless flipped, sources down unless flipped
+        if {$isd != $flip} { term $net $up $x [expr {$dd - 0.18}] m1 $row } else { term $net $dn $x [expr {$b + 0.18}] m1 $row }
         incr k
     }
-    # gate straps, one a side that has poly contacts
-    set pcs [of_type $r polycont]
-    foreach side {top bot} {
+    # the gate: the kit alternates a multi-finger device's poly contacts between its top and
+    # bottom; each side's contacts are strapped in metal1 to x = xp, left of the device, and a
+    # metal1 bar there joins the sides, so that the gate has one terminal, on side gside
+    set ys {}
+    foreach side {1 -1} {
         set xs {}; set yc {}
-        foreach c $pcs {
+        foreach c [of_type $r polycont] {
             lassign $c a b cc dd
             set y [expr {($b+$dd)/2.0}]
-            if {($side eq "top" && $y > 0) || ($side eq "bot" && $y < 0)} { lappend xs [expr {($a+$cc)/2.0}]; set yc $y }
+            if {$y * $side > 0} { lappend xs [expr {($a+$cc)/2.0}]; set yc $y }
         }
         if {$xs eq ""} continue
         set xp [expr {$ox + $x1 - 0.45}]
         set xe [expr {$ox + [lindex $xs end] + 0.145}]
-        lappend ::straps [list metal1 $xp [expr {$yc-0.115}] $xe [expr {$yc+0.115}] $row]
-        if {$side eq "top"} { term $g $up $xp $yc m1 $row } else { term $g $dn $xp $yc m1 $row }
+        lappend ::straps [list metal1 [expr {$xp - 0.18}] [expr {$yc-0.115}] $xe [expr {$yc+0.115}] $row]
+        lappend ys $yc
+    }
+    if {$ys eq ""} { error "$name: no gate contact" }
+    set yg [expr {$gside eq "top" ? max([lindex $ys 0], $y2 - 0.3) : min([lindex $ys end], $y1 + 0.3)}]
+    set ya [tcl::mathfunc::min $yg {*}$ys]; set yb [tcl::mathfunc::max $yg {*}$ys]
+    if {$yb > $ya} { lappend ::straps [list metal1 [expr {$xp - 0.18}] $ya [expr {$xp + 0.18}] $yb $row] }
+    term $g [expr {$gside eq "top" ? $up : $dn}] $xp $yg m1 $row
+}
+
+# A resistor (res_high_po_*) in row R: top head on net a (up), bottom head on net b (down).
+# With segs > 1 it is drawn as segs equal pieces in series, RGAP apart, their heads joined by
+# metal1 jumpers (alternately at the top and the bottom), net a on the last piece's top head.
+proc res {name type l a b {segs 1}} {
+    global RGAP
+    set ls [q [expr {$l / $segs}]]
+    set heads {}
+    for {set k 0} {$k < $segs} {incr k} {
+        set gap [expr {$k < $segs - 1 ? $RGAP : ""}]
+        lassign [put R ${name}_$k $type [list l $ls guard 0] $gap] ox r
+        set hs {}
+        foreach h [of_type $r xpolycontact] {
+            lassign $h x1 y1 x2 y2
+            lappend hs [list [expr {$ox + ($x1+$x2)/2.0}] [expr {($y1+$y2)/2.0}] [expr {$y1 > 0}]]
+        }
+        lappend heads $hs
+    }
+    for {set k 0} {$k < $segs} {incr k} {
+        foreach h [lindex $heads $k] {
+            lassign $h x y top
+            if {$k == 0 && !$top} { term $b Rd $x $y m1 R }
+            if {$k == $segs - 1 && $top && ($segs % 2 == 1)} { term $a Ru $x $y m1 R }
+            if {$k == $segs - 1 && !$top && ($segs % 2 == 0)} { error "$name: an even count of pieces" }
+            # jumper to the next piece: the top heads after an even piece, the bottom after an odd one
+            if {$k < $segs - 1 && $top == ($k % 2 == 0)} {
+                foreach h2 [lindex $heads [expr {$k + 1}]] {
+                    lassign $h2 x2 y2 top2
+                    if {$top2 == $top} { lappend ::jumpers [list $x $x2 $y] }
+                }
+            }
+        }
     }
 }
 
-# A resistor (res_high_po_*): top head on net a (up), bottom head on net b (down)
-proc res {name type l a b} {
-    lassign [put B $name $type [list l $l guard 0]] ox r
-    set heads [of_type $r xpolycontact]
-    foreach h $heads {
-        lassign $h x1 y1 x2 y2
-        set x [expr {$ox + ($x1+$x2)/2.0}]
-        if {$y1 > 0} { term $a 2 $x [expr {($y1+$y2)/2.0}] m1 B } else { term $b 1b $x [expr {($y1+$y2)/2.0}] m1 B }
-    }
-}
-
-# A MIM (cap_mim_m3_1): top plate (metal4 over the contact) up, bottom plate (metal4 strap over
-# the via3 row at its right) down
-proc mim {name w l top bot} {
-    lassign [put B $name cap_mim_m3_1 [list w $w l $l]] ox r
+# A MIM (cap_mim_m3_1) over row R at x (its centre): both plates drop in metal4 to channel Rd,
+# the top plate from its lower edge, the bottom plate from its via3 strap at the right.
+set mims {}
+set mimports {}
+proc mim {name w l top bot x} {
+    lassign [gen $name cap_mim_m3_1 [list w $w l $l]] cd r
+    lassign [bbox_of $r] x1 y1 x2 y2
+    set ox [expr {$x - ($x1 + $x2) / 2.0}]
+    lappend ::placed [list $name $cd R $ox 0.0]
+    lappend ::mims [list $ox $x1 $y1 $x2 $y2]
     lassign [lindex [of_type $r mimcapcontact] 0] a b c d
-    term $top 2 [expr {$ox + ($a+$c)/2.0}] [expr {$d - 0.3}] m4 B
+    term $top Rd [expr {$ox + ($a+$c)/2.0}] [expr {$b + 0.3}] m4 R
     lassign [lindex [of_type $r via3] end] a b c d
-    term $bot 1b [expr {$ox + ($a+$c)/2.0}] [expr {$b + 0.3}] m4 B
+    # a port's bottom plate (clkp, clkn) has no other terminal: its label goes on the strap
+    if {$bot in {clkp clkn}} {
+        lappend ::mimports [list $bot [expr {$ox + ($a+$c)/2.0}] [expr {($b+$d)/2.0}]]
+    } else {
+        term $bot Rd [expr {$ox + ($a+$c)/2.0}] [expr {$b + 0.3}] m4 R
+    }
+    return [expr {$y2 - $y1}]
 }
 
-# ---- row A: the NMOS ----
-# Matched pairs in units placed a b b a (common centroid in x). The latches' logic stands in the
-# order the data passes (LF2, LF1, LD2, LD1: F and D each run to their neighbour), the four clock
-# pairs and their tails together at the right, under the coupling capacitors.
-set straps {}
-proc abba {pfx type w l nf da ga sa db gb sb} {
-    mos A ${pfx}a1 $type $w $l $nf $da $ga $sa
-    mos A ${pfx}b1 $type $w $l $nf $db $gb $sb
-    mos A ${pfx}b2 $type $w $l $nf $db $gb $sb
-    mos A ${pfx}a2 $type $w $l $nf $da $ga $sa
+# Matched pairs in units placed a b b a (common centroid in x).
+proc abba {row pfx type w l nf da ga sa db gb sb {flip 0} {gside top}} {
+    mos $row ${pfx}a1 $type $w $l $nf $da $ga $sa $flip $gside
+    mos $row ${pfx}b1 $type $w $l $nf $db $gb $sb $flip $gside
+    mos $row ${pfx}b2 $type $w $l $nf $db $gb $sb $flip $gside
+    mos $row ${pfx}a2 $type $w $l $nf $da $ga $sa $flip $gside
 }
-# the NAND (mpb), under its PMOS
-mos A XMNA2 nfet_01v8 1.5 0.15 1 na p vss
-mos A XMNA1 nfet_01v8 1.5 0.15 1 mpb modin na
-# LF2's data and hold pairs
-abba XMD2 nfet_01v8_lvt 2 0.15 1 outn g1p s2 outp g1n s2
-abba XMH2 nfet_01v8_lvt 2 0.15 1 outp outn h2 outn outp h2
-# LF1's logic and hold pair
-abba XMH1 nfet_01v8_lvt 1.5 0.15 1 g1p g1n h1 g1n g1p h1
-mos A XMB1 nfet_01v8_lvt 1.5 0.15 2 g1p outp s1
-mos A XMA1 nfet_01v8_lvt 2 0.15 3 g1n outn a1
-mos A XMA2 nfet_01v8_lvt 2 0.15 2 a1 mpb s1
-mos A XMA3 nfet_01v8_lvt 1.5 0.15 2 a1 dn s1
-mos A XMB2 nfet_01v8_lvt 2 0.15 4 g1p modout b1
-mos A XMB3 nfet_01v8_lvt 2 0.15 4 b1 modin b2
-mos A XMB4 nfet_01v8_lvt 2 0.15 4 b2 p s1
-# LD2's and LD1's data and hold pairs
-abba XMD4 nfet_01v8_lvt 1.5 0.15 1 dn g3p s4 modout g3n s4
-abba XMH4 nfet_01v8_lvt 1.5 0.15 1 modout dn h4 dn modout h4
-abba XMD3 nfet_01v8_lvt 1.5 0.15 1 g3n outp s3 g3p outn s3
-abba XMH3 nfet_01v8_lvt 1.5 0.15 1 g3p g3n h3 g3n g3p h3
-# the clock cluster: tails and clock pairs (S = sample half, H = hold half), the reference diode
-# XMNB in its middle beside the tails it sets
-set clk_x0 $rowx(A)
-mos A XMT2 nfet_01v8 2 0.5 18 t2 nbd vss
-abba XMC2 nfet_01v8 2.5 0.15 2 s2 ckp t2 h2 ckn t2
-mos A XMT1 nfet_01v8 2 0.5 13 t1 nbd vss
-abba XMC1 nfet_01v8 2 0.15 2 s1 ckn t1 h1 ckp t1
-mos A XMNB nfet_01v8 2 0.5 1 nbd nbd vss
-mos A XMNV nfet_01v8 1.23 0.15 1 vg vg vss
-abba XMC4 nfet_01v8 2 0.15 2 s4 ckp t4 h4 ckn t4
-mos A XMT4 nfet_01v8 2 0.5 13 t4 nbd vss
-abba XMC3 nfet_01v8 2 0.15 2 s3 ckn t3 h3 ckp t3
-mos A XMT3 nfet_01v8 2 0.5 13 t3 nbd vss
-set clk_x1 $rowx(A)
+proc tail {name units d} {
+    global S
+    lassign $S(tail_u) w l
+    mos T $name nfet_01v8 $w $l $units $d nbd vss
+}
 
-# ---- row B: the PMOS (one n-well) at the left over the NAND, the loads over their latches, the
-# clock coupling and bias over the clock cluster ----
-set pmos_x0 $rowx(B)
-mos B XMPA1 pfet_01v8 3 0.15 1 mpb modin vdd 1
-mos B XMPA2 pfet_01v8 3 0.15 1 mpb p vdd 1
-mos B XMPM pfet_01v8 2 1 1 nbd ib vdd 1
-mos B XMPB pfet_01v8 2 1 1 ib ib vdd 1
-mos B XMPV pfet_01v8 2 1 1 vb ib vdd 1
-set pmos_x1 [expr {$rowx(B) - $GAP}]
-set rowx(B) [expr {$rowx(B) + 0.6}]
-res XRL2p res_high_po_1p41 3.14 vdd outp
-res XRL2n res_high_po_1p41 3.14 vdd outn
-res XRL1p res_high_po_1p41 4.45 vdd g1p
-res XRL1n res_high_po_1p41 4.45 vdd g1n
-res XRL4p res_high_po_1p41 4.45 vdd modout
-res XRL4n res_high_po_1p41 4.45 vdd dn
-res XRL3p res_high_po_1p41 4.45 vdd g3p
-res XRL3n res_high_po_1p41 4.45 vdd g3n
-# the coupling group centred over the clock cluster
-set wclk [expr {2 * 11.2 + 8 + 3 * 1.27 + 6 * 2.0 + 6 * $GAP}]
-set rowx(B) [expr {max($rowx(B), ($clk_x0 + $clk_x1 - $wclk) / 2.0)}]
-res XRCp res_high_po_0p35 19.1 vb ckp
-mim XCCp 11.2 11.2 clkp ckp
-res XRV res_high_po_0p35 19.1 vb vg
-mim XCV 8 8 vb vss
-mim XCCn 11.2 11.2 clkn ckn
-res XRCn res_high_po_0p35 19.1 vb ckn
+# ---- row T: the tails under their clock pairs, the reference diode and the vg replica between
+# the F latches' and the D latches' tails ----
+tail XMT2 $S(mt2) t2
+tail XMT1 $S(mt1) t1
+lassign $S(tail_u) w l
+mos T XMNB nfet_01v8 $w $l 1 nbd nbd vss
+mos T XMNV nfet_01v8 $S(mnv) 0.15 1 vg vg vss
+tail XMT4 $S(mt4) t4
+tail XMT3 $S(mt3) t3
+
+# ---- row L1: the D latches, sources up (towards the clock pairs), drains and gates down ----
+foreach {pfx da ga sa db gb sb} {
+    XMD4 dn g3p s4 modout g3n s4
+    XMH4 modout dn h4 dn modout h4
+    XMD3 g3n outp s3 g3p outn s3
+    XMH3 g3p g3n h3 g3n g3p h3
+} {
+    lassign $S([string tolower [string range $pfx 1 end]]) w nf
+    abba L1 $pfx nfet_01v8_lvt $w 0.15 $nf $da $ga $sa $db $gb $sb 1 bot
+}
+
+# ---- row C: the clock pairs in one cluster, gates up; the F latches' pairs drain up (to L2),
+# the D latches' pairs drain down (to L1) ----
+foreach {pfx sa sb ga gb t flip} {
+    XMC2 s2 h2 ckp ckn t2 0
+    XMC1 s1 h1 ckn ckp t1 0
+    XMC4 s4 h4 ckp ckn t4 1
+    XMC3 s3 h3 ckn ckp t3 1
+} {
+    lassign $S([string tolower [string range $pfx 1 end]]) w nf
+    abba C $pfx nfet_01v8 $w 0.15 $nf $sa $ga $t $sb $gb $t $flip top
+}
+
+# ---- row L2: the NAND's NMOS, then LF2 and LF1 (F runs to its neighbour), gates up ----
+mos L2 XMNA2 nfet_01v8 $S(mna) 0.15 1 na p vss
+mos L2 XMNA1 nfet_01v8 $S(mna) 0.15 1 mpb modin na
+lassign $S(md2) w nf; abba L2 XMD2 nfet_01v8_lvt $w 0.15 $nf outn g1p s2 outp g1n s2
+lassign $S(mh2) w nf; abba L2 XMH2 nfet_01v8_lvt $w 0.15 $nf outp outn h2 outn outp h2
+lassign $S(mh1) w nf; abba L2 XMH1 nfet_01v8_lvt $w 0.15 $nf g1p g1n h1 g1n g1p h1
+foreach {name d g s} {XMB1 g1p outp s1  XMA1 g1n outn a1  XMA2 a1 mpb s1  XMA3 a1 dn s1
+                      XMB2 g1p modout b1  XMB3 b1 modin b2  XMB4 b2 p s1} {
+    lassign $S([string tolower [string range $name 1 end]]) w nf
+    mos L2 $name nfet_01v8_lvt $w 0.15 $nf $d $g $s
+}
+
+# ---- row R: the D latches' loads, the PMOS (one n-well), the bias resistors, the F latches'
+# loads; sources and the loads' tops up (vdd), all else down ----
+res XRL4p res_high_po_1p41 $S(rl4) vdd modout
+res XRL4n res_high_po_1p41 $S(rl4) vdd dn
+res XRL3p res_high_po_1p41 $S(rl3) vdd g3p
+res XRL3n res_high_po_1p41 $S(rl3) vdd g3n
+set pmos_x0 $rowx(R)
+lassign $S(mpbias) w l
+mos R XMPA1 pfet_01v8 $S(mpa) 0.15 1 mpb modin vdd 1 bot
+mos R XMPA2 pfet_01v8 $S(mpa) 0.15 1 mpb p vdd 1 bot
+mos R XMPM pfet_01v8 $w $l 1 nbd ib vdd 1 bot
+mos R XMPB pfet_01v8 $w $l 1 ib ib vdd 1 bot
+mos R XMPV pfet_01v8 $w $l 1 vb ib vdd 1 bot
+set pmos_x1 [expr {$rowx(R) - $GAP}]
+set rowx(R) [expr {$rowx(R) + 0.6}]
+res XRCp res_high_po_0p35 $S(rbias) vb ckp 3
+res XRV res_high_po_0p35 $S(rbias) vb vg 3
+res XRCn res_high_po_0p35 $S(rbias) vb ckn 3
+res XRL1p res_high_po_1p41 $S(rl1) vdd g1p
+res XRL1n res_high_po_1p41 $S(rl1) vdd g1n
+res XRL2p res_high_po_1p41 $S(rl2) vdd outp
+res XRL2n res_high_po_1p41 $S(rl2) vdd outn
+# the MIMs over the row: each coupling capacitor over one latch pair's loads, vb's between.
+# Top plate (the smaller parasitic) on the gate side, bottom plate on the tank (R-17).
+set rx1 [expr {$rowx(R) - $GAP}]
+set wcc [expr {$S(cc) + 1.86}]
+set wcv [expr {$S(cv) + 1.86}]
+set mx [expr {($rx1 - 2*$wcc - $wcv - 4.0) / 2.0}]
+set hm [mim XCCp $S(cc) $S(cc) ckp clkp [expr {$mx + $wcc/2.0}]]
+mim XCV $S(cv) $S(cv) vb vss [expr {$mx + $wcc + 2.0 + $wcv/2.0}]
+mim XCCn $S(cc) $S(cc) ckn clkn [expr {$mx + 1.5*$wcc + 4.0 + $wcv}]
+set rowh(R) [expr {max($rowh(R), $hm)}]
 
 # ---- the vertical plan ----
 # The ring's vss taps and the n-well tap's vdd join the terminals (their x is known now).
-set xmax [expr {max($rowx(A), $rowx(B))}]
+set xmax 0.0
+foreach r $ROWS { set xmax [expr {max($xmax, $rowx($r))}] }
 set rl -1.2
 set rr [expr {$xmax + 0.2}]
 set gx1 [expr {$rl - 1.0}]
 set gx2 [expr {$rr + 1.0}]
 set gy1 -1.0
-foreach x [list [expr {$gx1 + 0.6}] [expr {$gx2 - 0.6}]] { lappend terms [list vss 0 $x $gy1 m1 ring] }
-lappend terms [list vdd 2 [expr {$pmos_x0 - 0.45}] 2.4 m1 B]
-set chans {0 1a 1b 2}
+foreach x [list [expr {$gx1 + 0.6}] [expr {$gx2 - 0.6}]] { lappend terms [list vss Td $x $gy1 m1 ring] }
+lappend terms [list vdd Ru [expr {$pmos_x0 - 0.45}] 2.4 m1 R]
 array set span {}
 foreach t $terms {
     lassign $t net ch x
     lappend span($ch,$net) $x
 }
-# A net in more than one channel gets one metal2 link, at the free x nearest its first terminal:
-# 0.54 um at least from every drop of the channels it passes and from the links beside it.
+# A net in more than one channel gets one metal4 link (via3 at each of its tracks), at the free x
+# nearest its first terminal: 0.75 um at least from the links beside it and from the MIMs' metal4
+# drops. Metal4 passes over the rows' metal1 and the channels' metal2 drops and metal3 tracks.
 array set link {}
 set links {}
-proc chidx {ch} { return [lsearch {0 1a 1b 2} $ch] }
+proc chidx {ch} { return [lsearch $::chans $ch] }
+set m4x {}
+foreach t $terms { if {[lindex $t 4] eq "m4"} { lappend m4x [lindex $t 2] } }
 set allnets {}
 foreach t $terms { set n [lindex $t 0]; if {[lsearch $allnets $n] < 0} { lappend allnets $n } }
 foreach net [lsort $allnets] {
@@ -259,23 +345,21 @@ foreach net [lsort $allnets] {
     foreach ch $chans { if {[info exists span($ch,$net)]} { lappend chs $ch } }
     if {[llength $chs] < 2} continue
     set i1 [chidx [lindex $chs 0]]; set i2 [chidx [lindex $chs end]]
-    set near {}
-    foreach t $terms {
-        set i [chidx [lindex $t 1]]
-        if {$i >= $i1 && $i <= $i2} { lappend near [lindex $t 2] }
-    }
+    set near $m4x
     foreach l $links {
         lassign $l lx j1 j2
         if {$j1 <= $i2 && $j2 >= $i1} { lappend near $lx }
     }
-    set x0 [lindex $span([lindex $chs 0],$net) 0]
+    set xs {}
+    foreach ch $chs { lappend xs {*}$span($ch,$net) }
+    set x0 [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
     set xl ""
     for {set k 1} {$k < 4000} {incr k} {
         set dx [expr {($k / 2) * 0.05 * (($k % 2) ? 1 : -1)}]
         set x [q [expr {$x0 + $dx}]]
         if {$x < -0.5 || $x > $xmax} continue
         set ok 1
-        foreach nx $near { if {abs($nx - $x) < 0.54} { set ok 0; break } }
+        foreach nx $near { if {abs($nx - $x) < 0.75} { set ok 0; break } }
         if {$ok} { set xl $x; break }
     }
     if {$xl eq ""} { error "no link slot for $net" }
@@ -287,7 +371,7 @@ foreach net [lsort $allnets] {
 # area). Nets share a track where their runs leave 0.4 um between them (left edge first). The
 # clock nets and F each take a track of their own with an empty one beside it: their
 # neighbours' coupling was most of their wiring load.
-set quiet {ckp ckn outp outn}
+set quiet {ckp ckn outp outn s1 h1 s2 h2 s3 h3 s4 h4}
 array set tk {}
 foreach ch $chans {
     set iv {}
@@ -315,25 +399,25 @@ foreach ch $chans {
     }
     set ntk($ch) [expr {$n + [llength $ends]}]
 }
-proc chh {ch} { global ntk PITCH CHM; return [expr {2*$CHM + $ntk($ch) * $PITCH}] }
+proc chh {ch} { global ntk PITCH CHM; if {$ntk($ch) == 0} { return 0.0 }; return [expr {2*$CHM + $ntk($ch) * $PITCH}] }
 
-set y [expr {0.0}]
-set base(0) $y
-set y [expr {$y + [chh 0]}]
-set tapy [expr {$y + 0.25}]
-set y [expr {$y + 0.9}]
-set rowc(A) [expr {$y + $rowh(A)/2.0}]
-set y [expr {$y + $rowh(A) + 0.2}]
-set base(1a) $y
-set y [expr {$y + [chh 1a]}]
-set base(1b) $y
-set y [expr {$y + [chh 1b]}]
-set y [expr {$y + 0.8}]
-set rowc(B) [expr {$y + $rowh(B)/2.0}]
-set y [expr {$y + $rowh(B) + 0.8}]
-set base(2) $y
-set y [expr {$y + [chh 2]}]
+# Bottom to top: Td, the substrate tap row, T, Tu, then each row between its two channels.
+set y 0.0
+set tapys {}
+foreach r $ROWS {
+    set base(${r}d) $y
+    set y [expr {$y + [chh ${r}d]}]
+    # a substrate tap row under each NMOS row (latch-up: every NMOS within 15 um of a tap)
+    if {$r ne "R"} { lappend tapys [expr {$y + 0.25}]; set y [expr {$y + 0.9}] }
+    set g [expr {$r eq "R" ? 0.8 : 0.3}]
+    set y [expr {$y + $g}]
+    set rowc($r) [expr {$y + $rowh($r)/2.0}]
+    set y [expr {$y + $rowh($r) + $g}]
+    set base(${r}u) $y
+    set y [expr {$y + [chh ${r}u]}]
+}
 set ytop $y
+foreach r $ROWS { puts "cml23 plan: row $r at [format %.2f $rowc($r)] ($rowh($r) tall, [format %.1f $rowx($r)] long); tracks below $ntk(${r}d), above $ntk(${r}u)" }
 proc tracky {ch net} {
     global base tk CHM PITCH
     if {![info exists tk($ch,$net)]} { error "net $net has no track in channel $ch" }
@@ -351,6 +435,10 @@ foreach s $straps {
     lassign $s layer x1 y1 x2 y2 row
     rect $layer $x1 [expr {$y1 + $rowc($row)}] $x2 [expr {$y2 + $rowc($row)}]
 }
+foreach j $jumpers {
+    lassign $j x1 x2 y
+    rect metal1 [expr {$x1 - 0.125}] [expr {$y + $rowc(R) - 0.15}] [expr {$x2 + 0.125}] [expr {$y + $rowc(R) + 0.15}]
+}
 
 # ---- the guard ring (the kit's guard_ring procedure), tapped into vss ----
 # drawn first: the procedure paints the substrate type (psub) over all it encloses ...
@@ -363,12 +451,15 @@ sky130::guard_ring [expr {$gx2 - $gx1}] [expr {$gy2 - $gy1}] [dict merge $sky130
 # the ring and the tap row tie the one substrate under every NMOS
 box [q [expr {$gx1 - 1.0}]]um [q [expr {$gy1 - 1.0}]]um [q [expr {$gx2 + 1.0}]]um [q [expr {$gy2 + 1.0}]]um
 erase psub
-# ---- the substrate tap row under the NMOS, the PMOS n-well and its tap ----
-rect psubdiff $rl [expr {$tapy - 0.25}] $rr [expr {$tapy + 0.25}]
-rect psubdiffcont [expr {$rl + 0.5}] [expr {$tapy - 0.085}] [expr {$rr - 0.5}] [expr {$tapy + 0.085}]
-rect locali $rl [expr {$tapy - 0.145}] $rr [expr {$tapy + 0.145}]
-set nwy1 [expr {$rowc(B) - 2.2}]
-set nwy2 [expr {$rowc(B) + 3.0}]
+# ---- the substrate tap rows under the NMOS rows, each joined to the ring at both ends; the
+# PMOS n-well and its tap ----
+foreach tapy $tapys {
+    rect psubdiff $gx1 [expr {$tapy - 0.25}] $gx2 [expr {$tapy + 0.25}]
+    rect psubdiffcont [expr {$rl + 0.5}] [expr {$tapy - 0.085}] [expr {$rr - 0.5}] [expr {$tapy + 0.085}]
+    rect locali $gx1 [expr {$tapy - 0.145}] $gx2 [expr {$tapy + 0.145}]
+}
+set nwy1 [expr {$rowc(R) - 2.2}]
+set nwy2 [expr {$rowc(R) + 3.0}]
 rect nwell [expr {$pmos_x0 - 1.0}] $nwy1 [expr {$pmos_x1 + 0.5}] $nwy2
 set ny [expr {$nwy2 - 0.6}]
 rect nsubdiff [expr {$pmos_x0 - 0.7}] [expr {$ny - 0.25}] [expr {$pmos_x1 + 0.2}] [expr {$ny + 0.25}]
@@ -377,16 +468,10 @@ rect locali [expr {$pmos_x0 - 0.7}] [expr {$ny - 0.145}] [expr {$pmos_x1 + 0.2}]
 rect mcon [expr {$pmos_x0 - 0.5}] [expr {$ny - 0.085}] [expr {$pmos_x1}] [expr {$ny + 0.085}]
 rect metal1 [expr {$pmos_x0 - 0.7}] [expr {$ny - 0.15}] [expr {$pmos_x1 + 0.2}] [expr {$ny + 0.15}]
 
-# the tap row joins the ring at both ends
-rect psubdiff $gx1 [expr {$tapy - 0.25}] $rl [expr {$tapy + 0.25}]
-rect psubdiff $rr [expr {$tapy - 0.25}] $gx2 [expr {$tapy + 0.25}]
-rect locali $gx1 [expr {$tapy - 0.145}] $rl [expr {$tapy + 0.145}]
-rect locali $rr [expr {$tapy - 0.145}] $gx2 [expr {$tapy + 0.145}]
-
 # ---- drops, links, tracks ----
 foreach t $terms {
     lassign $t net ch x y layer row
-    if {$row eq "A" || $row eq "B"} { set y [expr {$y + $rowc($row)}] }
+    if {$row ne "ring"} { set y [expr {$y + $rowc($row)}] }
     set ty [tracky $ch $net]
     if {$layer eq "m1"} {
         # the ring's side is local interconnect only: an mcon under the via pad
@@ -403,8 +488,8 @@ foreach net [array names link] {
     lassign $link($net) xl chs
     set ys {}
     foreach ch $chs { lappend ys [tracky $ch $net] }
-    rect metal2 [expr {$xl - $DW/2}] [tcl::mathfunc::min {*}$ys] [expr {$xl + $DW/2}] [tcl::mathfunc::max {*}$ys]
-    foreach y $ys { via2 $xl $y }
+    rect metal4 [expr {$xl - 0.15}] [tcl::mathfunc::min {*}$ys] [expr {$xl + 0.15}] [tcl::mathfunc::max {*}$ys]
+    foreach y $ys { via3 $xl $y }
 }
 foreach key [array names tk] {
     lassign [split $key ,] ch net
@@ -417,12 +502,21 @@ foreach key [array names tk] {
 set k 1
 foreach p {vdd vss ib clkp clkn p modin outp outn modout} {
     set done 0
-    foreach ch {2 1b 1a 0} {
+    foreach ch [lreverse $chans] {
         if {$done || ![info exists span($ch,$p)]} continue
         set x [tcl::mathfunc::min {*}$span($ch,$p)]
         set ty [tracky $ch $p]
         box [q [expr {$x - 0.15}]]um [q [expr {$ty - 0.15}]]um [q [expr {$x + 0.15}]]um [q [expr {$ty + 0.15}]]um
         label $p c metal3
+        port make $k
+        incr k
+        set done 1
+    }
+    foreach m $mimports {
+        lassign $m net x y
+        if {$done || $net ne $p} continue
+        box [q [expr {$x - 0.15}]]um [q [expr {$y + $rowc(R) - 0.15}]]um [q [expr {$x + 0.15}]]um [q [expr {$y + $rowc(R) + 0.15}]]um
+        label $p c metal4
         port make $k
         incr k
         set done 1
