@@ -11,7 +11,7 @@ cellname create cml23
 load cml23
 
 # ---- sizes (um) ----
-set GAP 1.5          ;# between devices in a row: the gate strap's via pad and a link slot
+set GAP 1.1          ;# between devices in a row: the gate strap's via pad
 set RGAP 0.9         ;# between the segments of one bias resistor (joined by a metal1 jumper)
 set PITCH 0.72       ;# metal3 track pitch (0.42 track and via pads, 0.3 rule)
 set TW 0.42          ;# metal3 track width (via3's metal3 pad)
@@ -89,9 +89,9 @@ proc of_type {rects types} {
     return [lsort -real -index 0 $o]
 }
 
-# Rows, bottom to top: T the tails and the bias NMOS; L1 the D latches (LD2, LD1); C the four
-# clock pairs; L2 the F latches (LF2, LF1) and the NAND's NMOS; R the PMOS, the loads and the
-# bias resistors, with the three MIMs over them. Each row has a channel below (ROWd) and above
+# Rows, bottom to top: T the tails and the bias NMOS; L1 the NAND's NMOS and LD2; C the four
+# clock pairs; L2 LF1, LF2 and LD1 (all that F drives); R the PMOS, the loads and the bias
+# resistors, with the three MIMs over them. Each row has a channel below (ROWd) and above
 # (ROWu); a terminal's metal2 drop runs to its net's metal3 track in one of them.
 set ROWS {T L1 C L2 R}
 set chans {}
@@ -187,7 +187,7 @@ proc res {name type l a b {segs 1}} {
     for {set k 0} {$k < $segs} {incr k} {
         foreach h [lindex $heads $k] {
             lassign $h x y top
-            if {$k == 0 && !$top} { term $b Rd $x $y m1 R }
+            if {$k == 0 && !$top} { term $b Rd $x $y m1 R; set ::resb($name) $x }
             if {$k == $segs - 1 && $top && ($segs % 2 == 1)} { term $a Ru $x $y m1 R }
             if {$k == $segs - 1 && !$top && ($segs % 2 == 0)} { error "$name: an even count of pieces" }
             # jumper to the next piece: the top heads after an even piece, the bottom after an odd one
@@ -205,14 +205,17 @@ proc res {name type l a b {segs 1}} {
 # the top plate from its lower edge, the bottom plate from its via3 strap at the right.
 set mims {}
 set mimports {}
-proc mim {name w l top bot x} {
+proc mim {name w l top bot x {tx ""}} {
     lassign [gen $name cap_mim_m3_1 [list w $w l $l]] cd r
     lassign [bbox_of $r] x1 y1 x2 y2
     set ox [expr {$x - ($x1 + $x2) / 2.0}]
     lappend ::placed [list $name $cd R $ox 0.0]
     lappend ::mims [list $ox $x1 $y1 $x2 $y2]
     lassign [lindex [of_type $r mimcapcontact] 0] a b c d
-    term $top Rd [expr {$ox + ($a+$c)/2.0}] [expr {$b + 0.3}] m4 R
+    # the top plate drops at tx (clamped to the plate), above the net's other terminal there
+    set xt [expr {$ox + ($a+$c)/2.0}]
+    if {$tx ne ""} { set xt [expr {min(max($tx, $ox + $a + 0.4), $ox + $c - 0.4)}] }
+    term $top Rd $xt [expr {$b + 0.3}] m4 R
     lassign [lindex [of_type $r via3] end] a b c d
     # a port's bottom plate (clkp, clkn) has no other terminal: its label goes on the strap
     if {$bot in {clkp clkn}} {
@@ -236,50 +239,50 @@ proc tail {name units d} {
     mos T $name nfet_01v8 $w $l $units $d nbd vss
 }
 
+# ---- row C: the clock pairs in one cluster, in latch order LF1, LF2, LD1, LD2; gates up,
+# drains up (to the latches above, and LD2's down past the row), sources down (the tails) ----
+set cx {}
+foreach {pfx sa sb ga gb t} {
+    XMC1 s1 h1 ckn ckp t1
+    XMC2 s2 h2 ckp ckn t2
+    XMC3 s3 h3 ckn ckp t3
+    XMC4 s4 h4 ckp ckn t4
+} {
+    lappend cx $rowx(C)
+    lassign $S([string tolower [string range $pfx 1 end]]) w nf
+    abba C $pfx nfet_01v8 $w 0.15 $nf $sa $ga $t $sb $gb $t
+}
+
 # ---- row T: the tails under their clock pairs, the reference diode and the vg replica between
 # the F latches' and the D latches' tails ----
-tail XMT2 $S(mt2) t2
 tail XMT1 $S(mt1) t1
+tail XMT2 $S(mt2) t2
 lassign $S(tail_u) w l
 mos T XMNB nfet_01v8 $w $l 1 nbd nbd vss
 mos T XMNV nfet_01v8 $S(mnv) 0.15 1 vg vg vss
-tail XMT4 $S(mt4) t4
 tail XMT3 $S(mt3) t3
+tail XMT4 $S(mt4) t4
 
-# ---- row L1: the D latches, sources up (towards the clock pairs), drains and gates down ----
-foreach {pfx da ga sa db gb sb} {
-    XMD4 dn g3p s4 modout g3n s4
-    XMH4 modout dn h4 dn modout h4
-    XMD3 g3n outp s3 g3p outn s3
-    XMH3 g3p g3n h3 g3n g3p h3
-} {
-    lassign $S([string tolower [string range $pfx 1 end]]) w nf
-    abba L1 $pfx nfet_01v8_lvt $w 0.15 $nf $da $ga $sa $db $gb $sb 1 bot
-}
-
-# ---- row C: the clock pairs in one cluster, gates up; the F latches' pairs drain up (to L2),
-# the D latches' pairs drain down (to L1) ----
-foreach {pfx sa sb ga gb t flip} {
-    XMC2 s2 h2 ckp ckn t2 0
-    XMC1 s1 h1 ckn ckp t1 0
-    XMC4 s4 h4 ckp ckn t4 1
-    XMC3 s3 h3 ckn ckp t3 1
-} {
-    lassign $S([string tolower [string range $pfx 1 end]]) w nf
-    abba C $pfx nfet_01v8 $w 0.15 $nf $sa $ga $t $sb $gb $t $flip top
-}
-
-# ---- row L2: the NAND's NMOS, then LF2 and LF1 (F runs to its neighbour), gates up ----
-mos L2 XMNA2 nfet_01v8 $S(mna) 0.15 1 na p vss
-mos L2 XMNA1 nfet_01v8 $S(mna) 0.15 1 mpb modin na
-lassign $S(md2) w nf; abba L2 XMD2 nfet_01v8_lvt $w 0.15 $nf outn g1p s2 outp g1n s2
-lassign $S(mh2) w nf; abba L2 XMH2 nfet_01v8_lvt $w 0.15 $nf outp outn h2 outn outp h2
+# ---- row L2: LF1, LF2 and LD1 (F runs from LF2 to its two neighbours), gates and drains up,
+# sources down (to the clock pairs) ----
 lassign $S(mh1) w nf; abba L2 XMH1 nfet_01v8_lvt $w 0.15 $nf g1p g1n h1 g1n g1p h1
-foreach {name d g s} {XMB1 g1p outp s1  XMA1 g1n outn a1  XMA2 a1 mpb s1  XMA3 a1 dn s1
-                      XMB2 g1p modout b1  XMB3 b1 modin b2  XMB4 b2 p s1} {
+foreach {name d g s} {XMB4 b2 p s1  XMB3 b1 modin b2  XMB2 g1p modout b1  XMA3 a1 dn s1
+                      XMA2 a1 mpb s1  XMA1 g1n outn a1  XMB1 g1p outp s1} {
     lassign $S([string tolower [string range $name 1 end]]) w nf
     mos L2 $name nfet_01v8_lvt $w 0.15 $nf $d $g $s
 }
+lassign $S(md2) w nf; abba L2 XMD2 nfet_01v8_lvt $w 0.15 $nf outn g1p s2 outp g1n s2
+lassign $S(mh2) w nf; abba L2 XMH2 nfet_01v8_lvt $w 0.15 $nf outp outn h2 outn outp h2
+lassign $S(md3) w nf; abba L2 XMD3 nfet_01v8_lvt $w 0.15 $nf g3n outp s3 g3p outn s3
+lassign $S(mh3) w nf; abba L2 XMH3 nfet_01v8_lvt $w 0.15 $nf g3p g3n h3 g3n g3p h3
+
+# ---- row L1: the NAND's NMOS under LF1, LD2 under its clock pair; sources up (towards the
+# clock pairs), drains and gates down ----
+mos L1 XMNA1 nfet_01v8 $S(mna) 0.15 1 mpb modin na 1 bot
+mos L1 XMNA2 nfet_01v8 $S(mna) 0.15 1 na p vss 1 bot
+set rowx(L1) [expr {max($rowx(L1), [lindex $cx 3])}]
+lassign $S(md4) w nf; abba L1 XMD4 nfet_01v8_lvt $w 0.15 $nf dn g3p s4 modout g3n s4 1 bot
+lassign $S(mh4) w nf; abba L1 XMH4 nfet_01v8_lvt $w 0.15 $nf modout dn h4 dn modout h4 1 bot
 
 # ---- row R: the D latches' loads, the PMOS (one n-well), the bias resistors, the F latches'
 # loads; sources and the loads' tops up (vdd), all else down ----
@@ -287,6 +290,7 @@ res XRL4p res_high_po_1p41 $S(rl4) vdd modout
 res XRL4n res_high_po_1p41 $S(rl4) vdd dn
 res XRL3p res_high_po_1p41 $S(rl3) vdd g3p
 res XRL3n res_high_po_1p41 $S(rl3) vdd g3n
+set rowx(R) [expr {$rowx(R) + 0.6}]
 set pmos_x0 $rowx(R)
 lassign $S(mpbias) w l
 mos R XMPA1 pfet_01v8 $S(mpa) 0.15 1 mpb modin vdd 1 bot
@@ -309,9 +313,9 @@ set rx1 [expr {$rowx(R) - $GAP}]
 set wcc [expr {$S(cc) + 1.86}]
 set wcv [expr {$S(cv) + 1.86}]
 set mx [expr {($rx1 - 2*$wcc - $wcv - 4.0) / 2.0}]
-set hm [mim XCCp $S(cc) $S(cc) ckp clkp [expr {$mx + $wcc/2.0}]]
+set hm [mim XCCp $S(cc) $S(cc) ckp clkp [expr {$mx + $wcc/2.0}] [expr {$resb(XRCp) + 0.6}]]
 mim XCV $S(cv) $S(cv) vb vss [expr {$mx + $wcc + 2.0 + $wcv/2.0}]
-mim XCCn $S(cc) $S(cc) ckn clkn [expr {$mx + 1.5*$wcc + 4.0 + $wcv}]
+mim XCCn $S(cc) $S(cc) ckn clkn [expr {$mx + 1.5*$wcc + 4.0 + $wcv}] [expr {$resb(XRCn) + 0.6}]
 set rowh(R) [expr {max($rowh(R), $hm)}]
 
 # ---- the vertical plan ----
@@ -331,7 +335,7 @@ foreach t $terms {
     lappend span($ch,$net) $x
 }
 # A net in more than one channel gets one metal4 link (via3 at each of its tracks), at the free x
-# nearest its first terminal: 0.75 um at least from the links beside it and from the MIMs' metal4
+# that lengthens its tracks least: 0.75 um at least from the links beside it and from the MIMs' metal4
 # drops. Metal4 passes over the rows' metal1 and the channels' metal2 drops and metal3 tracks.
 array set link {}
 set links {}
@@ -350,17 +354,22 @@ foreach net [lsort $allnets] {
         lassign $l lx j1 j2
         if {$j1 <= $i2 && $j2 >= $i1} { lappend near $lx }
     }
+    # the slot that lengthens the net's tracks least
     set xs {}
     foreach ch $chs { lappend xs {*}$span($ch,$net) }
-    set x0 [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
-    set xl ""
-    for {set k 1} {$k < 4000} {incr k} {
-        set dx [expr {($k / 2) * 0.05 * (($k % 2) ? 1 : -1)}]
-        set x [q [expr {$x0 + $dx}]]
+    set xa [tcl::mathfunc::min {*}$xs]; set xb [tcl::mathfunc::max {*}$xs]
+    set xl ""; set best 1e9
+    for {set x -0.5} {$x <= $xmax} {set x [q [expr {$x + 0.05}]]} {
         if {$x < -0.5 || $x > $xmax} continue
         set ok 1
         foreach nx $near { if {abs($nx - $x) < 0.75} { set ok 0; break } }
-        if {$ok} { set xl $x; break }
+        if {!$ok} continue
+        set cost 0.0
+        foreach ch $chs {
+            set a [tcl::mathfunc::min {*}$span($ch,$net)]; set b [tcl::mathfunc::max {*}$span($ch,$net)]
+            set cost [expr {$cost + max(0.0, $a - $x) + max(0.0, $x - $b)}]
+        }
+        if {$cost < $best - 1e-9} { set best $cost; set xl $x }
     }
     if {$xl eq ""} { error "no link slot for $net" }
     set link($net) [list $xl $chs]
@@ -369,9 +378,10 @@ foreach net [lsort $allnets] {
 }
 # Tracks: each net's metal3 runs from its first to its last drop (0.7 um at least: metal3's least
 # area). Nets share a track where their runs leave 0.4 um between them (left edge first). The
-# clock nets and F each take a track of their own with an empty one beside it: their
-# neighbours' coupling was most of their wiring load.
-set quiet {ckp ckn outp outn s1 h1 s2 h2 s3 h3 s4 h4}
+# clock nets and F each take a track of their own with an empty one beside it where their run is
+# longer than QLEN: their neighbours' coupling was most of their wiring load.
+set QLEN 6.0
+set quiet {ckp ckn outp outn}
 array set tk {}
 foreach ch $chans {
     set iv {}
@@ -385,13 +395,13 @@ foreach ch $chans {
     set n 0
     foreach i $iv {
         lassign $i net x1 x2
-        if {[lsearch $quiet $net] >= 0} { set tk($ch,$net) [list [expr {$n + 1}] $x1 $x2]; incr n 2 }
+        if {[lsearch $quiet $net] >= 0 && $x2 - $x1 > $QLEN} { set tk($ch,$net) [list [expr {$n + 1}] $x1 $x2]; incr n 2 }
     }
     if {$n > 0} { incr n }
     set ends {}
     foreach i $iv {
         lassign $i net x1 x2
-        if {[lsearch $quiet $net] >= 0} continue
+        if {[info exists tk($ch,$net)]} continue
         set k 0
         while {$k < [llength $ends] && [lindex $ends $k] + 0.4 > $x1} { incr k }
         if {$k == [llength $ends]} { lappend ends $x2 } else { lset ends $k $x2 }
@@ -417,6 +427,7 @@ foreach r $ROWS {
     set y [expr {$y + [chh ${r}u]}]
 }
 set ytop $y
+foreach ch $chans { set l {}; foreach key [array names tk $ch,*] { lappend l "[lindex [split $key ,] 1]:[lindex $tk($key) 0]" }; puts "cml23 channel $ch: [lsort -dictionary $l]" }
 foreach r $ROWS { puts "cml23 plan: row $r at [format %.2f $rowc($r)] ($rowh($r) tall, [format %.1f $rowx($r)] long); tracks below $ntk(${r}d), above $ntk(${r}u)" }
 proc tracky {ch net} {
     global base tk CHM PITCH
