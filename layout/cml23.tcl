@@ -265,14 +265,19 @@ tail XMT4 $S(mt4) t4
 
 # ---- row L2: LF1, LF2 and LD1 (F runs from LF2 to its two neighbours), gates and drains up,
 # sources down (to the clock pairs) ----
+# LF1: its hold pair, then the swallow chain (b1, b2), then the four devices on s1 side by side
+# (s1 short), XMB1 and XMA1 (F's gates) next to LF2
+set latx(LF1) $rowx(L2)
 lassign $S(mh1) w nf; abba L2 XMH1 nfet_01v8_lvt $w 0.15 $nf g1p g1n h1 g1n g1p h1
-foreach {name d g s} {XMB4 b2 p s1  XMB3 b1 modin b2  XMB2 g1p modout b1  XMA3 a1 dn s1
-                      XMA2 a1 mpb s1  XMA1 g1n outn a1  XMB1 g1p outp s1} {
+foreach {name d g s} {XMB2 g1p modout b1  XMB3 b1 modin b2  XMB4 b2 p s1  XMA3 a1 dn s1
+                      XMA2 a1 mpb s1  XMB1 g1p outp s1  XMA1 g1n outn a1} {
     lassign $S([string tolower [string range $name 1 end]]) w nf
     mos L2 $name nfet_01v8_lvt $w 0.15 $nf $d $g $s
 }
+set latx(LF2) $rowx(L2)
 lassign $S(md2) w nf; abba L2 XMD2 nfet_01v8_lvt $w 0.15 $nf outn g1p s2 outp g1n s2
 lassign $S(mh2) w nf; abba L2 XMH2 nfet_01v8_lvt $w 0.15 $nf outp outn h2 outn outp h2
+set latx(LD1) $rowx(L2)
 lassign $S(md3) w nf; abba L2 XMD3 nfet_01v8_lvt $w 0.15 $nf g3n outp s3 g3p outn s3
 lassign $S(mh3) w nf; abba L2 XMH3 nfet_01v8_lvt $w 0.15 $nf g3p g3n h3 g3n g3p h3
 
@@ -281,16 +286,13 @@ lassign $S(mh3) w nf; abba L2 XMH3 nfet_01v8_lvt $w 0.15 $nf g3p g3n h3 g3n g3p 
 mos L1 XMNA1 nfet_01v8 $S(mna) 0.15 1 mpb modin na 1 bot
 mos L1 XMNA2 nfet_01v8 $S(mna) 0.15 1 na p vss 1 bot
 set rowx(L1) [expr {max($rowx(L1), [lindex $cx 3])}]
+set latx(LD2) $rowx(L1)
 lassign $S(md4) w nf; abba L1 XMD4 nfet_01v8_lvt $w 0.15 $nf dn g3p s4 modout g3n s4 1 bot
 lassign $S(mh4) w nf; abba L1 XMH4 nfet_01v8_lvt $w 0.15 $nf modout dn h4 dn modout h4 1 bot
 
-# ---- row R: the D latches' loads, the PMOS (one n-well), the bias resistors, the F latches'
-# loads; sources and the loads' tops up (vdd), all else down ----
-res XRL4p res_high_po_1p41 $S(rl4) vdd modout
-res XRL4n res_high_po_1p41 $S(rl4) vdd dn
-res XRL3p res_high_po_1p41 $S(rl3) vdd g3p
-res XRL3n res_high_po_1p41 $S(rl3) vdd g3n
-set rowx(R) [expr {$rowx(R) + 0.6}]
+# ---- row R: the PMOS (one n-well) and the bias resistors at the left, over LF1's hold pair and
+# swallow chain; each latch's loads over that latch; sources and the loads' tops up (vdd), all
+# else down ----
 set pmos_x0 $rowx(R)
 lassign $S(mpbias) w l
 mos R XMPA1 pfet_01v8 $S(mpa) 0.15 1 mpb modin vdd 1 bot
@@ -303,10 +305,17 @@ set rowx(R) [expr {$rowx(R) + 0.6}]
 res XRCp res_high_po_0p35 $S(rbias) vb ckp 3
 res XRV res_high_po_0p35 $S(rbias) vb vg 3
 res XRCn res_high_po_0p35 $S(rbias) vb ckn 3
+set rowx(R) [expr {max($rowx(R), $latx(LF2) - 6.0)}]
 res XRL1p res_high_po_1p41 $S(rl1) vdd g1p
 res XRL1n res_high_po_1p41 $S(rl1) vdd g1n
+set rowx(R) [expr {max($rowx(R), $latx(LF2) + 1.0)}]
 res XRL2p res_high_po_1p41 $S(rl2) vdd outp
 res XRL2n res_high_po_1p41 $S(rl2) vdd outn
+set rowx(R) [expr {max($rowx(R), $latx(LD1) + 1.0)}]
+res XRL3p res_high_po_1p41 $S(rl3) vdd g3p
+res XRL3n res_high_po_1p41 $S(rl3) vdd g3n
+res XRL4p res_high_po_1p41 $S(rl4) vdd modout
+res XRL4n res_high_po_1p41 $S(rl4) vdd dn
 # the MIMs over the row: each coupling capacitor over one latch pair's loads, vb's between.
 # Top plate (the smaller parasitic) on the gate side, bottom plate on the tank (R-17).
 set rx1 [expr {$rowx(R) - $GAP}]
@@ -363,6 +372,10 @@ foreach net [lsort $allnets] {
         if {$x < -0.5 || $x > $xmax} continue
         set ok 1
         foreach nx $near { if {abs($nx - $x) < 0.75} { set ok 0; break } }
+        # a link across row R keeps off the MIMs' metal4 plates
+        if {$i1 <= [chidx Rd] && $i2 >= [chidx Ru]} {
+            foreach m $mims { lassign $m ox a b c d; if {$x > $ox + $a - 0.6 && $x < $ox + $c + 0.6} { set ok 0 } }
+        }
         if {!$ok} continue
         set cost 0.0
         foreach ch $chs {
