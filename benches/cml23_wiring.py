@@ -5,7 +5,10 @@ net and vss (the substrate) among them. A net's wiring is the sum of every capac
 it, to vss and to other nets alike: what the net's driver charges when its neighbours stand
 still. The budgets (design review R-17) are on the clock nets (the tank side of the coupling,
 clkp and clkn; the gate side, ckp and ckn; the nets between the clock pairs and the latches, s1-s4
-and h1-h4) and on F (outp, outn). The area is the top cell's bounding box in the GDS.
+and h1-h4) and on F (outp, outn). Magic also extracts capacitance between the two plates of each
+MIM (the top plate's metal4 over the bottom plate's metal3), in parallel with the MIM: it counts in
+the figures as the extraction gives it, and a second figure leaves it out. The area is the top
+cell's bounding box in the GDS.
 
 Usage: python3 benches/cml23_wiring.py NETLIST [GDS]; as a module, report(netlist, gds).
 """
@@ -92,17 +95,29 @@ def per_net(caps):
     return out
 
 
-def total(table, net):
-    return sum(table.get(net, {}).values())
+def parallel_to_capacitors(text, cell=CELL):
+    """{(a, b), (b, a)} for each drawn capacitor device (a MIM) of the cell: the extraction's
+    capacitance between the same two nets lies across its plates, in parallel with it."""
+    body, _ = subckt_lines(text, cell)
+    pairs = set()
+    for words in body:
+        if words[0][0] in "xX" and len(words) > 3 and "cap_mim" in words[3]:
+            pairs.update({(words[1], words[2]), (words[2], words[1])})
+    return pairs
 
 
-def worst(table, nets, named):
+def total(table, net, skip=()):
+    """A net's wiring: every capacitor at it, less those between the pairs in skip."""
+    return sum(c for other, c in table.get(net, {}).items() if (net, other) not in skip)
+
+
+def worst(table, nets, named, skip=()):
     """(largest wiring among nets in fF, its net); each net must be in the netlist."""
     missing = [n for n in nets if n not in named]
     if missing:
         raise WiringError(f"nets {', '.join(missing)} are not in the netlist")
-    best = max(nets, key=lambda n: total(table, n))
-    return total(table, best) * 1e15, best
+    best = max(nets, key=lambda n: total(table, n, skip))
+    return total(table, best, skip) * 1e15, best
 
 
 # ---- the GDS's bounding box ----
@@ -231,10 +246,13 @@ def area_um2(path, top=CELL):
 
 def report(netlist, gds=GDS, out=sys.stdout):
     """Prints every net's wiring (comments) and the figures: wiring_clk_max_ff, wiring_f_max_ff,
-    wiring_total_ff, each clock net's and F's own wiring_NET_ff, and area_um2."""
+    each clock net's and F's own wiring_NET_ff, wiring_clk_max_less_mim_ff (the largest clock
+    net's wiring less what lies across a MIM's plates), wiring_total_ff and area_um2."""
     with open(netlist) as f:
-        caps, named = capacitors(f.read())
+        text = f.read()
+    caps, named = capacitors(text)
     table = per_net(caps)
+    par = parallel_to_capacitors(text)
     for net in sorted(table, key=lambda n: -total(table, n)):
         if net == "vss":
             continue
@@ -248,6 +266,10 @@ def report(netlist, gds=GDS, out=sys.stdout):
     print(f"# largest clock net: {clk_net}; larger side of F: {f_net}", file=out)
     print(f"wiring_clk_max_ff = {clk:.3f}", file=out)
     print(f"wiring_f_max_ff = {f_max:.3f}", file=out)
+    less, less_net = worst(table, CLOCK, named, par)
+    print(f"# less the capacitance across the MIMs' plates (Magic's metal4-metal3 overlap inside "
+          f"each coupling MIM, in parallel with it): largest clock net {less_net}", file=out)
+    print(f"wiring_clk_max_less_mim_ff = {less:.3f}", file=out)
     print(f"wiring_total_ff = {sum(c for _, _, c in caps) * 1e15:.3f}", file=out)
     print(f"area_um2 = {area_um2(gds):.1f}", file=out)
 
