@@ -130,3 +130,10 @@ if __name__ == "__main__":
     except PostError as e:
         print(f"cml23_fmax_post: {e}", file=sys.stderr)
         sys.exit(1)
+    # the drawn cell's wiring on each net and its area, from the netlist the bench simulated
+    import cml23_wiring
+    try:
+        cml23_wiring.report(os.environ["SIGNOFF_NETLIST"])
+    except (KeyError, OSError, cml23_wiring.WiringError) as e:
+        print(f"cml23_fmax_post: wiring: {e}", file=sys.stderr)
+        sys.exit(1)
