@@ -11,6 +11,7 @@ the figures as the extraction gives it, and a second figure leaves it out. The a
 cell's bounding box in the GDS.
 
 Usage: python3 benches/cml23_wiring.py NETLIST [GDS]; as a module, report(netlist, gds).
+The GDS defaults to build/layout/cml23.gds (make layout), from the project's root.
 """
 import os
 import re
@@ -247,7 +248,8 @@ def area_um2(path, top=CELL):
 def report(netlist, gds=GDS, out=sys.stdout):
     """Prints every net's wiring (comments) and the figures: wiring_clk_max_ff, wiring_f_max_ff,
     each clock net's and F's own wiring_NET_ff, wiring_clk_max_less_mim_ff (the largest clock
-    net's wiring less what lies across a MIM's plates), wiring_total_ff and area_um2."""
+    net's wiring less what lies across a MIM's plates), wiring_total_ff and layout_area_um2
+    (named apart from signoff's own CELL.area_um2, which the lvs check prints)."""
     with open(netlist) as f:
         text = f.read()
     caps, named = capacitors(text)
@@ -271,7 +273,7 @@ def report(netlist, gds=GDS, out=sys.stdout):
           f"each coupling MIM, in parallel with it): largest clock net {less_net}", file=out)
     print(f"wiring_clk_max_less_mim_ff = {less:.3f}", file=out)
     print(f"wiring_total_ff = {sum(c for _, _, c in caps) * 1e15:.3f}", file=out)
-    print(f"area_um2 = {area_um2(gds):.1f}", file=out)
+    print(f"layout_area_um2 = {area_um2(gds):.1f}", file=out)
 
 
 if __name__ == "__main__":

@@ -141,4 +141,4 @@ def test_report_prints_the_figures(tmp_path):
     # s1: 0.5 (h1) + 6 (vss), now the largest once the MIMs' plate-to-plate parts are left out
     assert figs["wiring_clk_max_less_mim_ff"] == pytest.approx(6.5)
     assert figs["wiring_total_ff"] == pytest.approx(58.0)
-    assert figs["area_um2"] == pytest.approx(84.0)
+    assert figs["layout_area_um2"] == pytest.approx(84.0)
