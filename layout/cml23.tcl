@@ -16,7 +16,7 @@ set RGAP 0.9         ;# between the segments of one bias resistor (joined by a m
 set PITCH 0.72       ;# metal3 track pitch (0.42 track and via pads, 0.3 rule)
 set TW 0.42          ;# metal3 track width (via3's metal3 pad)
 set DW 0.2           ;# metal2 drop width
-set CHM 0.6          ;# channel margin to the rows
+set CHM 0.4          ;# channel margin to the rows
 
 # ---- the sizes of circuits/cml23.spice that the drawing takes: a re-size is a change here ----
 # MOS: total width split into units (w a unit, fingers a unit); resistors: length; MIM: side.
