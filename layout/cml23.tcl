@@ -11,7 +11,7 @@ cellname create cml23
 load cml23
 
 # ---- sizes (um) ----
-set GAP 1.1          ;# between devices in a row: the gate strap's via pad
+set GAP 0.9          ;# between devices in a row: the gate strap's via pad
 set RGAP 0.9         ;# between the segments of one bias resistor (joined by a metal1 jumper)
 set PITCH 0.72       ;# metal3 track pitch (0.42 track and via pads, 0.3 rule)
 set TW 0.42          ;# metal3 track width (via3's metal3 pad)
