@@ -233,6 +233,12 @@ proc abba {row pfx type w l nf da ga sa db gb sb {flip 0} {gside top}} {
     mos $row ${pfx}b2 $type $w $l $nf $db $gb $sb $flip $gside
     mos $row ${pfx}a2 $type $w $l $nf $da $ga $sa $flip $gside
 }
+# Hold pairs (cross-coupled: their offset only shifts the latch's hysteresis) side by side, one
+# device a side with the fingers of two units.
+proc ab {row pfx type w l nf da ga sa db gb sb {flip 0} {gside top}} {
+    mos $row ${pfx}a $type $w $l [expr {2*$nf}] $da $ga $sa $flip $gside
+    mos $row ${pfx}b $type $w $l [expr {2*$nf}] $db $gb $sb $flip $gside
+}
 proc tail {name units d} {
     global S
     lassign $S(tail_u) w l
@@ -268,7 +274,7 @@ tail XMT4 $S(mt4) t4
 # LF1: its hold pair, then the swallow chain (b1, b2), then the four devices on s1 side by side
 # (s1 short), XMB1 and XMA1 (F's gates) next to LF2
 set latx(LF1) $rowx(L2)
-lassign $S(mh1) w nf; abba L2 XMH1 nfet_01v8_lvt $w 0.15 $nf g1p g1n h1 g1n g1p h1
+lassign $S(mh1) w nf; ab L2 XMH1 nfet_01v8_lvt $w 0.15 $nf g1p g1n h1 g1n g1p h1
 foreach {name d g s} {XMB2 g1p modout b1  XMB3 b1 modin b2  XMB4 b2 p s1  XMA3 a1 dn s1
                       XMA2 a1 mpb s1  XMB1 g1p outp s1  XMA1 g1n outn a1} {
     lassign $S([string tolower [string range $name 1 end]]) w nf
@@ -276,10 +282,10 @@ foreach {name d g s} {XMB2 g1p modout b1  XMB3 b1 modin b2  XMB4 b2 p s1  XMA3 a
 }
 set latx(LF2) $rowx(L2)
 lassign $S(md2) w nf; abba L2 XMD2 nfet_01v8_lvt $w 0.15 $nf outn g1p s2 outp g1n s2
-lassign $S(mh2) w nf; abba L2 XMH2 nfet_01v8_lvt $w 0.15 $nf outp outn h2 outn outp h2
+lassign $S(mh2) w nf; ab L2 XMH2 nfet_01v8_lvt $w 0.15 $nf outp outn h2 outn outp h2
 set latx(LD1) $rowx(L2)
 lassign $S(md3) w nf; abba L2 XMD3 nfet_01v8_lvt $w 0.15 $nf g3n outp s3 g3p outn s3
-lassign $S(mh3) w nf; abba L2 XMH3 nfet_01v8_lvt $w 0.15 $nf g3p g3n h3 g3n g3p h3
+lassign $S(mh3) w nf; ab L2 XMH3 nfet_01v8_lvt $w 0.15 $nf g3p g3n h3 g3n g3p h3
 
 # ---- row L1: the NAND's NMOS under LF1, LD2 under its clock pair; sources up (towards the
 # clock pairs), drains and gates down ----
@@ -288,7 +294,7 @@ mos L1 XMNA2 nfet_01v8 $S(mna) 0.15 1 na p vss 1 bot
 set rowx(L1) [expr {max($rowx(L1), [lindex $cx 3])}]
 set latx(LD2) $rowx(L1)
 lassign $S(md4) w nf; abba L1 XMD4 nfet_01v8_lvt $w 0.15 $nf dn g3p s4 modout g3n s4 1 bot
-lassign $S(mh4) w nf; abba L1 XMH4 nfet_01v8_lvt $w 0.15 $nf modout dn h4 dn modout h4 1 bot
+lassign $S(mh4) w nf; ab L1 XMH4 nfet_01v8_lvt $w 0.15 $nf modout dn h4 dn modout h4 1 bot
 
 # ---- row R: the PMOS (one n-well) and the bias resistors at the left, over LF1's hold pair and
 # swallow chain; each latch's loads over that latch; sources and the loads' tops up (vdd), all
