@@ -89,11 +89,12 @@ proc of_type {rects types} {
     return [lsort -real -index 0 $o]
 }
 
-# Rows, bottom to top: T the tails and the bias NMOS; L1 the NAND's NMOS and LD2; C the four
+# Rows, bottom to top: T and T2 the tails (each latch's in two parallel pieces, one a row) and
+# the bias NMOS; L1 the NAND's NMOS and LD2; C the four
 # clock pairs; L2 LF1, LF2 and LD1 (all that F drives); R the PMOS, the loads and the bias
 # resistors, with the three MIMs over them. Each row has a channel below (ROWd) and above
 # (ROWu); a terminal's metal2 drop runs to its net's metal3 track in one of them.
-set ROWS {T L1 C L2 R}
+set ROWS {T T2 L1 C L2 R}
 set chans {}
 foreach r $ROWS { lappend chans ${r}d ${r}u; set rowx($r) 0.0; set rowh($r) 0.0 }
 
@@ -239,10 +240,10 @@ proc ab {row pfx type w l nf da ga sa db gb sb {flip 0} {gside top}} {
     mos $row ${pfx}a $type $w $l [expr {2*$nf}] $da $ga $sa $flip $gside
     mos $row ${pfx}b $type $w $l [expr {2*$nf}] $db $gb $sb $flip $gside
 }
-proc tail {name units d} {
+proc tail {row name units d} {
     global S
     lassign $S(tail_u) w l
-    mos T $name nfet_01v8 $w $l $units $d nbd vss
+    mos $row $name nfet_01v8 $w $l $units $d nbd vss
 }
 
 # ---- row C: the clock pairs in one cluster, in latch order LF1, LF2, LD1, LD2; gates up,
@@ -259,15 +260,20 @@ foreach {pfx sa sb ga gb t} {
     abba C $pfx nfet_01v8 $w 0.15 $nf $sa $ga $t $sb $gb $t
 }
 
-# ---- row T: the tails under their clock pairs, the reference diode and the vg replica between
-# the F latches' and the D latches' tails ----
-tail XMT1 $S(mt1) t1
-tail XMT2 $S(mt2) t2
+# ---- rows T and T2: each tail in two pieces, one a row, under its clock pair; the reference
+# diode and the vg replica between the F latches' and the D latches' tails ----
+foreach {name units d} [list XMT1 $S(mt1) t1 XMT2 $S(mt2) t2] {
+    tail T ${name}a [expr {($units + 1) / 2}] $d
+}
 lassign $S(tail_u) w l
 mos T XMNB nfet_01v8 $w $l 1 nbd nbd vss
 mos T XMNV nfet_01v8 $S(mnv) 0.15 1 vg vg vss
-tail XMT3 $S(mt3) t3
-tail XMT4 $S(mt4) t4
+foreach {name units d} [list XMT3 $S(mt3) t3 XMT4 $S(mt4) t4] {
+    tail T ${name}a [expr {($units + 1) / 2}] $d
+}
+foreach {name units d} [list XMT1 $S(mt1) t1 XMT2 $S(mt2) t2 XMT3 $S(mt3) t3 XMT4 $S(mt4) t4] {
+    tail T2 ${name}b [expr {$units / 2}] $d
+}
 
 # ---- row L2: LF1, LF2 and LD1 (F runs from LF2 to its two neighbours), gates and drains up,
 # sources down (to the clock pairs) ----
@@ -437,7 +443,7 @@ foreach r $ROWS {
     set base(${r}d) $y
     set y [expr {$y + [chh ${r}d]}]
     # a substrate tap row under each NMOS row (latch-up: every NMOS within 15 um of a tap)
-    if {$r ne "R"} { lappend tapys [expr {$y + 0.25}]; set y [expr {$y + 0.9}] }
+    if {$r ne "R" && $r ne "T2"} { lappend tapys [expr {$y + 0.25}]; set y [expr {$y + 0.9}] }
     set g [expr {$r eq "R" ? 0.8 : 0.3}]
     set y [expr {$y + $g}]
     set rowc($r) [expr {$y + $rowh($r)/2.0}]
