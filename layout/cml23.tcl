@@ -22,10 +22,10 @@ set CHM 0.4          ;# channel margin to the rows
 # MOS: total width split into units (w a unit, fingers a unit); resistors: length; MIM: side.
 set S(tail_u)   {2 0.5}      ;# tail unit w l (the reference diode XMNB is one unit)
 set S(mt1) 13; set S(mt2) 18; set S(mt3) 13; set S(mt4) 13     ;# tail units a latch
-set S(mc1) {2 2}             ;# clock pair of LF1: w nf of each of 2 units a side (8 um)
-set S(mc2) {2.5 2}           ;# LF2's (10 um)
-set S(mc3) {2 2}             ;# LD1's (8 um)
-set S(mc4) {2 2}             ;# LD2's (8 um)
+set S(mc1) {4 1}             ;# clock pair of LF1: w nf of each of 2 units a side (8 um)
+set S(mc2) {5 1}             ;# LF2's (10 um)
+set S(mc3) {4 1}             ;# LD1's (8 um)
+set S(mc4) {4 1}             ;# LD2's (8 um)
 set S(md2) {2 1}; set S(mh2) {2 1}     ;# LF2 data and hold: w nf a unit, 2 units a side
 set S(mh1) {1.5 1}                     ;# LF1 hold
 set S(md3) {1.5 1}; set S(mh3) {1.5 1} ;# LD1
@@ -355,6 +355,7 @@ foreach t $terms {
     lassign $t net ch x
     lappend span($ch,$net) $x
 }
+set quiet {ckp ckn outp outn}
 # A net in more than one channel gets one metal4 link (via3 at each of its tracks), at the free x
 # that lengthens its tracks least: 0.75 um at least from the links beside it and from the MIMs' metal4
 # drops. Metal4 passes over the rows' metal1 and the channels' metal2 drops and metal3 tracks.
@@ -370,10 +371,13 @@ foreach net [lsort $allnets] {
     foreach ch $chans { if {[info exists span($ch,$net)]} { lappend chs $ch } }
     if {[llength $chs] < 2} continue
     set i1 [chidx [lindex $chs 0]]; set i2 [chidx [lindex $chs end]]
-    set near $m4x
+    # a clock net's or F's link keeps 1.5 um from the others, as their tracks keep a spare track
+    set q [expr {[lsearch $quiet $net] >= 0}]
+    set near {}
+    foreach x $m4x { lappend near $x 0.75 }
     foreach l $links {
-        lassign $l lx j1 j2
-        if {$j1 <= $i2 && $j2 >= $i1} { lappend near $lx }
+        lassign $l lx j1 j2 lq
+        if {$j1 <= $i2 && $j2 >= $i1} { lappend near $lx [expr {($q || $lq) ? 1.5 : 0.75}] }
     }
     # the slot that lengthens the net's tracks least
     set xs {}
@@ -383,7 +387,7 @@ foreach net [lsort $allnets] {
     for {set x -0.5} {$x <= $xmax} {set x [q [expr {$x + 0.05}]]} {
         if {$x < -0.5 || $x > $xmax} continue
         set ok 1
-        foreach nx $near { if {abs($nx - $x) < 0.75} { set ok 0; break } }
+        foreach {nx d} $near { if {abs($nx - $x) < $d} { set ok 0; break } }
         # a link across row R keeps off the MIMs' metal4 plates
         if {$i1 <= [chidx Rd] && $i2 >= [chidx Ru]} {
             foreach m $mims { lassign $m ox a b c d; if {$x > $ox + $a - 0.6 && $x < $ox + $c + 0.6} { set ok 0 } }
@@ -398,7 +402,7 @@ foreach net [lsort $allnets] {
     }
     if {$xl eq ""} { error "no link slot for $net" }
     set link($net) [list $xl $chs]
-    lappend links [list $xl $i1 $i2]
+    lappend links [list $xl $i1 $i2 $q]
     foreach ch $chs { lappend span($ch,$net) $xl }
 }
 # Tracks: each net's metal3 runs from its first to its last drop (0.7 um at least: metal3's least
@@ -406,7 +410,6 @@ foreach net [lsort $allnets] {
 # clock nets and F each take a track of their own with an empty one beside it where their run is
 # longer than QLEN: their neighbours' coupling was most of their wiring load.
 set QLEN 6.0
-set quiet {ckp ckn outp outn}
 array set tk {}
 foreach ch $chans {
     set iv {}
