@@ -287,10 +287,10 @@ foreach {name d g s} {XMB2 g1p modout b1  XMB3 b1 modin b2  XMB4 b2 p s1  XMA3 a
     mos L2 $name nfet_01v8_lvt $w 0.15 $nf $d $g $s
 }
 set latx(LF2) $rowx(L2)
-lassign $S(md2) w nf; abba L2 XMD2 nfet_01v8_lvt $w 0.15 $nf outn g1p s2 outp g1n s2
+lassign $S(md2) w nf; ab L2 XMD2 nfet_01v8_lvt $w 0.15 $nf outn g1p s2 outp g1n s2
 lassign $S(mh2) w nf; ab L2 XMH2 nfet_01v8_lvt $w 0.15 $nf outp outn h2 outn outp h2
 set latx(LD1) $rowx(L2)
-lassign $S(md3) w nf; abba L2 XMD3 nfet_01v8_lvt $w 0.15 $nf g3n outp s3 g3p outn s3
+lassign $S(md3) w nf; ab L2 XMD3 nfet_01v8_lvt $w 0.15 $nf g3n outp s3 g3p outn s3
 lassign $S(mh3) w nf; ab L2 XMH3 nfet_01v8_lvt $w 0.15 $nf g3p g3n h3 g3n g3p h3
 
 # ---- row L1: the NAND's NMOS under LF1, LD2 under its clock pair; sources up (towards the
