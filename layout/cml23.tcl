@@ -335,8 +335,8 @@ set wcc [expr {$S(cc) + 1.86}]
 set wcv [expr {$S(cv) + 1.86}]
 set mx [expr {($rx1 - 2*$wcc - $wcv - 4.0) / 2.0}]
 set hm [mim XCCp $S(cc) $S(cc) ckp clkp [expr {$mx + $wcc/2.0}] [expr {$resb(XRCp) + 0.6}]]
-mim XCV $S(cv) $S(cv) vb vss [expr {$mx + $wcc + 2.0 + $wcv/2.0}]
-mim XCCn $S(cc) $S(cc) ckn clkn [expr {$mx + 1.5*$wcc + 4.0 + $wcv}] [expr {$resb(XRCn) + 0.6}]
+mim XCCn $S(cc) $S(cc) ckn clkn [expr {$mx + 1.5*$wcc + 2.0}] [expr {$resb(XRCn) + 0.6}]
+mim XCV $S(cv) $S(cv) vb vss [expr {$mx + 2*$wcc + 4.0 + $wcv/2.0}]
 set rowh(R) [expr {max($rowh(R), $hm)}]
 
 # ---- the vertical plan ----
