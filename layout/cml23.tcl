@@ -302,9 +302,11 @@ set latx(LD2) $rowx(L1)
 lassign $S(md4) w nf; abba L1 XMD4 nfet_01v8_lvt $w 0.15 $nf dn g3p s4 modout g3n s4 1 bot
 lassign $S(mh4) w nf; ab L1 XMH4 nfet_01v8_lvt $w 0.15 $nf modout dn h4 dn modout h4 1 bot
 
-# ---- row R: the PMOS (one n-well) and the bias resistors at the left, over LF1's hold pair and
-# swallow chain; each latch's loads over that latch; sources and the loads' tops up (vdd), all
-# else down ----
+# ---- row R: the PMOS (one n-well) at the left, over LF1's hold pair and swallow chain, under
+# vb's MIM (its bottom plate, vss, shields ib and the PMOS from the clock); LF1's loads and the
+# bias resistors under the coupling MIMs (each latch's pair of loads sees one plate, so the clock
+# it picks up is common to both sides); each latch's loads over that latch; sources and the
+# loads' tops up (vdd), all else down ----
 set pmos_x0 $rowx(R)
 lassign $S(mpbias) w l
 mos R XMPA1 pfet_01v8 $S(mpa) 0.15 1 mpb modin vdd 1 bot
@@ -314,12 +316,12 @@ mos R XMPB pfet_01v8 $w $l 1 ib ib vdd 1 bot
 mos R XMPV pfet_01v8 $w $l 1 vb ib vdd 1 bot
 set pmos_x1 [expr {$rowx(R) - $GAP}]
 set rowx(R) [expr {$rowx(R) + 0.6}]
+set rowx(R) [expr {max($rowx(R), $latx(LF2) - 12.0)}]
+res XRL1p res_high_po_1p41 $S(rl1) vdd g1p
+res XRL1n res_high_po_1p41 $S(rl1) vdd g1n
 res XRCp res_high_po_0p35 $S(rbias) vb ckp 3
 res XRV res_high_po_0p35 $S(rbias) vb vg 3
 res XRCn res_high_po_0p35 $S(rbias) vb ckn 3
-set rowx(R) [expr {max($rowx(R), $latx(LF2) - 6.0)}]
-res XRL1p res_high_po_1p41 $S(rl1) vdd g1p
-res XRL1n res_high_po_1p41 $S(rl1) vdd g1n
 set rowx(R) [expr {max($rowx(R), $latx(LF2) + 1.0)}]
 res XRL2p res_high_po_1p41 $S(rl2) vdd outp
 res XRL2n res_high_po_1p41 $S(rl2) vdd outn
@@ -328,16 +330,17 @@ res XRL3p res_high_po_1p41 $S(rl3) vdd g3p
 res XRL3n res_high_po_1p41 $S(rl3) vdd g3n
 res XRL4p res_high_po_1p41 $S(rl4) vdd modout
 res XRL4n res_high_po_1p41 $S(rl4) vdd dn
-# the MIMs over the row: each coupling capacitor over one latch pair's loads, vb's between.
-# Top plate (the smaller parasitic) on the gate side, bottom plate on the tank (R-17).
-set rx1 [expr {$rowx(R) - $GAP}]
+# the MIMs over the row, 2 um apart (capm.11: 1.34 um from other metal3): vb's over the PMOS,
+# then the coupling pair. Top plate (the smaller parasitic) on the gate side, bottom plate on
+# the tank (R-17).
 set wcc [expr {$S(cc) + 1.86}]
 set wcv [expr {$S(cv) + 1.86}]
-set mx [expr {($rx1 - 2*$wcc - $wcv - 4.0) / 2.0}]
-set hm [mim XCCp $S(cc) $S(cc) ckp clkp [expr {$mx + $wcc/2.0}] [expr {$resb(XRCp) + 0.6}]]
-mim XCCn $S(cc) $S(cc) ckn clkn [expr {$mx + 1.5*$wcc + 2.0}] [expr {$resb(XRCn) + 0.6}]
-mim XCV $S(cv) $S(cv) vb vss [expr {$mx + 2*$wcc + 4.0 + $wcv/2.0}]
+set xv [expr {max(($pmos_x0 + $pmos_x1) / 2.0, $wcv / 2.0 - 0.5)}]
+mim XCV $S(cv) $S(cv) vb vss $xv
+set hm [mim XCCp $S(cc) $S(cc) ckp clkp [expr {$xv + $wcv/2.0 + 2.0 + $wcc/2.0}] [expr {$resb(XRCp) + 0.6}]]
+mim XCCn $S(cc) $S(cc) ckn clkn [expr {$xv + $wcv/2.0 + 4.0 + 1.5*$wcc}] [expr {$resb(XRCn) + 0.6}]
 set rowh(R) [expr {max($rowh(R), $hm)}]
+set rowx(R) [expr {max($rowx(R), $xv + $wcv/2.0 + 4.0 + 2*$wcc)}]
 
 # ---- the vertical plan ----
 # The ring's vss taps and the n-well tap's vdd join the terminals (their x is known now).
