@@ -189,19 +189,33 @@ simulate where the drawn cell is not asked for (`--schematic`).
 - Devices: every transistor, resistor and MIM comes from the kit's own generators in Magic's
   technology (magic::gencell on sky130::sky130_fd_pr__*), sized as circuits/cml23.spice sizes it;
   the script reads each generated cell's contacts back and draws all the wiring itself.
-- Floor plan, bottom to top: a channel, the NMOS row over a p-tap row, two channels, the row of
-  load resistors, PMOS (one n-well with its tap) and the clock coupling (two 11.2 um MIMs, vb's
-  8 um MIM, the three 19.1 um bias resistors), a channel; the kit's guard ring (p-tap) round all.
-- Matching: every differential pair (data, hold and clock pairs) is split into two units a side
-  and placed a b b a; the four clock pairs and their tails stand in one cluster with the
-  reference diode in its middle, under the coupling capacitors; the latches' logic stands in
-  data order (LF2, LF1, LD2, LD1). Each load pair and each pair of coupling capacitors or bias
-  resistors sits side by side in the same orientation (no dummies yet).
-- Wiring: metal1 inside the devices (gate straps), a metal2 drop from each terminal to its net's
-  metal3 track in the channel beside it, a metal2 link between one net's tracks, metal4 from the
-  MIM plates. Nets share a track along a channel where their runs do not meet; the clock nets
-  and F each have a track alone with an empty one beside it. Every port is labelled on its
-  metal3 track in the top cell.
+- Floor plan (issue 21, design review R-17: drawn to a wiring budget), bottom to top: two rows of
+  tails (each latch's tail in two pieces, one a row, under its clock pair; the reference diode and
+  the vg replica between the F and the D latches' tails), the NAND's NMOS and LD2, the four clock
+  pairs in one cluster, LF1, LF2 and LD1 (all that F drives, in one row), then the row of PMOS (one
+  n-well with its tap), load resistors and bias resistors with the three MIMs over it; a p-tap row
+  under each NMOS row, the kit's guard ring (p-tap) round all.
+- Matching: the clock pairs are split into two units a side and placed a b b a; the hold pairs
+  and F's data pairs (XMD2, XMD3, driven by 0.34 V CML swings) stand one device a side; each
+  latch's loads stand side by side over that latch; the two coupling MIMs side by side, each
+  over one latch's pair of loads or the bias resistors, so that what clock a pair picks up is
+  common to both its sides; vb's MIM over the PMOS (its vss plate shields ib from the clock).
+- Wiring: metal1 inside the devices (gate straps, a bar joining a multi-finger gate's top and
+  bottom contacts), a metal2 drop from each terminal to its net's metal3 track in the channel
+  beside the row, one metal4 link between a net's tracks (placed where it lengthens them least),
+  metal4 from the MIM plates. The coupling MIMs' top plate is on the gate side (ckp, ckn) and
+  their bottom plate, the larger parasitic, on the tank. Nets share a track along a channel where
+  their runs do not meet; the clock nets and F have an empty track beside any run over 6 um and
+  keep their links 1.5 um from others. Every port is labelled on metal in the top cell (clkp and
+  clkn on their MIM's bottom-plate strap). The sizes come from one table at the script's head.
+- Wiring and area (benches/cml23_wiring.py on the extracted netlist; the cml23 bench prints them
+  through its post script): at commit 3058001, 3,842 um2 (R-17: about 4,000 or less) and 390 fF of
+  wiring; the clock nets ckp / ckn 31.1 / 30.2 fF, clkp / clkn 20.1 / 21.2, s1-s4 and h1-h4 8.8 to
+  17.0; F 12.6 / 14.0 fF. The budget (15 fF a clock net, 10 on F; own rows cml23_wiring_clk and
+  cml23_wiring_f) is not met and stands in signoff/pending: about 12 fF of each coupling net's
+  figure is Magic's capacitance across the MIM's own plates, in parallel with it
+  (wiring_clk_max_less_mim_ff leaves it out: 19.0 fF on ckp). Failure note "cml23 layout: the
+  first drawings loaded the clock and F ...".
 - signoff/cml23.toml (kind analog, the locked signoff/cml23.limits.toml included) judges it:
   drc and lvs clean, cml23.area_um2 15,344 um2 and cml23.wiring_fF 654 fF at commit 3b6445b
   (`signoff run signoff/cml23.toml --only drc,lvs,pex`); its bench, benches/cml23_fmax.sp with
@@ -212,8 +226,8 @@ simulate where the drawn cell is not asked for (`--schematic`).
   the cell divides by 2 to 2.8 GHz and never by 3, on the schematic too (signoff/pending,
   cml23:spec:cml23_fmax; failure notes "cml23: divide by 3 fails at ss ..." and "cml23 layout:
   the first drawings loaded the clock and F ...").
-- The fault cml23_spacing (tests/faults/cml23_spacing.patch) pulls one load resistor 1.9 um
-  towards its pair; drc catches it (poly.2, li.3).
+- The fault cml23_spacing (tests/faults/cml23_spacing.patch) pulls one load resistor 0.8 um
+  towards its pair (0.1 um apart); drc catches it (poly.2, li.3).
 - Not yet back in the loop: the benches of signoff/lavssc.toml still simulate cml23's schematic
   (signoff/pending, extracted-cml23-in-lavssc). With the drawn cell's extraction in their place
   (a [[cell]] entry with its layout, capacitance only), the blocks bench at tt lost the divider's
@@ -222,7 +236,7 @@ simulate where the drawn cell is not asked for (`--schematic`).
   04:10): the drawing's 654 fF of wiring against the schematic's estimated loads. Bench run-time
   record, section "cml23 drawn: the blocks bench on the extracted cell".
 
-docs/plots/layout_cml23.png is the drawing at commit 3b6445b, written by layout/plot.py (KLayout
+docs/plots/layout_cml23.png is the drawing at commit 3058001, written by layout/plot.py (KLayout
 in batch: `$PYTHON_EXE layout/plot.py build/layout/cml23.gds docs/plots/layout_cml23.png`).
 
 ## Plots
@@ -244,7 +258,7 @@ in batch: `$PYTHON_EXE layout/plot.py build/layout/cml23.gds docs/plots/layout_c
   in: docs/plots/full_tt_025C_1v80.png (`make lock-full` of commit f69a228: locked within 7.54 ps
   over its last 20 reference cycles, 15.52 mW, 61.7 minutes of settling run; bench run-time record).
 
-- cml23 as drawn (commit 3b6445b): docs/plots/layout_cml23.png, written by layout/plot.py.
+- cml23 as drawn (commit 3058001): docs/plots/layout_cml23.png, written by layout/plot.py.
 
 `make run` writes the first three again from a loop bench run at tt, and `make lock-full` the last.
 
