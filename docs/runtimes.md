@@ -1249,3 +1249,23 @@ one ngspice each, nice 0 until 05:17 and nice 19 beside CI run 17 until 06:40. T
 all-transistor settling decks started at 02:28 and at 06:41 held 166.6 (tt) and 165.7 (ss) CPU
 minutes, no figure printed yet: unfinished when this session's record was written, so no
 lock-full figure and no lock-full comparison of the model (issue 9, item 4) stand from them.
+
+## cml23 redrawn to a wiring budget (issue 21, item 3; the drawing helper): commits 15cd005 to 3058001 (24 December)
+
+Magic, Netgen and KLayout runs are seconds, one core: `make layout` 4 s (Magic in batch, 71
+generated devices: five NMOS rows' units, nine bias resistor pieces, three MIMs);
+`signoff run signoff/cml23.toml --only drc,lvs,pex` 9 to 14 s (drc 5 to 11 s of it, lvs and pex
+2 to 4 s); `signoff extract signoff/cml23.toml cml23` 2 s; benches/cml23_wiring.py under 1 s; the
+fault cml23_spacing (the patch on a copy, `make layout`, `--only drc,lvs`) 17 s; the layout PNG
+(layout/plot.py) 2 s.
+
+The cml23 bench (benches/cml23_fmax.sp, 22 transients, one ngspice, nice 5, beside the other
+helpers' runs), `signoff sim signoff/cml23.toml cml23 --corner CORNER --out build/signoff/sim_*`,
+cml23's sizes of today (circuits/cml23.spice with the MIMs' plates swapped, d79e528):
+
+| drawing | corner | wall / CPU | cml23_fmax | wiring (the post script's figures) |
+|---|---|---|---|---|
+| 572a4c4 (4,546 um2) | tt_025C_1v80 | 251 s / 179 s | 4.0 GHz (10 steps, 2.2-4.0 GHz; 4.2 GHz: no divide by 3) | ckp 37.5, F 16.2 fF |
+| 3058001 (3,842 um2) | ss_125C_1v71 | 161 s / 159 s | 0 (divide by 3 fails at 2.2 GHz only: periods 2.07, 9.06, 1.94; clean at 2.4-3.6 GHz, no edge from 3.8 GHz; divide by 2 clean to 4.2 GHz) | ckp 31.1, F 14.0 fF |
+
+At 3b6445b (the drawing before R-17) the ss run divided by 3 at no frequency of the list.
