@@ -124,8 +124,9 @@ proc term {net chan x y layer row} {
 
 # A MOS: d g s nets; sources down and drains up (flip 1: sources up, drains down); the gates'
 # poly contacts on the side gside (top or bot), strapped in metal1 out to a via pad left of the
-# device.
-proc mos {row name type w l nf d g s {flip 0} {gside top}} {
+# device. The outer diffusion columns are sources (one more of them than of drains when nf is
+# even); par 1 makes them drains, which keeps the net s on the fewer columns (s still down).
+proc mos {row name type w l nf d g s {flip 0} {gside top} {par 0}} {
     set topc [expr {$gside eq "top"}]
     set botc [expr {$gside eq "bot"}]
     set p [list w $w l $l nf $nf guard 0 topc $topc botc $botc full_metal 1]
@@ -137,7 +138,7 @@ proc mos {row name type w l nf d g s {flip 0} {gside top}} {
     foreach c $cols {
         lassign $c a b cc dd
         set x [expr {$ox + ($a+$cc)/2.0}]
-        set isd [expr {$k % 2}]
+        set isd [expr {($k + $par) % 2}]
         if {$flip} { set isd [expr {1 - $isd}] }
         set net [expr {$isd ? $d : $s}]
         # drains go up unless flipped, sources down unless flipped
@@ -281,10 +282,11 @@ foreach {name units d} [list XMT1 $S(mt1) t1 XMT2 $S(mt2) t2 XMT3 $S(mt3) t3 XMT
 # (s1 short), XMB1 and XMA1 (F's gates) next to LF2
 set latx(LF1) $rowx(L2)
 lassign $S(mh1) w nf; ab L2 XMH1 nfet_01v8_lvt $w 0.15 $nf g1p g1n h1 g1n g1p h1
-foreach {name d g s} {XMB2 g1p modout b1  XMB3 b1 modin b2  XMB4 b2 p s1  XMA3 a1 dn s1
-                      XMA2 a1 mpb s1  XMB1 g1p outp s1  XMA1 g1n outn a1} {
+# (s1, a clock net, on the fewer columns of the devices that share it: par 1)
+foreach {name d g s par} {XMB2 g1p modout b1 0  XMB3 b1 modin b2 0  XMB4 b2 p s1 1  XMA3 a1 dn s1 1
+                          XMA2 a1 mpb s1 1  XMB1 g1p outp s1 1  XMA1 g1n outn a1 0} {
     lassign $S([string tolower [string range $name 1 end]]) w nf
-    mos L2 $name nfet_01v8_lvt $w 0.15 $nf $d $g $s
+    mos L2 $name nfet_01v8_lvt $w 0.15 $nf $d $g $s 0 top $par
 }
 set latx(LF2) $rowx(L2)
 lassign $S(md2) w nf; ab L2 XMD2 nfet_01v8_lvt $w 0.15 $nf outn g1p s2 outp g1n s2
