@@ -17,6 +17,8 @@ set PITCH 0.72       ;# metal3 track pitch (0.42 track and via pads, 0.3 rule)
 set TW 0.42          ;# metal3 track width (via3's metal3 pad)
 set DW 0.2           ;# metal2 drop width
 set CHM 0.4          ;# channel margin to the rows
+set QLEN 6.0         ;# a clock net's or F's track run beyond which it has a spare track beside it
+set QGAP 1.5         ;# a clock net's or F's link to the links beside it
 
 # ---- the sizes of circuits/cml23.spice that the drawing takes: a re-size is a change here ----
 # MOS: total width split into units (w a unit, fingers a unit); resistors: length; MIM: side.
@@ -382,7 +384,7 @@ foreach net [lsort $allnets] {
     foreach x $m4x { lappend near $x 0.75 }
     foreach l $links {
         lassign $l lx j1 j2 lq
-        if {$j1 <= $i2 && $j2 >= $i1} { lappend near $lx [expr {($q || $lq) ? 1.5 : 0.75}] }
+        if {$j1 <= $i2 && $j2 >= $i1} { lappend near $lx [expr {($q || $lq) ? $QGAP : 0.75}] }
     }
     # the slot that lengthens the net's tracks least
     set xs {}
@@ -414,7 +416,6 @@ foreach net [lsort $allnets] {
 # area). Nets share a track where their runs leave 0.4 um between them (left edge first). The
 # clock nets and F each take a track of their own with an empty one beside it where their run is
 # longer than QLEN: their neighbours' coupling was most of their wiring load.
-set QLEN 6.0
 array set tk {}
 foreach ch $chans {
     set iv {}
