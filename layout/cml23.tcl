@@ -24,7 +24,7 @@ set QGAP 1.5         ;# a clock net's or F's link to the links beside it
 # MOS: total width split into units (w a unit, fingers a unit); resistors: length; MIM: side.
 set S(tail_u)   {2 0.5}      ;# tail unit w l (the reference diode XMNB is one unit)
 set S(mt1) 13; set S(mt2) 18; set S(mt3) 13; set S(mt4) 13     ;# tail units a latch
-set S(mc1) {4 1}             ;# clock pair of LF1: w nf of each of 2 units a side (8 um)
+set S(mc1) {4 1}             ;# clock pair of LF1: w nf of a unit [units a side, 2 unless given] (8 um)
 set S(mc2) {5 1}             ;# LF2's (10 um)
 set S(mc3) {4 1}             ;# LD1's (8 um)
 set S(mc4) {4 1}             ;# LD2's (8 um)
@@ -259,8 +259,11 @@ foreach {pfx sa sb ga gb t} {
     XMC4 s4 h4 ckp ckn t4
 } {
     lappend cx $rowx(C)
-    lassign $S([string tolower [string range $pfx 1 end]]) w nf
-    abba C $pfx nfet_01v8 $w 0.15 $nf $sa $ga $t $sb $gb $t
+    lassign $S([string tolower [string range $pfx 1 end]]) w nf n
+    if {$n eq ""} { set n 2 }
+    for {set i 0} {$i < $n / 2} {incr i} {
+        abba C [expr {$n > 2 ? "${pfx}_$i" : $pfx}] nfet_01v8 $w 0.15 $nf $sa $ga $t $sb $gb $t
+    }
 }
 
 # ---- rows T and T2: each tail in two pieces, one a row, under its clock pair; the reference
