@@ -217,15 +217,19 @@ simulate where the drawn cell is not asked for (`--schematic`).
   (wiring_clk_max_less_mim_ff leaves it out: 19.0 fF on ckp). Failure note "cml23 layout: the
   first drawings loaded the clock and F ...".
 - signoff/cml23.toml (kind analog, the locked signoff/cml23.limits.toml included) judges it:
-  drc and lvs clean, cml23.area_um2 15,344 um2 and cml23.wiring_fF 654 fF at commit 3b6445b
-  (`signoff run signoff/cml23.toml --only drc,lvs,pex`); its bench, benches/cml23_fmax.sp with
+  drc and lvs clean at each commit of the redrawing (`signoff run signoff/cml23.toml --only
+  drc,lvs,pex`; before R-17, at 3b6445b: 15,344 um2 and 654 fF of wiring); its bench, benches/cml23_fmax.sp with
   benches/cml23_fmax_post.py, drives the extracted cell alone through the tank's impedance at the
   VCO's smallest swing, loaded by the divider's cml2cmos_hi, dividing by 2 and by 3 (p and modin
   held) at eleven frequencies 2.2-4.2 GHz: cml23_fmax 3.4 / 0 / 3.2 GHz at tt / ss / ff
   (`signoff sim signoff/cml23.toml cml23 --corner CORNER` at 3b6445b), met at tt and ff; at ss
   the cell divides by 2 to 2.8 GHz and never by 3, on the schematic too (signoff/pending,
   cml23:spec:cml23_fmax; failure notes "cml23: divide by 3 fails at ss ..." and "cml23 layout:
-  the first drawings loaded the clock and F ...").
+  the first drawings loaded the clock and F ..."). On the redrawn cell with the same sizes
+  (`signoff sim ... --corner ss_125C_1v71` at 3058001) it divides by 3 cleanly from 2.4 to 3.6
+  GHz and misses only at 2.2 GHz, so the row still reads 0 there; at tt (drawing 572a4c4)
+  cml23_fmax 4.0 GHz. The bench's post script also prints the rows cml23_wiring_clk and
+  cml23_wiring_f (benches/cml23_wiring.py on the netlist that the bench simulated).
 - The fault cml23_spacing (tests/faults/cml23_spacing.patch) pulls one load resistor 0.8 um
   towards its pair (0.1 um apart); drc catches it (poly.2, li.3).
 - Not yet back in the loop: the benches of signoff/lavssc.toml still simulate cml23's schematic
