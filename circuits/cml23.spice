@@ -18,10 +18,14 @@
 * longer than that at tt and moved p0 a period late: docs/failures/div-cml23-modin-race.md.)
 * outp/outn = F in CML levels (vdd to vdd - 0.35 V) into cml2cmos. modout = D's true rail in CML
 * levels, not CMOS: as the first cell it hands no mod signal on, and mmd leaves it open.
-* Clock: clkp/clkn come from the tank (common mode = the VCO pair's Vgs, 0.65-0.76 V; 0.22-0.37 V
-* peak a side, VCO bench at ss/tt/ff) through 200 fF each onto gates biased at vb, so any tank
-* common mode works; designed for 0.2 V peak a side and up. (A first cut took the tank DC-coupled,
-* designed for the 1.0-1.3 V first guessed, and did not toggle at 0.71 V: docs/failures/div-cml23-clock-cm.md.)
+* Clock: clkp/clkn come from the tank (common mode = the VCO pair's Vgs, 0.65-0.78 V) through
+* 450 fF each onto gates biased at vb, so any tank common mode works. Designed for the tank's swing
+* budget (R-16: 0.25 V a side or more at every corner) and to work at 0.67 of it, 0.1675 V a side,
+* with the drawing's wiring budget (R-17: 15 fF a clock net, 10 fF on F) as its wire loads. (A
+* first cut took the tank DC-coupled and did not toggle at 0.71 V: failure note "cml23: clock
+* taken DC-coupled from the tank did not toggle at the real common mode". The cut before this one,
+* 8 um clock pairs and 3 um hold pairs, lost the swallow below about 0.2 V a side: failure note
+* "cml23: the latches did not hold at 0.67 of the tank's swing budget".)
 * Bias: ib is a 20 uA sink (from the bias block): diode PMOS here, mirrored 1:1 into an NMOS
 * diode, then 13:1 into three latch tails and 18:1 into F's slave, which drives the most:
 * 3 x 260 + 360 uA = 1.14 mA, 1.20 mA with the mirror and the clock bias.
@@ -38,14 +42,20 @@ XMNB nbd nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 CWnb nbd vss 10f
 
 * ---- clock: AC-coupled from the tank, gates biased at vb ----
-* The tank's common mode is the VCO pair's Vgs (0.65-0.76 V, VCO bench), too low for a clock
+* The tank's common mode is the VCO pair's Vgs (0.65-0.78 V, VCO bench), too low for a clock
 * pair over a tail; the clock is a steady sine, so coupling it costs nothing in timing.
-* 250 fF MIM (11.2 x 11.2 um) a side, bottom plate on the gate side: about 80 % of the tank swing
-* reaches the gates (about 60 fF of gates, bottom plate and wire behind it); the tank sees about
-* 50 fF a side
-XCCp ckp clkp sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 m=1
-XCCn ckn clkn sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 m=1 $ n side, matched to XCCp
-* 20 k to vb (0.35 um res_high_po, 19.1 um): high-pass corner near 30 MHz, far below 2.2 GHz
+* 450 fF MIM (15 x 15 um) a side, top plate on the gate side (as drawn; the bottom plate's larger
+* parasitic then hangs on the tank, which the 15 fF on clkp/clkn below stands for): behind it
+* about 58 fF of clock gates (four pairs' halves), 15 fF of wire and the bias resistor, so 0.81
+* of the tank's swing reaches the gates (0.268 V differential peak at 0.1675 V a side, ss); the
+* tank sees about 70 fF a side
+XCCp ckp clkp sky130_fd_pr__cap_mim_m3_1 w=15 l=15 m=1
+XCCn ckn clkn sky130_fd_pr__cap_mim_m3_1 w=15 l=15 m=1 $ n side, matched to XCCp
+* wire load (the coupling capacitors' bottom plates and the tank's wire into the cell)
+CWclkp clkp vss 15f
+* wire load
+CWclkn clkn vss 15f
+* 20 k to vb (0.35 um res_high_po, 19.1 um): high-pass corner near 15 MHz, far below 2.1 GHz
 XRCp ckp vb vss sky130_fd_pr__res_high_po_0p35 l=19.1
 XRCn ckn vb vss sky130_fd_pr__res_high_po_0p35 l=19.1 $ n side, matched to XRCp
 * vb = Vgs of a replica of half a clock pair's current density + 20 uA x 20 k: the clock pairs'
@@ -54,23 +64,25 @@ XRCn ckn vb vss sky130_fd_pr__res_high_po_0p35 l=19.1 $ n side, matched to XRCp
 XMPV vb ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 20 k (0.35 um res_high_po, 19.1 um): the 0.4 V of tail headroom
 XRV vb vg vss sky130_fd_pr__res_high_po_0p35 l=19.1
-* replica: 1.23 um at 20 uA, the density of an 8 um clock device at 130 uA (10 um at 180 uA)
-XMNV vg vg vss vss sky130_fd_pr__nfet_01v8 w=1.23 l=0.15 ad=0.3567 as=0.3567 pd=3.04 ps=3.04
+* replica: 3.08 um at 20 uA, the density of a 20 um clock device at 130 uA (25 um at 180 uA:
+* within 10 %)
+XMNV vg vg vss vss sky130_fd_pr__nfet_01v8 w=3.08 l=0.15 ad=0.8932 as=0.8932 pd=6.74 ps=6.74
 * vb decoupling: 130 fF MIM (8 x 8 um) holds vb against the two clock sides' kick
 XCV vb vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 m=1
+* wire load (the drawing's budget for a clock net)
+CWckp ckp vss 15f
 * wire load
-CWckp ckp vss 10f
-* wire load
-CWckn ckn vss 10f
+CWckn ckn vss 15f
 
 * ---- latch LF1: master of F, transparent while clk is low, G = NOT F AND NOT (mp AND D) ----
-* tail: 13 units of 2/0.5 = 260 uA, Vdsat near 0.2 V against the 0.4 V that vb leaves it; 260 uA
-* (not more) keeps the clock pair's overdrive near 0.15 V, so the small clock still steers it
+* tail: 13 units of 2/0.5 = 260 uA, Vdsat near 0.23 V against the 0.38-0.42 V that vb leaves it
 XMT1 t1 nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=13 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* clock pair: 8 um steers 260 uA fully from about 0.22 V of differential clock; the 0.22 V (ss)
-* tank peak gives about 0.35 V differential at the gates after the coupling
-XMC1S s1 ckn t1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMC1H h1 ckp t1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ hold half of the clock pair, same as the sample half
+* clock pair: 20 um at 130 uA a side sits in moderate inversion (Vgs - Vth 0.04 V, Vdsat 0.10 V at
+* ss, 125 C), so it steers the tail almost wholly from about 0.15 V of differential clock, and
+* the 0.268 V peak at 0.67 of the swing budget keeps the hold half's share high through most of
+* the hold phase (8 um, Vdsat 0.14 V, left the sample half on enough to lose the swallow)
+XMC1S s1 ckn t1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMC1H h1 ckp t1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ hold half of the clock pair, same as the sample half
 * G = 1 side: F = 0 (top, 6 um: it is in series) and, below it, mp = 0 (CMOS switch mpb, 4 um:
 * a full CMOS level needs less width) or D = 0 (3 um: when D = 1 its gate is only one CML swing
 * low, and it must lose clearly to the G = 0 series path below at ss's small swing)
@@ -85,12 +97,17 @@ XMB1 g1p outp s1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6
 XMB2 g1p modout b1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMB3 b1 modin b2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ modin switch 8 um, see above
 XMB4 b2 p s1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ p switch 8 um, see above
-* hold: cross-coupled pair, 3 um gives a loop gain near 2 at 260 uA and 1.3 k
-XMH1a g1p g1n h1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMH1b g1n g1p h1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ other half of the hold pair
-* loads 1.3 k (1.41 um res_high_po, 4.45 um long): 0.34 V swing at 260 uA, RC near 60 ps
-XRL1p vdd g1p vss sky130_fd_pr__res_high_po_1p41 l=4.45
-XRL1n vdd g1n vss sky130_fd_pr__res_high_po_1p41 l=4.45 $ n-side load, matched to XRL1p
+* hold: cross-coupled pair, 6 um: the state must survive a hold phase in which the small clock
+* leaves part of the tail in the sample half, through the swallow's edge (F has fallen, D not yet
+* risen, and the G = 1 side is briefly on). 6 um (gm / Id near 13 / V) and the 0.4 V swing give a
+* loop gain near 2.6 with the whole tail; 3 um (gain near 1.5) lost the swallow at 0.2 V a side
+XMH1a g1p g1n h1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMH1b g1n g1p h1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ other half of the hold pair
+* loads 1.54 k at tt (1.41 um res_high_po, 5.5 um long; 1.83 k at ss, 1.30 k at ff): 0.40 V swing
+* at 260 uA (0.48 V at ss: the data pairs' sources stay 0.3 V above the clock pairs' drains), for
+* the hold pair's gain above; RC near 70 ps
+XRL1p vdd g1p vss sky130_fd_pr__res_high_po_1p41 l=5.5
+XRL1n vdd g1n vss sky130_fd_pr__res_high_po_1p41 l=5.5 $ n-side load, matched to XRL1p
 * wire load
 CW1p g1p vss 10f
 * wire load
@@ -98,35 +115,37 @@ CW1n g1n vss 10f
 
 * ---- latch LF2: slave of F, transparent while clk is high, D = G ----
 * F drives the most: both masters, cml2cmos and the wire to it (about 70 fF a side), so this latch
-* runs at 360 uA (18 units) into 1.0 k (1.41 um res_high_po, 3.14 um): 0.36 V swing, RC near 70 ps
+* runs at 360 uA (18 units) into 1.18 k at tt (1.41 um res_high_po, 3.9 um; 1.39 k at ss): 0.42 V
+* swing (0.50 V at ss), as the 260 uA latches', RC near 80 ps
 XMT2 t2 nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* clock pair 10 um: the same overdrive as the 8 um pairs of the 260 uA latches
-XMC2S s2 ckp t2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMC2H h2 ckn t2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ hold half, same as the sample half
-* data pair: 4 um, steers fully with the 0.34 V swing of LF1
+* clock pair 25 um: the same density as the 20 um pairs of the 260 uA latches
+XMC2S s2 ckp t2 vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMC2H h2 ckn t2 vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ hold half, same as the sample half
+* data pair: 4 um, steers fully with the 0.4 V swing of LF1
 XMD2a outn g1p s2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD2b outp g1n s2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ other half of the data pair
-* hold pair 4 um: loop gain near 2 at 360 uA and 1.0 k
-XMH2a outp outn h2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMH2b outn outp h2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ other half of the hold pair
-XRL2p vdd outp vss sky130_fd_pr__res_high_po_1p41 l=3.14 $ 1.0 k load, see above
-XRL2n vdd outn vss sky130_fd_pr__res_high_po_1p41 l=3.14 $ 1.0 k load, matched to XRL2p
-* wire load (F runs to both masters in the cell; the wire to cml2cmos is in mmd)
+* hold pair 8 um: the density and loop gain of LF1's 6 um at 360 uA
+XMH2a outp outn h2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMH2b outn outp h2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ other half of the hold pair
+XRL2p vdd outp vss sky130_fd_pr__res_high_po_1p41 l=3.9 $ 1.18 k load, see above
+XRL2n vdd outn vss sky130_fd_pr__res_high_po_1p41 l=3.9 $ 1.18 k load, matched to XRL2p
+* wire load (F runs to both masters in the cell, the drawing's budget for F; the wire to
+* cml2cmos is in mmd)
 CW2p outp vss 10f
 * wire load
 CW2n outn vss 10f
 
 * ---- latch LD1: master of D, transparent while clk is low, D input = F ----
 XMT3 t3 nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=13 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC3S s3 ckn t3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 um clock pair, as LF1 (260 uA)
-XMC3H h3 ckp t3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ hold half, same as the sample half
-* data pair: 3 um, steers fully with the 0.34 V CML swing
+XMC3S s3 ckn t3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 um clock pair, as LF1 (260 uA)
+XMC3H h3 ckp t3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ hold half, same as the sample half
+* data pair: 3 um, steers fully with the 0.4 V CML swing
 XMD3a g3n outp s3 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMD3b g3p outn s3 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ other half of the data pair
-XMH3a g3p g3n h3 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 um hold pair, as LF1
-XMH3b g3n g3p h3 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ other half of the hold pair
-XRL3p vdd g3p vss sky130_fd_pr__res_high_po_1p41 l=4.45 $ 1.3 k load, as LF1
-XRL3n vdd g3n vss sky130_fd_pr__res_high_po_1p41 l=4.45 $ 1.3 k load, as LF1
+XMH3a g3p g3n h3 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 um hold pair, as LF1
+XMH3b g3n g3p h3 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ other half of the hold pair
+XRL3p vdd g3p vss sky130_fd_pr__res_high_po_1p41 l=5.5 $ 1.54 k load, as LF1
+XRL3n vdd g3n vss sky130_fd_pr__res_high_po_1p41 l=5.5 $ 1.54 k load, as LF1
 * wire load
 CW3p g3p vss 10f
 * wire load
@@ -134,14 +153,14 @@ CW3n g3n vss 10f
 
 * ---- latch LD2: slave of D, transparent while clk is high ----
 XMT4 t4 nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=13 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC4S s4 ckp t4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 um clock pair, as LF1 (260 uA)
-XMC4H h4 ckn t4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ hold half, same as the sample half
+XMC4S s4 ckp t4 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 um clock pair, as LF1 (260 uA)
+XMC4H h4 ckn t4 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ hold half, same as the sample half
 XMD4a dn g3p s4 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 um data pair, as LD1
 XMD4b modout g3n s4 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ other half of the data pair
-XMH4a modout dn h4 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 um hold pair, as LF1
-XMH4b dn modout h4 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ other half of the hold pair
-XRL4p vdd modout vss sky130_fd_pr__res_high_po_1p41 l=4.45 $ 1.3 k load, as LF1
-XRL4n vdd dn vss sky130_fd_pr__res_high_po_1p41 l=4.45 $ 1.3 k load, as LF1
+XMH4a modout dn h4 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 um hold pair, as LF1
+XMH4b dn modout h4 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ other half of the hold pair
+XRL4p vdd modout vss sky130_fd_pr__res_high_po_1p41 l=5.5 $ 1.54 k load, as LF1
+XRL4n vdd dn vss sky130_fd_pr__res_high_po_1p41 l=5.5 $ 1.54 k load, as LF1
 * wire load
 CW4p modout vss 10f
 * wire load
@@ -159,4 +178,21 @@ XMPA1 mpb modin vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.
 XMPA2 mpb p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND pull-up 3 um, as XMPA1
 * wire load
 CWmp mpb vss 5f
+
+* ---- wire loads of the clock pairs' drains (the drawing's budget for a clock net) ----
+CWs1 s1 vss 15f
+* wire load
+CWh1 h1 vss 15f
+* wire load
+CWs2 s2 vss 15f
+* wire load
+CWh2 h2 vss 15f
+* wire load
+CWs3 s3 vss 15f
+* wire load
+CWh3 h3 vss 15f
+* wire load
+CWs4 s4 vss 15f
+* wire load
+CWh4 h4 vss 15f
 .ends cml23
