@@ -24,22 +24,22 @@ set QGAP 1.5         ;# a clock net's or F's link to the links beside it
 # MOS: total width split into units (w a unit, fingers a unit); resistors: length; MIM: side.
 set S(tail_u)   {2 0.5}      ;# tail unit w l (the reference diode XMNB is one unit)
 set S(mt1) 13; set S(mt2) 18; set S(mt3) 13; set S(mt4) 13     ;# tail units a latch
-set S(mc1) {4 1}             ;# clock pair of LF1: w nf of a unit [units a side, 2 unless given] (8 um)
-set S(mc2) {5 1}             ;# LF2's (10 um)
-set S(mc3) {4 1}             ;# LD1's (8 um)
-set S(mc4) {4 1}             ;# LD2's (8 um)
-set S(md2) {2 1}; set S(mh2) {2 1}     ;# LF2 data and hold: w nf a unit, 2 units a side
-set S(mh1) {1.5 1}                     ;# LF1 hold
-set S(md3) {1.5 1}; set S(mh3) {1.5 1} ;# LD1
-set S(md4) {1.5 1}; set S(mh4) {1.5 1} ;# LD2
+set S(mc1) {10 1}            ;# clock pair of LF1: w nf of a unit [units a side, 2 unless given] (20 um)
+set S(mc2) {12.5 1}          ;# LF2's (25 um)
+set S(mc3) {10 1}            ;# LD1's (20 um)
+set S(mc4) {10 1}            ;# LD2's (20 um)
+set S(md2) {2 1}; set S(mh2) {4 1}     ;# LF2 data and hold: w nf a unit, 2 units a side
+set S(mh1) {3 1}                       ;# LF1 hold
+set S(md3) {1.5 1}; set S(mh3) {3 1}   ;# LD1
+set S(md4) {1.5 1}; set S(mh4) {3 1}   ;# LD2
 set S(ma1) {2 3}; set S(ma2) {2 2}; set S(ma3) {1.5 2}; set S(mb1) {1.5 2}
 set S(mb2) {2 4}; set S(mb3) {2 4}; set S(mb4) {2 4}
 set S(mna) 1.5; set S(mpa) 3           ;# NAND: NMOS and PMOS widths
 set S(mpbias) {2 1}                    ;# the three bias PMOS (XMPB, XMPM, XMPV): w l
-set S(mnv) 1.23                        ;# vg replica width
-set S(rl1) 4.45; set S(rl2) 3.14; set S(rl3) 4.45; set S(rl4) 4.45   ;# loads, res_high_po_1p41
+set S(mnv) 3.08                        ;# vg replica width
+set S(rl1) 5.5; set S(rl2) 3.9; set S(rl3) 5.5; set S(rl4) 5.5   ;# loads, res_high_po_1p41
 set S(rbias) 19.1                      ;# XRCp, XRCn, XRV: res_high_po_0p35, in three segments
-set S(cc) 11.2; set S(cv) 8            ;# coupling MIMs and vb's MIM
+set S(cc) 15; set S(cv) 8              ;# coupling MIMs and vb's MIM
 
 proc q {v} { return [expr {round($v / 0.005) * 0.005}] }
 proc rect {layer x1 y1 x2 y2} {
