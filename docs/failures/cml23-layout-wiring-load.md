@@ -32,6 +32,8 @@ or less on each clock net, 10 fF or less on F, about 4,000 um2 or less), on bran
 | 5: LD1 beside LF2 (F in two rows), links where they lengthen the tracks least, 1.1 um between devices | 529c7e3 | 4,720 | 424 | 40 / 36 | 23 / 20 | 7.8-17.5 | 15.6 / 14.6 |
 | 6: each latch's loads over it, LF1's four devices on s1 side by side, 0.9 um between devices, hold pairs and F's data pairs one device a side, each tail in two pieces on two rows | 8b967f6 | 3,827 | 399 | 37.6 / 36.4 | 24 / 21 | 7.4-14.8 | 14.5 / 15.2 |
 | 7: clock pair units one 4 um finger (gates on one side), the clock nets' and F's links 1.5 um from others, vb's MIM over the PMOS (its vss plate shields ib from clkp) | 3058001 | 3,842 | 390 | 31.1 / 30.2 | 20.1 / 21.2 | 8.8-17.0 | 12.6 / 14.0 |
+| 7b: s1 on the fewer diffusion columns of LF1's devices that share it | e165814 | 3,842 | 390 | 31.2 / 30.2 | 20.1 / 21.2 | 8.8-14.1 | 12.8 / 14.1 |
+| 8: the schematic helper's sizes of 000f93a (clock pairs 20 / 25 um, as one 10 / 12.5 um finger a unit; MIMs 15 um; holds 6 / 8 um; loads 5.5 / 3.9 um) | 49b12d4 | 5,135 | 476 | 42.9 / 42.5 | 34.1 / 32.6 | 13.9-19.2 | 13.9 / 15.7 |
 
 Figures: `make layout`, `signoff extract signoff/cml23.toml cml23`, then `python3
 benches/cml23_wiring.py build/extracted/cml23.spice` at each commit (the cml23 bench prints the
@@ -39,17 +41,23 @@ same through its post script); drc and lvs clean at each (`signoff run signoff/c
 drc,lvs,pex`). The gate side of each coupling MIM is now its top plate (circuits/cml23.spice at
 d79e528): Magic extracts 4.4 fF from the bottom plate to the substrate against 1.1 fF from the top.
 
-What the budget still misses at 3058001, and why:
-- ckp, ckn, clkp, clkn: Magic extracts about 12 fF between the two plates of each 11.2 um MIM
+What the budget still misses at 49b12d4 (the sizes of 000f93a), and why:
+- ckp, ckn, clkp, clkn: Magic extracts capacitance between the two plates of each coupling MIM
   (its metal4 over its metal3, in parallel with the MIM and adding to the coupling, not loading
-  it); a MIM drawn alone by the kit's generator reads 11.8 fF (scratch extraction). With it no
-  net on a coupling MIM's plate can meet 15 fF; without it ckp reads 19.0 fF
-  (wiring_clk_max_less_mim_ff), the clock pairs' gates, their straps and a 26 um track.
-- s1 (17.0 fF): LF1's common source joins four devices and the clock pair; its fingers'
-  metal over diffusion faces b2 and a1 (2.1 and 1.6 fF). With the clock pairs in 2 um fingers
-  (attempt 6) s1 read 14.8 fF, ckp 37.6.
-- F (14.0 fF against 10): LF2's drains, its hold pair, the gates of LF1 and LD1 and the loads,
-  on a 20 um track; 2.5 fF of it is outp to outn.
+  it): 11.8 fF for an 11.2 um MIM drawn alone by the kit's generator (scratch extraction), 21.2
+  fF for the 15 um MIMs of 000f93a. With it no net on a coupling MIM's plate can meet 15 fF;
+  without it ckn reads 21.9 fF (wiring_clk_max_less_mim_ff): the gates of 20 / 25 um clock pairs,
+  their straps and a 26 um track.
+- s1-s4, h1-h4 (13.9 to 19.2 fF; 8.8 to 14.1 at the old 8 / 10 um clock pairs): a clock pair's
+  drain faces its source along a 10 um finger (t2 to h2 5.7 fF). Metal1 over only the middle
+  30 % of each finger cut them by about 2 fF (a trial, not kept): it adds source and drain
+  resistance that a capacitance-only extraction does not see. Two 5 um fingers a unit (gates on
+  both sides, joined by a metal1 bar) gave 9.3-16.0 fF there but ckp 53.9 fF (a scratch copy).
+- F (15.7 fF against 10): LF2's drains and hold pair, the gates of LF1 and LD1 and the loads,
+  on a 20 um track; 2.8 fF of it is outp to outn, 1.9 to h2.
+- The area, 5,135 um2 against R-17's about 4,000 (met at 3,842 with the old sizes): the clock
+  row is 13 um tall and the row of MIMs (15 + 15 + 8 um) sets the width, 48.5 um.
 These stand in signoff/pending (cml23:spec:cml23_wiring_clk, cml23:spec:cml23_wiring_f).
-Not tried: a shield track between F and its neighbours, the clock pairs in 3 um fingers, LF2's
-loads in its own row.
+Not tried: a shield track between F and its neighbours, LF2's loads in a row of their own, the
+MIMs in two rows (the width), the clock pairs in 5 um fingers with four units a side placed
+a b b a a b b a (tried once on a scratch copy at 000f93a's sizes: ckp 53.6 fF, not kept).
