@@ -1261,11 +1261,15 @@ fault cml23_spacing (the patch on a copy, `make layout`, `--only drc,lvs`) 17 s;
 
 The cml23 bench (benches/cml23_fmax.sp, 22 transients, one ngspice, nice 5, beside the other
 helpers' runs), `signoff sim signoff/cml23.toml cml23 --corner CORNER --out build/signoff/sim_*`,
-cml23's sizes of today (circuits/cml23.spice with the MIMs' plates swapped, d79e528):
+cml23's sizes of that commit (circuits/cml23.spice with the MIMs' plates swapped, d79e528; from 49b12d4 the schematic helper's sizes of 000f93a):
 
 | drawing | corner | wall / CPU | cml23_fmax | wiring (the post script's figures) |
 |---|---|---|---|---|
 | 572a4c4 (4,546 um2) | tt_025C_1v80 | 251 s / 179 s | 4.0 GHz (10 steps, 2.2-4.0 GHz; 4.2 GHz: no divide by 3) | ckp 37.5, F 16.2 fF |
 | 3058001 (3,842 um2) | ss_125C_1v71 | 161 s / 159 s | 0 (divide by 3 fails at 2.2 GHz only: periods 2.07, 9.06, 1.94; clean at 2.4-3.6 GHz, no edge from 3.8 GHz; divide by 2 clean to 4.2 GHz) | ckp 31.1, F 14.0 fF |
 
-At 3b6445b (the drawing before R-17) the ss run divided by 3 at no frequency of the list.
+| 49b12d4 (5,135 um2; the sizes of 000f93a) | ss_125C_1v71 | 171 s / 138 s | 4.2 GHz (all 11 steps, 2.2-4.2 GHz, divide by 2 and by 3 clean: the list's top, a lower bound) | ckp 42.9, F 15.7 fF |
+
+At 3b6445b (the drawing before R-17) the ss run divided by 3 at no frequency of the list. These
+runs use the bench of this branch (held modin, the tank at 0.169 V a side at ss), not the
+schematic helper's new one (held and chain, from 0.95 x fmin).
