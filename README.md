@@ -209,13 +209,14 @@ simulate where the drawn cell is not asked for (`--schematic`).
   keep their links 1.5 um from others. Every port is labelled on metal in the top cell (clkp and
   clkn on their MIM's bottom-plate strap). The sizes come from one table at the script's head.
 - Wiring and area (benches/cml23_wiring.py on the extracted netlist; the cml23 bench prints them
-  through its post script): at commit 3058001, 3,842 um2 (R-17: about 4,000 or less) and 390 fF of
-  wiring; the clock nets ckp / ckn 31.1 / 30.2 fF, clkp / clkn 20.1 / 21.2, s1-s4 and h1-h4 8.8 to
-  17.0; F 12.6 / 14.0 fF. The budget (15 fF a clock net, 10 on F; own rows cml23_wiring_clk and
-  cml23_wiring_f) is not met and stands in signoff/pending: about 12 fF of each coupling net's
-  figure is Magic's capacitance across the MIM's own plates, in parallel with it
-  (wiring_clk_max_less_mim_ff leaves it out: 19.0 fF on ckp). Failure note "cml23 layout: the
-  first drawings loaded the clock and F ...".
+  through its post script): at commit 49b12d4, with the schematic helper's sizes of 000f93a
+  (clock pairs 20 / 25 um, 15 um coupling MIMs), 5,135 um2 (R-17: about 4,000 or less; 3,842 at
+  e165814 with the sizes before) and 476 fF of wiring; the clock nets ckp / ckn 42.9 / 42.5 fF,
+  clkp / clkn 34.1 / 32.6, s1-s4 and h1-h4 13.9 to 19.2; F 13.9 / 15.7 fF. The budget (15 fF a
+  clock net, 10 on F; own rows cml23_wiring_clk and cml23_wiring_f) is not met and stands in
+  signoff/pending: 21.2 fF of each coupling net's figure is Magic's capacitance across the MIM's
+  own plates, in parallel with it (wiring_clk_max_less_mim_ff leaves it out: 21.9 fF on ckn).
+  Failure note "cml23 layout: the first drawings loaded the clock and F ...".
 - signoff/cml23.toml (kind analog, the locked signoff/cml23.limits.toml included) judges it:
   drc and lvs clean at each commit of the redrawing (`signoff run signoff/cml23.toml --only
   drc,lvs,pex`; before R-17, at 3b6445b: 15,344 um2 and 654 fF of wiring); its bench, benches/cml23_fmax.sp with
@@ -228,7 +229,8 @@ simulate where the drawn cell is not asked for (`--schematic`).
   the first drawings loaded the clock and F ..."). On the redrawn cell with the same sizes
   (`signoff sim ... --corner ss_125C_1v71` at 3058001) it divides by 3 cleanly from 2.4 to 3.6
   GHz and misses only at 2.2 GHz, so the row still reads 0 there; at tt (drawing 572a4c4)
-  cml23_fmax 4.0 GHz. The bench's post script also prints the rows cml23_wiring_clk and
+  cml23_fmax 4.0 GHz. With the schematic helper's sizes of 000f93a drawn (49b12d4), the same
+  bench at ss divides cleanly at every step: cml23_fmax 4.2 GHz, the list's top. The bench's post script also prints the rows cml23_wiring_clk and
   cml23_wiring_f (benches/cml23_wiring.py on the netlist that the bench simulated).
 - The fault cml23_spacing (tests/faults/cml23_spacing.patch) pulls one load resistor 0.8 um
   towards its pair (0.1 um apart); drc catches it (poly.2, li.3).
@@ -240,7 +242,7 @@ simulate where the drawn cell is not asked for (`--schematic`).
   04:10): the drawing's 654 fF of wiring against the schematic's estimated loads. Bench run-time
   record, section "cml23 drawn: the blocks bench on the extracted cell".
 
-docs/plots/layout_cml23.png is the drawing at commit 3058001, written by layout/plot.py (KLayout
+docs/plots/layout_cml23.png is the drawing at commit 49b12d4, written by layout/plot.py (KLayout
 in batch: `$PYTHON_EXE layout/plot.py build/layout/cml23.gds docs/plots/layout_cml23.png`).
 
 ## Plots
@@ -262,7 +264,7 @@ in batch: `$PYTHON_EXE layout/plot.py build/layout/cml23.gds docs/plots/layout_c
   in: docs/plots/full_tt_025C_1v80.png (`make lock-full` of commit f69a228: locked within 7.54 ps
   over its last 20 reference cycles, 15.52 mW, 61.7 minutes of settling run; bench run-time record).
 
-- cml23 as drawn (commit 3058001): docs/plots/layout_cml23.png, written by layout/plot.py.
+- cml23 as drawn (commit 49b12d4): docs/plots/layout_cml23.png, written by layout/plot.py.
 
 `make run` writes the first three again from a loop bench run at tt, and `make lock-full` the last.
 
