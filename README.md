@@ -230,7 +230,7 @@ simulate where the drawn cell is not asked for (`--schematic`).
   (`signoff sim ... --corner ss_125C_1v71` at 3058001) it divides by 3 cleanly from 2.4 to 3.6
   GHz and misses only at 2.2 GHz, so the row still reads 0 there; at tt (drawing 572a4c4)
   cml23_fmax 4.0 GHz. With the schematic helper's sizes of 000f93a drawn (49b12d4), the same
-  bench at ss divides cleanly at every step: cml23_fmax 4.2 GHz, the list's top. The bench's post script also prints the rows cml23_wiring_clk and
+  bench at ss and at tt divides cleanly at every step: cml23_fmax 4.2 GHz, the list's top. The bench's post script also prints the rows cml23_wiring_clk and
   cml23_wiring_f (benches/cml23_wiring.py on the netlist that the bench simulated).
 - The fault cml23_spacing (tests/faults/cml23_spacing.patch) pulls one load resistor 0.8 um
   towards its pair (0.1 um apart); drc catches it (poly.2, li.3).

@@ -1269,6 +1269,7 @@ cml23's sizes of that commit (circuits/cml23.spice with the MIMs' plates swapped
 | 3058001 (3,842 um2) | ss_125C_1v71 | 161 s / 159 s | 0 (divide by 3 fails at 2.2 GHz only: periods 2.07, 9.06, 1.94; clean at 2.4-3.6 GHz, no edge from 3.8 GHz; divide by 2 clean to 4.2 GHz) | ckp 31.1, F 14.0 fF |
 
 | 49b12d4 (5,135 um2; the sizes of 000f93a) | ss_125C_1v71 | 171 s / 138 s | 4.2 GHz (all 11 steps, 2.2-4.2 GHz, divide by 2 and by 3 clean: the list's top, a lower bound) | ckp 42.9, F 15.7 fF |
+| 49b12d4 | tt_025C_1v80 | 162 s / 161 s | 4.2 GHz (all 11 steps) | the same |
 
 At 3b6445b (the drawing before R-17) the ss run divided by 3 at no frequency of the list. These
 runs use the bench of this branch (held modin, the tank at 0.169 V a side at ss), not the
