@@ -10,18 +10,22 @@
 * modin is the next cell's modout: it rises one flip-flop delay of tspc23 after that cell's
 * clock (F through cml2cmos) rises, and stays high for one period of F. The edge that reads it
 * comes two input periods after F rises, so the whole loop F -> cml2cmos -> tspc23 modout ->
-* mp may take up to 2 input periods less the latch set-up (about 650 ps at 2.8 GHz); it takes
-* about 410 ps at ss in mmd (F0 to c1 256 ps, c1 to modin 155 ps). modin's fall, one period of F
-* later, must also be through (mpb back high) before the edge two input periods after F's next
-* rise, or a second swallow follows.
+* mp may take up to 2 input periods less the latch set-up (about 650 ps at 2.8 GHz); from the
+* clock edge through mpb it takes about 650 ps at ss with the drawn wiring (clock to F 99 ps, F to
+* c1 310, c1 to modin 176, modin to mpb 65-82: chain run of the cml23 bench at 2.74 GHz). modin's
+* fall, one period of F later, must also be through (mpb back high) before the edge two input
+* periods after F's next rise, or a second swallow follows.
 * (A first cut read modin at the falling edge 1.5 input periods after F rose; the loop took
 * longer than that at tt and moved p0 a period late: docs/failures/div-cml23-modin-race.md.)
-* outp/outn = F in CML levels (vdd to vdd - 0.35 V) into cml2cmos. modout = D's true rail in CML
+* outp/outn = F in CML levels (vdd to vdd - 0.42 V at tt) into cml2cmos_hi. modout = D's true rail in CML
 * levels, not CMOS: as the first cell it hands no mod signal on, and mmd leaves it open.
 * Clock: clkp/clkn come from the tank (common mode = the VCO pair's Vgs, 0.65-0.78 V) through
 * 450 fF each onto gates biased at vb, so any tank common mode works. Designed for the tank's swing
-* budget (R-16: 0.25 V a side or more at every corner) and to work at 0.67 of it, 0.1675 V a side,
-* with the drawing's wiring budget (R-17: 15 fF a clock net, 10 fF on F) as its wire loads. (A
+* budget (R-16: 0.25 V a side or more at every corner) and to work at 0.67 of it, 0.1675 V a side.
+* Wire loads (CW...): each net's wiring in the drawing's extraction (drawing 88953fa on branch
+* wip-draw for the nets other than the clock nets and F; for those, the same script drawn at
+* these sizes, less the capacitance across the coupling MIM's plates, which is in parallel with
+* it), or the wiring budget (R-17: 15 fF a clock net, 10 fF on F) where that is larger. (A
 * first cut took the tank DC-coupled and did not toggle at 0.71 V: failure note "cml23: clock
 * taken DC-coupled from the tank did not toggle at the real common mode". The cut before this one,
 * 8 um clock pairs and 3 um hold pairs, lost the swallow below about 0.2 V a side: failure note
@@ -39,7 +43,7 @@ XMPM nbd ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 * NMOS reference diode: one 2/0.5 unit at 20 uA, the same unit as the tails
 XMNB nbd nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * wire load
-CWnb nbd vss 10f
+CWnb nbd vss 44f
 
 * ---- clock: AC-coupled from the tank, gates biased at vb ----
 * The tank's common mode is the VCO pair's Vgs (0.65-0.78 V, VCO bench), too low for a clock
@@ -69,10 +73,10 @@ XRV vb vg vss sky130_fd_pr__res_high_po_0p35 l=19.1
 XMNV vg vg vss vss sky130_fd_pr__nfet_01v8 w=3.08 l=0.15 ad=0.8932 as=0.8932 pd=6.74 ps=6.74
 * vb decoupling: 130 fF MIM (8 x 8 um) holds vb against the two clock sides' kick
 XCV vb vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 m=1
-* wire load (the drawing's budget for a clock net)
-CWckp ckp vss 15f
+* wire load (the drawing's extraction of these sizes, less the capacitance across the MIM's plates)
+CWckp ckp vss 22f
 * wire load
-CWckn ckn vss 15f
+CWckn ckn vss 22f
 
 * ---- latch LF1: master of F, transparent while clk is low, G = NOT F AND NOT (mp AND D) ----
 * tail: 13 units of 2/0.5 = 260 uA, Vdsat near 0.23 V against the 0.38-0.42 V that vb leaves it
@@ -83,11 +87,13 @@ XMT1 t1 nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=13 ad=0.58 as=0.58 pd=4.
 * the hold phase (8 um, Vdsat 0.14 V, left the sample half on enough to lose the swallow)
 XMC1S s1 ckn t1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMC1H h1 ckp t1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ hold half of the clock pair, same as the sample half
-* G = 1 side: F = 0 (top, 6 um: it is in series) and, below it, mp = 0 (CMOS switch mpb, 4 um:
-* a full CMOS level needs less width) or D = 0 (3 um: when D = 1 its gate is only one CML swing
-* low, and it must lose clearly to the G = 0 series path below at ss's small swing)
+* G = 1 side: F = 0 (top, 6 um: it is in series) and, below it, mp = 0 (modin = 0 or p = 0: CMOS
+* switches on mpb = NOT modin and on pb = NOT p, 4 um each: a full CMOS level needs less width)
+* or D = 0 (3 um: when D = 1 its gate is only one CML swing low, and it must lose clearly to the
+* G = 0 series path below at ss's small swing)
 XMA1 g1n outn a1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMA2 a1 mpb s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mpb switch, see the comment above
+XMA2P a1 pb s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pb switch, as mpb's: NOT modin OR NOT p = NOT mp
 XMA3 a1 dn s1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ D's complement, 3 um, see above
 * G = 0 side: F = 1 alone (3 um, lvt for headroom under 1.71 V) ...
 XMB1 g1p outp s1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -109,9 +115,9 @@ XMH1b g1n g1p h1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=1
 XRL1p vdd g1p vss sky130_fd_pr__res_high_po_1p41 l=5.5
 XRL1n vdd g1n vss sky130_fd_pr__res_high_po_1p41 l=5.5 $ n-side load, matched to XRL1p
 * wire load
-CW1p g1p vss 10f
+CW1p g1p vss 19f
 * wire load
-CW1n g1n vss 10f
+CW1n g1n vss 19f
 
 * ---- latch LF2: slave of F, transparent while clk is high, D = G ----
 * F drives the most: both masters, cml2cmos and the wire to it (about 70 fF a side), so this latch
@@ -129,11 +135,10 @@ XMH2a outp outn h2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd
 XMH2b outn outp h2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ other half of the hold pair
 XRL2p vdd outp vss sky130_fd_pr__res_high_po_1p41 l=3.9 $ 1.18 k load, see above
 XRL2n vdd outn vss sky130_fd_pr__res_high_po_1p41 l=3.9 $ 1.18 k load, matched to XRL2p
-* wire load (F runs to both masters in the cell, the drawing's budget for F; the wire to
-* cml2cmos is in mmd)
-CW2p outp vss 10f
+* wire load (F runs to both masters in the cell; the wire to cml2cmos is in mmd)
+CW2p outp vss 16f
 * wire load
-CW2n outn vss 10f
+CW2n outn vss 16f
 
 * ---- latch LD1: master of D, transparent while clk is low, D input = F ----
 XMT3 t3 nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=13 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -147,9 +152,9 @@ XMH3b g3n g3p h3 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=1
 XRL3p vdd g3p vss sky130_fd_pr__res_high_po_1p41 l=5.5 $ 1.54 k load, as LF1
 XRL3n vdd g3n vss sky130_fd_pr__res_high_po_1p41 l=5.5 $ 1.54 k load, as LF1
 * wire load
-CW3p g3p vss 10f
+CW3p g3p vss 17f
 * wire load
-CW3n g3n vss 10f
+CW3n g3n vss 17f
 
 * ---- latch LD2: slave of D, transparent while clk is high ----
 XMT4 t4 nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=13 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -162,37 +167,60 @@ XMH4b dn modout h4 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd
 XRL4p vdd modout vss sky130_fd_pr__res_high_po_1p41 l=5.5 $ 1.54 k load, as LF1
 XRL4n vdd dn vss sky130_fd_pr__res_high_po_1p41 l=5.5 $ 1.54 k load, as LF1
 * wire load
-CW4p modout vss 10f
+CW4p modout vss 24f
 * wire load
-CW4n dn vss 10f
+CW4n dn vss 24f
 
-* ---- mpb = NOT (modin AND p), static CMOS ----
-* only the G = 1 side waits for this gate; the G = 0 side takes modin and p directly.
-* NAND: both its edges are timed. mpb falls (modin rising) inside the loop of the header (NMOS
-* 1.5 um in series); mpb must rise again (modin falling, 1.5 input periods after F rose at
-* 2.97 GHz, ss) before the edge two input periods after F's next rise, or that edge swallows a
-* second time: PMOS 3 um (it was 1 um, and N came out N + 1 at 2.97 GHz, ss)
-XMNA1 mpb modin na vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMNA2 na p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series NMOS of the NAND, as XMNA1
-XMPA1 mpb modin vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND pull-up 3 um, see above
-XMPA2 mpb p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND pull-up 3 um, as XMPA1
+* ---- mpb = NOT modin (the name kept from the NAND it was) and pb = NOT p, static CMOS ----
+* only the G = 1 side waits for these; the G = 0 side takes modin and p directly. mpb's two edges
+* are both inside the loop of the header: in the chain at 2.74 GHz, ss, 0.67 of the swing budget,
+* modin rises 1.60 input periods after the clock edge that raised F and mpb must be down before
+* the read at 2.0; mpb must rise again (modin falling, 4.75 input periods after that edge) before
+* the read at 5.0, or that edge swallows a second time. A NAND of modin and p here (1.5 um NMOS in
+* series, 3 um PMOS) took 146 ps to fall into the drawing's 20 fF on mpb (5 fF of it to modin)
+* and split the swallow over two edges; doubled (3 um in series, 6 um) it took 113 ps with modin's
+* own 13 fF, still at the read (failure note "cml23: the swallow split over two edges once mpb
+* carried its drawn wiring"). An inverter has no series NMOS: 3 / 6 um take 65-82 ps, mpb down at
+* 1.79 input periods. p, static within a divider period, gets its own minimum inverter and switch.
+XMNA1 mpb modin vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPA1 mpb modin vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ PMOS of the mpb inverter, twice the NMOS
+XMNP pb p vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pb inverter: p changes once a divider period at most
+XMPP pb p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS of the pb inverter, twice the NMOS
 * wire load
-CWmp mpb vss 5f
+CWmp mpb vss 20f
+* wire load
+CWpb pb vss 5f
 
-* ---- wire loads of the clock pairs' drains (the drawing's budget for a clock net) ----
-CWs1 s1 vss 15f
+* ---- wire loads of the clock pairs' drains, the tails and the swallow path's inner nodes ----
+CWs1 s1 vss 18f
 * wire load
 CWh1 h1 vss 15f
 * wire load
-CWs2 s2 vss 15f
+CWs2 s2 vss 17f
 * wire load
-CWh2 h2 vss 15f
+CWh2 h2 vss 19f
 * wire load
-CWs3 s3 vss 15f
+CWs3 s3 vss 16f
 * wire load
-CWh3 h3 vss 15f
+CWh3 h3 vss 17f
 * wire load
 CWs4 s4 vss 15f
 * wire load
 CWh4 h4 vss 15f
+* wire load
+CWt1 t1 vss 16f
+* wire load
+CWt2 t2 vss 20f
+* wire load
+CWt3 t3 vss 15f
+* wire load
+CWt4 t4 vss 15f
+* wire load
+CWa1 a1 vss 10f
+* wire load
+CWb1 b1 vss 10f
+* wire load
+CWb2 b2 vss 10f
+* wire load (modin inside the cell; its wire from the next cell is in mmd)
+CWmi modin vss 13f
 .ends cml23
