@@ -32,9 +32,11 @@ set S(md2) {2 1}; set S(mh2) {4 1}     ;# LF2 data and hold: w nf a unit, 2 unit
 set S(mh1) {3 1}                       ;# LF1 hold
 set S(md3) {1.5 1}; set S(mh3) {3 1}   ;# LD1
 set S(md4) {1.5 1}; set S(mh4) {3 1}   ;# LD2
-set S(ma1) {2 3}; set S(ma2) {2 2}; set S(ma3) {1.5 2}; set S(mb1) {1.5 2}
+set S(ma1) {2 3}; set S(ma2) {2 2}; set S(ma2p) {2 2}; set S(ma3) {1.5 2}; set S(mb1) {1.5 2}
 set S(mb2) {2 4}; set S(mb3) {2 4}; set S(mb4) {2 4}
-set S(mna) 1.5; set S(mpa) 3           ;# NAND: NMOS and PMOS widths
+set S(mna) {3 1}; set S(mpa) {3 2}     ;# mpb inverter (of modin), NMOS and PMOS: w nf (PMOS 6 um in
+                                       ;# two fingers: one of 6 um would reach the n-well's tap row)
+set S(mnp) 0.5; set S(mpp) 1           ;# pb inverter (of p): NMOS and PMOS widths
 set S(mpbias) {2 1}                    ;# the three bias PMOS (XMPB, XMPM, XMPV): w l
 set S(mnv) 3.08                        ;# vg replica width
 set S(rl1) 5.5; set S(rl2) 3.9; set S(rl3) 5.5; set S(rl4) 5.5   ;# loads, res_high_po_1p41
@@ -92,7 +94,7 @@ proc of_type {rects types} {
 }
 
 # Rows, bottom to top: T and T2 the tails (each latch's in two parallel pieces, one a row) and
-# the bias NMOS; L1 the NAND's NMOS and LD2; C the four
+# the bias NMOS; L1 the inverters' NMOS and LD2; C the four
 # clock pairs; L2 LF1, LF2 and LD1 (all that F drives); R the PMOS, the loads and the bias
 # resistors, with the three MIMs over them. Each row has a channel below (ROWd) and above
 # (ROWu); a terminal's metal2 drop runs to its net's metal3 track in one of them.
@@ -144,7 +146,15 @@ proc mos {row name type w l nf d g s {flip 0} {gside top} {par 0}} {
         if {$flip} { set isd [expr {1 - $isd}] }
         set net [expr {$isd ? $d : $s}]
         # drains go up unless flipped, sources down unless flipped
-        if {$isd != $flip} { term $net $up $x [expr {$dd - 0.18}] m1 $row } else { term $net $dn $x [expr {$b + 0.18}] m1 $row }
+        # on a diffusion too short for the two columns' via pads side by side (under 0.6 um: the
+        # pb inverter's 0.5 um NMOS), the up-going pad sits above the diffusion, 0.14 um clear of
+        # the other, on a metal1 strap from its column
+        set yu [expr {$dd - 0.18}]
+        if {$dd - $b < 0.6} {
+            set yu [expr {$b + 0.68}]
+            lappend ::straps [list metal1 [expr {$x - 0.115}] [expr {$dd - 0.1}] [expr {$x + 0.115}] $yu $row]
+        }
+        if {$isd != $flip} { term $net $up $x $yu m1 $row } else { term $net $dn $x [expr {$b + 0.18}] m1 $row }
         incr k
     }
     # the gate: the kit alternates a multi-finger device's poly contacts between its top and
@@ -283,13 +293,13 @@ foreach {name units d} [list XMT1 $S(mt1) t1 XMT2 $S(mt2) t2 XMT3 $S(mt3) t3 XMT
 
 # ---- row L2: LF1, LF2 and LD1 (F runs from LF2 to its two neighbours), gates and drains up,
 # sources down (to the clock pairs) ----
-# LF1: its hold pair, then the swallow chain (b1, b2), then the four devices on s1 side by side
+# LF1: its hold pair, then the swallow chain (b1, b2), then the five devices on s1 side by side
 # (s1 short), XMB1 and XMA1 (F's gates) next to LF2
 set latx(LF1) $rowx(L2)
 lassign $S(mh1) w nf; ab L2 XMH1 nfet_01v8_lvt $w 0.15 $nf g1p g1n h1 g1n g1p h1
 # (s1, a clock net, on the fewer columns of the devices that share it: par 1)
 foreach {name d g s par} {XMB2 g1p modout b1 0  XMB3 b1 modin b2 0  XMB4 b2 p s1 1  XMA3 a1 dn s1 1
-                          XMA2 a1 mpb s1 1  XMB1 g1p outp s1 1  XMA1 g1n outn a1 0} {
+                          XMA2 a1 mpb s1 1  XMA2P a1 pb s1 1  XMB1 g1p outp s1 1  XMA1 g1n outn a1 0} {
     lassign $S([string tolower [string range $name 1 end]]) w nf
     mos L2 $name nfet_01v8_lvt $w 0.15 $nf $d $g $s 0 top $par
 }
@@ -300,10 +310,10 @@ set latx(LD1) $rowx(L2)
 lassign $S(md3) w nf; ab L2 XMD3 nfet_01v8_lvt $w 0.15 $nf g3n outp s3 g3p outn s3
 lassign $S(mh3) w nf; ab L2 XMH3 nfet_01v8_lvt $w 0.15 $nf g3p g3n h3 g3n g3p h3
 
-# ---- row L1: the NAND's NMOS under LF1, LD2 under its clock pair; sources up (towards the
+# ---- row L1: the inverters' NMOS under LF1, LD2 under its clock pair; sources up (towards the
 # clock pairs), drains and gates down ----
-mos L1 XMNA1 nfet_01v8 $S(mna) 0.15 1 mpb modin na 1 bot
-mos L1 XMNA2 nfet_01v8 $S(mna) 0.15 1 na p vss 1 bot
+lassign $S(mna) w nf; mos L1 XMNA1 nfet_01v8 $w 0.15 $nf mpb modin vss 1 bot
+mos L1 XMNP nfet_01v8 $S(mnp) 0.15 1 pb p vss 1 bot
 set rowx(L1) [expr {max($rowx(L1), [lindex $cx 3])}]
 set latx(LD2) $rowx(L1)
 lassign $S(md4) w nf; abba L1 XMD4 nfet_01v8_lvt $w 0.15 $nf dn g3p s4 modout g3n s4 1 bot
@@ -315,9 +325,9 @@ lassign $S(mh4) w nf; ab L1 XMH4 nfet_01v8_lvt $w 0.15 $nf modout dn h4 dn modou
 # it picks up is common to both sides); each latch's loads over that latch; sources and the
 # loads' tops up (vdd), all else down ----
 set pmos_x0 $rowx(R)
+lassign $S(mpa) w nf; mos R XMPA1 pfet_01v8 $w 0.15 $nf mpb modin vdd 1 bot
+mos R XMPP pfet_01v8 $S(mpp) 0.15 1 pb p vdd 1 bot
 lassign $S(mpbias) w l
-mos R XMPA1 pfet_01v8 $S(mpa) 0.15 1 mpb modin vdd 1 bot
-mos R XMPA2 pfet_01v8 $S(mpa) 0.15 1 mpb p vdd 1 bot
 mos R XMPM pfet_01v8 $w $l 1 nbd ib vdd 1 bot
 mos R XMPB pfet_01v8 $w $l 1 ib ib vdd 1 bot
 mos R XMPV pfet_01v8 $w $l 1 vb ib vdd 1 bot
