@@ -181,7 +181,7 @@ point) is mended: see the design failures, "loop: CI run 6".
 cml23, the divider's first cell, is drawn in Magic: `make layout` (mk/layout.mk, part of `make`)
 runs layout/cml23.tcl in Magic's batch mode into build/layout (cml23.gds and the generated
 devices' .mag files; nothing of it is committed) and writes the LVS schematic,
-build/layout/cml23_lvs.spice, from circuits/cml23.spice less its twelve estimated wire loads
+build/layout/cml23_lvs.spice, from circuits/cml23.spice less its estimated wire loads
 (CW..., ideal capacitors that LVS refuses and that the drawing replaces) with
 layout/lvs_schematic.py. circuits/cml23.spice itself is unchanged and is still what the decks
 simulate where the drawn cell is not asked for (`--schematic`).
@@ -191,7 +191,8 @@ simulate where the drawn cell is not asked for (`--schematic`).
   the script reads each generated cell's contacts back and draws all the wiring itself.
 - Floor plan (issue 21, design review R-17: drawn to a wiring budget), bottom to top: two rows of
   tails (each latch's tail in two pieces, one a row, under its clock pair; the reference diode and
-  the vg replica between the F and the D latches' tails), the NAND's NMOS and LD2, the four clock
+  the vg replica between the F and the D latches' tails), the NMOS of the mpb and pb inverters and
+  LD2, the four clock
   pairs in one cluster, LF1, LF2 and LD1 (all that F drives, in one row), then the row of PMOS (one
   n-well with its tap), load resistors and bias resistors with the three MIMs over it; a p-tap row
   under each NMOS row, the kit's guard ring (p-tap) round all.
@@ -209,13 +210,15 @@ simulate where the drawn cell is not asked for (`--schematic`).
   keep their links 1.5 um from others. Every port is labelled on metal in the top cell (clkp and
   clkn on their MIM's bottom-plate strap). The sizes come from one table at the script's head.
 - Wiring and area (benches/cml23_wiring.py on the extracted netlist; the cml23 bench prints them
-  through its post script): at commit 49b12d4, with the schematic helper's sizes of 000f93a
-  (clock pairs 20 / 25 um, 15 um coupling MIMs), 5,135 um2 (R-17: about 4,000 or less; 3,842 at
-  e165814 with the sizes before) and 476 fF of wiring; the clock nets ckp / ckn 42.9 / 42.5 fF,
-  clkp / clkn 34.1 / 32.6, s1-s4 and h1-h4 13.9 to 19.2; F 13.9 / 15.7 fF. The budget (15 fF a
+  through its post script): at commit 44b9a27, drawn to the schematic helper's circuits/cml23.spice
+  of 2af2ade (clock pairs 20 / 25 um, 15 um coupling MIMs; mpb from an inverter of modin, pb from
+  an inverter of p with its own switch XMA2P on s1), 5,198 um2 (R-17: about 4,000 or less; 3,842
+  at e165814 with the sizes before) and 497 fF of wiring; the clock nets ckp / ckn 42.8 / 42.4 fF,
+  clkp / clkn 34.0 / 32.8, s1-s4 and h1-h4 14.2 to 19.6; F 13.9 / 15.8 fF; mpb 22.1, modin 16.2,
+  pb 20.3 fF (at 49b12d4, 000f93a's NAND: 5,135 um2, ckp 42.9, F 15.7, mpb 21.8, modin 15.1). The budget (15 fF a
   clock net, 10 on F; own rows cml23_wiring_clk and cml23_wiring_f) is not met and stands in
   signoff/pending: 21.2 fF of each coupling net's figure is Magic's capacitance across the MIM's
-  own plates, in parallel with it (wiring_clk_max_less_mim_ff leaves it out: 21.9 fF on ckn).
+  own plates, in parallel with it (wiring_clk_max_less_mim_ff leaves it out: 21.8 fF on ckn).
   Failure note "cml23 layout: the first drawings loaded the clock and F ...".
 - signoff/cml23.toml (kind analog, the locked signoff/cml23.limits.toml included) judges it:
   drc and lvs clean at each commit of the redrawing (`signoff run signoff/cml23.toml --only
@@ -242,7 +245,7 @@ simulate where the drawn cell is not asked for (`--schematic`).
   04:10): the drawing's 654 fF of wiring against the schematic's estimated loads. Bench run-time
   record, section "cml23 drawn: the blocks bench on the extracted cell".
 
-docs/plots/layout_cml23.png is the drawing at commit 49b12d4, written by layout/plot.py (KLayout
+docs/plots/layout_cml23.png is the drawing at commit 44b9a27, written by layout/plot.py (KLayout
 in batch: `$PYTHON_EXE layout/plot.py build/layout/cml23.gds docs/plots/layout_cml23.png`).
 
 ## Plots
@@ -264,7 +267,7 @@ in batch: `$PYTHON_EXE layout/plot.py build/layout/cml23.gds docs/plots/layout_c
   in: docs/plots/full_tt_025C_1v80.png (`make lock-full` of commit f69a228: locked within 7.54 ps
   over its last 20 reference cycles, 15.52 mW, 61.7 minutes of settling run; bench run-time record).
 
-- cml23 as drawn (commit 49b12d4): docs/plots/layout_cml23.png, written by layout/plot.py.
+- cml23 as drawn (commit 44b9a27): docs/plots/layout_cml23.png, written by layout/plot.py.
 
 `make run` writes the first three again from a loop bench run at tt, and `make lock-full` the last.
 

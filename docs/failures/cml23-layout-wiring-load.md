@@ -34,6 +34,7 @@ or less on each clock net, 10 fF or less on F, about 4,000 um2 or less), on bran
 | 7: clock pair units one 4 um finger (gates on one side), the clock nets' and F's links 1.5 um from others, vb's MIM over the PMOS (its vss plate shields ib from clkp) | 3058001 | 3,842 | 390 | 31.1 / 30.2 | 20.1 / 21.2 | 8.8-17.0 | 12.6 / 14.0 |
 | 7b: s1 on the fewer diffusion columns of LF1's devices that share it | e165814 | 3,842 | 390 | 31.2 / 30.2 | 20.1 / 21.2 | 8.8-14.1 | 12.8 / 14.1 |
 | 8: the schematic helper's sizes of 000f93a (clock pairs 20 / 25 um, as one 10 / 12.5 um finger a unit; MIMs 15 um; holds 6 / 8 um; loads 5.5 / 3.9 um) | 49b12d4 | 5,135 | 476 | 42.9 / 42.5 | 34.1 / 32.6 | 13.9-19.2 | 13.9 / 15.7 |
+| 9: the schematic of 2af2ade (mpb from an inverter of modin, 3 / 6 um, the PMOS in two fingers; pb from a 0.5 / 1 um inverter of p; the switch XMA2P beside XMA2, five devices on s1) | 44b9a27 | 5,198 | 497 | 42.8 / 42.4 | 34.0 / 32.8 | 14.2-19.6 | 13.9 / 15.8 |
 
 Figures: `make layout`, `signoff extract signoff/cml23.toml cml23`, then `python3
 benches/cml23_wiring.py build/extracted/cml23.spice` at each commit (the cml23 bench prints the
@@ -41,7 +42,7 @@ same through its post script); drc and lvs clean at each (`signoff run signoff/c
 drc,lvs,pex`). The gate side of each coupling MIM is now its top plate (circuits/cml23.spice at
 d79e528): Magic extracts 4.4 fF from the bottom plate to the substrate against 1.1 fF from the top.
 
-What the budget still misses at 49b12d4 (the sizes of 000f93a), and why:
+What the budget still misses at 49b12d4 (the sizes of 000f93a; the same at 44b9a27), and why:
 - ckp, ckn, clkp, clkn: Magic extracts capacitance between the two plates of each coupling MIM
   (its metal4 over its metal3, in parallel with the MIM and adding to the coupling, not loading
   it): 11.8 fF for an 11.2 um MIM drawn alone by the kit's generator (scratch extraction), 21.2
