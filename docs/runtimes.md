@@ -1274,3 +1274,18 @@ cml23's sizes of that commit (circuits/cml23.spice with the MIMs' plates swapped
 At 3b6445b (the drawing before R-17) the ss run divided by 3 at no frequency of the list. These
 runs use the bench of this branch (held modin, the tank at 0.169 V a side at ss), not the
 schematic helper's new one (held and chain, from 0.95 x fmin).
+
+## cml23 drawn to the schematic of 2af2ade (issue 21, item 3; the drawing helper, continued): commit 44b9a27 (24 December)
+
+One core, nice 5, beside the other helpers' runs. `make layout` 4 s; `signoff run
+signoff/cml23.toml --only lock,drc,lvs,pex,faults` 24 s wall (drc 9 s, lvs 3 s, pex 3 s, the fault
+cml23_spacing 14 s); `signoff extract signoff/cml23.toml cml23` 3 s; benches/cml23_wiring.py under
+1 s; layout/plot.py 2 s; `python3 -m pytest -q tests` 59 s (565 passed).
+
+The schematic helper's cml23 bench of wip-cml23b 2af2ade (32 transients: 20 held, 6 chain of 446
+input periods, 6 of the swing search), run on this drawing's extraction from a scratch
+configuration (build/cml23_new.toml; the deck, post script and tspc23.spice of 2af2ade copied into
+build/ for the run, not committed): `signoff sim build/cml23_new.toml cml23 --corner ss_125C_1v71
+--out build/signoff/sim_new_ss` at 44b9a27, 801 s wall, 797 s CPU (held runs about 18 s each,
+chain runs about 75 s). Figures: fmax_held_ghz 3.036 (every step), fmax_chain_ghz 2.436 (2.74 GHz:
+one swallow too many), fmin_swing_v 0.075.

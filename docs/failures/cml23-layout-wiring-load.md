@@ -62,3 +62,16 @@ These stand in signoff/pending (cml23:spec:cml23_wiring_clk, cml23:spec:cml23_wi
 Not tried: a shield track between F and its neighbours, LF2's loads in a row of their own, the
 MIMs in two rows (the width), the clock pairs in 5 um fingers with four units a side placed
 a b b a a b b a (tried once on a scratch copy at 000f93a's sizes: ckp 53.6 fF, not kept).
+
+**The chain at 2.74 GHz, ss, on the drawing of 2af2ade's schematic (44b9a27).** The schematic
+helper's bench of 2af2ade (held and chain, from 0.95 x fmin; its deck and post script taken from
+branch wip-cml23b for the run only, not committed here) on the extracted cell, `signoff sim` at
+ss_125C_1v71 at 44b9a27: held clean at all ten steps to 3.04 GHz at both swings, the swing search
+clean down to 0.075 V a side at fmin, the chain clean at 2.14 and 2.44 GHz, and at 2.74 GHz one
+swallow too many (modulus 31 read 32, 17 read 18 at the full swing; 31 read 35 and F's periods
+split, 2.32 / 1.65 input periods, at 0.67 of it): fmax_chain_ghz 2.436, the row's 2.7 missed.
+The same bench held the chain at 2.74 GHz on the schematic with its estimated wire loads. Cause,
+not settled by a run: the loop's nets are drawn heavier than those estimates (modin 16.2 fF
+against 13, mpb 22.1 against 20 with 6.5 fF of it between the two, which switch in opposite
+directions; pb 20.3 against 5; a1 13.8 against 10; dn 28.2 against 24). Not tried: mpb's and
+modin's tracks apart, pb's run shortened.
