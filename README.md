@@ -233,7 +233,11 @@ simulate where the drawn cell is not asked for (`--schematic`).
   (`signoff sim ... --corner ss_125C_1v71` at 3058001) it divides by 3 cleanly from 2.4 to 3.6
   GHz and misses only at 2.2 GHz, so the row still reads 0 there; at tt (drawing 572a4c4)
   cml23_fmax 4.0 GHz. With the schematic helper's sizes of 000f93a drawn (49b12d4), the same
-  bench at ss and at tt divides cleanly at every step: cml23_fmax 4.2 GHz, the list's top. The bench's post script also prints the rows cml23_wiring_clk and
+  bench at ss and at tt divides cleanly at every step: cml23_fmax 4.2 GHz, the list's top. With the schematic of 2af2ade drawn (44b9a27), the schematic helper's new bench
+  (held and in the divider's chain, from 0.95 x fmin; branch wip-cml23b) at ss holds divide by 2
+  and 3 to 3.04 GHz, the list's top, and the chain to 2.44 GHz; at 2.74 GHz the chain swallows
+  once too often (fmax_chain_ghz 2.436 against 2.7; failure note "cml23 layout: the first
+  drawings loaded the clock and F ...", bench run-time record). The bench's post script also prints the rows cml23_wiring_clk and
   cml23_wiring_f (benches/cml23_wiring.py on the netlist that the bench simulated).
 - The fault cml23_spacing (tests/faults/cml23_spacing.patch) pulls one load resistor 0.8 um
   towards its pair (0.1 um apart); drc catches it (poly.2, li.3).
