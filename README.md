@@ -236,7 +236,8 @@ simulate where the drawn cell is not asked for (`--schematic`).
   bench at ss and at tt divides cleanly at every step: cml23_fmax 4.2 GHz, the list's top. With the schematic of 2af2ade drawn (44b9a27), the schematic helper's new bench
   (held and in the divider's chain, from 0.95 x fmin; branch wip-cml23b) at ss holds divide by 2
   and 3 to 3.04 GHz, the list's top, and the chain to 2.44 GHz; at 2.74 GHz the chain swallows
-  once too often (fmax_chain_ghz 2.436 against 2.7; failure note "cml23 layout: the first
+  once too often (fmax_chain_ghz 2.436 against 2.7; the same with its bench of cd2262b, the tank
+  of the swing budget: 2.44 GHz; failure note "cml23 layout: the first
   drawings loaded the clock and F ...", bench run-time record). The bench's post script also prints the rows cml23_wiring_clk and
   cml23_wiring_f (benches/cml23_wiring.py on the netlist that the bench simulated).
 - The fault cml23_spacing (tests/faults/cml23_spacing.patch) pulls one load resistor 0.8 um

@@ -1288,4 +1288,7 @@ configuration (build/cml23_new.toml; the deck, post script and tspc23.spice of 2
 build/ for the run, not committed): `signoff sim build/cml23_new.toml cml23 --corner ss_125C_1v71
 --out build/signoff/sim_new_ss` at 44b9a27, 801 s wall, 797 s CPU (held runs about 18 s each,
 chain runs about 75 s). Figures: fmax_held_ghz 3.036 (every step), fmax_chain_ghz 2.436 (2.74 GHz:
-one swallow too many), fmin_swing_v 0.075.
+one swallow too many), fmin_swing_v 0.075. The bench of cd2262b (the tank of the swing budget,
+0.300 V a side at ss) the same way, `signoff sim build/cml23_new2.toml cml23 --corner
+ss_125C_1v71 --out build/signoff/sim_new2_ss` at 44b9a27: 714 s wall, 713 s CPU; fmax_held_ghz
+3.04, fmax_chain_ghz 2.44 (the same miss at 2.74 GHz), fmin_swing_v 0.090.

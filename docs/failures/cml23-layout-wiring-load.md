@@ -74,4 +74,7 @@ The same bench held the chain at 2.74 GHz on the schematic with its estimated wi
 not settled by a run: the loop's nets are drawn heavier than those estimates (modin 16.2 fF
 against 13, mpb 22.1 against 20 with 6.5 fF of it between the two, which switch in opposite
 directions; pb 20.3 against 5; a1 13.8 against 10; dn 28.2 against 24). Not tried: mpb's and
-modin's tracks apart, pb's run shortened.
+modin's tracks apart, pb's run shortened. The bench of the next commit on wip-cml23b, cd2262b
+(the tank at the swing budget's VCO: 0.300 V a side at ss; same cell), on the same drawing and
+the same way (build/cml23_new2.toml): held to 3.04 GHz, chain to 2.44 GHz, and at 2.74 GHz
+modulus 31 read 32 and 17 read 18 at both swings; fmin_swing_v 0.090.
