@@ -185,7 +185,7 @@ point) is mended: see the design failures, "loop: CI run 6".
 cml23, the divider's first cell, is drawn in Magic: `make layout` (mk/layout.mk, part of `make`)
 runs layout/cml23.tcl in Magic's batch mode into build/layout (cml23.gds and the generated
 devices' .mag files; nothing of it is committed) and writes the LVS schematic,
-build/layout/cml23_lvs.spice, from circuits/cml23.spice less its twelve estimated wire loads
+build/layout/cml23_lvs.spice, from circuits/cml23.spice less its estimated wire loads
 (CW..., ideal capacitors that LVS refuses and that the drawing replaces) with
 layout/lvs_schematic.py. circuits/cml23.spice itself is unchanged and is still what the decks
 simulate where the drawn cell is not asked for (`--schematic`).
@@ -193,31 +193,59 @@ simulate where the drawn cell is not asked for (`--schematic`).
 - Devices: every transistor, resistor and MIM comes from the kit's own generators in Magic's
   technology (magic::gencell on sky130::sky130_fd_pr__*), sized as circuits/cml23.spice sizes it;
   the script reads each generated cell's contacts back and draws all the wiring itself.
-- Floor plan, bottom to top: a channel, the NMOS row over a p-tap row, two channels, the row of
-  load resistors, PMOS (one n-well with its tap) and the clock coupling (two 11.2 um MIMs, vb's
-  8 um MIM, the three 19.1 um bias resistors), a channel; the kit's guard ring (p-tap) round all.
-- Matching: every differential pair (data, hold and clock pairs) is split into two units a side
-  and placed a b b a; the four clock pairs and their tails stand in one cluster with the
-  reference diode in its middle, under the coupling capacitors; the latches' logic stands in
-  data order (LF2, LF1, LD2, LD1). Each load pair and each pair of coupling capacitors or bias
-  resistors sits side by side in the same orientation (no dummies yet).
-- Wiring: metal1 inside the devices (gate straps), a metal2 drop from each terminal to its net's
-  metal3 track in the channel beside it, a metal2 link between one net's tracks, metal4 from the
-  MIM plates. Nets share a track along a channel where their runs do not meet; the clock nets
-  and F each have a track alone with an empty one beside it. Every port is labelled on its
-  metal3 track in the top cell.
+- Floor plan (issue 21, design review R-17: drawn to a wiring budget), bottom to top: two rows of
+  tails (each latch's tail in two pieces, one a row, under its clock pair; the reference diode and
+  the vg replica between the F and the D latches' tails), the NMOS of the mpb and pb inverters and
+  LD2, the four clock
+  pairs in one cluster, LF1, LF2 and LD1 (all that F drives, in one row), then the row of PMOS (one
+  n-well with its tap), load resistors and bias resistors with the three MIMs over it; a p-tap row
+  under each NMOS row, the kit's guard ring (p-tap) round all.
+- Matching: the clock pairs are split into two units a side and placed a b b a; the hold pairs
+  and F's data pairs (XMD2, XMD3, driven by 0.34 V CML swings) stand one device a side; each
+  latch's loads stand side by side over that latch; the two coupling MIMs side by side, each
+  over one latch's pair of loads or the bias resistors, so that what clock a pair picks up is
+  common to both its sides; vb's MIM over the PMOS (its vss plate shields ib from the clock).
+- Wiring: metal1 inside the devices (gate straps, a bar joining a multi-finger gate's top and
+  bottom contacts), a metal2 drop from each terminal to its net's metal3 track in the channel
+  beside the row, one metal4 link between a net's tracks (placed where it lengthens them least),
+  metal4 from the MIM plates. The coupling MIMs' top plate is on the gate side (ckp, ckn) and
+  their bottom plate, the larger parasitic, on the tank. Nets share a track along a channel where
+  their runs do not meet; the clock nets and F have an empty track beside any run over 6 um and
+  keep their links 1.5 um from others. Every port is labelled on metal in the top cell (clkp and
+  clkn on their MIM's bottom-plate strap). The sizes come from one table at the script's head.
+- Wiring and area (benches/cml23_wiring.py on the extracted netlist; the cml23 bench prints them
+  through its post script): at commit 44b9a27, drawn to the schematic helper's circuits/cml23.spice
+  of 2af2ade (clock pairs 20 / 25 um, 15 um coupling MIMs; mpb from an inverter of modin, pb from
+  an inverter of p with its own switch XMA2P on s1), 5,198 um2 (R-17: about 4,000 or less; 3,842
+  at e165814 with the sizes before) and 497 fF of wiring; the clock nets ckp / ckn 42.8 / 42.4 fF,
+  clkp / clkn 34.0 / 32.8, s1-s4 and h1-h4 14.2 to 19.6; F 13.9 / 15.8 fF; mpb 22.1, modin 16.2,
+  pb 20.3 fF (at 49b12d4, 000f93a's NAND: 5,135 um2, ckp 42.9, F 15.7, mpb 21.8, modin 15.1). The budget (15 fF a
+  clock net, 10 on F; own rows cml23_wiring_clk and cml23_wiring_f) is not met and stands in
+  signoff/pending: 21.2 fF of each coupling net's figure is Magic's capacitance across the MIM's
+  own plates, in parallel with it (wiring_clk_max_less_mim_ff leaves it out: 21.8 fF on ckn).
+  Failure note "cml23 layout: the first drawings loaded the clock and F ...".
 - signoff/cml23.toml (kind analog, the locked signoff/cml23.limits.toml included) judges it:
-  drc and lvs clean, cml23.area_um2 15,344 um2 and cml23.wiring_fF 654 fF at commit 3b6445b
-  (`signoff run signoff/cml23.toml --only drc,lvs,pex`); its bench, benches/cml23_fmax.sp with
+  drc and lvs clean at each commit of the redrawing (`signoff run signoff/cml23.toml --only
+  drc,lvs,pex`; before R-17, at 3b6445b: 15,344 um2 and 654 fF of wiring); its bench, benches/cml23_fmax.sp with
   benches/cml23_fmax_post.py, drives the extracted cell alone through the tank's impedance at the
   VCO's smallest swing, loaded by the divider's cml2cmos_hi, dividing by 2 and by 3 (p and modin
   held) at eleven frequencies 2.2-4.2 GHz: cml23_fmax 3.4 / 0 / 3.2 GHz at tt / ss / ff
   (`signoff sim signoff/cml23.toml cml23 --corner CORNER` at 3b6445b), met at tt and ff; at ss
   the cell divides by 2 to 2.8 GHz and never by 3, on the schematic too (signoff/pending,
   cml23:spec:cml23_fmax; failure notes "cml23: divide by 3 fails at ss ..." and "cml23 layout:
-  the first drawings loaded the clock and F ...").
-- The fault cml23_spacing (tests/faults/cml23_spacing.patch) pulls one load resistor 1.9 um
-  towards its pair; drc catches it (poly.2, li.3).
+  the first drawings loaded the clock and F ..."). On the redrawn cell with the same sizes
+  (`signoff sim ... --corner ss_125C_1v71` at 3058001) it divides by 3 cleanly from 2.4 to 3.6
+  GHz and misses only at 2.2 GHz, so the row still reads 0 there; at tt (drawing 572a4c4)
+  cml23_fmax 4.0 GHz. With the schematic helper's sizes of 000f93a drawn (49b12d4), the same
+  bench at ss and at tt divides cleanly at every step: cml23_fmax 4.2 GHz, the list's top. With the schematic of 2af2ade drawn (44b9a27), the schematic helper's new bench
+  (held and in the divider's chain, from 0.95 x fmin; branch wip-cml23b) at ss holds divide by 2
+  and 3 to 3.04 GHz, the list's top, and the chain to 2.44 GHz; at 2.74 GHz the chain swallows
+  once too often (fmax_chain_ghz 2.436 against 2.7; the same with its bench of cd2262b, the tank
+  of the swing budget: 2.44 GHz; failure note "cml23 layout: the first
+  drawings loaded the clock and F ...", bench run-time record). The bench's post script also prints the rows cml23_wiring_clk and
+  cml23_wiring_f (benches/cml23_wiring.py on the netlist that the bench simulated).
+- The fault cml23_spacing (tests/faults/cml23_spacing.patch) pulls one load resistor 0.8 um
+  towards its pair (0.1 um apart); drc catches it (poly.2, li.3).
 - Not yet back in the loop: the benches of signoff/lavssc.toml still simulate cml23's schematic
   (signoff/pending, extracted-cml23-in-lavssc). With the drawn cell's extraction in their place
   (a [[cell]] entry with its layout, capacitance only), the blocks bench at tt lost the divider's
@@ -226,7 +254,7 @@ simulate where the drawn cell is not asked for (`--schematic`).
   04:10): the drawing's 654 fF of wiring against the schematic's estimated loads. Bench run-time
   record, section "cml23 drawn: the blocks bench on the extracted cell".
 
-docs/plots/layout_cml23.png is the drawing at commit 3b6445b, written by layout/plot.py (KLayout
+docs/plots/layout_cml23.png is the drawing at commit 44b9a27, written by layout/plot.py (KLayout
 in batch: `$PYTHON_EXE layout/plot.py build/layout/cml23.gds docs/plots/layout_cml23.png`).
 
 ## Plots
@@ -248,7 +276,7 @@ in batch: `$PYTHON_EXE layout/plot.py build/layout/cml23.gds docs/plots/layout_c
   in: docs/plots/full_tt_025C_1v80.png (`make lock-full` of commit f69a228: locked within 7.54 ps
   over its last 20 reference cycles, 15.52 mW, 61.7 minutes of settling run; bench run-time record).
 
-- cml23 as drawn (commit 3b6445b): docs/plots/layout_cml23.png, written by layout/plot.py.
+- cml23 as drawn (commit 44b9a27): docs/plots/layout_cml23.png, written by layout/plot.py.
 
 `make run` writes the first three again from a loop bench run at tt, and `make lock-full` the last.
 

@@ -1485,3 +1485,46 @@ fmin 2.253, fmax 2.589 GHz) in place of the vco part (a scratch runner calling p
 measure through benches/dev.sh, LAVSSC_JOBS=1): div_errors 0 (static, MASH and window decks at
 2.718 GHz and at fmin), div_fmax_ghz 2.718 (the sweep at 1.1 x, 2.99 GHz, 3 wrong periods; at 1.2
 and 1.3 x none), div_power_mw 3.916, div_mash_dev_ps 7.50; 17 decks, 9.9 minutes at one ngspice.
+
+## cml23 redrawn to a wiring budget (issue 21, item 3; the drawing helper): commits 15cd005 to 3058001 (24 December)
+
+Magic, Netgen and KLayout runs are seconds, one core: `make layout` 4 s (Magic in batch, 71
+generated devices: five NMOS rows' units, nine bias resistor pieces, three MIMs);
+`signoff run signoff/cml23.toml --only drc,lvs,pex` 9 to 14 s (drc 5 to 11 s of it, lvs and pex
+2 to 4 s); `signoff extract signoff/cml23.toml cml23` 2 s; benches/cml23_wiring.py under 1 s; the
+fault cml23_spacing (the patch on a copy, `make layout`, `--only drc,lvs`) 17 s; the layout PNG
+(layout/plot.py) 2 s.
+
+The cml23 bench (benches/cml23_fmax.sp, 22 transients, one ngspice, nice 5, beside the other
+helpers' runs), `signoff sim signoff/cml23.toml cml23 --corner CORNER --out build/signoff/sim_*`,
+cml23's sizes of that commit (circuits/cml23.spice with the MIMs' plates swapped, d79e528; from 49b12d4 the schematic helper's sizes of 000f93a):
+
+| drawing | corner | wall / CPU | cml23_fmax | wiring (the post script's figures) |
+|---|---|---|---|---|
+| 572a4c4 (4,546 um2) | tt_025C_1v80 | 251 s / 179 s | 4.0 GHz (10 steps, 2.2-4.0 GHz; 4.2 GHz: no divide by 3) | ckp 37.5, F 16.2 fF |
+| 3058001 (3,842 um2) | ss_125C_1v71 | 161 s / 159 s | 0 (divide by 3 fails at 2.2 GHz only: periods 2.07, 9.06, 1.94; clean at 2.4-3.6 GHz, no edge from 3.8 GHz; divide by 2 clean to 4.2 GHz) | ckp 31.1, F 14.0 fF |
+
+| 49b12d4 (5,135 um2; the sizes of 000f93a) | ss_125C_1v71 | 171 s / 138 s | 4.2 GHz (all 11 steps, 2.2-4.2 GHz, divide by 2 and by 3 clean: the list's top, a lower bound) | ckp 42.9, F 15.7 fF |
+| 49b12d4 | tt_025C_1v80 | 162 s / 161 s | 4.2 GHz (all 11 steps) | the same |
+
+At 3b6445b (the drawing before R-17) the ss run divided by 3 at no frequency of the list. These
+runs use the bench of this branch (held modin, the tank at 0.169 V a side at ss), not the
+schematic helper's new one (held and chain, from 0.95 x fmin).
+
+## cml23 drawn to the schematic of 2af2ade (issue 21, item 3; the drawing helper, continued): commit 44b9a27 (24 December)
+
+One core, nice 5, beside the other helpers' runs. `make layout` 4 s; `signoff run
+signoff/cml23.toml --only lock,drc,lvs,pex,faults` 24 s wall (drc 9 s, lvs 3 s, pex 3 s, the fault
+cml23_spacing 14 s); `signoff extract signoff/cml23.toml cml23` 3 s; benches/cml23_wiring.py under
+1 s; layout/plot.py 2 s; `python3 -m pytest -q tests` 59 s (565 passed).
+
+The schematic helper's cml23 bench of wip-cml23b 2af2ade (32 transients: 20 held, 6 chain of 446
+input periods, 6 of the swing search), run on this drawing's extraction from a scratch
+configuration (build/cml23_new.toml; the deck, post script and tspc23.spice of 2af2ade copied into
+build/ for the run, not committed): `signoff sim build/cml23_new.toml cml23 --corner ss_125C_1v71
+--out build/signoff/sim_new_ss` at 44b9a27, 801 s wall, 797 s CPU (held runs about 18 s each,
+chain runs about 75 s). Figures: fmax_held_ghz 3.036 (every step), fmax_chain_ghz 2.436 (2.74 GHz:
+one swallow too many), fmin_swing_v 0.075. The bench of cd2262b (the tank of the swing budget,
+0.300 V a side at ss) the same way, `signoff sim build/cml23_new2.toml cml23 --corner
+ss_125C_1v71 --out build/signoff/sim_new2_ss` at 44b9a27: 714 s wall, 713 s CPU; fmax_held_ghz
+3.04, fmax_chain_ghz 2.44 (the same miss at 2.74 GHz), fmin_swing_v 0.090.
