@@ -2,7 +2,7 @@
 * Junctions (R-2): every MOS gives ad/as from its fingers' diffusions (W x 0.29 um each, drains
 * shared between finger pairs) and pd/ps from their perimeters; without them BSIM4 drops them.
 * Ports: vdd vss ib vctrl b0 b1 b2 ct outp outn
-*   ib     20 uA sunk by the bias block: drain and gate of the diode PMOS, mirrored x150 to the tail
+*   ib     20 uA sunk by the bias block: drain and gate of the diode PMOS, mirrored x220 to the tail
 *   vctrl  varactor control, 0.4-1.3 V (the pump's range); f rises with vctrl (Kvco > 0)
 *   b2:b0  band code, CMOS; code 0 = no bank MIM switched in = highest band; b0 LSB
 *   ct     tail current out, to the centre tap of the coil model (coil.spice, outside this cell)
@@ -15,22 +15,32 @@
 * bottom band rise at ff: the bands stay within about 1 % of their tt place at every corner.
 .subckt vco vdd vss ib vctrl b0 b1 b2 ct outp outn
 
-* ---- tail: 20 uA x 150 = 3 mA ------------------------------------------------------------------
+* ---- tail: 20 uA x 220 = 4.4 mA ----------------------------------------------------------------
 * diode: 2 units of W 4 / L 0.5 at 10 uA each; L 0.5 (3.3x minimum) for low 1/f noise and high
 * output resistance
 Xpd ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 * RC filter between diode and tail gate: 120 k (res_high_po 0.35 x 120 um) with 4 pF and the
-* tail's own 4.5 pF of gate: 1.0 us measured, corner about 160 kHz, keeps the diode's and the bias
-* block's noise (x150 in current) off the tail
+* tail's own gate (4.5 pF at 300 units, so about 6.6 pF at 440): 1.0 us measured with the 3 mA
+* tail, about 1.3 us by that scaling (corner about 120 kHz), keeps the diode's and the bias
+* block's noise (x220 in current) off the tail
 Xrf ib pg vss sky130_fd_pr__res_high_po_0p35 l=120
 * 4 pF MIM (2 x 1000 um2) from tail gate to vdd: the filter's C; it also holds Vsg across vdd steps
 Xcf pg vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 m=2
-* tail: 300 units of the diode's unit (150 x its 2 units) -> 3 mA; same L 0.5 so the ratio holds;
-* W 1200 um total keeps Vov near 0.3 V, saturated with vdd - ct = 0.95 V at ss 1.71 V
-Xpt ct pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=300
+* tail: 440 units of the diode's unit (220 x its 2 units) -> 4.4 mA; same L 0.5 so the ratio
+* holds. 4.4 mA sets the smallest swing (ss, band 7, vctrl 0.4 V) to 0.30 V a side, so that 0.67 of
+* it is the 0.20 V at which cml23 divides right at ss (design review R-16). Band-7 decks at ss:
+* 0.169 / 0.283 / 0.300 / 0.350 V at 3.0 / 4.2 / 4.4 / 5.0 mA (the pair switches the tail only
+* partly at 3 mA, so the swing grows faster than the current); the tank's Rp did not move (192 ohm).
+* More current buys little: at ff the swing is largest (band 0, 0.54-0.56 V at 4.4 mA) and the
+* pair already runs about 0.1 V into triode at its drain's trough (0.13-0.15 V at 5 mA, where the
+* swing grows only 0.59/0.55; failure note "vco: the tank swung 0.169 V a side at ss"). The coil's other lever (a larger L for a larger Rp at no power)
+* would re-plan the bands and the six varactor groups; the current costs 2.5 mW at tt.
+* W 1760 um total at the same density keeps vdsat at 0.16-0.22 V: vds - vdsat 0.70 V or more at
+* ss (1.71 V, ct about 0.78 V) and about 1.05 V at ff where the swing is largest
+Xpt ct pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=440
 
 * ---- cross-coupled NMOS pair, sources at vss -----------------------------------------------------
-* W 80 um (40 fingers of 2 um), L 0.15: gm about 15 mS each at 1.5 mA, over twice the 6.6 mS
+* W 80 um (40 fingers of 2 um), L 0.15: gm about 15 mS each at 1.5 mA (more at 2.2 mA), over twice the 6.6 mS
 * that the tank needs (Rp about 300 ohm differential, Q about 9.5 with the capacitors' loss); 24 um
 * ran in strong inversion at 7 mS and barely started (docs/failures/vco-pair-gm.md)
 Xm1 outp outn vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=11.6 as=12.2 pd=91.6 ps=96.2

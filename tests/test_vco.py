@@ -121,13 +121,15 @@ def test_table_refuses_no_oscillation(f):
 # ---- the swing ----
 
 def _swing_res(values):
-    """values: {(band, k): (sw, cm, rp)}; every other point a large swing."""
+    """values: {(band, k): (sw, cm, rp[, mp, mt])}; every other point a swing of 0.40 V with
+    0.10 V of headroom on the pair and 0.60 V on the tail."""
     res = []
     for b in range(8):
         r = {}
         for k in vco.SWING_AT:
-            sw, cm, rp = values.get((b, k), (0.40, 0.70, 300.0))
-            r.update({f"sw_b{b}_{k}": sw, f"cm_b{b}_{k}": cm, f"rp_b{b}_{k}": rp})
+            sw, cm, rp, mp, mt = (values.get((b, k), (0.40, 0.70, 300.0)) + (0.10, 0.60))[:5]
+            r.update({f"sw_b{b}_{k}": sw, f"cm_b{b}_{k}": cm, f"rp_b{b}_{k}": rp,
+                      f"mp_b{b}_{k}": mp, f"mt_b{b}_{k}": mt})
         res.append(r)
     return res
 
@@ -148,6 +150,74 @@ def test_swing_takes_the_least_with_its_place(pts):
 def test_swing_refuses_no_steady_oscillation(bad):
     with pytest.raises(BenchError, match="no steady oscillation"):
         vco.swing(_swing_res({(4, 9): bad}))
+
+
+@pytest.mark.parametrize("pts", [((0, 9), (7, 0)), ((7, 0), (0, 9))])
+def test_swing_takes_the_largest_with_its_place_and_headroom(pts):
+    largest, other = pts
+    res = _swing_res({largest: (0.62, 0.66, 300.0, -0.128, 1.025),
+                      other: (0.55, 0.70, 300.0, -0.300, 0.200)})
+    s = vco.swing(res)
+    assert s["vco_swing_max_v"] == 0.62
+    assert s["vco_swing_max_band"] == largest[0]
+    assert s["vco_swing_max_vctrl_v"] == V[largest[1]]
+    # the headroom where the swing is largest, not the least anywhere (the other point's)
+    assert s["vco_margin_pair_mv"] == pytest.approx(-128.0)
+    assert s["vco_margin_tail_mv"] == pytest.approx(1025.0)
+    # the least swing is still the default 0.40 V of the other points
+    assert s["vco_swing_min_v"] == 0.40
+
+
+@pytest.mark.parametrize("mp,mt", [(float("nan"), 0.6), (0.1, float("nan")), (-2.5, 0.6),
+                                   (0.1, 2.5)])
+def test_swing_refuses_no_headroom_figure(mp, mt):
+    with pytest.raises(BenchError, match="no device's headroom"):
+        vco.swing(_swing_res({(2, 0): (0.40, 0.70, 300.0, mp, mt)}))
+
+
+def test_band_deck_reads_swing_rp_and_headroom(ctx):
+    """The band deck's own swing, common mode, Rp and headroom lines on a stand-in tank whose
+    waveforms have known answers: outp / outn = 0.7 +/- 0.3 sin(th); the pair's differential
+    current vd / 150 ohm (Rp = 300 ohm); device 1 (drain outp): vds = v(outp), vdsat =
+    0.2 - 0.1 sin(th), so vds - vdsat = 0.5 + 0.4 sin(th), least 0.1 V; device 2 (drain outn):
+    vds = v(outn), vdsat = 0.25 + 0.1 sin(th): 0.45 - 0.4 sin(th), least 0.05 V, half a period
+    from device 1's; the tail, a PMOS reported negative: vds = ct - 1.8, ct = 0.75 + 0.05
+    sin(2 th), vdsat = -0.2: |vds| - |vdsat| = 0.85 - 0.05 sin(2 th), least 0.80 V."""
+    name, body, expect, _ = vco.band_deck(3, swing_at=vco.SWING_AT)
+    src, control = _keep(body, "Vc vctrl 0 pwl(")
+    subs = {f"{vco.M1}[vds]": "v(ds1)", f"{vco.M1}[vdsat]": "v(sat1)",
+            f"{vco.M2}[vds]": "v(ds2)", f"{vco.M2}[vdsat]": "v(sat2)",
+            f"{vco.MT}[vds]": "v(dst)", f"{vco.MT}[vdsat]": "v(satt)",
+            vco.ID1: "v(i1)", vco.ID2: "v(i2)"}
+    for ref, node in subs.items():
+        assert ref in control, ref
+        control = control.replace(ref, node)
+    assert "@m." not in control
+    deck = f"""{src}
+Vgo go 0 pwl(0 0 1p 1)
+Bph 0 ph I = v(go) * ({F0:g} + {KV:g} * (v(vctrl) - 0.4))
+Cph ph 0 1
+Rph ph 0 1e15
+Boutp outp 0 V = 0.7 + 0.3 * sin({TWO_PI} * v(ph))
+Boutn outn 0 V = 0.7 - 0.3 * sin({TWO_PI} * v(ph))
+Bi1 i1 0 V = -(v(outp) - v(outn)) / 300
+Bi2 i2 0 V = (v(outp) - v(outn)) / 300
+Bds1 ds1 0 V = v(outp)
+Bsat1 sat1 0 V = 0.2 - 0.1 * sin({TWO_PI} * v(ph))
+Bds2 ds2 0 V = v(outn)
+Bsat2 sat2 0 V = 0.25 + 0.1 * sin({TWO_PI} * v(ph))
+Bdst dst 0 V = 0.75 + 0.05 * sin(2 * {TWO_PI} * v(ph)) - 1.8
+Vsatt satt 0 -0.2
+.option method=trap
+{control}"""
+    figs = run_deck(ctx, "vco_headroom", deck, expect)
+    for k in vco.SWING_AT:
+        # 50 steps a period at 2.7 GHz: a sampled peak falls short by 1 - cos(pi / 50) at most
+        assert figs[f"sw_b3_{k}"] == pytest.approx(0.30, abs=1e-3)
+        assert figs[f"cm_b3_{k}"] == pytest.approx(0.70, abs=1e-3)
+        assert figs[f"rp_b3_{k}"] == pytest.approx(300.0, rel=1e-3)
+        assert figs[f"mp_b3_{k}"] == pytest.approx(0.05, abs=2e-3)
+        assert figs[f"mt_b3_{k}"] == pytest.approx(0.80, abs=2e-3)
 
 
 # ---- the varactor load's checks ----
@@ -236,7 +306,8 @@ def test_measure_routes_each_decks_figures(ctx, monkeypatch):
         r = {f"f_b{b}_{k}": f for k, (_, f) in enumerate(table[b])}
         for k in vco.SWING_AT:
             r.update({f"sw_b{b}_{k}": 0.3 + 0.01 * b + 0.001 * k, f"cm_b{b}_{k}": 0.7,
-                      f"rp_b{b}_{k}": 250.0})
+                      f"rp_b{b}_{k}": 250.0, f"mp_b{b}_{k}": 0.01 * b + 0.001 * k,
+                      f"mt_b{b}_{k}": 0.5 + 0.01 * b + 0.001 * k})
         return r
     stub_runs(monkeypatch, vco, answer)
     out = vco.measure(ctx, {})
@@ -252,4 +323,8 @@ def test_measure_routes_each_decks_figures(ctx, monkeypatch):
     best = min((b for b in vb if 0.4 <= vb[b] <= 1.3), key=lambda b: abs(vb[b] - 0.85))
     assert out["preset_band"] == best and out["preset_vctrl_v"] == pytest.approx(vb[best])
     assert (out["vco_swing_min_band"], out["vco_swing_min_vctrl_v"]) == (0, 0.4)
+    assert (out["vco_swing_max_band"], out["vco_swing_max_vctrl_v"]) == (7, 1.3)
+    assert out["vco_swing_max_v"] == pytest.approx(0.379)
+    assert out["vco_margin_pair_mv"] == pytest.approx(79.0)
+    assert out["vco_margin_tail_mv"] == pytest.approx(579.0)
     assert out["table"] == table

@@ -72,6 +72,16 @@ Figures (printed):
                               devices on outp / outn (the fundamental of the pair's differential
                               drain current against the differential swing, with the harmonics'
                               small share of the power included)
+  vco_swing_max_v             largest single-ended peak over the same points (the divider's and
+                              the buffer's inputs see it; the pair's headroom is least there)
+  vco_swing_max_band, vco_swing_max_vctrl_v  where that is
+  vco_margin_pair_mv          least vds - vdsat over the same whole periods at the largest swing,
+                              of the lesser of the pair's two devices at each instant: negative
+                              while the device whose drain is at the trough runs in triode
+                              (design review R-16: the pair's and tail's headroom where the swing
+                              is largest); vds and vdsat are the devices' own BSIM4 figures
+  vco_margin_tail_mv          the same for the tail PMOS (|vds| - |vdsat|), whose drain ct moves
+                              at twice the tank's frequency
 Returns {"table": {band: [(vctrl, f_hz), ...]}, figures...}; preset() picks a band and vctrl.
 The divider and output-buffer parts read vco_swing_min_v, vco_swing_cm_v, vco_rp_ohm,
 vco_fmin_ghz and vco_fmax_ghz from this part's dict.
@@ -90,9 +100,23 @@ N_PER = 15         # periods measured in the window (15 periods at 2.1 GHz and t
 T_EDGE = 0.2e-9    # vctrl step time
 MID_BAND = 4       # the middle band for swing, power and varactor load
 COIL = "circuits/coil.spice"
-# the pair's channel currents (the kit's nfet subcircuit holds one BSIM4 instance)
-ID1 = "@m.xvco.xm1.msky130_fd_pr__nfet_01v8[id]"
-ID2 = "@m.xvco.xm2.msky130_fd_pr__nfet_01v8[id]"
+# the pair's devices and the tail (the kit's subcircuits hold one BSIM4 instance each)
+M1 = "@m.xvco.xm1.msky130_fd_pr__nfet_01v8"
+M2 = "@m.xvco.xm2.msky130_fd_pr__nfet_01v8"
+MT = "@m.xvco.xpt.msky130_fd_pr__pfet_01v8"
+# the pair's channel currents
+ID1 = f"{M1}[id]"
+ID2 = f"{M2}[id]"
+# what the headroom measures read: each device's own vds and vdsat
+HEADROOM_SAVE = " ".join(f"{m}[vds] {m}[vdsat]" for m in (M1, M2, MT))
+# vds - vdsat of the pair, the lesser of its two devices at each instant ((a + b - |a - b|) / 2),
+# and of the tail, a PMOS: BSIM4 reports its vds and vdsat negative, so magnitudes, as the margin
+# part takes them (benches/parts/margin.py)
+HEADROOM_LETS = f"""let mg1 = {M1}[vds] - {M1}[vdsat]
+let mg2 = {M2}[vds] - {M2}[vdsat]
+let mgpair = (mg1 + mg2 - abs(mg1 - mg2)) / 2
+let mgtail = abs({MT}[vds]) - abs({MT}[vdsat])
+"""
 
 # What pll.spice hangs on the tank (tp/tn there, outp/outn here); see the module's comment.
 LOADS = """* ---- the tank's next stages, as pll.spice and mmd.spice connect them ----
@@ -157,7 +181,8 @@ def _step(period_hint):
 
 
 def _swing_lines(band, k, ws):
-    """Control lines for the swing, common mode and Rp over the N_PER periods from ws."""
+    """Control lines for the swing, common mode, Rp and the least vds - vdsat of the pair and of
+    the tail (V) over the N_PER periods from ws."""
     return f"""meas tran ta{k} when vd=0 rise=1 td={ws:.4e}
 meas tran tb{k} when vd=0 rise={N_PER + 1} td={ws:.4e}
 meas tran vx{k} max v(outp) from=$&ta{k} to=$&tb{k}
@@ -165,11 +190,15 @@ meas tran vn{k} min v(outp) from=$&ta{k} to=$&tb{k}
 meas tran cm{k} avg vcm from=$&ta{k} to=$&tb{k}
 meas tran qvv{k} integ vv from=$&ta{k} to=$&tb{k}
 meas tran qvi{k} integ vi from=$&ta{k} to=$&tb{k}
+meas tran mp{k} min mgpair from=$&ta{k} to=$&tb{k}
+meas tran mt{k} min mgtail from=$&ta{k} to=$&tb{k}
 let sw{k} = (vx{k} - vn{k}) / 2
 let rp{k} = 2 * qvv{k} / qvi{k}
 echo "sw_b{band}_{k} = $&sw{k}"
 echo "cm_b{band}_{k} = $&cm{k}"
 echo "rp_b{band}_{k} = $&rp{k}"
+echo "mp_b{band}_{k} = $&mp{k}"
+echo "mt_b{band}_{k} = $&mt{k}"
 """
 
 
@@ -202,12 +231,13 @@ def band_deck(band, temp=None, levels=VCTRL, name=None, swing_at=()):
         meas.append(f'echo "f_b{band}_{k} = $&f{k}"')
         if k in swing_at:
             meas.append(_swing_lines(band, k, ws))
-            expect += [f"sw_b{band}_{k}", f"cm_b{band}_{k}", f"rp_b{band}_{k}"]
+            expect += [f"{x}_b{band}_{k}" for x in ("sw", "cm", "rp", "mp", "mt")]
     # only what the measures read: ngspice then keeps two vectors of the deck's some 50,000 points,
     # not every node's (8 % less CPU on band 4 at tt, the same frequencies to the hertz)
-    save = f"save v(outp) v(outn) {ID1} {ID2}\n" if swing_at else "save v(outp) v(outn)\n"
+    save = (f"save v(outp) v(outn) {ID1} {ID2} {HEADROOM_SAVE}\n" if swing_at
+            else "save v(outp) v(outn)\n")
     lets = (f"let vcm = (v(outp) + v(outn)) / 2\nlet vv = vd * vd\n"
-            f"let vi = vd * ({ID2} - {ID1})\n") if swing_at else ""
+            f"let vi = vd * ({ID2} - {ID1})\n{HEADROOM_LETS}") if swing_at else ""
     body = _common(band, src) + f""".control
 set num_threads=1
 {save}tran {dt:.4e} {ends[-1]:.4e} 0 {dt:.4e}
@@ -369,18 +399,27 @@ def band_decks():
 
 def swing(bandres):
     """The least single-ended swing over all bands at vctrl 0.4 and 1.3 V, with its band, vctrl,
-    common mode and Rp there; raises if any of them is not a number that a tank can have."""
+    common mode and Rp there; the largest, with its band and vctrl and the least vds - vdsat of
+    the pair and of the tail there (mV). Raises if any point is not a number that a tank can have
+    or a headroom that a device can have."""
     pts = []
     for b, r in enumerate(bandres):
         for k in SWING_AT:
             sw, cm, rp = r[f"sw_b{b}_{k}"], r[f"cm_b{b}_{k}"], r[f"rp_b{b}_{k}"]
+            mp, mt = r[f"mp_b{b}_{k}"], r[f"mt_b{b}_{k}"]
             if not (0.02 < sw < 1.0 and 0.2 < cm < 1.6 and 20 < rp < 5000):
                 raise BenchError(f"band {b} at vctrl {VCTRL[k]} V: swing {sw} V, common mode "
                                  f"{cm} V, Rp {rp} ohm is no steady oscillation")
-            pts.append((sw, b, VCTRL[k], cm, rp))
-    sw, b, v, cm, rp = min(pts)
+            if not (-2.0 < mp < 2.0 and -2.0 < mt < 2.0):
+                raise BenchError(f"band {b} at vctrl {VCTRL[k]} V: vds - vdsat of the pair "
+                                 f"{mp} V, of the tail {mt} V is no device's headroom")
+            pts.append((sw, b, VCTRL[k], cm, rp, mp, mt))
+    sw, b, v, cm, rp, _, _ = min(pts)
+    swx, bx, vx, _, _, mp, mt = max(pts)
     return {"vco_swing_min_v": sw, "vco_swing_min_band": b, "vco_swing_min_vctrl_v": v,
-            "vco_swing_cm_v": cm, "vco_rp_ohm": rp}
+            "vco_swing_cm_v": cm, "vco_rp_ohm": rp,
+            "vco_swing_max_v": swx, "vco_swing_max_band": bx, "vco_swing_max_vctrl_v": vx,
+            "vco_margin_pair_mv": mp * 1e3, "vco_margin_tail_mv": mt * 1e3}
 
 
 def load_checked(t, r):
