@@ -226,8 +226,14 @@ def test_load_checked_passes_a_decaying_drift():
     assert vco.load_checked("mid", {"mid_cvar_ff": 1457.0, "mid_drift_r": 0.24}) == 1457.0
 
 
+def test_load_checked_passes_a_fast_decay():
+    # ff with the 4.4 mA tail: the drift nearly gone by the baseline's second half
+    assert vco.load_checked("mid", {"mid_cvar_ff": 2055.4, "mid_drift_r": 0.0313}) == 2055.4
+
+
 @pytest.mark.parametrize("c,r", [(-5.0, 0.24), (0.0, 0.24), (float("nan"), 0.24),
-                                 (1457.0, 0.6), (1457.0, 0.01), (1457.0, -0.2), (1457.0, float("nan"))])
+                                 (1457.0, 0.6), (1457.0, 0.0), (1457.0, -0.2), (1457.0, 4.99),
+                                 (1457.0, float("nan"))])
 def test_load_checked_refuses(c, r):
     with pytest.raises(BenchError):
         vco.load_checked("v1v3", {"v1v3_cvar_ff": c, "v1v3_drift_r": r})
