@@ -21,6 +21,5 @@ ratio then reads small, and the extrapolation removes almost nothing.
 **Fix.** The check asks for a decay, 0 < r < 0.5 (a rise or a sign change between the halves
 still stops the part); below 0.05 the extrapolation removes under 5.3 % of q2 and the figure is
 nearly the raw one. Error left at ff: the 200 ns deck reads the load about 2.3 % low against the
-500 ns deck (2055 against 2103 fF), within what the loop's filter sizing and the behavioural
-VCO need; a measure that cancels the drift exactly (the same deck without its step, subtracted)
-is not built.
+500 ns deck (2055 against 2103 fF). Not built yet: a measure that cancels the drift exactly (the
+same deck without its step, run beside it and subtracted).
