@@ -1249,3 +1249,19 @@ one ngspice each, nice 0 until 05:17 and nice 19 beside CI run 17 until 06:40. T
 all-transistor settling decks started at 02:28 and at 06:41 held 166.6 (tt) and 165.7 (ss) CPU
 minutes, no figure printed yet: unfinished when this session's record was written, so no
 lock-full figure and no lock-full comparison of the model (issue 9, item 4) stand from them.
+
+## VCO tank swing budget (issue 21 item 1, R-16): commits 156ef9e to 27ea099 (24 December, 14:50 to 17:00)
+
+VCO part alone: `benches/dev.sh CORNER build/dev/vco_CORNER python3 benches/bench.py part vco`,
+LAVSSC_JOBS=2, nice 5, one corner after the other, at commit 156ef9e (tail 4.4 mA; the part
+printing the largest swing and the headroom). Blocks bench: `signoff sim signoff/lavssc.toml
+blocks --corner CORNER`, LAVSSC_JOBS=2, nice 5, at commit 27ea099. The machine was shared with five
+other helpers' runs (load average 6.4-9.3 on 8 cores). Deck times from the run folders' file
+times (deck written, log written).
+
+| run | corner | wall, two ngspice | sum of deck times | decks |
+|---|---|---|---|---|
+| vco part | ss_125C_1v71 | 646 s (10.8 min) | 1208 s | 8 band decks 97-153 s, 3 varactor-load decks 84-86 s |
+| vco part | tt_025C_1v80 | 657 s (11.0 min) | 1229 s | band 109-132 s, load 87-97 s |
+| vco part | ff_n40C_1v89 | 631 s (10.5 min), stopped at the varactor-load check after every deck | 1186 s | band 103-128 s, load 85-96 s |
+| blocks | ss_125C_1v71 | 1209 s (20.2 min) | | complete, every row met |
