@@ -42,3 +42,26 @@ in CI run 17). More current buys little: at ff the pair already runs about 0.1 V
 its drain's trough at 4.4 mA, and from 4.4 to 5 mA the ff swing grows 9 % for 14 % of current.
 The tail keeps 0.69 V or more of vds - vdsat at ss. A project row, vco_swing_min (0.25 V or more
 at every corner), now judges the budget.
+
+**Result.** `signoff sim signoff/lavssc.toml blocks --corner CORNER` at commit 27ea099 (the VCO as
+at 156ef9e), every row of the blocks bench met at ss and tt:
+
+| figure | tt_025C_1v80 | ss_125C_1v71 | CI run 17 (3 mA), tt / ss |
+|---|---|---|---|
+| smallest swing, V a side (band 7, vctrl 0.4 V) | 0.4067 | 0.300 | 0.262 / 0.169 |
+| Rp there, ohm / common mode there, V | 227.8 / 0.710 | 192.0 / 0.781 | |
+| largest swing, V a side (band 0, vctrl 1.3 V) | 0.5105 | 0.4465 | |
+| pair / tail vds - vdsat there, mV | -89.8 / 903.8 | -33.5 / 744.6 | |
+| fmin / fmax, GHz | 2.268 / 2.569 | 2.253 / 2.589 | 2.259 / 2.555, 2.248 / 2.575 |
+| band overlap, % | 192.1 | 147.9 | 193.2 / 150.6 |
+| kvco_lock, MHz/V | 87.5-111.1 | 86.0-109.9 | 89.6-114.4, 86.2-112.7 |
+| VCO power, mW (vco_power_mw) | 8.209 | 7.693 | |
+| vco_pn_1m_dbc / rj_ps | -115.3 / 0.3932 | -115.0 / 0.4222 | -114.3 / 0.4068, -113.8 / 0.4337 |
+| margin_c2c_in, mV | 63.3 | 85.0 | 68.2 / 85.9 |
+
+At ff_n40C_1v89 the VCO part alone at 156ef9e (its band decks; the part then stopped at its
+varactor-load check, failure note "vco: the varactor-load check refused the ff mid-band deck after
+the tail grew"): smallest swing 0.491 V (band 7, vctrl 0.4 V), Rp 262 ohm, common mode 0.651 V;
+largest 0.556 V (band 0, 1.3 V), pair -118 mV, tail 1043 mV; fmin / fmax 2.272 / 2.532 GHz, overlap
+238.9 %, kvco_lock 86.4-108.9 MHz/V. The loop's power, estimated: 14.83 mW in CI run 17 plus the
+tail's 1.4 mA x 1.8 V = 2.5 mW, about 17.4 mW at tt against 24 (the loop bench not run).
