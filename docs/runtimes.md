@@ -1265,3 +1265,10 @@ times (deck written, log written).
 | vco part | tt_025C_1v80 | 657 s (11.0 min) | 1229 s | band 109-132 s, load 87-97 s |
 | vco part | ff_n40C_1v89 | 631 s (10.5 min), stopped at the varactor-load check after every deck | 1186 s | band 103-128 s, load 85-96 s |
 | blocks | ss_125C_1v71 | 1209 s (20.2 min) | | complete, every row met |
+| blocks | tt_025C_1v80 | 1651 s (27.5 min) | | complete, every row met |
+
+The band decks took 85-153 s here against 52-61 s in the design runs of 22 December (above,
+commit e279808) and the varactor-load decks 83-107 s against 46-52 s. The varactor-load decks
+carry nothing new, so most of the rise is the machine's load; the band decks now also save six
+device quantities (the pair's and the tail's vds and vdsat) for the headroom, whose own cost was
+not separated from the load (no A/B run of one deck with and without them on a quiet machine).
