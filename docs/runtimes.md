@@ -1266,6 +1266,7 @@ times (deck written, log written).
 | vco part | ff_n40C_1v89 | 631 s (10.5 min), stopped at the varactor-load check after every deck | 1186 s | band 103-128 s, load 85-96 s |
 | blocks | ss_125C_1v71 | 1209 s (20.2 min) | | complete, every row met |
 | blocks | tt_025C_1v80 | 1651 s (27.5 min) | | complete, every row met |
+| blocks | ff_n40C_1v89 | 1187 s (19.8 min) | | complete, every row met |
 
 The band decks took 85-153 s here against 52-61 s in the design runs of 22 December (above,
 commit e279808) and the varactor-load decks 83-107 s against 46-52 s. The varactor-load decks

@@ -44,7 +44,7 @@ The tail keeps 0.69 V or more of vds - vdsat at ss. A project row, vco_swing_min
 at every corner), now judges the budget.
 
 **Result.** `signoff sim signoff/lavssc.toml blocks --corner CORNER` at commit 27ea099 (the VCO as
-at 156ef9e), every row of the blocks bench met at ss and tt:
+at 156ef9e), every row of the blocks bench met at ss and tt (ff below):
 
 | figure | tt_025C_1v80 | ss_125C_1v71 | CI run 17 (3 mA), tt / ss |
 |---|---|---|---|
@@ -59,9 +59,11 @@ at 156ef9e), every row of the blocks bench met at ss and tt:
 | vco_pn_1m_dbc / rj_ps | -115.3 / 0.3932 | -115.0 / 0.4222 | -114.3 / 0.4068, -113.8 / 0.4337 |
 | margin_c2c_in, mV | 63.3 | 85.0 | 68.2 / 85.9 |
 
-At ff_n40C_1v89 the VCO part alone at 156ef9e (its band decks; the part then stopped at its
-varactor-load check, failure note "vco: the varactor-load check refused the ff mid-band deck after
-the tail grew"): smallest swing 0.491 V (band 7, vctrl 0.4 V), Rp 262 ohm, common mode 0.651 V;
+At ff_n40C_1v89 (blocks bench at 27ea099, every row met; the VCO part alone at 156ef9e had
+stopped at its varactor-load check, failure note "vco: the varactor-load check refused the ff
+mid-band deck after the tail grew"): smallest swing 0.491 V (band 7, vctrl 0.4 V), Rp 262 ohm, common mode 0.651 V;
 largest 0.556 V (band 0, 1.3 V), pair -118 mV, tail 1043 mV; fmin / fmax 2.272 / 2.532 GHz, overlap
-238.9 %, kvco_lock 86.4-108.9 MHz/V. The loop's power, estimated: 14.83 mW in CI run 17 plus the
+238.9 %, kvco_lock 86.4-108.9 MHz/V, VCO power 8.751 mW, margin_c2c_in 71.8 mV (75.9 in CI run
+17), vco_pn_1m_dbc -123.5 and rj_ps 0.2562 (-114.0 and 0.3915 in CI run 17: a 9.5 dB move at ff
+against about 1 dB at tt and ss, printed as it came and not yet explained). The loop's power, estimated: 14.83 mW in CI run 17 plus the
 tail's 1.4 mA x 1.8 V = 2.5 mW, about 17.4 mW at tt against 24 (the loop bench not run).
