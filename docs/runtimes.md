@@ -1528,3 +1528,27 @@ one swallow too many), fmin_swing_v 0.075. The bench of cd2262b (the tank of the
 0.300 V a side at ss) the same way, `signoff sim build/cml23_new2.toml cml23 --corner
 ss_125C_1v71 --out build/signoff/sim_new2_ss` at 44b9a27: 714 s wall, 713 s CPU; fmax_held_ghz
 3.04, fmax_chain_ghz 2.44 (the same miss at 2.74 GHz), fmin_swing_v 0.090.
+
+## VCO tank swing budget (issue 21 item 1, R-16): commits 156ef9e to 27ea099 (24 December, 14:50 to 17:00)
+
+VCO part alone: `benches/dev.sh CORNER build/dev/vco_CORNER python3 benches/bench.py part vco`,
+LAVSSC_JOBS=2, nice 5, one corner after the other, at commit 156ef9e (tail 4.4 mA; the part
+printing the largest swing and the headroom). Blocks bench: `signoff sim signoff/lavssc.toml
+blocks --corner CORNER`, LAVSSC_JOBS=2, nice 5, at commit 27ea099. The machine was shared with five
+other helpers' runs (load average 6.4-9.3 on 8 cores). Deck times from the run folders' file
+times (deck written, log written).
+
+| run | corner | wall, two ngspice | sum of deck times | decks |
+|---|---|---|---|---|
+| vco part | ss_125C_1v71 | 646 s (10.8 min) | 1208 s | 8 band decks 97-153 s, 3 varactor-load decks 84-86 s |
+| vco part | tt_025C_1v80 | 657 s (11.0 min) | 1229 s | band 109-132 s, load 87-97 s |
+| vco part | ff_n40C_1v89 | 631 s (10.5 min), stopped at the varactor-load check after every deck | 1186 s | band 103-128 s, load 85-96 s |
+| blocks | ss_125C_1v71 | 1209 s (20.2 min) | | complete, every row met |
+| blocks | tt_025C_1v80 | 1651 s (27.5 min) | | complete, every row met |
+| blocks | ff_n40C_1v89 | 1187 s (19.8 min) | | complete, every row met |
+
+The band decks took 85-153 s here against 52-61 s in the design runs of 22 December (above,
+commit e279808) and the varactor-load decks 83-107 s against 46-52 s. The varactor-load decks
+carry nothing new, so most of the rise is the machine's load; the band decks now also save six
+device quantities (the pair's and the tail's vds and vdsat) for the headroom, whose own cost was
+not separated from the load (no A/B run of one deck with and without them on a quiet machine).
