@@ -4,8 +4,8 @@ dcc bench: the output cml2cmos and the duty corrector on the tank, trimmed by rt
 
 * ---- the tank at 2.4 GHz, as the blocks bench's buf part drives it (Norton form) ----
 * Rp, the smallest swing and its common mode are the vco part's (vco_rp_ohm, vco_swing_min_v,
-* vco_swing_cm_v) at each corner: design runs of commit 3861947, benches/dev.sh CORNER DIR
-* python3 benches/bench.py part vco. A deck is told its corner by its supply alone (1.80, 1.71,
+* vco_swing_cm_v) at each corner, with the tank swing budget's 4.4 mA tail: the blocks bench at
+* each corner, `signoff sim signoff/lavssc.toml blocks --corner CORNER` at commit 27ea099. A deck is told its corner by its supply alone (1.80, 1.71,
 * 1.89 V); any other supply leaves rp at 0 and the deck stops on the tank's 0-ohm resistors.
 .param f_clk = 2.4e9
 .param t_clk = {1 / f_clk}
@@ -14,9 +14,9 @@ dcc bench: the output cml2cmos and the duty corrector on the tank, trimmed by rt
 .param is_tt = {abs(vdd - 1.80) < 0.005}
 .param is_ss = {abs(vdd - 1.71) < 0.005}
 .param is_ff = {abs(vdd - 1.89) < 0.005}
-.param rp = {is_tt * 226.8 + is_ss * 191.5 + is_ff * 261.2}
-.param vs = {is_tt * 0.2615 + is_ss * 0.1689 + is_ff * 0.33}
-.param cm = {is_tt * 0.7327 + is_ss * 0.7814 + is_ff * 0.6779}
+.param rp = {is_tt * 227.8 + is_ss * 192 + is_ff * 262}
+.param vs = {is_tt * 0.4067 + is_ss * 0.300 + is_ff * 0.4906}
+.param cm = {is_tt * 0.710 + is_ss * 0.781 + is_ff * 0.651}
 * the pair's current into the tank: 2 Vs / Rp peak gives a single-ended peak Vs
 .param i_amp = {2 * vs / max(rp, 1)}
 * the input's duty: the tank's own waveform, a second harmonic in series between each pin and the
