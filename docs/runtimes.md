@@ -1552,3 +1552,58 @@ commit e279808) and the varactor-load decks 83-107 s against 46-52 s. The varact
 carry nothing new, so most of the rise is the machine's load; the band decks now also save six
 device quantities (the pair's and the tail's vds and vdsat) for the headroom, whose own cost was
 not separated from the load (no A/B run of one deck with and without them on a quiet machine).
+
+
+## cml23 drawn, back in lavssc.toml (issue 21, item 4): commit f9814a4 (24 December, 15:52 to 17:00)
+
+cml23's [[cell]] entry (layout build/layout/cml23.gds, schematic build/layout/cml23_lvs.spice,
+parasitics "c") back in signoff/lavssc.toml on the trial merge of about 15:50 (the VCO at a 4.4 mA
+tail, cml23 at the sizes of 000f93a drawn at 49b12d4, the new output buffer). `make all` drew the
+cell in 3 s. The run folder shows the extraction handed on: netlists/cml23.spice and the bench's
+cells.spice begin "cml23, extracted by Magic" (151 devices, 407 capacitors, 476 fF of wiring in
+all by benches/cml23_wiring.py: ckp 42.9, ckn 42.5, clkp 34.1, clkn 32.6, F 15.7 / 13.9 fF), and
+netgen matched the circuits uniquely. Runs one after the other at two ngspice (LAVSSC_JOBS=2,
+nice 5), the machine shared with five other helpers' runs (load 9 to 11 on 8 cores).
+
+| run | corner | wall | CPU (benches/cpu_table.py) | outcome |
+|---|---|---|---|---|
+| `signoff sim signoff/lavssc.toml blocks --corner ss_125C_1v71 --out build/signoff/x-blocks-ss` | ss_125C_1v71 | 45.0 min (15:52:37 to 16:37:37) | 70.9 min | div_errors 4 (window deck), div_fmax_ghz 0; every other row met but the stretch vco_pn |
+| `signoff sim signoff/lavssc.toml divmm --corner tt_025C_1v80 --samples 10 -j 2 --out build/signoff/x-divmm-tt` | tt_025C_1v80, 10 samples | 15.2 min (16:39:29 to 16:54:43) | 29.9 min, 2.8 to 3.2 a sample | div_errors 0 in every sample (static and MASH decks clean; div_mash_dev_ps 2.57-2.97; swing 0.2556-0.2559 V) |
+
+Of the blocks run's 70.9 CPU minutes the margin part's c2c deck took 17.0 (1018 s; every
+operating-point method failed, dynamic and true gmin stepping and source stepping, before its
+transient), against 1.8 minutes for the whole margin part at tt in the record "Where CI's time
+goes"; the divider's 16 decks 17.0 minutes; the VCO part's 11 decks 24.9 minutes (2.1 to 2.6 each).
+
+What moved at ss against the schematic (the VCO helper's blocks run at ss, its commit 27ea099: the
+same VCO, cml23 and the output buffer of before the re-size, so the comparison holds three
+changes, not the extraction alone):
+
+| figure | schematic, 27ea099 | extracted cml23, f9814a4 |
+|---|---|---|
+| vco_fmin_ghz / vco_fmax_ghz | 2.253 / 2.589 | 2.234 / 2.561 |
+| kvco_min / kvco_max (MHz/V) | 77.3 / 127.6 | 75.6 / 124.1 |
+| vco_swing_min_v (band 7, vctrl 0.4 V) / vco_rp_ohm | 0.300 / 192 | 0.2936 / 189.3 |
+| vco_swing_max_v (band 0, vctrl 1.3 V) | 0.4465 | 0.4369 |
+| vco_amp_v / vco_cm_v (mid band) | 0.3515 / 0.7578 | 0.3441 / 0.7612 |
+| vco_margin_pair_mv / vco_margin_tail_mv | -33.54 / 744.6 | -18.25 / 742.5 |
+| preset_band / preset_vctrl_v | 4 / 0.9427 | 3 / 0.8272 |
+| vco_pn_1m_dbc (stretch) / rj_ps | -115 / 0.4222 | -114.3 / 0.4453 |
+| div_errors / div_window_errors | 0 / 0 | 4 / 4 |
+| div_fmax_ghz (1.05 x the top) | 2.718 | 0 (the window deck at 2.689 GHz) |
+| div_power_mw / div_buf_power_mw | 3.895 / 2.062 | 3.897 / 1.962 |
+| buf_duty_2g34_pct / buf_duty_2g46_pct | 53.25 / 53.33 | 51.72 / 51.75 |
+| margin_c2c_in_mv | 85.0 | 57.7 |
+
+The VCO figures agree with the VCO helper's part runs (briefs' vco figures: 0.300 V smallest
+swing, 192 ohm, 2.253 / 2.589 GHz at ss): the loads of the re-sized, drawn cml23 lower the tank's
+band by 19 to 28 MHz and its swing by 2 %. The miss: failure note "div: the extracted cml23
+misses the late end of the p window at ss". The divmm bench's tank (tests/cases/divmm_tank.txt)
+is still the blocks bench's of commit 8ccc13d at tt (0.2615 V a side, 2.683 GHz, the VCO of 3 mA),
+not the 4.4 mA VCO's (0.407 V a side at tt): a harder case than the loop now gives. Not run: the
+blocks bench at tt and ff on the extraction, and the hold, loop and spur benches.
+
+At the merge into main the key was left out of signoff/lavssc.toml again: the extraction misses
+div_errors at ss and doubles the blocks bench's CPU there (70.9 against 34.3 minutes), and the
+redrawn cell of the merge (44b9a27) still misses cml23_fmax on its extraction (2.436 GHz at ss, the
+chain); signoff/pending, extracted-cml23-in-lavssc.

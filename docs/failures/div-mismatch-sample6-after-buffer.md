@@ -21,3 +21,10 @@ the smallest swing has little margin under mismatch: one die in ten already fail
 cml23's swallow at the smallest swing is the first suspect (its drawn cell misses divide by 3 at
 ss, signoff/cml23.toml), then the first tspc23's set-up on modin. The row stands in
 signoff/pending with its figure.
+
+**On the extracted cml23.** With cml23's layout key back in signoff/lavssc.toml (commit f9814a4,
+the trial merge of about 15:50: cml23 at the sizes of 000f93a drawn at 49b12d4, the new output
+buffer), `signoff sim signoff/lavssc.toml divmm --corner tt_025C_1v80 --samples 10 -j 2` gave
+div_errors 0 in all ten samples. The deck holds other devices than CI run 17's (the extracted
+cell, the new buffer), so its sample 6 is another die again; the sample of CI run 17 has not been
+read (its configuration, d4bd28a, was not rerun).
