@@ -247,12 +247,14 @@ simulate where the drawn cell is not asked for (`--schematic`).
 - The fault cml23_spacing (tests/faults/cml23_spacing.patch) pulls one load resistor 0.8 um
   towards its pair (0.1 um apart); drc catches it (poly.2, li.3).
 - Not yet back in the loop: the benches of signoff/lavssc.toml still simulate cml23's schematic
-  (signoff/pending, extracted-cml23-in-lavssc). With the drawn cell's extraction in their place
-  (a [[cell]] entry with its layout, capacitance only), the blocks bench at tt lost the divider's
-  top (div_fmax_ghz 3.487 to 2.671 GHz, design run at 3b6445b) and at ss stopped in the divider
-  part (div_phase: no third div edge at 1.05 x the VCO's top; design run at 1bbcb8c, 24 December
-  04:10): the drawing's 654 fF of wiring against the schematic's estimated loads. Bench run-time
-  record, section "cml23 drawn: the blocks bench on the extracted cell".
+  (signoff/pending, extracted-cml23-in-lavssc). With the extraction of the re-sized cell (drawing
+  49b12d4, a [[cell]] entry with its layout, capacitance only; branch wip-xcml at f9814a4) the
+  blocks bench at ss missed div_errors (4 wrong periods in the window deck at 2.689 GHz) and took
+  70.9 CPU minutes against 34.3 on the schematic; the divmm bench's ten samples at tt were clean.
+  The drawing of the merge (44b9a27) still divides in the chain at ss only to 2.436 GHz on its
+  extraction, so the key stays out until cml23_fmax is met there (bench run-time record, section
+  "cml23 drawn, back in lavssc.toml (issue 21, item 4)"; failure note "div: the extracted cml23
+  misses the late end of the p window at ss").
 
 docs/plots/layout_cml23.png is the drawing at commit 44b9a27, written by layout/plot.py (KLayout
 in batch: `$PYTHON_EXE layout/plot.py build/layout/cml23.gds docs/plots/layout_cml23.png`).
