@@ -62,6 +62,17 @@ error gain and the bufmm bench its duty under mismatch. The drawn
 divider cell and the corrector behind the extracted loop come with later steps; signoff/pending
 lists what is unmet or unbuilt.
 
+The divider's front end has a swing budget (design review R-16 to R-19): the VCO's tail is 4.4 mA,
+so the tank swings 0.25 V a side or more at every band over vctrl 0.4-1.3 V at every corner (row
+vco_swing_min), and cml23, re-sized for 0.67 of that swing with its drawn wiring as its loads, is
+judged by its own bench held and in the divider's chain, at the smallest swing and at 0.67 of it.
+cml23 is redrawn compact; its extraction still misses cml23_fmax at ss (the chain) and its wiring
+budget, so signoff/lavssc.toml keeps simulating its schematic (signoff/pending). The settling
+run's twins work in the phase domain (no 2.4 GHz waveform between the PFD's events), and the loop's
+static offset is the settled mean error with spread off (R-20, R-21). `make run` and `make test`
+set up their own Python (build/venv, from requirements.txt), and .ci/run prints each bench's CPU
+minutes per corner and its total at its end.
+
 ## Block diagram
 
 ```
