@@ -1,6 +1,6 @@
 # loop: the ff operating point fell back to a 10 us transient
 
-**Run.** CI run 19 (clean clone of 8f1b2c1, the VCO of the 4.4 mA tail, the re-sized cml23 and
+**Run.** CI run 19 (clean clone of f5d265f, the VCO of the 4.4 mA tail, the re-sized cml23 and
 the AC-coupled output buffer): the loop bench at ff_n40C_1v89 sat in its operating-point deck
 (cycles_pre1_op, the start state of the ten transistor cycles, benches/parts/loop.py start_state)
 for over an hour; the same deck took 219 s of CPU at tt and 23 s at ss in the same run.
