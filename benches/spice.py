@@ -87,8 +87,15 @@ def run_deck(ctx, name, body, expect, extra_includes=(), timeout=3600):
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as f:
         f.write(deck_text(ctx, f"lavssc {name} at {ctx.corner}", body, extra_includes))
+    # optran: where Newton, gmin and source stepping all fail, ngspice falls back to a transient
+    # operating point, by default 10 us at 100 ns steps, which took 20 to 80 minutes a deck
+    # wherever the divider was in it at ff_n40C_1v89 (cml23's latches at balance behind their
+    # coupling capacitors; CI run 19); 10 ns at 10 ps steps gives the same figures in under a
+    # minute (failure note "loop: the ff operating point fell back to a 10 us transient"). Decks
+    # whose DC methods converge never reach it.
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\nset ngbehavior=hsa\nset skywaterpdk\noption noinit\n")
+        f.write("set num_threads=1\nset ngbehavior=hsa\nset skywaterpdk\noption noinit\n"
+                "optran 1 1 1 10p 10n 0\n")
     log = os.path.join(folder, f"{name}.log")
     t0 = time.monotonic()
     rc, stdout, stderr, user, system = run_ngspice(folder, f"{name}.sp", timeout)

@@ -535,14 +535,8 @@ def body(ctx, su, ref_td, t_en, t_stop, tstep, datafile, start=None, op_nodes=No
     if op_nodes:
         i = L.index(".control")
         # a bare file name: ngspice lowercases the command's path, and runs in the deck's folder
-        # optran: where Newton, gmin and source stepping all fail, ngspice's own fallback is a
-        # transient of 10 us at 100 ns steps, run again at each of the event solver's seven
-        # analog solutions (the MASH's flops): at ff_n40C_1v89 that took over an hour (CI run 19;
-        # cml23's clock pairs sit at balance behind their coupling capacitors, out of reach of
-        # the tank's 0.1 V). 10 ns at 10 ps steps settles the same deck in about 4 minutes
-        # (failure note "loop: the ff operating point fell back to a 10 us transient")
-        L[i + 1:] = ["set num_threads=1", "optran 1 1 1 10p 10n 0", "op",
-                     f"wrnodev {os.path.basename(op_nodes)}", "let npts = 1", "print npts", ".endc"]
+        L[i + 1:] = ["set num_threads=1", "op", f"wrnodev {os.path.basename(op_nodes)}", "let npts = 1",
+                     "print npts", ".endc"]
     return "\n".join(L)
 
 
