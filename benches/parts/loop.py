@@ -460,7 +460,14 @@ def body(ctx, su, ref_td, t_en, t_stop, tstep, datafile, start=None, op_nodes=No
                                 "spread off: N = 24, accumulators clear"),
           f"Vrst rst 0 PWL(0 {{vdd}} 0.2n {{vdd}} 0.25n 0 {MASH_RELEASE:.4e} 0 "
           f"{MASH_RELEASE + 50e-12:.4e} {{vdd}})",
-          "amdin [div rst] [d_div d_rst] lp_adc",
+          # operating-point deck: the MASH's clock bridge reads a held low instead of div. div
+          # sits near the bridge's threshold while the divider's latches are at balance, so the
+          # event solver flipped d_div between analog solutions until it gave up ("Convergence
+          # problems at node (d_div)", tt in CI run 19: failure note "loop: the ff operating
+          # point fell back to a 10 us transient"); the run that starts from the operating
+          # point's nodes has its own bridge on div
+          *(["Vdivop div_op 0 0", "amdin [div_op rst] [d_div d_rst] lp_adc"] if op_nodes else
+            ["amdin [div rst] [d_div d_rst] lp_adc"]),
           ".model lp_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
           ".model lp_one d_pullup", ".model lp_zero d_pulldown",
           f"asp d_spread {'lp_one' if su.spread else 'lp_zero'}"]

@@ -32,3 +32,11 @@ as before. A copy of the blocks bench's ff deck div_static_16_31_20_27 with it r
 of CPU, against 1,386 s in CI run 19) and measured the same supply currents and tank levels to
 four or five digits (ivdd -2.40471 / -2.40484 mA, pmax 1.12743 / 1.12737 V). Decks whose DC
 methods converge never reach the fallback, so their figures do not move.
+
+**At tt, the same deck in the same run failed outright**: "Convergence problems at node (d_div).
+DC solution failed" (the loop bench at tt stopped there, after its settling run). div, the MASH's
+clock, sits near its bridge's threshold while the divider's latches are at balance, and the event
+solver flipped d_div between analog solutions until it gave up. In the operating-point deck the
+MASH's clock bridge now reads a held low instead of div (the run that starts from its nodes has
+its own bridge on div): a copy of the tt deck with both changes ended in 62 s, two event
+iterations, every node between -0.07 and 2.00 V.
