@@ -4,7 +4,7 @@
 * buffer on the tank (common mode 0.65-0.76 V), which needs its lvt pair.
 * Junctions (R-2): every MOS gives ad/as from its fingers' diffusions (W x 0.29 um each, drains
 * shared between finger pairs) and pd/ps from their perimeters; without them BSIM4 drops them.
-* The same three stages as cml2cmos; stage 1 differs. With cml2cmos's lvt 4 um pair and 6 um PMOS
+* The stages of cml2cmos, but stage 1 differs and stage 3 is one driver a side. With cml2cmos's lvt 4 um pair and 6 um PMOS
 * diodes, a pair device carrying the whole tail with its gate at cml23's high level (vdd - 0.04 V
 * to vdd) had its source at 0.59-0.76 V and its drain only 0.07-0.12 V above: 130-200 mV into
 * triode (R-8; docs/failures/div-cml2cmos-input-triode.md). Here the pair is a thick-oxide
@@ -13,9 +13,11 @@
 * margin with the gate at vdd (stage-1 operating points at ss / tt / ff), and the tail 110-400 mV;
 * the margin part: 86.0 / 66.4 / 74.4 mV at ss / tt / ff (design runs of 463fa14).
 * The tail runs at 240 uA (cml2cmos: 200 uA) to win back the speed the weaker pair and the
-* wider diodes cost: F0 to c1 takes 307/339 ps (rise/fall) at ss against cml2cmos's 281/302 ps in
-* the same mmd deck at 2.70 GHz, and the divider still counts right at 1.1 x the ss VCO's top
-* (a first cut with 24 um diodes and 200 uA took 338/371 ps and did not).
+* wider diodes cost (a first cut with 24 um diodes and 200 uA was 30 ps slower and miscounted at
+* 1.1 x the ss VCO's top). F0 to c1: 271-275 ps on F0's rise, 261-272 ps on its fall, at ss in the
+* cml23 bench's chain at 2.74 GHz on the drawn cml23's extraction (a scratch copy of that chain
+* run; 310-313 / 328-337 ps with the cut before this one, an inverter more a side). Of the rise:
+* F0 to the da/db crossing 69 ps, to the oa/ob crossing 100, to c1 106.
 * DC-coupled all the way, so that an edge's delay does not depend on the pattern before it (a
 * first cut AC-coupled into self-biased inverters moved div's edges by 47 ps with p0:
 * docs/failures/div-cml2cmos-isi.md).
@@ -24,8 +26,8 @@
 *   NMOS copy of side B (through a PMOS copy and an NMOS diode) pulls it down; ob is the mirror
 *   image. oa flips where the two currents cross, that is at the input's differential zero
 *   crossing, with no trip point to match to a common mode.
-* Stage 3: an inverter on each side with 20 k back to its input (it holds oa and ob off the
-*   rails), then the output drivers.
+* Stage 3: one driver a side, out from ob and outb from oa, each with 20 k back to its input
+*   (it holds oa and ob off the rails).
 .subckt cml2cmos_hi vdd vss ib inp inn out outb
 
 * ---- bias ----
@@ -79,28 +81,26 @@ CWoa oa vss 5f
 * wire load
 CWob ob vss 5f
 
-* ---- stage 3: inverters ----
-* first inverter 1.5/3 um: about 8 fF on oa, which the 200 uA swing in under 100 ps
-XMN1a oa1 oa vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMP1a oa1 oa vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ PMOS of inverter 1, twice the NMOS for a mid-rail trip point
-XMN1b ob1 ob vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ ob side, as XMN1a
-XMP1b ob1 ob vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ob side, as XMP1a
-* 20 k from each first inverter's output back to its input (0.35 um res_high_po, 19.1 um): it
-* sets where oa and ob stop (about 90 uA against the copies) instead of letting them creep into
-* the rails for as long as a level lasts, so the next edge does not depend on how long that was
-* (without it an edge after F0's swallowed period came 27 ps late at ss). Negative feedback: no
-* hysteresis, and with equal copies oa sits at the inverter's own trip point, so the duty cycle
-* is kept.
-XRFa oa oa1 vss sky130_fd_pr__res_high_po_0p35 l=19.1
-XRFb ob ob1 vss sky130_fd_pr__res_high_po_0p35 l=19.1 $ ob side, as XRFa
-* output driver 3.5/7 um (fanout about 2.3): drives 15-50 fF of wire plus the next block's
-* clock input (tspc23: about 20 fF) with edges near 40 ps; in the divider it is inside cml23's loop
-XMN2a out oa1 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMP2a out oa1 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ PMOS of the driver, twice the NMOS
-XMN2b outb ob1 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ outb driver, as XMN2a
-XMP2b outb ob1 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ outb driver, as XMP2a
-* wire load
-CWoa1 oa1 vss 3f
-* wire load
-CWob1 ob1 vss 3f
+* ---- stage 3: one driver a side, out = NOT ob, outb = NOT oa ----
+* (The cut before this one put an inverter, 1.5/3 um, ahead of each driver: oa to c1 took 163 ps
+* of the 312 ps from F0's rise to c1's at ss, 2.74 GHz, and the loop of cml23's header missed its
+* two input periods on the extraction: failure note "div: cml2cmos_hi's extra inverter made
+* cml23's modin loop too slow".) ob falls as inp rises, so one inverter on ob gives out in phase.
+* out driver 3/8 um (8 um as 2 fingers of 4): drives c1 (tspc23's clock gates, about 20 fF, and
+* 15 fF of wire) straight from ob; its gate, about 16 fF, is the most of ob's load. The PMOS at
+* 2.7 x the NMOS puts its trip point above mid-swing, so c1 rises early on ob's fall: c1's rise
+* clocks tspc23 and is the one in the loop (3.5/7 um: 8 ps later); c1's fall comes later, which
+* tspc23 does not mind
+XMN2a out ob vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMP2a out ob vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ PMOS of the out driver, 2.7 x the NMOS, see above
+* outb driver, as the out driver: ob and oa see the same load, so they cross where the currents do
+XMN2b outb oa vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMP2b outb oa vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ PMOS of the outb driver, as XMP2a
+* 20 k from each driver's output back to its input (0.35 um res_high_po, 19.1 um): it sets where
+* ob and oa stop (64-76 uA against the copies at ss, from the levels in the chain run above) instead of letting them creep into the rails for
+* as long as a level lasts, so the next edge does not depend on how long that was (without it an
+* edge after F0's swallowed period came 27 ps late at ss). Negative feedback: no hysteresis, and
+* with equal copies ob sits at the driver's own trip point.
+XRFa ob out vss sky130_fd_pr__res_high_po_0p35 l=19.1
+XRFb oa outb vss sky130_fd_pr__res_high_po_0p35 l=19.1 $ oa side, as XRFa
 .ends cml2cmos_hi

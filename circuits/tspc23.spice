@@ -48,19 +48,26 @@ XP4b u3 modin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XP4k n1m clk u3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock switch of stage 1, 2 um
 XN4a n1m out d2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND series NMOS, 1 um
 XN4b d2 modin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND series NMOS, 1 um
-* stage 2
+* stage 2: precharge 1 um; series NMOS 2.5 um (1.5 um in the F flip-flop): M's fall (Mb's rise)
+* waits for n2m to discharge here, then for XP6, and it is in cml23's loop (modin's fall must be
+* through before the edge two input periods after F rises)
 XP5 n2m clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN5a n2m n1m e3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ n1 device of stage 2, 1.5 um (series)
-XN5b e3 clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ clock device of stage 2, 1.5 um (series)
-* stage 3: gives Mb; series NMOS 2 um and PMOS 3 um, since both of M's edges are in cml23's loop
-XP6 mb n2m vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XN6a mb clk e4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock device of stage 3, 2 um (series)
-XN6b e4 n2m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ n2 device of stage 3, 2 um (series)
-* modout inverter: 4/6 um; in cell 1 it drives cml23's modin (a switch gate, an inverter and the
-* cell's own wiring, about 30 fF) and the wire (15 fF), inside the loop that must close in two
-* input periods (cml23's header): c1 to modin 176 ps at ss, 2.74 GHz, against 204 ps with 2/3 um
-* (chain run of the cml23 bench with the drawn cml23's wiring)
-XNm modout mb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN5a n2m n1m e3 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ n1 device of stage 2, 2.5 um (series), see above
+XN5b e3 clk vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ clock device of stage 2, 2.5 um (series)
+* stage 3: gives Mb; series NMOS 3 um and PMOS 5 um, since both of M's edges are in cml23's loop
+* and Mb drives the 5/6 um modout inverter: c1 to modin 171 ps (rise) and 180-184 ps (fall) at ss,
+* 2.74 GHz, against 176 / 208-212 ps with 2 um NMOS, a 3 um PMOS, 1.5 um in stage 2 and a 4 um
+* modout NMOS (scratch copy of the cml23 bench's chain run, the drawn cml23's extraction; with
+* stage 2 and the PMOS widened alone the rise went to 204 ps: Mb's fall carries the larger load)
+XP6 mb n2m vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XN6a mb clk e4 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ clock device of stage 3, 3 um (series)
+XN6b e4 n2m vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ n2 device of stage 3, 3 um (series)
+* modout inverter: 5/6 um; in cell 1 it drives cml23's modin (a switch gate, an inverter and the
+* cell's own wiring, about 30 fF: 16 fF of it wiring in the extraction) and the wire (15 fF),
+* inside the loop that must close in two input periods (cml23's header); 2/3 um took 28 ps more
+* on the rise (chain run of the cml23 bench with the drawn cml23's wiring). The NMOS 5 um (was 4)
+* for modin's fall, which was the later of the two edges (figures at stage 3 above)
+XNm modout mb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XPm modout mb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ PMOS of the modout inverter, 6 um
 * wire load
 CWmb mb vss 5f
