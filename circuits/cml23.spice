@@ -10,11 +10,14 @@
 * modin is the next cell's modout: it rises one flip-flop delay of tspc23 after that cell's
 * clock (F through cml2cmos) rises, and stays high for one period of F. The edge that reads it
 * comes two input periods after F rises, so the whole loop F -> cml2cmos -> tspc23 modout ->
-* mp may take up to 2 input periods less the latch set-up (about 650 ps at 2.8 GHz); from the
-* clock edge through mpb it takes about 650 ps at ss with the drawn wiring (clock to F 99 ps, F to
-* c1 310, c1 to modin 176, modin to mpb 65-82: chain run of the cml23 bench at 2.74 GHz). modin's
-* fall, one period of F later, must also be through (mpb back high) before the edge two input
-* periods after F's next rise, or a second swallow follows.
+* mp may take up to 2 input periods less the latch set-up (about 650 ps at 2.8 GHz). On the
+* drawn cell's extraction at ss, 2.74 GHz (730 ps for two input periods), from the clock edge
+* through mpb: modin's rise 619-628 ps (clock to F 98-103 ps, F to c1 271-275, c1 to modin 171,
+* modin to mpb 78-80), modin's fall 616-659 ps (c1 to modin 180-184, modin to mpb 65); a scratch
+* copy of the cml23 bench's chain run. modin's fall, one period of F later, must also be through
+* (mpb back high) before the edge two input periods after F's next rise, or a second swallow
+* follows: with the cml2cmos_hi and tspc23 before these, it took 688-729 ps and did (failure note
+* "div: cml2cmos_hi's extra inverter made cml23's modin loop too slow on the extraction").
 * (A first cut read modin at the falling edge 1.5 input periods after F rose; the loop took
 * longer than that at tt and moved p0 a period late: docs/failures/div-cml23-modin-race.md.)
 * outp/outn = F in CML levels (vdd to vdd - 0.42 V at tt) into cml2cmos_hi. modout = D's true rail in CML
