@@ -1607,3 +1607,50 @@ At the merge into main the key was left out of signoff/lavssc.toml again: the ex
 div_errors at ss and doubles the blocks bench's CPU there (70.9 against 34.3 minutes), and the
 redrawn cell of the merge (44b9a27) still misses cml23_fmax on its extraction (2.436 GHz at ss, the
 chain); signoff/pending, extracted-cml23-in-lavssc.
+
+## Faster modin loop (issue 21, item 4's lever): commits 8527db7 and cfb92f7 (24 December, 18:20 to 20:45)
+
+cml2cmos_hi with one driver a side and tspc23's M flip-flop widened (8527db7; cfb92f7 changes
+only cml23's header comment). One ngspice at a time, nice 19, beside CI run 19 (load average 10-19
+on the 8 cores until about 19:45, 3-5 after).
+
+Scratch chain runs (not committed): the cml23 bench's chain run alone, ss_125C_1v71, k = 6 (2.740
+GHz), 446 input periods, on `signoff extract signoff/cml23.toml cml23`'s netlist (2 s), with the
+header and .spiceinit that signoff writes (copied from CI run 19's run folder; without signoff's
+.spiceinit, `set ngbehavior=hsa` and the rest, the first run spent 18.5 CPU minutes in its
+operating point and transient, against 57-68 s with it). 57-68 s a run at one swing, 108 s for
+two.
+
+| run | cml2cmos_hi, tspc23 | chain at 2.74 GHz, ss | loop from the clock edge to mpb, modin's rise / fall (ps) | earliest slack to the reading edge, rise / fall (ps) |
+|---|---|---|---|---|
+| base (f5d265f), swings 1 and 0.67 | inverter + driver a side; tspc23 of f5d265f | 32 at modulus 31, 18 at 17: FAILED | 662-671 / 688-729 | 59 / 1 |
+| v1 | one driver 3.5/7 a side | clean | 645-655 / 666-706 | 75 / 24 |
+| v2 | driver 3/8 (trip point up) | clean | 635-644 / 656-697 | 85 / 33 |
+| v1 + tspc stage 2 2.5 um, XP6 5 um, modout NMOS 5 um | | clean | 661-671 / 614-653 | 59 / 77 |
+| v2 + that tspc23, swings 1 and 0.67 | | clean | 649-661 / 602-644 | 69 / 86 |
+| v2 + that tspc23 + stage 3 NMOS 3 um (8527db7) | | clean | 619-628 / 616-659 | 102 / 71 |
+
+The cml23 bench on the extraction at 8527db7, `nice -n 19 signoff sim signoff/cml23.toml cml23
+--corner CORNER --out build/signoff/sim_CORNER` (make layout of layout/cml23.tcl, unchanged):
+
+| corner | wall | held, 20 runs | chain, 6 runs | search, 6 runs | fmax_held_ghz | fmax_chain_ghz | cml23_fmax | fmin_swing_v |
+|---|---|---|---|---|---|---|---|---|
+| ss_125C_1v71 | 11.8 min (19:43:46 to 19:55:32) | 274 s | 338 s | 90 s | 3.040 (every step) | 2.740 (every step; was 2.44) | met, 2.74 GHz | 0.090 (all six levels) |
+| tt_025C_1v80 | 13.2 min (20:00:16 to 20:13:29) | 340 s | 357 s | 94 s | 3.055 (every step) | 2.755 (every step) | met, 2.755 GHz | 0.1221 (all six levels) |
+| ff_n40C_1v89 | stopped after 20.3 min (20:13:31 to 20:33:54) in the first held run's operating point | - | - | - | not measured | not measured | not confirmed: a failure | - |
+
+At ff the first run's operating point did not come: dynamic and true gmin stepping and source
+stepping failed and ngspice's transient operating point was still running after 20 CPU minutes,
+when the run was stopped (the report was due); on f5d265f's cells CI run 19's ff run got there by
+source stepping and wrote its first held run within a minute. Failure note "div: the faster
+cml2cmos_hi's operating point at ff". Without signoff's .spiceinit a scratch run at ss on
+f5d265f's cells spent as long (18.5 minutes) in one chain run, so the deck's operating point is
+fragile on both cuts; the cause at ff is not found yet.
+
+The margin part's c2c deck alone at ss (a scratch runner calling parts/margin.py's deck through
+`benches/dev.sh ss build/dev/margin_ss`, its tank sine the VCO of the swing budget's 0.781 V and
+0.300 V a side, the schematic cml23), 8527db7: 4 s; margin_c2c_in_mv 63.5 (XM1 110.7, XM2 78.1,
+the tail XMT 63.5 mV). The same deck on f5d265f's cml2cmos_hi and tspc23, for comparison, did not
+finish in 100 s and was stopped, so the change's effect on the figure is not measured (stage 1,
+which it reads, is unchanged). Not run: the blocks bench's div part (div_errors, div_power_mw;
+about 10 minutes), the power of the changed cells, and the tt and ff margin decks.
