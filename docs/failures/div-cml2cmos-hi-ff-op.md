@@ -10,6 +10,5 @@ was stopped. On f5d265f's cells CI run 19 reached it by source stepping. ss and 
 **Cause.** Not found yet. Suspect first: the new loop of each side's driver and its 20 k (ob to
 out and back), which source stepping must carry from 0 V, and the ff devices at -40 C.
 
-**Fix.** Open. To try: an initial guess (.nodeset of oa, ob, out, outb near mid-rail) from the
-deck's side is the bench's, not the cell's, so first the cell: an operating point of
-cml2cmos_hi alone at ff, then with the chain, to find the node that stalls.
+**Fix.** Open. Next step: an operating point of cml2cmos_hi alone at ff, then inside the chain
+deck, to find the node that stalls; then the cell's fix (the bench's deck stays as it is).
