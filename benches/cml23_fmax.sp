@@ -116,6 +116,10 @@ Vp3 p3 vss pwl(0 0 {t1} 0 {t1 + te} {vdd} {t2} {vdd} {t2 + te} 0 {t3} 0 {t3 + te
 .option method=trap
 .control
 set num_threads=1
+* where the DC methods fail (the chain at ff), ngspice's fallback transient operating point is
+* 10 ns at 10 ps steps, not its default 10 us at 100 ns, which ran past 20 minutes (failure note
+* "loop: the ff operating point fell back to a 10 us transient")
+optran 1 1 1 10p 10n 0
 set wr_singlescale
 * 50 steps an input period. Held: ten frequencies 0.95 x fmin + k x 0.1 GHz (k = 0..9: past
 * 1.05 x the VCO's top and the row's 2.7 GHz at every corner), each at the smallest swing (sw = 1)
