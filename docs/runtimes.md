@@ -1654,3 +1654,36 @@ the tail XMT 63.5 mV). The same deck on f5d265f's cml2cmos_hi and tspc23, for co
 finish in 100 s and was stopped, so the change's effect on the figure is not measured (stage 1,
 which it reads, is unchanged). Not run: the blocks bench's div part (div_errors, div_power_mw;
 about 10 minutes), the power of the changed cells, and the tt and ff margin decks.
+
+## CI run 19: clean clone of commit f5d265f, empty HOME, 18:10 to 20:25 (24 December), stopped
+
+`bash .ci/run` on a clean clone (PDK_ROOT and PYTHON_EXE passed into `env -i`; at the commit
+before, 93290bb, the run stopped at once: with PDK_ROOT unset the kit's magicrc looked for its
+technology file under the empty HOME, and .ci/run now exports PDK_ROOT), beside one helper's
+cml23 runs (one ngspice, nice 19). **Red, stopped at 20:25 in its fault check.** 619 measurement
+tests passed. Three benches did not end: the blocks bench at ff_n40C_1v89 ran into its 100-minute
+time-out (every deck that holds the divider took 1,304 to 1,386 s of CPU in ngspice's default
+fallback operating point), the loop bench at ff sat in its ten cycles' operating point from 18:35
+(the same cause), the loop bench at tt stopped there with "DC solution failed" on d_div (failure
+note "loop: the ff operating point fell back to a 10 us transient", both mended at 9d722b9 and
+the commit after it), and one divmm sample (sample 1) ran past the bench's 10 minutes, niced
+beside the loop benches (now 30). The figures below are the benches' own logs in the run folder
+(signoff wrote no report: the run was stopped).
+
+CPU and wall minutes by bench and corner (each bench's cpu.log, benches/cpu_table.py's source):
+
+| bench | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| blocks | 39.6 CPU / 67.3 wall | 47.8 / 66.6 (margin_c2c 9.7 CPU of it) | time-out at 100 wall |
+| loop | 33.7 / 26.0, stopped in cycles_pre1_op | 44.6 / 26.7, ended | stopped in cycles_pre1_op |
+| hold | 10.4 / 27.9 | 8.5 / 16.0 | 9.6 / 15.6 |
+| pump | 9.7 / 5.4 | 8.8 / 5.0 | 9.8 / 5.5 |
+| spur | 3.1 / 3.1, and 2.8-3.1 a sample (ten) | 2.9 / 3.2 | 3.3 / 3.4 |
+| divmm | 1.9-2.3 / 2.5-3.3 a sample (nine); sample 1 time-out | | |
+| bufmm | 0.3-0.5 / 0.5-0.9 a sample (ten) | | |
+
+Figures read: cp_lin_dev_pct 2.162 / 3.875 / 0.739 % (tt / ss / ff), pfd_zero_charge_ps +3.367 /
+-3.779 / -3.113; duty_trimmed 50.32 / 50.33 % at tt (45 / 55 % in), 50.54 / 50.53 at ss, 49.21 /
+49.20 at ff, 49.94-50.69 % over the twenty tt mismatch runs; divmm's nine samples div_errors 0
+(swing 0.3995 V a side, 2.698 GHz); the loop at ss zero_charge_err_ps -0.258 (locked, step_err
+3.44 %, phase_err 0.433 ps); blocks at tt rj 0.397 ps, vco_pn_1m -115.2 dBc/Hz.
