@@ -42,9 +42,9 @@ commit 0356fd8 and CI run 12 that of commit 97dc282 (bench run-time record).
 | R-14 the corner crossings were never run | `make crossings` (crossings/lavssc-crossings.toml includes signoff/lavssc.toml and adds four corners; outside signoff/): the pump and blocks benches at ss -40 C 1.71 V, ff 125 C 1.71 V, ff with res/cap high and ss with res/cap low | recorded in the bench run-time record ("Corner crossings", 17501f7 and e446c53; the pump bench again on the real paths at 4deea3d): many rows miss at the crossings (PFD reset span, pump headroom with res low, VCO band range where MIM and MOS capacitance part, bias with ff and res high, the output buffer and cml2cmos_hi at ss cold, the divider at ff hot); nothing mended yet; each miss is a crossing-* key in signoff/pending; no crossing case is a row of the configuration yet |
 | R-15 smaller repairs | margin part takes the tank's smallest swing (d01c5bf); the MASH's p register in sky130_fd_sc_hd flip-flops clocked by div, each line through a buf_1, in the spreading decks (tb/mash11_pd.sv gives the MASH's next value to them); `make lock-full CORNER=...`; the README's lock-full sentence names f69a228's run as one of earlier cells | margin_c2c_in 85.9 mV at ss at the smallest swing (0.169 V; 86.1 at mid-band), benches/dev.sh at 17501f7; p reaches the divider 0.33-0.52 ns after div at tt (scratch deck of the loop helper); count_ok 1 at every corner in CI run 14; `make lock-full` at tt and ss on the current cells: see the bench run-time record |
 | Issue 10: cml23 drawn in Magic, back in the loop | layout/cml23.tcl (Magic in batch, the kit's generators, `make layout`); signoff/cml23.toml (kind analog, the locked limits): drc, lvs, pex, the fmax bench on the extracted cell (benches/cml23_fmax.sp, benches/cml23_fmax_post.py, tests/test_cml23_fmax.py), the fault cml23_spacing; cml23's layout key kept out of signoff/lavssc.toml (signoff/pending, extracted-cml23-in-lavssc) | `signoff run signoff/cml23.toml -j 2` at aa661c7 and again at 9e4af61 (the layout of 3b6445b): SIGNOFF OPEN, drc and lvs clean, 15,344 um2, 653.7 fF of wiring, the fault caught; cml23_fmax 3.4 / 0 / 3.2 GHz at tt / ss / ff, the ss miss (no divide by 3 at the smallest swing, on the schematic too) in signoff/pending; the blocks bench at tt on the extracted cell (`signoff sim` at 3b6445b): div_errors 0, div_fmax_ghz 3.487 to 2.671 GHz, the VCO 8 to 11 MHz lower (bench run-time record, "cml23 drawn: the blocks bench on the extracted cell"); at ss (`signoff sim` at 1bbcb8c) the blocks bench stopped in its divider part on the extracted cell (no third div edge at 1.05 x the VCO's top), so the configuration's benches keep cml23's schematic; the loop bench on the extracted cell not run to its end |
-| R-16 no swing budget between the VCO and its loads | circuits/vco.spice: the tail 4.4 mA (ib x 220, was 3 mA), chosen by band-7 decks at ss (3.0 / 4.2 / 4.4 / 5.0 mA gave 0.169 / 0.283 / 0.300 / 0.350 V a side, Rp unchanged at 192 ohm) so that 0.67 of the smallest swing is 0.20 V at ss, the swing at which cml23 divides there; the coil's inductance left (the bands and six varactor groups would need re-planning); the VCO part prints vco_swing_min_v (project row vco_swing_min, at least 0.25 V), the largest swing and the pair's and tail's vds - vdsat there; the cml23 bench at the smallest swing and at 0.67 of it (R-19) | design runs `signoff sim signoff/lavssc.toml blocks --corner CORNER` at 27ea099 (branch wip-vco), every row of the blocks bench met: smallest swing 0.407 / 0.300 / 0.491 V a side at tt / ss / ff, largest 0.511 / 0.447 / 0.556 V, the pair 90 / 34 / 118 mV into triode at the largest swing's trough (printed, not judged), the tail 904 / 745 / 1043 mV of headroom; bands 2.268-2.569 / 2.253-2.589 / 2.272-2.532 GHz, kvco_lock 86.0-111.1 MHz/V, vco_pn_1m -115.3 / -115.0 / -123.5 dBc/Hz, rj 0.393 / 0.422 / 0.256 ps; CI run 18: see the README's results table |
+| R-16 no swing budget between the VCO and its loads | circuits/vco.spice: the tail 4.4 mA (ib x 220, was 3 mA), chosen by band-7 decks at ss (3.0 / 4.2 / 4.4 / 5.0 mA gave 0.169 / 0.283 / 0.300 / 0.350 V a side, Rp unchanged at 192 ohm) so that 0.67 of the smallest swing is 0.20 V at ss, the swing at which cml23 divides there; the coil's inductance left (the bands and six varactor groups would need re-planning); the VCO part prints vco_swing_min_v (project row vco_swing_min, at least 0.25 V), the largest swing and the pair's and tail's vds - vdsat there; the cml23 bench at the smallest swing and at 0.67 of it (R-19) | design runs `signoff sim signoff/lavssc.toml blocks --corner CORNER` at 27ea099 (branch wip-vco), every row of the blocks bench met: smallest swing 0.407 / 0.300 / 0.491 V a side at tt / ss / ff, largest 0.511 / 0.447 / 0.556 V, the pair 90 / 34 / 118 mV into triode at the largest swing's trough (printed, not judged), the tail 904 / 745 / 1043 mV of headroom; bands 2.268-2.569 / 2.253-2.589 / 2.272-2.532 GHz, kvco_lock 86.0-111.1 MHz/V, vco_pn_1m -115.3 / -115.0 / -123.5 dBc/Hz, rj 0.393 / 0.422 / 0.256 ps; CI run 20 (clean clone of 8d3c6e7): the README's results table |
 | R-17 the drawn cml23 has no wiring budget | layout/cml23.tcl redrawn in five rows (tails, the clock pairs in one cluster a b b a, all that F drives in one row, PMOS and loads under the MIMs), coupling MIMs' top plate on the gate side; benches/cml23_wiring.py prints each net's extracted wiring and the area through the cml23 bench's post script; own rows cml23_wiring_clk (15 fF) and cml23_wiring_f (10 fF), stretch row cml23_area (4,000 um2) | not met: at 44b9a27 (the schematic of 2af2ade) 5,198 um2, ckp 42.8 fF (21.8 on ckn less the 21 fF that Magic extracts between each coupling MIM's own plates), F 15.8 fF (`signoff extract signoff/cml23.toml cml23`, drc and lvs clean with `signoff run signoff/cml23.toml --only lock,drc,lvs,pex,faults`); both rows in signoff/pending with six attempts; the layout fault remade and caught; the extraction is not in signoff/lavssc.toml (pending extracted-cml23-in-lavssc: on f9814a4 the blocks bench at ss missed div_errors) |
-| R-18 the output buffer multiplies the duty error | circuits/cml2cmos.spice: the tank AC-coupled into an lvt pair on a saturated tail with resistor loads, AC-coupled self-biased inverters, weak cross-coupled inverters, the drivers; the buf part prints buf_duty_gain (own row, at most 1.2 in magnitude; the 45 / 55 % input made by a second harmonic on the tank, since the AC coupling blocks the old DC offset); bench bufmm (row buf_duty_mismatch, 48-52 %, ten samples at tt); the margin part prints the corrector's vc and its place in the range (row margin_dcc_vc_place, 25-75 %); the corrector's integrating capacitor 3.6 pF (1.8 pF held a limit cycle at ss near 50 %) | design runs on branch wip-buf: duty gain -0.114 at tt (benches/dev.sh tt, parts vco buf, at 5194b8b), -0.178 / +0.061 at ss / ff with the VCO figures of 3861947 typed in; bufmm 48.68-50.79 % over ten samples (`signoff sim signoff/lavssc.toml bufmm --corner tt_025C_1v80 --samples 10` at b60e095); vc place 37.1 / 40.1 / 35.6 % at tt / ss / ff; duty_trimmed 50.32 / 50.34, 50.54 / 50.53, 49.20 / 49.21 % at tt / ss / ff (45 / 55 % in) and 49.94-50.71 % over twenty tt mismatch runs (`signoff sim signoff/lavssc.toml dcc --at duty_in=45,55` at b773528); the divider's cml2cmos_hi kept (AC coupling moved div's edges by 42-47 ps with the swallow pattern); CI run 18: see the README's results table |
-| R-19 cml23's bench holds modin | benches/cml23_fmax.sp and its post script: held divide by 2 and 3 at ten frequencies from 0.95 x fmin, and the chain (cml23, its cml2cmos_hi and the TSPC cells as mmd.spice wires them, modin from the first tspc23; moduli 16, 31, 17, 30) at three of them, both at the corner's smallest swing and at 0.67 of it, every edge judged, with a six-level swing search at fmin; fmax_held_ghz, fmax_chain_ghz, fmax_ghz (the lower, the row's figure), fmin_swing_v | the schematic with the drawn wiring as its wire loads meets cml23_fmax at every corner: 2.740 / 2.746 / 2.758 GHz at ss / tt / ff (the chain's list top), held to 3.04-3.06 GHz, dividing at fmin down to 0.090 / 0.079 / 0.147 V a side (`signoff sim` of a scratch configuration of the schematic at cd2262b and 2af2ade); the extraction (drawing 44b9a27) at ss: held to 3.036 GHz, the chain to 2.436 GHz (one swallow too many at 2.74 GHz): pending cml23:spec:cml23_fmax; CI run 18: see the README's results table |
-| R-20 the loop's static offset follows the modulus pattern | benches/parts/loop.py: zero_charge_err_ps is now the settled mean error with spread off, over the settling run's 20 settled cycles, less the mean charge over the pump's gain (a correction of 1 ps at most); the ten cycles' least-squares line printed as cycles_line_zero_err_ps and judging nothing; recorded cases in tests/cases/loop (the tt ten cycles with the MASH's start one cycle apart, generator tests/cases/loop/record.py) and their tests | on the ten cycles no fit range repeats within 1 ps (all ten: +13.97 / +1.35 ps; within 0.5 ns: +13.64 / +1.32; within 250 ps: +11.54 / +3.34), since each cycle's charge carries the vcp left by the ones before it; the settled figure has no MASH start to move (N = 24 from reset), so the 1 ps test holds by construction and no shifted settling run was made; +6.08 ps at tt (settling run alone at d2e9f82; +6.24 on the waveform twins of b3d5aaf), +4.42 ps at ss (`signoff sim signoff/lavssc.toml loop --corner ss_125C_1v71` at f3b4646); the pump bench at tt reads about +0.2 ps at the loop's vcp (pfd_zero_charge +3.37 / -0.63 / -2.11 ps at vcp 0.39 / 0.89 / 1.29 V): the 6 ps difference is not explained (edges at the PFD matched, no leakage seen); pending lavssc:spec:loop_static_offset; CI run 18: see the README's results table |
+| R-18 the output buffer multiplies the duty error | circuits/cml2cmos.spice: the tank AC-coupled into an lvt pair on a saturated tail with resistor loads, AC-coupled self-biased inverters, weak cross-coupled inverters, the drivers; the buf part prints buf_duty_gain (own row, at most 1.2 in magnitude; the 45 / 55 % input made by a second harmonic on the tank, since the AC coupling blocks the old DC offset); bench bufmm (row buf_duty_mismatch, 48-52 %, ten samples at tt); the margin part prints the corrector's vc and its place in the range (row margin_dcc_vc_place, 25-75 %); the corrector's integrating capacitor 3.6 pF (1.8 pF held a limit cycle at ss near 50 %) | design runs on branch wip-buf: duty gain -0.114 at tt (benches/dev.sh tt, parts vco buf, at 5194b8b), -0.178 / +0.061 at ss / ff with the VCO figures of 3861947 typed in; bufmm 48.68-50.79 % over ten samples (`signoff sim signoff/lavssc.toml bufmm --corner tt_025C_1v80 --samples 10` at b60e095); vc place 37.1 / 40.1 / 35.6 % at tt / ss / ff; duty_trimmed 50.32 / 50.34, 50.54 / 50.53, 49.20 / 49.21 % at tt / ss / ff (45 / 55 % in) and 49.94-50.71 % over twenty tt mismatch runs (`signoff sim signoff/lavssc.toml dcc --at duty_in=45,55` at b773528); the divider's cml2cmos_hi kept (AC coupling moved div's edges by 42-47 ps with the swallow pattern); CI run 20 (clean clone of 8d3c6e7): the README's results table |
+| R-19 cml23's bench holds modin | benches/cml23_fmax.sp and its post script: held divide by 2 and 3 at ten frequencies from 0.95 x fmin, and the chain (cml23, its cml2cmos_hi and the TSPC cells as mmd.spice wires them, modin from the first tspc23; moduli 16, 31, 17, 30) at three of them, both at the corner's smallest swing and at 0.67 of it, every edge judged, with a six-level swing search at fmin; fmax_held_ghz, fmax_chain_ghz, fmax_ghz (the lower, the row's figure), fmin_swing_v | the schematic with the drawn wiring as its wire loads meets cml23_fmax at every corner: 2.740 / 2.746 / 2.758 GHz at ss / tt / ff (the chain's list top), held to 3.04-3.06 GHz, dividing at fmin down to 0.090 / 0.079 / 0.147 V a side (`signoff sim` of a scratch configuration of the schematic at cd2262b and 2af2ade); the extraction (drawing 44b9a27) at ss first: held to 3.036 GHz, the chain to 2.436 GHz (one swallow too many at 2.74 GHz); with the faster modin loop (cml2cmos_hi one driver a side, tspc23's M flip-flop widened, 8527db7) met on the extraction at every corner in CI run 20 (clean clone of 8d3c6e7; cml23.toml SIGNOFF OPEN on the wiring rows alone): cml23_fmax 2.740 / 2.755 / 2.758 GHz at ss / tt / ff (the chain's list top), held 3.040 / 3.055 / 3.058 GHz, fmin_swing_v 0.090 / 0.122 / 0.147 V; met |
+| R-20 the loop's static offset follows the modulus pattern | benches/parts/loop.py: zero_charge_err_ps is now the settled mean error with spread off, over the settling run's 20 settled cycles, less the mean charge over the pump's gain (a correction of 1 ps at most); the ten cycles' least-squares line printed as cycles_line_zero_err_ps and judging nothing; recorded cases in tests/cases/loop (the tt ten cycles with the MASH's start one cycle apart, generator tests/cases/loop/record.py) and their tests | on the ten cycles no fit range repeats within 1 ps (all ten: +13.97 / +1.35 ps; within 0.5 ns: +13.64 / +1.32; within 250 ps: +11.54 / +3.34), since each cycle's charge carries the vcp left by the ones before it; the settled figure has no MASH start to move (N = 24 from reset), so the 1 ps test holds by construction and no shifted settling run was made; +6.08 ps at tt (settling run alone at d2e9f82; +6.24 on the waveform twins of b3d5aaf), +4.42 ps at ss (`signoff sim signoff/lavssc.toml loop --corner ss_125C_1v71` at f3b4646); the pump bench at tt reads about +0.2 ps at the loop's vcp (pfd_zero_charge +3.37 / -0.63 / -2.11 ps at vcp 0.39 / 0.89 / 1.29 V): the 6 ps difference is not explained (edges at the PFD matched, no leakage seen); pending lavssc:spec:loop_static_offset; CI run 20 (clean clone of 8d3c6e7): the README's results table |
 | R-21 CI's cost | the settling run's twins in the phase domain (behav/vco.spice gives phase in cycles, behav/mmd.spice makes div's edge where the phase reaches the modulus boundary, through the same transistor output stage); each deck's CPU recorded (cpu.log in every command bench's run folder) and benches/cpu_table.py tables a signoff run's CPU by bench and corner; .ci/run prints each configuration's table and its total CPU minutes at its end; the fault that moves a model row analysed (every model row is a locked blocks figure: splitting buf and margin off would cost the main run about 30 CPU minutes more than it saves) and left as it is | the settling run at tt 24.45 to 19.34 minutes on the phase-domain twins (same preset and step: settled after 468 / 489 cycles, phase_err 7.28 / 6.82 ps, step_err_pct 2.41 / 2.51 %; docs/plots/twins_tt_025C_1v80.png); blocks bench 41.0 / 34.3 CPU minutes at tt / ss (LAVSSC_JOBS = 1, wip-cicost); the duty bench's 26 runs about 33 CPU minutes, bufmm 4.5; CI run 18's wall and CPU minutes: the bench run-time record |

@@ -1687,3 +1687,46 @@ Figures read: cp_lin_dev_pct 2.162 / 3.875 / 0.739 % (tt / ss / ff), pfd_zero_ch
 49.20 at ff, 49.94-50.69 % over the twenty tt mismatch runs; divmm's nine samples div_errors 0
 (swing 0.3995 V a side, 2.698 GHz); the loop at ss zero_charge_err_ps -0.258 (locked, step_err
 3.44 %, phase_err 0.433 ps); blocks at tt rj 0.397 ps, vco_pn_1m -115.2 dBc/Hz.
+
+## CI run 20: clean clone of commit 8d3c6e7, empty HOME, 20:40 to 21:57 (24 December)
+
+`bash .ci/run` on a clean clone (`env -i` with PATH, HOME an empty folder, CI=true and
+PYTHON_EXE), the machine otherwise idle. **Red: exit status 2 after 76 minutes, 575.2 CPU
+minutes.** signoff/cml23.toml: SIGNOFF OPEN (lock, drc, lvs, pex and the fault pass; cml23_fmax
+met on the extraction at every corner: 2.755 / 2.740 / 2.758 GHz at tt / ss / ff, held 3.055 /
+3.040 / 3.058; open: the two wiring rows, pending), its spec check 20:41 to 20:58. 619 measurement
+tests passed. signoff/lavssc.toml: SIGNOFF FAIL, spec 3,406 s (51 of 61 items passed), faults
+1,089 s (3 of 3 caught). What failed and was not yet pending: the loop bench at tt and ff stopped
+in the ten cycles' first run (the VCO not started from the operating-point deck's nodes: the bias
+block left off by the 10 ns fallback transient), so loop_lock, loop_lock_typical,
+loop_phase_error, loop_count, loop_sign, model_agreement and power gave no value there; they are in
+signoff/pending at the commit after it (row lavssc:spec:loop_lock). Every blocks row met at every
+corner, div_errors 0 at every corner and div_errors_mismatch 0 in all ten samples (the row left
+signoff/pending at 8d3c6e7), duty_trimmed 49.20-50.54 % and duty_trimmed_mismatch 49.94-50.71 %,
+buf_duty_gain -0.157 to +0.077. The run's 76 minutes are not a full run's: the loop bench's tt and
+ff runs ended at the ten cycles' first run, about 15 CPU minutes short of a whole run each.
+
+CPU minutes by bench and corner, as .ci/run printed them (benches/cpu_table.py; t: ngspice's
+transient analysis time of a deck bench; the cml23 deck bench's runs have no CPU figure in that
+table):
+
+| scope | bench | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | all |
+|---|---|---|---|---|---|
+| spec check | blocks | 39.8 | 36.8 | 41.7 | 118.2 (3 runs) |
+| spec check | bufmm | 4.3 (10 runs) |  |  | 4.3 (10 runs) |
+| spec check | dcc | 26.5 t (22 runs) | 4.3 t (2 runs) | 2.0 t (2 runs) | 32.8 t (26 runs) |
+| spec check | divmm | 18.8 (10 runs) |  |  | 18.8 (10 runs) |
+| spec check | flow | no figure |  |  | no figure |
+| spec check | hold | 10.6 | 8.7 | 9.8 | 29.2 (3 runs) |
+| spec check | logic | no figure |  |  | no figure |
+| spec check | loop | 36.0 | 48.3 | 31.7 | 116.0 (3 runs) |
+| spec check | pump | 10.9 | 10.0 | 10.4 | 31.3 (3 runs) |
+| spec check | spur | 32.9 (11 runs) | 2.6 | 3.0 | 38.4 (13 runs) |
+| spec check | all benches | 179.9 t (59 runs), 2 without a figure | 110.6 t (7 runs) | 98.5 t (7 runs) | 389.0 t (73 runs), 2 without a figure |
+| fault band_search_reversed | logic | no figure |  |  | no figure |
+| fault band_search_reversed | all benches | no figure |  |  | no figure |
+| fault pfd_reset_no_delay | pump | 9.7 | 9.0 | 9.7 | 28.4 (3 runs) |
+| fault pfd_reset_no_delay | all benches | 9.7 | 9.0 | 9.7 | 28.4 (3 runs) |
+| fault pump_mirror_slip | blocks | 35.4 | 34.1 | 34.6 | 104.1 (3 runs) |
+| fault pump_mirror_slip | all benches | 35.4 | 34.1 | 34.6 | 104.1 (3 runs) |
+| all | all benches | 225.0 t (62 runs), 3 without a figure | 153.6 t (9 runs) | 142.9 t (9 runs) | 521.5 t (80 runs), 3 without a figure |
