@@ -88,10 +88,10 @@ def run_deck(ctx, name, body, expect, extra_includes=(), timeout=3600):
     with open(deck, "w") as f:
         f.write(deck_text(ctx, f"lavssc {name} at {ctx.corner}", body, extra_includes))
     # optran: where Newton, gmin and source stepping all fail, ngspice falls back to a transient
-    # operating point, by default 10 us at 100 ns steps, which took 20 to 80 minutes a deck
-    # wherever the divider was in it at ff_n40C_1v89 (cml23's latches at balance behind their
-    # coupling capacitors; CI run 19); 10 ns at 10 ps steps gives the same figures in under a
-    # minute (failure note "loop: the ff operating point fell back to a 10 us transient"). Decks
+    # operating point, by default 10 us at 100 ns steps, which took 20 minutes to over an hour a
+    # deck wherever the divider was in it at ff_n40C_1v89 (cml23's latches at balance behind their
+    # coupling capacitors; CI run 19); 10 ns at 10 ps steps gave the same figures in 52 s on
+    # the one deck compared (failure note "loop: the ff operating point fell back to a 10 us transient"). Decks
     # whose DC methods converge never reach it.
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write("set num_threads=1\nset ngbehavior=hsa\nset skywaterpdk\noption noinit\n"
