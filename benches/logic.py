@@ -16,12 +16,17 @@ digital and the corners enter only through the model's parameter tables).
    the pinned VCO, the listed miss.
 3. Icarus: lavssc_ctrl through reset (tb/reset_x_tb.sv, mk/rtl.mk's reset-x, built in the run
    folder): reset_x_outputs.
+4. The logic's ports against the top level's (CTRL_WIRING): every port of rtl/lavssc_ctrl.sv that
+   meets the analog must name ports of subckt pll (circuits/pll.spice), one a bit, each on an
+   instance inside pll; a port that the table does not know, or a width that differs, stops the
+   bench. ctrl_unwired_ports.
 Prints each case's figures and failed checks, then
     failures = N            checks failed over every case (a case that stops on an assertion or
                             prints no verdict counts as one failed check)
     cal_fail_flagged = 0|1  1 when every cal-fail case (far, reach at every table) ended in
                             CAL_FAIL with lock never claimed
     reset_x_outputs = N     outputs unknown after reset (Icarus)
+    ctrl_unwired_ports = N  lavssc_ctrl's analog-facing ports with no pll port to meet (4.)
     misses = N              listed misses (signoff/pending names each), not failures
 Exits non-zero only when the bench cannot run: a build that fails, a missing table, an unread
 reset test.
@@ -43,6 +48,17 @@ NEAREST_MOVE = {4: 2405e6, 5: 2420e6, 6: 2370e6}
 NEAREST_BAND = 4
 TRIM_CASES = [("-1.7", "0.1", 0), ("2.3", "-0.1", 0), ("0.05", "0.3", 1)]
 JOBS = 2                   # cases at once (signoff runs this bench beside the analog ones)
+
+# Where each port of lavssc_ctrl meets the chip: the pll ports it comes from or goes to, one a bit
+# from the vector's top, or None for a port that meets the SoC (reset, APB, status)
+CTRL_WIRING = {
+    "ref_clk": ["ref"], "div_clk": ["div"], "up": ["upl"], "dn": ["dnl"], "refd": ["refd"],
+    "divd": ["divd"], "cmp": ["cmp"], "pd": ["pd"], "cal": ["cal"], "en": ["en"],
+    "band": ["b2", "b1", "b0"], "icp": ["icp1", "icp0"], "p": ["p3", "p2", "p1", "p0"],
+    "trim": ["t5", "t4", "t3", "t2", "t1", "t0"], "chop": ["chop"],
+    "rst_n": None, "psel": None, "penable": None, "pwrite": None, "paddr": None, "pwdata": None,
+    "prdata": None, "pready": None, "lock": None, "cal_fail": None,
+}
 
 
 def die(msg):
@@ -103,6 +119,84 @@ def nearest_table(src, dst):
             g.write(line)
 
 
+def ctrl_ports(path, module="lavssc_ctrl"):
+    """[(direction, name, width)] of the module's port list (ANSI style, one 'input logic' or
+    'output logic' declaration a line, names separated by commas)."""
+    with open(path) as f:
+        lines = [l.split("//")[0].strip() for l in f]
+    k = next((i for i, l in enumerate(lines) if re.match(rf"module\s+{module}\b", l)), None)
+    if k is None:
+        die(f"{path}: no module {module}")
+    ports, inlist = [], False
+    for l in lines[k:]:
+        if l.startswith(") ("):
+            inlist = True
+            continue
+        if not inlist or not l:
+            continue
+        if l.startswith(");"):
+            break
+        m = re.fullmatch(r"(input|output)\s+logic\s*(?:\[(\d+):(\d+)\])?\s*([\w\s,]+?),?", l)
+        if not m:
+            die(f"{path}: port line not read: {l!r}")
+        w = abs(int(m.group(2)) - int(m.group(3))) + 1 if m.group(2) else 1
+        for n in m.group(4).split(","):
+            if n.strip():
+                ports.append((m.group(1), n.strip(), w))
+    if not ports:
+        die(f"{path}: no port list read for {module}")
+    return ports
+
+
+def subckt_nets(path, name="pll"):
+    """The ports of subckt name in a SPICE file, and the nets that an instance (X line) inside it
+    touches."""
+    with open(path) as f:
+        raw = [l.split("$")[0].rstrip() for l in f if not l.lstrip().startswith("*")]
+    lines = []
+    for l in raw:
+        if l.startswith("+") and lines:
+            lines[-1] += " " + l[1:]
+        elif l.strip():
+            lines.append(l)
+    k = next((i for i, l in enumerate(lines) if l.split()[:2] == [".subckt", name]), None)
+    if k is None:
+        die(f"{path}: no subckt {name}")
+    ports = [t for t in lines[k].split()[2:] if "=" not in t]
+    nets = set()
+    for l in lines[k + 1:]:
+        tok = l.split()
+        if tok[0].lower() == ".ends":
+            return ports, nets
+        if tok[0][0] in "xX":
+            nets.update(t for t in tok[1:-1] if "=" not in t)
+    die(f"{path}: subckt {name} has no .ends")
+
+
+def unwired_ports(ctrl, pll_ports, pll_nets, wiring=None):
+    """lavssc_ctrl's ports that face the analog and lack a pll port on an instance: [(name, why)].
+    A port missing from the wiring table, a stale entry or a width that differs stops the bench."""
+    wiring = CTRL_WIRING if wiring is None else wiring
+    names = {n for _, n, _ in ctrl}
+    stale = sorted(set(wiring) - names)
+    if stale:
+        die(f"the wiring table names ports that lavssc_ctrl does not have: {', '.join(stale)}")
+    out = []
+    for d, n, w in ctrl:
+        if n not in wiring:
+            die(f"lavssc_ctrl's {d} {n} is not in the wiring table (pll ports or None for the SoC)")
+        to = wiring[n]
+        if to is None:
+            continue
+        if len(to) != w:
+            die(f"lavssc_ctrl's {n} is {w} bits wide, the wiring table names {len(to)} pll ports")
+        why = [f"no pll port {p}" if p not in pll_ports else f"pll's {p} reaches no instance"
+               for p in to if p not in pll_ports or p not in pll_nets]
+        if why:
+            out.append((n, "; ".join(why)))
+    return out
+
+
 def run_case(exe, rundir, tag, params, case, args):
     log = os.path.join(rundir, f"case_{tag}.log")
     cmd = [exe, f"+params={params}", f"+case={case}", *args]
@@ -122,6 +216,10 @@ def main():
     if not d:
         die("SIGNOFF_DIR is not set: run the bench through signoff")
     d = os.path.abspath(d)
+    # 4. (read first: a port list that cannot be read stops the bench before the build)
+    pll_ports, pll_nets = subckt_nets(os.path.join(ROOT, "circuits", "pll.spice"))
+    ctrl = ctrl_ports(os.path.join(ROOT, "rtl", "lavssc_ctrl.sv"))
+    unwired = unwired_ports(ctrl, pll_ports, pll_nets)
     obj = os.path.join(d, "obj")
     os.makedirs(obj, exist_ok=True)
 
@@ -219,6 +317,12 @@ def main():
     print(f"failures = {failures}", flush=True)
     print(f"cal_fail_flagged = {1 if flagged and all(flagged) else 0}", flush=True)
     print(f"reset_x_outputs = {int(m.group(1))}", flush=True)
+    n_an = sum(1 for _, n, _ in ctrl if CTRL_WIRING[n] is not None)
+    print(f"logic: ports: {n_an} of lavssc_ctrl's {len(ctrl)} ports meet pll "
+          f"({len(pll_ports)} ports)", flush=True)
+    for n, why in unwired:
+        print(f"logic: ports: lavssc_ctrl's {n}: {why}", flush=True)
+    print(f"ctrl_unwired_ports = {len(unwired)}", flush=True)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import os
 import pytest
 
 import logic
-from conftest import CASES
+from conftest import CASES, ROOT
 
 LOGIC = os.path.join(CASES, "logic")
 
@@ -58,3 +58,58 @@ def test_nearest_table_moves_three_bands(tmp_path):
         (v0, f0), (v1, f1) = vco[b]
         assert (f1 - f0) / (v1 - v0) == pytest.approx(100e6, rel=1e-6)
     assert dst.read_text().startswith("# written by benches/logic.py")
+
+
+# ---- the logic's ports against the top level's (issue 27) ----
+
+PORTS = os.path.join(LOGIC, "ports")
+RTL = os.path.join(ROOT, "rtl", "lavssc_ctrl.sv")
+PLL = os.path.join(ROOT, "circuits", "pll.spice")
+
+
+def test_ctrl_ports_reads_widths_and_lists():
+    ports = logic.ctrl_ports(RTL)
+    got = {n: (d, w) for d, n, w in ports}
+    assert got["up"] == ("input", 1) and got["dn"] == ("input", 1)
+    assert got["band"] == ("output", 3) and got["p"] == ("output", 4) and got["pwdata"] == ("input", 32)
+    assert len(got) == len(ports)        # no port read twice
+
+
+def test_ctrl_ports_refuses_an_unread_line():
+    with pytest.raises(SystemExit):
+        logic.ctrl_ports(os.path.join(PORTS, "ctrl_garbled.sv"))
+
+
+def test_subckt_nets_joins_continuations_and_skips_passives():
+    ports, nets = logic.subckt_nets(os.path.join(PORTS, "pll_dangling.spice"))
+    assert ports[:3] == ["vdd", "vss", "ref"] and ports[-6:] == ["dnl", "vcp", "vctrl", "clk_out",
+                                                                 "clk_outb", "cmp"]
+    assert "dnl" in nets and "upl" not in nets and "pfd" not in nets
+
+
+def test_unwired_before_issue_27_finds_up_and_dn():
+    ports, nets = logic.subckt_nets(os.path.join(PORTS, "pll_no_updn.spice"))
+    out = logic.unwired_ports(logic.ctrl_ports(RTL), ports, nets)
+    assert [n for n, _ in out] == ["up", "dn"]
+    assert "no pll port upl" in out[0][1]
+
+
+def test_unwired_finds_a_port_on_no_instance():
+    ports, nets = logic.subckt_nets(os.path.join(PORTS, "pll_dangling.spice"))
+    out = logic.unwired_ports(logic.ctrl_ports(RTL), ports, nets)
+    assert out == [("up", "pll's upl reaches no instance")]
+
+
+def test_unwired_on_the_design_is_empty():
+    ports, nets = logic.subckt_nets(PLL)
+    assert logic.unwired_ports(logic.ctrl_ports(RTL), ports, nets) == []
+
+
+@pytest.mark.parametrize("ctrl, wiring", [
+    ([("input", "foo", 1)], {}),                                   # a port the table lacks
+    ([("output", "band", 3)], {"band": ["b1", "b0"]}),             # widths differ
+    ([("input", "up", 1)], {"up": ["upl"], "gone": None}),         # a stale entry
+])
+def test_unwired_refuses(ctrl, wiring):
+    with pytest.raises(SystemExit):
+        logic.unwired_ports(ctrl, ["upl", "b1", "b0"], {"upl", "b1", "b0"}, wiring)
