@@ -386,10 +386,10 @@ def show(name, value, fmt="{:.4g}"):
 
 def pfd_pump_loads(wire="20f", clk="25f"):
     """Wire loads of a deck where the pfd drives the real pump: `wire` on each of up, upb, dn and
-    dnb (the pfd's outputs into the pump's switch drivers), and `clk` on refd and divd (a flop's
-    clock pin with its wire, the lock detector's inputs). Used by the pump and cal parts."""
+    dnb (the pfd's outputs into the pump's switch drivers), and `clk` on refd, divd, upl and dnl (a
+    flop's pin with its wire, the lock detector's inputs). Used by the pump and cal parts."""
     lines = ["* wire loads on up/upb/dn/dnb"]
     lines += [f"Cw{k} {n} 0 {wire}" for k, n in enumerate(("up", "upb", "dn", "dnb"), 1)]
-    lines += ["* lock detector inputs: a flop's clock pin and its wire",
-              f"Crd refd 0 {clk}", f"Cdd divd 0 {clk}"]
+    lines += ["* lock detector inputs: a flop's pin and its wire",
+              f"Crd refd 0 {clk}", f"Cdd divd 0 {clk}", f"Cul upl 0 {clk}", f"Cdl dnl 0 {clk}"]
     return "\n".join(lines)

@@ -8,6 +8,7 @@
 *   up upb    up and its complement, edge-aligned, for the current-steering pump
 *   dn dnb    dn and its complement
 *   refd divd ref and div through two identical delay lines, about 1.6 ns at tt (DR-7)
+*   upl dnl   up and dn for the logic's lock detector, through small buffers from the flops' q
 * Each flop is a positive-edge master-slave flop with D = 1 and an asynchronous reset. The reset
 * starts from the slave nodes su/sd (they fall one gate before q rises) and goes through a delay
 * set by a charging current, so that both up/dn pulses last 220-240 ps when ref and div coincide
@@ -92,6 +93,14 @@ XN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps
 XC y vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1 $ about 2 fF more: 1.5 ns over the line at tt
 .ends pfd_slow
 
+* lock-detector tap: a flop's q to the logic as up or dn, so that the wire (20 fF) and the logic's
+* flop load the tap, not the pump's switch drive; a minimum first stage adds about 2 fF to q's 40
+.subckt pfd_tap vdd vss a y
+XP y1 a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum: the least load on q
+XN y1 a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xo vdd vss y1 y pfd_inv $ drives the wire to the logic (edges near 100 ps); the sample is 1 ns or more away
+.ends pfd_tap
+
 * matched delay line, about 1.6 ns at tt and 1.1 ns at ff: three slow stages, then one pfd_inv to square
 * the edges (the line inverts three times and the output once: refd follows ref)
 .subckt pfd_line vdd vss a y
@@ -144,7 +153,7 @@ XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16
 XN y a vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ r's fall ends it: not timing-critical
 .ends pfd_rdrv
 
-.subckt pfd vdd vss en ref div up upb dn dnb refd divd
+.subckt pfd vdd vss en ref div up upb dn dnb refd divd upl dnl
 * --- enable retimed on ref's rising edge; cleared at once when en = 0
 Xei vdd vss en enb pfd_inv $ minimum: en is slow
 Xee vdd vss en ref enb en ens ses pfd_dff $ the same flop as up/dn
@@ -177,6 +186,12 @@ Xv6 vdd vss dnb dn pfd_inv $ as Xu6
 * --- lock-detector copies: identical lines, so refd and divd match (DR-7)
 Xlr vdd vss ref refd pfd_line $ refd line
 Xld vdd vss div divd pfd_line $ divd line, identical
+* --- lock-detector taps: up and dn to the logic from qu and qd, ahead of the output drivers, which
+*     leaves the load on the pump's switch drive as it was; q feeds up and upb alike, so the tap's
+*     small load delays both together (docs: failure note "logic: lock_det's up and dn had no
+*     port on the top level")
+Xtu vdd vss qu upl pfd_tap $ up to the lock detector
+Xtd vdd vss qd dnl pfd_tap $ dn to the lock detector
 * wire loads on the cell's own nets (floorplan guess)
 * wire load
 Cw_r r vss 10f

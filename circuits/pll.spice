@@ -14,18 +14,20 @@
 *   t0..t5 chop    duty corrector trim (100000 = mid-code) and chop
 *   div            MMD output (the MASH's clock and the PFD's feedback input)
 *   refd divd      ref and div through the PFD's matched 1.5 ns delays (lock detector)
+*   upl dnl        the PFD's up and dn through its small buffers (lock detector; the pump's up
+*                  and dn stay inside)
 *   vcp vctrl      filter input and VCO control (observed; the bench's .ic presets them)
 *   clk_out clk_outb  the forwarded clock, out of the duty corrector
 *   cmp            the duty corrector's comparator, to the logic
 * Inside: Vicp is a 0 V current probe between the pump and the filter (the loop bench reads
 * the pump's charge through it); the tank nodes are tp and tn.
 * benches/parts/loop.py swaps blocks for their twins (behav/) by instance name: Xvco,
-* Xcoil and the tank's wire loads Cwtp, Cwtn (vco_behav, no coil, no tank), Xmmd (mmd_behav),
-* Xpfd, Xcp and the Cwpc_* loads between them (one pfd_cp_behav); keep those names.
+* Xcoil and the tank's wire loads Cwtp, Cwtn (vco_behav, no coil, no tank) and Xmmd (mmd_behav);
+* it leaves the output path (Xbuf, Xdcc and their loads) out of the settling run; keep those names.
 * Wire loads follow the floorplan guess: pump next to the PFD, filter beside the VCO, divider
 * and output buffer on the tank's two sides, bias in the middle of the row.
 .subckt pll vdd vss ref en cal pd b0 b1 b2 icp0 icp1 p0 p1 p2 p3 t0 t1 t2 t3 t4 t5 chop
-+ div refd divd vcp vctrl clk_out clk_outb cmp
++ div refd divd upl dnl vcp vctrl clk_out clk_outb cmp
 
 * ---- bias: one 20 uA line for each consumer -------------------------------------------------
 Xbias vdd vss pd ib_cp ib_vco ib_cml ib_div ib_buf ib_dcc bias
@@ -49,7 +51,7 @@ Xrx vdd vss ref refi refrx
 * wire load: receiver to the PFD, 60 fF as div's two 30 fF (mmd.spice and below), so that the
 * receiver's driver sees div's load and the two edges match
 Cwrefi refi vss 60f
-Xpfd vdd vss en refi div up upb dn dnb refd divd pfd
+Xpfd vdd vss en refi div up upb dn dnb refd divd upl dnl pfd
 * wire load: up/dn pairs, PFD abutting the pump
 Cwpc_up up vss 10f
 * wire load
@@ -69,6 +71,10 @@ Cwref ref vss 30f
 Cwrefd refd vss 20f
 * wire load
 Cwdivd divd vss 20f
+* wire load: upl/dnl to the logic, beside refd/divd
+Cwupl upl vss 20f
+* wire load
+Cwdnl dnl vss 20f
 
 * ---- filter and VCO -------------------------------------------------------------------------
 Xlpf vss vcp vctrl lpf

@@ -34,7 +34,7 @@ module lavssc_ctrl #(
     input  logic        ref_clk,   // 100 MHz reference
     input  logic        div_clk,   // MMD output (N = 16 + p: up to 170 MHz in band search)
     input  logic        rst_n,     // asynchronous reset, active low
-    input  logic        up, dn,    // PFD outputs (lock_det samples up at refd, dn at divd)
+    input  logic        up, dn,    // pll's upl, dnl: the PFD's up, dn (sampled at refd, divd)
     input  logic        refd, divd,// ref and div through the PFD's matched 1.5 ns delay lines
     input  logic        cmp,       // duty corrector's comparator (1: duty above 50 %)
     input  logic        psel, penable, pwrite,      // APB (ref_clk domain)

@@ -98,6 +98,58 @@ def test_delay_diff():
 
 # ---- (c) dump hold ----
 
+def _taps(**kw):
+    # coincident edges: up / dn rise at 100 ps and fall at 330 / 340 ps; the taps 60 ps later;
+    # refd and divd rise at 1.6 ns
+    r = dict(tu_r=100e-12, td_r=100e-12, tu_f=330e-12, td_f=340e-12,
+             tul_r=160e-12, tdl_r=170e-12, tul_f=400e-12, tdl_f=390e-12, trd=1.6e-9, tdd=1.6e-9)
+    r.update(kw)
+    return r
+
+
+def test_ld_taps_delays_and_window():
+    t = pump.ld_taps(_taps())
+    assert t["upl"] == pytest.approx((60e-12, 70e-12, 1.2e-9))
+    assert t["dnl"] == pytest.approx((70e-12, 50e-12, 1.21e-9))
+
+
+def test_ld_taps_window_is_each_sample_against_its_own_tap():
+    # divd early: dn's window shrinks, up's does not
+    t = pump.ld_taps(_taps(tdd=0.9e-9))
+    assert t["dnl"][2] == pytest.approx(0.51e-9) and t["upl"][2] == pytest.approx(1.2e-9)
+
+
+def test_ld_taps_a_short_pulse_is_a_copy():
+    # ss: the minimum first stage delays the tap's rise more than its fall
+    t = pump.ld_taps(_taps(tul_r=190e-12, tul_f=336e-12))
+    assert t["upl"] == pytest.approx((90e-12, 6e-12, 1.264e-9))
+
+
+def test_ld_taps_a_tap_may_lead_its_output():
+    t = pump.ld_taps(_taps(tul_r=80e-12, tul_f=310e-12))
+    assert t["upl"] == pytest.approx((-20e-12, -20e-12, 1.29e-9))
+
+
+@pytest.mark.parametrize("kw", [
+    dict(tul_r=390e-12, tul_f=10.16e-9),   # upl inverted: it rises at up's fall
+    dict(tdl_r=170e-12, tdl_f=160e-12),    # dnl falls before it rises
+    dict(tdl_f=0.9e-9),                    # dnl falls 0.56 ns after dn
+    dict(trd=0.39e-9),             # refd samples before upl has fallen
+    dict(tdd=float("nan")),        # a failed measure
+])
+def test_ld_taps_refuses(kw):
+    r = _taps(**kw)
+    with pytest.raises(BenchError):
+        pump.ld_taps(r)
+
+
+def test_ld_taps_missing_raises():
+    r = _taps()
+    del r["tdl_r"]
+    with pytest.raises(BenchError):
+        pump.ld_taps(r)
+
+
 def test_dump_worst_both_orders():
     r = {"du0": 0.005, "dd0": 0.004, "du1": 0.003, "dd1": 0.012, "du2": 0.001, "dd2": 0.002,
          "du3": 0.007, "dd3": 0.006}

@@ -41,7 +41,7 @@ Vcal cal 0 {v}
 Vref ref 0 PULSE(0 {v} 2n 30p 30p 4.97n 10n)
 * div at 170 MHz: 5.882 ns period
 Vdiv div 0 PULSE(0 {v} 2.3n 30p 30p 2.911n 5.882n)
-Xp vdd 0 en ref div up upb dn dnb refd divd pfd
+Xp vdd 0 en ref div up upb dn dnb refd divd upl dnl pfd
 * the bias, ideal: 20 uA sunk from the pump's ib
 Iib ib 0 20u
 Xcp vdd 0 up upb dn dnb cal ib vdd 0 vcp cp

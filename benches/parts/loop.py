@@ -452,7 +452,7 @@ def body(ctx, su, ref_td, t_en, t_stop, tstep, datafile, start=None, op_nodes=No
         L.append(f"Vt{i} t{i} 0 {'{vdd}' if i == 5 else '0'}")
     L += ["Vchop chop 0 0",
           "Xpll vdd 0 ref en cal pd b0 b1 b2 icp0 icp1 p0 p1 p2 p3 t0 t1 t2 t3 t4 t5 chop",
-          "+ div refd divd vcp vctrl clk_out clk_outb cmp pll",
+          "+ div refd divd upl dnl vcp vctrl clk_out clk_outb cmp pll",
           (f"Vhp vcp 0 {su.vctrl0:.6f}\nVhc vctrl 0 {su.vctrl0:.6f}" if op_nodes else
            f".ic v(vcp)={su.vctrl0:.6f} v(vctrl)={su.vctrl0:.6f}"),
           "* MASH 1-1, rtl/mash11.sv under Icarus (tb/mash11_pd.sv: its p register's D input), "

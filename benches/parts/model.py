@@ -165,9 +165,11 @@ Vrs r0 0 {pump_part._pwl(pr)}
 Vds d0 0 {pump_part._pwl(pv)}
 * ref and div through a CMOS inverter pair each (r2 = ref, d2 = div), as in the pump bench
 {chr(10).join(drv)}
-Xp vdd 0 en r2 d2 up upb dn dnb refd divd pfd
+Xp vdd 0 en r2 d2 up upb dn dnb refd divd upl dnl pfd
 Crd refd 0 25f
 Cdd divd 0 25f
+Cul upl 0 25f
+Cdl dnl 0 25f
 Xcp vdd 0 up upb dn dnb 0 ibcp vdd 0 vcpp cp
 Vm vcpp vcp 0
 Xf 0 vcp vctrl lpf

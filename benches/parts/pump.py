@@ -25,7 +25,11 @@ DR-7, R-3, R-6). `python3 benches/bench.py pump` at $SIGNOFF_CORNER.
     (0 or less: no overlap, printed as measured), pfd_in_offset_ps = what is left of div's offset
     at the inputs. Then pfd_refd_ns, pfd_divd_ns (the PFD's ref input to refd, div to divd, 50 %
     to 50 %, on the edges that the receiver and the MMD give), pfd_refd_divd_diff_ps = |refd delay
-    - divd delay|, pfd_power_mw, refrx_power_mw (the receiver's own supply pin).
+    - divd delay|, pfd_power_mw, refrx_power_mw (the receiver's own supply pin). The lock
+    detector's taps (upl, dnl, each with a flop's pin and its wire, 25 fF): pfd_upl_rise_ps,
+    pfd_upl_fall_ps (upl's edges less up's, vdd/2 to vdd/2), the same for dnl, and
+    pfd_ld_window_ns, the smaller of refd's rise less upl's fall and divd's rise less dnl's fall:
+    the lag or lead of div beyond which lock_det reads a cycle as unclean.
 (c) Dump hold (R-6): the pump on transistors with the real bias (its ib_cp output into the pump's
     ib), vcp held by a source at 0.4 V, vdd/2 and 1.3 V (one deck each, from the operating point);
     at each code 00, 01, 10, 11 in turn: 150 ns to settle, a 0.4 ns up-alone pulse, 10 ns later
@@ -156,7 +160,7 @@ Vddp vddp 0 {v}
 Ven en 0 PWL(0 0 3n 0 3.05n {v})
 Vref ref 0 PULSE(0 {v} 5n 30p 30p 4.97n 10n)
 Vdiv div 0 PULSE(0 {v} 5n 30p 30p 4.97n 10n)
-Xp vddp 0 en ref div up upb dn dnb refd divd pfd
+Xp vddp 0 en ref div up upb dn dnb refd divd upl dnl pfd
 * the real pump as the load of up/upb/dn/dnb, with 20 fF of wire on each
 Iib ib 0 20u
 Vcp vcp 0 {v / 2}
@@ -367,7 +371,7 @@ Vrs rs 0 {_pwl(ref_src(v, offs))}
 Vds c0 0 {_pwl(div_src(v, offs, 0.0))}
 {_ref_lines(ctx).replace("Xrx vdd 0 ", "Xrx vddr 0 ")}
 {_div_lines(ctx)}
-Xp vdd 0 en refi div up upb dn dnb refd divd pfd
+Xp vdd 0 en refi div up upb dn dnb refd divd upl dnl pfd
 {pfd_pump_loads()}
 .option method=trap
 .control
@@ -424,7 +428,7 @@ Vrs rs 0 {_pwl(ref_src(v, offs))}
 Vds c0 0 {_pwl(div_src(v, offs, align))}
 {_ref_lines(ctx).replace("Xrx vdd 0 ", "Xrx vddr 0 ")}
 {_div_lines(ctx)}
-Xp vddp 0 en refi div up upb dn dnb refd divd pfd
+Xp vddp 0 en refi div up upb dn dnb refd divd upl dnl pfd
 * the real pump as the load of up/upb/dn/dnb, with 20 fF of wire on each
 Iib ib 0 20u
 Vcp vcp 0 {v / 2}
@@ -443,8 +447,15 @@ meas tran refd_d trig v(refi) val={v / 2} rise=1 td={t3 - 1e-9:g} targ v(refd) v
 meas tran divd_d trig v(div) val={v / 2} rise=1 td={t3 - 1e-9:g} targ v(divd) val={v / 2} rise=1 td={t3 - 1e-9:g}
 meas tran ipfd avg i(vddp) from={T_FIRST + T_REF - 2e-9:g} to={T_FIRST + 5 * T_REF - 2e-9:g}
 meas tran irx avg i(vddr) from={T_FIRST + T_REF - 2e-9:g} to={T_FIRST + 5 * T_REF - 2e-9:g}
+meas tran tul_r when v(upl)={v / 2} rise=1 td={t3 - 1e-9:g}
+meas tran tdl_r when v(dnl)={v / 2} rise=1 td={t3 - 1e-9:g}
+meas tran tul_f when v(upl)={v / 2} fall=1 td={t3 - 1e-9:g}
+meas tran tdl_f when v(dnl)={v / 2} fall=1 td={t3 - 1e-9:g}
+meas tran trd when v(refd)={v / 2} rise=1 td={t3 - 1e-9:g}
+meas tran tdd when v(divd)={v / 2} rise=1 td={t3 - 1e-9:g}
 .endc"""
-    expect = ["tu_r", "td_r", "tu_f", "td_f", "tin_r", "tin_d", "refd_d", "divd_d", "ipfd", "irx"]
+    expect = ["tu_r", "td_r", "tu_f", "td_f", "tin_r", "tin_d", "refd_d", "divd_d", "ipfd", "irx",
+              "tul_r", "tdl_r", "tul_f", "tdl_f", "trd", "tdd"]
     return ("pump_pfd", body, expect, ())
 
 
@@ -471,9 +482,11 @@ Vds c0 0 {_pwl(div_src(v, offs, align))}
 * ref through its source impedance, pad and receiver; div through the MMD's last stages
 {_ref_lines(ctx)}
 {_div_lines(ctx)}
-Xp vdd 0 en refi div up upb dn dnb refd divd pfd
+Xp vdd 0 en refi div up upb dn dnb refd divd upl dnl pfd
 Crd refd 0 25f
 Cdd divd 0 25f
+Cul upl 0 25f
+Cdl dnl 0 25f
 Xcp vdd 0 up upb dn dnb 0 ibcp vdd 0 vcpp cp
 * the pump's output current into the filter
 Vm vcpp vcp 0
@@ -519,6 +532,30 @@ def delay_diff(refd, divd):
     if not (refd > 0 and divd > 0):
         raise BenchError(f"pump_pfd: refd / divd delays {refd:.4g} / {divd:.4g} s")
     return abs(refd - divd)
+
+
+def ld_taps(r):
+    """(b): the lock detector's taps. Each tap's edges against its output's (upl's rise less up's,
+    fall less fall; the taps start from the flops' q, ahead of the output drivers, so either sign
+    may come), and the window: refd's rise less upl's fall, divd's rise less dnl's fall, on
+    coincident edges; a lag (lead) of div larger than the window leaves upl (dnl) high at refd
+    (divd), and lock_det counts the cycle unclean. A tap whose edges lie 0.5 ns or more from its
+    output's, which falls before it rises after its output's rise (an inverted or foreign signal),
+    or which is still high at the sample is an error. The tap's pulse may be shorter than its
+    output's (its first stage is minimum): the lock detector reads only its level at the sample."""
+    out = {}
+    for nm, a, b, d in (("upl", "tu", "tul", "trd"), ("dnl", "td", "tdl", "tdd")):
+        rise, fall = fig(r, f"{b}_r") - fig(r, f"{a}_r"), fig(r, f"{b}_f") - fig(r, f"{a}_f")
+        hi = fig(r, f"{b}_f") - fig(r, f"{b}_r")
+        if not (abs(rise) < 0.5e-9 and abs(fall) < 0.5e-9 and hi > 0):
+            raise BenchError(f"pump_pfd: {nm} is not a copy of its output: edges {rise * 1e12:.1f} / "
+                             f"{fall * 1e12:.1f} ps from its (rise / fall), high {hi * 1e12:.1f} ps")
+        win = fig(r, d) - fig(r, f"{b}_f")
+        if win <= 0:
+            raise BenchError(f"pump_pfd: {nm} is still high at the lock detector's sample "
+                             f"({win * 1e12:.1f} ps) with coincident edges")
+        out[nm] = (rise, fall, win)
+    return out
 
 
 def dump_worst(r, n_codes):
@@ -708,6 +745,12 @@ def measure(ctx, prev):
     show("pfd_refd_divd_diff_ps", diff)
     show("pfd_power_mw", abs(fig(r, "ipfd")) * v * 1e3)
     show("refrx_power_mw", abs(fig(r, "irx")) * v * 1e3)
+    taps = ld_taps(r)
+    for nm, (rise, fall, win) in taps.items():
+        show(f"pfd_{nm}_rise_ps", rise * 1e12)
+        show(f"pfd_{nm}_fall_ps", fall * 1e12)
+        show(f"pfd_{nm}_window_ns", win * 1e9)
+    show("pfd_ld_window_ns", min(w for _, _, w in taps.values()) * 1e9)
     out.update(pfd_reset_ps=ov * 1e12, pfd_refd_ns=r["refd_d"] * 1e9,
                pfd_divd_ns=r["divd_d"] * 1e9, pfd_refd_divd_diff_ps=diff,
                pfd_power_mw=abs(r["ipfd"]) * v * 1e3, refrx_power_mw=abs(r["irx"]) * v * 1e3)

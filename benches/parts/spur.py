@@ -317,10 +317,12 @@ Vds c0 0 {pump._pwl(pump.div_src(v, offs, align))}
 * ref through its source impedance, pad and receiver; div through the MMD's last stages
 {pump._ref_lines(ctx)}
 {pump._div_lines(ctx)}
-Xp vdd 0 en refi div up upb dn dnb refd divd pfd
-* the lock detector's inputs: a flop's clock pin and its wire
+Xp vdd 0 en refi div up upb dn dnb refd divd upl dnl pfd
+* the lock detector's inputs: a flop's pin and its wire
 Crd refd 0 25f
 Cdd divd 0 25f
+Cul upl 0 25f
+Cdl dnl 0 25f
 Xcp vdd 0 up upb dn dnb 0 ibcp vdd 0 vcpp cp
 * the pump's output current into the filter
 Vm vcpp vcp 0

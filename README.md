@@ -96,6 +96,25 @@ minutes per corner and its total at its end.
               └──────────────────────┘
 ```
 
+## How the logic meets pll
+
+lavssc_ctrl (rtl/) and the analog top level, subckt pll (circuits/pll.spice), meet port to port;
+the logic bench checks that every analog-facing port of the logic has its pll port on an instance
+inside pll (row ctrl_ports_wired, benches/logic.py's wiring table).
+
+| lavssc_ctrl | pll | |
+|---|---|---|
+| ref_clk | ref | the reference pin (pll's receiver is inside) |
+| div_clk | div | the MMD's output |
+| up, dn | upl, dnl | the PFD's up and dn through its lock-detector taps (the pump's up and dn stay inside) |
+| refd, divd | refd, divd | ref and div through the PFD's matched delay lines |
+| cmp | cmp | the duty corrector's comparator |
+| pd, cal, en | pd, cal, en | bias power-down, the pump's vdd/2 hold, the PFD's enable |
+| band[2:0], icp[1:0] | b2 b1 b0, icp1 icp0 | VCO band, pump current code |
+| p[3:0] | p3 p2 p1 p0 | the MMD's modulus, N = 16 + p |
+| trim[5:0], chop | t5 ... t0, chop | the duty corrector's trim and chop |
+| rst_n, the APB port, lock, cal_fail | (none) | to and from the SoC |
+
 ## Results
 
 <!-- results:begin -->
