@@ -32,6 +32,13 @@ PLOTS = [
 ]
 
 
+# what a row's limit holds over, said beside the row (after its about)
+TRIM_ONCE = ("The trim runs once a lock claim and is not repeated while lock holds, so it holds the "
+             "duty limit at the supply and temperature where it was made. A trim made at 25 C misses "
+             "the limit at 125 C.")
+ROW_NOTES = {"duty_trimmed": TRIM_ONCE, "duty_trimmed_mismatch": TRIM_ONCE, "out_duty": TRIM_ONCE}
+
+
 def load(folder):
     with open(os.path.join(folder, "report.json")) as f:
         report = json.load(f)
@@ -58,7 +65,8 @@ def table(rs, states, values, netlist):
             else:
                 cells.append(hit[0] if hit else
                              ("" if r.get("corners") and c not in r["corners"] else "not measured"))
-        about = r.get("about", "").replace("|", "/")
+        about = ". ".join(filter(None, (r.get("about", "").rstrip("."), ROW_NOTES.get(r["name"]))))
+        about = about.replace("|", "/")
         out.append(f"| {r['name']} | {about} | {limit(r)} | " + " | ".join(cells)
                    + f" | {source(r, netlist.get(r['name']))} | {states.get(r['name'], 'not judged')} |")
     return out

@@ -24,8 +24,8 @@ Made by: 'model' is model/lavssc_model.sv around the RTL, its parameters measure
 | lock_time | Lock time from reset, through band search to lock detect, spread off (model around the RTL) | <= 20 us | 9.32 | 9.22 | 9.21 | model | pass |
 | ref_spur | Reference spur (transistors: pump bench and VCO gain) | <= -40 dBc | -123.2 | -129.1 | -111.7 | schematic | pass |
 | ref_spur_mismatch | Reference spur under mismatch (transistors: pump bench and VCO gain) | <= -40 dBc | -137.1 to -108.4 (10 values) | not measured | not measured | schematic | pass |
-| duty_trimmed | Output duty cycle after trim, 45/55 input (transistors, buffer and corrector bench) | >= 49 and <= 51 % | 50.3169 to 50.3296 (2 values) | 50.5335 to 50.5408 (2 values) | 49.2033 to 49.2064 (2 values) | schematic | pass |
-| duty_trimmed_mismatch | Output duty cycle after trim under mismatch, 45/55 input (transistors, buffer and corrector bench) | >= 49 and <= 51 % | 49.9377 to 50.7057 (20 values) | not measured | not measured | schematic | pass |
+| duty_trimmed | Output duty cycle after trim, 45/55 input (transistors, buffer and corrector bench). The trim runs once a lock claim and is not repeated while lock holds, so it holds the duty limit at the supply and temperature where it was made. A trim made at 25 C misses the limit at 125 C. | >= 49 and <= 51 % | 50.3169 to 50.3296 (2 values) | 50.5335 to 50.5408 (2 values) | 49.2033 to 49.2064 (2 values) | schematic | pass |
+| duty_trimmed_mismatch | Output duty cycle after trim under mismatch, 45/55 input (transistors, buffer and corrector bench). The trim runs once a lock claim and is not repeated while lock holds, so it holds the duty limit at the supply and temperature where it was made. A trim made at 25 C misses the limit at 125 C. | >= 49 and <= 51 % | 49.9377 to 50.7057 (20 values) | not measured | not measured | schematic | pass |
 | loop_lock | Closed loop reaches and holds lock from preset codes and voltages with a phase error (transistors, or the settling run that the datasheet names) | >= 1 flag | not measured | not measured | not measured | schematic (settling run on twins, ten cycles on transistors) | error |
 | loop_lock_typical | Closed loop on transistors reaches and holds lock at the typical corner, from preset codes with a phase error | >= 1 flag | not measured |  |  | schematic (settling run on twins, ten cycles on transistors) | error |
 | loop_phase_error | Largest phase error at the PFD over the last 20 reference cycles of the settling run | <= 20 ps | not measured | not measured | not measured | schematic (settling run on twins, ten cycles on transistors) | error |
@@ -33,7 +33,7 @@ Made by: 'model' is model/lavssc_model.sv around the RTL, its parameters measure
 | loop_sign | Transistors alone: the pump's net charge in each of those cycles has the sign that reduces the phase error | >= 1 flag | not measured | not measured | not measured | schematic (settling run on twins, ten cycles on transistors) | error |
 | model_agreement | Model against transistors: largest difference of the phase-step responses, as a share of the step | <= 20 % | not measured | not measured | not measured | model against the settling run | error |
 | power | Power of the whole loop in lock, output buffer and corrector included (transistors) | <= 24 mW | not measured |  |  | schematic (settling run on twins, ten cycles on transistors) | error |
-| out_duty | Output duty cycle with the corrector closed behind the locked loop (transistors, extracted divider cell) | >= 49 and <= 51 % | not measured | not measured | not measured | schematic (settling run on twins, ten cycles on transistors) | open |
+| out_duty | Output duty cycle with the corrector closed behind the locked loop (transistors, extracted divider cell). The trim runs once a lock claim and is not repeated while lock holds, so it holds the duty limit at the supply and temperature where it was made. A trim made at 25 C misses the limit at 125 C. | >= 49 and <= 51 % | not measured | not measured | not measured | schematic (settling run on twins, ten cycles on transistors) | open |
 | logic_failures | Self-checking bench of the logic around the model: failed checks | <= 0 checks | 0.0 |  |  | RTL around the model | pass |
 | logic_cal_fail | The case where calibration can't succeed ends with the failure flagged and no lock claimed | >= 1 flag | 1.0 |  |  | RTL around the model | pass |
 | reset_x | Icarus reset test: outputs unknown after reset | <= 0 outputs | 0.0 |  |  | RTL around the model | pass |

@@ -40,7 +40,9 @@ steady while locked, no lock with cal_fail; in ssc_tri, the triangle's top never
 Benches that release rst_n before div_clk's first edge must give rst_n a falling
 edge (Icarus resets an always_ff only on the event; the circuit resets on the level).
 
-**seq.** RESET (pd) -> BIAS (1 us; cal = 1 already, so vcp is at vdd/2 before the first count) ->
+**seq.** RESET (pd) -> BIAS (1 us; cal = 1 already, so vcp is at vdd/2 before the first count;
+BIAS ends before the VCO's tail filter has settled, so the first count, of code 4, reads low and
+the search does not reach codes 5 to 7) ->
 CAL (band_cal) -> ACQ (cal falls; en rises 8 ref cycles later, once the divider has left N = 16)
 -> LOCKED. ACQ times out 8 us after en rose: the neighbouring band toward the target (code + 1 if
 the chosen band counted fast) is tried once after 1 us held at vdd/2 (RETRY), then CAL_FAIL
@@ -57,7 +59,8 @@ from the next state.
 of settling per band; the error of a count is |10 x count - 2394|. Three binary decisions from
 code 4 (a count above the target keeps the bit), then the other band of the last pair (the last
 trial's neighbour toward the target; code 0 when that was never counted; none when code 7 counts
-fast). Every count is kept and the nearest chosen, the first on a tie. fail when the nearest is
+fast). Every count is kept and the nearest chosen (the first count of code 4 is made before the
+VCO runs), the first on a tie. fail when the nearest is
 more than 40 MHz (four counts) off: no band reaches the target at vdd/2 (CAL_FAIL at once). The
 count crosses as a held value with a synchronised done flag; a div_clk that does not run reads 0
 after 64 ref cycles. CAL_INFO (0x18) gives the chosen count. A count's error and its side are
@@ -98,7 +101,9 @@ module's form before, cycle by cycle).
 read and invert. Agree: clear the bit when the duty reads above 50 % (a higher code raises the
 duty at chop = 0, circuits/dcc.spice), keep it otherwise. Disagree: stop with the bit set (the
 middle of what is left). Starts when lock is claimed (no trim override); a loss of lock before it
-ends returns it to mid-code to start again; trim override bypasses it.
+ends returns it to mid-code to start again; trim override bypasses it. The trim runs once a lock
+claim and is not repeated while lock holds, so it holds the duty limit at the supply and
+temperature where it was made. A trim made at 25 C misses the limit at 125 C.
 
 **Runs (Icarus 13 and Verilator 5.046, this machine).** `make -f mk/rtl.mk rtl-check`: Verilator
 -Wall lint of every file and of the top, clean; Yosys read_slang, hierarchy and proc with check
