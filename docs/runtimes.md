@@ -1730,3 +1730,22 @@ table):
 | fault pump_mirror_slip | blocks | 35.4 | 34.1 | 34.6 | 104.1 (3 runs) |
 | fault pump_mirror_slip | all benches | 35.4 | 34.1 | 34.6 | 104.1 (3 runs) |
 | all | all benches | 225.0 t (62 runs), 3 without a figure | 153.6 t (9 runs) | 142.9 t (9 runs) | 521.5 t (80 runs), 3 without a figure |
+
+## Design runs of issue 27 (25 December): the pump bench with the lock detector's taps
+
+`signoff sim signoff/lavssc.toml pump --corner NAME`, one run folder a corner, the three corners
+side by side (six ngspice at once on 8 cores, beside one or two more runs), CPU minutes from each
+run's cpu.log (user + system, every deck). Under that load each deck's CPU time reads about three
+times CI run 20's (pump 10.9 / 10.0 / 10.4 CPU minutes there).
+
+| tree | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | wall, each corner |
+|---|---|---|---|---|
+| 72db7a0, before the taps | 38.3 | 36.4 | 38.4 | about 17 minutes |
+| taps on up and dn (first try, not kept) | 38.1 | 35.4 | 39.5 | about 17 minutes |
+| taps on qu and qd (32bdc8a's pfd) | 42.5 | 37.5 (a second run, after the tap check's repair) | 43.4 | about 17 minutes |
+| control, the taps' inputs on vss | 39.4 | 37.0 | not run | about 17 minutes (stopped in the PFD deck) |
+
+The hold bench at ss_125C_1v71 on the taps from qu and qd (`signoff sim signoff/lavssc.toml hold --corner
+ss_125C_1v71`): 30.7 CPU minutes beside the pump runs, every row met. The logic bench
+(`signoff sim signoff/lavssc.toml logic`) twice, about 2 minutes each: ctrl_ports_wired 2 ports at
+d2a5183, 0 with the taps.
