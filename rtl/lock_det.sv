@@ -5,9 +5,9 @@
 // refd means div lags ref by more than 1.5 ns less the reset delay; dn still high at divd means
 // div leads by as much, also when div leads by most of a period (dn has then ended by refd, the
 // case DR-7 found). up and dn come from the PFD's lock-detector taps (pll's upl, dnl), a buffer
-// after its flops; the window, refd's rise less upl's fall on coincident edges, is the pump
-// bench's pfd_ld_window_ns, held above the MASH's reach by the row pfd_ld_window. A reference
-// cycle is unclean when either sample is high.
+// after its flops; the window, the lag (lead) of div at which upl's (dnl's) fall meets refd's
+// (divd's) rise, is the pump bench's pfd_ld_window_ns, held above the MASH's reach by the row
+// pfd_ld_window. A reference cycle is unclean when either sample is high.
 //
 // Lock: 64 clean reference cycles in a row (CLEAN) and, over those same cycles, a count of div
 // edges of 64 +/- 1 (CNT_TOL); a count outside starts the 64 again. Loss: 4 unclean cycles

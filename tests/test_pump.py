@@ -99,43 +99,55 @@ def test_delay_diff():
 # ---- (c) dump hold ----
 
 def _taps(**kw):
-    # coincident edges: up / dn rise at 100 ps and fall at 330 / 340 ps; the taps 60 ps later;
-    # refd and divd rise at 1.6 ns
-    r = dict(tu_r=100e-12, td_r=100e-12, tu_f=330e-12, td_f=340e-12,
-             tul_r=160e-12, tdl_r=170e-12, tul_f=400e-12, tdl_f=390e-12, trd=1.6e-9, tdd=1.6e-9)
+    # div 300 ps late (the _l cycle, ref at 0): up rises at 100 ps and falls at 630 ps, upl 60 ps
+    # after each, refd at 1.6 ns; div 300 ps early (the _e cycle, ref at 10 ns): dn rises at 9.8 ns
+    # and falls at 10.34 ns, dnl at 9.87 / 10.39 ns, divd at 11.3 ns
+    r = dict(tu_r_l=100e-12, tu_f_l=630e-12, tul_r_l=160e-12, tul_f_l=690e-12, trd_l=1.6e-9,
+             tir_l=0.0, tid_l=300e-12,
+             td_r_e=9.8e-9, td_f_e=10.34e-9, tdl_r_e=9.87e-9, tdl_f_e=10.39e-9, tdd_e=11.3e-9,
+             tir_e=10.0e-9, tid_e=9.7e-9)
     r.update(kw)
     return r
 
 
 def test_ld_taps_delays_and_window():
     t = pump.ld_taps(_taps())
-    assert t["upl"] == pytest.approx((60e-12, 70e-12, 1.2e-9))
+    # up: 300 ps lag + (1.6 - 0.69) ns; dn: 300 ps lead + (11.3 - 10.39) ns
+    assert t["upl"] == pytest.approx((60e-12, 60e-12, 1.21e-9))
     assert t["dnl"] == pytest.approx((70e-12, 50e-12, 1.21e-9))
 
 
 def test_ld_taps_window_is_each_sample_against_its_own_tap():
     # divd early: dn's window shrinks, up's does not
-    t = pump.ld_taps(_taps(tdd=0.9e-9))
-    assert t["dnl"][2] == pytest.approx(0.51e-9) and t["upl"][2] == pytest.approx(1.2e-9)
+    t = pump.ld_taps(_taps(tdd_e=10.6e-9))
+    assert t["dnl"][2] == pytest.approx(0.51e-9) and t["upl"][2] == pytest.approx(1.21e-9)
+
+
+def test_ld_taps_window_takes_the_offset_as_measured():
+    # div only 250 ps late at the inputs: the window is 250 ps + (refd - upl's fall)
+    t = pump.ld_taps(_taps(tid_l=250e-12))
+    assert t["upl"][2] == pytest.approx(1.16e-9)
 
 
 def test_ld_taps_a_short_pulse_is_a_copy():
     # ss: the minimum first stage delays the tap's rise more than its fall
-    t = pump.ld_taps(_taps(tul_r=190e-12, tul_f=336e-12))
+    t = pump.ld_taps(_taps(tul_r_l=190e-12, tul_f_l=636e-12))
     assert t["upl"] == pytest.approx((90e-12, 6e-12, 1.264e-9))
 
 
 def test_ld_taps_a_tap_may_lead_its_output():
-    t = pump.ld_taps(_taps(tul_r=80e-12, tul_f=310e-12))
+    t = pump.ld_taps(_taps(tul_r_l=80e-12, tul_f_l=610e-12))
     assert t["upl"] == pytest.approx((-20e-12, -20e-12, 1.29e-9))
 
 
 @pytest.mark.parametrize("kw", [
-    dict(tul_r=390e-12, tul_f=10.16e-9),   # upl inverted: it rises at up's fall
-    dict(tdl_r=170e-12, tdl_f=160e-12),    # dnl falls before it rises
-    dict(tdl_f=0.9e-9),                    # dnl falls 0.56 ns after dn
-    dict(trd=0.39e-9),             # refd samples before upl has fallen
-    dict(tdd=float("nan")),        # a failed measure
+    dict(tul_r_l=690e-12, tul_f_l=10.1e-9),   # upl inverted: it rises at up's fall
+    dict(tdl_r_e=9.87e-9, tdl_f_e=9.86e-9),   # dnl falls before it rises
+    dict(tdl_f_e=10.9e-9),                    # dnl falls 0.56 ns after dn
+    dict(trd_l=0.68e-9),                      # refd samples before upl has fallen
+    dict(tid_l=-300e-12),                     # div early in the cycle that should have it late
+    dict(tid_e=10.0e-9),                      # div not early in the early cycle
+    dict(tdd_e=float("nan")),                 # a failed measure
 ])
 def test_ld_taps_refuses(kw):
     r = _taps(**kw)
@@ -145,9 +157,14 @@ def test_ld_taps_refuses(kw):
 
 def test_ld_taps_missing_raises():
     r = _taps()
-    del r["tdl_r"]
+    del r["tdl_r_e"]
     with pytest.raises(BenchError):
         pump.ld_taps(r)
+
+
+def test_ld_meas_names_are_the_expected_figures():
+    names = [l.split()[2] for l in pump.ld_meas(1.8, 65e-9, 75e-9)]
+    assert sorted(names) == sorted(pump.LD_FIGS)
 
 
 def test_dump_worst_both_orders():

@@ -26,10 +26,11 @@ DR-7, R-3, R-6). `python3 benches/bench.py pump` at $SIGNOFF_CORNER.
     at the inputs. Then pfd_refd_ns, pfd_divd_ns (the PFD's ref input to refd, div to divd, 50 %
     to 50 %, on the edges that the receiver and the MMD give), pfd_refd_divd_diff_ps = |refd delay
     - divd delay|, pfd_power_mw, refrx_power_mw (the receiver's own supply pin). The lock
-    detector's taps (upl, dnl, each with a flop's pin and its wire, 25 fF): pfd_upl_rise_ps,
-    pfd_upl_fall_ps (upl's edges less up's, vdd/2 to vdd/2), the same for dnl, and
-    pfd_ld_window_ns, the smaller of refd's rise less upl's fall and divd's rise less dnl's fall:
-    the lag or lead of div beyond which lock_det reads a cycle as unclean.
+    detector's taps (upl, dnl, each with a flop's pin and its wire, 25 fF), on two more cycles,
+    div 300 ps late and then 300 ps early: pfd_upl_rise_ps, pfd_upl_fall_ps (upl's edges less
+    up's, vdd/2 to vdd/2), the same for dnl, and pfd_ld_window_ns, the lag or lead of div beyond
+    which lock_det reads a cycle as unclean (the lag plus refd's rise less upl's fall; the lead
+    plus divd's rise less dnl's fall), the smaller of the two.
 (c) Dump hold (R-6): the pump on transistors with the real bias (its ib_cp output into the pump's
     ib), vcp held by a source at 0.4 V, vdd/2 and 1.3 V (one deck each, from the operating point);
     at each code 00, 01, 10, 11 in turn: 150 ns to settle, a 0.4 ns up-alone pulse, 10 ns later
@@ -418,8 +419,10 @@ def _pfd_deck_real(ctx, align):
     inputs, refd and divd delays from the PFD's inputs, power of the PFD and of the receiver."""
     v = ctx.vdd
     n = 6
-    offs = [0.0] * n
+    # two cycles more for the lock detector's taps: div LD_OFFSET late, then LD_OFFSET early
+    offs = [0.0] * n + [LD_OFFSET, -LD_OFFSET]
     t3 = T_FIRST + 3 * T_REF                 # the fourth edge (en released on the first)
+    tl, te = T_FIRST + n * T_REF, T_FIRST + (n + 1) * T_REF   # ref's edges of those two cycles
     body = f"""Vdd vdd 0 {v}
 Vddp vddp 0 {v}
 Vddr vddr 0 {v}
@@ -436,7 +439,7 @@ Xcp vdd 0 up upb dn dnb 0 ib vdd 0 vcp cp
 {pfd_pump_loads()}
 .option method=trap
 .control
-tran 2p {T_FIRST + n * T_REF - 5e-9:g}
+tran 2p {T_FIRST + (n + 2) * T_REF - 5e-9:g}
 meas tran tu_r when v(up)={v / 2} rise=1 td={t3 - 1e-9:g}
 meas tran td_r when v(dn)={v / 2} rise=1 td={t3 - 1e-9:g}
 meas tran tu_f when v(up)={v / 2} fall=1 td={t3 - 1e-9:g}
@@ -447,15 +450,10 @@ meas tran refd_d trig v(refi) val={v / 2} rise=1 td={t3 - 1e-9:g} targ v(refd) v
 meas tran divd_d trig v(div) val={v / 2} rise=1 td={t3 - 1e-9:g} targ v(divd) val={v / 2} rise=1 td={t3 - 1e-9:g}
 meas tran ipfd avg i(vddp) from={T_FIRST + T_REF - 2e-9:g} to={T_FIRST + 5 * T_REF - 2e-9:g}
 meas tran irx avg i(vddr) from={T_FIRST + T_REF - 2e-9:g} to={T_FIRST + 5 * T_REF - 2e-9:g}
-meas tran tul_r when v(upl)={v / 2} rise=1 td={t3 - 1e-9:g}
-meas tran tdl_r when v(dnl)={v / 2} rise=1 td={t3 - 1e-9:g}
-meas tran tul_f when v(upl)={v / 2} fall=1 td={t3 - 1e-9:g}
-meas tran tdl_f when v(dnl)={v / 2} fall=1 td={t3 - 1e-9:g}
-meas tran trd when v(refd)={v / 2} rise=1 td={t3 - 1e-9:g}
-meas tran tdd when v(divd)={v / 2} rise=1 td={t3 - 1e-9:g}
+{chr(10).join(ld_meas(v, tl, te))}
 .endc"""
     expect = ["tu_r", "td_r", "tu_f", "td_f", "tin_r", "tin_d", "refd_d", "divd_d", "ipfd", "irx",
-              "tul_r", "tdl_r", "tul_f", "tdl_f", "trd", "tdd"]
+              *LD_FIGS]
     return ("pump_pfd", body, expect, ())
 
 
@@ -534,27 +532,58 @@ def delay_diff(refd, divd):
     return abs(refd - divd)
 
 
+# the lock detector's taps: measured with div LD_OFFSET late (up's tap) and early (dn's tap), so
+# that each pulse is wide; on coincident edges a tap may swallow the short overlap, which the lock
+# detector reads as a clean cycle, as it is
+LD_OFFSET = 300e-12
+LD_FIGS = ["tu_r_l", "tu_f_l", "tul_r_l", "tul_f_l", "trd_l", "tir_l", "tid_l",
+           "td_r_e", "td_f_e", "tdl_r_e", "tdl_f_e", "tdd_e", "tir_e", "tid_e"]
+
+
+def ld_meas(v, tl, te):
+    """The taps' meas lines: the cycle whose ref edge is at tl (div late) for up and upl, refd and
+    the PFD's inputs; the one at te (div early) for dn and dnl, divd and the inputs. Names end in
+    _l and _e where up's and dn's own (tu_r, ...) would repeat the coincident cycle's."""
+    h = f"{v / 2}"
+    m = []
+    for nd, nm, t in (("up", "tu", tl), ("upl", "tul", tl), ("dn", "td", te), ("dnl", "tdl", te)):
+        m += [f"meas tran {nm}_r_{'l' if t == tl else 'e'} when v({nd})={h} rise=1 td={t - 1e-9:g}",
+              f"meas tran {nm}_f_{'l' if t == tl else 'e'} when v({nd})={h} fall=1 td={t - 1e-9:g}"]
+    m += [f"meas tran trd_l when v(refd)={h} rise=1 td={tl - 1e-9:g}",
+          f"meas tran tdd_e when v(divd)={h} rise=1 td={te - 1e-9:g}"]
+    for tag, t in (("l", tl), ("e", te)):
+        m += [f"meas tran tir_{tag} when v(refi)={h} rise=1 td={t - 1e-9:g}",
+              f"meas tran tid_{tag} when v(div)={h} rise=1 td={t - 1e-9:g}"]
+    return m
+
+
 def ld_taps(r):
-    """(b): the lock detector's taps. Each tap's edges against its output's (upl's rise less up's,
-    fall less fall; the taps start from the flops' q, ahead of the output drivers, so either sign
-    may come), and the window: refd's rise less upl's fall, divd's rise less dnl's fall, on
-    coincident edges; a lag (lead) of div larger than the window leaves upl (dnl) high at refd
-    (divd), and lock_det counts the cycle unclean. A tap whose edges lie 0.5 ns or more from its
-    output's, which falls before it rises after its output's rise (an inverted or foreign signal),
-    or which is still high at the sample is an error. The tap's pulse may be shorter than its
-    output's (its first stage is minimum): the lock detector reads only its level at the sample."""
+    """(b): the lock detector's taps. up's tap on the cycle with div late (suffix _l), dn's on the
+    one with div early (_e). Each tap's edges against its output's (upl's rise less up's, fall
+    less fall; the taps start from the flops' q, ahead of the output drivers, so either sign may
+    come), and the window: the lag of div at which upl's fall meets refd's rise, that is the lag
+    of that cycle (div's input edge less ref's) plus refd's rise less upl's fall; for dn, the lead
+    (ref's less div's) plus divd's rise less dnl's fall. A lag (lead) beyond the window leaves
+    upl (dnl) high at refd (divd), and lock_det counts the cycle unclean. A tap whose edges lie
+    0.5 ns or more from its output's, which falls before it rises (an inverted or foreign
+    signal), or which is still high at the sample of that cycle is an error."""
     out = {}
-    for nm, a, b, d in (("upl", "tu", "tul", "trd"), ("dnl", "td", "tdl", "tdd")):
-        rise, fall = fig(r, f"{b}_r") - fig(r, f"{a}_r"), fig(r, f"{b}_f") - fig(r, f"{a}_f")
-        hi = fig(r, f"{b}_f") - fig(r, f"{b}_r")
+    for nm, a, b, d, k, sign in (("upl", "tu", "tul", "trd", "l", 1), ("dnl", "td", "tdl", "tdd", "e", -1)):
+        g = lambda x: fig(r, f"{x}_{k}")
+        rise, fall = g(f"{b}_r") - g(f"{a}_r"), g(f"{b}_f") - g(f"{a}_f")
+        hi = g(f"{b}_f") - g(f"{b}_r")
         if not (abs(rise) < 0.5e-9 and abs(fall) < 0.5e-9 and hi > 0):
             raise BenchError(f"pump_pfd: {nm} is not a copy of its output: edges {rise * 1e12:.1f} / "
                              f"{fall * 1e12:.1f} ps from its (rise / fall), high {hi * 1e12:.1f} ps")
-        win = fig(r, d) - fig(r, f"{b}_f")
-        if win <= 0:
+        margin = g(d) - g(f"{b}_f")
+        if margin <= 0:
             raise BenchError(f"pump_pfd: {nm} is still high at the lock detector's sample "
-                             f"({win * 1e12:.1f} ps) with coincident edges")
-        out[nm] = (rise, fall, win)
+                             f"({margin * 1e12:.1f} ps) with div {LD_OFFSET * 1e12:.0f} ps off")
+        off = sign * (g("tid") - g("tir"))
+        if not 0 < off < 2 * LD_OFFSET:
+            raise BenchError(f"pump_pfd: div is {off * 1e12:.1f} ps {'late' if sign > 0 else 'early'} "
+                             f"at the PFD's inputs in {nm}'s cycle, not about {LD_OFFSET * 1e12:.0f}")
+        out[nm] = (rise, fall, off + margin)
     return out
 
 

@@ -23,7 +23,7 @@ wiring and reads 0 with the fix.
 NAME`, on the working tree over d2a5183, this session's design runs), against the same bench on
 72db7a0, before the taps:
 
-| | cp_linearity tt / ss / ff, % | pfd_zero_charge tt, ps | pfd_ld_window tt / ss / ff, ns |
+| | cp_linearity tt / ss / ff, % | pfd_zero_charge tt, ps | window on coincident edges, tt / ss / ff, ns |
 |---|---|---|---|
 | before the taps (72db7a0) | 2.162 / 3.875 / 0.739 | +3.367 | (no taps) |
 | taps on up and dn, a dummy tap on upb and dnb | 2.227 / 4.014 / 0.882 | +3.953 | 1.066 / 1.742 / 0.634 |
@@ -39,3 +39,15 @@ moves by 0.04 to 0.20 % with either; the control, whose taps load nothing, moves
 (0.15 fC, 0.16 % of Icp x 0.5 ns at tt) also bounds. The control's figures were read from its
 linearity decks' logs by the bench's own fit (parts/pump.py lin_level); its PFD deck stopped on
 the taps' measures, which a tap with no signal cannot give.
+
+**The taps swallow a short overlap.** With the PFD reset fault planted (tests/faults:
+pfd_reset_no_delay, an overlap of about 120 ps at tt) the pump bench stopped at tt: on coincident
+edges upl and dnl never crossed vdd/2, the pump_pfd deck's tap measures failed, and with them the
+deck, so pfd_reset read no value (`signoff sim ... pump --corner tt_025C_1v80` on a patched copy).
+At ss the kept taps already shorten the pulse from 234 to 151 ps (their minimum first stage
+delays the rise by 90 ps, the fall by 6). A swallowed overlap is right for the lock detector (the
+cycle is clean), so the taps stay; the bench measures them on two cycles more, div 300 ps late and
+then 300 ps early, and the window as that lag (lead) plus refd's rise less upl's fall (divd's less
+dnl's). With it the fault's deck ends and pfd_reset reads 119 ps, which the row catches; the
+window reads 1.136 / 1.811 / 0.704 ns at tt / ss / ff (the coincident-edge figures were 1.157 /
+1.860 / 0.706; bench run-time record, "Design runs after CI run 21").
