@@ -1749,3 +1749,62 @@ The hold bench at ss_125C_1v71 on the taps from qu and qd (`signoff sim signoff/
 ss_125C_1v71`): 30.7 CPU minutes beside the pump runs, every row met. The logic bench
 (`signoff sim signoff/lavssc.toml logic`) twice, about 2 minutes each: ctrl_ports_wired 2 ports at
 d2a5183, 0 with the taps.
+
+## CI run 21: clean clone of commit 0672cf4, empty HOME, 08:17 to 10:00 (25 December), stopped
+
+`bash .ci/run` on a fresh clone with ../shared beside it. The unit tests passed (638 in 75 s) and
+the logic and flow benches, then `signoff run signoff/lavssc.toml` went on for 103 minutes; it was
+stopped by hand at 10:00, before its end and before the faults, once every blocks bench had
+reached its 100-minute time-out (niced behind the loop benches, each was still in its VCO or
+divider part). No verdict was printed.
+
+This machine (Intel Xeon at 2.0 GHz, 8 CPUs, no steal) runs each deck at about twice CI run 20's
+CPU time: the same pump bench on 72db7a0 took 24.9 CPU minutes at tt by benches/cpu_table.py
+against 10.9 in CI run 20, every linearity deck about 200 s against about 100; the duty bench,
+which the change of this run does not touch, 66.5 against 32.8. A whole run here would take
+about twice CI run 20's 76 minutes, over CI's 120 (row miss-ci-time).
+
+CPU minutes by bench and corner, benches/cpu_table.py on the run folder when it was stopped (d: the
+bench did not end; t: ngspice's transient time of a deck bench):
+
+| scope | bench | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | all |
+|---|---|---|---|---|---|
+| spec check | blocks | 40.2 d | 54.8 d | 38.7 d | 133.6 d (3 runs) |
+| spec check | bufmm | 7.9 (10 runs) |  |  | 7.9 (10 runs) |
+| spec check | dcc | 52.7 t (22 runs) | 9.5 t (2 runs) | 4.3 t (2 runs) | 66.5 t (26 runs) |
+| spec check | divmm | 23.7 d (10 runs) |  |  | 23.7 d (10 runs) |
+| spec check | flow | no figure |  |  | no figure |
+| spec check | hold | 22.4 | 18.9 | 18.3 | 59.6 (3 runs) |
+| spec check | logic | no figure |  |  | no figure |
+| spec check | loop | 73.1 | 105.3 | 59.4 | 237.8 (3 runs) |
+| spec check | pump | 23.2 | 19.7 | 22.6 | 65.4 (3 runs) |
+| spec check | spur | 65.7 (11 runs) | 4.8 | 5.3 | 75.9 (13 runs) |
+
+Figures that its ended benches printed (command logs of the run folder): logic: failures 0,
+cal_fail_flagged 1, reset_x_outputs 0, ctrl_unwired_ports 0; flow: route_violations 0, hold slack
+0.2527 / 0.0778 ns (slow / fast), setup slack 0.3945 ns at fast; pump: as the design runs of issue
+27 at each corner (pfd_reset 219.1 / 234.3 / 217.8 ps, pfd_ld_window 1.157 / 1.860 / 0.706 ns,
+cp_linearity 2.295 / 4.077 / 0.783 %, pfd_zero_charge +3.49 / -4.23 / -3.04 ps at tt / ss / ff);
+hold: cal_vcp_offset 0.7513 / 0.9725 / 0.561 mV, drift_reach_ok 1 at each corner; spur: ref_spur
+-122.2 / -128.6 / -112.1 dBc; loop at ss: locked 1, phase_err 0.486 ps, count_ok 1, sign_ok 1,
+step_err 3.65 %, zero_charge_err -0.80 ps, power 15.25 mW, pm_range_min 59.66 deg. The loop bench
+stopped at tt in the ten cycles' first run, as in CI run 20 ("cycles_pre1: div has 10 rising edges
+in 90 ns, none after 50 ns to start from"), and at ff in that run's operating-point deck, whose
+fallback transient overflowed the varactor's cosh ("4037.04 out of range for cosh"; in CI run 20
+that deck ended and the next run found the bias off).
+
+## Design runs after CI run 21 (25 December, 10:00 to 11:15)
+
+With CI run 21 stopped, the benches that its spec check had not ended, on the tree of 0672cf4
+(the blocks bench) and with the pump bench's taps measured on two cycles more (div 300 ps late
+and early, 7f56848), `signoff sim signoff/lavssc.toml BENCH
+--corner NAME`, CPU minutes by benches/cpu_table.py:
+
+| bench | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | what it showed |
+|---|---|---|---|---|
+| blocks | not kept (its folder was reused for ff) | 85.8 | 82.1 | every row met at each corner, 28 of 28 (ss: 27, and the stretch row vco_pn at -114.3 dBc/Hz, as in CI run 20); loop_bw 1.034 / 0.9735 / 1.083 MHz, phase_margin 61.69 / 60.69 / 62.64 deg, lock_time 9.32 / 9.22 / 9.21 us, as in CI run 20 |
+| pump | 30.7 | 29.4 | 31.6 | every row met where it was; pfd_ld_window 1.136 / 1.811 / 0.7038 ns at tt / ss / ff |
+| pump, the fault pfd_reset_no_delay planted in a copy | 29.7 | not run | not run | pfd_reset 119 ps, missed: the fault is caught (pfd_zero_charge -21.17 ps and cp_linearity 6.845 % miss with it) |
+
+The blocks and pump runs shared the 8 CPUs (two blocks and three pump benches at once at the
+start).
