@@ -546,9 +546,10 @@ def ld_meas(v, tl, te):
     _l and _e where up's and dn's own (tu_r, ...) would repeat the coincident cycle's."""
     h = f"{v / 2}"
     m = []
-    for nd, nm, t in (("up", "tu", tl), ("upl", "tul", tl), ("dn", "td", te), ("dnl", "tdl", te)):
-        m += [f"meas tran {nm}_r_{'l' if t == tl else 'e'} when v({nd})={h} rise=1 td={t - 1e-9:g}",
-              f"meas tran {nm}_f_{'l' if t == tl else 'e'} when v({nd})={h} fall=1 td={t - 1e-9:g}"]
+    for nd, nm, k, t in (("up", "tu", "l", tl), ("upl", "tul", "l", tl),
+                         ("dn", "td", "e", te), ("dnl", "tdl", "e", te)):
+        m += [f"meas tran {nm}_r_{k} when v({nd})={h} rise=1 td={t - 1e-9:g}",
+              f"meas tran {nm}_f_{k} when v({nd})={h} fall=1 td={t - 1e-9:g}"]
     m += [f"meas tran trd_l when v(refd)={h} rise=1 td={tl - 1e-9:g}",
           f"meas tran tdd_e when v(divd)={h} rise=1 td={te - 1e-9:g}"]
     for tag, t in (("l", tl), ("e", te)):
