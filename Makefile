@@ -5,9 +5,11 @@
 #   make lock-full [CORNER=ss_125C_1v71]  the whole of pll.spice on transistors, output path in,
 #               settling by count of reference cycles as the loop bench does (default tt_025C_1v80)
 #   make test   the measurement tests (make unit), then `signoff run` whole on every configuration in
-#               signoff/, then prints signoff/pending
+#               signoff/, then prints signoff/pending (CI's command)
+#   make long   `signoff run long/lavssc-long.toml`: the whole sign-off, CI's benches with the blocks,
+#               loop and spur benches and the fault that reruns the blocks bench, outside CI (hours)
 #   make unit   the measurement tests alone (pytest, tests/test_*.py): seconds, no signoff
-#   make crossings  the pump and blocks benches at the four corner crossings (design review R-14), outside CI
+#   make crossings  the pump, pfd and blocks benches at the four corner crossings (design review R-14), outside CI
 #   make dcc [CORNER=...]  the duty bench alone (output buffer, corrector, the RTL's trim) at 45 and 55 % in; CI runs it in make test
 #   make venv   the Python packages of requirements.txt in build/venv (each target that runs Python makes it)
 SIGNOFF ?= signoff
@@ -23,7 +25,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT := tt_025C_1v80
 CORNER ?= $(TT)
 
-.PHONY: all run lock-full crossings dcc unit test clean layout venv
+.PHONY: all run lock-full crossings long dcc unit test clean layout venv
 all: rtl layout
 
 venv: $(VENV)/.stamp
@@ -40,17 +42,17 @@ include mk/layout.mk
 # later steps), so its status is not taken here; the bench's own figures and plots are: a run that
 # failed printed no 'locked' line and wrote no plots, and the lines below then fail.
 run: all venv
-	-$(SIGNOFF) sim signoff/lavssc.toml loop --corner $(TT)
-	grep -H '^locked = ' build/signoff/lavssc.sim.loop/spec/loop/$(TT)/command.log
-	$(PYTHON) benches/collect_plots.py build/signoff/lavssc.sim.loop docs/plots \
+	-$(SIGNOFF) sim long/lavssc-long.toml loop --corner $(TT)
+	grep -H '^locked = ' build/signoff/lavssc-long.sim.loop/spec/loop/$(TT)/command.log
+	$(PYTHON) benches/collect_plots.py build/signoff/lavssc-long.sim.loop docs/plots \
 	  lock_$(TT).png cycles_$(TT).png tuning_$(TT).png step_$(TT).png
 
 # The all-transistor settling run with the output path in: a record, never a gate (its figures,
 # full_*, and its time go in the README and the bench run-time record with the commit).
 # It stops by count: once the pump's charge per reference cycle has stayed within 0.2 fC for 20
 # cycles, or after the bench's most (benches/parts/loop.py, SETTLE_MOST); full_settled says which.
-# Its configuration, lockfull/lavssc-lock-full.toml, is signoff/lavssc.toml with patience 4: the loop
-# bench's time-out becomes 400 minutes (the runs of 3034778 stopped at its 100).
+# Its configuration, lockfull/lavssc-lock-full.toml, is long/lavssc-long.toml with patience 4: the
+# loop bench's time-out becomes 800 minutes (the runs of 3034778 stopped at 100).
 lock-full: all venv
 	-LAVSSC_LOCK_FULL=1 $(SIGNOFF) sim lockfull/lavssc-lock-full.toml loop --corner $(CORNER) \
 	  --out build/signoff/lock-full.$(CORNER)
@@ -59,10 +61,17 @@ lock-full: all venv
 	  step_full_$(CORNER).png
 
 # The corner crossings: a record, never a gate. The configuration sits outside signoff/ (which
-# `make test` runs whole) and adds only corners to signoff/lavssc.toml; crossings/run.sh runs each
+# `make test` runs whole) and adds only corners to long/lavssc-long.toml; crossings/run.sh runs each
 # bench at each crossing with `signoff sim`, two ngspice at a time, and prints the rows' verdicts.
 crossings: all venv
 	crossings/run.sh
+
+# The whole sign-off outside CI: a record, never a gate (DR-10). long/lavssc-long.toml includes
+# CI's configuration and adds the benches whose runs do not fit CI's 120 minutes; its verdict, each
+# bench's CPU and the rows' figures go in the bench run-time record with the commit, failures too.
+long: all venv
+	$(SIGNOFF) run long/lavssc-long.toml; status=$$?; \
+	  $(PYTHON) benches/cpu_table.py build/signoff/lavssc-long || true; exit $$status
 
 # The duty bench alone at one corner, while designing: its [[bench]] is in signoff/lavssc.toml,
 # so `make test` judges its rows with the others; signoff sim exits non-zero while its rows are

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""lavssc bench script: the command benches `blocks`, `hold`, `loop`, `pump`, `divmm`, `bufmm` and `spur` of signoff/lavssc.toml.
+"""lavssc bench script: the command benches `hold`, `pump`, `pfd`, `divmm` and `bufmm` of signoff/lavssc.toml, and `blocks`, `loop` and `spur` of long/lavssc-long.toml.
 
     python3 benches/bench.py blocks     VCO bands, buffer, divider, bias, margins, cal's forcing impedance,
                                         the model and the noise budget at $SIGNOFF_CORNER
     python3 benches/bench.py hold       vcp held in band search (cal = 1) and the band frozen over temperature
     python3 benches/bench.py loop       re-measures the VCO's tuning table, then the whole transistor loop
-    python3 benches/bench.py pump       the PFD and the pump: currents, reset, dump hold, linearity
+    python3 benches/bench.py pump       the pump: currents, dump hold, linearity (PFD and pump into the filter)
+    python3 benches/bench.py pfd        the PFD on the real paths: reset overlap, refd/divd, the lock detector's taps
     python3 benches/bench.py divmm      the divider under mismatch, one sample (tank from tests/cases)
     python3 benches/bench.py bufmm      the output buffer under mismatch, one sample (R-18)
     python3 benches/bench.py spur       the reference spur: the pump in lock, Kvco at the locked band
@@ -36,6 +37,7 @@ BLOCKS = ["vco", "buf", "div", "bias", "margin", "cal:measure_rout", "model", "n
 HOLD = ["cal:measure_hold", "drift"]
 LOOP = ["vco:measure_loop", "loop"]
 PUMP = ["pump"]
+PFD = ["pump:measure_pfd"]
 DIVMM = ["divmm"]
 BUFMM = ["buf:measure_mm"]
 SPUR = ["spur"]     # measures its own locked band and Kvco (benches share no results)
@@ -213,6 +215,8 @@ def main(argv):
         run(LOOP)
     elif len(argv) >= 2 and argv[1] == "pump":
         run(PUMP)
+    elif len(argv) >= 2 and argv[1] == "pfd":
+        run(PFD)
     elif len(argv) >= 2 and argv[1] == "divmm":
         run(DIVMM)
     elif len(argv) >= 2 and argv[1] == "bufmm":

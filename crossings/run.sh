@@ -1,14 +1,14 @@
 #!/usr/bin/env bash
 # lavssc corner crossings: the benches at each crossing, one run at a time
 # (design review R-14; the bench run-time record, "Corner crossings").
-# Usage: crossings/run.sh [BENCH ...]   (default: pump blocks)
+# Usage: crossings/run.sh [BENCH ...]   (default: pump pfd blocks)
 set -uo pipefail
 cd "$(dirname "$0")/.."
 config=crossings/lavssc-crossings.toml
 # slow-cold first (the PFD's reset delay near threshold), then fast-hot at low supply, then the
 # passives against the transistors
 points=${CROSS_POINTS:-"ss_n40C_1v71 ff_125C_1v71 ff_n40C_1v89_rchigh ss_125C_1v71_rclow"}
-benches=${*:-pump blocks}
+benches=${*:-pump pfd blocks}
 # two ngspice at a time for the whole run (the blocks bench would take four)
 export LAVSSC_JOBS=${LAVSSC_JOBS:-2}
 out=build/crossings

@@ -1,5 +1,7 @@
-"""Pump bench: the PFD and the charge pump on transistors (architecture: pfd and cp rows; DR-5,
-DR-7, R-3, R-6). `python3 benches/bench.py pump` at $SIGNOFF_CORNER.
+"""Pump and PFD benches: the PFD and the charge pump on transistors (architecture: pfd and cp rows;
+DR-5, DR-7, R-3, R-6). `python3 benches/bench.py pump` at $SIGNOFF_CORNER runs (p), (a), (c) and
+(d) below (measure); `python3 benches/bench.py pfd` runs (p) and (b) (measure_pfd), so that a
+fault of the PFD's reset reruns two short decks, not the six linearity decks.
 
 (a) Pump currents (the bias driving the pump's ib through ib_cp, as in the loop): code 01, vcp held
     by a source and stepped 0.40, 0.55, ... 1.30 V and vdd/2; at each level up alone for 200 ns,
@@ -63,7 +65,7 @@ DR-7, R-3, R-6). `python3 benches/bench.py pump` at $SIGNOFF_CORNER.
     the three as cp_lin_gain_ua (the smallest), cp_lin_dev_pct, pfd_zero_charge_ps (the largest
     in size, its sign kept) and pfd_dead_zone_ps.
 Wall time: two ngspice runs (LAVSSC_JOBS); the paths deck first, the pump and dump decks beside it,
-then the PFD deck and the six linearity decks (two a level).
+then the six linearity decks (two a level); the pfd bench: the paths deck, then the PFD deck.
 """
 import math
 import os
@@ -690,11 +692,10 @@ def jobs_before(ctx):
 
 
 def jobs_after(ctx, align):
-    """Decks on the real paths, aligned by the paths deck: the PFD deck and the linearity decks."""
-    js = [_pfd_deck_real(ctx, align)]
-    js += [_lin_deck(ctx, tag, lv, name, offs, align) for tag, lv in HOLD_LEVELS
-           for name, offs in LIN_SETS]
-    return js
+    """Decks on the real paths, aligned by the paths deck: the linearity decks (the PFD deck is
+    the pfd bench's, measure_pfd)."""
+    return [_lin_deck(ctx, tag, lv, name, offs, align) for tag, lv in HOLD_LEVELS
+            for name, offs in LIN_SETS]
 
 
 def _dead_zone(offs, qs):
@@ -708,28 +709,62 @@ def _dead_zone(offs, qs):
     return float(above[0]) if above else 2.0 * max(abs(o) for o in offs)
 
 
-def measure(ctx, prev):
-    v = ctx.vdd
-    # the paths deck first (it aligns the others), the decks that need nothing beside it
-    paths_job = _paths_deck(ctx)
-    f_paths = submit(ctx, paths_job, prio=1e15)
-    before = jobs_before(ctx)
+PATH_FIGURES = ("refrx_delay_ps", "div_path_delay_ps", "pfd_ref_rise_ps", "pfd_div_rise_ps",
+                "pfd_edge_rise_diff_ps", "pfd_ref_fall_ps", "pfd_div_fall_ps",
+                "pfd_edge_fall_diff_ps", "refrx_duty_pct")
+
+
+def _paths(ctx, before=()):
+    """(p): the paths deck first (it aligns the others), the decks in before queued beside it;
+    prints the paths' figures and returns them (align: ref's delay less div's, s)."""
+    f_paths = submit(ctx, _paths_deck(ctx), prio=1e15)
     for j in before:
         submit(ctx, j)
     pf = path_figures(f_paths.result(), T_FIRST + T_REF)
+    for k in PATH_FIGURES:
+        show(k, pf[k])
+    show("pfd_align_ps", pf["align"] * 1e12)
+    return pf
+
+
+def measure_pfd(ctx, prev):
+    """The pfd bench: (p) the paths, then (b) the PFD deck on them. Apart from the pump bench's
+    linearity decks, so that a fault of the PFD's reset reruns these two decks alone."""
+    v = ctx.vdd
+    pf = _paths(ctx)
+    out = {k: pf[k] for k in PATH_FIGURES}
+    r = run_many(ctx, [_pfd_deck_real(ctx, pf["align"])])[0]
+    ov = reset_overlap(fig(r, "tu_r"), fig(r, "td_r"), fig(r, "tu_f"), fig(r, "td_f"))
+    show("pfd_reset_ps", ov * 1e12)
+    show("pfd_in_offset_ps", (fig(r, "tin_d") - fig(r, "tin_r")) * 1e12)
+    show("pfd_refd_ns", fig(r, "refd_d") * 1e9)
+    show("pfd_divd_ns", fig(r, "divd_d") * 1e9)
+    diff = delay_diff(fig(r, "refd_d"), fig(r, "divd_d")) * 1e12
+    show("pfd_refd_divd_diff_ps", diff)
+    show("pfd_power_mw", abs(fig(r, "ipfd")) * v * 1e3)
+    show("refrx_power_mw", abs(fig(r, "irx")) * v * 1e3)
+    taps = ld_taps(r)
+    for nm, (rise, fall, win) in taps.items():
+        show(f"pfd_{nm}_rise_ps", rise * 1e12)
+        show(f"pfd_{nm}_fall_ps", fall * 1e12)
+        show(f"pfd_{nm}_window_ns", win * 1e9)
+    show("pfd_ld_window_ns", min(w for _, _, w in taps.values()) * 1e9)
+    out.update(pfd_reset_ps=ov * 1e12, pfd_refd_ns=r["refd_d"] * 1e9,
+               pfd_divd_ns=r["divd_d"] * 1e9, pfd_refd_divd_diff_ps=diff,
+               pfd_power_mw=abs(r["ipfd"]) * v * 1e3, refrx_power_mw=abs(r["irx"]) * v * 1e3)
+    return out
+
+
+def measure(ctx, prev):
+    """The pump bench: (p) the paths, (a) the pump's currents, (c) the dump hold, (d) linearity."""
+    v = ctx.vdd
+    before = jobs_before(ctx)
+    pf = _paths(ctx, before)
     align = pf["align"]
     after = jobs_after(ctx, align)
     res = run_many(ctx, before + after)
-    out = {}
+    out = {k: pf[k] for k in PATH_FIGURES}
     nl = len(VCP_LEVELS)
-
-    # the paths
-    for k in ("refrx_delay_ps", "div_path_delay_ps", "pfd_ref_rise_ps", "pfd_div_rise_ps",
-              "pfd_edge_rise_diff_ps", "pfd_ref_fall_ps", "pfd_div_fall_ps",
-              "pfd_edge_fall_diff_ps", "refrx_duty_pct"):
-        show(k, pf[k])
-        out[k] = pf[k]
-    show("pfd_align_ps", align * 1e12)
 
     # (a) pump currents
     r = res[0]
@@ -764,32 +799,11 @@ def measure(ctx, prev):
     show("cp_dump_dev_mv", worst)
     out["cp_dump_dev_mv"] = worst
 
-    # (b) pfd on the real paths
-    r = res[4]
-    ov = reset_overlap(fig(r, "tu_r"), fig(r, "td_r"), fig(r, "tu_f"), fig(r, "td_f"))
-    show("pfd_reset_ps", ov * 1e12)
-    show("pfd_in_offset_ps", (fig(r, "tin_d") - fig(r, "tin_r")) * 1e12)
-    show("pfd_refd_ns", fig(r, "refd_d") * 1e9)
-    show("pfd_divd_ns", fig(r, "divd_d") * 1e9)
-    diff = delay_diff(fig(r, "refd_d"), fig(r, "divd_d")) * 1e12
-    show("pfd_refd_divd_diff_ps", diff)
-    show("pfd_power_mw", abs(fig(r, "ipfd")) * v * 1e3)
-    show("refrx_power_mw", abs(fig(r, "irx")) * v * 1e3)
-    taps = ld_taps(r)
-    for nm, (rise, fall, win) in taps.items():
-        show(f"pfd_{nm}_rise_ps", rise * 1e12)
-        show(f"pfd_{nm}_fall_ps", fall * 1e12)
-        show(f"pfd_{nm}_window_ns", win * 1e9)
-    show("pfd_ld_window_ns", min(w for _, _, w in taps.values()) * 1e9)
-    out.update(pfd_reset_ps=ov * 1e12, pfd_refd_ns=r["refd_d"] * 1e9,
-               pfd_divd_ns=r["divd_d"] * 1e9, pfd_refd_divd_diff_ps=diff,
-               pfd_power_mw=abs(r["ipfd"]) * v * 1e3, refrx_power_mw=abs(r["irx"]) * v * 1e3)
-
     # (d) linearity, zero-charge offset and dead zone about it
     gains, devs, zs, dzs = [], [], [], []
     ns = len(LIN_SETS)
     for i, (tag, _) in enumerate(HOLD_LEVELS):
-        rs = res[5 + i * ns: 5 + (i + 1) * ns]
+        rs = res[4 + i * ns: 4 + (i + 1) * ns]
         L = lin_level(rs, [s for _, s in LIN_SETS], icp)
         print(f"pump: linearity at vcp {tag} (vcp at the end {rs[-1]['vcp_end']:.4f} V; offset at "
               "the PFD's inputs: charge): " + ", ".join(

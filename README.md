@@ -341,10 +341,12 @@ packages of requirements.txt in build/venv, made once, and the builds of `make`)
 
     make run     # the loop bench at tt_025C_1v80 (settling run, ten transistor cycles, the model's step), plots to docs/plots
     make test    # the measurement tests (pytest, tests/test_*.py), then signoff run, whole, on every
-                 # configuration in signoff/, then prints signoff/pending
+                 # configuration in signoff/, then prints signoff/pending (CI's command)
+    make long    # signoff run long/lavssc-long.toml: the whole sign-off, with the blocks, loop and
+                 # spur benches and the fault that reruns the blocks bench, outside CI (hours)
     make unit    # the measurement tests alone: about a minute (the model's step run is built), no signoff
     make lock-full CORNER=ss_125C_1v71   # the whole of pll.spice on transistors (default tt), hours
-    make crossings   # the pump and blocks benches at the four corner crossings, outside CI
+    make crossings   # the pump, pfd and blocks benches at the four corner crossings, outside CI
     make dcc CORNER=tt_025C_1v80   # the duty bench alone at 45 and 55 % in (SAMPLES=10: and mismatch); CI runs it in make test
     make layout  # cml23 drawn in Magic and its LVS schematic, into build/layout (part of make)
     make venv    # build/venv from requirements.txt (the targets that run Python make it first)
@@ -358,6 +360,18 @@ prints at its end, passed or failed, the CPU minutes of every process of the run
 system). `python3 benches/cpu_table.py build/signoff/lavssc` tables a signoff run's CPU minutes
 for each bench at each corner, the fault check's reruns apart (bench run-time record).
 
+What CI judges and what it leaves to `make long`. CI's configuration, signoff/lavssc.toml, holds
+the pump, pfd, hold, duty (dcc), divmm, bufmm, logic and flow benches, their rows and the faults
+pfd_reset_no_delay and band_search_reversed; signoff/cml23.toml runs beside it. The blocks, loop
+and spur benches, the project's rows on them and the fault pump_mirror_slip (which reruns the
+blocks bench at every corner) are in long/lavssc-long.toml, which includes CI's configuration:
+`make long` is the whole sign-off. With them CI needed about 1,300 CPU minutes on a machine that
+runs each deck at twice CI run 20's CPU time, over two and a half hours on 8 cores against CI's
+120 minutes, and the landing's CI ran out of time; so in CI their locked rows stand in
+signoff/pending with the figures of their last runs (row miss-ci-scope), and each `make long`
+run is recorded in the bench run-time record, failures too. They go back into CI as their CPU
+comes down (R-21).
+
 ## Layout of the repository
 
 circuits/ the eleven leaf cells (bias, refrx, pfd, cp, lpf, vco, cml23, cml2cmos, cml2cmos_hi, tspc23, dcc),
@@ -367,11 +381,11 @@ plot.py); flow/ the logic's run through the stock ORFS flow on sky130hd
 (run.sh, config.mk, the SDC, a per-corner report); model/ the real-number model around it and the open-loop gain;
 tb/ the logic's testbenches (Icarus, and the logic bench's cases under Verilator); mk/ the make
 rules of the logic and the model; benches/ the bench script (parts: vco, buf, div, bias, margin,
-cal, drift, model, noise, loop, agree, pump, spur, divmm; buf.py also holds the bufmm bench; spice.py runs their decks; dcc.sp and dcc_post.py the duty bench) and the logic bench (logic.py);
+cal, drift, model, noise, loop, agree, pump, spur, divmm; buf.py also holds the bufmm bench and pump.py the pfd bench; spice.py runs their decks; dcc.sp and dcc_post.py the duty bench) and the logic bench (logic.py);
 tests/ the measurement tests (test_*.py, design review R-13; their inputs in tests/cases/), the
 divider mismatch bench's tank table and the model's three corner tables (tests/cases), the planted
 causes of the review's figures (tests/cases/planted) and the planted faults (tests/faults);
-crossings/ the configuration and script of `make crossings` and lockfull/ that of `make lock-full`
-(both outside signoff/, so CI does not run them); signoff/ the configuration, the locked limits and the
-pending list; docs/ the review table, run times, logic rules, design failures and plots; doc/ the
+crossings/ the configuration and script of `make crossings`, lockfull/ that of `make lock-full`
+and long/ that of `make long` (all outside signoff/, so CI does not run them); signoff/ CI's
+configuration, the locked limits and the pending list; docs/ the review table, run times, logic rules, design failures and plots; doc/ the
 cases of the second review of the plan.

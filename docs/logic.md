@@ -80,7 +80,7 @@ stepping: no mismatch).
 
 **lock_det.** up flopped on refd, dn on divd (pll's upl and dnl: the PFD's taps after its
 flops); a reference cycle is unclean when either is high (the window is the delay line's less the
-reset delay and the tap's, either side: the pump bench's pfd_ld_window_ns, row pfd_ld_window). Lock: 64 clean cycles in a row and a div
+reset delay and the tap's, either side: the pfd bench's pfd_ld_window_ns, row pfd_ld_window). Lock: 64 clean cycles in a row and a div
 count over them of 64 +/- 1 (a Gray counter on divd, synchronised); a count outside starts again.
 Loss: 4 unclean among the last 16 (sliding). Off (cleared) while en = 0.
 
