@@ -74,7 +74,9 @@ with the faster loop (signoff/pending). In CI run 20 the loop bench stopped at t
 ten transistor cycles' first run, whose start state from a failed operating point left the bias
 off (signoff/pending, row loop_lock); at ss it locked. The settling
 run's twins work in the phase domain (no 2.4 GHz waveform between the PFD's events), and the loop's
-static offset is the settled mean error with spread off (R-20, R-21). `make run` and `make test`
+static offset is the settled mean error with spread off (R-20, R-21). CI judges the pump, pfd,
+hold, duty, divmm, bufmm, logic and flow benches; the blocks, loop and spur benches run in `make
+long`, outside CI, for want of CI's time (section Commands). `make run` and `make test`
 set up their own Python (build/venv, from requirements.txt), and .ci/run prints each bench's CPU
 minutes per corner and its total at its end.
 

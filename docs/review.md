@@ -47,6 +47,6 @@ commit 0356fd8 and CI run 12 that of commit 97dc282 (bench run-time record).
 | R-18 the output buffer multiplies the duty error | circuits/cml2cmos.spice: the tank AC-coupled into an lvt pair on a saturated tail with resistor loads, AC-coupled self-biased inverters, weak cross-coupled inverters, the drivers; the buf part prints buf_duty_gain (own row, at most 1.2 in magnitude; the 45 / 55 % input made by a second harmonic on the tank, since the AC coupling blocks the old DC offset); bench bufmm (row buf_duty_mismatch, 48-52 %, ten samples at tt); the margin part prints the corrector's vc and its place in the range (row margin_dcc_vc_place, 25-75 %); the corrector's integrating capacitor 3.6 pF (1.8 pF held a limit cycle at ss near 50 %) | design runs on branch wip-buf: duty gain -0.114 at tt (benches/dev.sh tt, parts vco buf, at 5194b8b), -0.178 / +0.061 at ss / ff with the VCO figures of 3861947 typed in; bufmm 48.68-50.79 % over ten samples (`signoff sim signoff/lavssc.toml bufmm --corner tt_025C_1v80 --samples 10` at b60e095); vc place 37.1 / 40.1 / 35.6 % at tt / ss / ff; duty_trimmed 50.32 / 50.34, 50.54 / 50.53, 49.20 / 49.21 % at tt / ss / ff (45 / 55 % in) and 49.94-50.71 % over twenty tt mismatch runs (`signoff sim signoff/lavssc.toml dcc --at duty_in=45,55` at b773528); the divider's cml2cmos_hi kept (AC coupling moved div's edges by 42-47 ps with the swallow pattern); CI run 20 (clean clone of 8d3c6e7): the README's results table |
 | R-19 cml23's bench holds modin | benches/cml23_fmax.sp and its post script: held divide by 2 and 3 at ten frequencies from 0.95 x fmin, and the chain (cml23, its cml2cmos_hi and the TSPC cells as mmd.spice wires them, modin from the first tspc23; moduli 16, 31, 17, 30) at three of them, both at the corner's smallest swing and at 0.67 of it, every edge judged, with a six-level swing search at fmin; fmax_held_ghz, fmax_chain_ghz, fmax_ghz (the lower, the row's figure), fmin_swing_v | the schematic with the drawn wiring as its wire loads meets cml23_fmax at every corner: 2.740 / 2.746 / 2.758 GHz at ss / tt / ff (the chain's list top), held to 3.04-3.06 GHz, dividing at fmin down to 0.090 / 0.079 / 0.147 V a side (`signoff sim` of a scratch configuration of the schematic at cd2262b and 2af2ade); the extraction (drawing 44b9a27) at ss first: held to 3.036 GHz, the chain to 2.436 GHz (one swallow too many at 2.74 GHz); with the faster modin loop (cml2cmos_hi one driver a side, tspc23's M flip-flop widened, 8527db7) met on the extraction at every corner in CI run 20 (clean clone of 8d3c6e7; cml23.toml SIGNOFF OPEN on the wiring rows alone): cml23_fmax 2.740 / 2.755 / 2.758 GHz at ss / tt / ff (the chain's list top), held 3.040 / 3.055 / 3.058 GHz, fmin_swing_v 0.090 / 0.122 / 0.147 V; met |
 | R-20 the loop's static offset follows the modulus pattern | benches/parts/loop.py: zero_charge_err_ps is now the settled mean error with spread off, over the settling run's 20 settled cycles, less the mean charge over the pump's gain (a correction of 1 ps at most); the ten cycles' least-squares line printed as cycles_line_zero_err_ps and judging nothing; recorded cases in tests/cases/loop (the tt ten cycles with the MASH's start one cycle apart, generator tests/cases/loop/record.py) and their tests | on the ten cycles no fit range repeats within 1 ps (all ten: +13.97 / +1.35 ps; within 0.5 ns: +13.64 / +1.32; within 250 ps: +11.54 / +3.34), since each cycle's charge carries the vcp left by the ones before it; the settled figure has no MASH start to move (N = 24 from reset), so the 1 ps test holds by construction and no shifted settling run was made; +6.08 ps at tt (settling run alone at d2e9f82; +6.24 on the waveform twins of b3d5aaf), +4.42 ps at ss (`signoff sim signoff/lavssc.toml loop --corner ss_125C_1v71` at f3b4646); the pump bench at tt reads about +0.2 ps at the loop's vcp (pfd_zero_charge +3.37 / -0.63 / -2.11 ps at vcp 0.39 / 0.89 / 1.29 V): the 6 ps difference is not explained (edges at the PFD matched, no leakage seen); pending lavssc:spec:loop_static_offset; CI run 20 (clean clone of 8d3c6e7): the README's results table |
-| R-21 CI's cost | the settling run's twins in the phase domain (behav/vco.spice gives phase in cycles, behav/mmd.spice makes div's edge where the phase reaches the modulus boundary, through the same transistor output stage); each deck's CPU recorded (cpu.log in every command bench's run folder) and benches/cpu_table.py tables a signoff run's CPU by bench and corner; .ci/run prints each configuration's table and its total CPU minutes at its end; the fault that moves a model row analysed (every model row is a locked blocks figure: splitting buf and margin off would cost the main run about 30 CPU minutes more than it saves) and left as it is | the settling run at tt 24.45 to 19.34 minutes on the phase-domain twins (same preset and step: settled after 468 / 489 cycles, phase_err 7.28 / 6.82 ps, step_err_pct 2.41 / 2.51 %; docs/plots/twins_tt_025C_1v80.png); blocks bench 41.0 / 34.3 CPU minutes at tt / ss (LAVSSC_JOBS = 1, wip-cicost); the duty bench's 26 runs about 33 CPU minutes, bufmm 4.5; CI run 18's wall and CPU minutes: the bench run-time record |
+| R-21 CI's cost | the settling run's twins in the phase domain (behav/vco.spice gives phase in cycles, behav/mmd.spice makes div's edge where the phase reaches the modulus boundary, through the same transistor output stage); each deck's CPU recorded (cpu.log in every command bench's run folder) and benches/cpu_table.py tables a signoff run's CPU by bench and corner; .ci/run prints each configuration's table and its total CPU minutes at its end; the fault that moves a model row analysed (every model row is a locked blocks figure: splitting buf and margin off would cost the main run about 30 CPU minutes more than it saves) and left as it is; since the landing's CI at 7dd367f ran out of CI's 120 minutes, the blocks, loop and spur benches and the fault pump_mirror_slip run in `make long` (long/lavssc-long.toml), and the PFD deck is a bench of its own (pfd), which the reset fault reruns | the settling run at tt 24.45 to 19.34 minutes on the phase-domain twins (same preset and step: settled after 468 / 489 cycles, phase_err 7.28 / 6.82 ps, step_err_pct 2.41 / 2.51 %; docs/plots/twins_tt_025C_1v80.png); blocks bench 41.0 / 34.3 CPU minutes at tt / ss (LAVSSC_JOBS = 1, wip-cicost); the duty bench's 26 runs about 33 CPU minutes, bufmm 4.5; CI run 18's wall and CPU minutes: the bench run-time record; CI run 22 (clean clone of 36388bc): 54 minutes, 386.6 CPU minutes, red on two time-outs (raised at 984084b); CI run 23 (984084b): green, 55 minutes, 399.5 CPU minutes; open: the long benches back in CI (signoff/pending, miss-ci-scope) |
 | Issue 27: up and dn without a pll port | rows ctrl_ports_wired (logic bench) and pfd_ld_window (pfd bench since the pump bench was split); the PFD's taps out as upl, dnl | ctrl_ports_wired 2, then 0; pfd_ld_window at least 0.704 ns (ff; design runs) |
 | Issue 28: the band search's first count; where the trim holds | documents: the logic description (seq, band_cal, dcc_trim) and the datasheet's duty rows (benches/datasheet.py) | narrowed; no simulation asked |

@@ -1808,3 +1808,93 @@ and early, 7f56848), `signoff sim signoff/lavssc.toml BENCH
 
 The blocks and pump runs shared the 8 CPUs (two blocks and three pump benches at once at the
 start).
+
+## CI's scope: the landing's CI at 7dd367f, and CI run 22 (25 December)
+
+**The landing's CI.** The CI of the landing at 7dd367f (issues 27 and 28) was stopped at its
+7,200 s with `signoff run signoff/lavssc.toml` in its spec check: 794 CPU minutes in 120 minutes
+(blocks 43.5 / 47.1 / 33.6 at tt / ss / ff, none ended; loop 92.3 / 127.0 / 74.2; spur 104.5 over
+thirteen runs; dcc 86.1 over 26; pump 91.0; hold 59.4; divmm 23.5; bufmm 11.5), as that run's
+cpu_table printed it. With the blocks benches whole (about 82 CPU minutes a corner, below), the
+fault pump_mirror_slip's rerun of them (as much again) and the pump bench's rerun under
+pfd_reset_no_delay (about 30 a corner), the whole sign-off needs about 1,300 CPU minutes on this
+machine: over two and a half hours on 8 cores. Failure note "CI: the landing's run did not end
+within CI's 120 minutes".
+
+**What moved.** long/lavssc-long.toml (`make long`, outside CI) includes CI's configuration and
+adds the blocks, loop and spur benches, their project rows and the fault pump_mirror_slip; CI's
+configuration keeps pump, hold, dcc, divmm, bufmm, logic and flow, and a pfd bench split from the
+pump bench (its paths deck and its PFD deck), which the fault pfd_reset_no_delay now reruns.
+
+**Design runs** (`signoff sim CONFIG BENCH --corner NAME`, CPU from each run's cpu.log):
+
+| bench | corner | tree | CPU minutes | wall | figures |
+|---|---|---|---|---|---|
+| blocks | tt_025C_1v80 | 7dd367f (a clone, the configuration of then) | 81.0 | 13.0 min, up to 8 ngspice, the machine otherwise idle for most of it | 28 of 28 rows met: vco_fmin 2.25, vco_fmax 2.545 GHz, loop_bw 1.034 MHz, phase_margin 61.69 deg, rj 0.3963 ps, lock_time 9.32 us, vco_pn -115.2 dBc/Hz, buf_duty_gain -0.099, margin_c2c_in 57.2 mV |
+| pfd | tt_025C_1v80 | the split's working tree | 3.3 | 3.3 min | as the pump bench's PFD figures before: pfd_reset 219.1 ps, pfd_refd = pfd_divd 1.687 ns, pfd_ld_window 1.136 ns |
+| pump | ff_n40C_1v89 | the split's working tree | 22.3 | 11.5 min, beside the blocks run | as before: cp_linearity 0.7831 %, pfd_zero_charge -3.04 ps, cp_mismatch 0.5995 %, icp_r1 1.687 V, cp_dump_hold 15.34 mV |
+
+**CI run 22: clean clone of 36388bc, empty HOME, 13:44 to 14:38.** `bash .ci/run` with ../shared
+beside the clone (`env -i` with PATH, HOME an empty folder, CI=true, PYTHON_EXE, PDK_ROOT and
+FLOW_HOME), the machine otherwise idle. **Red: exit status 2 after 54 minutes, 386.6 CPU
+minutes**, on two time-outs alone. signoff/lavssc.toml: SIGNOFF FAIL, spec 2,853 s (24 of 47 items
+passed; every other failure in signoff/pending but buf_duty_mismatch, whose sample 1 waited 474 s
+for its first deck's 35 s of CPU, niced, and ran into the bench's 10 minutes), faults 271 s (2 of
+2 caught: pfd_reset_no_delay by pfd_reset, 93.86 to 158.8 ps; band_search_reversed by
+logic_failures, 51 checks). signoff/cml23.toml: SIGNOFF FAIL, drc, lvs, pex and the fault passed,
+its bench's one ngspice a corner had not finished its 32 transients after 30 minutes at any corner
+(22 to 24 done), beside the lavssc benches. Both time-outs were raised (cml23 90 minutes, bufmm
+30: safety nets) at 984084b. Figures as before: pfd_reset 219.1 / 234.3 / 217.8 ps, pfd_ld_window
+1.136 / 1.811 / 0.7038 ns, cp_linearity 4.077 % at worst (ss, pending), duty_trimmed 49.20 to
+50.54 %, duty_trimmed_mismatch 49.94 to 50.71 %, div_errors_mismatch 0 in all ten samples,
+cal_hold_offset 0.9725 mV at worst, flow setup / hold slack 0.1191 / 0.0778 ns.
+
+CPU minutes by bench and corner, as .ci/run printed them (t: ngspice's transient time of a deck
+bench; d: the bench did not end):
+
+| scope | bench | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | all |
+|---|---|---|---|---|---|
+| spec check | bufmm | 8.1 d (10 runs) |  |  | 8.1 d (10 runs) |
+| spec check | dcc | 86.0 t (22 runs) | 20.2 t (2 runs) | 9.5 t (2 runs) | 115.7 t (26 runs) |
+| spec check | divmm | 36.4 (10 runs) |  |  | 36.4 (10 runs) |
+| spec check | flow | no figure (19.5 minutes of wall) |  |  | no figure |
+| spec check | hold | 20.7 | 15.5 | 18.1 | 54.3 (3 runs) |
+| spec check | logic | no figure |  |  | no figure |
+| spec check | pfd | 3.9 | 3.8 | 3.7 | 11.3 (3 runs) |
+| spec check | pump | 27.7 | 26.1 | 29.0 | 82.8 (3 runs) |
+| fault pfd_reset_no_delay | pfd | 4.5 | 4.3 | 4.0 | 12.8 (3 runs) |
+| all | all benches | 187.3 dt | 69.9 t | 64.2 t | 321.5 dt (61 runs) |
+
+Wall times from the run folders: pump 16.5 to 18.0 minutes a corner, hold 31.3 to 33.3 (niced),
+pfd 4.8, divmm 2.8 to 5.6 a sample, bufmm 1.0 to 4.2 (sample 1 apart), the flow 19.5.
+
+**CI run 23: clean clone of 984084b, empty HOME, 14:40 to 15:36.** `bash .ci/run` as CI run 22,
+the machine otherwise idle but for one design run of the spur bench at ff (about 8 CPU minutes,
+`signoff sim long/lavssc-long.toml spur --corner ff_n40C_1v89 --samples 0`: ref_spur -112.1 dBc, as
+in CI run 21). **Green: exit status 0 after 55 minutes, 399.5 CPU minutes.** signoff/lavssc.toml:
+SIGNOFF OPEN, spec 2,963 s (25 of 47 items passed, every failure in signoff/pending), faults 216 s
+(2 of 2 caught, as in CI run 22). signoff/cml23.toml: SIGNOFF OPEN (lock, drc, lvs, pex and the
+fault pass; cml23_fmax 2.740 to 2.758 GHz, met; the two wiring rows pending), its bench 39 to 43
+minutes of wall a corner beside the lavssc benches (14:43 to 15:22 / 15:26). Every figure as in CI
+run 22, and buf_duty_mismatch met over its ten samples (48.68 to 50.79 %).
+
+| scope | bench | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | all |
+|---|---|---|---|---|---|
+| spec check | bufmm | 10.3 (10 runs) |  |  | 10.3 (10 runs) |
+| spec check | dcc | 77.6 t (22 runs) | 13.6 t (2 runs) | 5.4 t (2 runs) | 96.6 t (26 runs) |
+| spec check | divmm | 39.7 (10 runs) |  |  | 39.7 (10 runs) |
+| spec check | flow | no figure (20 minutes of wall) |  |  | no figure |
+| spec check | hold | 20.1 | 17.4 | 17.4 | 54.9 (3 runs) |
+| spec check | logic | no figure |  |  | no figure |
+| spec check | pfd | 4.5 | 4.7 | 4.7 | 13.9 (3 runs) |
+| spec check | pump | 26.5 | 24.5 | 27.8 | 78.8 (3 runs) |
+| fault pfd_reset_no_delay | pfd | 3.5 | 3.5 | 3.5 | 10.5 (3 runs) |
+| all | all benches | 182.2 t | 63.7 t | 58.6 t | 304.6 t (61 runs) |
+
+Wall times: hold 36.9 to 38.3 minutes a corner (niced; its time-out 60), pump 16.7 to 18.4, pfd 5.5
+to 6.2, dcc 8 minutes at most a run (20), divmm and bufmm under 6 a sample (30), the flow 20 (60).
+The longest chains are cml23's bench and the hold bench; the run is bound by CPU, about 7.3 of the
+8 cores busy on average. `make long` was not run whole here: its estimate, about 1,300 CPU minutes
+(over two and a half hours on these 8 cores), did not fit what was left of the session after CI
+run 23; the benches it adds were last run as recorded above (blocks at tt today, at ss and ff at
+0672cf4; the loop and spur benches in CI run 21 at 0672cf4, the circuits of now).
