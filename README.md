@@ -369,7 +369,7 @@ and spur benches, the project's rows on them and the fault pump_mirror_slip (whi
 blocks bench at every corner) are in long/lavssc-long.toml, which includes CI's configuration:
 `make long` is the whole sign-off. With them CI needed about 1,300 CPU minutes on a machine that
 runs each deck at twice CI run 20's CPU time, over two and a half hours on 8 cores against CI's
-120 minutes, and the landing's CI ran out of time; so in CI their locked rows stand in
+120 minutes, and the landing's CI at 7dd367f ran out of time (bench run-time record, "CI's scope"); so in CI their locked rows stand in
 signoff/pending with the figures of their last runs (row miss-ci-scope), and each `make long`
 run is recorded in the bench run-time record, failures too. They go back into CI as their CPU
 comes down (R-21).

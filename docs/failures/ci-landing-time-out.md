@@ -25,5 +25,11 @@ that the fault pfd_reset_no_delay reruns two short decks at each corner instead 
 bench's six linearity decks. The CPU that CI spends now, and the long runs, are in the bench
 run-time record, "CI's scope".
 
+**Then.** CI run 22 (clean clone of 36388bc) ended in 54 minutes but red on two time-outs: the
+cml23 bench (one ngspice a corner, 32 transients on the extraction) had not finished in 30 minutes
+beside the lavssc benches, and bufmm's sample 1, niced, waited 474 s for 35 s of CPU and ran into
+10 minutes. Both safety nets were raised (90 and 30 minutes, 984084b); CI run 23 ended green in
+55 minutes.
+
 **Not done.** The cuts that would bring the long benches back (R-21): the loop bench measuring
 only the bands it uses, a shorter bench that holds a model row for the fault pump_mirror_slip.
